@@ -1,0 +1,56 @@
+# LEESA: the flow's table of contents.
+#   make        install, generate the views, copy them into cells/, sign off
+#   make test   what CI runs: install, pytest, views, headroom, sign-off, the wide sizing, the pending list
+
+SIZES ?= design/sizes.toml
+BUILD ?= build
+VENV  := build/venv
+PY    := PYTHONPATH=. $(VENV)/bin/python
+LEESA := $(PY) -m leesa
+WIDE  := tests/fixtures/sizes_wide.toml
+
+.PHONY: all install views commit-views headroom signoff signoff-wide pytest pending test clean
+
+all: install views commit-views signoff
+
+# The pinned dependencies of pyproject.toml in a venv under build/; the package itself runs
+# from the source tree (PYTHONPATH=.), so a patched copy of the tree runs its own code.
+DEPS = python3 -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
+	print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))"
+install: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check $$($(DEPS))
+	touch $@
+
+# Netlists (BUILD/cells) and layouts (BUILD/gds) from the sizes file.
+views: install
+	$(LEESA) views --sizes $(SIZES) --build $(BUILD)
+
+# The committed netlists: copies of the built ones (signoff's [[rebuilt]] holds them equal).
+commit-views: views
+	cp $(BUILD)/cells/*.spice cells/
+
+# Supply headroom of the read stack at every corner (design review, finding "headroom").
+headroom: install
+	$(LEESA) headroom --sizes $(SIZES) --work $(BUILD)/headroom
+
+signoff: views
+	signoff run signoff/leesa.toml
+
+# The wide sizing (every width doubled) through drc and lvs: the generators follow the sizes.
+signoff-wide: install
+	$(MAKE) views SIZES=$(WIDE) BUILD=build/wide
+	signoff run signoff/leesa.toml -D variant=wide -D gds=build/wide/gds -D cells=build/wide/cells --only drc,lvs
+
+pytest: install
+	$(PY) -m pytest -q
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+test: install pytest views headroom signoff signoff-wide pending
+
+clean:
+	rm -rf build

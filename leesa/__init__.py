@@ -1,0 +1,1 @@
+"""LEESA: sizes current-mode SRAM read paths on IHP SG13G2."""

@@ -1,0 +1,57 @@
+"""The `leesa` command: one subcommand a step of the flow.
+
+    leesa views [--sizes FILE] [--build DIR]   netlists to DIR/cells, layouts to DIR/gds
+    leesa headroom [--sizes FILE] ...          the read stack's supply headroom at every corner
+
+A bad sizes file, table or kit gives a clear error and exit 1, and views then writes nothing.
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import netlist
+from .sizes import SizesError
+from .sizes import load as load_sizes
+
+VIEW_CELLS = ("leesa_colsel",)
+
+
+def views(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="leesa views", description="Netlists and layouts from the sizes file.")
+    ap.add_argument("--sizes", default="design/sizes.toml")
+    ap.add_argument("--build", default="build", help="writes BUILD/cells/*.spice and BUILD/gds/*.gds")
+    a = ap.parse_args(argv)
+    try:
+        sizes = load_sizes(a.sizes)
+    except SizesError as e:
+        print(f"leesa views: {e}", file=sys.stderr)
+        return 1
+    from .layout import colsel  # klayout is imported only once the sizes are good
+    build = Path(a.build)
+    for cell in VIEW_CELLS:
+        sp = netlist.write(cell, sizes, build / "cells", a.sizes)
+        gds = colsel.write(sizes, build / "gds")
+        print(f"leesa views: {cell}: {sp} {gds}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] in ("-h", "--help"):
+        print(__doc__)
+        return 0 if argv else 2
+    cmd, rest = argv[0], argv[1:]
+    if cmd == "views":
+        return views(rest)
+    if cmd == "headroom":
+        from . import headroom
+        return headroom.main(rest)
+    print(f"leesa: unknown command {cmd!r}; see leesa --help", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

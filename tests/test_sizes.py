@@ -1,0 +1,127 @@
+"""The sizes file: each bad input fails clearly; a size just under each minimum fails, one at it passes."""
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from leesa.sizes import SizesError, load, parse
+
+from conftest import FIXTURES, ROOT
+
+BASE = (FIXTURES / "sizes_base.toml").read_text()
+
+
+def with_group(text: str, group: str, w: float | str, l: float | str, ng: int | str = 1) -> str:
+    pat = re.compile(r"(\[" + re.escape(group) + r"\][^\n]*\nmodel = \"\w+\"\n)w = [^\n]+\nl = [^\n]+\nng = [^\n]+")
+    out, n = pat.subn(lambda m: m.group(1) + f"w = {w}\nl = {l}\nng = {ng}", text)
+    assert n == 1, group
+    return out
+
+
+def test_base_loads():
+    s = parse(BASE)
+    assert s.device("leesa_colsel", "m1").w == 8.0
+    assert s.device("leesa_csa", "input").model == "nmos"
+    assert s.bias["i_read_ua"] == 5.0
+
+
+def test_design_sizes_load():
+    load(ROOT / "design" / "sizes.toml")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(SizesError, match="no such sizes file"):
+        load(tmp_path / "nothing.toml")
+
+
+def test_garbled_toml():
+    with pytest.raises(SizesError, match="garbled TOML"):
+        parse(BASE.replace("[bias]", "[bias"))
+
+
+def test_garbled_value():
+    with pytest.raises(SizesError, match="not a finite number"):
+        parse(with_group(BASE, "leesa_colsel.m1", '"eight"', 0.5, 2))
+
+
+def test_nan_value():
+    with pytest.raises(SizesError, match="not a finite number"):
+        parse(with_group(BASE, "leesa_colsel.m1", "nan", 0.5, 2))
+
+
+def test_missing_group():
+    text = BASE.replace("[leesa_colsel.m5]", "[leesa_colsel.m6]")
+    with pytest.raises(SizesError, match=r"leesa_colsel.m5\] is missing"):
+        parse(text)
+
+
+def test_wrong_model():
+    text = BASE.replace('[leesa_csa.input]     # amplifier input: diode-connected NMOS of long L on DL and DLB (low-voltage form)\nmodel = "nmos"',
+                        '[leesa_csa.input]\nmodel = "pmos"')
+    with pytest.raises(SizesError, match="must be 'nmos'"):
+        parse(text)
+
+
+def test_bad_fingers():
+    with pytest.raises(SizesError, match="whole number of fingers"):
+        parse(with_group(BASE, "leesa_colsel.m1", 8.0, 0.5, 0))
+
+
+def test_missing_bias():
+    with pytest.raises(SizesError, match="no i_read_ua"):
+        parse(BASE.replace("i_read_ua = 5.0", ""))
+
+
+@pytest.mark.parametrize("w, ok", [(0.145, False), (0.15, True)])
+def test_w_minimum(w, ok):
+    text = with_group(BASE, "leesa_colsel.m5", w, 0.5, 1)
+    if ok:
+        parse(text)
+    else:
+        with pytest.raises(SizesError, match="under the kit's minimum 0.15"):
+            parse(text)
+
+
+@pytest.mark.parametrize("l, ok", [(0.125, False), (0.13, True)])
+def test_l_minimum(l, ok):
+    text = with_group(BASE, "leesa_colsel.m5", 1.0, l, 1)
+    if ok:
+        parse(text)
+    else:
+        with pytest.raises(SizesError, match="under the kit's minimum 0.13"):
+            parse(text)
+
+
+def test_finger_minimum():
+    # 0.28 um over two fingers is 0.14 um a finger: under the minimum
+    with pytest.raises(SizesError, match="finger width 0.14"):
+        parse(with_group(BASE, "leesa_colsel.m5", 0.28, 0.5, 2))
+
+
+def test_off_grid_width():
+    with pytest.raises(SizesError, match="off the 0.005 um grid"):
+        parse(with_group(BASE, "leesa_colsel.m1", 8.003, 0.5, 2))
+
+
+@pytest.mark.parametrize("w, ok", [(0.255, False), (0.26, True)])
+def test_fine_finger_grid(w, ok):
+    """A finger under 0.3 um must be a multiple of 10 nm, or the PCell draws no contacts."""
+    text = with_group(BASE, "leesa_colsel.m5", w, 0.5, 1)
+    if ok:
+        parse(text)
+    else:
+        with pytest.raises(SizesError, match="not a multiple of 0.01"):
+            parse(text)
+
+
+def test_views_bad_sizes_writes_nothing(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(with_group(BASE, "leesa_colsel.m5", 0.145, 0.5, 1))
+    out = tmp_path / "build"
+    p = subprocess.run([sys.executable, "-m", "leesa", "views", "--sizes", str(bad), "--build", str(out)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 1
+    assert "under the kit's minimum" in p.stderr
+    assert not out.exists()

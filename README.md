@@ -1,0 +1,57 @@
+# LEESA
+
+LEESA sizes current-mode SRAM read paths on the IHP SG13G2 kit, with the 1.2 V
+devices sg13_lv_nmos and sg13_lv_pmos. It is proved on one design: the read
+path of Wang and Liu, "A Low Power Current Sensing Scheme for CMOS SRAM"
+(1996 IEEE International Workshop on Memory Technology, Design and Testing),
+rebuilt as our own 130 nm design, laid out, and signed off after extraction.
+
+The sizes file (design/sizes.toml) is the design. The netlists and layouts are
+generated from it, so a resize never breaks LVS. The specification table is
+signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
+
+## What is built
+
+- leesa_colsel: one bitline pair's conveyor column selector (bitline loads
+  gated by CSB, conveyor M1 to M4, equalizer M5), sized by hand, laid out with
+  the SG13_dev PCells.
+- The supply headroom check of the read stack at every corner of the table
+  (`make headroom`).
+- signoff/pending lists every item that is not met or not built yet.
+
+## Tools it needs
+
+- The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2).
+- ngspice (batch mode, with the kit's PSP model as OSDI).
+- KLayout (the klayout Python module, pinned in pyproject.toml).
+- Magic and Netgen (extraction and LVS, run by signoff).
+- xschem (schematic views, from a later step).
+- The sign-off command `signoff`. Only a sign-off whose last line is
+  SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands on
+  signoff/pending; it is not a sign-off.
+- Python 3.11 or later, make, patch, rsync, git.
+
+## Commands
+
+- `make`: installs the Python dependencies into build/venv, generates the
+  netlists and layouts, copies the netlists into cells/, and signs off.
+- `make test`: what CI runs (`bash .ci/run` calls it): install, pytest, the
+  views, the headroom check, `signoff run signoff/leesa.toml`, the wide sizing
+  through drc and lvs, and the pending list.
+
+Other targets: `make views` (build/cells, build/gds), `make commit-views`,
+`make headroom`, `make signoff`, `make signoff-wide`, `make pytest`,
+`make pending`.
+
+## Layout of the repository
+
+| path | what it holds |
+|---|---|
+| design/sizes.toml | the sizes: hand-written until the sizer exists |
+| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, headroom |
+| benches/ | ngspice decks; benches/headroom/ holds the headroom check's decks |
+| cells/ | committed netlists, written by leesa/netlist.py |
+| signoff/ | leesa.toml, the locked leesa.limits.toml, pending |
+| docs/review.md | the design review's findings, each with its test and state |
+| doc/design_review.rst | the cases of the second review of the plan |
+| tests/ | pytest and its fixtures |
