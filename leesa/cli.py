@@ -30,10 +30,16 @@ def views(argv: list[str]) -> int:
         print(f"leesa views: {e}", file=sys.stderr)
         return 1
     from .layout import colsel  # klayout is imported only once the sizes are good
+    from .layout.pcells import LayoutError
     build = Path(a.build)
     for cell in VIEW_CELLS:
+        try:
+            layout = colsel.draw(sizes)
+        except (LayoutError, SizesError) as e:
+            print(f"leesa views: {cell}: {e}", file=sys.stderr)
+            return 1
         sp = netlist.write(cell, sizes, build / "cells", a.sizes)
-        gds = colsel.write(sizes, build / "gds")
+        gds = colsel.write_layout(layout, build / "gds")
         print(f"leesa views: {cell}: {sp} {gds}")
     return 0
 

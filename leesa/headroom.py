@@ -105,7 +105,8 @@ def measure_corner(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) ->
     return CornerResult(corner, drops, dc["dc_bl_blb_mv"])
 
 
-def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> list[tuple[str, float, float]]:
+def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path
+                ) -> tuple[float, list[tuple[str, float, float]]]:
     """Each device drop against the same drop in the stack's own DC solution.
 
     With no cell current the stack is balanced (A = B, so M1 is a diode). The
@@ -115,7 +116,7 @@ def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> li
     dc = measure_dc(sizes, corner, kit, work / "xcheck", 0.0)
     i_side = dc["dc_supply_ua"] / 2
     d = measure_drops(sizes, corner, kit, work / "xcheck", i_side)
-    return [("load_vsat", d.load_vsat_v, corner.vdd - dc["dc_bl_v"]),
+    return dc["dc_supply_ua"], [("load_vsat", d.load_vsat_v, corner.vdd - dc["dc_bl_v"]),
             ("m1_vsg", d.m1_vsg_v, dc["dc_bl_v"] - dc["dc_a_v"]),
             ("m3_vsd", d.m3_vsd_v, dc["dc_a_v"] - dc["dc_dl_v"]),
             ("input_vgs", d.input_vgs_v, dc["dc_dl_v"])]
@@ -168,14 +169,16 @@ def main(argv: list[str] | None = None) -> int:
         spec = load_spec(a.table)
         sizes = load_sizes(a.sizes)
         corners = [spec.corner(n) for n in a.corner] if a.corner else list(spec.corners)
-        xc = cross_check(sizes, spec.corners[0], kit, Path(a.work))
+        xcorner = spec.corner("tt")
+        supply_ua, xc = cross_check(sizes, xcorner, kit, Path(a.work))
     except (kitmod.KitError, SpecError, SizesError, ngspice.NgspiceError) as e:
         print(f"headroom: FAIL: {e}", file=sys.stderr)
         return 1
     failed = False
+    print(f"headroom.xcheck.{xcorner.name}.stack_supply_ua = {supply_ua:.1f}")
     for name, dev, stack in xc:
-        print(f"headroom.xcheck.{spec.corners[0].name}.{name}_device_mv = {1000 * dev:.1f}")
-        print(f"headroom.xcheck.{spec.corners[0].name}.{name}_stack_mv = {1000 * stack:.1f}")
+        print(f"headroom.xcheck.{xcorner.name}.{name}_device_mv = {1000 * dev:.1f}")
+        print(f"headroom.xcheck.{xcorner.name}.{name}_stack_mv = {1000 * stack:.1f}")
         if abs(dev - stack) > XCHECK_TOL_V:
             failed = True
             print(f"headroom: FAIL: {name} of the device run and of the stack differ by more than "

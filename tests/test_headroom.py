@@ -113,7 +113,8 @@ def test_margin_limit(margin_v, ok):
 def test_cross_check_device_runs_match_stack(tmp_path):
     """At tt with no cell current, each device run at the stack's side current gives the stack's drop."""
     c = load_spec(TABLE).corner("tt")
-    rows = headroom.cross_check(load(ROOT / "design" / "sizes.toml"), c, kit.load_kit(), tmp_path)
+    supply_ua, rows = headroom.cross_check(load(ROOT / "design" / "sizes.toml"), c, kit.load_kit(), tmp_path)
+    assert supply_ua > 0
     for name, dev, stack in rows:
         print(f"{name}: device {1000 * dev:.1f} mV, stack {1000 * stack:.1f} mV")
         assert abs(dev - stack) < headroom.XCHECK_TOL_V, name

@@ -1,0 +1,173 @@
+"""Shared helpers of the layout generators: the kit's SG13_dev PCells, layers,
+rectangles, vias, well ties and port labels.
+
+Every length that a helper takes is in nm, as an integer; the layouts use a
+database unit of 1 nm.
+"""
+
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from ..sizes import Device
+
+
+class LayoutError(RuntimeError):
+    """A sizing that the generator cannot draw, or a PCell that drew something unexpected."""
+
+
+DBU_UM = 0.001
+TECH = "sg13g2"
+LIB = "SG13_dev"
+
+# GDS layer and datatype of each layer that the generators draw.
+# Purpose 0 is drawing, 2 is pin, 25 is text.
+LAYERS: dict[str, tuple[int, int]] = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+}
+
+# Kit rules (nm) that the helpers draw to.
+CONT = 160          # Cnt.a: contact size
+VIA = 190           # V1.a, Vn.a: via size
+M1_ENC = 10         # V1.c: Metal1 enclosure of Via1
+M1_END = 50         # M1.c1, V1.c1: Metal1 endcap enclosure of Cont and Via1
+MN_ENC = 5          # M2.c, Vn.c: Metal2 and Metal3 enclosure of a via
+MN_END = 50         # M2.c1, Vn.c1: their endcap enclosure
+POLY_ENC = 70       # Cnt.d: GatPoly enclosure of Cont
+CNT_PITCH = 340     # Cnt.a + Cnt.b
+CNT_ENC = 70        # Cnt.c: Activ enclosure of Cont
+TIE_H = 300         # well tie Activ height: one Cont with CNT_ENC on both sides
+TIE_NW = 240        # NW.e: NWell enclosure of an n-well tie
+
+_loaded = False
+
+
+def load_library() -> None:
+    """Import the kit's PCell library SG13_dev into KLayout, once."""
+    global _loaded
+    if _loaded:
+        return
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set; the SG13_dev PCells live under $PDK_ROOT/ihp-sg13g2")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    for p in (path, path / "pycell4klayout-api" / "source" / "python"):
+        if str(p) not in sys.path:
+            sys.path.append(str(p))
+    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    if db.Library.library_by_name(LIB) is None:
+        raise LayoutError(f"the kit's PCell library {LIB} did not load from {path}")
+    _loaded = True
+
+
+def new_layout() -> db.Layout:
+    load_library()
+    ly = db.Layout()
+    ly.dbu = DBU_UM
+    ly.technology_name = TECH
+    return ly
+
+
+def layer(ly: db.Layout, name: str) -> int:
+    return ly.layer(*LAYERS[name])
+
+
+def mos_cell(ly: db.Layout, d: Device) -> db.Cell:
+    """The SG13_dev nmos or pmos PCell variant for the device, parameters as strings."""
+    params = {"w": f"{d.w:.4f}".rstrip("0").rstrip(".") + "u",
+              "l": f"{d.l:.4f}".rstrip("0").rstrip(".") + "u",
+              "ng": str(d.ng)}
+    cell = ly.create_cell(d.model, LIB, params)
+    if cell is None:
+        raise LayoutError(f"the PCell {LIB}.{d.model} gave no cell for {params}")
+    return cell
+
+
+def shapes_of(ly: db.Layout, cell: db.Cell, name: str) -> list[db.Box]:
+    """The distinct boxes that CELL holds on layer NAME, sorted by x then y."""
+    region = db.Region(cell.begin_shapes_rec(layer(ly, name)))
+    boxes = {(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region.each())}
+    return [db.Box(*b) for b in sorted(boxes)]
+
+
+def rect(ly: db.Layout, cell: db.Cell, name: str, x0: int, y0: int, x1: int, y1: int) -> db.Box:
+    box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    cell.shapes(layer(ly, name)).insert(box)
+    return box
+
+
+def via1(ly: db.Layout, cell: db.Cell, x: int, y: int, m1_horizontal: bool = True,
+         m2_horizontal: bool = True) -> None:
+    """A Via1 centred on (x, y), with its Metal1 and Metal2 enclosures.
+
+    Each metal gets the 0.05 um endcap along its direction and the plain
+    enclosure across it.
+    """
+    h = VIA // 2
+    rect(ly, cell, "Via1", x - h, y - h, x + h, y + h)
+    ex, ey = (M1_END, M1_ENC) if m1_horizontal else (M1_ENC, M1_END)
+    rect(ly, cell, "Metal1", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+    ex, ey = (MN_END, MN_ENC) if m2_horizontal else (MN_ENC, MN_END)
+    rect(ly, cell, "Metal2", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+
+
+def via2(ly: db.Layout, cell: db.Cell, x: int, y: int, m2_horizontal: bool = True,
+         m3_horizontal: bool = False) -> None:
+    """A Via2 centred on (x, y), with its Metal2 and Metal3 enclosures."""
+    h = VIA // 2
+    rect(ly, cell, "Via2", x - h, y - h, x + h, y + h)
+    ex, ey = (MN_END, MN_ENC) if m2_horizontal else (MN_ENC, MN_END)
+    rect(ly, cell, "Metal2", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+    ex, ey = (MN_END, MN_ENC) if m3_horizontal else (MN_ENC, MN_END)
+    rect(ly, cell, "Metal3", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+
+
+def poly_contact(ly: db.Layout, cell: db.Cell, x: int, y: int) -> None:
+    """A Cont centred on (x, y) with its GatPoly head (Cnt.d) and nothing on Metal1."""
+    h = CONT // 2
+    rect(ly, cell, "Cont", x - h, y - h, x + h, y + h)
+    rect(ly, cell, "GatPoly", x - h - POLY_ENC, y - h - POLY_ENC, x + h + POLY_ENC, y + h + POLY_ENC)
+
+
+def label(ly: db.Layout, cell: db.Cell, metal: str, text: str, box: db.Box) -> None:
+    """A port: its name as text on METAL's text purpose at the centre of BOX,
+    and BOX on METAL's pin purpose. BOX lies on drawn metal of the port's net."""
+    cell.shapes(layer(ly, f"{metal}.pin")).insert(box)
+    cell.shapes(layer(ly, f"{metal}.text")).insert(db.Text(text, db.Trans(box.center())))
+
+
+def well_tie(ly: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
+    """An n-well tie drawn as plain shapes: Activ outside pSD from x0 to x1
+    and TIE_H high from y0, a row of Cont, and Metal1 over them with the
+    M1.c1 endcap at both ends. The caller's NWell must enclose the Activ by
+    TIE_NW and its pSD keep 0.03 um away (pSD.d1). Returns the Metal1."""
+    rect(ly, cell, "Activ", x0, y0, x1, y0 + TIE_H)
+    n = (x1 - x0 - 2 * CNT_ENC - CONT) // CNT_PITCH + 1
+    if n < 1:
+        raise LayoutError(f"a well tie {x1 - x0} nm long holds no contact")
+    start = (x0 + x1) // 2 - ((n - 1) * CNT_PITCH + CONT) // 2
+    cy = y0 + TIE_H // 2
+    for i in range(n):
+        cx = start + i * CNT_PITCH
+        rect(ly, cell, "Cont", cx, cy - CONT // 2, cx + CONT, cy + CONT // 2)
+    return rect(ly, cell, "Metal1", start - M1_END, cy - CONT // 2,
+                start + (n - 1) * CNT_PITCH + CONT + M1_END, cy + CONT // 2)
