@@ -115,30 +115,32 @@ def rect(ly: db.Layout, cell: db.Cell, name: str, x0: int, y0: int, x1: int, y1:
     return box
 
 
-def via1(ly: db.Layout, cell: db.Cell, x: int, y: int, m1_horizontal: bool = True,
-         m2_horizontal: bool = True) -> None:
-    """A Via1 centred on (x, y), with its Metal1 and Metal2 enclosures.
+def _via(ly: db.Layout, cell: db.Cell, x: int, y: int, cut: str,
+         lower: tuple[str, int, int, bool], upper: tuple[str, int, int, bool]) -> None:
+    """A via CUT centred on (x, y) with its two metal enclosures.
 
-    Each metal gets the 0.05 um endcap along its direction and the plain
-    enclosure across it.
+    Each metal is (layer, endcap, enclosure, horizontal): the endcap lies along
+    the metal's direction and the plain enclosure across it.
     """
     h = VIA // 2
-    rect(ly, cell, "Via1", x - h, y - h, x + h, y + h)
-    ex, ey = (M1_END, M1_ENC) if m1_horizontal else (M1_ENC, M1_END)
-    rect(ly, cell, "Metal1", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
-    ex, ey = (MN_END, MN_ENC) if m2_horizontal else (MN_ENC, MN_END)
-    rect(ly, cell, "Metal2", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+    rect(ly, cell, cut, x - h, y - h, x + h, y + h)
+    for layer, end, enc, horizontal in (lower, upper):
+        ex, ey = (end, enc) if horizontal else (enc, end)
+        rect(ly, cell, layer, x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+
+
+def via1(ly: db.Layout, cell: db.Cell, x: int, y: int, m1_horizontal: bool = True,
+         m2_horizontal: bool = True) -> None:
+    """A Via1 centred on (x, y), with its Metal1 and Metal2 enclosures."""
+    _via(ly, cell, x, y, "Via1", ("Metal1", M1_END, M1_ENC, m1_horizontal),
+         ("Metal2", MN_END, MN_ENC, m2_horizontal))
 
 
 def via2(ly: db.Layout, cell: db.Cell, x: int, y: int, m2_horizontal: bool = True,
          m3_horizontal: bool = False) -> None:
     """A Via2 centred on (x, y), with its Metal2 and Metal3 enclosures."""
-    h = VIA // 2
-    rect(ly, cell, "Via2", x - h, y - h, x + h, y + h)
-    ex, ey = (MN_END, MN_ENC) if m2_horizontal else (MN_ENC, MN_END)
-    rect(ly, cell, "Metal2", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
-    ex, ey = (MN_END, MN_ENC) if m3_horizontal else (MN_ENC, MN_END)
-    rect(ly, cell, "Metal3", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+    _via(ly, cell, x, y, "Via2", ("Metal2", MN_END, MN_ENC, m2_horizontal),
+         ("Metal3", MN_END, MN_ENC, m3_horizontal))
 
 
 def poly_contact(ly: db.Layout, cell: db.Cell, x: int, y: int) -> None:
