@@ -1,6 +1,7 @@
 # LEESA: the flow's table of contents.
 #   make        install, generate the views, copy them into cells/, sign off
-#   make test   what CI runs: install, pytest, views, headroom, sign-off, the wide sizing, the pending list
+#   make test   what CI runs: install, pytest, views, headroom, the first decision, sign-off,
+#               the wide sizing, the pending list
 
 SIZES ?= design/sizes.toml
 BUILD ?= build
@@ -9,7 +10,7 @@ PY    := PYTHONPATH=. $(VENV)/bin/python
 LEESA := $(PY) -m leesa
 WIDE  := tests/fixtures/sizes_wide.toml
 
-.PHONY: all install views commit-views headroom signoff signoff-wide pytest pending test clean
+.PHONY: all install views commit-views headroom decision signoff signoff-wide pytest pending test clean
 
 all: install views commit-views signoff
 
@@ -35,6 +36,10 @@ commit-views: views
 headroom: install
 	$(LEESA) headroom --sizes $(SIZES) --work $(BUILD)/headroom
 
+# The first decision of leesa_colsel and leesa_csa at tt, schematic level: a sanity run, not a row.
+decision: install
+	$(LEESA) decision --sizes $(SIZES) --work $(BUILD)/decision
+
 signoff: views
 	signoff run signoff/leesa.toml
 
@@ -50,7 +55,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: install pytest views headroom signoff signoff-wide pending
+test: install pytest views headroom decision signoff signoff-wide pending
 
 clean:
 	rm -rf build

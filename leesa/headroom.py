@@ -14,9 +14,14 @@ its own ngspice run:
 - V_GS of the NMOS input diode.
 
 margin = VDD - (V_sat + V_SG + V_SD + V_GS) must be at least MARGIN_MIN_V at
-every corner of the table. A DC run of leesa_colsel with its loads, the two
-input devices and the cell current [bias] i_cell_ua drawn from BL prints
-BL - BLB, the conveyor's virtual short, at each corner.
+every corner of the table.
+
+A DC run of leesa_colsel driving leesa_csa in the equalization state (CLOCK
+high) with the cell current [bias] i_cell_ua drawn from BL prints BL - BLB,
+the conveyor's virtual short, and the equalized level of C and D. The
+detector reads C and D with PMOS series devices ([leesa_scdc.series]), which
+conduct while their gate lies below VDD - V_SG(1 uA). The level margin,
+VDD - V_SG(1 uA) - max(V(C), V(D)), must also be at least MARGIN_MIN_V.
 """
 
 from __future__ import annotations
@@ -35,7 +40,9 @@ from .spec import Corner, SpecError, load_spec
 MARGIN_MIN_V = 0.100       # architecture, section 3: 100 mV to spare at every corner
 XCHECK_TOL_V = 0.005       # device-by-device drops against the stack's own DC solution
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "headroom"
-DC_NODES = ("dc_bl_v", "dc_blb_v", "dc_a_v", "dc_b_v", "dc_dl_v", "dc_dlb_v", "dc_bl_blb_mv", "dc_supply_ua")
+READER_I_UA = 1.0          # the detector's series device is taken at 1 uA
+DC_NODES = ("dc_bl_v", "dc_blb_v", "dc_a_v", "dc_b_v", "dc_dl_v", "dc_dlb_v", "dc_c_v", "dc_d_v",
+            "dc_bl_blb_mv", "dc_colsel_ua", "dc_csa_ua")
 
 
 @dataclass(frozen=True)
@@ -55,14 +62,22 @@ class CornerResult:
     corner: Corner
     drops: Drops
     bl_blb_mv: float
+    ceq_v: float          # the higher of V(C) and V(D) in the equalization state
+    reader_vsg_v: float   # V_SG of the detector's series PMOS at 1 uA
 
     @property
     def margin_v(self) -> float:
+        """Supply headroom of the read stack."""
         return self.corner.vdd - self.drops.stack_v
 
     @property
+    def level_margin_v(self) -> float:
+        """How far the equalized level of C and D lies inside the readers' conducting range."""
+        return self.corner.vdd - self.reader_vsg_v - self.ceq_v
+
+    @property
     def ok(self) -> bool:
-        return self.margin_v >= MARGIN_MIN_V
+        return self.margin_v >= MARGIN_MIN_V and self.level_margin_v >= MARGIN_MIN_V
 
 
 def _dev(d: Device) -> dict[str, str | int]:
@@ -89,20 +104,27 @@ def measure_drops(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path, i_u
 
 
 def measure_dc(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path, icell_ua: float) -> dict[str, float]:
-    """Node voltages of leesa_colsel with its loads and the input devices, ICELL_UA drawn from BL."""
-    inp = sizes.device("leesa_csa", "input")
+    """Node voltages of leesa_colsel driving leesa_csa (CLOCK high), ICELL_UA drawn from BL."""
+    cells = netlist.subckt("leesa_colsel", sizes) + netlist.subckt("leesa_csa", sizes)
     return ngspice.run_deck(
-        DECKS / "colsel_dc.sp", work / corner.name / f"colsel_dc_{icell_ua:g}ua", kit,
-        corner.process, corner.temp,
-        {"vdd": corner.vdd, "icell": f"{icell_ua}u",
-         "w_in": f"{inp.w}u", "l_in": f"{inp.l}u", "ng_in": inp.ng},
-        DC_NODES, extra={"colsel.inc": netlist.subckt("leesa_colsel", sizes)})
+        DECKS / "read_dc.sp", work / corner.name / f"read_dc_{icell_ua:g}ua", kit,
+        corner.process, corner.temp, {"vdd": corner.vdd, "icell": f"{icell_ua}u"},
+        DC_NODES, extra={"cells.inc": cells})
+
+
+def measure_reader(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> float:
+    """V_SG of the detector's series PMOS at READER_I_UA."""
+    d = sizes.device("leesa_scdc", "series")
+    return ngspice.run_deck(
+        DECKS / "reader_vsg.sp", work / corner.name / "reader_vsg", kit, corner.process, corner.temp,
+        {"vdd": corner.vdd, "iread": f"{READER_I_UA}u", **_dev(d)}, ["reader_vsg_v"])["reader_vsg_v"]
 
 
 def measure_corner(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> CornerResult:
     drops = measure_drops(sizes, corner, kit, work, sizes.bias["i_read_ua"])
     dc = measure_dc(sizes, corner, kit, work, sizes.bias["i_cell_ua"])
-    return CornerResult(corner, drops, dc["dc_bl_blb_mv"])
+    vsg = measure_reader(sizes, corner, kit, work)
+    return CornerResult(corner, drops, dc["dc_bl_blb_mv"], max(dc["dc_c_v"], dc["dc_d_v"]), vsg)
 
 
 def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path
@@ -110,13 +132,14 @@ def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path
     """Each device drop against the same drop in the stack's own DC solution.
 
     With no cell current the stack is balanced (A = B, so M1 is a diode). The
-    side current is half the supply current; at that current each device run
-    must give the drop that the stack shows across that device.
+    side current is half of leesa_colsel's supply current; at that current each
+    device run must give the drop that the stack shows across that device.
+    Returns leesa_colsel's supply current in uA and the rows (name, device run, stack).
     """
     dc = measure_dc(sizes, corner, kit, work / "xcheck", 0.0)
-    i_side = dc["dc_supply_ua"] / 2
+    i_side = dc["dc_colsel_ua"] / 2
     d = measure_drops(sizes, corner, kit, work / "xcheck", i_side)
-    return dc["dc_supply_ua"], [("load_vsat", d.load_vsat_v, corner.vdd - dc["dc_bl_v"]),
+    return dc["dc_colsel_ua"], [("load_vsat", d.load_vsat_v, corner.vdd - dc["dc_bl_v"]),
             ("m1_vsg", d.m1_vsg_v, dc["dc_bl_v"] - dc["dc_a_v"]),
             ("m3_vsd", d.m3_vsd_v, dc["dc_a_v"] - dc["dc_dl_v"]),
             ("input_vgs", d.input_vgs_v, dc["dc_dl_v"])]
@@ -133,11 +156,11 @@ def check(sizes: Sizes, corners: list[Corner], kit: kitmod.Kit, work: Path
     return ngspice.pool_map(one, corners)
 
 
-def worst(results: list[CornerResult]) -> CornerResult:
-    """The corner with the least margin."""
+def worst(results: list[CornerResult], margin=lambda r: r.margin_v) -> CornerResult:
+    """The corner with the least MARGIN (default: the stack's headroom)."""
     if not results:
         raise ValueError("no corner results")
-    return min(results, key=lambda r: r.margin_v)
+    return min(results, key=margin)
 
 
 def report(results: list[CornerResult]) -> str:
@@ -149,10 +172,16 @@ def report(results: list[CornerResult]) -> str:
                   f"headroom.{c}.m3_vsd_mv = {1000 * d.m3_vsd_v:.1f}",
                   f"headroom.{c}.input_vgs_mv = {1000 * d.input_vgs_v:.1f}",
                   f"headroom.{c}.margin_mv = {1000 * r.margin_v:.1f}",
-                  f"headroom.{c}.bl_blb_mv = {r.bl_blb_mv:.2f}"]
+                  f"headroom.{c}.bl_blb_mv = {r.bl_blb_mv:.2f}",
+                  f"headroom.{c}.ceq_mv = {1000 * r.ceq_v:.1f}",
+                  f"headroom.{c}.reader_vsg_mv = {1000 * r.reader_vsg_v:.1f}",
+                  f"headroom.{c}.level_margin_mv = {1000 * r.level_margin_v:.1f}"]
     w = worst(results)
     lines.append(f"headroom.worst_margin_mv = {1000 * w.margin_v:.1f}")
-    lines.append(f"headroom: least margin at {w.corner.name}")
+    lines.append(f"headroom: least stack margin at {w.corner.name}")
+    w = worst(results, lambda r: r.level_margin_v)
+    lines.append(f"headroom.worst_level_margin_mv = {1000 * w.level_margin_v:.1f}")
+    lines.append(f"headroom: least level margin at {w.corner.name}")
     return "\n".join(lines)
 
 
@@ -175,7 +204,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"headroom: FAIL: {e}", file=sys.stderr)
         return 1
     failed = False
-    print(f"headroom.xcheck.{xcorner.name}.stack_supply_ua = {supply_ua:.1f}")
+    print(f"headroom.xcheck.{xcorner.name}.colsel_supply_ua = {supply_ua:.1f}")
     for name, dev, stack in xc:
         print(f"headroom.xcheck.{xcorner.name}.{name}_device_mv = {1000 * dev:.1f}")
         print(f"headroom.xcheck.{xcorner.name}.{name}_stack_mv = {1000 * stack:.1f}")
@@ -192,12 +221,20 @@ def main(argv: list[str] | None = None) -> int:
     if good:
         print(report(good))
     for r in good:
-        if not r.ok:
+        if r.margin_v < MARGIN_MIN_V:
             failed = True
             print(f"headroom: FAIL at {r.corner.name}: margin {1000 * r.margin_v:.1f} mV "
                   f"< {1000 * MARGIN_MIN_V:.0f} mV", file=sys.stderr)
+        if r.level_margin_v < MARGIN_MIN_V:
+            failed = True
+            print(f"headroom: FAIL at {r.corner.name}: level margin {1000 * r.level_margin_v:.1f} mV "
+                  f"< {1000 * MARGIN_MIN_V:.0f} mV", file=sys.stderr)
+    runs = sorted(Path(a.work).glob("**/cpu_s"))
+    cpu = sum(float(f.read_text()) for f in runs)
+    print(f"headroom.cpu_s = {cpu:.2f}")
+    print(f"headroom: {len(runs)} ngspice runs, one thread each")
     if not failed:
-        print(f"headroom: PASS: margin >= {1000 * MARGIN_MIN_V:.0f} mV at all {len(good)} corners")
+        print(f"headroom: PASS: both margins >= {1000 * MARGIN_MIN_V:.0f} mV at all {len(good)} corners")
     return 1 if failed else 0
 
 

@@ -41,7 +41,27 @@ COLSEL_DEVICES = (
     Inst("M5", "m5", "A", "EQ", "B", "VDD"),          # equalizer across A and B
 )
 
-CELLS = {"leesa_colsel": (COLSEL_PORTS, COLSEL_DEVICES)}
+# leesa_csa: the split-load current sense amplifier in its low-voltage form (architecture,
+# section 3). NMOS diodes of long L end the data lines; NMOS mirrors sink copies of their
+# currents from the latch nodes C and D, so the loads hang from VDD and the cross-coupled
+# pair is NMOS. leesa/layout/csa.py gives the reason for that direction.
+CSA_PORTS = ("DL", "DLB", "C", "D", "CLOCK", "VDD", "VSS")
+CSA_DEVICES = (
+    Inst("MIL", "input", "DL", "DL", "VSS", "VSS"),     # input diode on DL
+    Inst("MIR", "input", "DLB", "DLB", "VSS", "VSS"),   # input diode on DLB
+    Inst("MML", "mirror", "C", "DL", "VSS", "VSS"),     # DL's current, sunk from C
+    Inst("MMR", "mirror", "D", "DLB", "VSS", "VSS"),    # DLB's current, sunk from D
+    Inst("MXL", "cross", "C", "D", "VSS", "VSS"),       # cross-coupled pair
+    Inst("MXR", "cross", "D", "C", "VSS", "VSS"),
+    Inst("M7", "small", "C", "VSS", "VDD", "VDD"),      # small load on C, always on
+    Inst("M8", "small", "D", "VSS", "VDD", "VDD"),      # small load on D, always on
+    Inst("M6", "large", "C", "CLOCK", "VDD", "VDD"),    # large load on C, on while CLOCK is low
+    Inst("M9", "large", "D", "CLOCK", "VDD", "VDD"),    # large load on D, on while CLOCK is low
+    Inst("MEQ", "eq", "C", "CLOCK", "D", "VSS"),        # equalizer, on while CLOCK is high
+)
+
+CELLS = {"leesa_colsel": (COLSEL_PORTS, COLSEL_DEVICES),
+         "leesa_csa": (CSA_PORTS, CSA_DEVICES)}
 
 
 def subckt(cell: str, sizes: Sizes, sizes_name: str = "design/sizes.toml") -> str:

@@ -14,6 +14,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import Callable, Iterable, TypeVar
@@ -74,19 +75,33 @@ def run_deck(deck: Path, folder: Path, kit: Kit, process: str, temp: float,
     shutil.copy(deck, folder / deck.name)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     where = f"{deck.name} in {folder}"
-    try:
-        p = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True,
-                           text=True, timeout=HANG_GUARD_S)
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"{where}: no end after {HANG_GUARD_S} s") from None
-    log = p.stdout + "\n" + p.stderr
-    (folder / "run.log").write_text(log)
+    with open(folder / "stdout.txt", "w") as out, open(folder / "stderr.txt", "w") as err:
+        p = subprocess.Popen([exe, "-b", deck.name], cwd=folder, env=env, stdout=out, stderr=err)
+        hung = threading.Event()
+        guard = threading.Timer(HANG_GUARD_S, lambda: (hung.set(), p.kill()))
+        guard.start()
+        try:
+            _, status, usage = os.wait4(p.pid, 0)
+        finally:
+            guard.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)
+    if hung.is_set():
+        raise NgspiceError(f"{where}: no end after {HANG_GUARD_S} s")
+    cpu_s = usage.ru_utime + usage.ru_stime
+    stdout = (folder / "stdout.txt").read_text()
+    log = stdout + "\n" + (folder / "stderr.txt").read_text()
+    (folder / "cpu_s").write_text(f"{cpu_s:.3f}\n")
     if p.returncode != 0:
-        raise NgspiceError(f"{where}: ngspice exited {p.returncode}; see {folder / 'run.log'}")
+        raise NgspiceError(f"{where}: ngspice exited {p.returncode}; see {folder}/stderr.txt")
     bad = [ln for ln in log.splitlines() if _ERROR.search(ln) and "warning" not in ln.lower()]
     if bad:
         raise NgspiceError(f"{where}: {bad[0].strip()}")
-    return parse_values(p.stdout, expect, where)
+    values = parse_values(stdout, expect, where)
+    values[CPU_KEY] = cpu_s
+    return values
+
+
+CPU_KEY = "_cpu_s"   # the run's CPU time in seconds, beside the figures that run_deck returns
 
 
 T = TypeVar("T")

@@ -20,7 +20,10 @@ SIZES = Path("design/sizes.toml")
 # The device groups each cell needs, with the model each must be.
 CELLS: dict[str, dict[str, str]] = {
     "leesa_colsel": {"load": "pmos", "m1": "pmos", "m3": "pmos", "m5": "pmos"},
-    "leesa_csa": {"input": "nmos"},
+    "leesa_csa": {"input": "nmos", "mirror": "nmos", "cross": "nmos", "small": "pmos",
+                  "large": "pmos", "eq": "nmos"},
+    # The detector is built in step 4; the headroom check needs its series device now.
+    "leesa_scdc": {"series": "pmos"},
 }
 # Bias figures the checks need, in the [bias] table.
 BIAS_KEYS = ("i_read_ua", "i_cell_ua")

@@ -26,6 +26,7 @@ def test_hand_sizes_pass_all_corners(tmp_path, capsys):
     for c in load_spec(TABLE).corners:
         assert f"headroom.{c.name}.margin_mv = " in out
         assert f"headroom.{c.name}.bl_blb_mv = " in out
+        assert f"headroom.{c.name}.level_margin_mv = " in out
     assert "PASS" in out
 
 
@@ -92,22 +93,42 @@ def test_failed_measure_fails(tmp_path, monkeypatch, capsys):
     assert "FAIL" in capsys.readouterr().err
 
 
-def _result(name: str, margin_v: float) -> CornerResult:
+def _result(name: str, margin_v: float, level_margin_v: float = 0.5) -> CornerResult:
+    """A corner at 1.2 V whose stack and level margins are as given (reader V_SG 0.5 V)."""
     c = Corner(name, "tt", 1.2, 25)
-    return CornerResult(c, Drops(0.0, 0.0, 0.0, 1.2 - margin_v), 0.0)
+    return CornerResult(c, Drops(0.0, 0.0, 0.0, 1.2 - margin_v), 0.0, 1.2 - 0.5 - level_margin_v, 0.5)
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_picks_least_margin_in_both_orders(order):
-    a, b = _result("a", 0.30), _result("b", 0.12)
+    a, b = _result("a", 0.30, 0.15), _result("b", 0.12, 0.40)
     results = [a, b] if order == 0 else [b, a]
     assert headroom.worst(results).corner.name == "b"
-    assert "headroom.worst_margin_mv = 120.0" in headroom.report(results)
+    assert headroom.worst(results, lambda r: r.level_margin_v).corner.name == "a"
+    text = headroom.report(results)
+    assert "headroom.worst_margin_mv = 120.0" in text
+    assert "headroom.worst_level_margin_mv = 150.0" in text
 
 
 @pytest.mark.parametrize("margin_v, ok", [(0.0999, False), (0.100, True)])
 def test_margin_limit(margin_v, ok):
     assert _result("x", margin_v).ok is ok
+
+
+@pytest.mark.parametrize("level_v, ok", [(0.0999, False), (0.1001, True)])
+def test_level_margin_limit(level_v, ok):
+    assert _result("x", 0.3, level_v).ok is ok
+
+
+def test_level_short_fails(tmp_path, capsys):
+    """Small loads of 0.555/2.01 um lift C and D: the level margin at ss_cold falls to about 93 mV."""
+    assert run(tmp_path, FIXTURES / "sizes_level_short10.toml") == 1
+    assert "FAIL at ss_cold: level margin 9" in capsys.readouterr().err
+
+
+def test_level_over_passes(tmp_path, capsys):
+    assert run(tmp_path, FIXTURES / "sizes_level_over10.toml") == 0
+    assert "headroom.worst_level_margin_mv = 10" in capsys.readouterr().out
 
 
 def test_cross_check_device_runs_match_stack(tmp_path):
@@ -127,3 +148,12 @@ def test_parse_values_rejects_duplicates_and_garble():
     with pytest.raises(ngspice.NgspiceError, match="printed 0 times"):
         ngspice.parse_values("a = nan\n", ["a"])
     assert ngspice.parse_values("x = 1\na = -2.5e-3\n", ["a"]) == {"a": -2.5e-3}
+
+
+def test_hung_run_fails(tmp_path, monkeypatch):
+    """A run that does not end is killed by the guard and fails."""
+    deck = tmp_path / "hang.sp"
+    deck.write_text("* a deck that loops\n.control\nlet i = 0\nwhile i < 1e15\nlet i = i + 1\nend\n.endc\n.end\n")
+    monkeypatch.setattr(ngspice, "HANG_GUARD_S", 1)
+    with pytest.raises(ngspice.NgspiceError, match="no end after 1 s"):
+        ngspice.run_deck(deck, tmp_path / "run", kit.load_kit(), "tt", 25, {}, ["x"])

@@ -2,6 +2,8 @@
 
 import re
 
+import pytest
+
 from leesa import netlist
 from leesa.sizes import load
 
@@ -19,17 +21,27 @@ def devices(text: str) -> dict[str, tuple]:
     return out
 
 
-def test_colsel_devices_follow_sizes():
+@pytest.mark.parametrize("cell, count", [("leesa_colsel", 7), ("leesa_csa", 11)])
+def test_devices_follow_sizes(cell, count):
     s = load(FIXTURES / "sizes_base.toml")
-    text = netlist.subckt("leesa_colsel", s)
+    text = netlist.subckt(cell, s)
     devs = devices(text)
-    assert len(devs) == 7 == sum(1 for ln in text.splitlines() if ln.startswith("X"))
-    for inst in netlist.COLSEL_DEVICES:
-        d = s.device("leesa_colsel", inst.group)
+    assert len(devs) == count == sum(1 for ln in text.splitlines() if ln.startswith("X"))
+    for inst in netlist.CELLS[cell][1]:
+        d = s.device(cell, inst.group)
         pins, model, w, l, ng = devs[inst.name]
         assert pins == (inst.d, inst.g, inst.s, inst.b)
-        assert model == "sg13_lv_pmos"
+        assert model == d.kit_model
         assert (w, l, ng) == (d.w, d.l, d.ng)
+
+
+def test_csa_mirror_direction():
+    """NMOS diodes on the data lines, NMOS mirrors sinking from C and D, loads from VDD."""
+    devs = devices(netlist.subckt("leesa_csa", load(FIXTURES / "sizes_base.toml")))
+    assert devs["MML"][0] == ("C", "DL", "VSS", "VSS")
+    assert devs["MMR"][0] == ("D", "DLB", "VSS", "VSS")
+    for name in ("M6", "M7", "M8", "M9"):
+        assert devs[name][0][2] == "VDD" and devs[name][1] == "sg13_lv_pmos"
 
 
 def test_colsel_ports_include_inner_nodes():
@@ -48,9 +60,10 @@ def test_switch_wells_tied_to_sources():
     assert re.search(r"^xm3 d 0 s s sg13_lv_pmos", deck, re.M)
 
 
-def test_wide_fixture_doubles_widths():
-    base = devices(netlist.subckt("leesa_colsel", load(FIXTURES / "sizes_base.toml")))
-    wide = devices(netlist.subckt("leesa_colsel", load(FIXTURES / "sizes_wide.toml")))
+@pytest.mark.parametrize("cell", ["leesa_colsel", "leesa_csa"])
+def test_wide_fixture_doubles_widths(cell):
+    base = devices(netlist.subckt(cell, load(FIXTURES / "sizes_base.toml")))
+    wide = devices(netlist.subckt(cell, load(FIXTURES / "sizes_wide.toml")))
     assert base.keys() == wide.keys()
     for name in base:
         assert wide[name][2] == 2 * base[name][2]

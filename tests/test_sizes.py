@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from leesa.sizes import SizesError, load, parse
+from leesa.sizes import CELLS, SizesError, load, parse
 
 from conftest import FIXTURES, ROOT
 
@@ -22,6 +22,7 @@ def with_group(text: str, group: str, w: float | str, l: float | str, ng: int | 
 
 def test_base_loads():
     s = parse(BASE)
+    assert {c: set(g) for c, g in s.cells.items()} == {c: set(g) for c, g in CELLS.items()}
     assert s.device("leesa_colsel", "m1").w == 8.0
     assert s.device("leesa_csa", "input").model == "nmos"
     assert s.bias["i_read_ua"] == 5.0
@@ -74,9 +75,13 @@ def test_missing_bias():
         parse(BASE.replace("i_read_ua = 5.0", ""))
 
 
+GROUPS = [f"{cell}.{group}" for cell, groups in CELLS.items() for group in groups]
+
+
+@pytest.mark.parametrize("group", GROUPS)
 @pytest.mark.parametrize("w, ok", [(0.145, False), (0.15, True)])
-def test_w_minimum(w, ok):
-    text = with_group(BASE, "leesa_colsel.m5", w, 0.5, 1)
+def test_w_minimum(group, w, ok):
+    text = with_group(BASE, group, w, 0.5, 1)
     if ok:
         parse(text)
     else:
@@ -84,9 +89,10 @@ def test_w_minimum(w, ok):
             parse(text)
 
 
+@pytest.mark.parametrize("group", GROUPS)
 @pytest.mark.parametrize("l, ok", [(0.125, False), (0.13, True)])
-def test_l_minimum(l, ok):
-    text = with_group(BASE, "leesa_colsel.m5", 1.0, l, 1)
+def test_l_minimum(group, l, ok):
+    text = with_group(BASE, group, 1.0, l, 1)
     if ok:
         parse(text)
     else:
