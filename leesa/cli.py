@@ -17,7 +17,7 @@ from . import netlist
 from .sizes import SizesError
 from .sizes import load as load_sizes
 
-VIEW_CELLS = ("leesa_colsel",)
+VIEW_CELLS = ("leesa_colsel", "leesa_csa")
 
 
 def views(argv: list[str]) -> int:
@@ -30,17 +30,20 @@ def views(argv: list[str]) -> int:
     except SizesError as e:
         print(f"leesa views: {e}", file=sys.stderr)
         return 1
-    from .layout import colsel  # klayout is imported only once the sizes are good
+    from .layout import colsel, csa  # klayout is imported only once the sizes are good
     from .layout.pcells import LayoutError
-    build = Path(a.build)
+    generators = {"leesa_colsel": colsel, "leesa_csa": csa}
+    layouts = {}
     for cell in VIEW_CELLS:
         try:
-            layout = colsel.draw(sizes)
+            layouts[cell] = generators[cell].draw(sizes)
         except (LayoutError, SizesError) as e:
             print(f"leesa views: {cell}: {e}", file=sys.stderr)
             return 1
+    build = Path(a.build)
+    for cell in VIEW_CELLS:
         sp = netlist.write(cell, sizes, build / "cells", a.sizes)
-        gds = colsel.write_layout(layout, build / "gds")
+        gds = generators[cell].write_layout(layouts[cell], build / "gds")
         print(f"leesa views: {cell}: {sp} {gds}")
     return 0
 

@@ -6,7 +6,7 @@ from collections import Counter
 import pytest
 
 from leesa import netlist
-from leesa.layout import colsel
+from leesa.layout import colsel, csa
 from leesa.sizes import load
 
 from conftest import FIXTURES
@@ -18,34 +18,40 @@ def pcell_sizes(ly) -> Counter:
     out = Counter()
     for inst in ly.top_cell().each_inst():
         p = inst.cell.pcell_parameters_by_name()
-        out[(p["w"], p["l"], int(p["ng"]))] += 1
+        out[(p["model"], p["w"], p["l"], int(p["ng"]))] += 1
     return out
 
 
+GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa}
+
+
+@pytest.mark.parametrize("cell", GENERATORS)
 @pytest.mark.parametrize("fixture", ["sizes_base.toml", "sizes_wide.toml"])
-def test_instances_follow_sizes(fixture):
+def test_instances_follow_sizes(cell, fixture):
     s = load(FIXTURES / fixture)
     want = Counter()
-    for inst in netlist.COLSEL_DEVICES:
-        d = s.device("leesa_colsel", inst.group)
-        want[(f"{d.w:g}u", f"{d.l:g}u", d.ng)] += 1
-    assert pcell_sizes(colsel.draw(s)) == want
+    for inst in netlist.CELLS[cell][1]:
+        d = s.device(cell, inst.group)
+        want[(d.kit_model, f"{d.w:g}u", f"{d.l:g}u", d.ng)] += 1
+    assert pcell_sizes(GENERATORS[cell].draw(s)) == want
 
 
-def test_wide_is_taller_not_wider():
-    base_ly = colsel.draw(load(FIXTURES / "sizes_base.toml"))
-    wide_ly = colsel.draw(load(FIXTURES / "sizes_wide.toml"))
+@pytest.mark.parametrize("cell", GENERATORS)
+def test_wide_is_taller_not_wider(cell):
+    base_ly = GENERATORS[cell].draw(load(FIXTURES / "sizes_base.toml"))
+    wide_ly = GENERATORS[cell].draw(load(FIXTURES / "sizes_wide.toml"))
     base, wide = base_ly.top_cell().bbox(), wide_ly.top_cell().bbox()
     assert wide.height() > base.height()
     assert wide.width() == base.width()
 
 
-def test_every_port_labelled_on_metal():
-    ly = colsel.draw(load(FIXTURES / "sizes_base.toml"))
+@pytest.mark.parametrize("cell", GENERATORS)
+def test_every_port_labelled_on_metal(cell):
+    ly = GENERATORS[cell].draw(load(FIXTURES / "sizes_base.toml"))
     top = ly.top_cell()
     labels = set()
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         if (info.layer, info.datatype) in METAL_TEXT:
             labels |= {sh.text.string for sh in top.shapes(li).each() if sh.is_text()}
-    assert set(netlist.COLSEL_PORTS) <= labels
+    assert set(netlist.CELLS[cell][0]) <= labels

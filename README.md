@@ -15,8 +15,14 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
 - leesa_colsel: one bitline pair's conveyor column selector (bitline loads
   gated by CSB, conveyor M1 to M4, equalizer M5), sized by hand, laid out with
   the SG13_dev PCells.
-- The supply headroom check of the read stack at every corner of the table
+- leesa_csa: the split-load current sense amplifier in its low-voltage form
+  (NMOS input diodes, NMOS mirrors onto the latch nodes C and D, NMOS
+  cross-coupled pair, small and large PMOS loads, equalizer), sized by hand.
+- The supply headroom check of the read stack, and the level of C and D
+  against the detector's series devices, at every corner of the table
   (`make headroom`).
+- The first decision of leesa_colsel driving leesa_csa at tt, a sanity run
+  (`make decision`).
 - signoff/pending lists every item that is not met or not built yet.
 
 ## Tools it needs
@@ -40,7 +46,7 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   through drc and lvs, and the pending list.
 
 Other targets: `make views` (build/cells, build/gds), `make commit-views`,
-`make headroom`, `make signoff`, `make signoff-wide`, `make pytest`,
+`make headroom`, `make decision`, `make signoff`, `make signoff-wide`, `make pytest`,
 `make pending`.
 
 ## Layout of the repository
@@ -48,8 +54,8 @@ Other targets: `make views` (build/cells, build/gds), `make commit-views`,
 | path | what it holds |
 |---|---|
 | design/sizes.toml | the sizes: hand-written until the sizer exists |
-| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, headroom |
-| benches/ | ngspice decks; benches/headroom/ holds the headroom check's decks |
+| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, headroom, decision |
+| benches/ | ngspice decks: headroom/ (the headroom check), decision.sp (the first decision), review/ (cases of the second review) |
 | cells/ | committed netlists, written by leesa/netlist.py |
 | signoff/ | leesa.toml, the locked leesa.limits.toml, pending |
 | docs/review.md | the design review's findings, each with its test and state |
