@@ -1,7 +1,7 @@
 # LEESA: the flow's table of contents.
 #   make        install, generate the views, copy them into cells/, sign off
-#   make test   what CI runs: install, pytest, views, headroom, the first decision, sign-off,
-#               the wide sizing, the pending list
+#   make test   what CI runs: install, pytest, views, headroom, the first decision, the gm/ID
+#               tables and their cross-checks, sign-off, the wide sizing, the pending list
 
 SIZES ?= design/sizes.toml
 BUILD ?= build
@@ -10,7 +10,7 @@ PY    := PYTHONPATH=. $(VENV)/bin/python
 LEESA := $(PY) -m leesa
 WIDE  := tests/fixtures/sizes_wide.toml
 
-.PHONY: all install views commit-views headroom decision signoff signoff-wide pytest pending test clean
+.PHONY: all install views commit-views headroom decision gmid gmid-check signoff signoff-wide pytest pending test clean
 
 all: install views commit-views signoff
 
@@ -40,6 +40,14 @@ headroom: install
 decision: install
 	$(LEESA) decision --sizes $(SIZES) --work $(BUILD)/decision
 
+# gm/ID tables of both devices at every corner (build/gmid), with the Pelgrom coefficients.
+gmid: install
+	$(LEESA) gmid --out build/gmid --work build/gmid/runs
+
+# The tables' cross-checks against fresh ngspice runs; each prints both numbers.
+gmid-check: gmid
+	$(PY) -m pytest -q -s -m xcheck
+
 signoff: views
 	signoff run signoff/leesa.toml
 
@@ -49,13 +57,13 @@ signoff-wide: install
 	signoff run signoff/leesa.toml -D variant=wide -D gds=build/wide/gds -D cells=build/wide/cells --only drc,lvs
 
 pytest: install
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -m "not xcheck"
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: install pytest views headroom decision signoff signoff-wide pending
+test: install pytest views headroom decision gmid gmid-check signoff signoff-wide pending
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
     leesa views [--sizes FILE] [--build DIR]   netlists to DIR/cells, layouts to DIR/gds
     leesa headroom [--sizes FILE] ...          the read stack's supply headroom at every corner
     leesa decision [--sizes FILE] ...          the first decision of leesa_colsel and leesa_csa at tt
+    leesa gmid [--corner C] [--device D] ...   gm/ID tables of both devices at every corner
 
 A bad sizes file, table or kit gives a clear error and exit 1, and views then writes nothing.
 """
@@ -59,6 +60,9 @@ def main(argv: list[str] | None = None) -> int:
     if cmd == "headroom":
         from . import headroom
         return headroom.main(rest)
+    if cmd == "gmid":
+        from . import gmid
+        return gmid.main(rest)
     if cmd == "decision":
         from . import decision
         return decision.main(rest)

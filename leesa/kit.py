@@ -6,6 +6,7 @@ installed raises KitError with its name and the folder looked in.
 
 from __future__ import annotations
 
+import hashlib
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,10 +52,41 @@ class Kit:
             raise KitError(f"kit {self.name}: no MOS corner section for process {process!r}")
         return f"mos_{process}"
 
-    def spice_header(self, process: str, temp: float) -> str:
-        """Model and temperature lines for a deck at one corner."""
-        return (f".lib {self.mos_lib} {self.mos_section(process)}\n"
+    def spice_header(self, process: str, temp: float, section: str | None = None) -> str:
+        """Model and temperature lines for a deck at one corner (SECTION replaces the MOS section)."""
+        sec = section or self.mos_section(process)
+        if sec not in self.mos_sections():
+            raise KitError(f"kit {self.name}: {self.mos_lib.name} has no section {sec!r}")
+        return (f".lib {self.mos_lib} {sec}\n"
                 f".temp {temp:g}\n")
+
+    def mos_sections(self) -> set[str]:
+        """The .LIB sections of the MOS corner library."""
+        out = set()
+        for line in self.mos_lib.read_text(errors="replace").splitlines():
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].lower() == ".lib":
+                out.add(parts[1])
+        return out
+
+    def version(self) -> str:
+        """The kit's identity: its changelog's head, the MOS models' revision, and a digest of them."""
+        head = "unknown"
+        log = self.root / "CHANGELOG.md"
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                if line.startswith("## ["):
+                    head = line[3:].strip()
+                    break
+        rev = "unknown"
+        for line in self.mos_lib.read_text(errors="replace").splitlines()[:20]:
+            if "Revision:" in line:
+                rev = line.split("Revision:")[1].strip(" *\t")
+                break
+        digest = hashlib.sha256()
+        for f in (self.mos_lib, self.root / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mod.lib"):
+            digest.update(f.read_bytes())
+        return f"{self.name} (changelog {head}; MOS models revision {rev}; sha256 {digest.hexdigest()[:12]})"
 
     def spiceinit(self) -> str:
         """The .spiceinit that each run folder gets: one thread, the PSP model."""

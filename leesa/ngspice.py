@@ -57,8 +57,15 @@ def param_lines(params: dict[str, float | str]) -> str:
 
 def run_deck(deck: Path, folder: Path, kit: Kit, process: str, temp: float,
              params: dict[str, float | str], expect: Iterable[str],
-             extra: dict[str, str] | None = None) -> dict[str, float]:
-    """Run DECK at one corner in FOLDER (emptied first) and return the expected figures."""
+             extra: dict[str, str] | None = None, init: Iterable[str] = (),
+             seed: int | None = None, section: str | None = None) -> dict[str, float]:
+    """Run DECK at one corner in FOLDER (emptied first) and return the expected figures.
+
+    EXTRA maps file names to texts written beside the deck; INIT adds lines to
+    .spiceinit (control commands run before the deck is read, such as `set`
+    of lists); SEED fixes the random seed of agauss and friends; SECTION
+    replaces the kit's model section (mos_tt_mismatch, say).
+    """
     exe = shutil.which("ngspice")
     if exe is None:
         raise NgspiceError("ngspice is not on PATH")
@@ -67,8 +74,10 @@ def run_deck(deck: Path, folder: Path, kit: Kit, process: str, temp: float,
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
-    (folder / "corner.inc").write_text(kit.spice_header(process, temp))
+    (folder / ".spiceinit").write_text(kit.spiceinit() + "".join(ln + "\n" for ln in init))
+    # .option seed fixes the draws of agauss at parse time; `set rndseed` in .spiceinit does not.
+    seed_line = f".option seed={seed}\n" if seed is not None else ""
+    (folder / "corner.inc").write_text(kit.spice_header(process, temp, section) + seed_line)
     (folder / "params.inc").write_text(param_lines(params))
     for name, text in (extra or {}).items():
         (folder / name).write_text(text)

@@ -1,0 +1,432 @@
+"""gm/ID characterisation of sg13_lv_nmos and sg13_lv_pmos, measured in ngspice, and its lookup.
+
+`leesa gmid` runs, for each device, each corner of the table and each finger
+width of WIDTHS_UM, one ngspice run of benches/gmid/sweep.sp: one finger of
+that width at each length of LENGTHS_UM, VGS from 0 to the corner's VDD in
+VGS_STEP_V steps, at each VDS of VDS_V and each VSB of VSB_V. All voltages
+are magnitudes; a PMOS is swept with negative VGS and VDS and a positive
+VBS. W = 1 um is one of the widths. The width axis is there because the
+models' ID/W is not constant: at tt, L = 0.25 um, VGS = 0.555 V and
+VDS = 0.6 V it rises from 24.2 to 27.1 uA/um between W = 1 and 2.5 um and to
+33.6 uA/um at 8 um (point.sp runs of 2026-12-23). From the PSP model's
+operating-point values the run records, per point:
+
+- id (A, in magnitude), gm, gds, gmb (S), vth (V, positive for both
+  polarities, as the model gives it);
+- cgg, cgs, cgd, cdd (F): whole capacitances, the model's intrinsic values
+  plus its overlap capacitances (cgsol, cgdol) and, for cdd, the drain
+  junction (cjd). The intrinsic values alone miss about a quarter of cgg;
+  cgg of the table equals the gate's AC capacitance (cross-check in tests);
+- sid (A2/Hz): the white drain-current noise; sfl (A2/Hz at 1 Hz): the
+  flicker noise; noise_1meg and noise_100meg (A2/Hz): sid + sfl / f, the
+  drain-current noise density at 1 MHz and 100 MHz (the models' flicker
+  exponent is 1).
+
+Each table is build/gmid/DEVICE_CORNER.npz with a JSON header: the kit's
+version, the corner, the grid, the command and the generator.
+
+The lookup (Table) interpolates linearly in (log W, log L, VSB, VDS, VGS),
+each extensive quantity per um of width; a device of finger width W and ng
+fingers carries ng times the value of one finger. It
+interpolates each quantity but vth on asinh(q / s), with s far below any value
+that matters (SCALES): that is the logarithm for q >> s, so currents, gm and
+noise follow their exponential rise in weak inversion, and it stays defined
+for the tiny negative gm that the PMOS model gives near VGS = 0 at the cold
+corners. It raises GmidError for a point outside the table, an unknown corner,
+or a missing or garbled table.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import shlex
+import sys
+import threading
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit as kitmod
+from . import ngspice
+from .spec import Corner, SpecError, load_spec
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "gmid" / "sweep.sp"
+DEVICES = {"nmos": (kitmod.NMOS, +1), "pmos": (kitmod.PMOS, -1)}
+WIDTHS_UM = (0.15, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0)
+LENGTHS_UM = (0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0)
+VDS_V = (0.05, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
+VSB_V = (0.0, 0.2, 0.4)
+VGS_STEP_V = 0.02
+# Quantities that scale with width; vth does not.
+EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sid", "sfl", "noise_1meg",
+             "noise_100meg")
+OPVARS = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth",
+          "sid", "sfl")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "sid", "sfl",
+              "noise_1meg", "noise_100meg")
+# Each quantity but vth is interpolated on asinh(q / s): a logarithm for q >> s, defined for any sign.
+SCALES = {"id": 1e-18, "gm": 1e-18, "gds": 1e-18, "gmb": 1e-18, "cgg": 1e-21, "cgs": 1e-21,
+          "cgd": 1e-21, "cdd": 1e-21, "sid": 1e-40, "sfl": 1e-40, "noise_1meg": 1e-40,
+          "noise_100meg": 1e-40}
+GENERATOR = "leesa/gmid.py"
+
+
+class GmidError(ValueError):
+    """A table that is missing or garbled, or a point or corner that it does not hold."""
+
+
+# ---------------------------------------------------------------- characterisation
+
+def _grid_label(values) -> str:
+    return "( " + " ".join(f"{v:g}" for v in values) + " )"
+
+
+def run_width(kit: kitmod.Kit, device: str, corner: Corner, w_um: float, work: Path,
+              lengths=LENGTHS_UM, vds=VDS_V, vsb=VSB_V, step=VGS_STEP_V) -> dict:
+    """One ngspice run: one finger of width W_UM, every length, VSB, VDS and VGS, one corner."""
+    if device not in DEVICES:
+        raise GmidError(f"unknown device {device!r}; LEESA knows {', '.join(DEVICES)}")
+    model, pol = DEVICES[device]
+    inst = [f"x{i + 1} d g s b {model} w={w_um:g}u l={l:g}u ng=1" for i, l in enumerate(lengths)]
+    vecs = [f"@n.x{i + 1}.n{model}[{v}]" for i in range(len(lengths)) for v in OPVARS]
+    init = [f"set vdslist = {_grid_label(vds)}", f"set vsblist = {_grid_label(vsb)}",
+            "set savelist = ( " + " ".join(vecs) + " )"]
+    folder = work / f"{device}_{corner.name}_w{w_um:g}"
+    nvgs = int(round(corner.vdd / step)) + 1
+    vals = ngspice.run_deck(DECK, folder, kit, corner.process, corner.temp,
+                            {"vgsmax": f"{(nvgs - 1) * step:.6g}", "pol": pol, "vgsstep": step},
+                            ["gmid_sweeps"], extra={"devices.inc": "\n".join(inst) + "\n"}, init=init)
+    if int(vals["gmid_sweeps"]) != len(vds) * len(vsb):
+        raise GmidError(f"{folder}: {vals['gmid_sweeps']:g} sweeps, expected {len(vds) * len(vsb)}")
+    raw = _read_sweeps(folder / "sweep.txt", len(vsb), len(vds), nvgs, len(vecs))
+    (folder / "sweep.txt").unlink()   # parsed; the table keeps the numbers
+    vgs = np.abs(raw[0, 0, :, 0])
+    data = raw[:, :, :, 1:].reshape(len(vsb), len(vds), nvgs, len(lengths), len(OPVARS))
+    data = np.moveaxis(data, 3, 0)   # (L, VSB, VDS, VGS, opvar)
+    q = {name: data[..., i] for i, name in enumerate(OPVARS)}
+    cgsol, cgdol, cjd = q.pop("cgsol"), q.pop("cgdol"), q.pop("cjd")
+    table = {"id": np.abs(q.pop("ids")), "vth": q.pop("vth")}
+    table.update(q)
+    table["cgg"] = table["cgg"] + cgsol + cgdol
+    table["cgs"] = table["cgs"] + cgsol
+    table["cgd"] = table["cgd"] + cgdol
+    table["cdd"] = table["cdd"] + cgdol + cjd
+    table["noise_1meg"] = table["sid"] + table["sfl"] / 1e6
+    table["noise_100meg"] = table["sid"] + table["sfl"] / 1e8
+    return {"vgs": vgs, "quantities": table, "cpu_s": vals[ngspice.CPU_KEY]}
+
+
+def _read_sweeps(path: Path, nvsb: int, nvds: int, nvgs: int, nvec: int) -> np.ndarray:
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise GmidError(f"{path}: unreadable sweep data ({e})") from None
+    want = (nvsb * nvds * nvgs, nvec + 1)
+    if raw.shape != want:
+        raise GmidError(f"{path}: {raw.shape[0]} rows of {raw.shape[1]} columns, expected "
+                        f"{want[0]} of {want[1]}")
+    if not np.all(np.isfinite(raw)):
+        raise GmidError(f"{path}: a value that is not finite")
+    return raw.reshape(nvsb, nvds, nvgs, nvec + 1)
+
+
+def stack_widths(runs: list[dict]) -> dict:
+    """One table from the runs of each width, in the order of the width axis."""
+    q = {k: np.stack([r["quantities"][k] for r in runs]) for k in QUANTITIES}   # (W, L, VSB, VDS, VGS)
+    return {"vgs": runs[0]["vgs"], "quantities": q, "cpu_s": sum(r["cpu_s"] for r in runs)}
+
+
+def run_corner(kit: kitmod.Kit, device: str, corner: Corner, work: Path, widths=WIDTHS_UM,
+               lengths=LENGTHS_UM, vds=VDS_V, vsb=VSB_V, step=VGS_STEP_V) -> dict:
+    """Every width of one device at one corner, one ngspice run a width, on the pool."""
+    return stack_widths(ngspice.pool_map(
+        lambda w: run_width(kit, device, corner, w, work, lengths, vds, vsb, step), list(widths)))
+
+
+def write_table(path: Path, device: str, corner: Corner, kit: kitmod.Kit, result: dict,
+                widths, lengths, vds, vsb, command: str) -> None:
+    header = {"generator": GENERATOR, "command": command, "kit": kit.version(),
+              "device": device, "model": DEVICES[device][0], "fingers": 1,
+              "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                         "temp": corner.temp},
+              "axes": ["w_um", "l_um", "vsb_v", "vds_v", "vgs_v"], "quantities": list(QUANTITIES),
+              "units": {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F",
+                        "cgd": "F", "cdd": "F", "vth": "V", "sid": "A2/Hz", "sfl": "A2/Hz at 1 Hz",
+                        "noise_1meg": "A2/Hz", "noise_100meg": "A2/Hz"}}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(path, header=np.array(json.dumps(header)), w_um=np.array(widths, float),
+                        l_um=np.array(lengths, float), vsb_v=np.array(vsb, float),
+                        vds_v=np.array(vds, float), vgs_v=result["vgs"],
+                        **{k: result["quantities"][k] for k in QUANTITIES})
+
+
+POINT_DECK = DECK.parent / "point.sp"
+
+
+def measure_point(kit: kitmod.Kit, device: str, corner: Corner, work: Path, w_um: float, l_um: float,
+                  vgs: float, vds: float, vsb: float = 0.0) -> dict[str, float]:
+    """A direct ngspice run of one finger at one bias: ID and gm (op and AC), cgg (AC at 1 MHz),
+    and the drain-current noise density at 1 MHz and 100 MHz (.noise), for the cross-checks."""
+    if device not in DEVICES:
+        raise GmidError(f"unknown device {device!r}; LEESA knows {', '.join(DEVICES)}")
+    model, pol = DEVICES[device]
+    tag = f"point_{device}_{corner.name}_w{w_um:g}_l{l_um:g}_vgs{vgs:g}"
+    names = ["point_id", "point_gm", "point_cgg", "point_noise_1meg", "point_noise_100meg"]
+    v = ngspice.run_deck(POINT_DECK, work / tag, kit, corner.process, corner.temp,
+                         {"pol": pol, "vgs": vgs, "vds": vds, "vsb": vsb}, names,
+                         extra={"device.inc": f"x1 d g s b {model} w={w_um:g}u l={l_um:g}u ng=1\n"})
+    return {k.removeprefix("point_"): v[k] for k in names}
+
+
+# ---------------------------------------------------------------- lookup
+
+def _to(quantity: str, v):
+    s = SCALES.get(quantity)
+    return v if s is None else np.arcsinh(np.asarray(v) / s)
+
+
+def _back(quantity: str, v):
+    s = SCALES.get(quantity)
+    return v if s is None else s * np.sinh(v)
+
+
+@dataclass
+class Table:
+    """One device at one corner: one finger of each width of the w_um axis."""
+    header: dict
+    w_um: np.ndarray
+    l_um: np.ndarray
+    vsb_v: np.ndarray
+    vds_v: np.ndarray
+    vgs_v: np.ndarray
+    data: dict[str, np.ndarray]
+    path: Path
+
+    @property
+    def corner(self) -> str:
+        return self.header["corner"]["name"]
+
+    def _axis(self, name: str, axis: np.ndarray, x: float, unit: str) -> tuple[int, int, float]:
+        """Indices and weight of X on AXIS; an axis of one point takes only that point."""
+        if not math.isfinite(x):
+            raise GmidError(f"{self.path.name}: {name} = {x} is not a number")
+        lo, hi = float(axis[0]), float(axis[-1])
+        tol = 1e-9 * max(1.0, abs(hi))
+        if x < lo - tol or x > hi + tol:
+            shown = (math.exp(x), math.exp(lo), math.exp(hi)) if unit == "log um" else (x, lo, hi)
+            u = "um" if unit == "log um" else unit
+            raise GmidError(f"{self.path.name}: {name} = {shown[0]:g} {u} is outside the table's "
+                            f"{shown[1]:g} to {shown[2]:g} {u}")
+        if len(axis) == 1:
+            return 0, 0, 0.0
+        i = int(np.clip(np.searchsorted(axis, x) - 1, 0, len(axis) - 2))
+        t = (x - axis[i]) / (axis[i + 1] - axis[i])
+        return i, i + 1, float(np.clip(t, 0.0, 1.0))
+
+    def _log_axis(self, name: str, axis: np.ndarray, x: float) -> tuple[int, int, float]:
+        if not (math.isfinite(x) and x > 0):
+            raise GmidError(f"{self.path.name}: {name} = {x} um must be a positive number")
+        return self._axis(name, np.log(axis), math.log(x), "log um")
+
+    def curve(self, quantity: str, l_um: float, vds: float, vsb: float = 0.0, w_um: float = 1.0) -> np.ndarray:
+        """QUANTITY of one finger of width W_UM against the VGS axis, interpolated over W, L, VDS, VSB."""
+        if quantity not in self.data:
+            raise GmidError(f"{self.path.name}: no quantity {quantity!r}; it has {', '.join(self.data)}")
+        wi = self._log_axis("W", self.w_um, w_um)
+        li = self._log_axis("L", self.l_um, l_um)
+        bi = self._axis("VSB", self.vsb_v, vsb, "V")
+        di = self._axis("VDS", self.vds_v, vds, "V")
+        arr = self.data[quantity]
+        ext = quantity in EXTENSIVE
+        out = np.zeros(len(self.vgs_v))
+        for (a, wa) in ((wi[0], 1 - wi[2]), (wi[1], wi[2])):
+            per = self.w_um[a] if ext else 1.0
+            for (b, wb) in ((li[0], 1 - li[2]), (li[1], li[2])):
+                for (c, wc) in ((bi[0], 1 - bi[2]), (bi[1], bi[2])):
+                    for (d, wd) in ((di[0], 1 - di[2]), (di[1], di[2])):
+                        wt = wa * wb * wc * wd
+                        if wt:
+                            out += wt * _to(quantity, arr[a, b, c, d] / per)
+        return _back(quantity, out) * (w_um if ext else 1.0)
+
+    def at(self, quantity: str, l_um: float, vds: float, vsb: float = 0.0,
+           vgs: float | None = None, gm_id: float | None = None, w_um: float = 1.0) -> float:
+        """QUANTITY of one finger of width W_UM at VGS or at a gm/ID (1/V), interpolated."""
+        if (vgs is None) == (gm_id is None):
+            raise GmidError("give exactly one of vgs and gm_id")
+        if gm_id is not None:
+            vgs = self.vgs_at_gmid(gm_id, l_um, vds, vsb, w_um)
+        c = self.curve(quantity, l_um, vds, vsb, w_um)
+        i, j, t = self._axis("VGS", self.vgs_v, vgs, "V")
+        return float(_back(quantity, (1 - t) * _to(quantity, c[i]) + t * _to(quantity, c[j])))
+
+    def gmid_curve(self, l_um: float, vds: float, vsb: float = 0.0, w_um: float = 1.0) -> np.ndarray:
+        return self.curve("gm", l_um, vds, vsb, w_um) / self.curve("id", l_um, vds, vsb, w_um)
+
+    def vgs_at_gmid(self, gm_id: float, l_um: float, vds: float, vsb: float = 0.0, w_um: float = 1.0) -> float:
+        """The VGS at which gm/ID equals GM_ID, on the falling side of the curve.
+
+        gm/ID peaks in weak inversion and falls with VGS beyond it; the root is
+        sought from the peak on. Where the curve crosses GM_ID more than once
+        on that side, the lowest VGS is taken, the first crossing after the peak.
+        """
+        if not (math.isfinite(gm_id) and gm_id > 0):
+            raise GmidError(f"gm/ID = {gm_id} must be a positive number")
+        g = self.gmid_curve(l_um, vds, vsb, w_um)
+        k = int(np.argmax(g))
+        tail = g[k:]
+        if gm_id > tail[0] or gm_id < tail.min():
+            raise GmidError(f"{self.path.name}: gm/ID = {gm_id:g} /V is outside {tail.min():.3g} to "
+                            f"{tail[0]:.3g} /V at L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        n = int(np.nonzero(tail <= gm_id)[0][0])
+        if n == 0:
+            return float(self.vgs_v[k])
+        g0, g1 = tail[n - 1], tail[n]
+        v0, v1 = self.vgs_v[k + n - 1], self.vgs_v[k + n]
+        return float(v0 + (gm_id - g0) / (g1 - g0) * (v1 - v0))
+
+    def width_um(self, current_a: float, gm_id: float, l_um: float, vds: float, vsb: float = 0.0,
+                 ng: int = 1) -> float:
+        """Total W of NG fingers that carries CURRENT_A at GM_ID.
+
+        ID per um depends on the finger width, so W is found by fixed-point
+        steps W <- I / (ID per um at W), from 1 um a finger; it fails if the
+        finger leaves the table or the steps do not settle to 0.1 % in 20.
+        """
+        if not (math.isfinite(current_a) and current_a > 0):
+            raise GmidError(f"current = {current_a} must be a positive number")
+        if not (isinstance(ng, int) and ng >= 1):
+            raise GmidError(f"ng = {ng!r} must be a whole number of fingers >= 1")
+        wf = 1.0
+        for _ in range(20):
+            per_um = self.at("id", l_um, vds, vsb, gm_id=gm_id, w_um=wf) / wf
+            new = current_a / ng / per_um
+            if abs(new - wf) <= 1e-3 * wf:
+                self._log_axis("W", self.w_um, new)
+                return new * ng
+            wf = new
+            self._log_axis("W", self.w_um, wf)
+        raise GmidError(f"{self.path.name}: W for {current_a:g} A did not settle in 20 steps")
+
+
+def load_table(path: Path | str) -> Table:
+    path = Path(path)
+    if not path.is_file():
+        raise GmidError(f"{path}: no such table")
+    names = ("w_um", "l_um", "vsb_v", "vds_v", "vgs_v")
+    try:
+        with np.load(path, allow_pickle=False) as z:
+            header = json.loads(str(z["header"]))
+            axes = {k: np.array(z[k], float) for k in names}
+            data = {k: np.array(z[k], float) for k in header["quantities"]}
+    except (OSError, ValueError, KeyError, TypeError, json.JSONDecodeError) as e:
+        raise GmidError(f"{path}: garbled table ({e})") from None
+    shape = tuple(len(axes[k]) for k in names)
+    for k, v in data.items():
+        if v.shape != shape:
+            raise GmidError(f"{path}: {k} has shape {v.shape}, the axes give {shape}")
+        if not np.all(np.isfinite(v)):
+            raise GmidError(f"{path}: {k} holds a value that is not finite")
+    if "id" not in data or not np.all(data["id"] > 0):
+        raise GmidError(f"{path}: id is missing or holds a value that is not positive")
+    for k, a in axes.items():
+        if len(a) == 0 or (len(a) > 1 and not np.all(np.diff(a) > 0)):
+            raise GmidError(f"{path}: axis {k} is empty or not increasing")
+    return Table(header, *(axes[k] for k in names), data, path)
+
+
+def table_path(folder: Path, device: str, corner: str) -> Path:
+    return Path(folder) / f"{device}_{corner}.npz"
+
+
+def lookup(folder: Path | str, device: str, corner: str, table: Path | str = "signoff/leesa.limits.toml",
+           kit_name: str = kitmod.DEFAULT_KIT) -> Table:
+    """The table of DEVICE at CORNER in FOLDER, after checking the kit and the corner."""
+    kitmod.load_kit(kit_name)
+    try:
+        load_spec(table).corner(corner)
+    except SpecError as e:
+        raise GmidError(str(e)) from None
+    if device not in DEVICES:
+        raise GmidError(f"unknown device {device!r}; LEESA knows {', '.join(DEVICES)}")
+    return load_table(table_path(Path(folder), device, corner))
+
+
+# ---------------------------------------------------------------- command
+
+def _floats(text: str) -> tuple[float, ...]:
+    try:
+        return tuple(float(x) for x in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of numbers") from None
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    ap = argparse.ArgumentParser(prog="leesa gmid", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--table", default="signoff/leesa.limits.toml")
+    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    ap.add_argument("--device", action="append", choices=sorted(DEVICES), help="default: both")
+    ap.add_argument("--corner", action="append", help="default: every corner of the table")
+    ap.add_argument("--widths", type=_floats, default=WIDTHS_UM, help="finger widths, um, comma-separated")
+    ap.add_argument("--lengths", type=_floats, default=LENGTHS_UM, help="um, comma-separated")
+    ap.add_argument("--vds", type=_floats, default=VDS_V, help="V, comma-separated")
+    ap.add_argument("--vsb", type=_floats, default=VSB_V, help="V, comma-separated")
+    ap.add_argument("--step", type=float, default=VGS_STEP_V, help="VGS step, V")
+    ap.add_argument("--out", default="build/gmid")
+    ap.add_argument("--work", default="build/gmid/runs")
+    a = ap.parse_args(argv)
+    command = "leesa gmid " + " ".join(shlex.quote(x) for x in argv)
+    try:
+        kit = kitmod.load_kit(a.kit)
+        spec = load_spec(a.table)
+        corners = [spec.corner(n) for n in a.corner] if a.corner else list(spec.corners)
+        for grid, name, least in ((a.widths, "widths", kitmod.W_MIN_UM),
+                                  (a.lengths, "lengths", kitmod.L_MIN_UM), (a.vds, "vds", 0.0),
+                                  (a.vsb, "vsb", 0.0)):
+            if list(grid) != sorted(set(grid)) or min(grid) < least:
+                raise GmidError(f"--{name} must rise and start at {least:g} or above: {grid}")
+        if not 0 < a.step <= 0.02:
+            raise GmidError(f"--step {a.step} must lie in (0, 0.02] V")
+    except (kitmod.KitError, SpecError, GmidError) as e:
+        print(f"gmid: FAIL: {e}", file=sys.stderr)
+        return 1
+    jobs = [(d, c) for d in (a.device or sorted(DEVICES)) for c in corners]
+    total = len(jobs) * len(a.widths)
+    done = []
+    lock = threading.Lock()
+    t0 = time.time()
+
+    def progress(d, c, w, cpu_s):
+        with lock:
+            done.append(cpu_s)
+            print(f"gmid: {len(done)}/{total} runs: {d} {c.name} W = {w:g} um, {cpu_s:.1f} CPU-s", flush=True)
+
+    runs = [(d, c, w) for d, c in jobs for w in a.widths]
+
+    def one(run):
+        d, c, w = run
+        r = run_width(kit, d, c, w, Path(a.work), a.lengths, a.vds, a.vsb, a.step)
+        progress(d, c, w, r["cpu_s"])
+        return r
+
+    try:
+        results = ngspice.pool_map(one, runs)
+        for k, (d, c) in enumerate(jobs):
+            r = stack_widths(results[k * len(a.widths):(k + 1) * len(a.widths)])
+            write_table(table_path(Path(a.out), d, c.name), d, c, kit, r, a.widths, a.lengths,
+                        a.vds, a.vsb, command)
+    except (ngspice.NgspiceError, GmidError) as e:
+        print(f"gmid: FAIL: {e}", file=sys.stderr)
+        return 1
+    print(f"gmid.cpu_s = {sum(done):.1f}")
+    print(f"gmid: {len(jobs)} tables in {a.out}, {total} ngspice runs, {time.time() - t0:.1f} s wall")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

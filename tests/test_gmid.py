@@ -1,0 +1,205 @@
+"""The gm/ID lookup: interpolation, gm/ID inversion, widths, and each bad input failing clearly.
+Reads the committed fixture table (tests/fixtures/gmid/nmos_tt.npz) and synthetic tables; runs no ngspice."""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from leesa import gmid, kit
+from leesa.gmid import GmidError, Table
+
+from conftest import FIXTURES, ROOT
+
+FIX = FIXTURES / "gmid" / "nmos_tt.npz"
+TABLE = ROOT / "signoff" / "leesa.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def t() -> Table:
+    return gmid.load_table(FIX)
+
+
+def synthetic(values_vgs: list[float], quantity: str = "vth", gm=None, id_=None) -> Table:
+    """A table with one W, L, VSB and VDS and a VGS axis 0, 0.1, 0.2, ...; QUANTITY takes VALUES_VGS."""
+    n = len(values_vgs)
+    shape = (1, 1, 1, 1, n)
+    data = {q: np.ones(shape) for q in gmid.QUANTITIES}
+    data[quantity] = np.array(values_vgs, float).reshape(shape)
+    if gm is not None:
+        data["gm"] = np.array(gm, float).reshape(shape)
+    if id_ is not None:
+        data["id"] = np.array(id_, float).reshape(shape)
+    header = {"corner": {"name": "tt"}, "quantities": list(gmid.QUANTITIES)}
+    ax = lambda v: np.array([v], float)  # noqa: E731
+    return Table(header, ax(1.0), ax(0.5), ax(0.0), ax(0.6), np.arange(n) * 0.1, data, Path("synthetic.npz"))
+
+
+def test_fixture_header_names_generator(t):
+    h = t.header
+    assert h["generator"] == "leesa/gmid.py"
+    assert h["command"].startswith("leesa gmid --device nmos --corner tt")
+    assert h["corner"]["name"] == "tt" and "ihp-sg13g2" in h["kit"]
+
+
+def test_grid_point_is_exact(t):
+    i = int(np.argmin(abs(t.vgs_v - 0.6)))
+    assert t.at("id", 0.5, 0.6, 0.0, vgs=float(t.vgs_v[i])) == pytest.approx(t.data["id"][0, 1, 0, 1, i], rel=1e-12)
+
+
+def test_weak_inversion_gm_over_id(t):
+    """gm/ID in weak inversion lies near 1 / (n U_T): between 20 and 38.7 /V at 25 C."""
+    g = t.at("gm", 0.5, 0.6, vgs=0.2) / t.at("id", 0.5, 0.6, vgs=0.2)
+    assert 20 < g < 1 / 0.02585
+
+
+def test_extensive_scales_with_width(t):
+    one = t.at("id", 0.5, 0.6, vgs=0.6, w_um=1.0)
+    two = t.at("id", 0.5, 0.6, vgs=0.6, w_um=2.0)
+    assert 1.9 < two / one < 2.3
+    assert t.at("vth", 0.5, 0.6, vgs=0.6, w_um=1.0) != pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_interpolation_weights_in_both_orders(order):
+    vals = [0.30, 0.50] if order == 0 else [0.50, 0.30]
+    s = synthetic(vals)
+    # a point a quarter of the way from the first grid point leans to the first value
+    assert s.at("vth", 0.5, 0.6, vgs=0.025) == pytest.approx(0.75 * vals[0] + 0.25 * vals[1])
+
+
+def test_gmid_inversion_round_trip(t):
+    vgs = t.vgs_at_gmid(12.0, 0.5, 0.6)
+    g = t.at("gm", 0.5, 0.6, vgs=vgs) / t.at("id", 0.5, 0.6, vgs=vgs)
+    assert g == pytest.approx(12.0, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_gmid_takes_first_crossing_after_peak(order):
+    # gm/ID: 10, 30 (peak), 20, 12, then 8 and 12 again (or their swap): the root is the first one after the peak
+    tail = [8.0, 12.0] if order == 0 else [12.0, 8.0]
+    g = [10.0, 30.0, 20.0, 12.0, *tail]
+    s = synthetic([0.0] * len(g), gm=g, id_=[1.0] * len(g))
+    assert s.vgs_at_gmid(15.0, 0.5, 0.6) == pytest.approx(0.2 + (15 - 20) / (12 - 20) * 0.1)
+
+
+def test_width_from_current(t):
+    w = t.width_um(9e-6, 12.0, 0.5, 0.6)
+    assert 1.0 < w < 2.0
+    back = t.at("id", 0.5, 0.6, gm_id=12.0, w_um=w)
+    assert back == pytest.approx(9e-6, rel=2e-3)
+    w2 = t.width_um(18e-6, 12.0, 0.5, 0.6, ng=2)
+    assert t.at("id", 0.5, 0.6, gm_id=12.0, w_um=w2 / 2) * 2 == pytest.approx(18e-6, rel=2e-3)
+
+
+@pytest.mark.parametrize("kw, msg", [
+    (dict(l_um=0.12, vds=0.6, vgs=0.5), "L = 0.12 um is outside"),
+    (dict(l_um=1.5, vds=0.6, vgs=0.5), "L = 1.5 um is outside"),
+    (dict(l_um=0.5, vds=1.3, vgs=0.5), "VDS = 1.3 V is outside"),
+    (dict(l_um=0.5, vds=0.6, vsb=0.3, vgs=0.5), "VSB = 0.3 V is outside"),
+    (dict(l_um=0.5, vds=0.6, vgs=1.25), "VGS = 1.25 V is outside"),
+    (dict(l_um=0.5, vds=0.6, vgs=0.5, w_um=2.5), "W = 2.5 um is outside"),
+    (dict(l_um=0.5, vds=0.6, vgs=float("nan")), "not a number"),
+    (dict(l_um=0.5, vds=0.6), "exactly one of vgs and gm_id"),
+    (dict(l_um=0.5, vds=0.6, gm_id=80.0), "gm/ID = 80 /V is outside"),
+    (dict(l_um=0.5, vds=0.6, gm_id=-1.0), "must be a positive number"),
+])
+def test_point_outside_fails(t, kw, msg):
+    with pytest.raises(GmidError, match=msg):
+        t.at("id", **kw)
+
+
+def test_unknown_quantity_fails(t):
+    with pytest.raises(GmidError, match="no quantity 'gain'"):
+        t.at("gain", 0.5, 0.6, vgs=0.5)
+
+
+def test_width_outside_fails(t):
+    with pytest.raises(GmidError, match="W = .* um is outside"):
+        t.width_um(1e-3, 12.0, 0.5, 0.6)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(GmidError, match="no such table"):
+        gmid.load_table(tmp_path / "nmos_tt.npz")
+
+
+def test_garbled_table_fails(tmp_path):
+    p = tmp_path / "nmos_tt.npz"
+    p.write_bytes(b"not a table")
+    with pytest.raises(GmidError, match="garbled table"):
+        gmid.load_table(p)
+
+
+def test_table_with_wrong_shape_fails(tmp_path):
+    with np.load(FIX) as z:
+        arrays = {k: z[k] for k in z.files}
+    arrays["gm"] = arrays["gm"][..., :-1]
+    p = tmp_path / "nmos_tt.npz"
+    np.savez(p, **arrays)
+    with pytest.raises(GmidError, match="gm has shape"):
+        gmid.load_table(p)
+
+
+def test_table_with_nan_fails(tmp_path):
+    with np.load(FIX) as z:
+        arrays = {k: z[k] for k in z.files}
+    arrays["cgg"] = arrays["cgg"].copy()
+    arrays["cgg"].flat[3] = math.nan
+    p = tmp_path / "nmos_tt.npz"
+    np.savez(p, **arrays)
+    with pytest.raises(GmidError, match="cgg holds a value that is not finite"):
+        gmid.load_table(p)
+
+
+def test_table_without_header_fails(tmp_path):
+    with np.load(FIX) as z:
+        arrays = {k: z[k] for k in z.files if k != "header"}
+    p = tmp_path / "nmos_tt.npz"
+    np.savez(p, **arrays)
+    with pytest.raises(GmidError, match="garbled table"):
+        gmid.load_table(p)
+
+
+def test_lookup_unknown_corner_fails():
+    with pytest.raises(GmidError, match="no corner 'nocorner'"):
+        gmid.lookup(FIXTURES / "gmid", "nmos", "nocorner", TABLE)
+
+
+def test_lookup_unknown_device_fails():
+    with pytest.raises(GmidError, match="unknown device 'jfet'"):
+        gmid.lookup(FIXTURES / "gmid", "jfet", "tt", TABLE)
+
+
+def test_lookup_nokit_fails():
+    with pytest.raises(kit.KitError, match="kit nokit"):
+        gmid.lookup(FIXTURES / "gmid", "nmos", "tt", TABLE, kit_name="nokit")
+
+
+def test_lookup_finds_fixture():
+    assert gmid.lookup(FIXTURES / "gmid", "nmos", "tt", TABLE).corner == "tt"
+
+
+def test_command_rejects_bad_grid(capsys):
+    assert gmid.main(["--table", str(TABLE), "--lengths", "0.5,0.13"]) == 1
+    assert "--lengths must rise" in capsys.readouterr().err
+    assert gmid.main(["--table", str(TABLE), "--widths", "0.1,1"]) == 1
+
+
+def test_command_nokit_fails(capsys):
+    assert gmid.main(["--table", str(TABLE), "--kit", "nokit"]) == 1
+    assert "kit nokit" in capsys.readouterr().err
+
+
+def test_garbled_sweep_file_fails(tmp_path):
+    p = tmp_path / "sweep.txt"
+    p.write_text("1 2 3\n4 5\n")
+    with pytest.raises(GmidError, match="unreadable sweep data"):
+        gmid._read_sweeps(p, 1, 1, 2, 2)
+    p.write_text("1 2 3\n4 5 6\n")
+    with pytest.raises(GmidError, match="2 rows of 3 columns, expected 4 of 3"):
+        gmid._read_sweeps(p, 1, 2, 2, 2)
+    with pytest.raises(GmidError, match="unreadable"):
+        gmid._read_sweeps(tmp_path / "none.txt", 1, 1, 2, 2)

@@ -1,0 +1,75 @@
+"""Cross-checks of the gm/ID tables of `make gmid` (build/gmid), each printing both numbers.
+
+(a) a lookup at an off-grid point (W = 2.5 um, L and VGS between grid points) against a direct
+    ngspice operating point of that device: within 2 % for ID and gm;
+(b) gm of the table against the finite difference of the table's ID: within 2 %;
+(d) the noise density at an off-grid point against a .noise run of one device: within 10 %;
+(e) cgg of the table (intrinsic plus overlap) against the gate's AC capacitance: within 2 %.
+A missing table fails: run `make gmid` first (`make gmid-check` does both).
+"""
+
+from pathlib import Path
+
+import pytest
+
+from leesa import gmid, kit
+from leesa.spec import load_spec
+
+from conftest import ROOT
+
+pytestmark = pytest.mark.xcheck
+TABLES = ROOT / "build" / "gmid"
+SPEC = load_spec(ROOT / "signoff" / "leesa.limits.toml")
+# Off-grid points: W between 2 and 4 um, L between grid lengths, VGS between 20 mV steps.
+POINTS = [("nmos", "tt", 2.5, 0.32, 0.555, 0.6, 0.0),
+          ("pmos", "tt", 2.5, 0.32, 0.555, 0.6, 0.0),
+          ("nmos", "ss_cold", 2.5, 0.45, 0.47, 0.5, 0.1),
+          ("pmos", "ff_hot", 2.5, 0.7, 0.65, 0.5, 0.3)]
+
+
+def table(device: str, corner: str) -> gmid.Table:
+    return gmid.load_table(gmid.table_path(TABLES, device, corner))
+
+
+def rel(a: float, b: float) -> float:
+    return abs(a - b) / abs(b)
+
+
+@pytest.mark.parametrize("device, corner, w, l, vgs, vds, vsb", POINTS)
+def test_a_lookup_against_direct_op(tmp_path, device, corner, w, l, vgs, vds, vsb):
+    t = table(device, corner)
+    d = gmid.measure_point(kit.load_kit(), device, SPEC.corner(corner), tmp_path, w, l, vgs, vds, vsb)
+    for q in ("id", "gm"):
+        got = t.at(q, l, vds, vsb, vgs=vgs, w_um=w)
+        print(f"gmid.xcheck.{device}.{corner}.{q}: table {got:.5g}, ngspice {d[q]:.5g}, {100 * rel(got, d[q]):.2f} %")
+        assert rel(got, d[q]) <= 0.02, q
+
+
+@pytest.mark.parametrize("device, corner", [("nmos", "tt"), ("pmos", "tt"), ("nmos", "ff_cold")])
+def test_b_gm_against_finite_difference(device, corner):
+    t = table(device, corner)
+    l, vds, vgs, h = 0.5, 0.6, 0.5, 0.02
+    gm = t.at("gm", l, vds, vgs=vgs)
+    fd = (t.at("id", l, vds, vgs=vgs + h) - t.at("id", l, vds, vgs=vgs - h)) / (2 * h)
+    print(f"gmid.xcheck.{device}.{corner}.gm: table {gm:.5g}, dID/dVGS {fd:.5g}, {100 * rel(gm, fd):.2f} %")
+    assert rel(gm, fd) <= 0.02
+
+
+@pytest.mark.parametrize("device, corner, w, l, vgs, vds, vsb", POINTS)
+def test_d_noise_against_noise_run(tmp_path, device, corner, w, l, vgs, vds, vsb):
+    t = table(device, corner)
+    d = gmid.measure_point(kit.load_kit(), device, SPEC.corner(corner), tmp_path, w, l, vgs, vds, vsb)
+    for q in ("noise_1meg", "noise_100meg"):
+        got = t.at(q, l, vds, vsb, vgs=vgs, w_um=w)
+        print(f"gmid.xcheck.{device}.{corner}.{q}: table {got:.4g}, .noise {d[q]:.4g} A2/Hz, "
+              f"{100 * rel(got, d[q]):.1f} %")
+        assert rel(got, d[q]) <= 0.10, q
+
+
+@pytest.mark.parametrize("device, corner, w, l, vgs, vds, vsb", POINTS[:2])
+def test_e_cgg_against_ac(tmp_path, device, corner, w, l, vgs, vds, vsb):
+    t = table(device, corner)
+    d = gmid.measure_point(kit.load_kit(), device, SPEC.corner(corner), tmp_path, w, l, vgs, vds, vsb)
+    got = t.at("cgg", l, vds, vsb, vgs=vgs, w_um=w)
+    print(f"gmid.xcheck.{device}.{corner}.cgg: table {got:.4g}, AC {d['cgg']:.4g} F, {100 * rel(got, d['cgg']):.2f} %")
+    assert rel(got, d["cgg"]) <= 0.02
