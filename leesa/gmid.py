@@ -366,7 +366,12 @@ def _floats(text: str) -> tuple[float, ...]:
 
 
 def main(argv: list[str] | None = None) -> int:
+    """`leesa gmid`: the tables, then the Pelgrom coefficients (leesa/pelgrom.py) into the same folder.
+    `leesa gmid --mismatch-only` runs the Pelgrom part alone."""
     argv = list(sys.argv[1:] if argv is None else argv)
+    if "--mismatch-only" in argv:
+        from . import pelgrom
+        return pelgrom.main(argv)
     ap = argparse.ArgumentParser(prog="leesa gmid", description=__doc__.split("\n\n")[0])
     ap.add_argument("--table", default="signoff/leesa.limits.toml")
     ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
@@ -379,6 +384,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--step", type=float, default=VGS_STEP_V, help="VGS step, V")
     ap.add_argument("--out", default="build/gmid")
     ap.add_argument("--work", default="build/gmid/runs")
+    ap.add_argument("--tables-only", action="store_true", help="leave out the Pelgrom coefficients")
     a = ap.parse_args(argv)
     command = "leesa gmid " + " ".join(shlex.quote(x) for x in argv)
     try:
@@ -425,7 +431,10 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     print(f"gmid.cpu_s = {sum(done):.1f}")
     print(f"gmid: {len(jobs)} tables in {a.out}, {total} ngspice runs, {time.time() - t0:.1f} s wall")
-    return 0
+    if a.tables_only:
+        return 0
+    from . import pelgrom
+    return pelgrom.main(["--out", a.out, "--kit", a.kit, "--spec", a.table], prog="leesa gmid --mismatch-only")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,620 @@
+"""Mismatch of the gm/ID characterisation: Pelgrom coefficients from Monte Carlo on device pairs.
+
+One ngspice run per device and geometry (benches/gmid/mismatch.sp) holds 2N
+instances of W x L (ng=1) at the tt corner with the kit's mismatch section
+(mos_tt_mismatch). Each instance draws its own delvto, factuo, W and L when the
+netlist is read, and `.option seed` fixes the draws. The run sweeps VGS from 0
+to VDD in 5 mV steps at |VDS| = 50 mV (linear region), VSB = 0, and writes each
+instance's ids to a file in the run folder.
+
+- Extraction: the maximum-gm method. gm = dID/dVGS by central differences; its
+  maximum is refined by a parabola through the three points around it.
+  beta = gm_max / VDS; VT = VGS_m - ID_m / gm_max - VDS / 2. PMOS figures are
+  taken in magnitude.
+- Pairs: instances (2k, 2k+1). dVT = VT_a - VT_b; dbeta/beta = (beta_a - beta_b) / mean.
+- Fit: sigma(dVT) = A_VT / sqrt(WL) and sigma(dbeta/beta) = A_beta / sqrt(WL),
+  least squares through the origin against 1 / sqrt(WL).
+- Units: A_VT in mV um and A_beta in % um, for the pair difference. The
+  per-device figure is the pair figure over sqrt(2).
+- Bands: 95 % from the chi-squared distribution. A geometry's sigma uses its own
+  N - 1 degrees of freedom. A coefficient's band is that of the pooled sample
+  variance of sigma * sqrt(WL), with the sum of N - 1 over the geometries.
+  The JSON gives that pooled figure beside the least-squares one. Where sigma
+  does not scale as 1 / sqrt(WL), the least-squares figure can lie outside the
+  band: the kit's W and L draws (4 nm, 2 nm) scale as 1 / W and 1 / L.
+- Cross-check: a fresh Monte Carlo at a geometry not in the fit, with another
+  seed, against the fit's prediction; a miss past XCHECK_TOL fails.
+
+Output: OUT/pelgrom.json, and one folder per run under OUT/mismatch.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import shlex
+import sys
+import threading
+from collections.abc import Mapping, Sequence
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy import stats
+
+from . import kit as kitmod
+from . import ngspice
+from .spec import Corner, SpecError, load_spec
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "gmid" / "mismatch.sp"
+DATA_FILE = "mismatch_ids.dat"
+SECTION = "mos_tt_mismatch"
+CORNER = "tt"
+
+VDS_V = 0.050              # drain-source voltage in magnitude: linear region
+VGS_STEP_V = 0.005         # sweep step
+PAIRS = 200                # pairs per geometry
+PAIRS_MAX = 400            # the largest run tried; ngspice's `set` takes a list of at most 996 names
+CONFIDENCE = 0.95
+XCHECK_TOL = 0.15          # the cross-check fails past this relative miss
+XCHECK_GEOMETRY_UM = (2.5, 0.35)
+
+# Fit geometries (W, L in um) and one fixed seed per device and geometry.
+GEOMETRIES_UM = ((0.5, 0.13), (1.0, 0.5), (2.0, 1.0), (4.0, 2.0))
+FIT_SEEDS = {"nmos": (1101, 1102, 1103, 1104), "pmos": (2101, 2102, 2103, 2104)}
+XCHECK_SEEDS = {"nmos": 1901, "pmos": 2901}
+DEVICES = tuple(kitmod.DEVICE_MODELS)   # ("nmos", "pmos")
+
+_EPS_UM = 1e-9
+
+
+class PelgromError(ValueError):
+    """A bad device, geometry or sample count, or a sweep that cannot be read or extracted."""
+
+
+class XCheckMiss(PelgromError):
+    """The fresh Monte Carlo misses the fit's prediction past XCHECK_TOL."""
+
+    def __init__(self, message: str, results: Sequence["XCheck"]):
+        super().__init__(message)
+        self.results = tuple(results)
+
+
+# ---------------------------------------------------------------- inputs
+
+def model_of(device: str) -> str:
+    """The kit's subcircuit name of DEVICE ("nmos" or "pmos")."""
+    try:
+        return kitmod.DEVICE_MODELS[device]
+    except (KeyError, TypeError):
+        raise PelgromError(f"unknown device {device!r}; known: {', '.join(DEVICES)}") from None
+
+
+def check_geometry(w_um: float, l_um: float) -> None:
+    """W and L within the kit's range: W 0.15 to 10 um, L 0.13 to 10 um."""
+    for name, v, lo, hi in (("W", w_um, kitmod.W_MIN_UM, kitmod.W_MAX_UM),
+                            ("L", l_um, kitmod.L_MIN_UM, kitmod.L_MAX_UM)):
+        if not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise PelgromError(f"{name} = {v!r} is not a number")
+        if v < lo - _EPS_UM:
+            raise PelgromError(f"{name} = {v:g} um is below the kit's minimum {lo:g} um")
+        if v > hi + _EPS_UM:
+            raise PelgromError(f"{name} = {v:g} um is above the kit's maximum {hi:g} um")
+
+
+def check_pairs(pairs: int) -> None:
+    """At least 2 pairs (a sample sigma) and at most PAIRS_MAX."""
+    if not isinstance(pairs, int) or isinstance(pairs, bool) or pairs < 2:
+        raise PelgromError(f"pairs = {pairs!r}: at least 2 pairs are needed for a sample sigma")
+    if pairs > PAIRS_MAX:
+        raise PelgromError(f"pairs = {pairs}: at most {PAIRS_MAX} pairs a run")
+
+
+# ---------------------------------------------------------------- extraction
+
+def extract(vgs: np.ndarray, ids: np.ndarray, vds: float) -> tuple[np.ndarray, np.ndarray]:
+    """VT (V) and beta (A/V^2) of each column of IDS (A) against VGS (V), by the maximum-gm method.
+
+    VGS rises in equal steps; VDS is the drain-source voltage, both in magnitude.
+    A column whose gm peaks at either end of the sweep raises PelgromError.
+    """
+    vgs = np.asarray(vgs, dtype=float)
+    ids = np.asarray(ids, dtype=float)
+    one = ids.ndim == 1
+    if one:
+        ids = ids[:, None]
+    if vgs.ndim != 1 or ids.ndim != 2 or ids.shape[0] != vgs.size:
+        raise PelgromError(f"VGS has shape {vgs.shape} and ID {ids.shape}: they do not match")
+    if vgs.size < 5:
+        raise PelgromError(f"a sweep of {vgs.size} points is too short; at least 5 are needed")
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(ids))):
+        raise PelgromError("the sweep holds a value that is not finite")
+    if not (math.isfinite(vds) and vds > 0):
+        raise PelgromError(f"VDS = {vds!r} must be a positive magnitude")
+    steps = np.diff(vgs)
+    h = float(steps.mean())
+    if h <= 0 or np.max(np.abs(steps - h)) > 1e-6 * abs(h) + 1e-12:
+        raise PelgromError("VGS does not rise in equal steps")
+    gm = (ids[2:] - ids[:-2]) / (2 * h)          # at vgs[1:-1]
+    m = np.argmax(gm, axis=0)
+    cols = np.arange(ids.shape[1])
+    edge = (m == 0) | (m == gm.shape[0] - 1)
+    if np.any(edge):
+        k = int(np.flatnonzero(edge)[0])
+        raise PelgromError(f"instance {k}: gm has no interior maximum (it peaks at VGS = "
+                           f"{vgs[1 + m[k]]:.3f} V, an end of the sweep)")
+    g0, g1, g2 = gm[m - 1, cols], gm[m, cols], gm[m + 1, cols]
+    if np.any(g1 <= 0):
+        k = int(np.flatnonzero(g1 <= 0)[0])
+        raise PelgromError(f"instance {k}: gm never rises above zero")
+    curv = g0 - 2 * g1 + g2
+    with np.errstate(divide="ignore", invalid="ignore"):
+        delta = np.where(curv < 0, 0.5 * (g0 - g2) / curv, 0.0)
+    gm_max = g1 - 0.25 * (g0 - g2) * delta
+    i0, i1, i2 = ids[m, cols], ids[m + 1, cols], ids[m + 2, cols]
+    id_m = i1 + 0.5 * delta * (i2 - i0) + 0.5 * delta ** 2 * (i2 - 2 * i1 + i0)
+    vgs_m = vgs[m + 1] + delta * h
+    vt = vgs_m - id_m / gm_max - vds / 2
+    beta = gm_max / vds
+    return (vt[0], beta[0]) if one else (vt, beta)
+
+
+def pair_deltas(vt: np.ndarray, beta: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """dVT (V) and dbeta/beta (fraction) of the pairs (2k, 2k+1)."""
+    vt = np.asarray(vt, dtype=float)
+    beta = np.asarray(beta, dtype=float)
+    if vt.shape != beta.shape or vt.ndim != 1 or vt.size % 2 or vt.size < 2:
+        raise PelgromError(f"{vt.size} VT and {beta.size} beta values do not make whole pairs")
+    a, b = slice(0, None, 2), slice(1, None, 2)
+    dvt = vt[a] - vt[b]
+    dbeta = (beta[a] - beta[b]) / (0.5 * (beta[a] + beta[b]))
+    return dvt, dbeta
+
+
+# ---------------------------------------------------------------- statistics
+
+def sigma_band(sigma: float, dof: int, confidence: float = CONFIDENCE) -> tuple[float, float]:
+    """The band of a true sigma, given a sample sigma with DOF degrees of freedom (chi-squared)."""
+    if dof < 1:
+        raise PelgromError(f"{dof} degrees of freedom: no band")
+    tail = (1 - confidence) / 2
+    return (sigma * math.sqrt(dof / stats.chi2.ppf(1 - tail, dof)),
+            sigma * math.sqrt(dof / stats.chi2.ppf(tail, dof)))
+
+
+def fit_origin(x: Sequence[float], y: Sequence[float]) -> float:
+    """The slope A of y = A x by least squares through the origin."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size == 0 or x.shape != y.shape or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise PelgromError("the fit needs equal, non-empty, finite lists")
+    return float(np.dot(x, y) / np.dot(x, x))
+
+
+@dataclass(frozen=True)
+class Coefficient:
+    """One Pelgrom coefficient of the pair difference, with its pooled figure and band."""
+    value: float             # least squares through the origin
+    pooled: float            # sqrt of the pooled variance of sigma * sqrt(WL)
+    band: tuple[float, float]
+    dof: int
+
+
+def pelgrom_fit(areas_um2: Sequence[float], sigmas: Sequence[float], pairs: Sequence[int],
+                confidence: float = CONFIDENCE) -> Coefficient:
+    """A of sigma = A / sqrt(WL) from each geometry's area (um^2), sigma and pair count."""
+    areas = np.asarray(areas_um2, dtype=float)
+    s = np.asarray(sigmas, dtype=float)
+    n = np.asarray(pairs, dtype=int)
+    if not (areas.size == s.size == n.size) or areas.size == 0:
+        raise PelgromError("the fit needs one area, sigma and pair count per geometry")
+    if np.any(areas <= 0) or np.any(n < 2) or not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise PelgromError("the fit needs positive areas, at least 2 pairs and finite sigmas")
+    value = fit_origin(1 / np.sqrt(areas), s)
+    dof = int(np.sum(n - 1))
+    pooled = math.sqrt(float(np.sum((n - 1) * s ** 2 * areas)) / dof)
+    return Coefficient(value, pooled, sigma_band(pooled, dof, confidence), dof)
+
+
+# ---------------------------------------------------------------- one run
+
+@dataclass(frozen=True)
+class Geometry:
+    """The pairs of one run: W x L, its seed, and each pair's dVT and dbeta/beta."""
+    device: str
+    w_um: float
+    l_um: float
+    seed: int
+    dvt_mv: tuple[float, ...]
+    dbeta_pct: tuple[float, ...]
+    vt_mean_v: float           # mean |VT| of the instances
+    beta_mean: float           # mean beta of the instances, A/V^2
+    cpu_s: float
+    folder: str
+
+    @property
+    def pairs(self) -> int:
+        return len(self.dvt_mv)
+
+    @property
+    def area_um2(self) -> float:
+        return self.w_um * self.l_um
+
+    @property
+    def sigma_dvt_mv(self) -> float:
+        return float(np.std(self.dvt_mv, ddof=1))
+
+    @property
+    def sigma_dbeta_pct(self) -> float:
+        return float(np.std(self.dbeta_pct, ddof=1))
+
+    def to_json(self, with_pairs: bool = False) -> dict:
+        root = math.sqrt(self.area_um2)
+        out = {
+            "w_um": self.w_um, "l_um": self.l_um, "pairs": self.pairs, "seed": self.seed,
+            "sigma_dvt_mv": self.sigma_dvt_mv,
+            "sigma_dvt_band_mv": list(sigma_band(self.sigma_dvt_mv, self.pairs - 1)),
+            "sigma_dbeta_pct": self.sigma_dbeta_pct,
+            "sigma_dbeta_band_pct": list(sigma_band(self.sigma_dbeta_pct, self.pairs - 1)),
+            "avt_mv_um": self.sigma_dvt_mv * root,
+            "abeta_pct_um": self.sigma_dbeta_pct * root,
+            "mean_dvt_mv": float(np.mean(self.dvt_mv)),
+            "vt_mean_v": self.vt_mean_v, "beta_mean_a_per_v2": self.beta_mean,
+            "cpu_s": self.cpu_s, "folder": self.folder,
+        }
+        if with_pairs:
+            out["dvt_mv"] = list(self.dvt_mv)
+            out["dbeta_pct"] = list(self.dbeta_pct)
+        return out
+
+
+def instance_names(device: str, n: int) -> list[str]:
+    model = model_of(device)
+    return [f"@n.x{k}.n{model}[ids]" for k in range(n)]
+
+
+def instances_text(device: str, w_um: float, l_um: float, n: int) -> str:
+    model = model_of(device)
+    return "".join(f"x{k} d g s b {model} w={w_um:g}u l={l_um:g}u ng=1\n" for k in range(n))
+
+
+def read_wrdata(path: Path, names: Sequence[str], points: int) -> tuple[np.ndarray, np.ndarray]:
+    """The scale and the columns NAMES of a wrdata file (wr_singlescale, wr_vecnames) of POINTS rows."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (FileNotFoundError, IsADirectoryError):
+        raise PelgromError(f"{path}: no wrdata file") from None
+    except UnicodeDecodeError:
+        raise PelgromError(f"{path}: garbled wrdata file (not text)") from None
+    lines = [ln for ln in lines if ln.strip()]
+    if not lines:
+        raise PelgromError(f"{path}: empty wrdata file")
+    head = lines[0].split()
+    want = [n.lower() for n in names]
+    if [h.lower() for h in head[1:]] != want:
+        raise PelgromError(f"{path}: garbled header: {len(head) - 1} columns, expected {len(want)} "
+                           f"named {want[0]} ... {want[-1]}")
+    if len(lines) - 1 != points:
+        raise PelgromError(f"{path}: {len(lines) - 1} rows, expected {points}")
+    try:
+        data = np.array([[float(t) for t in ln.split()] for ln in lines[1:]], dtype=float)
+    except ValueError as e:
+        raise PelgromError(f"{path}: garbled row: {e}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) + 1:
+        raise PelgromError(f"{path}: rows do not all hold {len(names) + 1} numbers")
+    if not np.all(np.isfinite(data)):
+        raise PelgromError(f"{path}: a value is not finite")
+    return data[:, 0], data[:, 1:]
+
+
+def sweep_points(vdd: float) -> int:
+    n = vdd / VGS_STEP_V
+    if abs(n - round(n)) > 1e-6 or n < 4:
+        raise PelgromError(f"VDD = {vdd:g} V is not a whole number of {VGS_STEP_V * 1e3:g} mV steps")
+    return int(round(n)) + 1
+
+
+def geometry_from_sweep(device: str, w_um: float, l_um: float, seed: int, scale: np.ndarray,
+                        ids: np.ndarray, vdd: float, cpu_s: float = 0.0, folder: str = "") -> Geometry:
+    """The pairs of one sweep: SCALE is the gate voltage (negative for PMOS), IDS one column an instance.
+
+    The kit's PSP reports the ids of a conducting PMOS as positive, as for NMOS.
+    """
+    sign = -1.0 if device == "pmos" else 1.0
+    vgs = sign * np.asarray(scale, dtype=float)
+    ref = np.arange(sweep_points(vdd)) * VGS_STEP_V
+    if vgs.shape != ref.shape or np.max(np.abs(vgs - ref)) > 1e-6:
+        raise PelgromError(f"{folder or device}: the gate sweep is not 0 to {vdd:g} V in "
+                           f"{VGS_STEP_V * 1e3:g} mV steps")
+    ids = np.asarray(ids, dtype=float)
+    if np.any(ids[-1] <= 0) or np.any(ids[-1] <= ids[0]):
+        raise PelgromError(f"{folder or device}: an instance's current does not rise with |VGS|")
+    vt, beta = extract(vgs, ids, VDS_V)
+    dvt, dbeta = pair_deltas(vt, beta)
+    return Geometry(device, w_um, l_um, seed, tuple((dvt * 1e3).tolist()),
+                    tuple((dbeta * 1e2).tolist()), float(np.mean(vt)), float(np.mean(beta)),
+                    cpu_s, folder)
+
+
+def measure(device: str, w_um: float, l_um: float, seed: int, pairs: int, kit: kitmod.Kit,
+            corner: Corner, folder: Path) -> Geometry:
+    """One ngspice run of PAIRS pairs of W x L with SEED, in FOLDER."""
+    model_of(device)
+    check_geometry(w_um, l_um)
+    check_pairs(pairs)
+    n = 2 * pairs
+    points = sweep_points(corner.vdd)
+    names = instance_names(device, n)
+    sign = -1 if device == "pmos" else 1
+    params = {"vds": sign * VDS_V, "vg_end": sign * corner.vdd, "vg_step": sign * VGS_STEP_V}
+    values = ngspice.run_deck(
+        DECK, folder, kit, corner.process, corner.temp, params,
+        ["mismatch_points", "mismatch_instances"],
+        extra={"instances.inc": instances_text(device, w_um, l_um, n)},
+        init=[f"set mismatch_ids = ( {' '.join(names)} )"], seed=seed, section=SECTION)
+    if int(values["mismatch_points"]) != points or int(values["mismatch_instances"]) != n:
+        raise PelgromError(f"{folder}: ngspice swept {values['mismatch_points']:g} points of "
+                           f"{values['mismatch_instances']:g} instances, expected {points} of {n}")
+    scale, ids = read_wrdata(folder / DATA_FILE, names, points)
+    return geometry_from_sweep(device, w_um, l_um, seed, scale, ids, corner.vdd,
+                               values[ngspice.CPU_KEY], str(folder))
+
+
+def _run_all(jobs: list[tuple[str, float, float, int]], pairs: int, kit: kitmod.Kit, corner: Corner,
+             work: Path, progress) -> list[Geometry]:
+    """Each job (device, W, L, seed) in its own folder under WORK, on the pool."""
+    for device, w, l, seed in jobs:     # fail before any run on a bad input
+        model_of(device)
+        check_geometry(w, l)
+    check_pairs(pairs)
+    lock = threading.Lock()
+
+    def one(job: tuple[str, float, float, int]) -> Geometry:
+        device, w, l, seed = job
+        g = measure(device, w, l, seed, pairs, kit, corner, work / f"{device}_w{w:g}_l{l:g}_s{seed}")
+        if progress:
+            with lock:
+                progress(f"pelgrom: {device} W x L = {w:g} x {l:g} um, seed {seed}, {g.pairs} pairs: "
+                         f"sigma(dVT) = {g.sigma_dvt_mv:.3f} mV, sigma(dbeta/beta) = "
+                         f"{g.sigma_dbeta_pct:.3f} %, CPU {g.cpu_s:.1f} s")
+        return g
+
+    return ngspice.pool_map(one, jobs)
+
+
+# ---------------------------------------------------------------- fit
+
+@dataclass(frozen=True)
+class DeviceFit:
+    """Pelgrom coefficients of one device, for the pair difference, and the geometries behind them."""
+    device: str
+    avt: Coefficient           # mV um
+    abeta: Coefficient         # % um
+    geometries: tuple[Geometry, ...] = field(default=())
+
+    @property
+    def avt_mv_um(self) -> float:
+        return self.avt.value
+
+    @property
+    def abeta_pct_um(self) -> float:
+        return self.abeta.value
+
+    def to_json(self, with_pairs: bool = False) -> dict:
+        return {
+            "model": model_of(self.device),
+            "basis": "pair difference; the per-device figure is this over sqrt(2)",
+            "avt_mv_um": self.avt.value, "avt_pooled_mv_um": self.avt.pooled,
+            "avt_band_mv_um": list(self.avt.band),
+            "abeta_pct_um": self.abeta.value, "abeta_pooled_pct_um": self.abeta.pooled,
+            "abeta_band_pct_um": list(self.abeta.band),
+            "dof": self.avt.dof, "pairs": sum(g.pairs for g in self.geometries),
+            "geometries": [g.to_json(with_pairs) for g in self.geometries],
+        }
+
+
+def fit_device(device: str, geometries: Sequence[Geometry]) -> DeviceFit:
+    """The Pelgrom fit of DEVICE over its GEOMETRIES."""
+    gs = [g for g in geometries if g.device == device]
+    if not gs:
+        raise PelgromError(f"no geometry of {device} to fit")
+    areas = [g.area_um2 for g in gs]
+    n = [g.pairs for g in gs]
+    return DeviceFit(device, pelgrom_fit(areas, [g.sigma_dvt_mv for g in gs], n),
+                     pelgrom_fit(areas, [g.sigma_dbeta_pct for g in gs], n), tuple(gs))
+
+
+def fit(kit: kitmod.Kit, corner: Corner, work: Path, devices: Sequence[str] = DEVICES,
+        geometries: Sequence[tuple[float, float]] = GEOMETRIES_UM,
+        seeds: Mapping[str, Sequence[int]] = FIT_SEEDS, pairs: int = PAIRS,
+        progress=print) -> dict[str, DeviceFit]:
+    """Monte Carlo of each device at each geometry, and its Pelgrom fit."""
+    jobs = []
+    for device in devices:
+        model_of(device)
+        if device not in seeds or len(seeds[device]) != len(geometries):
+            raise PelgromError(f"{device}: need one seed per geometry ({len(geometries)})")
+        if len(set(seeds[device])) != len(seeds[device]):
+            raise PelgromError(f"{device}: the seeds {list(seeds[device])} repeat")
+        jobs += [(device, w, l, s) for (w, l), s in zip(geometries, seeds[device])]
+    results = _run_all(jobs, pairs, kit, corner, work, progress)
+    return {d: fit_device(d, results) for d in devices}
+
+
+def predict_sigma_vt(coeffs: Mapping[str, DeviceFit | Mapping], device: str,
+                     w_um: float, l_um: float) -> float:
+    """sigma(dVT) of a pair of W x L, in mV, from the fit's A_VT."""
+    model_of(device)
+    check_geometry(w_um, l_um)
+    if device not in coeffs:
+        raise PelgromError(f"the coefficients hold no {device}")
+    c = coeffs[device]
+    a = c.avt_mv_um if isinstance(c, DeviceFit) else c.get("avt_mv_um") if isinstance(c, Mapping) else None
+    if not isinstance(a, (int, float)) or not math.isfinite(a) or a <= 0:
+        raise PelgromError(f"{device}: A_VT = {a!r} is not a positive number")
+    return float(a) / math.sqrt(w_um * l_um)
+
+
+def load_coefficients(path: Path | str) -> dict[str, dict]:
+    """The per-device entries of a pelgrom.json."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise PelgromError(f"{path}: no such file") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise PelgromError(f"{path}: garbled JSON: {e}") from None
+    devs = data.get("devices") if isinstance(data, dict) else None
+    if not isinstance(devs, dict) or not devs:
+        raise PelgromError(f"{path}: no devices")
+    return devs
+
+
+# ---------------------------------------------------------------- cross-check
+
+@dataclass(frozen=True)
+class XCheck:
+    device: str
+    predicted_mv: float
+    measured_mv: float
+    band_mv: tuple[float, float]
+    geometry: Geometry | None = None
+
+    @property
+    def miss(self) -> float:
+        """measured / predicted - 1."""
+        return self.measured_mv / self.predicted_mv - 1
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.miss) <= XCHECK_TOL
+
+    def lines(self) -> list[str]:
+        p = f"pelgrom.xcheck.{self.device}"
+        return [f"{p}.predicted_mv = {self.predicted_mv:.4f}",
+                f"{p}.measured_mv = {self.measured_mv:.4f}",
+                f"{p}.measured_lo_mv = {self.band_mv[0]:.4f}",
+                f"{p}.measured_hi_mv = {self.band_mv[1]:.4f}",
+                f"{p}.miss_pct = {100 * self.miss:.2f}"]
+
+    def to_json(self) -> dict:
+        g = self.geometry
+        return {"predicted_mv": self.predicted_mv, "measured_mv": self.measured_mv,
+                "measured_band_mv": list(self.band_mv), "miss_pct": 100 * self.miss, "ok": self.ok,
+                "tolerance_pct": 100 * XCHECK_TOL,
+                **({"w_um": g.w_um, "l_um": g.l_um, "pairs": g.pairs, "seed": g.seed,
+                    "cpu_s": g.cpu_s, "folder": g.folder} if g else {})}
+
+
+def check_xchecks(results: Sequence[XCheck]) -> None:
+    """Raise XCheckMiss naming every result that misses past XCHECK_TOL."""
+    bad = [r for r in results if not r.ok]
+    if bad:
+        raise XCheckMiss("cross-check misses past {:.0f} %: ".format(100 * XCHECK_TOL) + "; ".join(
+            f"{r.device} predicted {r.predicted_mv:.3f} mV, measured {r.measured_mv:.3f} mV "
+            f"({100 * r.miss:+.1f} %)" for r in bad), results)
+
+
+def cross_check(coeffs: Mapping[str, DeviceFit | Mapping], kit: kitmod.Kit, corner: Corner, work: Path,
+                devices: Sequence[str] = DEVICES, seeds: Mapping[str, int] = XCHECK_SEEDS,
+                pairs: int = PAIRS, geometry_um: tuple[float, float] = XCHECK_GEOMETRY_UM,
+                progress=print) -> list[XCheck]:
+    """A fresh Monte Carlo per device against predict_sigma_vt; prints both and raises XCheckMiss past 15 %."""
+    w, l = geometry_um
+    for device in devices:
+        model_of(device)
+        if device not in seeds:
+            raise PelgromError(f"{device}: no cross-check seed")
+        c = coeffs.get(device)
+        used = ([g.seed for g in c.geometries] if isinstance(c, DeviceFit)
+                else [g.get("seed") for g in c.get("geometries", [])] if isinstance(c, Mapping) else [])
+        if seeds[device] in used:
+            raise PelgromError(f"{device}: cross-check seed {seeds[device]} is one of the fit's")
+        predict_sigma_vt(coeffs, device, w, l)
+    runs = _run_all([(d, w, l, seeds[d]) for d in devices], pairs, kit, corner, work, progress)
+    out = []
+    for g in runs:
+        s = g.sigma_dvt_mv
+        r = XCheck(g.device, predict_sigma_vt(coeffs, g.device, w, l), s, sigma_band(s, g.pairs - 1), g)
+        out.append(r)
+        if progress:
+            for line in r.lines():
+                progress(line)
+    check_xchecks(out)
+    return out
+
+
+# ---------------------------------------------------------------- command
+
+def report(fits: Mapping[str, DeviceFit], kit: kitmod.Kit, corner: Corner, command: str,
+           xchecks: Sequence[XCheck] = (), cpu_s: float = 0.0, with_pairs: bool = False) -> dict:
+    return {
+        "kit": kit.version(),
+        "corner": {"name": corner.name, "process": corner.process, "vdd_v": corner.vdd,
+                   "temp_c": corner.temp, "section": SECTION},
+        "command": command,
+        "method": ("maximum gm in the linear region: VT = VGS_m - ID_m/gm_max - VDS/2, "
+                   "beta = gm_max/VDS; pairs (2k, 2k+1)"),
+        "vds_v": VDS_V, "vgs_step_v": VGS_STEP_V, "confidence": CONFIDENCE,
+        "units": {"avt": "mV um", "abeta": "% um", "basis": "pair difference"},
+        "devices": {d: f.to_json(with_pairs) for d, f in fits.items()},
+        "xcheck": {r.device: r.to_json() for r in xchecks},
+        "cpu_s": cpu_s,
+    }
+
+
+def write_json(path: Path, data: dict) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(data, indent=2) + "\n")
+    tmp.replace(path)
+    return path
+
+
+def main(argv: Sequence[str] | None = None, prog: str = "leesa gmid --mismatch-only") -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    ap = argparse.ArgumentParser(prog=prog, description="Pelgrom coefficients from Monte Carlo on pairs.")
+    ap.add_argument("--out", default="build/gmid", help="writes OUT/pelgrom.json, runs in OUT/mismatch")
+    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    ap.add_argument("--spec", default="signoff/leesa.limits.toml")
+    ap.add_argument("--pairs", type=int, default=PAIRS)
+    ap.add_argument("--with-pairs", action="store_true", help="also write each pair's dVT and dbeta/beta")
+    ap.add_argument("--mismatch-only", action="store_true", help=argparse.SUPPRESS)
+    a = ap.parse_args(argv)
+    command = " ".join([prog, *map(shlex.quote, argv)])
+    out = Path(a.out)
+    try:
+        kit = kitmod.load_kit(a.kit)
+        corner = load_spec(a.spec).corner(CORNER)
+        fits = fit(kit, corner, out / "mismatch", pairs=a.pairs)
+        cpu = sum(g.cpu_s for f in fits.values() for g in f.geometries)
+        for d, f in fits.items():
+            print(f"pelgrom.{d}.avt_mv_um = {f.avt.value:.4f}")
+            print(f"pelgrom.{d}.avt_lo_mv_um = {f.avt.band[0]:.4f}")
+            print(f"pelgrom.{d}.avt_hi_mv_um = {f.avt.band[1]:.4f}")
+            print(f"pelgrom.{d}.abeta_pct_um = {f.abeta.value:.4f}")
+            print(f"pelgrom.{d}.abeta_lo_pct_um = {f.abeta.band[0]:.4f}")
+            print(f"pelgrom.{d}.abeta_hi_pct_um = {f.abeta.band[1]:.4f}")
+        path = out / "pelgrom.json"
+        write_json(path, report(fits, kit, corner, command, (), cpu, a.with_pairs))
+        miss = None
+        try:
+            xs = cross_check(fits, kit, corner, out / "mismatch", pairs=a.pairs)
+        except XCheckMiss as e:
+            xs, miss = list(e.results), e
+        cpu += sum(r.geometry.cpu_s for r in xs if r.geometry)
+        write_json(path, report(fits, kit, corner, command, xs, cpu, a.with_pairs))
+        print(f"pelgrom.cpu_s = {cpu:.1f}")
+        print(f"pelgrom: wrote {path}")
+        if miss is not None:
+            print(f"{prog}: {miss}", file=sys.stderr)
+            return 1
+    except (PelgromError, SpecError, kitmod.KitError, ngspice.NgspiceError) as e:
+        print(f"{prog}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,6 +23,10 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   (`make headroom`).
 - The first decision of leesa_colsel driving leesa_csa at tt, a sanity run
   (`make decision`).
+- gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner, measured in
+  ngspice over finger width, length, VSB, VDS and VGS, with noise densities,
+  the Pelgrom coefficients from Monte Carlo on pairs, a lookup, and their
+  cross-checks against fresh ngspice runs (`make gmid`, `make gmid-check`).
 - signoff/pending lists every item that is not met or not built yet.
 
 ## Tools it needs
@@ -42,11 +46,12 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
 - `make`: installs the Python dependencies into build/venv, generates the
   netlists and layouts, copies the netlists into cells/, and signs off.
 - `make test`: what CI runs (`bash .ci/run` calls it): install, pytest, the
-  views, the headroom check, `signoff run signoff/leesa.toml`, the wide sizing
-  through drc and lvs, and the pending list.
+  views, the headroom check, the first decision, the gm/ID tables and their
+  cross-checks, `signoff run signoff/leesa.toml`, the wide sizing through drc
+  and lvs, and the pending list.
 
 Other targets: `make views` (build/cells, build/gds), `make commit-views`,
-`make headroom`, `make decision`, `make signoff`, `make signoff-wide`, `make pytest`,
+`make headroom`, `make decision`, `make gmid`, `make gmid-check`, `make signoff`, `make signoff-wide`, `make pytest`,
 `make pending`.
 
 ## Layout of the repository
@@ -54,8 +59,8 @@ Other targets: `make views` (build/cells, build/gds), `make commit-views`,
 | path | what it holds |
 |---|---|
 | design/sizes.toml | the sizes: hand-written until the sizer exists |
-| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, headroom, decision |
-| benches/ | ngspice decks: headroom/ (the headroom check), decision.sp (the first decision), review/ (cases of the second review) |
+| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, headroom, decision, gmid, pelgrom |
+| benches/ | ngspice decks: headroom/ (the headroom check), decision.sp (the first decision), gmid/ (characterisation sweeps, mismatch pairs, the cross-checks' single point), review/ (cases of the second review) |
 | cells/ | committed netlists, written by leesa/netlist.py |
 | signoff/ | leesa.toml, the locked leesa.limits.toml, pending |
 | docs/review.md | the design review's findings, each with its test and state |
