@@ -1,7 +1,6 @@
 """The first decision: +10 uA and -10 uA give opposite outputs, each the right way round; a missing
 or garbled result fails."""
 
-import shutil
 
 import pytest
 

@@ -1,7 +1,6 @@
 """The gm/ID lookup: interpolation, gm/ID inversion, widths, and each bad input failing clearly.
 Reads the committed fixture table (tests/fixtures/gmid/nmos_tt.npz) and synthetic tables; runs no ngspice."""
 
-import json
 import math
 from pathlib import Path
 
@@ -133,34 +132,28 @@ def test_garbled_table_fails(tmp_path):
         gmid.load_table(p)
 
 
-def test_table_with_wrong_shape_fails(tmp_path):
+def _fixture_changed(tmp_path: Path, change) -> Path:
+    """A copy of the fixture table whose arrays CHANGE has edited in place."""
     with np.load(FIX) as z:
-        arrays = {k: z[k] for k in z.files}
-    arrays["gm"] = arrays["gm"][..., :-1]
+        arrays = {k: np.array(z[k]) for k in z.files}
+    change(arrays)
     p = tmp_path / "nmos_tt.npz"
     np.savez(p, **arrays)
-    with pytest.raises(GmidError, match="gm has shape"):
-        gmid.load_table(p)
+    return p
 
 
-def test_table_with_nan_fails(tmp_path):
-    with np.load(FIX) as z:
-        arrays = {k: z[k] for k in z.files}
-    arrays["cgg"] = arrays["cgg"].copy()
-    arrays["cgg"].flat[3] = math.nan
-    p = tmp_path / "nmos_tt.npz"
-    np.savez(p, **arrays)
-    with pytest.raises(GmidError, match="cgg holds a value that is not finite"):
-        gmid.load_table(p)
+def _nan_in_cgg(a):
+    a["cgg"].flat[3] = math.nan
 
 
-def test_table_without_header_fails(tmp_path):
-    with np.load(FIX) as z:
-        arrays = {k: z[k] for k in z.files if k != "header"}
-    p = tmp_path / "nmos_tt.npz"
-    np.savez(p, **arrays)
-    with pytest.raises(GmidError, match="garbled table"):
-        gmid.load_table(p)
+@pytest.mark.parametrize("change, msg", [
+    (lambda a: a.update(gm=a["gm"][..., :-1]), "gm has shape"),
+    (_nan_in_cgg, "cgg holds a value that is not finite"),
+    (lambda a: a.pop("header"), "garbled table"),
+])
+def test_damaged_table_fails(tmp_path, change, msg):
+    with pytest.raises(GmidError, match=msg):
+        gmid.load_table(_fixture_changed(tmp_path, change))
 
 
 def test_lookup_unknown_corner_fails():

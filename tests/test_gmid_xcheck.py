@@ -8,7 +8,8 @@
 A missing table fails: run `make gmid` first (`make gmid-check` does both).
 """
 
-from pathlib import Path
+
+import functools
 
 import pytest
 
@@ -35,10 +36,17 @@ def rel(a: float, b: float) -> float:
     return abs(a - b) / abs(b)
 
 
+@functools.lru_cache(maxsize=None)
+def direct(device, corner, w, l, vgs, vds, vsb) -> dict:
+    """One direct ngspice run of the device at the point, shared by the checks that need it."""
+    work = ROOT / "build" / "gmid" / "xcheck"
+    return gmid.measure_point(kit.load_kit(), device, SPEC.corner(corner), work, w, l, vgs, vds, vsb)
+
+
 @pytest.mark.parametrize("device, corner, w, l, vgs, vds, vsb", POINTS)
-def test_a_lookup_against_direct_op(tmp_path, device, corner, w, l, vgs, vds, vsb):
+def test_a_lookup_against_direct_op(device, corner, w, l, vgs, vds, vsb):
     t = table(device, corner)
-    d = gmid.measure_point(kit.load_kit(), device, SPEC.corner(corner), tmp_path, w, l, vgs, vds, vsb)
+    d = direct(device, corner, w, l, vgs, vds, vsb)
     for q in ("id", "gm"):
         got = t.at(q, l, vds, vsb, vgs=vgs, w_um=w)
         print(f"gmid.xcheck.{device}.{corner}.{q}: table {got:.5g}, ngspice {d[q]:.5g}, {100 * rel(got, d[q]):.2f} %")
@@ -56,9 +64,9 @@ def test_b_gm_against_finite_difference(device, corner):
 
 
 @pytest.mark.parametrize("device, corner, w, l, vgs, vds, vsb", POINTS)
-def test_d_noise_against_noise_run(tmp_path, device, corner, w, l, vgs, vds, vsb):
+def test_d_noise_against_noise_run(device, corner, w, l, vgs, vds, vsb):
     t = table(device, corner)
-    d = gmid.measure_point(kit.load_kit(), device, SPEC.corner(corner), tmp_path, w, l, vgs, vds, vsb)
+    d = direct(device, corner, w, l, vgs, vds, vsb)
     for q in ("noise_1meg", "noise_100meg"):
         got = t.at(q, l, vds, vsb, vgs=vgs, w_um=w)
         print(f"gmid.xcheck.{device}.{corner}.{q}: table {got:.4g}, .noise {d[q]:.4g} A2/Hz, "
@@ -67,9 +75,9 @@ def test_d_noise_against_noise_run(tmp_path, device, corner, w, l, vgs, vds, vsb
 
 
 @pytest.mark.parametrize("device, corner, w, l, vgs, vds, vsb", POINTS[:2])
-def test_e_cgg_against_ac(tmp_path, device, corner, w, l, vgs, vds, vsb):
+def test_e_cgg_against_ac(device, corner, w, l, vgs, vds, vsb):
     t = table(device, corner)
-    d = gmid.measure_point(kit.load_kit(), device, SPEC.corner(corner), tmp_path, w, l, vgs, vds, vsb)
+    d = direct(device, corner, w, l, vgs, vds, vsb)
     got = t.at("cgg", l, vds, vsb, vgs=vgs, w_um=w)
     print(f"gmid.xcheck.{device}.{corner}.cgg: table {got:.4g}, AC {d['cgg']:.4g} F, {100 * rel(got, d['cgg']):.2f} %")
     assert rel(got, d["cgg"]) <= 0.02

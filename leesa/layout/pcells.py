@@ -1,5 +1,5 @@
-"""Shared helpers of the layout generators: the kit's SG13_dev PCells, layers,
-rectangles, vias, well ties and port labels.
+"""Shared helpers of the layout generators: the kit's SG13_dev PCells, their
+placed transistors, layers, rectangles, vias, well ties and port labels.
 
 Every length that a helper takes is in nm, as an integer; the layouts use a
 database unit of 1 nm.
@@ -9,11 +9,12 @@ from __future__ import annotations
 
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from ..sizes import Device
+from ..sizes import Device, SizesError
 
 
 class LayoutError(RuntimeError):
@@ -58,6 +59,12 @@ CNT_ENC = 70        # Cnt.c: Activ enclosure of Cont
 TIE_H = 300         # well tie Activ height: one Cont with CNT_ENC on both sides
 TIE_NW = 240        # NW.e: NWell enclosure of an n-well tie
 
+# Kit rules (nm) that the generators place their devices and wells by.
+ACT_SPACE = 210     # Act.b
+NW_ENC = 310        # NW.c: NWell enclosure of P+Activ
+PSD_ENC_Y = 300     # pSD.i: pSD enclosure of a PFET gate
+PSD_TIE = 30        # pSD.c1: pSD enclosure of P+Activ in PWell; pSD.d1: pSD space to N+Activ in NWell
+
 _loaded = False
 
 
@@ -100,6 +107,78 @@ def mos_cell(ly: db.Layout, d: Device) -> db.Cell:
     if cell is None:
         raise LayoutError(f"the PCell {LIB}.{d.model} gave no cell for {params}")
     return cell
+
+
+@dataclass
+class Shape:
+    """One PCell variant's geometry in its own nm, Activ from (0, 0)."""
+    cell: db.Cell
+    width: int
+    height: int
+    cols: list[tuple[int, int]]
+    gates: list[tuple[int, int]]
+
+
+@dataclass
+class Placed:
+    """A transistor placed in the cell: its columns and gates in cell nm."""
+    name: str
+    dev: Device
+    cols: list[tuple[int, int]]   # x ranges of source/drain Metal1 columns, c0 first
+    gates: list[tuple[int, int]]  # x ranges of the gate fingers
+    x0: int                       # Activ left, right, bottom, top
+    x1: int
+    y0: int
+    y1: int
+
+    def centre(self, k: int) -> int:
+        return (self.cols[k][0] + self.cols[k][1]) // 2
+
+    def even(self) -> list[int]:
+        return list(range(0, len(self.cols), 2))
+
+    def odd(self) -> list[int]:
+        return list(range(1, len(self.cols), 2))
+
+
+def mos_shape(ly: db.Layout, cell_name: str, group: str, d: Device, model: str) -> Shape:
+    """The PCell variant of device D of group GROUP in cell CELL_NAME, which
+    must have MODEL. The variant must draw one contact column more than it
+    has gates."""
+    if d.model != model:
+        raise SizesError(f"[{cell_name}.{group}] must be {model}, not {d.model}")
+    cell = mos_cell(ly, d)
+    act = db.Region(cell.begin_shapes_rec(layer(ly, "Activ"))).bbox()
+    if act.left != 0 or act.bottom != 0:
+        raise LayoutError(f"the {d.model} PCell put its Activ at {act}, not at the origin")
+    cols = sorted({(b.left, b.right) for b in shapes_of(ly, cell, "Metal1")})
+    gates = sorted({(b.left, b.right) for b in shapes_of(ly, cell, "GatPoly")})
+    conts = shapes_of(ly, cell, "Cont")
+    if len(cols) != d.ng + 1 or len(gates) != d.ng or len({c.left for c in conts}) != d.ng + 1:
+        raise LayoutError(f"[{cell_name}.{group}]: the {d.model} PCell with ng={d.ng} drew {len(cols)} "
+                          f"contact columns and {len(gates)} gates; a finger without contacts breaks the layout")
+    return Shape(cell, act.width(), act.height(), cols, gates)
+
+
+def col_centre(shape: Shape, k: int) -> int:
+    """The x centre of column k of SHAPE, in the PCell's own nm."""
+    return (shape.cols[k][0] + shape.cols[k][1]) // 2
+
+
+def insert(top: db.Cell, shape: Shape, dx: int, y0: int,
+           mirror: bool) -> tuple[list[tuple[int, int]], list[tuple[int, int]]]:
+    """Insert SHAPE into TOP with its origin at (dx, y0), mirrored about x = dx
+    if MIRROR. Returns the x ranges of its columns and of its gates in TOP."""
+    if mirror:
+        top.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(db.Trans.M90, dx, y0)))
+        return [(dx - r, dx - l) for l, r in shape.cols], [(dx - r, dx - l) for l, r in shape.gates]
+    top.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(dx, y0)))
+    return [(dx + l, dx + r) for l, r in shape.cols], [(dx + l, dx + r) for l, r in shape.gates]
+
+
+def round_up(x: int, grid: int) -> int:
+    """x rounded up to a multiple of GRID."""
+    return -(-x // grid) * grid
 
 
 def shapes_of(ly: db.Layout, cell: db.Cell, name: str) -> list[db.Box]:
@@ -173,3 +252,40 @@ def well_tie(ly: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
         rect(ly, cell, "Cont", cx, cy - CONT // 2, cx + CONT, cy + CONT // 2)
     return rect(ly, cell, "Metal1", start - M1_END, cy - CONT // 2,
                 start + (n - 1) * CNT_PITCH + CONT + M1_END, cy + CONT // 2)
+
+
+def check_outline(top: db.Cell, outline: db.Box) -> None:
+    """Raise LayoutError where the bounding box of TOP is not OUTLINE."""
+    if top.bbox() != outline:
+        raise LayoutError(f"{top.name} spans {top.bbox()}, not its outline {outline}")
+
+
+def write_gds(ly: db.Layout, cell: str, out_dir: Path) -> Path:
+    """Write a drawn layout to OUT_DIR/CELL.gds."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell}.gds"
+    ly.write(str(path))
+    return path
+
+
+def generator_main(cell: str, draw, argv: list[str] | None = None) -> int:
+    """The command line of a cell's generator: python3 -m leesa.layout.NAME --sizes FILE --out DIR."""
+    import argparse
+
+    from ..sizes import load
+    mod = cell.removeprefix("leesa_")
+    ap = argparse.ArgumentParser(prog=f"python3 -m leesa.layout.{mod}",
+                                 description=f"Writes the layout of {cell} from the sizes file.")
+    ap.add_argument("--sizes", type=Path, default=Path("design/sizes.toml"), help="sizes file (default design/sizes.toml)")
+    ap.add_argument("--out", type=Path, default=Path("build/gds"), help="output folder (default build/gds)")
+    args = ap.parse_args(argv)
+    try:
+        path = write_gds(draw(load(args.sizes)), cell, args.out)
+    except (SizesError, LayoutError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    ly = db.Layout()
+    ly.read(str(path))
+    b = ly.top_cell().dbbox()
+    print(f"{path}: {b.width():.3f} um x {b.height():.3f} um = {b.area():.2f} um2")
+    return 0

@@ -1,0 +1,108 @@
+"""Wiring helpers of the layout generators: gate bars with their contacts,
+Metal1 columns, Metal2 tracks and the Via1s between them.
+
+Every length is in nm, as an integer, as in pcells.
+"""
+
+from __future__ import annotations
+
+import klayout.db as db
+
+from . import pcells
+from .pcells import MN_END, VIA, Placed, rect, via1
+
+# Kit rules and drawing choices, nm.
+M1_SPACE = 180       # M1.b
+M2_W = 200           # Mn.a
+M2_PITCH = 410       # Mn.a + Mn.b
+BAR_GAP = 180        # the PCell's GatPoly end cap (Gat.c); the gate bar starts there
+BAR_H = 300          # gate bar: Cont plus GatPoly enclosure on both sides (Cnt.a, Cnt.d)
+PAD_W = 310          # Metal1 pad on a gate contact: 0.093 um2 meets M1.d (0.09 um2)
+PAD_H = 300
+VIA_M1 = VIA // 2 + 50   # half height of the Metal1 around a Via1 on a column
+VIA_M1_X = VIA // 2 + 10  # half width of that Metal1
+VIA1_PITCH = 410     # V1.a + V1.b, with the Metal1 around each via (M1.b)
+
+
+def gate_bar(ly: db.Layout, top: db.Cell, gates: list[tuple[int, int]], yb: int, xs: list[int],
+             y: int | None = None) -> list[db.Box]:
+    """A GatPoly bar BAR_H high from yb that joins the gate fingers GATES,
+    with one contact at each x of XS. The contacts sit on the bar, or at y
+    on GatPoly strips from the bar. Returns the Metal1 pads on the contacts."""
+    left = min(min(g[0] for g in gates), min(xs) - BAR_H // 2)
+    right = max(max(g[1] for g in gates), max(xs) + BAR_H // 2)
+    rect(ly, top, "GatPoly", left, yb, right, yb + BAR_H)
+    yc = yb + BAR_H // 2 if y is None else y
+    pads = []
+    for x in xs:
+        if yc != yb + BAR_H // 2:
+            rect(ly, top, "GatPoly", x - BAR_H // 2, min(yb, yc - BAR_H // 2),
+                 x + BAR_H // 2, max(yb + BAR_H, yc + BAR_H // 2))
+        pcells.poly_contact(ly, top, x, yc)
+        pads.append(rect(ly, top, "Metal1", x - PAD_W // 2, yc - PAD_H // 2, x + PAD_W // 2, yc + PAD_H // 2))
+    return pads
+
+
+def bar_above(p: Placed) -> int:
+    """Bottom of the gate bar above P's Activ."""
+    return p.y1 + BAR_GAP
+
+
+def bar_below(p: Placed) -> int:
+    """Bottom of the gate bar below P's Activ."""
+    return p.y0 - BAR_GAP - BAR_H
+
+
+def column(ly: db.Layout, top: db.Cell, p: Placed, k: int, y: int) -> None:
+    """Extend column k of P on Metal1 from its Activ to y."""
+    l, r = p.cols[k]
+    rect(ly, top, "Metal1", l, min(y, p.y0), r, max(y, p.y1))
+
+
+class Vias:
+    """The Via1s on each net's Metal2 track. A via that would come closer
+    than V1.b to one already on the same net's track is left out, and its
+    Metal1 joins the one already there."""
+
+    def __init__(self, ly: db.Layout, top: db.Cell):
+        self.ly, self.top = ly, top
+        self.on: dict[tuple[str, int], list[int]] = {}
+
+    def add(self, net: str, x: int, y: int) -> None:
+        xs = self.on.setdefault((net, y), [])
+        near = [xe for xe in xs if abs(xe - x) < VIA1_PITCH]
+        if near:
+            xe = near[0]
+            rect(self.ly, self.top, "Metal1", min(x, xe) - VIA_M1_X, y - VIA_M1, max(x, xe) + VIA_M1_X, y + VIA_M1)
+            return
+        xs.append(x)
+        via1(self.ly, self.top, x, y, m1_horizontal=False, m2_horizontal=True)
+
+    def xs(self, net: str, y: int) -> list[int]:
+        return self.on.get((net, y), [])
+
+
+def column_to_track(vias: Vias, net: str, p: Placed, k: int, y: int) -> None:
+    """Join column k of P to the Metal2 track of NET centred at y with a Via1,
+    running the column on Metal1 to the via where the track lies beyond
+    the Activ."""
+    if y + VIA_M1 > p.y1:
+        column(vias.ly, vias.top, p, k, y + VIA_M1)
+    elif y - VIA_M1 < p.y0:
+        column(vias.ly, vias.top, p, k, y - VIA_M1)
+    vias.add(net, p.centre(k), y)
+
+
+def pad_to_track(vias: Vias, net: str, pad: db.Box, y: int) -> None:
+    """Run a gate pad on Metal1 to the Metal2 track of NET centred at y, with a Via1."""
+    if y + VIA_M1 > pad.top:
+        rect(vias.ly, vias.top, "Metal1", pad.left, pad.bottom, pad.right, y + VIA_M1)
+    elif y - VIA_M1 < pad.bottom:
+        rect(vias.ly, vias.top, "Metal1", pad.left, y - VIA_M1, pad.right, pad.top)
+    vias.add(net, pad.center().x, y)
+
+
+def track(ly: db.Layout, top: db.Cell, y: int, xs: list[int]) -> db.Box:
+    """A Metal2 track centred at y, long enough for vias at every x of xs."""
+    ext = VIA // 2 + MN_END
+    return rect(ly, top, "Metal2", min(xs) - ext, y - M2_W // 2, max(xs) + ext, y + M2_W // 2)
