@@ -121,7 +121,7 @@ def test_level_margin_limit(level_v, ok):
 
 
 def test_level_short_fails(tmp_path, capsys):
-    """Small loads of 0.555/2.01 um lift C and D: the level margin at ss_cold falls to about 93 mV."""
+    """Small loads of 0.555/2.005 um lift C and D: the level margin at ss_cold falls to about 90 mV."""
     assert run(tmp_path, FIXTURES / "sizes_level_short10.toml") == 1
     assert "FAIL at ss_cold: level margin 9" in capsys.readouterr().err
 
