@@ -32,7 +32,7 @@ def views(argv: list[str]) -> int:
         print(f"leesa views: {e}", file=sys.stderr)
         return 1
     from .layout import colsel, csa  # klayout is imported only once the sizes are good
-    from .layout.pcells import LayoutError
+    from .layout.pcells import LayoutError, write_gds
     generators = {"leesa_colsel": colsel, "leesa_csa": csa}
     layouts = {}
     for cell in VIEW_CELLS:
@@ -44,7 +44,7 @@ def views(argv: list[str]) -> int:
     build = Path(a.build)
     for cell in VIEW_CELLS:
         sp = netlist.write(cell, sizes, build / "cells", a.sizes)
-        gds = generators[cell].write_layout(layouts[cell], build / "gds")
+        gds = write_gds(layouts[cell], cell, build / "gds")
         print(f"leesa views: {cell}: {sp} {gds}")
     return 0
 

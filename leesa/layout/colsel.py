@@ -46,7 +46,6 @@ Run: python3 -m leesa.layout.colsel --sizes design/sizes.toml --out build/gds
 from __future__ import annotations
 
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
@@ -239,16 +238,6 @@ def draw(sizes: Sizes) -> db.Layout:
     rect(ly, top, "pSD", -half, yb0 - PSD_ENC_Y, half, yb1 + PSD_ENC_Y)
     pcells.check_outline(top, db.Box(-half, 0, half, ytop))
     return ly
-
-
-def write(sizes: Sizes, out_dir: Path) -> Path:
-    """Write OUT_DIR/leesa_colsel.gds with top cell leesa_colsel."""
-    return write_layout(draw(sizes), out_dir)
-
-
-def write_layout(ly: db.Layout, out_dir: Path) -> Path:
-    """Write a drawn layout to OUT_DIR/leesa_colsel.gds."""
-    return pcells.write_gds(ly, CELL, out_dir)
 
 
 def main(argv: list[str] | None = None) -> int:
