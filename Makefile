@@ -8,7 +8,7 @@ BUILD ?= build
 VENV  := build/venv
 PY    := PYTHONPATH=. $(VENV)/bin/python
 LEESA := $(PY) -m leesa
-WIDE  := tests/fixtures/sizes_wide.toml
+WIDE  := tests/cases/sizes_wide.toml
 
 .PHONY: all install views commit-views headroom decision gmid gmid-check signoff signoff-wide pytest pending test clean
 

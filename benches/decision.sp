@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vcsb csb 0 0
 veq eq 0 {vdd}
 vclk clock 0 pwl(0 {vdd} {tclk} {vdd} {tclk+50p} 0)
-xcs bl blb dl dlb csb eq a b vdd leesa_colsel
+xcs bl blb dl dlb csb eq a b vdd 0 leesa_colsel
 xsa dl dlb c d clock vdd 0 leesa_csa
 cbl bl 0 {cbl}
 cblb blb 0 {cbl}

@@ -29,8 +29,8 @@ class Inst:
 # The select switches M3 and M4 sit in n-wells of their own, tied to their sources A and B:
 # at ss_cold A lies about 0.55 V above ground, and with the well at VDD the body effect left
 # M3 unable to carry the read current (benches/headroom/switch_vsd.sp).
-# Ports: bitlines, data lines, select and equalize, the inner nodes A and B, supply.
-COLSEL_PORTS = ("BL", "BLB", "DL", "DLB", "CSB", "EQ", "A", "B", "VDD")
+# VSS holds only the substrate ties; no device of the cell has a terminal on it.
+COLSEL_PORTS = ("BL", "BLB", "DL", "DLB", "CSB", "EQ", "A", "B", "VDD", "VSS")
 COLSEL_DEVICES = (
     Inst("MLL", "load", "BL", "CSB", "VDD", "VDD"),   # bitline load of BL
     Inst("MLR", "load", "BLB", "CSB", "VDD", "VDD"),  # bitline load of BLB

@@ -1,11 +1,11 @@
-"""Shared fixtures: paths of the repository and its test fixtures."""
+"""Shared fixtures: paths of the repository and its test cases."""
 
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURES = ROOT / "tests" / "fixtures"
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture
@@ -14,5 +14,5 @@ def root() -> Path:
 
 
 @pytest.fixture
-def fixtures() -> Path:
-    return FIXTURES
+def cases() -> Path:
+    return CASES

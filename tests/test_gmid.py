@@ -1,5 +1,5 @@
 """The gm/ID lookup: interpolation, gm/ID inversion, widths, and each bad input failing clearly.
-Reads the committed fixture table (tests/fixtures/gmid/nmos_tt.npz) and synthetic tables; runs no ngspice."""
+Reads the committed fixture table (tests/cases/gmid/nmos_tt.npz) and synthetic tables; runs no ngspice."""
 
 import math
 from pathlib import Path
@@ -10,9 +10,9 @@ import pytest
 from leesa import gmid, kit
 from leesa.gmid import GmidError, Table
 
-from conftest import FIXTURES, ROOT
+from conftest import CASES, ROOT
 
-FIX = FIXTURES / "gmid" / "nmos_tt.npz"
+FIX = CASES / "gmid" / "nmos_tt.npz"
 TABLE = ROOT / "signoff" / "leesa.limits.toml"
 
 
@@ -158,21 +158,21 @@ def test_damaged_table_fails(tmp_path, change, msg):
 
 def test_lookup_unknown_corner_fails():
     with pytest.raises(GmidError, match="no corner 'nocorner'"):
-        gmid.lookup(FIXTURES / "gmid", "nmos", "nocorner", TABLE)
+        gmid.lookup(CASES / "gmid", "nmos", "nocorner", TABLE)
 
 
 def test_lookup_unknown_device_fails():
     with pytest.raises(GmidError, match="unknown device 'jfet'"):
-        gmid.lookup(FIXTURES / "gmid", "jfet", "tt", TABLE)
+        gmid.lookup(CASES / "gmid", "jfet", "tt", TABLE)
 
 
 def test_lookup_nokit_fails():
     with pytest.raises(kit.KitError, match="kit nokit"):
-        gmid.lookup(FIXTURES / "gmid", "nmos", "tt", TABLE, kit_name="nokit")
+        gmid.lookup(CASES / "gmid", "nmos", "tt", TABLE, kit_name="nokit")
 
 
 def test_lookup_finds_fixture():
-    assert gmid.lookup(FIXTURES / "gmid", "nmos", "tt", TABLE).corner == "tt"
+    assert gmid.lookup(CASES / "gmid", "nmos", "tt", TABLE).corner == "tt"
 
 
 def test_command_rejects_bad_grid(capsys):

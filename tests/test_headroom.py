@@ -11,7 +11,7 @@ from leesa.headroom import CornerResult, Drops
 from leesa.sizes import load
 from leesa.spec import Corner, SpecError, load_spec
 
-from conftest import FIXTURES, ROOT
+from conftest import CASES, ROOT
 
 TABLE = ROOT / "signoff" / "leesa.limits.toml"
 
@@ -31,13 +31,13 @@ def test_hand_sizes_pass_all_corners(tmp_path, capsys):
 
 
 def test_ten_mv_short_fails(tmp_path, capsys):
-    assert run(tmp_path, FIXTURES / "sizes_short10.toml") == 1
+    assert run(tmp_path, CASES / "sizes_short10.toml") == 1
     cap = capsys.readouterr()
     assert "FAIL at ss_cold: margin 89." in cap.err
 
 
 def test_ten_mv_over_passes(tmp_path, capsys):
-    assert run(tmp_path, FIXTURES / "sizes_over10.toml") == 0
+    assert run(tmp_path, CASES / "sizes_over10.toml") == 0
     assert "headroom.worst_margin_mv = 109." in capsys.readouterr().out
 
 
@@ -122,12 +122,12 @@ def test_level_margin_limit(level_v, ok):
 
 def test_level_short_fails(tmp_path, capsys):
     """Small loads of 0.555/2.005 um lift C and D: the level margin at ss_cold falls to about 90 mV."""
-    assert run(tmp_path, FIXTURES / "sizes_level_short10.toml") == 1
+    assert run(tmp_path, CASES / "sizes_level_short10.toml") == 1
     assert "FAIL at ss_cold: level margin 9" in capsys.readouterr().err
 
 
 def test_level_over_passes(tmp_path, capsys):
-    assert run(tmp_path, FIXTURES / "sizes_level_over10.toml") == 0
+    assert run(tmp_path, CASES / "sizes_level_over10.toml") == 0
     assert "headroom.worst_level_margin_mv = 10" in capsys.readouterr().out
 
 

@@ -9,7 +9,7 @@ from leesa import netlist
 from leesa.layout import colsel, csa
 from leesa.sizes import load
 
-from conftest import FIXTURES
+from conftest import CASES
 
 METAL_TEXT = {(8, 25), (10, 25), (30, 25)}   # Metal1, Metal2, Metal3 text purpose
 
@@ -28,7 +28,7 @@ GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa}
 @pytest.mark.parametrize("cell", GENERATORS)
 @pytest.mark.parametrize("fixture", ["sizes_base.toml", "sizes_wide.toml"])
 def test_instances_follow_sizes(cell, fixture):
-    s = load(FIXTURES / fixture)
+    s = load(CASES / fixture)
     want = Counter()
     for inst in netlist.CELLS[cell][1]:
         d = s.device(cell, inst.group)
@@ -38,8 +38,8 @@ def test_instances_follow_sizes(cell, fixture):
 
 @pytest.mark.parametrize("cell", GENERATORS)
 def test_wide_is_taller_not_wider(cell):
-    base_ly = GENERATORS[cell].draw(load(FIXTURES / "sizes_base.toml"))
-    wide_ly = GENERATORS[cell].draw(load(FIXTURES / "sizes_wide.toml"))
+    base_ly = GENERATORS[cell].draw(load(CASES / "sizes_base.toml"))
+    wide_ly = GENERATORS[cell].draw(load(CASES / "sizes_wide.toml"))
     base, wide = base_ly.top_cell().bbox(), wide_ly.top_cell().bbox()
     assert wide.height() > base.height()
     assert wide.width() == base.width()
@@ -47,7 +47,7 @@ def test_wide_is_taller_not_wider(cell):
 
 @pytest.mark.parametrize("cell", GENERATORS)
 def test_every_port_labelled_on_metal(cell):
-    ly = GENERATORS[cell].draw(load(FIXTURES / "sizes_base.toml"))
+    ly = GENERATORS[cell].draw(load(CASES / "sizes_base.toml"))
     top = ly.top_cell()
     labels = set()
     for li in ly.layer_indexes():

@@ -8,9 +8,9 @@ import pytest
 
 from leesa.sizes import CELLS, SizesError, load, parse
 
-from conftest import FIXTURES, ROOT
+from conftest import CASES, ROOT
 
-BASE = (FIXTURES / "sizes_base.toml").read_text()
+BASE = (CASES / "sizes_base.toml").read_text()
 
 
 def with_group(text: str, group: str, w: float | str, l: float | str, ng: int | str = 1) -> str:

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vcsb csb 0 0
 veq eq 0 {vdd}
 vclk clock 0 {vdd}
-xcs bl blb dl dlb csb eq a b vddc leesa_colsel
+xcs bl blb dl dlb csb eq a b vddc 0 leesa_colsel
 xsa dl dlb c d clock vdd 0 leesa_csa
 icell bl 0 {icell}
 .control
