@@ -63,6 +63,5 @@ Other targets: `make views` (build/cells, build/gds), `make commit-views`,
 | benches/ | ngspice decks: headroom/ (the headroom check), decision.sp (the first decision), gmid/ (characterisation sweeps, mismatch pairs, the cross-checks' single point), review/ (cases of the second review) |
 | cells/ | committed netlists, written by leesa/netlist.py |
 | signoff/ | leesa.toml, the locked leesa.limits.toml, pending |
-| docs/review.md | the design review's findings, each with its test and state |
-| doc/design_review.rst | the cases of the second review of the plan |
+| doc/ | the review table (design_review.rst), the gm/ID characterisation (gmid.md), the layouts of the cells |
 | tests/ | pytest and its fixtures |
