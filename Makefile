@@ -14,14 +14,17 @@ WIDE  := tests/cases/sizes_wide.toml
 
 all: install views commit-views signoff
 
-# The pinned dependencies of pyproject.toml in a venv under build/; the package itself runs
+# The pinned dependencies of pyproject.toml in a venv under build/, and the package as an
+# editable install, which gives build/venv/bin/leesa. The flow's targets still run the package
 # from the source tree (PYTHONPATH=.), so a patched copy of the tree runs its own code.
 DEPS = python3 -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
 	print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))"
+PIP = $(VENV)/bin/pip install --quiet --disable-pip-version-check
 install: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check $$($(DEPS))
+	$(PIP) $$($(DEPS))
+	$(PIP) --no-deps -e .
 	touch $@
 
 # Netlists (BUILD/cells) and layouts (BUILD/gds) from the sizes file.

@@ -14,6 +14,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import kit as kitmod
 from . import netlist
 from .sizes import SizesError
 from .sizes import load as load_sizes
@@ -25,13 +26,17 @@ def views(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="leesa views", description="Netlists and layouts from the sizes file.")
     ap.add_argument("--sizes", default="design/sizes.toml")
     ap.add_argument("--build", default="build", help="writes BUILD/cells/*.spice and BUILD/gds/*.gds")
+    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     a = ap.parse_args(argv)
     try:
         sizes = load_sizes(a.sizes)
-    except SizesError as e:
+        kit = kitmod.load_kit(a.kit)
+        if not (kit.klayout_python / "sg13g2_pycell_lib").is_dir():
+            raise kitmod.KitError(f"kit {kit.name}: missing the PCell library {kit.klayout_python}/sg13g2_pycell_lib")
+    except (SizesError, kitmod.KitError) as e:
         print(f"leesa views: {e}", file=sys.stderr)
         return 1
-    from .layout import colsel, csa  # klayout is imported only once the sizes are good
+    from .layout import colsel, csa  # klayout is imported only once the sizes and the kit are good
     from .layout.pcells import LayoutError, write_gds
     generators = {"leesa_colsel": colsel, "leesa_csa": csa}
     layouts = {}

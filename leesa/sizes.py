@@ -106,6 +106,10 @@ def parse(text: str, path: Path | str = "<sizes>") -> Sizes:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise SizesError(f"{path}: garbled TOML: {e}") from None
+    unknown = sorted(set(data) - set(CELLS) - {"bias"})
+    if unknown:
+        raise SizesError(f"{path}: unknown tables {unknown}; the sizes file holds [bias] and "
+                         + ", ".join(f"[{c}]" for c in CELLS))
     cells: dict[str, dict[str, Device]] = {}
     for cell, groups in CELLS.items():
         table = data.get(cell)
@@ -131,9 +135,16 @@ def parse(text: str, path: Path | str = "<sizes>") -> Sizes:
             d = Device(model, _number(where, "w", g["w"]), _number(where, "l", g["l"]), ng)
             check_device(where, d)
             cells[cell][group] = d
+        extra = sorted(set(table) - set(groups))
+        if extra:
+            raise SizesError(f"{path}: [{cell}] has unknown device groups {extra}; it holds "
+                             + ", ".join(groups))
     bias_t = data.get("bias")
     if not isinstance(bias_t, dict):
         raise SizesError(f"{path}: no table [bias]")
+    extra = sorted(set(bias_t) - set(BIAS_KEYS))
+    if extra:
+        raise SizesError(f"{path}: [bias] has unknown keys {extra}; it holds {', '.join(BIAS_KEYS)}")
     bias = {}
     for key in BIAS_KEYS:
         if key not in bias_t:

@@ -131,3 +131,23 @@ def test_views_bad_sizes_writes_nothing(tmp_path):
     assert p.returncode == 1
     assert "under the kit's minimum" in p.stderr
     assert not out.exists()
+
+
+@pytest.mark.parametrize("case, words", [
+    ("sizes_unknown_group.toml", r"\[leesa_colsel\] has unknown device groups \['m9'\]"),
+    ("sizes_unknown_table.toml", r"unknown tables \['leesa_sdcd'\]"),
+    ("sizes_unknown_bias.toml", r"\[bias\] has unknown keys \['i_load_ua'\]"),
+])
+def test_unknown_names_fail(case, words):
+    with pytest.raises(SizesError, match=words):
+        load(CASES / case)
+
+
+@pytest.mark.parametrize("case", ["sizes_unknown_group.toml", "sizes_unknown_table.toml",
+                                  "sizes_unknown_bias.toml"])
+def test_views_unknown_names_write_nothing(tmp_path, case):
+    out = tmp_path / "build"
+    p = subprocess.run([sys.executable, "-m", "leesa", "views", "--sizes", str(CASES / case),
+                        "--build", str(out)], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 1 and "unknown" in p.stderr
+    assert not out.exists()

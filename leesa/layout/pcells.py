@@ -80,7 +80,10 @@ def load_library() -> None:
     for p in (path, path / "pycell4klayout-api" / "source" / "python"):
         if str(p) not in sys.path:
             sys.path.append(str(p))
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    except ImportError as e:
+        raise LayoutError(f"the kit's PCell library {LIB} does not load from {path}: {e}") from None
     if db.Library.library_by_name(LIB) is None:
         raise LayoutError(f"the kit's PCell library {LIB} did not load from {path}")
     _loaded = True

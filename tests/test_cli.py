@@ -1,0 +1,58 @@
+"""The command line as a new user meets it: the installed `leesa` script, and a kit that is not there."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+
+
+def run(args, env=None, cwd=ROOT):
+    return subprocess.run(args, cwd=cwd, capture_output=True, text=True,
+                          env=dict(os.environ, **(env or {})))
+
+
+def test_leesa_script_is_installed():
+    script = Path(sys.executable).parent / "leesa"
+    assert script.is_file(), f"{script}: make install must install the leesa script"
+    p = run([str(script), "--help"])
+    assert p.returncode == 0 and "leesa views" in p.stdout
+
+
+def test_unknown_command_fails():
+    p = run([sys.executable, "-m", "leesa", "vews"])
+    assert p.returncode == 2 and "unknown command 'vews'" in p.stderr
+
+
+@pytest.mark.parametrize("args", [
+    ["-m", "leesa", "views"],
+    ["-m", "leesa.layout.colsel"],
+    ["-m", "leesa.layout.csa"],
+])
+def test_empty_kit_folder_gives_kit_error(tmp_path, args):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    out = tmp_path / "build"
+    p = run([sys.executable, *args, "--out" if "layout" in args[1] else "--build", str(out)],
+            env={"PDK_ROOT": str(empty)})
+    assert p.returncode == 1
+    assert "Traceback" not in p.stderr
+    assert str(empty) in p.stderr
+    assert not out.exists()
+
+
+def test_make_views_empty_kit_folder(tmp_path):
+    empty = tmp_path / "pdk"
+    empty.mkdir()
+    p = run(["make", "views", f"BUILD={tmp_path / 'build'}"], env={"PDK_ROOT": str(empty)})
+    assert p.returncode != 0
+    assert "Traceback" not in p.stdout + p.stderr
+    assert "not installed" in p.stderr
+
+
+def test_nokit_fails():
+    p = run([sys.executable, "-m", "leesa", "views", "--kit", "nokit", "--build", "/nonexistent/x"])
+    assert p.returncode == 1 and "nokit" in p.stderr and "Traceback" not in p.stderr
