@@ -23,7 +23,11 @@ operating-point values the run records, per point:
   exponent is 1).
 
 Each table is build/gmid/DEVICE_CORNER.npz with a JSON header: the kit's
-version, the corner, the grid, the command and the generator.
+version, the corner, the grid, the command, the generator and the run's id.
+The tables of one run are one set: build/gmid/set.json names the run and
+each table's digest, and is written last. Each file is written beside its
+place and renamed onto it, so an interrupted run leaves every file whole,
+and the lookup refuses a table that is not of the set that set.json names.
 
 The lookup (Table) interpolates linearly in (log W, log L, VSB, VDS, VGS),
 each extensive quantity per um of width; a device of finger width W and ng
@@ -39,12 +43,17 @@ or a missing or garbled table.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import math
+import os
 import shlex
 import sys
 import threading
 import time
+import uuid
+import zipfile
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -73,6 +82,7 @@ SCALES = {"id": 1e-18, "gm": 1e-18, "gds": 1e-18, "gmb": 1e-18, "cgg": 1e-21, "c
           "cgd": 1e-21, "cdd": 1e-21, "sid": 1e-40, "sfl": 1e-40, "noise_1meg": 1e-40,
           "noise_100meg": 1e-40}
 GENERATOR = "leesa/gmid.py"
+SET_FILE = "set.json"
 
 
 class GmidError(ValueError):
@@ -147,9 +157,32 @@ def run_corner(kit: kitmod.Kit, device: str, corner: Corner, work: Path, widths=
         lambda w: run_width(kit, device, corner, w, work, lengths, vds, vsb, step), list(widths)))
 
 
+def replace_atomic(path: Path, write) -> Path:
+    """WRITE(file) into a file beside PATH, then rename it onto PATH: PATH is old or new, never cut."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    part = path.with_name(f".{path.name}.part")
+    try:
+        with open(part, "wb") as f:
+            write(f)
+            f.flush()
+            os.fsync(f.fileno())
+        os.replace(part, path)
+    finally:
+        part.unlink(missing_ok=True)
+    return path
+
+
+def digest(path: Path) -> str:
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for block in iter(lambda: f.read(1 << 20), b""):
+            h.update(block)
+    return h.hexdigest()
+
+
 def write_table(path: Path, device: str, corner: Corner, kit: kitmod.Kit, result: dict,
-                widths, lengths, vds, vsb, command: str) -> None:
-    header = {"generator": GENERATOR, "command": command, "kit": kit.version(),
+                widths, lengths, vds, vsb, command: str, run: str) -> None:
+    header = {"generator": GENERATOR, "command": command, "run": run, "kit": kit.version(),
               "device": device, "model": DEVICES[device][0], "fingers": 1,
               "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
                          "temp": corner.temp},
@@ -157,11 +190,32 @@ def write_table(path: Path, device: str, corner: Corner, kit: kitmod.Kit, result
               "units": {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "cgg": "F", "cgs": "F",
                         "cgd": "F", "cdd": "F", "vth": "V", "sid": "A2/Hz", "sfl": "A2/Hz at 1 Hz",
                         "noise_1meg": "A2/Hz", "noise_100meg": "A2/Hz"}}
-    path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez_compressed(path, header=np.array(json.dumps(header)), w_um=np.array(widths, float),
-                        l_um=np.array(lengths, float), vsb_v=np.array(vsb, float),
-                        vds_v=np.array(vds, float), vgs_v=result["vgs"],
-                        **{k: result["quantities"][k] for k in QUANTITIES})
+    replace_atomic(path, lambda f: np.savez_compressed(
+        f, header=np.array(json.dumps(header)), w_um=np.array(widths, float),
+        l_um=np.array(lengths, float), vsb_v=np.array(vsb, float), vds_v=np.array(vds, float),
+        vgs_v=result["vgs"], **{k: result["quantities"][k] for k in QUANTITIES}))
+
+
+def write_set(folder: Path, run: str, command: str, tables: list[Path]) -> Path:
+    """set.json of FOLDER: the run and the digest of each of its tables. Written after the tables."""
+    data = {"generator": GENERATOR, "run": run, "command": command,
+            "tables": {p.name: digest(p) for p in tables}}
+    text = (json.dumps(data, indent=2) + "\n").encode()
+    return replace_atomic(Path(folder) / SET_FILE, lambda f: f.write(text))
+
+
+def read_set(folder: Path) -> dict:
+    path = Path(folder) / SET_FILE
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise GmidError(f"{path}: no such set file; run `leesa gmid` to write the tables and their set") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+        raise GmidError(f"{path}: garbled set file ({e})") from None
+    if (not isinstance(data, dict) or not isinstance(data.get("run"), str)
+            or not isinstance(data.get("tables"), dict) or not data["tables"]):
+        raise GmidError(f"{path}: garbled set file (no run or no tables)")
+    return data
 
 
 POINT_DECK = DECK.parent / "point.sp"
@@ -323,8 +377,10 @@ def load_table(path: Path | str) -> Table:
             header = json.loads(str(z["header"]))
             axes = {k: np.array(z[k], float) for k in names}
             data = {k: np.array(z[k], float) for k in header["quantities"]}
-    except (OSError, ValueError, KeyError, TypeError, json.JSONDecodeError) as e:
-        raise GmidError(f"{path}: garbled table ({e})") from None
+    except (OSError, EOFError, ValueError, KeyError, TypeError, zipfile.BadZipFile, zlib.error) as e:
+        raise GmidError(f"{path}: garbled table ({type(e).__name__}: {e})") from None
+    if not isinstance(header, dict) or not isinstance(header.get("quantities"), list):
+        raise GmidError(f"{path}: garbled table (a header without its list of quantities)")
     shape = tuple(len(axes[k]) for k in names)
     for k, v in data.items():
         if v.shape != shape:
@@ -353,7 +409,23 @@ def lookup(folder: Path | str, device: str, corner: str, table: Path | str = "si
         raise GmidError(str(e)) from None
     if device not in DEVICES:
         raise GmidError(f"unknown device {device!r}; LEESA knows {', '.join(DEVICES)}")
-    return load_table(table_path(Path(folder), device, corner))
+    folder = Path(folder)
+    tables = read_set(folder)
+    path = table_path(folder, device, corner)
+    want = tables["tables"].get(path.name)
+    if want is None:
+        raise GmidError(f"{path}: not in the set of run {tables['run']} ({folder / SET_FILE}); "
+                        "it is left from an older run")
+    if not path.is_file():
+        raise GmidError(f"{path}: no such table")
+    if digest(path) != want:
+        raise GmidError(f"{path}: differs from the table that run {tables['run']} wrote "
+                        f"({folder / SET_FILE}); a mix of runs is not one set")
+    t = load_table(path)
+    if t.header.get("run") != tables["run"]:
+        raise GmidError(f"{path}: of run {t.header.get('run')}, not of run {tables['run']} that "
+                        f"{folder / SET_FILE} names")
+    return t
 
 
 # ---------------------------------------------------------------- command
@@ -420,17 +492,21 @@ def main(argv: list[str] | None = None) -> int:
         progress(d, c, w, r["cpu_s"])
         return r
 
+    run = uuid.uuid4().hex[:12]
     try:
         results = ngspice.pool_map(one, runs)
+        written = []
         for k, (d, c) in enumerate(jobs):
             r = stack_widths(results[k * len(a.widths):(k + 1) * len(a.widths)])
-            write_table(table_path(Path(a.out), d, c.name), d, c, kit, r, a.widths, a.lengths,
-                        a.vds, a.vsb, command)
+            path = table_path(Path(a.out), d, c.name)
+            write_table(path, d, c, kit, r, a.widths, a.lengths, a.vds, a.vsb, command, run)
+            written.append(path)
+        write_set(Path(a.out), run, command, written)
     except (ngspice.NgspiceError, GmidError) as e:
         print(f"gmid: FAIL: {e}", file=sys.stderr)
         return 1
     print(f"gmid.cpu_s = {sum(done):.1f}")
-    print(f"gmid: {len(jobs)} tables in {a.out}, {total} ngspice runs, {time.time() - t0:.1f} s wall")
+    print(f"gmid: {len(jobs)} tables of run {run} in {a.out}, {total} ngspice runs, {time.time() - t0:.1f} s wall")
     if a.tables_only:
         return 0
     from . import pelgrom

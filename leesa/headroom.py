@@ -128,18 +128,19 @@ def measure_corner(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) ->
 
 
 def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path
-                ) -> tuple[float, list[tuple[str, float, float]]]:
+                ) -> tuple[dict[str, float], list[tuple[str, float, float]]]:
     """Each device drop against the same drop in the stack's own DC solution.
 
     With no cell current the stack is balanced (A = B, so M1 is a diode). The
     side current is half of leesa_colsel's supply current; at that current each
     device run must give the drop that the stack shows across that device.
-    Returns leesa_colsel's supply current in uA and the rows (name, device run, stack).
+    Returns the supply currents of leesa_colsel and leesa_csa in uA, and the rows
+    (name, device run, stack).
     """
     dc = measure_dc(sizes, corner, kit, work / "xcheck", 0.0)
     i_side = dc["dc_colsel_ua"] / 2
     d = measure_drops(sizes, corner, kit, work / "xcheck", i_side)
-    return dc["dc_colsel_ua"], [("load_vsat", d.load_vsat_v, corner.vdd - dc["dc_bl_v"]),
+    return {"colsel": dc["dc_colsel_ua"], "csa": dc["dc_csa_ua"]}, [("load_vsat", d.load_vsat_v, corner.vdd - dc["dc_bl_v"]),
             ("m1_vsg", d.m1_vsg_v, dc["dc_bl_v"] - dc["dc_a_v"]),
             ("m3_vsd", d.m3_vsd_v, dc["dc_a_v"] - dc["dc_dl_v"]),
             ("input_vgs", d.input_vgs_v, dc["dc_dl_v"])]
@@ -193,18 +194,24 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", action="append", help="one corner of the table (default: all)")
     ap.add_argument("--work", default="build/headroom", help="run folders, one a run")
     a = ap.parse_args(argv)
+    with ngspice.Tally() as tally:
+        return _run(a, tally)
+
+
+def _run(a: argparse.Namespace, tally: ngspice.Tally) -> int:
     try:
         kit = kitmod.load_kit(a.kit)
         spec = load_spec(a.table)
         sizes = load_sizes(a.sizes)
         corners = [spec.corner(n) for n in a.corner] if a.corner else list(spec.corners)
         xcorner = spec.corner("tt")
-        supply_ua, xc = cross_check(sizes, xcorner, kit, Path(a.work))
+        supply, xc = cross_check(sizes, xcorner, kit, Path(a.work))
     except (kitmod.KitError, SpecError, SizesError, ngspice.NgspiceError) as e:
         print(f"headroom: FAIL: {e}", file=sys.stderr)
         return 1
     failed = False
-    print(f"headroom.xcheck.{xcorner.name}.colsel_supply_ua = {supply_ua:.1f}")
+    print(f"headroom.xcheck.{xcorner.name}.colsel_supply_ua = {supply['colsel']:.1f}")
+    print(f"headroom.xcheck.{xcorner.name}.csa_supply_ua = {supply['csa']:.1f}")
     for name, dev, stack in xc:
         print(f"headroom.xcheck.{xcorner.name}.{name}_device_mv = {1000 * dev:.1f}")
         print(f"headroom.xcheck.{xcorner.name}.{name}_stack_mv = {1000 * stack:.1f}")
@@ -229,10 +236,8 @@ def main(argv: list[str] | None = None) -> int:
             failed = True
             print(f"headroom: FAIL at {r.corner.name}: level margin {1000 * r.level_margin_v:.1f} mV "
                   f"< {1000 * MARGIN_MIN_V:.0f} mV", file=sys.stderr)
-    runs = sorted(Path(a.work).glob("**/cpu_s"))
-    cpu = sum(float(f.read_text()) for f in runs)
-    print(f"headroom.cpu_s = {cpu:.2f}")
-    print(f"headroom: {len(runs)} ngspice runs, one thread each")
+    print(f"headroom.cpu_s = {tally.cpu_s:.2f}")
+    print(f"headroom.runs = {tally.count}")
     if not failed:
         print(f"headroom: PASS: both margins >= {1000 * MARGIN_MIN_V:.0f} mV at all {len(good)} corners")
     return 1 if failed else 0

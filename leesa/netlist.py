@@ -81,3 +81,36 @@ def write(cell: str, sizes: Sizes, out_dir: Path, sizes_name: str) -> Path:
     path = out_dir / f"{cell}.spice"
     path.write_text(subckt(cell, sizes, sizes_name))
     return path
+
+
+def own_subckts(texts: list[str]) -> set[str]:
+    """Names of the subcircuits that TEXTS define (.subckt NAME), lower case."""
+    names = set()
+    for text in texts:
+        for line in text.splitlines():
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].lower() == ".subckt":
+                names.add(parts[1].lower())
+    return names
+
+
+def multiplied_instances(text: str, own: set[str]) -> list[str]:
+    """Instances of a subcircuit of OWN that carry m=. ngspice can drop m= on a subcircuit
+    instance without a word, so a multiple is drawn as repeated instances instead."""
+    joined: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    bad = []
+    for line in joined:
+        body = line.split(";")[0].split("$ ")[0]
+        parts = body.replace(" = ", "=").split()
+        if not parts or parts[0][0].lower() != "x":
+            continue
+        nodes = [p for p in parts[1:] if "=" not in p]
+        params = [p.split("=")[0].lower() for p in parts[1:] if "=" in p]
+        if nodes and nodes[-1].lower() in own and "m" in params:
+            bad.append(line.strip())
+    return bad

@@ -105,12 +105,44 @@ def run_deck(deck: Path, folder: Path, kit: Kit, process: str, temp: float,
     bad = [ln for ln in log.splitlines() if _ERROR.search(ln) and "warning" not in ln.lower()]
     if bad:
         raise NgspiceError(f"{where}: {bad[0].strip()}")
+    for tally in list(_tallies):
+        tally.add(folder, cpu_s)
     values = parse_values(stdout, expect, where)
     values[CPU_KEY] = cpu_s
     return values
 
 
 CPU_KEY = "_cpu_s"   # the run's CPU time in seconds, beside the figures that run_deck returns
+
+
+class Tally:
+    """The ngspice runs made while it is open, from any thread, and their CPU time."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self.runs: list[tuple[Path, float]] = []
+
+    def add(self, folder: Path, cpu_s: float) -> None:
+        with self._lock:
+            self.runs.append((folder, cpu_s))
+
+    @property
+    def count(self) -> int:
+        return len(self.runs)
+
+    @property
+    def cpu_s(self) -> float:
+        return sum(c for _, c in self.runs)
+
+    def __enter__(self) -> "Tally":
+        _tallies.append(self)
+        return self
+
+    def __exit__(self, *exc) -> None:
+        _tallies.remove(self)
+
+
+_tallies: list[Tally] = []
 
 
 T = TypeVar("T")

@@ -405,6 +405,7 @@ class DeviceFit:
         return {
             "model": model_of(self.device),
             "basis": "pair difference; the per-device figure is this over sqrt(2)",
+            "size_with": "the pooled figures, whose bands these are",
             "avt_mv_um": self.avt.value, "avt_pooled_mv_um": self.avt.pooled,
             "avt_band_mv_um": list(self.avt.band),
             "abeta_pct_um": self.abeta.value, "abeta_pooled_pct_um": self.abeta.pooled,
@@ -564,6 +565,23 @@ def report(fits: Mapping[str, DeviceFit], kit: kitmod.Kit, corner: Corner, comma
     }
 
 
+def summary_lines(fits: Mapping[str, DeviceFit]) -> list[str]:
+    """The coefficients as printed: the pooled figure (the one to size with) with its band, then the
+    least-squares figure, and a note where that lies outside the band."""
+    lines = []
+    for d, f in fits.items():
+        for name, unit, c in (("avt", "mv_um", f.avt), ("abeta", "pct_um", f.abeta)):
+            lines += [f"pelgrom.{d}.{name}_pooled_{unit} = {c.pooled:.4f}",
+                      f"pelgrom.{d}.{name}_lo_{unit} = {c.band[0]:.4f}",
+                      f"pelgrom.{d}.{name}_hi_{unit} = {c.band[1]:.4f}",
+                      f"pelgrom.{d}.{name}_lsq_{unit} = {c.value:.4f}"]
+            if not c.band[0] <= c.value <= c.band[1]:
+                lines.append(f"pelgrom: note: {d} {name} by least squares, {c.value:.4f}, lies outside "
+                             f"the pooled band {c.band[0]:.4f} to {c.band[1]:.4f}; size with the pooled "
+                             f"{c.pooled:.4f}")
+    return lines
+
+
 def write_json(path: Path, data: dict) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".json.tmp")
@@ -582,22 +600,17 @@ def main(argv: Sequence[str] | None = None, prog: str = "leesa gmid --mismatch-o
     ap.add_argument("--with-pairs", action="store_true", help="also write each pair's dVT and dbeta/beta")
     ap.add_argument("--mismatch-only", action="store_true", help=argparse.SUPPRESS)
     a = ap.parse_args(argv)
-    command = " ".join([prog, *map(shlex.quote, argv)])
+    shown = [x for x in argv if x != "--mismatch-only"] if prog.endswith("--mismatch-only") else argv
+    command = " ".join([prog, *map(shlex.quote, shown)])
     out = Path(a.out)
     try:
         kit = kitmod.load_kit(a.kit)
         corner = load_spec(a.spec).corner(CORNER)
         fits = fit(kit, corner, out / "mismatch", pairs=a.pairs)
         cpu = sum(g.cpu_s for f in fits.values() for g in f.geometries)
-        for d, f in fits.items():
-            print(f"pelgrom.{d}.avt_mv_um = {f.avt.value:.4f}")
-            print(f"pelgrom.{d}.avt_lo_mv_um = {f.avt.band[0]:.4f}")
-            print(f"pelgrom.{d}.avt_hi_mv_um = {f.avt.band[1]:.4f}")
-            print(f"pelgrom.{d}.abeta_pct_um = {f.abeta.value:.4f}")
-            print(f"pelgrom.{d}.abeta_lo_pct_um = {f.abeta.band[0]:.4f}")
-            print(f"pelgrom.{d}.abeta_hi_pct_um = {f.abeta.band[1]:.4f}")
+        for line in summary_lines(fits):
+            print(line)
         path = out / "pelgrom.json"
-        write_json(path, report(fits, kit, corner, command, (), cpu, a.with_pairs))
         miss = None
         try:
             xs = cross_check(fits, kit, corner, out / "mismatch", pairs=a.pairs)

@@ -56,3 +56,14 @@ def test_make_views_empty_kit_folder(tmp_path):
 def test_nokit_fails():
     p = run([sys.executable, "-m", "leesa", "views", "--kit", "nokit", "--build", "/nonexistent/x"])
     assert p.returncode == 1 and "nokit" in p.stderr and "Traceback" not in p.stderr
+
+
+def test_readme_commands_exist():
+    """Every `leesa X` of the README's table is a subcommand that answers --help."""
+    text = (ROOT / "README.md").read_text()
+    named = sorted({line.split("`leesa ")[1].split("`")[0] for line in text.splitlines()
+                    if line.startswith("| `leesa ")})
+    assert named == ["decision", "gmid", "headroom", "views"]
+    for cmd in named:
+        p = run([sys.executable, "-m", "leesa", cmd, "--help"])
+        assert p.returncode == 0, cmd

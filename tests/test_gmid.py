@@ -1,7 +1,9 @@
 """The gm/ID lookup: interpolation, gm/ID inversion, widths, and each bad input failing clearly.
-Reads the committed fixture table (tests/cases/gmid/nmos_tt.npz) and synthetic tables; runs no ngspice."""
+Reads the committed case table (tests/cases/gmid/nmos_tt.npz), its damaged copies and synthetic tables;
+runs no ngspice."""
 
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +11,7 @@ import pytest
 
 from leesa import gmid, kit
 from leesa.gmid import GmidError, Table
+from leesa.spec import Corner
 
 from conftest import CASES, ROOT
 
@@ -196,3 +199,83 @@ def test_garbled_sweep_file_fails(tmp_path):
         gmid._read_sweeps(p, 1, 2, 2, 2)
     with pytest.raises(GmidError, match="unreadable"):
         gmid._read_sweeps(tmp_path / "none.txt", 1, 1, 2, 2)
+
+
+BAD = CASES / "gmid_bad"
+MIXED = CASES / "gmid_mixed"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("nmos_tt_truncated.npz", "BadZipFile"),
+    ("nmos_tt_empty.npz", "EOFError"),
+    ("nmos_tt_overwritten.npz", "ValueError"),
+    ("nmos_tt_damaged.npz", "error: Error -3"),
+])
+def test_cut_or_overwritten_table_fails(case, words):
+    with pytest.raises(GmidError, match=f"garbled table .*{words}"):
+        gmid.load_table(BAD / case)
+
+
+def test_table_of_another_run_fails():
+    with pytest.raises(GmidError, match="differs from the table that run 8c75f095e9b7 wrote"):
+        gmid.lookup(MIXED, "nmos", "tt", TABLE)
+
+
+def test_table_left_from_older_run_fails():
+    with pytest.raises(GmidError, match="not in the set of run .* left from an older run"):
+        gmid.lookup(MIXED, "nmos", "ss_hot", TABLE)
+
+
+def test_lookup_without_set_fails(tmp_path):
+    shutil.copy(FIX, tmp_path / FIX.name)
+    with pytest.raises(GmidError, match="no such set file"):
+        gmid.lookup(tmp_path, "nmos", "tt", TABLE)
+    (tmp_path / gmid.SET_FILE).write_text("{ not json")
+    with pytest.raises(GmidError, match="garbled set file"):
+        gmid.lookup(tmp_path, "nmos", "tt", TABLE)
+    (tmp_path / gmid.SET_FILE).write_text('{"run": "x", "tables": {}}')
+    with pytest.raises(GmidError, match="garbled set file"):
+        gmid.lookup(tmp_path, "nmos", "tt", TABLE)
+
+
+def test_set_run_id_must_match_header(tmp_path):
+    shutil.copy(FIX, tmp_path / FIX.name)
+    gmid.write_set(tmp_path, "0123456789ab", "test", [tmp_path / FIX.name])
+    with pytest.raises(GmidError, match="of run 8c75f095e9b7, not of run 0123456789ab"):
+        gmid.lookup(tmp_path, "nmos", "tt", TABLE)
+
+
+class Interrupt(KeyboardInterrupt):
+    pass
+
+
+def test_interrupted_write_keeps_old_table(tmp_path, monkeypatch):
+    path = tmp_path / FIX.name
+    shutil.copy(FIX, path)
+    old = path.read_bytes()
+    t = gmid.load_table(FIX)
+    result = {"vgs": t.vgs_v, "quantities": t.data}
+
+    def cut(f, **arrays):
+        f.write(b"PK\x03\x04 the first bytes of a table")
+        raise Interrupt
+
+    monkeypatch.setattr(gmid.np, "savez_compressed", cut)
+    corner = Corner("tt", "tt", 1.2, 25)
+    with pytest.raises(Interrupt):
+        gmid.write_table(path, "nmos", corner, kit.load_kit(), result, t.w_um, t.l_um, t.vds_v,
+                         t.vsb_v, "test", "run")
+    assert path.read_bytes() == old
+    assert sorted(p.name for p in tmp_path.iterdir()) == [FIX.name]
+
+
+def test_written_set_loads(tmp_path):
+    t = gmid.load_table(FIX)
+    result = {"vgs": t.vgs_v, "quantities": t.data}
+    path = gmid.table_path(tmp_path, "nmos", "tt")
+    gmid.write_table(path, "nmos", Corner("tt", "tt", 1.2, 25), kit.load_kit(), result, t.w_um,
+                     t.l_um, t.vds_v, t.vsb_v, "test", "feedc0ffee00")
+    gmid.write_set(tmp_path, "feedc0ffee00", "test", [path])
+    again = gmid.lookup(tmp_path, "nmos", "tt", TABLE)
+    assert again.header["run"] == "feedc0ffee00"
+    assert np.array_equal(again.data["gm"], t.data["gm"])

@@ -5,7 +5,8 @@
 (b) gm of the table against the finite difference of the table's ID: within 2 %;
 (d) the noise density at an off-grid point against a .noise run of one device: within 10 %;
 (e) cgg of the table (intrinsic plus overlap) against the gate's AC capacitance: within 2 %.
-A missing table fails: run `make gmid` first (`make gmid-check` does both).
+A missing table, or one that is not of the set that build/gmid/set.json names, fails: run
+`make gmid` first (`make gmid-check` does both).
 """
 
 
@@ -28,8 +29,9 @@ POINTS = [("nmos", "tt", 2.5, 0.32, 0.555, 0.6, 0.0),
           ("pmos", "ff_hot", 2.5, 0.7, 0.65, 0.5, 0.3)]
 
 
+@functools.lru_cache(maxsize=None)
 def table(device: str, corner: str) -> gmid.Table:
-    return gmid.load_table(gmid.table_path(TABLES, device, corner))
+    return gmid.lookup(TABLES, device, corner, ROOT / "signoff" / "leesa.limits.toml")
 
 
 def rel(a: float, b: float) -> float:

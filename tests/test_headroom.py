@@ -134,8 +134,8 @@ def test_level_over_passes(tmp_path, capsys):
 def test_cross_check_device_runs_match_stack(tmp_path):
     """At tt with no cell current, each device run at the stack's side current gives the stack's drop."""
     c = load_spec(TABLE).corner("tt")
-    supply_ua, rows = headroom.cross_check(load(ROOT / "design" / "sizes.toml"), c, kit.load_kit(), tmp_path)
-    assert supply_ua > 0
+    supply, rows = headroom.cross_check(load(ROOT / "design" / "sizes.toml"), c, kit.load_kit(), tmp_path)
+    assert supply["colsel"] > 0 and supply["csa"] > 0
     for name, dev, stack in rows:
         print(f"{name}: device {1000 * dev:.1f} mV, stack {1000 * stack:.1f} mV")
         assert abs(dev - stack) < headroom.XCHECK_TOL_V, name
@@ -157,3 +157,25 @@ def test_hung_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "HANG_GUARD_S", 1)
     with pytest.raises(ngspice.NgspiceError, match="no end after 1 s"):
         ngspice.run_deck(deck, tmp_path / "run", kit.load_kit(), "tt", 25, {}, ["x"])
+
+
+def test_counts_only_its_own_runs(tmp_path, capsys):
+    """Run folders of an older, larger run in the same work folder are not counted."""
+    for k in range(36):
+        old = tmp_path / "ss_hot" / f"old{k}"
+        old.mkdir(parents=True)
+        (old / "cpu_s").write_text("9.000\n")
+    assert run(tmp_path, ROOT / "design" / "sizes.toml", "--corner", "tt") == 0
+    out = capsys.readouterr().out
+    # the cross-check's 5 runs, then 4 drops, the DC run and the reader at tt
+    assert "headroom.runs = 11\n" in out
+    cpu = float(out.split("headroom.cpu_s = ")[1].split()[0])
+    assert 0 < cpu < 9
+
+
+def test_prints_both_supply_currents(tmp_path, capsys):
+    assert run(tmp_path, ROOT / "design" / "sizes.toml", "--corner", "tt") == 0
+    out = capsys.readouterr().out
+    colsel = float(out.split("headroom.xcheck.tt.colsel_supply_ua = ")[1].split()[0])
+    csa = float(out.split("headroom.xcheck.tt.csa_supply_ua = ")[1].split()[0])
+    assert colsel > 0 and csa > 0 and colsel != csa

@@ -372,3 +372,69 @@ def test_output_json(made):
         assert data["xcheck"][d]["seed"] == P.XCHECK_SEEDS[d]
         print(f"pelgrom.{d}: A_VT {dev['avt_mv_um']:.3f} mV um (pooled {dev['avt_pooled_mv_um']:.3f}, "
               f"band {lo:.3f} to {hi:.3f}), {dev['pairs']} pairs")
+
+
+# ---------------------------------------------------------------- the command's output
+
+def _geometry(device, w, l, seed, spread):
+    rng = np.random.default_rng(seed)
+    return P.Geometry(device, w, l, seed, tuple(rng.normal(0, spread / math.sqrt(w * l), 50)),
+                      tuple(rng.normal(0, 0.8 / math.sqrt(w * l), 50)), 0.4, 1e-4, 0.1, "")
+
+
+def _fits():
+    gs = [_geometry(d, w, l, s, a) for d, a in (("nmos", 5.3), ("pmos", 3.1))
+          for (w, l), s in zip(P.GEOMETRIES_UM, P.FIT_SEEDS[d])]
+    return {d: P.fit_device(d, gs) for d in P.DEVICES}
+
+
+def test_summary_prints_the_pooled_figure_inside_its_band():
+    lines = P.summary_lines(_fits())
+    values = dict(ln.split(" = ") for ln in lines if " = " in ln)
+    for d in P.DEVICES:
+        for name, unit in (("avt", "mv_um"), ("abeta", "pct_um")):
+            lo, hi = float(values[f"pelgrom.{d}.{name}_lo_{unit}"]), float(values[f"pelgrom.{d}.{name}_hi_{unit}"])
+            assert lo < float(values[f"pelgrom.{d}.{name}_pooled_{unit}"]) < hi
+            assert f"pelgrom.{d}.{name}_lsq_{unit}" in values
+
+
+@pytest.mark.parametrize("lsq, outside", [(0.70, True), (0.86, False), (0.95, True)])
+def test_summary_notes_a_least_squares_figure_outside_the_band(lsq, outside):
+    c = P.Coefficient(lsq, 0.858, (0.818, 0.903), 796)
+    f = {"nmos": P.DeviceFit("nmos", P.Coefficient(5.3, 5.35, (5.1, 5.6), 796), c)}
+    notes = [ln for ln in P.summary_lines(f) if "note" in ln]
+    assert bool(notes) == outside
+    if outside:
+        assert "abeta" in notes[0] and "size with the pooled 0.8580" in notes[0]
+
+
+def _stub_runs(monkeypatch, cross_check):
+    monkeypatch.setattr(P, "fit", lambda *a, **k: _fits())
+    monkeypatch.setattr(P, "cross_check", cross_check)
+
+
+def test_interrupted_mismatch_run_keeps_the_old_json(tmp_path, monkeypatch, request):
+    old = tmp_path / "pelgrom.json"
+    old.write_text('{"devices": {"nmos": {}}, "xcheck": {"nmos": {"ok": true}}}\n')
+    before = old.read_text()
+
+    def interrupted(*a, **k):
+        raise KeyboardInterrupt
+
+    _stub_runs(monkeypatch, interrupted)
+    spec = request.config.rootpath / "signoff" / "leesa.limits.toml"
+    with pytest.raises(KeyboardInterrupt):
+        P.main(["--mismatch-only", "--out", str(tmp_path), "--spec", str(spec)])
+    assert old.read_text() == before
+    assert [p.name for p in tmp_path.iterdir()] == ["pelgrom.json"]
+
+
+def test_command_is_recorded_once(tmp_path, monkeypatch, request):
+    from leesa import gmid
+
+    _stub_runs(monkeypatch, lambda *a, **k: [])
+    spec = request.config.rootpath / "signoff" / "leesa.limits.toml"
+    assert gmid.main(["--mismatch-only", "--out", str(tmp_path), "--spec", str(spec)]) == 0
+    data = json.loads((tmp_path / "pelgrom.json").read_text())
+    assert data["command"] == f"leesa gmid --mismatch-only --out {tmp_path} --spec {spec}"
+    assert data["devices"]["nmos"]["size_with"].startswith("the pooled")

@@ -33,26 +33,61 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
 
 - The IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2).
 - ngspice (batch mode, with the kit's PSP model as OSDI).
-- KLayout (the klayout Python module, pinned in pyproject.toml).
 - Magic and Netgen (extraction and LVS, run by signoff).
-- xschem (schematic views, from a later step).
-- The sign-off command `signoff`. Only a sign-off whose last line is
-  SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands on
-  signoff/pending; it is not a sign-off.
-- Python 3.11 or later, make, patch, rsync, git.
+- The sign-off command `signoff`, which the project uses as it is.
+- Python 3.11 or later, make, patch, rsync and git.
+- The Python packages of pyproject.toml (klayout, numpy, scipy, psutil, and
+  pytest for the tests). `make install` fetches them from the package
+  registry (PyPI) into build/venv, pinned, so the first `make` needs the
+  registry.
 
-## Commands
+## Running LEESA
 
-- `make`: installs the Python dependencies into build/venv, generates the
-  netlists and layouts, copies the netlists into cells/, and signs off.
-- `make test`: what CI runs (`bash .ci/run` calls it): install, pytest, the
-  views, the headroom check, the first decision, the gm/ID tables and their
-  cross-checks, `signoff run signoff/leesa.toml`, the wide sizing through drc
-  and lvs, and the pending list.
+`make install` makes the venv build/venv and installs LEESA into it, so the
+command is `build/venv/bin/leesa` (or `leesa` after `. build/venv/bin/activate`).
+The flow's own targets run the same package from the source tree.
 
-Other targets: `make views` (build/cells, build/gds), `make commit-views`,
-`make headroom`, `make decision`, `make gmid`, `make gmid-check`, `make signoff`, `make signoff-wide`, `make pytest`,
-`make pending`.
+```
+make install
+build/venv/bin/leesa --help
+build/venv/bin/leesa views --sizes design/sizes.toml --build build
+build/venv/bin/leesa headroom --corner ss_cold
+```
+
+| command | what it does |
+|---|---|
+| `leesa views` | netlists (BUILD/cells) and layouts (BUILD/gds) from the sizes file |
+| `leesa headroom` | the read stack's supply headroom and the level of C and D at every corner |
+| `leesa decision` | the first decision of leesa_colsel driving leesa_csa at tt |
+| `leesa gmid` | gm/ID tables of both devices at every corner, then the Pelgrom coefficients |
+
+A bad sizes file, table or kit stops a command with a one-line error and exit
+status 1, and `leesa views` then writes nothing.
+
+## Make targets
+
+- `make`: installs, generates the netlists and layouts, copies the netlists
+  into cells/, and runs the sign-off.
+- `make test`: what CI runs (`bash .ci/run` calls it). It installs, runs
+  pytest, the views, the headroom check, the first decision, the gm/ID tables
+  and their cross-checks, `signoff run signoff/leesa.toml`, the wide sizing
+  through drc and lvs, and prints signoff/pending.
+
+Other targets: `make views`, `make commit-views`, `make headroom`,
+`make decision`, `make gmid`, `make gmid-check`, `make signoff`,
+`make signoff-wide`, `make pytest` and `make pending`.
+
+## Sign-off
+
+`signoff run signoff/leesa.toml` is the sign-off. Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+stands on signoff/pending, the one list of what is not met or not built yet.
+It exits 0, so `make` and `make test` pass while the sign-off is OPEN, and a
+green CI is not a sign-off.
+
+The lock check compares signoff/leesa.limits.toml with the locked table in
+the sibling folder ../shared/lock, beside the clone. Without that folder it
+reads N/A and compares nothing.
 
 ## Layout of the repository
 
@@ -63,5 +98,5 @@ Other targets: `make views` (build/cells, build/gds), `make commit-views`,
 | benches/ | ngspice decks: headroom/ (the headroom check), decision.sp (the first decision), gmid/ (characterisation sweeps, mismatch pairs, the cross-checks' single point), review/ (cases of the second review) |
 | cells/ | committed netlists, written by leesa/netlist.py |
 | signoff/ | leesa.toml, the locked leesa.limits.toml, pending |
-| doc/ | the review table (design_review.rst), the gm/ID characterisation (gmid.md), the layouts of the cells |
-| tests/ | pytest and its fixtures |
+| doc/ | the review table (design_review.rst), the gm/ID characterisation (gmid.md), the layouts of the cells (layout.md) |
+| tests/ | pytest, and tests/cases/ for the inputs that the tests read |
