@@ -445,13 +445,13 @@ def fit(kit: kitmod.Kit, corner: Corner, work: Path, devices: Sequence[str] = DE
 
 def predict_sigma_vt(coeffs: Mapping[str, DeviceFit | Mapping], device: str,
                      w_um: float, l_um: float) -> float:
-    """sigma(dVT) of a pair of W x L, in mV, from the fit's A_VT."""
+    """sigma(dVT) of a pair of W x L, in mV, from the fit's pooled A_VT, the figure that sizing uses."""
     model_of(device)
     check_geometry(w_um, l_um)
     if device not in coeffs:
         raise PelgromError(f"the coefficients hold no {device}")
     c = coeffs[device]
-    a = c.avt_mv_um if isinstance(c, DeviceFit) else c.get("avt_mv_um") if isinstance(c, Mapping) else None
+    a = c.avt.pooled if isinstance(c, DeviceFit) else c.get("avt_pooled_mv_um") if isinstance(c, Mapping) else None
     if not isinstance(a, (int, float)) or not math.isfinite(a) or a <= 0:
         raise PelgromError(f"{device}: A_VT = {a!r} is not a positive number")
     return float(a) / math.sqrt(w_um * l_um)

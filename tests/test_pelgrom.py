@@ -176,12 +176,12 @@ def test_fit_bad_lists_fail():
 
 
 def test_predict_sigma_vt():
-    fit = {"nmos": {"avt_mv_um": 5.5}}
+    fit = {"nmos": {"avt_pooled_mv_um": 5.5, "avt_mv_um": 4.0}}
     assert P.predict_sigma_vt(fit, "nmos", 2.5, 0.35) == pytest.approx(5.5 / math.sqrt(0.875))
     with pytest.raises(P.PelgromError, match="hold no pmos"):
         P.predict_sigma_vt(fit, "pmos", 2.5, 0.35)
     with pytest.raises(P.PelgromError, match="not a positive number"):
-        P.predict_sigma_vt({"nmos": {"avt_mv_um": "x"}}, "nmos", 2.5, 0.35)
+        P.predict_sigma_vt({"nmos": {"avt_pooled_mv_um": "x"}}, "nmos", 2.5, 0.35)
 
 
 # ---------------------------------------------------------------- limits and bad inputs
@@ -203,7 +203,7 @@ def test_geometry_at_the_kit_limits_passes(w, l):
 
 def test_geometry_below_minimum_fails_before_any_run(tmp_path):
     with pytest.raises(P.PelgromError, match="below the kit's minimum"):
-        P.predict_sigma_vt({"nmos": {"avt_mv_um": 5.5}}, "nmos", 0.1, 0.13)
+        P.predict_sigma_vt({"nmos": {"avt_pooled_mv_um": 5.5}}, "nmos", 0.1, 0.13)
     with pytest.raises(P.PelgromError, match="below the kit's minimum"):
         P.fit(None, None, tmp_path, devices=("nmos",), geometries=((0.1, 0.13),), seeds={"nmos": (1,)})
     assert not any(tmp_path.iterdir())
@@ -225,7 +225,7 @@ def test_unknown_device_fails(name):
     with pytest.raises(P.PelgromError, match="unknown device"):
         P.model_of(name)
     with pytest.raises(P.PelgromError, match="unknown device"):
-        P.predict_sigma_vt({"nmos": {"avt_mv_um": 5.5}}, name, 1.0, 1.0)
+        P.predict_sigma_vt({"nmos": {"avt_pooled_mv_um": 5.5}}, name, 1.0, 1.0)
 
 
 def test_kit_nokit_fails(capsys):
@@ -310,7 +310,7 @@ def test_cross_check_names_the_miss_in_both_orders(order):
 
 
 def test_cross_check_seed_must_differ_from_the_fit(tmp_path):
-    coeffs = {"nmos": {"avt_mv_um": 5.5, "geometries": [{"seed": 1901}]}}
+    coeffs = {"nmos": {"avt_pooled_mv_um": 5.5, "geometries": [{"seed": 1901}]}}
     with pytest.raises(P.PelgromError, match="one of the fit's"):
         P.cross_check(coeffs, None, None, tmp_path, devices=("nmos",))
 
