@@ -10,7 +10,7 @@ PY    := PYTHONPATH=. $(VENV)/bin/python
 LEESA := $(PY) -m leesa
 WIDE  := tests/cases/sizes_wide.toml
 
-.PHONY: all install views commit-views headroom decision gmid gmid-check signoff signoff-wide pytest pending test clean
+.PHONY: all install views commit-views headroom crossings decision gmid gmid-check signoff signoff-wide pytest pending test clean
 
 all: install views commit-views signoff
 
@@ -38,6 +38,10 @@ commit-views: views
 # Supply headroom of the read stack at every corner (design review, finding "headroom").
 headroom: install
 	$(LEESA) headroom --sizes $(SIZES) --work $(BUILD)/headroom
+
+# The headroom check at the crossings that the seven corners leave out; run outside CI.
+crossings: install
+	$(LEESA) headroom --sizes $(SIZES) --table design/crossings.toml --work $(BUILD)/crossings/headroom
 
 # The first decision of leesa_colsel and leesa_csa at tt, schematic level: a sanity run, not a row.
 decision: install

@@ -179,3 +179,13 @@ def test_prints_both_supply_currents(tmp_path, capsys):
     colsel = float(out.split("headroom.xcheck.tt.colsel_supply_ua = ")[1].split()[0])
     csa = float(out.split("headroom.xcheck.tt.csa_supply_ua = ")[1].split()[0])
     assert colsel > 0 and csa > 0 and colsel != csa
+
+
+def test_crossings_table():
+    """The four crossings of process, supply and temperature, and tt for the cross-check."""
+    spec = load_spec(ROOT / "design" / "crossings.toml")
+    got = {c.name: (c.process, c.vdd, c.temp) for c in spec.corners}
+    assert got == {"tt": ("tt", 1.2, 25), "ff_hot_low": ("ff", 1.08, 125), "ss_cold_high": ("ss", 1.32, -55),
+                   "sf_cold_low": ("sf", 1.08, -55), "fs_cold_low": ("fs", 1.08, -55)}
+    table = {(c.process, c.vdd, c.temp) for c in load_spec(TABLE).corners}
+    assert not table & (set(got.values()) - {("tt", 1.2, 25)})
