@@ -1,8 +1,9 @@
 # gm/ID characterisation of sg13_lv_nmos and sg13_lv_pmos
 
-Figures below come from `make gmid` and `make gmid-check` at commit 935eb80,
-2026-12-23, on the IHP SG13G2 kit "ihp-sg13g2 (changelog [Unreleased] -
-2024-10-14; MOS models revision 200310; sha256 961493b94f7b)", ngspice 45.
+The tables, the cross-checks and the mismatch figures below come from
+`make gmid` and `make gmid-check` at commit 935eb80, 2026-12-23, on the IHP
+SG13G2 kit "ihp-sg13g2 (changelog [Unreleased] - 2024-10-14; MOS models
+revision 200310; sha256 961493b94f7b)", ngspice 45.
 
 ## The tables
 
@@ -29,6 +30,9 @@ Figures below come from `make gmid` and `make gmid-check` at commit 935eb80,
   6 CPU-min.
 
 ## Cross-checks (make gmid-check)
+
+The figures of this table are printed by `make gmid-check` at commit 935eb80,
+2026-12-23.
 
 | check | point | table | fresh ngspice | error |
 |---|---|---|---|---|
@@ -59,6 +63,10 @@ and (e) are benches/gmid/point.sp: an operating point, an AC run at 1 MHz
 and a .noise run through a noiseless current sense.
 
 ## Mismatch
+
+The coefficients, the per-geometry sigmas with their bands, and cross-check (c)
+are from `make gmid` at commit 935eb80, 2026-12-23, which writes all of them to
+build/gmid/pelgrom.json.
 
 - Monte Carlo on pairs at tt with the kit's mismatch models
   (mos_tt_mismatch), 200 pairs a geometry, a fixed seed a geometry.
