@@ -170,9 +170,8 @@ Findings and cases
        prints. No bench of a row exists, and .ci/run was not run. ``make
        headroom`` (2c2bfd9, 2026-12-23) printed ``headroom.cpu_s = 8.22`` for
        its 47 ngspice runs.
-     - Open. The pending list has no row for the budget. The benches that
-       carry most of it are ``todo:bench:offset``, ``todo:bench:pattern`` and
-       ``todo:bench:der``.
+     - Open: ``todo:study:budget``. The benches that carry most of it are
+       ``todo:bench:offset``, ``todo:bench:pattern`` and ``todo:bench:der``.
    * - sample-counts
      - A design just under 5 uA, which fails one of six corners by chance on
        50 samples, and a prediction check that fails at zero model error.
@@ -195,7 +194,7 @@ Findings and cases
        cell or one bench each. A unit closes with ``signoff run --only`` on
        its own checks and a green CI.
      - None can cover it.
-     - Open. No test can close it, and the pending list has no row for it.
+     - Closed by the plan's order of work, which no test can cover.
    * - area-write-parts
      - area_per_column on a leesa_column that held the write drivers and the
        precharge sized for 4 pF in a 10 ns cycle.
@@ -227,8 +226,8 @@ Findings and cases
        ``decision.tt.plus.delay_ns = 0.303``. It shows the sign, not the
        offset.
      - Open: ``leesa:spec:offset_3sigma``,
-       ``leesa:spec:offset_3sigma_corners``, ``leesa:spec:sense_delay``. The
-       input study has no row.
+       ``leesa:spec:offset_3sigma_corners``, ``leesa:spec:sense_delay``,
+       ``todo:study:front-end``.
    * - triode-loads
      - The equalization state at ff_hot, where triode PMOS loads let the
        stack's current follow the corner past 30 uA per column.
@@ -241,8 +240,8 @@ Findings and cases
        (2c2bfd9, 2026-12-23) printed
        ``headroom.xcheck.tt.colsel_supply_ua = 46.2`` for the triode loads of
        the hand sizes.
-     - Open: ``leesa:spec:eq_current``, ``todo:bench:eq``. leesa_bias and its
-       start-up runs have no row.
+     - Open: ``leesa:spec:eq_current``, ``todo:bench:eq``,
+       ``todo:cell:leesa_bias``.
    * - load-rule
      - The equalization state at ff_cold, with each load as strong as the
        cell, so the two loads alone pass 30 uA.
@@ -262,8 +261,8 @@ Findings and cases
        differential resistance at the bitlines as well as at the data lines.
      - The input study's resistance bench at every corner, and the csweep
        row. Neither exists.
-     - Open: ``leesa:spec:delay_spread``, ``todo:bench:csweep``. The input
-       study has no row.
+     - Open: ``leesa:spec:delay_spread``, ``todo:bench:csweep``,
+       ``todo:study:front-end``.
    * - regulated-input-power
      - A regulated input on 4 pF passing 80 % of the signal within tclk, whose
        loop needs several times the column's current per line (an estimate).
@@ -273,7 +272,7 @@ Findings and cases
        cancellation in a cross-coupled pair.
      - The study's report gives the estimate and, if time allows, one
        simulation of a regulated input's phase margin and current. Not built.
-     - Open. The input study has no row.
+     - Open: ``todo:study:front-end``.
    * - dl-level
      - The folded input at ff_hot with CLOCK low, where the unheld data-line
        level leaves M3 and M4 out of saturation.
@@ -283,7 +282,7 @@ Findings and cases
        on the loads of C and D).
      - The study's DC runs in both CLOCK states at every corner and crossing,
        printing the window's margins. Not built.
-     - Open. The input study has no row.
+     - Open: ``todo:study:front-end``.
    * - sensing-resistance
      - The folded input sensing at tt, ss_cold and ff_hot, where the large
        loads leave too little transimpedance for 5 uA to regenerate.
@@ -298,7 +297,7 @@ Findings and cases
      - The study's resistance and decision benches, later the sense_delay row
        and the shrink_large_loads fault. None exists.
      - Open: ``leesa:spec:sense_delay``,
-       ``todo:fault:shrink_large_loads``. The input study has no row.
+       ``todo:fault:shrink_large_loads``, ``todo:study:front-end``.
    * - cd-equalizer
      - A read after a read of the opposite value, where the NMOS equalizer
        hardly conducts at the folded form's level of C and D.
@@ -309,8 +308,8 @@ Findings and cases
        C and D sit low, from ``headroom.ff_cold.ceq_mv = 16.4`` to
        ``headroom.ss_cold.ceq_mv = 49.4`` in ``make headroom`` (2c2bfd9,
        2026-12-23), where the NMOS equalizer conducts.
-     - Open: ``leesa:spec:sense_delay``, ``leesa:spec:pattern_errors``. The
-       input study has no row.
+     - Open: ``leesa:spec:sense_delay``, ``leesa:spec:pattern_errors``,
+       ``todo:study:front-end``.
    * - dl-step
      - The CLOCK edges of a read at 4 pF, where the unheld data lines step
        and only I_B - I_DL pulls them back, over far more than tclk.
@@ -345,8 +344,8 @@ Findings and cases
      - The front-end study's share and resistance benches, later the offset
        and csweep rows. None exists.
      - Open: ``leesa:spec:offset_3sigma``,
-       ``leesa:spec:offset_3sigma_corners``, ``leesa:spec:delay_spread``. The
-       input study has no row.
+       ``leesa:spec:offset_3sigma_corners``, ``leesa:spec:delay_spread``,
+       ``todo:study:front-end``.
    * - conveyor-window
      - Equal M1 and M3, which cannot meet the load's headroom at ss_cold and
        M3's saturation at ff_hot together.
@@ -360,7 +359,7 @@ Findings and cases
        At 2c2bfd9 on 2026-12-23 it ranged from
        ``headroom.ff_cold.m3_vsd_mv = 4.9`` to
        ``headroom.ss_cold.m3_vsd_mv = 31.0``.
-     - Open: ``todo:prediction:sizer``. The input study has no row.
+     - Open: ``todo:prediction:sizer``, ``todo:study:front-end``.
    * - offset-bench-timing
      - An offset bench whose constant current settles the data lines before
        CLOCK falls, while a real cell's current starts only 1 ns before.
