@@ -8,7 +8,7 @@ are magnitudes; a PMOS is swept with negative VGS and VDS and a positive
 VBS. W = 1 um is one of the widths. The width axis is there because the
 models' ID/W is not constant: at tt, L = 0.25 um, VGS = 0.555 V and
 VDS = 0.6 V it rises from 24.2 to 27.1 uA/um between W = 1 and 2.5 um and to
-33.6 uA/um at 8 um (point.sp runs of 2026-12-23). From the PSP model's
+33.6 uA/um at 8 um (make gmid-check prints them). From the PSP model's
 operating-point values the run records, per point:
 
 - id (A, in magnitude), gm, gds, gmb (S), vth (V, positive for both
@@ -223,16 +223,18 @@ POINT_DECK = DECK.parent / "point.sp"
 
 def measure_point(kit: kitmod.Kit, device: str, corner: Corner, work: Path, w_um: float, l_um: float,
                   vgs: float, vds: float, vsb: float = 0.0) -> dict[str, float]:
-    """A direct ngspice run of one finger at one bias: ID and gm (op and AC), cgg (AC at 1 MHz),
-    and the drain-current noise density at 1 MHz and 100 MHz (.noise), for the cross-checks."""
+    """A direct ngspice run of one finger at one bias: ID and gm (op and AC), cgg (AC at 1 MHz) and the
+    model's intrinsic cgg, and the drain-current noise density at 1 MHz and 100 MHz (.noise)."""
     if device not in DEVICES:
         raise GmidError(f"unknown device {device!r}; LEESA knows {', '.join(DEVICES)}")
     model, pol = DEVICES[device]
     tag = f"point_{device}_{corner.name}_w{w_um:g}_l{l_um:g}_vgs{vgs:g}"
-    names = ["point_id", "point_gm", "point_cgg", "point_noise_1meg", "point_noise_100meg"]
+    names = ["point_id", "point_gm", "point_cgg", "point_cgg_intrinsic", "point_noise_1meg",
+             "point_noise_100meg"]
     v = ngspice.run_deck(POINT_DECK, work / tag, kit, corner.process, corner.temp,
                          {"pol": pol, "vgs": vgs, "vds": vds, "vsb": vsb}, names,
-                         extra={"device.inc": f"x1 d g s b {model} w={w_um:g}u l={l_um:g}u ng=1\n"})
+                         extra={"device.inc": f"x1 d g s b {model} w={w_um:g}u l={l_um:g}u ng=1\n"},
+                         init=[f"set opcgg = @n.x1.n{model}[cgg]"])
     return {k.removeprefix("point_"): v[k] for k in names}
 
 

@@ -83,3 +83,26 @@ def test_e_cgg_against_ac(device, corner, w, l, vgs, vds, vsb):
     got = t.at("cgg", l, vds, vsb, vgs=vgs, w_um=w)
     print(f"gmid.xcheck.{device}.{corner}.cgg: table {got:.4g}, AC {d['cgg']:.4g} F, {100 * rel(got, d['cgg']):.2f} %")
     assert rel(got, d["cgg"]) <= 0.02
+
+
+def test_id_per_um_rises_with_finger_width():
+    """The reason for the width axis: ID per um of one finger, from direct runs, is not constant in W."""
+    per_um = []
+    for w in (1.0, 2.5, 8.0):
+        d = direct("nmos", "tt", w, 0.25, 0.555, 0.6, 0.0)
+        per_um.append(d["id"] / w)
+        print(f"gmid.width.nmos.tt.w{w:g}.id_per_um_ua = {1e6 * d['id'] / w:.2f}")
+    assert per_um[0] < per_um[1] < per_um[2]
+    assert per_um[2] / per_um[0] > 1.2
+
+
+def test_overlap_capacitance_is_in_cgg():
+    """The model's intrinsic cgg misses the overlap capacitances; the table's cgg holds them."""
+    t = table("nmos", "tt")
+    d = direct("nmos", "tt", 1.0, 0.5, 0.6, 0.6, 0.0)
+    got = t.at("cgg", 0.5, 0.6, vgs=0.6, w_um=1.0)
+    print(f"gmid.overlap.nmos.tt.cgg_intrinsic_ff = {1e15 * d['cgg_intrinsic']:.4f}")
+    print(f"gmid.overlap.nmos.tt.cgg_ac_ff = {1e15 * d['cgg']:.4f}")
+    print(f"gmid.overlap.nmos.tt.cgg_table_ff = {1e15 * got:.4f}")
+    assert d["cgg_intrinsic"] < 0.85 * d["cgg"]
+    assert rel(got, d["cgg"]) <= 0.02

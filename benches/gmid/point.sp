@@ -1,7 +1,7 @@
 * gm/ID cross-check: one device at one bias point, measured directly.
 * params.inc sets model-independent values: pol (+1 nmos, -1 pmos), vgs, vds, vsb (magnitudes, V);
 * device.inc holds the instance x1 between d g s b. Prints ID, gm, the gate and drain capacitances
-* from an AC run at 1 MHz, and the drain-current noise density from a .noise run at 1 MHz and 100 MHz.
+* from an AC run at 1 MHz, the model's intrinsic cgg, and the drain-current noise density from a .noise run at 1 MHz and 100 MHz.
 .include corner.inc
 .include params.inc
 vd d dd 0
@@ -16,6 +16,9 @@ hsense out 0 vd 1
 op
 let idv = abs(i(vd))
 echo "point_id = $&idv"
+* opcgg names the device's intrinsic cgg operating-point value; .spiceinit sets it
+let cgi = $opcgg
+echo "point_cgg_intrinsic = $&cgi"
 ac lin 1 1meg 1meg
 let cgg_ac = abs(imag(i(vg))) / (2 * pi * 1e6)
 let gm_ac = abs(real(i(vd)))
