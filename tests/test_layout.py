@@ -1,12 +1,13 @@
-"""The layout generator follows the sizes: each PCell instance carries its group's W, L and fingers,
-and every port of the schematic has a text label on a metal layer of the top cell."""
+"""The layout generators follow the sizes, label every port on metal, tie the substrate of
+leesa_colsel to VSS and draw its conveyor pairs matched."""
 
 from collections import Counter
 
+import klayout.db as db
 import pytest
 
 from leesa import netlist
-from leesa.layout import colsel, csa
+from leesa.layout import colsel, csa, pcells
 from leesa.sizes import load
 
 from conftest import CASES
@@ -22,17 +23,27 @@ def pcell_sizes(ly) -> Counter:
     return out
 
 
+def key(d) -> tuple:
+    return (d.kit_model, f"{d.w:g}u", f"{d.l:g}u", d.ng)
+
+
 GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa}
+FIXTURES = ["sizes_base.toml", "sizes_wide.toml"]
 
 
 @pytest.mark.parametrize("cell", GENERATORS)
-@pytest.mark.parametrize("fixture", ["sizes_base.toml", "sizes_wide.toml"])
+@pytest.mark.parametrize("fixture", FIXTURES)
 def test_instances_follow_sizes(cell, fixture):
     s = load(CASES / fixture)
     want = Counter()
     for inst in netlist.CELLS[cell][1]:
         d = s.device(cell, inst.group)
-        want[(d.kit_model, f"{d.w:g}u", f"{d.l:g}u", d.ng)] += 1
+        if cell == "leesa_colsel" and inst.group in colsel.FINGERED:
+            want[key(colsel.finger(d))] += d.ng
+        else:
+            want[key(d)] += 1
+    if cell == "leesa_colsel":
+        want.update(key(d) for d in colsel.dummies(s))
     assert pcell_sizes(GENERATORS[cell].draw(s)) == want
 
 
@@ -55,3 +66,63 @@ def test_every_port_labelled_on_metal(cell):
         if (info.layer, info.datatype) in METAL_TEXT:
             labels |= {sh.text.string for sh in top.shapes(li).each() if sh.is_text()}
     assert set(netlist.CELLS[cell][0]) <= labels
+
+
+# leesa_colsel: matched pairs and substrate ties
+
+def finger(name, x0, mirror=False, y0=0, width=1180):
+    return colsel.Finger(name, x0, x0 + width, y0, y0 + 4000, 0, mirror)
+
+
+def row(names, pitch=1390):
+    return [finger(n, i * pitch) for i, n in enumerate(names)]
+
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+@pytest.mark.parametrize("pair", [("M1", "M2"), ("M3", "M4")])
+def test_pairs_matched(fixture, pair):
+    placed = colsel.fingers(colsel.draw(load(CASES / fixture)))
+    assert colsel.mismatch(placed, *pair) == []
+    assert {(f.rot, f.mirror) for f in placed if f.name in pair} == {(0, False)}
+
+
+def test_conveyor_order_is_abba_with_end_dummies():
+    placed = colsel.fingers(colsel.draw(load(CASES / "sizes_base.toml")))
+    level = min(f.y0 for f in placed if f.name == "M1")
+    names = [f.name for f in sorted(placed, key=lambda f: f.x0) if f.y0 == level]
+    assert names == ["dummy", "M1", "M2", "M2", "M1", "dummy"]
+
+
+def test_matched_check_passes_good_rows():
+    assert colsel.mismatch(row(["dummy", "M1", "M2", "M2", "M1", "dummy"]), "M1", "M2") == []
+    assert colsel.mismatch(row(["dummy", "M1", "M2", "dummy"]), "M1", "M2") == []
+
+
+@pytest.mark.parametrize("placed", [
+    row(["dummy", "M1", "M1", "M2", "M2", "dummy"]),                          # side by side
+    row(["M1", "M2", "M2", "M1"]),                                           # no dummies
+    row(["dummy", "M1", "M2", "M2", "dummy"]),                                # unequal fingers
+    row(["dummy", "M1", "M2", "M2", "M1", "dummy"])[:4] + [finger("M1", 4 * 1390, mirror=True),
+                                                          finger("dummy", 5 * 1390)],  # a mirrored finger
+    row(["dummy", "M1", "M2", "M2"]) + [finger("M1", 3 * 1390 + 1500), finger("dummy", 4 * 1390 + 1500)],
+])
+def test_matched_check_fails_broken_rows(placed):
+    assert colsel.mismatch(placed, "M1", "M2") != []
+
+
+def test_vss_labelled_on_metal_over_a_ptap():
+    ly = colsel.draw(load(CASES / "sizes_base.toml"))
+    top = ly.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS[name])))
+
+    ptap = (region("Activ") & region("pSD")) - region("NWell")
+    contacts = region("Cont").inside(ptap)
+    assert not contacts.is_empty()
+    texts = [sh.text for sh in top.shapes(ly.layer(*pcells.LAYERS["Metal1.text"])).each() if sh.is_text()]
+    (vss,) = [t for t in texts if t.string == "VSS"]
+    at = db.Point(vss.x, vss.y)
+    metal = region("Metal1").merged()
+    under = metal.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
+    assert not under.interacting(contacts).is_empty()

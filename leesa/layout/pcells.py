@@ -64,6 +64,9 @@ ACT_SPACE = 210     # Act.b
 NW_ENC = 310        # NW.c: NWell enclosure of P+Activ
 PSD_ENC_Y = 300     # pSD.i: pSD enclosure of a PFET gate
 PSD_TIE = 30        # pSD.c1: pSD enclosure of P+Activ in PWell; pSD.d1: pSD space to N+Activ in NWell
+SUB_NW = 240        # NW.f: NWell space to a substrate tie
+
+DEVICE = "device"   # instance property that names a placed transistor
 
 _loaded = False
 
@@ -165,14 +168,19 @@ def col_centre(shape: Shape, k: int) -> int:
     return (shape.cols[k][0] + shape.cols[k][1]) // 2
 
 
-def insert(top: db.Cell, shape: Shape, dx: int, y0: int,
-           mirror: bool) -> tuple[list[tuple[int, int]], list[tuple[int, int]]]:
+def insert(top: db.Cell, shape: Shape, dx: int, y0: int, mirror: bool,
+           name: str | None = None) -> tuple[list[tuple[int, int]], list[tuple[int, int]]]:
     """Insert SHAPE into TOP with its origin at (dx, y0), mirrored about x = dx
-    if MIRROR. Returns the x ranges of its columns and of its gates in TOP."""
+    if MIRROR. Returns the x ranges of its columns and of its gates in TOP.
+
+    NAME, if given, is kept as the instance's property DEVICE for checks of
+    the drawn layout; it is not written to GDS."""
+    trans = db.Trans(db.Trans.M90, dx, y0) if mirror else db.Trans(dx, y0)
+    inst = top.insert(db.CellInstArray(shape.cell.cell_index(), trans))
+    if name is not None:
+        inst.set_property(DEVICE, name)
     if mirror:
-        top.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(db.Trans.M90, dx, y0)))
         return [(dx - r, dx - l) for l, r in shape.cols], [(dx - r, dx - l) for l, r in shape.gates]
-    top.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(dx, y0)))
     return [(dx + l, dx + r) for l, r in shape.cols], [(dx + l, dx + r) for l, r in shape.gates]
 
 
@@ -252,6 +260,15 @@ def well_tie(ly: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
         rect(ly, cell, "Cont", cx, cy - CONT // 2, cx + CONT, cy + CONT // 2)
     return rect(ly, cell, "Metal1", start - M1_END, cy - CONT // 2,
                 start + (n - 1) * CNT_PITCH + CONT + M1_END, cy + CONT // 2)
+
+
+def substrate_tie(ly: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
+    """A substrate tie drawn as plain shapes: p+ Activ from x0 to x1 and
+    TIE_H high from y0 in a pSD that encloses it by PSD_TIE, with the
+    contacts and Metal1 of well_tie. The caller keeps every NWell SUB_NW
+    away. Returns the Metal1."""
+    rect(ly, cell, "pSD", x0 - PSD_TIE, y0 - PSD_TIE, x1 + PSD_TIE, y0 + TIE_H + PSD_TIE)
+    return well_tie(ly, cell, x0, x1, y0)
 
 
 def check_outline(top: db.Cell, outline: db.Box) -> None:
