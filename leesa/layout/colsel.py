@@ -1,39 +1,14 @@
 """Layout generator of leesa_colsel, one bitline pair's conveyor column selector.
 
-The cell holds the seven PMOS of the schematic and their dummies, all of the
-SG13_dev pmos PCell and none of them mirrored. The conveyor M1 and M2 and the
-select switches M3 and M4 are drawn finger by finger, one PCell of ng = 1 for
-each finger, with the source on the left of every finger. The loads MLL and
-MLR and the equalizer M5 are one PCell each.
-
-Floorplan, bottom to top:
-- VDD rail: an n-well tie under a Metal1 rail across the full width.
-- Lower row, in the VDD well: M5, MLL, the conveyor and MLR, with the tops
-  of their Activ level. The conveyor's fingers run A B B A about x = 0 with
-  a dummy at each end (A is M1, B is M2). Four Metal2 tracks run over the
-  row: A, BL, BLB and B from below.
-- Channel: the 1.8 um of p-substrate between the VDD well and the wells of
-  the select switches (NW.b1). It holds the gate contacts of the lower row
-  and the Metal2 tracks A, B, EQ and CSB from below.
-- Upper row: M3 and M4, each finger in a well of its own with a dummy on
-  either side and a well tie under it, the wells in the order A B B A about
-  x = 0 and 1.8 um apart (A wells hold M3 and are tied to A, B wells hold M4
-  and are tied to B). The Metal2 tracks DL and DLB run over the row, and
-  the track CSB over its gate contacts.
-- VSS rail: a substrate tie under a Metal1 rail across the full width.
-
-M3 and M4 cannot share a well, and a well holds one finger, so that every
-finger of M3 and M4 sits at the same place in an equal well with the same
-neighbours, and A and B carry the same dummies and the same well area.
-
-VDD, VSS, EQ, DL and DLB reach the cell's sides, so that cells placed side
-by side join them; so do the VDD well and the pSD of the lower row. The
-outer wells keep 0.9 um, half of NW.b1, from the cell's sides.
-
-The sizes file gives each device's model, total width w, length l and
-fingers ng (groups load, m1, m3 and m5 of leesa_colsel). The heights of the
-rows follow the finger widths, the width of the cell the fingers' count and
-length.
+The cell is drawn in bands from the bottom up. The VDD rail lies under the
+lower row, which holds MLL, M5, the conveyor and MLR in the VDD well. Above
+it the channel of p-substrate (NW.b1) carries the tracks A, EQ and B, and
+then come the upper row of M3 and M4 and the VSS rail over a substrate tie.
+No PCell is mirrored. M1, M2, M3 and M4 are drawn one PCell of ng = 1 per
+finger with the source on the left, and the conveyor reads D M1 M2 M2 M1 D,
+where D is a dummy on VDD. Each finger of M3 and M4 has a well of its own,
+tied to its source, between two dummies on that node, and the wells run
+A B B A. doc/layout.md gives the reasons.
 
 Run: python3 -m leesa.layout.colsel --sizes design/sizes.toml --out build/gds
 """
@@ -141,7 +116,8 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
         left, right = neighbours(f)
         gaps.add((None if left is None else f.x0 - left.x1, None if right is None else right.x0 - f.x1))
     if len(gaps) != 1:
-        faults.append(f"the fingers of {first} and {second} have different gaps to their neighbours: {sorted(gaps, key=str)}")
+        faults.append(f"the fingers of {first} and {second} have different gaps to their neighbours: "
+                      f"{sorted(gaps, key=str)}")
     left, _ = neighbours(row[0])
     _, right = neighbours(row[-1])
     if left is None or left.name != DUMMY or right is None or right.name != DUMMY:
