@@ -40,7 +40,8 @@ right half those of DLB and D, and MEQ sits on the centre line.
 - VDD rail: an n-well tie under a Metal1 rail across the full width.
 - The rails, the n-well and both pSD strips reach the cell's sides, so
   that cells placed side by side join them. The width is rounded up to a
-  multiple of 9.12 um, the width of leesa_colsel.
+  multiple of 9.12 um, the width that leesa_colsel had before its pairs were
+  drawn matched.
 
 Connections:
 - MIL's drain columns meet a Metal1 strap on its gate contacts: the diode.
@@ -94,7 +95,7 @@ GROUPS = {"input": "nmos", "mirror": "nmos", "cross": "nmos", "eq": "nmos",
 
 # Kit rules and drawing choices of this cell, nm. pcells and route hold the shared ones.
 PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
-COLSEL_W = 9120      # width of leesa_colsel; the width is a multiple of it
+WIDTH_STEP = 9120    # the width is rounded up to a multiple of it
 GRID = 5             # manufacturing grid
 
 
@@ -138,7 +139,7 @@ def draw(sizes: Sizes) -> db.Layout:
     if x_small + s["small"].width + ACT_SPACE > x_large:
         raise LayoutError(f"M7 ({s['small'].width} nm wide) and M6 overlap in the PMOS row")
     half = max(-x_input + ACT_SPACE // 2, -x_small + NW_ENC)
-    half = round_up(half, COLSEL_W // 2)
+    half = round_up(half, WIDTH_STEP // 2)
 
     # Vertical placement, from the bottom of the VSS tie's pSD at y = 0.
     sub_y0 = PSD_TIE                                    # substrate tie Activ
