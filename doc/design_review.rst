@@ -10,7 +10,8 @@ the plan and the specification were read side by side. Most fixes live in
 cells, benches, faults and studies that are not built yet.
 
 The table below has one row for each of the 23 findings of the three rounds,
-in their order, and one for each of the six later cases. The severity says
+in their order, and one for each of the six later cases. A second table at
+the end holds the repairs found on the built cells and the tool. The severity says
 what would break without the fix: a row of the specification at some corner,
 the sign-off, CI, or only a study. A state is "covered" only where a named
 test or run covers the finding in full today. Every other finding is "open",
@@ -20,9 +21,9 @@ A finding whose fix has no row there says so.
 Runs
 ----
 
-Every measured figure in the table below comes from one of these runs, made
-on two cores at commit 2c2bfd91b84bee3a66de73c7d2709cb507836231 on
-2026-12-23.
+Every measured figure in the table below comes from one of these runs at
+commit 84a63c8 on 2026-12-23. The first four ran inside one ``bash .ci/run``
+on a fresh clone with an empty HOME, on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -34,15 +35,14 @@ on two cores at commit 2c2bfd91b84bee3a66de73c7d2709cb507836231 on
      - PASS: both margins at least 100 mV at all seven corners.
    * - ``make decision``
      - PASS: C and D separate the right way for both signs at tt.
+   * - ``make pytest``
+     - 256 passed.
+   * - ``make signoff``
+     - SIGNOFF OPEN. lock, drc, lvs, pex and rebuilt pass for both cells.
+       spec is open, because no bench of a row exists yet, and every open
+       item has its row in the pending list.
    * - ``PYTHONPATH=. build/venv/bin/python -m pytest -s tests/test_review_cases.py``
      - 1 passed.
-   * - ``make pytest``
-     - 202 passed, 1 failed: ``tests/test_layout.py::test_every_port_labelled_on_metal[leesa_colsel]``,
-       because the new VSS port of leesa_colsel has no label in its layout.
-   * - ``make signoff``
-     - SIGNOFF FAIL. drc, lvs and pex pass for both cells. [[rebuilt]] fails,
-       because the committed netlist of leesa_colsel lacks the VSS port of the
-       generated one. spec is OPEN, because no bench of a row exists yet.
 
 Findings and cases
 ------------------
@@ -72,7 +72,7 @@ Findings and cases
        and cross-checked at tt against the stack's own DC solution
        (``headroom.xcheck.tt.*``). ``tests/test_headroom.py::test_ten_mv_short_fails``
        and ``::test_level_short_fails`` show that sizings about 10 mV short
-       fail, and both passed in ``make pytest``. ``make headroom`` (2c2bfd9, 2026-12-23) printed
+       fail, and both passed in ``make pytest``. ``make headroom`` (84a63c8, 2026-12-23) printed
        ``headroom.worst_margin_mv = 161.6`` and
        ``headroom.worst_level_margin_mv = 480.3``, both at ss_cold. The sizer's
        headroom constraint, to be tested at ss_cold, is not built.
@@ -88,7 +88,7 @@ Findings and cases
      - The eq bench, with the selected cell's current printed beside the
        row's figure, and the sizer's read condition at ss_hot and ff_cold.
        Neither exists.
-       With the hand sizes, ``make headroom`` (2c2bfd9, 2026-12-23) printed
+       With the hand sizes, ``make headroom`` (84a63c8, 2026-12-23) printed
        ``headroom.xcheck.tt.colsel_supply_ua = 46.2``, leesa_colsel alone
        with CLOCK high and no cell current.
      - Open: ``todo:bench:eq``, ``leesa:spec:eq_current``,
@@ -113,8 +113,8 @@ Findings and cases
        each committed netlist equal to the one just built. Every fault gets
        ``build = "make views"`` and patches the one source of both views.
      - Every [[fault]] and [[rebuilt]] in each sign-off of CI. In ``make
-       signoff`` (2c2bfd9, 2026-12-23) [[rebuilt]] ran and failed on the
-       stale committed netlist of leesa_colsel, and no [[fault]] was listed.
+       signoff`` [[rebuilt]] ran and passed for both cells, and no [[fault]]
+       is listed yet.
      - Open: ``todo:fault:shrink_large_loads``,
        ``todo:fault:delete_equalizer-residual``,
        ``todo:fault:delete_equalizer-pattern``,
@@ -142,9 +142,8 @@ Findings and cases
        leesa_macro and is a port of the generated schematic.
      - The delete_equalizer fault on residual, not built. For the built cells,
        ``tests/test_layout.py::test_every_port_labelled_on_metal`` and LVS. In
-       ``make pytest`` (2c2bfd9, 2026-12-23) the test passed for leesa_csa and
-       failed for leesa_colsel on VSS alone, so A and B are labelled. In
-       ``make signoff`` the same day lvs passed for both cells.
+       ``make pytest`` the test passed for both cells, so A and B are
+       labelled, and in ``make signoff`` lvs passed for both cells.
      - Open: ``todo:cell:leesa_column``, ``todo:cell:leesa_macro``,
        ``todo:fault:delete_equalizer-residual``.
    * - next-release-rows
@@ -167,9 +166,9 @@ Findings and cases
        run is 300 reads. The budget is given per row in CPU-min and measured
        as each bench lands. No sample count or corner is dropped to fit.
      - Each bench's CPU time when it lands, and CI's own time, which .ci/run
-       prints. No bench of a row exists, and .ci/run was not run. ``make
-       headroom`` (2c2bfd9, 2026-12-23) printed ``headroom.cpu_s = 8.22`` for
-       its 47 ngspice runs.
+       prints. No bench of a row exists. The run of .ci/run printed ``ci: make
+       test took 88 s on 8 cores``, and ``make headroom`` in it printed
+       ``headroom.cpu_s = 7.48`` for ``headroom.runs = 47``.
      - Open: ``todo:study:budget``. The benches that carry most of it are
        ``todo:bench:offset``, ``todo:bench:pattern`` and ``todo:bench:der``.
    * - sample-counts
@@ -202,7 +201,7 @@ Findings and cases
      - The write driver and the precharge live in leesa_wdrv under
        leesa_macro, so leesa_column is the read path that the row names.
      - The area row on the layout of leesa_column, not built. ``make signoff``
-       (2c2bfd9, 2026-12-23) printed ``leesa_colsel.area_um2=112.45`` and
+       printed ``leesa_colsel.area_um2=327.68`` (drawn with matched pairs) and
        ``leesa_csa.area_um2=165.53``, so four conveyors and one amplifier
        alone exceed the 400 um2 target.
      - Open: ``todo:stretch:area_per_column``, ``todo:cell:leesa_wdrv``.
@@ -220,7 +219,7 @@ Findings and cases
        CLOCK fall, input resistance in both CLOCK states, 30-sample static
        offset, headroom margins), later the offset and csweep rows. The study
        is not built. The run of offset-bench-timing below measures the
-       diode's slow response. ``make decision`` (2c2bfd9, 2026-12-23), a
+       diode's slow response. ``make decision`` (84a63c8, 2026-12-23), a
        sanity run without mismatch, printed ``decision.tt.plus.cd_v = 1.007``
        and ``decision.tt.minus.cd_v = -1.007`` for +-10 uA, with
        ``decision.tt.plus.delay_ns = 0.303``. It shows the sign, not the
@@ -237,7 +236,7 @@ Findings and cases
        and the timing cell stay within 30 uA at ff_hot.
      - The eq bench at every corner and crossing, and the bias cell's start-up
        from slow and fast supply ramps. Neither exists. ``make headroom``
-       (2c2bfd9, 2026-12-23) printed
+       (84a63c8, 2026-12-23) printed
        ``headroom.xcheck.tt.colsel_supply_ua = 46.2`` for the triode loads of
        the hand sizes.
      - Open: ``leesa:spec:eq_current``, ``todo:bench:eq``,
@@ -306,7 +305,7 @@ Findings and cases
      - The study prints C - D at the CLOCK fall after an opposite read, later
        the sense_delay and pattern rows. None exists. In the built diode form
        C and D sit low, from ``headroom.ff_cold.ceq_mv = 16.4`` to
-       ``headroom.ss_cold.ceq_mv = 49.4`` in ``make headroom`` (2c2bfd9,
+       ``headroom.ss_cold.ceq_mv = 49.4`` in ``make headroom`` (84a63c8,
        2026-12-23), where the NMOS equalizer conducts.
      - Open: ``leesa:spec:sense_delay``, ``leesa:spec:pattern_errors``,
        ``todo:study:front-end``.
@@ -356,7 +355,7 @@ Findings and cases
      - The study's DC runs at every corner and crossing, not built. ``make
        headroom`` checks the load's headroom at the seven corners but not the
        crossings, and prints the drop of M3 without judging its saturation.
-       At 2c2bfd9 on 2026-12-23 it ranged from
+       At 84a63c8 on 2026-12-23 it ranged from
        ``headroom.ff_cold.m3_vsd_mv = 4.9`` to
        ``headroom.ss_cold.m3_vsd_mv = 31.0``.
      - Open: ``todo:prediction:sizer``, ``todo:study:front-end``.
@@ -373,7 +372,7 @@ Findings and cases
        runs benches/review/case1_diode_step.sp at tt: leesa_csa's hand-sized
        input diode (8/1 um in two fingers) biased at 15 uA, 4 pF on its data
        line, a 7.2 uA step. ``PYTHONPATH=. build/venv/bin/python -m pytest -s
-       tests/test_review_cases.py`` (2c2bfd9, 2026-12-23) printed
+       tests/test_review_cases.py`` (84a63c8, 2026-12-23) printed
        ``case1_share_1ns`` as 0.0657569 and ``case1_share_10ns`` as 0.465114,
        the first below the test's hand bound from tau = C / gm. The offset
        bench is not built.
@@ -390,7 +389,7 @@ Findings and cases
        the slow discharge. It printed ``case1_share_10ns`` as 0.465114, less
        than half of the step after one 10 ns cycle (``PYTHONPATH=.
        build/venv/bin/python -m pytest -s tests/test_review_cases.py``,
-       2c2bfd9, 2026-12-23).
+       84a63c8, 2026-12-23).
      - Open: ``todo:cell:leesa_column``, ``todo:bench:residual``.
    * - precharge-from-atd
      - A read after a long idle at 125 C, with PRE made from ATD and WE alone
@@ -436,3 +435,95 @@ Findings and cases
        sizer exists.
      - The second-shape study. Not built.
      - Open: ``todo:study:second-shape``.
+
+Repairs of the built cells and the tool
+---------------------------------------
+
+These were found on the first two cells and on the tool, by reading the cells
+as a circuit designer and by trying each command as a new user would, with a
+fresh copy for each case. Each is covered by the test named, which failed
+before its repair and passed in ``make pytest`` at 84a63c8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 14 24 24
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - colsel-substrate
+     - The extracted leesa_colsel, whose substrate was an untied node.
+     - Every row after extraction.
+     - A VSS port in the schematic and a full-width ptap rail labelled VSS.
+     - ``tests/test_layout.py`` (the VSS label over a ptap), lvs and pex in
+       ``make signoff``.
+   * - colsel-matching
+     - The conveyor's offset, with M1/M2 and M3/M4 drawn as mirrored single
+       devices.
+     - offset_3sigma after extraction.
+     - Both pairs drawn finger by finger in one orientation with dummies at
+       the ends: D M1 M2 M2 M1 D, and A B B A wells for M3 and M4. "Layout of
+       the read path", section leesa_colsel, gives the reasons and the cost.
+     - ``tests/test_layout.py`` (the drawn pairs pass colsel.mismatch, five
+       broken rows fail it).
+   * - m-on-subckt
+     - An m= on an instance of our own subcircuit, which ngspice can drop
+       without a word.
+     - Any row whose bench holds such an instance.
+     - Repeated instances. The test reads every netlist and deck the
+       project writes.
+     - ``tests/test_no_m.py``.
+   * - gmid-interrupt
+     - Ctrl-C while ``leesa gmid`` writes its tables, which left a cut table
+       beside tables of an older run.
+     - Every figure the sizer takes from the tables.
+     - Each file is written beside its place and renamed onto it, and
+       build/gmid/set.json, written last, names the run and the digest of
+       each table. The lookup refuses a table that is not of that set.
+     - ``tests/test_gmid.py`` (the interrupted write, a table of another
+       run, one left from an older run, a missing or garbled set).
+   * - gmid-damaged
+     - A truncated, overwritten or empty table, which crashed the lookup
+       with a traceback.
+     - The tool only.
+     - Every such read raises GmidError.
+     - ``tests/test_gmid.py::test_cut_or_overwritten_table_fails`` on the
+       four files of tests/cases/gmid_bad.
+   * - pelgrom-interrupt
+     - Ctrl-C during the cross-check of ``leesa gmid --mismatch-only``,
+       which replaced a complete pelgrom.json with one without its
+       cross-check.
+     - Every offset figure the sizer takes from the coefficients.
+     - pelgrom.json is written once, after the cross-check. Its command is
+       recorded once, and the pooled figures, the ones to size with, are
+       printed with their bands.
+     - ``tests/test_pelgrom.py`` (the interrupted run, the command, the
+       printed figures).
+   * - sizes-names
+     - An unknown device group, a misspelled cell table or an unknown [bias]
+       key, accepted without a word.
+     - Any row, through a size the designer believes is drawn.
+     - All three are rejected and the views are not written.
+     - ``tests/test_sizes.py::test_unknown_names_fail`` and
+       ``::test_views_unknown_names_write_nothing``.
+   * - kit-missing
+     - PDK_ROOT at an empty folder, where ``leesa views`` and ``make`` ended
+       in a traceback.
+     - The tool only.
+     - The kit is checked before any layout is drawn.
+     - ``tests/test_cli.py::test_empty_kit_folder_gives_kit_error`` and
+       ``::test_make_views_empty_kit_folder``.
+   * - leesa-script
+     - ``leesa --help``, which was "command not found".
+     - The tool only.
+     - ``make install`` installs the package into build/venv, with its
+       script, and the README says how to run it.
+     - ``tests/test_cli.py::test_leesa_script_is_installed``.
+   * - headroom-count
+     - ``leesa headroom`` in a work folder of an older, larger run, which
+       counted that run's folders (47 runs where 11 ran).
+     - The CPU budget as reported.
+     - The runs are counted as they are made.
+     - ``tests/test_headroom.py::test_counts_only_its_own_runs``.

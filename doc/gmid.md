@@ -1,13 +1,16 @@
 # gm/ID characterisation of sg13_lv_nmos and sg13_lv_pmos
 
-The tables, the cross-checks and the mismatch figures below come from
-`make gmid` and `make gmid-check` at commit 935eb80, 2026-12-23, on the IHP
-SG13G2 kit "ihp-sg13g2 (changelog [Unreleased] - 2024-10-14; MOS models
-revision 200310; sha256 961493b94f7b)", ngspice 45.
+Every figure below comes from one run of `bash .ci/run` (whose `make gmid` and
+`make gmid-check` write and check the tables) at commit 84a63c8 on
+2026-12-23, on the IHP SG13G2 kit "ihp-sg13g2 (changelog [Unreleased] -
+2024-10-14; MOS models revision 200310; sha256 961493b94f7b)", ngspice 45,
+except where a line names another source.
 
 ## The tables
 
 - One table a device and corner: build/gmid/DEVICE_CORNER.npz, 14 tables.
+  build/gmid/set.json, written after them, names the run and each table's
+  SHA-256, and the lookup refuses a table that is not of that set.
 - Axes: finger width 0.15, 0.3, 0.5, 1, 2, 4, 8 um; length 0.13, 0.15,
   0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2 um; VSB 0, 0.2,
   0.4 V; VDS 0.05, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 V; VGS from 0 to the
@@ -16,23 +19,24 @@ revision 200310; sha256 961493b94f7b)", ngspice 45.
   capacitances (and, for cdd, the drain junction) added to the intrinsic
   values; sid, sfl, and the drain-current noise density at 1 MHz and
   100 MHz.
-- Each header names the kit's version, the corner, the command and the
-  generator (leesa/gmid.py).
+- Each header names the kit's version, the corner, the command, the run and
+  the generator (leesa/gmid.py).
 - The width axis exists because ID per um of the models rises with finger
-  width: at tt, L = 0.25 um, VGS = 0.555 V, VDS = 0.6 V it is 24.2 uA/um at
-  W = 1 um, 27.1 uA/um at 2.5 um and 33.6 uA/um at 8 um.
+  width. At tt, L = 0.25 um, VGS = 0.555 V and VDS = 0.6 V, direct runs give
+  24.19 uA/um at W = 1 um, 27.08 uA/um at 2.5 um and 33.56 uA/um at 8 um
+  (`gmid.width.nmos.tt.*`).
 - The PSP operating-point capacitances cgg, cgs, cgd and cdd are intrinsic
-  only. At tt, W/L = 1/0.5 um, VGS = VDS = 0.6 V, cgg is 3.462 fF, and cgg
-  plus the overlap capacitances cgsol and cgdol is 4.70188 fF, equal to all
-  six digits to the gate's AC capacitance at 1 MHz. The tables hold the sums.
-- CPU time: 86.1 to 108.9 CPU-s for the 98 sweep runs (two runs of
-  `make gmid`), 22.5 to 28.3 CPU-s for the Monte Carlo. The budget is
+  only. At tt, W/L = 1/0.5 um, VGS = VDS = 0.6 V, the intrinsic cgg is
+  3.4632 fF, while the gate's AC capacitance at 1 MHz and the table's cgg
+  (intrinsic plus cgsol and cgdol) are both 4.7036 fF
+  (`gmid.overlap.nmos.tt.*`). The tables hold the sums.
+- CPU time: `gmid.cpu_s = 99.7` for the 98 sweep runs and
+  `pelgrom.cpu_s = 27.8` for the Monte Carlo, against the budget of
   6 CPU-min.
 
 ## Cross-checks (make gmid-check)
 
-The figures of this table are printed by `make gmid-check` at commit 935eb80,
-2026-12-23.
+The figures of this table are printed by `make gmid-check` (`gmid.xcheck.*`).
 
 | check | point | table | fresh ngspice | error |
 |---|---|---|---|---|
@@ -64,9 +68,10 @@ and a .noise run through a noiseless current sense.
 
 ## Mismatch
 
-The coefficients, the per-geometry sigmas with their bands, and cross-check (c)
-are from `make gmid` at commit 935eb80, 2026-12-23, which writes all of them to
-build/gmid/pelgrom.json.
+`make gmid` prints the coefficients and cross-check (c) (`pelgrom.*`) and
+writes them, with the per-geometry sigmas and their bands, to
+build/gmid/pelgrom.json. The pooled figures are the ones to size with, and
+cross-check (c) predicts from the pooled A_VT.
 
 - Monte Carlo on pairs at tt with the kit's mismatch models
   (mos_tt_mismatch), 200 pairs a geometry, a fixed seed a geometry.
@@ -92,16 +97,21 @@ build/gmid/pelgrom.json.
 | pmos | 4 x 2 um | 2104 | 1.072 mV | 0.977 to 1.189 | 0.241 % | 0.219 to 0.267 |
 
 - Cross-check (c), W x L = 2.5 x 0.35 um, not in the fit, 200 fresh pairs:
-  - nmos, seed 1901: predicted 5.674 mV, measured 5.456 mV (band 4.968 to
-    6.050 mV), -3.8 %.
-  - pmos, seed 2901: predicted 3.283 mV, measured 3.315 mV (band 3.019 to
-    3.677 mV), +1.0 %.
-  - Limit 15 %. A 200-pair sigma has a 95 % band of about -9 % to +11 %.
-- Against the kit's own figures: its delvto is 3.9 mV um a device for nmos
-  and 2.2 mV um for pmos, 5.52 and 3.11 mV um for a pair. The nmos fit lies
-  3.8 % under, inside its band; the pmos fit 1.3 % under.
+  - nmos, seed 1901: predicted 5.7175 mV, measured 5.4555 mV (band 4.9681
+    to 6.0498 mV), -4.58 %.
+  - pmos, seed 2901: predicted 3.3514 mV, measured 3.3154 mV (band 3.0192
+    to 3.6765 mV), -1.08 %.
+  - Limit 15 %. A 200-pair sigma has a 95 % band of about -9 % to +11 %
+    (chi-squared, 199 degrees of freedom).
+- Against the kit's own figures: the kit's sg13g2_moslv_mismatch.lib sets
+  sg13g2_lv_nmos_delvto_mm = 0.0039 and sg13g2_lv_pmos_delvto_mm = 0.0022,
+  a sigma of 3.9 and 2.2 mV um a device, 5.52 and 3.11 mV um for a pair.
+  The pooled nmos figure lies 3.1 % under the kit's, the pmos figure 0.8 %
+  over, both within their bands.
 - Known weakness: the least-squares A_beta lies outside the band, which is
-  the pooled estimator's. Beta mismatch does not follow the Pelgrom law here:
-  the kit also draws W and L (4 nm and 2 nm a device), whose share does not
-  shrink as 1 / sqrt(WL), and the smallest geometry carries 86 % of the fit's
-  weight. The pooled A_beta is the figure to size with.
+  the pooled estimator's, and `make gmid` prints a note for each device.
+  Beta mismatch does not follow the Pelgrom law here. The kit also draws W
+  and L (sg13g2_lv_nmos_dw_mm = 4e-9 and sg13g2_lv_nmos_dl_mm = 2e-9 m a
+  device, the same for pmos), whose share does not shrink as 1 / sqrt(WL),
+  and the smallest geometry carries 85 % of the least-squares weight (its
+  1 / WL is 15.4 of the four geometries' 18.0 /um2).
