@@ -25,39 +25,49 @@ class Inst:
     b: str
 
 
-# leesa_colsel: one bitline pair's conveyor column selector (architecture, section 3).
-# The select switches M3 and M4 sit in n-wells of their own, tied to their sources A and B:
-# at ss_cold A lies about 0.55 V above ground, and with the well at VDD the body effect left
-# M3 unable to carry the read current (benches/headroom/switch_vsd.sp).
+# leesa_colsel: one bitline pair's conveyor column selector. The bitline loads are current
+# sources (gate VBL) behind select switches, so an unselected column draws nothing. M3 and M4
+# sit in n-wells of their own, tied to their sources A and B: at ss_cold A lies about 0.45 V
+# above ground, and with the well at VDD the body effect leaves M3 too weak.
 # VSS holds only the substrate ties; no device of the cell has a terminal on it.
-COLSEL_PORTS = ("BL", "BLB", "DL", "DLB", "CSB", "EQ", "A", "B", "VDD", "VSS")
+COLSEL_PORTS = ("BL", "BLB", "DL", "DLB", "CSB", "EQ", "A", "B", "VBL", "VDD", "VSS")
 COLSEL_DEVICES = (
-    Inst("MLL", "load", "BL", "CSB", "VDD", "VDD"),   # bitline load of BL
-    Inst("MLR", "load", "BLB", "CSB", "VDD", "VDD"),  # bitline load of BLB
-    Inst("M1", "m1", "A", "B", "BL", "VDD"),          # conveyor, gate on B
-    Inst("M2", "m1", "B", "A", "BLB", "VDD"),         # conveyor, gate on A
-    Inst("M3", "m3", "DL", "CSB", "A", "A"),          # select switch A to DL, n-well tied to A
-    Inst("M4", "m3", "DLB", "CSB", "B", "B"),         # select switch B to DLB, n-well tied to B
-    Inst("M5", "m5", "A", "EQ", "B", "VDD"),          # equalizer across A and B
+    Inst("MSL", "switch", "NL", "CSB", "VDD", "VDD"),  # select switch of the BL load
+    Inst("MSR", "switch", "NR", "CSB", "VDD", "VDD"),  # select switch of the BLB load
+    Inst("MLL", "load", "BL", "VBL", "NL", "VDD"),     # bitline load of BL
+    Inst("MLR", "load", "BLB", "VBL", "NR", "VDD"),    # bitline load of BLB
+    Inst("M1", "m1", "A", "B", "BL", "VDD"),           # conveyor, gate on B
+    Inst("M2", "m1", "B", "A", "BLB", "VDD"),          # conveyor, gate on A
+    Inst("M3", "m3", "DL", "CSB", "A", "A"),           # select switch A to DL, n-well tied to A
+    Inst("M4", "m3", "DLB", "CSB", "B", "B"),          # select switch B to DLB, n-well tied to B
+    Inst("M5", "m5", "A", "EQ", "B", "VDD"),           # equalizer across A and B
 )
 
-# leesa_csa: the split-load current sense amplifier in its low-voltage form (architecture,
-# section 3). NMOS diodes of long L end the data lines; NMOS mirrors sink copies of their
-# currents from the latch nodes C and D, so the loads hang from VDD and the cross-coupled
-# pair is NMOS. leesa/layout/csa.py gives the reason for that direction.
-CSA_PORTS = ("DL", "DLB", "C", "D", "CLOCK", "VDD", "VSS")
+# leesa_csa: a folded cross-coupled NMOS input that holds the data lines near a fixed level and
+# turns their current difference into a voltage on P and Q, and a clocked comparator that
+# decides on P - Q when CLOCK falls. C and D rest at VDD while CLOCK is high.
+CSA_PORTS = ("DL", "DLB", "C", "D", "P", "Q", "CLOCK", "VBN", "VBP", "VDD", "VSS")
 CSA_DEVICES = (
-    Inst("MIL", "input", "DL", "DL", "VSS", "VSS"),     # input diode on DL
-    Inst("MIR", "input", "DLB", "DLB", "VSS", "VSS"),   # input diode on DLB
-    Inst("MML", "mirror", "C", "DL", "VSS", "VSS"),     # DL's current, sunk from C
-    Inst("MMR", "mirror", "D", "DLB", "VSS", "VSS"),    # DLB's current, sunk from D
-    Inst("MXL", "cross", "C", "D", "VSS", "VSS"),       # cross-coupled pair
-    Inst("MXR", "cross", "D", "C", "VSS", "VSS"),
-    Inst("M7", "small", "C", "VSS", "VDD", "VDD"),      # small load on C, always on
-    Inst("M8", "small", "D", "VSS", "VDD", "VDD"),      # small load on D, always on
-    Inst("M6", "large", "C", "CLOCK", "VDD", "VDD"),    # large load on C, on while CLOCK is low
-    Inst("M9", "large", "D", "CLOCK", "VDD", "VDD"),    # large load on D, on while CLOCK is low
-    Inst("MEQ", "eq", "C", "CLOCK", "D", "VSS"),        # equalizer, on while CLOCK is high
+    Inst("MKP", "inverter_p", "CLKB", "CLOCK", "VDD", "VDD"),  # CLKB, high while sensing
+    Inst("MKN", "inverter_n", "CLKB", "CLOCK", "VSS", "VSS"),
+    Inst("MSL", "sink", "DL", "VBN", "VSS", "VSS"),       # data-line sinks
+    Inst("MSR", "sink", "DLB", "VBN", "VSS", "VSS"),
+    Inst("MIL", "input", "P", "Q", "DL", "VSS"),          # folded input, gates cross-coupled
+    Inst("MIR", "input", "Q", "P", "DLB", "VSS"),
+    Inst("MLL", "small", "P", "VBP", "VDD", "VDD"),       # loads of P and Q; VBP sets the data-line level
+    Inst("MLR", "small", "Q", "VBP", "VDD", "VDD"),
+    Inst("MDP", "damp", "P", "VSS", "Q", "VDD"),          # keeps the input pair short of latching
+    Inst("MCL", "comparator", "XL", "P", "T", "VSS"),     # comparator input pair
+    Inst("MCR", "comparator", "XR", "Q", "T", "VSS"),
+    Inst("MCT", "tail", "T", "CLKB", "VSS", "VSS"),       # comparator tail, on while sensing
+    Inst("MXL", "cross", "C", "D", "XL", "VSS"),          # comparator latch, NMOS half
+    Inst("MXR", "cross", "D", "C", "XR", "VSS"),
+    Inst("MPL", "large", "C", "D", "VDD", "VDD"),         # comparator latch, PMOS half
+    Inst("MPR", "large", "D", "C", "VDD", "VDD"),
+    Inst("MRC", "reset", "C", "CLKB", "VDD", "VDD"),      # C, D, XL and XR to VDD while CLOCK is high
+    Inst("MRD", "reset", "D", "CLKB", "VDD", "VDD"),
+    Inst("MRL", "reset", "XL", "CLKB", "VDD", "VDD"),
+    Inst("MRR", "reset", "XR", "CLKB", "VDD", "VDD"),
 )
 
 CELLS = {"leesa_colsel": (COLSEL_PORTS, COLSEL_DEVICES),

@@ -19,14 +19,16 @@ SIZES = Path("design/sizes.toml")
 
 # The device groups each cell needs, with the model each must be.
 CELLS: dict[str, dict[str, str]] = {
-    "leesa_colsel": {"load": "pmos", "m1": "pmos", "m3": "pmos", "m5": "pmos"},
-    "leesa_csa": {"input": "nmos", "mirror": "nmos", "cross": "nmos", "small": "pmos",
-                  "large": "pmos", "eq": "nmos"},
-    # The detector is built in step 4; the headroom check needs its series device now.
-    "leesa_scdc": {"series": "pmos"},
+    "leesa_colsel": {"switch": "pmos", "load": "pmos", "m1": "pmos", "m3": "pmos", "m5": "pmos"},
+    "leesa_csa": {"inverter_p": "pmos", "inverter_n": "nmos", "sink": "nmos", "input": "nmos",
+                  "small": "pmos", "damp": "pmos", "comparator": "nmos", "tail": "nmos",
+                  "cross": "nmos", "large": "pmos", "reset": "pmos"},
+    # The detector is not built yet; the level check of C and D needs its series device now.
+    "leesa_scdc": {"series": "nmos"},
 }
-# Bias figures the checks need, in the [bias] table.
-BIAS_KEYS = ("i_read_ua", "i_cell_ua")
+# Bias figures in the [bias] table: the bitline load and data-line sink currents, the
+# data-line level, and the cell current of the checks.
+BIAS_KEYS = ("i_load_ua", "i_sink_ua", "v_dl_v", "i_cell_ua")
 
 
 class SizesError(ValueError):

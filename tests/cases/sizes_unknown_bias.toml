@@ -1,4 +1,4 @@
-# Test case: a [bias] key that no check reads, i_load_ua; must fail.
+# Test case: a [bias] key that no check reads, i_spare_ua; must fail.
 
 [bias]
 # Current that each device of the read stack must carry in the headroom check:
@@ -6,7 +6,7 @@
 i_read_ua = 5.0
 # Cell current of the schematic DC run that prints the conveyor's virtual short BL - BLB.
 i_cell_ua = 5.0
-i_load_ua = 8.0
+i_spare_ua = 8.0
 
 [leesa_colsel.load]   # MLL, MLR: bitline loads, VDD to BL and BLB, on while CSB is low
 model = "pmos"
