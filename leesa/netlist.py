@@ -43,31 +43,30 @@ COLSEL_DEVICES = (
     Inst("M5", "m5", "A", "EQ", "B", "VDD"),           # equalizer across A and B
 )
 
-# leesa_csa: a folded cross-coupled NMOS input that holds the data lines near a fixed level and
-# turns their current difference into a voltage on P and Q, and a clocked comparator that
-# decides on P - Q when CLOCK falls. C and D rest at VDD while CLOCK is high.
-CSA_PORTS = ("DL", "DLB", "C", "D", "P", "Q", "CLOCK", "VBN", "VBP", "VDD", "VSS")
+# leesa_csa: the folded split-load amplifier. Each data line ends in an NMOS sink and the source
+# of an NMOS input device whose drain is C or D; the input devices' gates are cross-coupled and
+# PMOS loads hang from VDD on C and D. Sinks and loads are split: the small parts are always on,
+# the large parts join while sensing (CLOCK low), and a PMOS equalizer joins C and D while CLOCK
+# is high. VBP sets the loads so that the data lines sit at their level.
+CSA_PORTS = ("DL", "DLB", "C", "D", "CLOCK", "VBN", "VBP", "VDD", "VSS")
 CSA_DEVICES = (
-    Inst("MKP", "inverter_p", "CLKB", "CLOCK", "VDD", "VDD"),  # CLKB, high while sensing
+    Inst("MKP", "inverter_p", "CLKB", "CLOCK", "VDD", "VDD"),   # CLKB, high while sensing
     Inst("MKN", "inverter_n", "CLKB", "CLOCK", "VSS", "VSS"),
-    Inst("MSL", "sink", "DL", "VBN", "VSS", "VSS"),       # data-line sinks
+    Inst("MSL", "sink", "DL", "VBN", "VSS", "VSS"),             # small sinks
     Inst("MSR", "sink", "DLB", "VBN", "VSS", "VSS"),
-    Inst("MIL", "input", "P", "Q", "DL", "VSS"),          # folded input, gates cross-coupled
-    Inst("MIR", "input", "Q", "P", "DLB", "VSS"),
-    Inst("MLL", "small", "P", "VBP", "VDD", "VDD"),       # loads of P and Q; VBP sets the data-line level
-    Inst("MLR", "small", "Q", "VBP", "VDD", "VDD"),
-    Inst("MDP", "damp", "P", "VSS", "Q", "VDD"),          # keeps the input pair short of latching
-    Inst("MCL", "comparator", "XL", "P", "T", "VSS"),     # comparator input pair
-    Inst("MCR", "comparator", "XR", "Q", "T", "VSS"),
-    Inst("MCT", "tail", "T", "CLKB", "VSS", "VSS"),       # comparator tail, on while sensing
-    Inst("MXL", "cross", "C", "D", "XL", "VSS"),          # comparator latch, NMOS half
-    Inst("MXR", "cross", "D", "C", "XR", "VSS"),
-    Inst("MPL", "large", "C", "D", "VDD", "VDD"),         # comparator latch, PMOS half
-    Inst("MPR", "large", "D", "C", "VDD", "VDD"),
-    Inst("MRC", "reset", "C", "CLKB", "VDD", "VDD"),      # C, D, XL and XR to VDD while CLOCK is high
-    Inst("MRD", "reset", "D", "CLKB", "VDD", "VDD"),
-    Inst("MRL", "reset", "XL", "CLKB", "VDD", "VDD"),
-    Inst("MRR", "reset", "XR", "CLKB", "VDD", "VDD"),
+    Inst("MGL", "large_sink", "DL", "VBN", "NGL", "VSS"),       # large sinks
+    Inst("MGR", "large_sink", "DLB", "VBN", "NGR", "VSS"),
+    Inst("MHL", "sink_switch", "NGL", "CLKB", "VSS", "VSS"),    # large sinks on while sensing
+    Inst("MHR", "sink_switch", "NGR", "CLKB", "VSS", "VSS"),
+    Inst("MIL", "input", "C", "D", "DL", "VSS"),                # input pair, gates cross-coupled
+    Inst("MIR", "input", "D", "C", "DLB", "VSS"),
+    Inst("MLL", "small", "C", "VBP", "VDD", "VDD"),             # small loads
+    Inst("MLR", "small", "D", "VBP", "VDD", "VDD"),
+    Inst("MJL", "large", "C", "VBP", "NPL", "VDD"),             # large loads
+    Inst("MJR", "large", "D", "VBP", "NPR", "VDD"),
+    Inst("MTL", "load_switch", "NPL", "CLOCK", "VDD", "VDD"),   # large loads on while sensing
+    Inst("MTR", "load_switch", "NPR", "CLOCK", "VDD", "VDD"),
+    Inst("MEQ", "eq", "C", "CLKB", "D", "VDD"),                 # C-D equalizer while CLOCK is high
 )
 
 CELLS = {"leesa_colsel": (COLSEL_PORTS, COLSEL_DEVICES),

@@ -20,9 +20,9 @@ SIZES = Path("design/sizes.toml")
 # The device groups each cell needs, with the model each must be.
 CELLS: dict[str, dict[str, str]] = {
     "leesa_colsel": {"switch": "pmos", "load": "pmos", "m1": "pmos", "m3": "pmos", "m5": "pmos"},
-    "leesa_csa": {"inverter_p": "pmos", "inverter_n": "nmos", "sink": "nmos", "input": "nmos",
-                  "small": "pmos", "damp": "pmos", "comparator": "nmos", "tail": "nmos",
-                  "cross": "nmos", "large": "pmos", "reset": "pmos"},
+    "leesa_csa": {"inverter_p": "pmos", "inverter_n": "nmos", "sink": "nmos", "large_sink": "nmos",
+                  "sink_switch": "nmos", "input": "nmos", "small": "pmos", "large": "pmos",
+                  "load_switch": "pmos", "eq": "pmos"},
     # The detector is not built yet; the level check of C and D needs its series device now.
     "leesa_scdc": {"series": "nmos"},
 }

@@ -1,0 +1,63 @@
+* front end: offset referred to the bitline current, by bisection of the decision
+* Access 0 draws icell from BLB. In access 1 a differential current idiff (positive from BL)
+* steps in at the word-line rise; the decision is the sign of C - D 2 ns after the CLOCK fall.
+* Bisection over +-range uA in `steps` halvings. flips = 0 if both ends decide alike, and then
+* offset_ua is 0 and means nothing.
+.include corner.inc
+.include params.inc
+.include cells.inc
+.include form.inc
+.include timing.inc
+.csparam tcyc_v={tcyc}
+.csparam tclk_v={tclk}
+.csparam range_v={range}
+.csparam steps_v={steps}
+.csparam decide_sign_v={decide_sign}
+icr blb 0 pulse(0 {icell} 0.2n {tedge} {tedge} {tcyc/2-0.2n-tedge} {2*tcyc})
+vamp amp 0 dc 0
+vstep step 0 pulse(0 1 {tcyc+0.2n} {tedge} {tedge} {tcyc/2-0.2n-tedge} {2*tcyc})
+bdl bl 0 i = 1e-6 * max(v(amp), 0) * v(step)
+bdr blb 0 i = 1e-6 * max(-v(amp), 0) * v(step)
+.control
+let tdecide = tcyc_v + 0.2n + tclk_v + 2n
+let tstop = tdecide + 0.1n
+let lo = -range_v
+let hi = range_v
+
+alter vamp dc = $&lo
+tran 5p $&tstop 0 20p
+meas tran cdlo find v(c)-v(d) at=$&tdecide
+let dlo = decide_sign_v * cdlo
+destroy all
+
+alter vamp dc = $&hi
+tran 5p $&tstop 0 20p
+meas tran cdhi find v(c)-v(d) at=$&tdecide
+let dhi = decide_sign_v * cdhi
+destroy all
+
+let flips = 0
+let offset = 0
+if dlo * dhi < 0
+  let flips = 1
+  let k = 0
+  while k < steps_v
+    let mid = (lo + hi) / 2
+    alter vamp dc = $&mid
+    tran 5p $&tstop 0 20p
+    meas tran cdmid find v(c)-v(d) at=$&tdecide
+    let dmid = decide_sign_v * cdmid
+    destroy all
+    if dmid * dhi > 0
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
+  end
+  let offset = (lo + hi) / 2
+end
+echo "offset.flips = $&flips"
+echo "offset.offset_ua = $&offset"
+.endc
+.end

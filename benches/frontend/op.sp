@@ -1,0 +1,48 @@
+* front end, equalization state: CLOCK high, column selected, EQ high, no cell current
+* A bench loop, clamped to the rails, sets VBP so that DL sits at v_dl (loop_gain 0 leaves
+* VBP at vdd/2). Prints the
+* levels, the current from VDD, and each device of the list `devices` (from .spiceinit).
+.include corner.inc
+.include params.inc
+.include cells.inc
+.include form.inc
+.csparam vdd_v={vdd}
+vdd vdd 0 {vdd}
+vclk clock 0 {vdd}
+vcsb csb 0 0
+veq eq 0 {vdd}
+xfe bl blb dl dlb a b c d p q clock csb eq vbp vdd frontend
+
+* VBP loop
+vmid mid 0 {vdd/2}
+vref ref 0 {v_dl}
+ebp vbp_raw mid dl ref {loop_gain}
+bbp vbp 0 v = max(0, min({vdd}, v(vbp_raw)))
+.control
+op
+let idd = -i(vdd)
+echo "op.vbp_v = $&v(vbp)"
+echo "op.dl_v = $&v(dl)"
+echo "op.a_v = $&v(a)"
+echo "op.bl_v = $&v(bl)"
+echo "op.p_v = $&v(p)"
+echo "op.c_v = $&v(c)"
+echo "op.supply_ua = $&idd"
+let k = 1
+foreach path $device_paths
+  let vds = @{$path}[vds]
+  let vgs = @{$path}[vgs]
+  let vdss = @{$path}[vdss]
+  let ids = @{$path}[ids]
+  let gm = @{$path}[gm]
+  let gds = @{$path}[gds]
+  echo "dev.$device_names[$&k].vds = $&vds"
+  echo "dev.$device_names[$&k].vgs = $&vgs"
+  echo "dev.$device_names[$&k].vdss = $&vdss"
+  echo "dev.$device_names[$&k].ids = $&ids"
+  echo "dev.$device_names[$&k].gm = $&gm"
+  echo "dev.$device_names[$&k].gds = $&gds"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,69 @@
+* front end: three reads of alternating value, so reads 1 and 2 each follow a read of the opposite one
+* Read 0 and read 2 draw icell from BLB, read 1 from BL, each from the word-line rise to its fall.
+* For reads 1 and 2 it prints the share of the current difference at the decision nodes and at the
+* data lines at the CLOCK fall and 0.3 ns later, C - D and P - Q at the CLOCK fall, the delay to
+* |V(C) - V(D)| = VDD/2 (-1 if never) and the sign of C - D at the word-line fall.
+* .spiceinit sets left, right (the decision branch's two devices), m3 and m4 as ids probes;
+* share_sign and decide_sign give the form's sense for a read that draws from BL.
+.include corner.inc
+.include params.inc
+.include cells.inc
+.include form.inc
+.include timing.inc
+.csparam vdd_v={vdd}
+.csparam tcyc_v={tcyc}
+.csparam tclk_v={tclk}
+.csparam icell_v={icell}
+.csparam share_sign_v={share_sign}
+.csparam decide_sign_v={decide_sign}
+icl bl 0 pulse(0 {icell} {tcyc+0.2n} {tedge} {tedge} {tcyc/2-0.2n-tedge} {2*tcyc})
+icr blb 0 pulse(0 {icell} 0.2n {tedge} {tedge} {tcyc/2-0.2n-tedge} {2*tcyc})
+.control
+save all $left $right $m3 $m4
+let tstop = 3 * tcyc_v
+tran 5p $&tstop 0 20p
+let half = vdd_v / 2
+let cd = v(c) - v(d)
+let acd = abs(cd)
+let pq = v(p) - v(q)
+let branch = $left - $right
+let line = $m3 - $m4
+foreach k 1 2
+  let t0 = $k * tcyc_v
+  let sense = share_sign_v * (3 - 2 * $k)
+  let want = decide_sign_v * (3 - 2 * $k)
+  let tstart = t0 + 0.15n
+  let tfall = t0 + 0.2n + tclk_v + 31.25p
+  let tlate = tfall + 0.3n
+  let tword = t0 + tcyc_v / 2
+  meas tran b0 find branch at=$&tstart
+  meas tran b1 find branch at=$&tfall
+  meas tran b2 find branch at=$&tlate
+  meas tran l0 find line at=$&tstart
+  meas tran l1 find line at=$&tfall
+  meas tran l2 find line at=$&tlate
+  meas tran cdf find cd at=$&tfall
+  meas tran pqf find pq at=$&tfall
+  meas tran cdw find cd at=$&tword
+  meas tran amax max acd from=$&tfall to=$&tword
+  let share_fall = sense * (b1 - b0) / icell_v
+  let share_late = sense * (b2 - b0) / icell_v
+  let line_fall = -(3 - 2 * $k) * (l1 - l0) / icell_v
+  let line_late = -(3 - 2 * $k) * (l2 - l0) / icell_v
+  let delay = -1
+  if amax > half
+    meas tran tsep when acd=$&half rise=1 td=$&tfall
+    let delay = (tsep - tfall) * 1e9
+  end
+  let right_way = want * cdw
+  echo "read{$k}.share_fall = $&share_fall"
+  echo "read{$k}.share_late = $&share_late"
+  echo "read{$k}.line_share_fall = $&line_fall"
+  echo "read{$k}.line_share_late = $&line_late"
+  echo "read{$k}.cd_fall_v = $&cdf"
+  echo "read{$k}.pq_fall_v = $&pqf"
+  echo "read{$k}.delay_ns = $&delay"
+  echo "read{$k}.cd_word_v = $&right_way"
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+* the bench timing of every access (period tcyc) and the column's bench stand-ins
+* Edges take 62.5 ps from rail to rail, 50 ps from 10 % to 90 %. The word line rises with CSB's
+* fall at 0.2 ns, CLOCK falls tclk later, and the word line and CSB return at tcyc/2. EQ rises
+* at the access and falls 1 ns after the CLOCK fall, where the timing cell will take it. While EQ
+* is low the data lines are equalized and held at v_dl, as the column's reference will hold them.
+.param tedge=62.5p
+vdd vdd 0 {vdd}
+vcsb csb 0 pulse({vdd} 0 0.2n {tedge} {tedge} {tcyc/2-0.2n-tedge} {tcyc})
+vclk clock 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {tclk-tedge} {tcyc})
+veq eq 0 pulse(0 {vdd} 0.01n {tedge} {tedge} {0.2n+tclk+1n} {tcyc})
+veqb eqb 0 pulse({vdd} 0 0.01n {tedge} {tedge} {0.2n+tclk+1n} {tcyc})
+vpreb preb 0 pulse(0 {vdd} 0.15n {tedge} {tedge} {tcyc/2-0.15n-tedge} {tcyc})
+vbp vbp 0 {vbp}
+vpre pre 0 {vpre}
+vref ref 0 {v_dl}
+xfe bl blb dl dlb a b c d p q clock csb eq vbp vdd frontend
+cbl bl 0 {cbl}
+cblb blb 0 {cbl}
+cdl dl 0 {cdl}
+cdlb dlb 0 {cdl}
+
+* bitline precharge to the read level, from the word-line fall to just before the next rise
+xpl bl preb pre vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpr blb preb pre vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpe bl preb blb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* data-line equalizer and reference, on while EQ is low
+xqe dl eqb dlb 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrl dl eqb ref 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrr dlb eqb ref 0 sg13_lv_nmos w=1u l=0.13u ng=1

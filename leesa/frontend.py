@@ -1,0 +1,288 @@
+"""The front-end study: three forms of conveyor and amplifier input on the same benches.
+
+Each form is a bench include in benches/frontend that wraps its cells in one subcircuit,
+`frontend`, with bench references for the bias. At every corner the study finds the operating
+point (and VBP), the input resistances, two reads after a read of the opposite value at two
+capacitances and two cell currents, and at tt and ss_cold the offset of Monte Carlo samples.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import statistics
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit as kitmod
+from . import netlist, ngspice
+from .sizes import Sizes, SizesError
+from .sizes import load as load_sizes
+from .spec import Corner, SpecError, load_spec
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches" / "frontend"
+CAPACITANCES_PF = (1.0, 4.0)
+CELL_CURRENTS_UA = (5.0, 20.0)
+OFFSET_SAMPLES = {"tt": 30, "ss_cold": 10}
+OFFSET_SEED = 1000
+OFFSET_RANGE_UA = 8.0
+OFFSET_STEPS = 8
+TIMING = {"tcyc": "10n", "tclk": "1n"}
+LOOP_GAIN = 100.0
+
+
+class StudyError(RuntimeError):
+    """A run of the study gave no usable figure."""
+
+
+@dataclass(frozen=True)
+class Form:
+    name: str
+    include: str
+    loop: bool                    # VBP holds the data-line level
+    share_sign: int               # sense of left - right for a read from BL
+    decide_sign: int              # sense of C - D for a read from BL
+    branch: tuple[str, str]       # the decision branch's two devices
+    lines: tuple[str, str] = ("xcs.xm3", "xcs.xm4")
+    devices: dict[str, str] = field(default_factory=dict)
+    params: dict[str, str] = field(default_factory=dict)
+
+
+def probe(path: str) -> str:
+    """The instance of the kit device at PATH (cell.device) below the bench's xfe."""
+    cell, device = path.split(".")
+    pmos = cell == "xcs" or device in AMPLIFIER_PMOS
+    return f"n.xfe.{path}.{'nsg13_lv_pmos' if pmos else 'nsg13_lv_nmos'}"
+
+
+# PMOS devices of the three amplifiers; every device of a conveyor is PMOS
+AMPLIFIER_PMOS = {"xmkp", "xmll", "xmlr", "xmjl", "xmjr", "xmtl", "xmtr", "xmdp", "xmpl", "xmpr",
+                  "xmrc", "xmrd", "xmrl", "xmrr", "xm6", "xm7", "xm8", "xm9"}
+
+COLSEL = {"switch": "xcs.xmsl", "load": "xcs.xmll", "m1": "xcs.xm1", "m3": "xcs.xm3"}
+FORMS = {
+    "baseline": Form("baseline", "baseline.inc", False, -1, 1, ("xsa.xmml", "xsa.xmmr"),
+                     devices={"load": "xcs.xmll", "m1": "xcs.xm1", "m3": "xcs.xm3",
+                              "input": "xsa.xmil"}),
+    "folded": Form("folded", "folded.inc", True, 1, -1, ("xsa.xmil", "xsa.xmir"),
+                   devices={**COLSEL, "sink": "xsa.xmsl", "input": "xsa.xmil", "upper": "xsa.xmll"}),
+    "comparator": Form("comparator", "comparator.inc", True, 1, 1, ("xsa.xmil", "xsa.xmir"),
+                       devices={**COLSEL, "sink": "xsa.xmsl", "input": "xsa.xmil",
+                                "upper": "xsa.xmll", "damp": "xsa.xmdp"}),
+}
+def _set_list(name: str, items: list[str]) -> str:
+    return f"set {name} = ( {' '.join(items)} )"
+
+
+@dataclass
+class Bench:
+    """What every run of one form at one corner shares."""
+    form: Form
+    corner: Corner
+    kit: kitmod.Kit
+    sizes: Sizes
+    work: Path
+
+    def params(self, **more) -> dict[str, float | str]:
+        bias = self.sizes.bias
+        load = self.sizes.device("leesa_colsel", "load")
+        sink = self.sizes.device("leesa_csa", "sink")
+        out = {"vdd": self.corner.vdd, "v_dl": bias["v_dl_v"],
+               "v_dl_ref": bias["v_dl_v"], "i_load": f"{bias['i_load_ua']}u", "i_sink": f"{bias['i_sink_ua']}u",
+               "w_load": f"{load.w:g}u", "l_load": f"{load.l:g}u",
+               "w_sink": f"{sink.w:g}u", "l_sink": f"{sink.l:g}u",
+               "share_sign": self.form.share_sign, "decide_sign": self.form.decide_sign,
+               **TIMING, **self.form.params}
+        out.update(more)
+        return out
+
+    def extra(self) -> dict[str, str]:
+        cells = netlist.subckt("leesa_colsel", self.sizes) + netlist.subckt("leesa_csa", self.sizes)
+        out = {"cells.inc": cells, "form.inc": (BENCHES / self.form.include).read_text()}
+        if (BENCHES / "timing.inc").is_file():
+            out["timing.inc"] = (BENCHES / "timing.inc").read_text()
+        return out
+
+    def folder(self, *parts: str) -> Path:
+        return self.work / self.form.name / self.corner.name / "-".join(parts)
+
+    def run(self, deck: str, folder: Path, params: dict, expect: list[str], init=(), seed=None,
+            section=None) -> dict[str, float]:
+        return ngspice.run_deck(BENCHES / deck, folder, self.kit, self.corner.process,
+                                self.corner.temp, self.params(**params), expect,
+                                extra=self.extra(), init=init, seed=seed, section=section)
+
+
+def operating_point(bench: Bench) -> dict[str, float]:
+    names = list(bench.form.devices)
+    init = [_set_list("device_paths", [probe(p) for p in bench.form.devices.values()]),
+            _set_list("device_names", names)]
+    expect = ["op.vbp_v", "op.dl_v", "op.a_v", "op.bl_v", "op.p_v", "op.c_v", "op.supply_ua"]
+    for n in names:
+        expect += [f"dev.{n}.{q}" for q in ("vds", "vgs", "vdss", "ids", "gm", "gds")]
+    gain = LOOP_GAIN if bench.form.loop else 0.0
+    out = bench.run("op.sp", bench.folder("op"), {"loop_gain": gain}, expect, init=init)
+    references = bench.sizes.bias["i_load_ua"] + bench.sizes.bias["i_sink_ua"]
+    out["op.supply_ua"] = out["op.supply_ua"] * 1e6 - (references if bench.form.name != "baseline" else 0.0)
+    return out
+
+
+def margins(form: Form, vdd: float, op: dict[str, float]) -> dict[str, float]:
+    """The headroom margins of the read stack in volts; positive is met."""
+    def dev(name, q):
+        return abs(op[f"dev.{name}.{q}"])
+    out = {}
+    if "switch" in form.devices:
+        stack = dev("switch", "vds") + dev("load", "vdss") + dev("m1", "vgs") + dev("m3", "vgs")
+    else:
+        # the first build's load is a switch in triode; its own drop counts
+        stack = dev("load", "vds") + dev("m1", "vgs") + dev("m3", "vgs")
+    out["load"] = vdd - 0.1 - stack
+    out["m1"] = dev("m1", "vds") - dev("m1", "vdss")
+    out["m3"] = dev("m3", "vds") - dev("m3", "vdss") - 0.05
+    if "sink" in form.devices:
+        out["sink"] = dev("sink", "vds") - dev("sink", "vdss") - 0.05
+    if "upper" in form.devices:
+        out["input"] = dev("input", "vds") - dev("input", "vdss")
+        out["upper"] = dev("upper", "vds") - dev("upper", "vdss")
+    return out
+
+
+def input_resistance(bench: Bench, vbp: float) -> dict[str, float]:
+    expect = [f"rin.{at}.{state}" for at in ("bl", "dl") for state in ("high", "low")]
+    return bench.run("ac.sp", bench.folder("ac"), {"vbp": vbp}, expect)
+
+
+def hand_resistance(op: dict[str, float]) -> float:
+    """Differential resistance at DL of the comparator form's input stage, from the op's
+    small-signal figures: twice 1/(g_sink + (gm + gds) G / (G - gm + gds)), G = g_load + 2 g_damp,
+    which is 2 (1/gm - R_load) when gds is small."""
+    gm, gds = op["dev.input.gm"], op["dev.input.gds"]
+    g_load = op["dev.upper.gds"] + 2 * op["dev.damp.gds"]
+    half = 1.0 / (op["dev.sink.gds"] + (gm + gds) * g_load / (g_load - gm + gds))
+    return 2 * half
+
+
+READ_FIGURES = ("share_fall", "share_late", "line_share_fall", "line_share_late", "cd_fall_v",
+                "pq_fall_v", "delay_ns", "cd_word_v")
+
+
+def reads(bench: Bench, vbp: float, vpre: float, cap_pf: float, icell_ua: float) -> dict[str, float]:
+    form = bench.form
+    init = [f"set left = @{probe(form.branch[0])}[ids]", f"set right = @{probe(form.branch[1])}[ids]",
+            f"set m3 = @{probe(form.lines[0])}[ids]", f"set m4 = @{probe(form.lines[1])}[ids]"]
+    expect = [f"read{k}.{f}" for k in (1, 2) for f in READ_FIGURES]
+    folder = bench.folder("read", f"{cap_pf:g}pf", f"{icell_ua:g}ua")
+    return bench.run("read.sp", folder,
+                     {"vbp": vbp, "vpre": vpre, "cbl": f"{cap_pf:g}p", "cdl": f"{cap_pf:g}p",
+                      "icell": f"{icell_ua:g}u"}, expect, init=init)
+
+
+def offset_sample(bench: Bench, vbp: float, vpre: float, seed: int) -> float | None:
+    """The bitline current in uA at which the decision flips, or None if it does not flip."""
+    section = f"mos_{bench.corner.process}_mismatch"
+    out = bench.run("offset.sp", bench.folder("offset", f"{seed}"),
+                    {"vbp": vbp, "vpre": vpre, "cbl": "4p", "cdl": "4p", "icell": "5u",
+                     "range": OFFSET_RANGE_UA, "steps": OFFSET_STEPS},
+                    ["offset.flips", "offset.offset_ua"], seed=seed, section=section)
+    return out["offset.offset_ua"] if out["offset.flips"] > 0.5 else None
+
+
+def study_corner(form: Form, corner: Corner, kit: kitmod.Kit, sizes: Sizes, work: Path,
+                 offsets: int) -> dict:
+    bench = Bench(form, corner, kit, sizes, work)
+    op = operating_point(bench)
+    vbp, vpre = op["op.vbp_v"], op["op.bl_v"]
+    result = {"op": op, "margins": margins(form, corner.vdd, op),
+              "rin": input_resistance(bench, vbp), "reads": {}}
+    for cap in CAPACITANCES_PF:
+        for icell in CELL_CURRENTS_UA:
+            result["reads"][f"{cap:g}pf-{icell:g}ua"] = reads(bench, vbp, vpre, cap, icell)
+    if offsets:
+        seeds = [OFFSET_SEED + k for k in range(offsets)]
+        result["offset"] = {str(s): offset_sample(bench, vbp, vpre, s) for s in seeds}
+    return result
+
+
+def offset_summary(samples: dict[str, float | None]) -> dict[str, float]:
+    """Mean, sigma and |mean| + 3 sigma of the samples that flip, and how many did not."""
+    flipped = [v for v in samples.values() if v is not None]
+    out = {"samples": len(samples), "no_flip": len(samples) - len(flipped)}
+    if len(flipped) >= 2:
+        mean, sigma = statistics.fmean(flipped), statistics.stdev(flipped)
+        out.update(mean_ua=mean, sigma_ua=sigma, three_sigma_ua=abs(mean) + 3 * sigma)
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="leesa frontend", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--sizes", default="design/sizes.toml")
+    ap.add_argument("--table", default="signoff/leesa.limits.toml")
+    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    ap.add_argument("--forms", default=",".join(FORMS))
+    ap.add_argument("--corners", default="", help="comma-separated; every corner of the table if empty")
+    ap.add_argument("--offset", action="store_true", help="Monte Carlo offset at tt and ss_cold")
+    ap.add_argument("--work", default="build/frontend")
+    args = ap.parse_args(argv)
+    try:
+        kit = kitmod.load_kit(args.kit)
+        spec = load_spec(args.table)
+        sizes = load_sizes(args.sizes)
+        forms = [FORMS[f] for f in args.forms.split(",")]
+        corners = [spec.corner(c) for c in args.corners.split(",")] if args.corners else list(spec.corners)
+    except KeyError as e:
+        print(f"frontend: FAIL: no form {e}", file=sys.stderr)
+        return 1
+    except (kitmod.KitError, SpecError, SizesError) as e:
+        print(f"frontend: FAIL: {e}", file=sys.stderr)
+        return 1
+    work = Path(args.work)
+    jobs = [(f, c) for f in forms for c in corners]
+
+    def one(job):
+        form, corner = job
+        count = OFFSET_SAMPLES.get(corner.name, 0) if args.offset else 0
+        return study_corner(form, corner, kit, sizes, work, count)
+
+    try:
+        with ngspice.Tally() as tally:
+            results = ngspice.pool_map(one, jobs)
+    except ngspice.NgspiceError as e:
+        print(f"frontend: FAIL: {e}", file=sys.stderr)
+        return 1
+    table = {}
+    for (form, corner), r in zip(jobs, results):
+        table.setdefault(form.name, {})[corner.name] = r
+        report(form, corner, r)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "results.json").write_text(json.dumps(table, indent=1, sort_keys=True))
+    print(f"frontend.runs = {tally.count}")
+    print(f"frontend.cpu_s = {tally.cpu_s:.0f}")
+    return 0
+
+
+def report(form: Form, corner: Corner, r: dict) -> None:
+    key = f"frontend.{form.name}.{corner.name}"
+    op = r["op"]
+    print(f"{key}.vbp_v = {op['op.vbp_v']:.4f}")
+    print(f"{key}.dl_v = {op['op.dl_v']:.4f}")
+    print(f"{key}.supply_ua = {op['op.supply_ua']:.2f}")
+    for name, v in r["margins"].items():
+        print(f"{key}.margin.{name}_mv = {v * 1e3:.1f}")
+    for name, v in r["rin"].items():
+        print(f"{key}.{name}_ohm = {v:.0f}")
+    if form.name == "comparator":
+        print(f"{key}.rin.dl.hand_ohm = {hand_resistance(op):.0f}")
+    for case, values in r["reads"].items():
+        for name, v in values.items():
+            if name != ngspice.CPU_KEY:
+                print(f"{key}.{case}.{name} = {v:.4g}")
+    if "offset" in r:
+        for name, v in offset_summary(r["offset"]).items():
+            print(f"{key}.offset.{name} = {v:.3f}" if isinstance(v, float) else f"{key}.offset.{name} = {v}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
