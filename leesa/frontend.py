@@ -27,10 +27,12 @@ CAPACITANCES_PF = (1.0, 4.0)
 CELL_CURRENTS_UA = (5.0, 20.0)
 OFFSET_SAMPLES = {"tt": 30, "ss_cold": 10}
 OFFSET_SEED = 1000
-OFFSET_RANGE_UA = 8.0
-OFFSET_STEPS = 8
+# the specification's range and resolution, and a wider range for a figure where that one
+# finds no flip
+OFFSET_RANGES = {"8ua": (8.0, 8), "64ua": (64.0, 11)}
 TIMING = {"tcyc": "10n", "tclk": "1n"}
 LOOP_GAIN = 100.0
+PRODUCT = "folded"            # the form that leesa_csa is built in
 
 
 class StudyError(RuntimeError):
@@ -72,6 +74,10 @@ FORMS = {
                        devices={**COLSEL, "sink": "xsa.xmsl", "input": "xsa.xmil",
                                 "upper": "xsa.xmll", "damp": "xsa.xmdp"}),
 }
+def cells(cell: str) -> tuple[netlist.Inst, ...]:
+    return netlist.CELLS[cell][1]
+
+
 def _set_list(name: str, items: list[str]) -> str:
     return f"set {name} = ( {' '.join(items)} )"
 
@@ -121,7 +127,7 @@ def operating_point(bench: Bench) -> dict[str, float]:
             _set_list("device_names", names)]
     expect = ["op.vbp_v", "op.dl_v", "op.a_v", "op.bl_v", "op.p_v", "op.c_v", "op.supply_ua"]
     for n in names:
-        expect += [f"dev.{n}.{q}" for q in ("vds", "vgs", "vdss", "ids", "gm", "gds")]
+        expect += [f"dev.{n}.{q}" for q in ("vds", "vgs", "vsb", "vdss", "ids", "gm", "gds")]
     gain = LOOP_GAIN if bench.form.loop else 0.0
     out = bench.run("op.sp", bench.folder("op"), {"loop_gain": gain}, expect, init=init)
     references = bench.sizes.bias["i_load_ua"] + bench.sizes.bias["i_sink_ua"]
@@ -180,12 +186,13 @@ def reads(bench: Bench, vbp: float, vpre: float, cap_pf: float, icell_ua: float)
                       "icell": f"{icell_ua:g}u"}, expect, init=init)
 
 
-def offset_sample(bench: Bench, vbp: float, vpre: float, seed: int) -> float | None:
+def offset_sample(bench: Bench, vbp: float, vpre: float, seed: int, span: str = "8ua") -> float | None:
     """The bitline current in uA at which the decision flips, or None if it does not flip."""
     section = f"mos_{bench.corner.process}_mismatch"
-    out = bench.run("offset.sp", bench.folder("offset", f"{seed}"),
+    limit, steps = OFFSET_RANGES[span]
+    out = bench.run("offset.sp", bench.folder("offset", span, f"{seed}"),
                     {"vbp": vbp, "vpre": vpre, "cbl": "4p", "cdl": "4p", "icell": "5u",
-                     "range": OFFSET_RANGE_UA, "steps": OFFSET_STEPS},
+                     "range": limit, "steps": steps},
                     ["offset.flips", "offset.offset_ua"], seed=seed, section=section)
     return out["offset.offset_ua"] if out["offset.flips"] > 0.5 else None
 
@@ -202,7 +209,8 @@ def study_corner(form: Form, corner: Corner, kit: kitmod.Kit, sizes: Sizes, work
             result["reads"][f"{cap:g}pf-{icell:g}ua"] = reads(bench, vbp, vpre, cap, icell)
     if offsets:
         seeds = [OFFSET_SEED + k for k in range(offsets)]
-        result["offset"] = {str(s): offset_sample(bench, vbp, vpre, s) for s in seeds}
+        for span in OFFSET_RANGES:
+            result[f"offset_{span}"] = {str(s): offset_sample(bench, vbp, vpre, s, span) for s in seeds}
     return result
 
 
@@ -279,9 +287,11 @@ def report(form: Form, corner: Corner, r: dict) -> None:
         for name, v in values.items():
             if name != ngspice.CPU_KEY:
                 print(f"{key}.{case}.{name} = {v:.4g}")
-    if "offset" in r:
-        for name, v in offset_summary(r["offset"]).items():
-            print(f"{key}.offset.{name} = {v:.3f}" if isinstance(v, float) else f"{key}.offset.{name} = {v}")
+    for span in OFFSET_RANGES:
+        if f"offset_{span}" in r:
+            for name, v in offset_summary(r[f"offset_{span}"]).items():
+                print(f"{key}.offset_{span}.{name} = {v:.3f}" if isinstance(v, float)
+                      else f"{key}.offset_{span}.{name} = {v}")
 
 
 if __name__ == "__main__":

@@ -26,13 +26,15 @@ let hi = range_v
 
 alter vamp dc = $&lo
 tran 5p $&tstop 0 20p
-meas tran cdlo find v(c)-v(d) at=$&tdecide
+let cd = v(c) - v(d)
+meas tran cdlo find cd at=$&tdecide
 let dlo = decide_sign_v * cdlo
 destroy all
 
 alter vamp dc = $&hi
 tran 5p $&tstop 0 20p
-meas tran cdhi find v(c)-v(d) at=$&tdecide
+let cd = v(c) - v(d)
+meas tran cdhi find cd at=$&tdecide
 let dhi = decide_sign_v * cdhi
 destroy all
 
@@ -45,7 +47,8 @@ if dlo * dhi < 0
     let mid = (lo + hi) / 2
     alter vamp dc = $&mid
     tran 5p $&tstop 0 20p
-    meas tran cdmid find v(c)-v(d) at=$&tdecide
+    let cd = v(c) - v(d)
+    meas tran cdmid find cd at=$&tdecide
     let dmid = decide_sign_v * cdmid
     destroy all
     if dmid * dhi > 0

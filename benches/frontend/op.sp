@@ -32,12 +32,14 @@ let k = 1
 foreach path $device_paths
   let vds = @{$path}[vds]
   let vgs = @{$path}[vgs]
+  let vsb = @{$path}[vsb]
   let vdss = @{$path}[vdss]
   let ids = @{$path}[ids]
   let gm = @{$path}[gm]
   let gds = @{$path}[gds]
   echo "dev.$device_names[$&k].vds = $&vds"
   echo "dev.$device_names[$&k].vgs = $&vgs"
+  echo "dev.$device_names[$&k].vsb = $&vsb"
   echo "dev.$device_names[$&k].vdss = $&vdss"
   echo "dev.$device_names[$&k].ids = $&ids"
   echo "dev.$device_names[$&k].gm = $&gm"
