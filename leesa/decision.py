@@ -53,8 +53,8 @@ def main(argv: list[str] | None = None) -> int:
     failed = False
     for k in (1, 2):
         print(f"decision.{corner.name}.read{k}.delay_ns = {result[f'read{k}.delay_ns']:.3f}")
-        print(f"decision.{corner.name}.read{k}.cd_v = {result[f'read{k}.cd_word_v']:.3f}")
-        bad = judge(corner, k, result[f"read{k}.cd_word_v"])
+        print(f"decision.{corner.name}.read{k}.cd_v = {result[f'read{k}.cd_decided_v']:.3f}")
+        bad = judge(corner, k, result[f"read{k}.cd_decided_v"])
         if bad:
             failed = True
             print(f"decision: FAIL: {bad}", file=sys.stderr)

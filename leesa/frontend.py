@@ -59,9 +59,10 @@ def probe(path: str) -> str:
     return f"n.xfe.{path}.{'nsg13_lv_pmos' if pmos else 'nsg13_lv_nmos'}"
 
 
-# PMOS devices of the three amplifiers; every device of a conveyor is PMOS
-AMPLIFIER_PMOS = {"xmkp", "xmll", "xmlr", "xmjl", "xmjr", "xmtl", "xmtr", "xmdp", "xmpl", "xmpr",
-                  "xmrc", "xmrd", "xmrl", "xmrr", "xm6", "xm7", "xm8", "xm9"}
+# PMOS devices of the amplifiers; every device of a conveyor is PMOS. The first build's MEQ is
+# an NMOS and is never probed.
+AMPLIFIER_PMOS = {"xmkp", "xmll", "xmlr", "xmjl", "xmjr", "xmtl", "xmtr", "xmeq", "xmdp", "xmpl",
+                  "xmpr", "xmrc", "xmrd", "xmrl", "xmrr", "xm6", "xm7", "xm8", "xm9"}
 
 COLSEL = {"switch": "xcs.xmsl", "load": "xcs.xmll", "m1": "xcs.xm1", "m3": "xcs.xm3"}
 FORMS = {
@@ -69,15 +70,12 @@ FORMS = {
                      devices={"load": "xcs.xmll", "m1": "xcs.xm1", "m3": "xcs.xm3",
                               "input": "xsa.xmil"}),
     "folded": Form("folded", "folded.inc", True, 1, -1, ("xsa.xmil", "xsa.xmir"),
-                   devices={**COLSEL, "sink": "xsa.xmsl", "input": "xsa.xmil", "upper": "xsa.xmll"}),
+                   devices={**COLSEL, "sink": "xsa.xmsl", "input": "xsa.xmil", "upper": "xsa.xmll",
+                            "eq": "xsa.xmeq"}),
     "comparator": Form("comparator", "comparator.inc", True, 1, 1, ("xsa.xmil", "xsa.xmir"),
                        devices={**COLSEL, "sink": "xsa.xmsl", "input": "xsa.xmil",
                                 "upper": "xsa.xmll", "damp": "xsa.xmdp"}),
 }
-def cells(cell: str) -> tuple[netlist.Inst, ...]:
-    return netlist.CELLS[cell][1]
-
-
 def _set_list(name: str, items: list[str]) -> str:
     return f"set {name} = ( {' '.join(items)} )"
 
@@ -97,8 +95,8 @@ class Bench:
         sink = self.sizes.device("leesa_csa", "sink")
         out = {"vdd": self.corner.vdd, "v_dl": bias["v_dl_v"],
                "v_dl_ref": bias["v_dl_v"], "i_load": f"{bias['i_load_ua']}u", "i_sink": f"{bias['i_sink_ua']}u",
-               "w_load": f"{load.w:g}u", "l_load": f"{load.l:g}u",
-               "w_sink": f"{sink.w:g}u", "l_sink": f"{sink.l:g}u",
+               "w_load": f"{load.w:g}u", "l_load": f"{load.l:g}u", "ng_load": load.ng,
+               "w_sink": f"{sink.w:g}u", "l_sink": f"{sink.l:g}u", "ng_sink": sink.ng,
                "share_sign": self.form.share_sign, "decide_sign": self.form.decide_sign,
                **TIMING, **self.form.params}
         out.update(more)
@@ -161,18 +159,23 @@ def input_resistance(bench: Bench, vbp: float) -> dict[str, float]:
     return bench.run("ac.sp", bench.folder("ac"), {"vbp": vbp}, expect)
 
 
-def hand_resistance(op: dict[str, float]) -> float:
-    """Differential resistance at DL of the comparator form's input stage, from the op's
-    small-signal figures: twice 1/(g_sink + (gm + gds) G / (G - gm + gds)), G = g_load + 2 g_damp,
-    which is 2 (1/gm - R_load) when gds is small."""
+def hand_resistance(op: dict[str, float]) -> dict[str, float]:
+    """Differential input resistances of the folded form with CLOCK high, from the op's
+    small-signal figures. At the data lines each half is 1/(g_sink + (gm + gds) G / (G - gm + gds))
+    with G = g_load + 2 g_eq, which is 1/gm - R_load when gds is small. At the bitlines each half
+    is the conveyor's r = (gm3 + gds3 - (gm1 - gds1)(1 + gds3 R)) / ((gm3 + gds3)(gm1 + gds1)),
+    R the half at the data lines; with R = 0 it is the plan's formula for the conveyor alone."""
     gm, gds = op["dev.input.gm"], op["dev.input.gds"]
-    g_load = op["dev.upper.gds"] + 2 * op["dev.damp.gds"]
-    half = 1.0 / (op["dev.sink.gds"] + (gm + gds) * g_load / (g_load - gm + gds))
-    return 2 * half
+    g_load = op["dev.upper.gds"] + 2 * op["dev.eq.gds"]
+    data_line = 1.0 / (op["dev.sink.gds"] + (gm + gds) * g_load / (g_load - gm + gds))
+    gm1, gds1 = op["dev.m1.gm"], op["dev.m1.gds"]
+    gm3, gds3 = op["dev.m3.gm"], op["dev.m3.gds"]
+    bitline = (gm3 + gds3 - (gm1 - gds1) * (1 + gds3 * data_line)) / ((gm3 + gds3) * (gm1 + gds1))
+    return {"dl": 2 * data_line, "bl": 2 * bitline}
 
 
 READ_FIGURES = ("share_fall", "share_late", "line_share_fall", "line_share_late", "cd_fall_v",
-                "pq_fall_v", "delay_ns", "cd_word_v")
+                "pq_fall_v", "delay_ns")
 
 
 def reads(bench: Bench, vbp: float, vpre: float, cap_pf: float, icell_ua: float) -> dict[str, float]:
@@ -180,6 +183,7 @@ def reads(bench: Bench, vbp: float, vpre: float, cap_pf: float, icell_ua: float)
     init = [f"set left = @{probe(form.branch[0])}[ids]", f"set right = @{probe(form.branch[1])}[ids]",
             f"set m3 = @{probe(form.lines[0])}[ids]", f"set m4 = @{probe(form.lines[1])}[ids]"]
     expect = [f"read{k}.{f}" for k in (1, 2) for f in READ_FIGURES]
+    expect += [f"read{k}.cd_decided_v" for k in (1, 2, 3)]
     folder = bench.folder("read", f"{cap_pf:g}pf", f"{icell_ua:g}ua")
     return bench.run("read.sp", folder,
                      {"vbp": vbp, "vpre": vpre, "cbl": f"{cap_pf:g}p", "cdl": f"{cap_pf:g}p",
@@ -281,8 +285,9 @@ def report(form: Form, corner: Corner, r: dict) -> None:
         print(f"{key}.margin.{name}_mv = {v * 1e3:.1f}")
     for name, v in r["rin"].items():
         print(f"{key}.{name}_ohm = {v:.0f}")
-    if form.name == "comparator":
-        print(f"{key}.rin.dl.hand_ohm = {hand_resistance(op):.0f}")
+    if form.name == PRODUCT:
+        for at, v in hand_resistance(op).items():
+            print(f"{key}.rin.{at}.hand_ohm = {v:.0f}")
     for case, values in r["reads"].items():
         for name, v in values.items():
             if name != ngspice.CPU_KEY:

@@ -24,7 +24,13 @@ DECKS = Path(__file__).resolve().parent.parent / "benches" / "headroom"
 LEVEL_SPARE_V = 0.100      # C and D above the detector's trip
 READER_I_UA = 1.0          # the detector's series device is taken at 1 uA
 XCHECK_TOL = 0.01          # device alone against the operating point, relative
+XCHECK_FLOOR_A = 1e-9      # and absolute, for a device that carries nothing (the equalizer)
 PENDING = Path("signoff/pending")
+
+# the sizes of each device that the margins name
+GROUPS = {"switch": ("leesa_colsel", "switch"), "load": ("leesa_colsel", "load"),
+          "m1": ("leesa_colsel", "m1"), "m3": ("leesa_colsel", "m3"), "sink": ("leesa_csa", "sink"),
+          "input": ("leesa_csa", "input"), "upper": ("leesa_csa", "small"), "eq": ("leesa_csa", "eq")}
 
 
 @dataclass(frozen=True)
@@ -69,10 +75,8 @@ def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> li
     bench = frontend.Bench(frontend.FORMS[frontend.PRODUCT], corner, kit, sizes, work / "xcheck")
     op = frontend.operating_point(bench)
     rows = []
-    for name, path in bench.form.devices.items():
-        cell = "leesa_colsel" if path.startswith("xcs.") else "leesa_csa"
-        group = next(i.group for i in frontend.cells(cell) if f"x{i.name.lower()}" == path.split(".")[1])
-        d = sizes.device(cell, group)
+    for name in bench.form.devices:
+        d = sizes.device(*GROUPS[name])
         params = {"polarity": 1 if d.model == "nmos" else -1, "w": f"{d.w}u", "l": f"{d.l}u", "ng": d.ng,
                   **{q: op[f"dev.{name}.{q}"] for q in ("vds", "vgs", "vsb")}}
         alone = ngspice.run_deck(DECKS / "device_op.sp", work / "xcheck" / corner.name / name, kit,
@@ -154,7 +158,7 @@ def _run(args: argparse.Namespace, tally: ngspice.Tally) -> int:
     for name, probed, alone in rows:
         print(f"headroom.xcheck.{xcorner.name}.{name}_probed_ua = {probed * 1e6:.3f}")
         print(f"headroom.xcheck.{xcorner.name}.{name}_alone_ua = {alone * 1e6:.3f}")
-        if abs(probed - alone) > XCHECK_TOL * alone:
+        if abs(probed - alone) > XCHECK_TOL * alone + XCHECK_FLOOR_A:
             failed = True
             print(f"headroom: FAIL: {name} carries {probed * 1e6:.3f} uA in the front end and "
                   f"{alone * 1e6:.3f} uA alone", file=sys.stderr)

@@ -37,16 +37,16 @@ def _benches_with(tmp_path, monkeypatch, old: str, new: str):
 
 
 def test_missing_result_fails(tmp_path, monkeypatch, capsys):
-    _benches_with(tmp_path, monkeypatch, 'echo "read{$k}.cd_word_v = $&right_way"', "")
+    _benches_with(tmp_path, monkeypatch, 'echo "read{$k}.cd_decided_v = $&right_way"', "")
     assert decision.main(["--table", str(TABLE), "--work", str(tmp_path / "w")]) == 1
-    assert "read1.cd_word_v printed 0 times" in capsys.readouterr().err
+    assert "read1.cd_decided_v printed 0 times" in capsys.readouterr().err
 
 
 def test_garbled_result_fails(tmp_path, monkeypatch, capsys):
-    _benches_with(tmp_path, monkeypatch, 'echo "read{$k}.cd_word_v = $&right_way"',
-                  'echo "read{$k}.cd_word_v = high"')
+    _benches_with(tmp_path, monkeypatch, 'echo "read{$k}.cd_decided_v = $&right_way"',
+                  'echo "read{$k}.cd_decided_v = high"')
     assert decision.main(["--table", str(TABLE), "--work", str(tmp_path / "w")]) == 1
-    assert "read1.cd_word_v printed 0 times" in capsys.readouterr().err
+    assert "read1.cd_decided_v printed 0 times" in capsys.readouterr().err
 
 
 def test_no_cell_current_fails(tmp_path, monkeypatch, capsys):

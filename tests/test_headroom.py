@@ -94,7 +94,7 @@ def test_cross_check_device_alone_matches(tmp_path):
     assert {name for name, _, _ in rows} == set(frontend.FORMS[frontend.PRODUCT].devices)
     for name, probed, alone in rows:
         print(f"{name}: probed {probed * 1e6:.3f} uA, alone {alone * 1e6:.3f} uA")
-        assert probed == pytest.approx(alone, rel=headroom.XCHECK_TOL), name
+        assert probed == pytest.approx(alone, rel=headroom.XCHECK_TOL, abs=headroom.XCHECK_FLOOR_A), name
 
 
 def test_cross_check_catches_a_wrong_probe(tmp_path, monkeypatch, capsys):
@@ -153,9 +153,9 @@ def test_counts_only_its_own_runs(tmp_path, capsys):
         (old / "cpu_s").write_text("9.000\n")
     assert run(tmp_path, "--corner", "tt") == 0
     out = capsys.readouterr().out
-    # the cross-check's operating point and its 5 devices alone, then the operating point and
+    # the cross-check's operating point and its 8 devices alone, then the operating point and
     # the reader at tt
-    assert "headroom.runs = 8\n" in out
+    assert "headroom.runs = 11\n" in out
     cpu = float(out.split("headroom.cpu_s = ")[1].split()[0])
     assert 0 < cpu < 9
 

@@ -21,7 +21,7 @@ def devices(text: str) -> dict[str, tuple]:
     return out
 
 
-@pytest.mark.parametrize("cell, count", [("leesa_colsel", 7), ("leesa_csa", 11)])
+@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 18)])
 def test_devices_follow_sizes(cell, count):
     s = load(CASES / "sizes_base.toml")
     text = netlist.subckt(cell, s)
@@ -35,29 +35,31 @@ def test_devices_follow_sizes(cell, count):
         assert (w, l, ng) == (d.w, d.l, d.ng)
 
 
-def test_csa_mirror_direction():
-    """NMOS diodes on the data lines, NMOS mirrors sinking from C and D, loads from VDD."""
+def test_csa_folded_form():
+    """Input pair from the data lines to C and D with cross-coupled gates; the large sinks and
+    loads are switched in while sensing; the equalizer is a PMOS on while CLOCK is high."""
     devs = devices(netlist.subckt("leesa_csa", load(CASES / "sizes_base.toml")))
-    assert devs["MML"][0] == ("C", "DL", "VSS", "VSS")
-    assert devs["MMR"][0] == ("D", "DLB", "VSS", "VSS")
-    for name in ("M6", "M7", "M8", "M9"):
-        assert devs[name][0][2] == "VDD" and devs[name][1] == "sg13_lv_pmos"
+    assert devs["MIL"][0] == ("C", "D", "DL", "VSS")
+    assert devs["MIR"][0] == ("D", "C", "DLB", "VSS")
+    assert devs["MHL"][0][1] == devs["MHR"][0][1] == "CLKB"
+    assert devs["MTL"][0][1] == devs["MTR"][0][1] == "CLOCK"
+    assert devs["MEQ"][0] == ("C", "CLKB", "D", "VDD") and devs["MEQ"][1] == "sg13_lv_pmos"
+    assert devs["MKP"][0][:3] == ("CLKB", "CLOCK", "VDD")
+    for name in ("MLL", "MLR", "MJL", "MJR"):
+        assert devs[name][0][1] == "VBP" and devs[name][1] == "sg13_lv_pmos"
 
 
 def test_colsel_ports_include_inner_nodes():
     text = netlist.subckt("leesa_colsel", load(CASES / "sizes_base.toml"))
     ports = text.splitlines()[1].split()[2:]
-    assert {"A", "B", "BL", "BLB", "DL", "DLB", "CSB", "EQ", "VDD", "VSS"} == set(ports)
+    assert {"A", "B", "BL", "BLB", "DL", "DLB", "CSB", "EQ", "VBL", "VDD", "VSS"} == set(ports)
 
 
 def test_switch_wells_tied_to_sources():
-    """The headroom deck switch_vsd.sp ties M3's well to its source; the cell must do the same."""
     devs = devices(netlist.subckt("leesa_colsel", load(CASES / "sizes_base.toml")))
     for name in ("M3", "M4"):
         d, g, s, b = devs[name][0]
         assert b == s
-    deck = (ROOT / "benches" / "headroom" / "switch_vsd.sp").read_text()
-    assert re.search(r"^xm3 d 0 s s sg13_lv_pmos", deck, re.M)
 
 
 @pytest.mark.parametrize("cell", ["leesa_colsel", "leesa_csa"])

@@ -23,9 +23,9 @@ def with_group(text: str, group: str, w: float | str, l: float | str, ng: int | 
 def test_base_loads():
     s = parse(BASE)
     assert {c: set(g) for c, g in s.cells.items()} == {c: set(g) for c, g in CELLS.items()}
-    assert s.device("leesa_colsel", "m1").w == 8.0
+    assert s.device("leesa_colsel", "m1").w == 4.0
     assert s.device("leesa_csa", "input").model == "nmos"
-    assert s.bias["i_read_ua"] == 5.0
+    assert s.bias["i_load_ua"] == 8.0
 
 
 def test_design_sizes_load():
@@ -59,7 +59,7 @@ def test_missing_group():
 
 
 def test_wrong_model():
-    text = BASE.replace('[leesa_csa.input]     # amplifier input: diode-connected NMOS of long L on DL and DLB (low-voltage form)\nmodel = "nmos"',
+    text = BASE.replace('[leesa_csa.input]       # MIL, MIR: input pair, sources on DL and DLB, drains C and D, gates cross-coupled\nmodel = "nmos"',
                         '[leesa_csa.input]\nmodel = "pmos"')
     with pytest.raises(SizesError, match="must be 'nmos'"):
         parse(text)
@@ -71,8 +71,8 @@ def test_bad_fingers():
 
 
 def test_missing_bias():
-    with pytest.raises(SizesError, match="no i_read_ua"):
-        parse(BASE.replace("i_read_ua = 5.0", ""))
+    with pytest.raises(SizesError, match="no i_cell_ua"):
+        parse(BASE.replace("i_cell_ua = 5.0", ""))
 
 
 GROUPS = [f"{cell}.{group}" for cell, groups in CELLS.items() for group in groups]
@@ -136,7 +136,7 @@ def test_views_bad_sizes_writes_nothing(tmp_path):
 @pytest.mark.parametrize("case, words", [
     ("sizes_unknown_group.toml", r"\[leesa_colsel\] has unknown device groups \['m9'\]"),
     ("sizes_unknown_table.toml", r"unknown tables \['leesa_sdcd'\]"),
-    ("sizes_unknown_bias.toml", r"\[bias\] has unknown keys \['i_load_ua'\]"),
+    ("sizes_unknown_bias.toml", r"\[bias\] has unknown keys \['i_spare_ua'\]"),
 ])
 def test_unknown_names_fail(case, words):
     with pytest.raises(SizesError, match=words):

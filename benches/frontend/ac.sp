@@ -14,20 +14,28 @@ xfe bl blb dl dlb a b c d p q clock csb eq vbp vdd frontend
 ibl blb bl dc 0 ac 1
 idl dlb dl dc 0 ac 0
 .control
-foreach state high low
-  if $state eq low
-    alter vclk dc = 0
-  end
-  alter @ibl[acmag] = 1
-  alter @idl[acmag] = 0
-  ac lin 1 1k 1k
-  let r = mag(v(bl) - v(blb))
-  echo "rin.bl.$state = $&r"
-  alter @ibl[acmag] = 0
-  alter @idl[acmag] = 1
-  ac lin 1 1k 1k
-  let r = mag(v(dl) - v(dlb))
-  echo "rin.dl.$state = $&r"
-end
+alter @ibl[acmag] = 1
+alter @idl[acmag] = 0
+ac lin 1 1k 1k
+let r = mag(v(bl) - v(blb))
+echo "rin.bl.high = $&r"
+alter @ibl[acmag] = 0
+alter @idl[acmag] = 1
+ac lin 1 1k 1k
+let r = mag(v(dl) - v(dlb))
+echo "rin.dl.high = $&r"
+
+* sensing
+alter vclk dc = 0
+alter @ibl[acmag] = 1
+alter @idl[acmag] = 0
+ac lin 1 1k 1k
+let r = mag(v(bl) - v(blb))
+echo "rin.bl.low = $&r"
+alter @ibl[acmag] = 0
+alter @idl[acmag] = 1
+ac lin 1 1k 1k
+let r = mag(v(dl) - v(dlb))
+echo "rin.dl.low = $&r"
 .endc
 .end

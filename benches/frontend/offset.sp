@@ -1,6 +1,6 @@
 * front end: offset referred to the bitline current, by bisection of the decision
 * Access 0 draws icell from BLB. In access 1 a differential current idiff (positive from BL)
-* steps in at the word-line rise; the decision is the sign of C - D 2 ns after the CLOCK fall.
+* steps in at the word-line rise; the decision is the sign of C - D 0.1 ns before EQ falls.
 * Bisection over +-range uA in `steps` halvings. flips = 0 if both ends decide alike, and then
 * offset_ua is 0 and means nothing.
 .include corner.inc
@@ -19,7 +19,7 @@ vstep step 0 pulse(0 1 {tcyc+0.2n} {tedge} {tedge} {tcyc/2-0.2n-tedge} {2*tcyc})
 bdl bl 0 i = 1e-6 * max(v(amp), 0) * v(step)
 bdr blb 0 i = 1e-6 * max(-v(amp), 0) * v(step)
 .control
-let tdecide = tcyc_v + 0.2n + tclk_v + 2n
+let tdecide = tcyc_v + 0.2n + tclk_v + 31.25p + 2.4n
 let tstop = tdecide + 0.1n
 let lo = -range_v
 let hi = range_v

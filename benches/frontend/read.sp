@@ -1,10 +1,11 @@
-* front end: three reads of alternating value, so reads 1 and 2 each follow a read of the opposite one
-* Read 0 and read 2 draw icell from BLB, read 1 from BL, each from the word-line rise to its fall.
-* For reads 1 and 2 it prints the share of the current difference at the decision nodes and at the
-* data lines at the CLOCK fall and 0.3 ns later, C - D and P - Q at the CLOCK fall, the delay to
-* |V(C) - V(D)| = VDD/2 (-1 if never) and the sign of C - D at the word-line fall.
-* .spiceinit sets left, right (the decision branch's two devices), m3 and m4 as ids probes;
-* share_sign and decide_sign give the form's sense for a read that draws from BL.
+* front end: four reads, the first three of alternating value and the last a repeat of the third
+* Reads 0, 2 and 3 draw icell from BLB, read 1 from BL, each from the word-line rise to its fall.
+* For reads 1 and 2 (each after a read of the opposite value) it prints the share of the current
+* difference at the decision nodes and at the data lines at the CLOCK fall and 0.3 ns later, C - D
+* and P - Q at the CLOCK fall, and the delay to |V(C) - V(D)| = VDD/2 (-1 if never before EQ
+* falls). For reads 1 to 3 it prints C - D 0.1 ns before EQ falls, in the sense of the right
+* decision. .spiceinit sets left, right (the decision branch's two devices), m3 and m4 as ids
+* probes; share_sign and decide_sign give the form's sense for a read that draws from BL.
 .include corner.inc
 .include params.inc
 .include cells.inc
@@ -16,11 +17,12 @@
 .csparam icell_v={icell}
 .csparam share_sign_v={share_sign}
 .csparam decide_sign_v={decide_sign}
-icl bl 0 pulse(0 {icell} {tcyc+0.2n} {tedge} {tedge} {tcyc/2-0.2n-tedge} {2*tcyc})
+icl bl 0 pulse(0 {icell} {tcyc+0.2n} {tedge} {tedge} {tcyc/2-0.2n-tedge} {10*tcyc})
 icr blb 0 pulse(0 {icell} 0.2n {tedge} {tedge} {tcyc/2-0.2n-tedge} {2*tcyc})
+icr3 blb 0 pulse(0 {icell} {3*tcyc+0.2n} {tedge} {tedge} {tcyc/2-0.2n-tedge} {10*tcyc})
 .control
 save all $left $right $m3 $m4
-let tstop = 3 * tcyc_v
+let tstop = 4 * tcyc_v
 tran 5p $&tstop 0 20p
 let half = vdd_v / 2
 let cd = v(c) - v(d)
@@ -31,11 +33,10 @@ let line = $m3 - $m4
 foreach k 1 2
   let t0 = $k * tcyc_v
   let sense = share_sign_v * (3 - 2 * $k)
-  let want = decide_sign_v * (3 - 2 * $k)
   let tstart = t0 + 0.15n
   let tfall = t0 + 0.2n + tclk_v + 31.25p
   let tlate = tfall + 0.3n
-  let tword = t0 + tcyc_v / 2
+  let tdecide = tfall + 2.4n
   meas tran b0 find branch at=$&tstart
   meas tran b1 find branch at=$&tfall
   meas tran b2 find branch at=$&tlate
@@ -44,8 +45,7 @@ foreach k 1 2
   meas tran l2 find line at=$&tlate
   meas tran cdf find cd at=$&tfall
   meas tran pqf find pq at=$&tfall
-  meas tran cdw find cd at=$&tword
-  meas tran amax max acd from=$&tfall to=$&tword
+  meas tran amax max acd from=$&tfall to=$&tdecide
   let share_fall = sense * (b1 - b0) / icell_v
   let share_late = sense * (b2 - b0) / icell_v
   let line_fall = -(3 - 2 * $k) * (l1 - l0) / icell_v
@@ -55,7 +55,6 @@ foreach k 1 2
     meas tran tsep when acd=$&half rise=1 td=$&tfall
     let delay = (tsep - tfall) * 1e9
   end
-  let right_way = want * cdw
   echo "read{$k}.share_fall = $&share_fall"
   echo "read{$k}.share_late = $&share_late"
   echo "read{$k}.line_share_fall = $&line_fall"
@@ -63,7 +62,16 @@ foreach k 1 2
   echo "read{$k}.cd_fall_v = $&cdf"
   echo "read{$k}.pq_fall_v = $&pqf"
   echo "read{$k}.delay_ns = $&delay"
-  echo "read{$k}.cd_word_v = $&right_way"
+end
+foreach k 1 2 3
+  let want = decide_sign_v
+  if $k > 1
+    let want = -decide_sign_v
+  end
+  let tdecide = $k * tcyc_v + 0.2n + tclk_v + 31.25p + 2.4n
+  meas tran cdd find cd at=$&tdecide
+  let right_way = want * cdd
+  echo "read{$k}.cd_decided_v = $&right_way"
 end
 .endc
 .end

@@ -1,14 +1,15 @@
 * the bench timing of every access (period tcyc) and the column's bench stand-ins
 * Edges take 62.5 ps from rail to rail, 50 ps from 10 % to 90 %. The word line rises with CSB's
 * fall at 0.2 ns, CLOCK falls tclk later, and the word line and CSB return at tcyc/2. EQ rises
-* at the access and falls 1 ns after the CLOCK fall, where the timing cell will take it. While EQ
-* is low the data lines are equalized and held at v_dl, as the column's reference will hold them.
+* at the access and falls 2.5 ns after the CLOCK fall, where the timing cell will take it once
+* the read is complete. While EQ is low the data lines are equalized and held at v_dl, as the
+* column's reference will hold them.
 .param tedge=62.5p
 vdd vdd 0 {vdd}
 vcsb csb 0 pulse({vdd} 0 0.2n {tedge} {tedge} {tcyc/2-0.2n-tedge} {tcyc})
 vclk clock 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {tclk-tedge} {tcyc})
-veq eq 0 pulse(0 {vdd} 0.01n {tedge} {tedge} {0.2n+tclk+1n} {tcyc})
-veqb eqb 0 pulse({vdd} 0 0.01n {tedge} {tedge} {0.2n+tclk+1n} {tcyc})
+veq eq 0 pulse(0 {vdd} 0.01n {tedge} {tedge} {0.2n+tclk+2.5n} {tcyc})
+veqb eqb 0 pulse({vdd} 0 0.01n {tedge} {tedge} {0.2n+tclk+2.5n} {tcyc})
 vpreb preb 0 pulse(0 {vdd} 0.15n {tedge} {tedge} {tcyc/2-0.15n-tedge} {tcyc})
 vbp vbp 0 {vbp}
 vpre pre 0 {vpre}

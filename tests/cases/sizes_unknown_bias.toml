@@ -4,8 +4,8 @@
 i_load_ua = 8.0     # each bitline load, while the column is selected
 i_sink_ua = 12.0    # each data-line sink
 v_dl_v = 0.25       # data-line level that VBP holds
-i_cell_ua = 5.0
-i_spare_ua = 8.0     # cell current of the checks
+i_cell_ua = 5.0     # cell current of the checks
+i_spare_ua = 8.0    # a key that no check reads
 
 [leesa_colsel.switch]   # MSL, MSR: select switches of the loads, gate CSB
 model = "pmos"
@@ -15,9 +15,9 @@ ng = 1
 
 [leesa_colsel.load]     # MLL, MLR: bitline loads, current sources from VBL
 model = "pmos"
-w = 2.0
+w = 8.0
 l = 1.0
-ng = 1
+ng = 2
 
 [leesa_colsel.m1]       # M1, M2: conveyor, sources on BL and BLB, gates cross-coupled
 model = "pmos"
@@ -49,57 +49,51 @@ w = 0.5
 l = 0.13
 ng = 1
 
-[leesa_csa.sink]        # MSL, MSR: data-line sinks from VBN
+[leesa_csa.sink]        # MSL, MSR: small sinks from VBN, always on
 model = "nmos"
-w = 1.0
+w = 4.0
 l = 1.0
 ng = 1
 
-[leesa_csa.input]       # MIL, MIR: folded input, sources on DL and DLB, gates cross-coupled
+[leesa_csa.large_sink]  # MGL, MGR: large sinks from VBN, on while sensing
+model = "nmos"
+w = 4.0
+l = 1.0
+ng = 1
+
+[leesa_csa.sink_switch] # MHL, MHR: switches of the large sinks, gate CLKB
+model = "nmos"
+w = 1.0
+l = 0.13
+ng = 1
+
+[leesa_csa.input]       # MIL, MIR: input pair, sources on DL and DLB, drains C and D, gates cross-coupled
 model = "nmos"
 w = 2.0
 l = 0.3
 ng = 2
 
-[leesa_csa.small]       # MLL, MLR: loads of P and Q from VBP
+[leesa_csa.small]       # MLL, MLR: small loads of C and D from VBP, always on
 model = "pmos"
 w = 1.0
 l = 0.5
 ng = 1
 
-[leesa_csa.damp]        # MDP: across P and Q, gate at VSS
+[leesa_csa.large]       # MJL, MJR: large loads of C and D from VBP, on while sensing
 model = "pmos"
-w = 2.0
+w = 1.0
 l = 0.5
 ng = 1
 
-[leesa_csa.comparator]  # MCL, MCR: comparator input pair on P and Q
-model = "nmos"
-w = 2.0
-l = 0.3
-ng = 2
-
-[leesa_csa.tail]        # MCT: comparator tail, gate CLKB
-model = "nmos"
-w = 2.0
-l = 0.13
-ng = 1
-
-[leesa_csa.cross]       # MXL, MXR: comparator latch, NMOS half
-model = "nmos"
-w = 1.0
-l = 0.13
-ng = 1
-
-[leesa_csa.large]       # MPL, MPR: comparator latch, PMOS half
+[leesa_csa.load_switch] # MTL, MTR: switches of the large loads, gate CLOCK
 model = "pmos"
 w = 1.0
 l = 0.13
 ng = 1
 
-[leesa_csa.reset]       # MRC, MRD, MRL, MRR: C, D, XL, XR to VDD while CLOCK is high
+[leesa_csa.eq]          # MEQ, MER: C-D equalizers, gates CLKB and EQ
 model = "pmos"
-w = 0.5
+w = 4.0
 l = 0.13
 ng = 1
 

@@ -14,9 +14,9 @@ ng = 1
 
 [leesa_colsel.load]     # MLL, MLR: bitline loads, current sources from VBL
 model = "pmos"
-w = 2.0
+w = 8.0
 l = 1.0
-ng = 1
+ng = 2
 
 [leesa_colsel.m1]       # M1, M2: conveyor, sources on BL and BLB, gates cross-coupled
 model = "pmos"
@@ -30,16 +30,16 @@ w = 5.0
 l = 0.15
 ng = 2
 
-[leesa_colsel.m9]       # a group that no cell holds
-model = "pmos"
-w = 2.0
-l = 0.5
-ng = 1
-
 [leesa_colsel.m5]       # M5: equalizer across A and B, on while EQ is low
 model = "pmos"
 w = 0.5
 l = 0.13
+ng = 1
+
+[leesa_colsel.m9]       # a group that no cell holds
+model = "pmos"
+w = 2.0
+l = 0.5
 ng = 1
 
 [leesa_csa.inverter_p]  # MKP, MKN: CLKB from CLOCK
@@ -54,57 +54,51 @@ w = 0.5
 l = 0.13
 ng = 1
 
-[leesa_csa.sink]        # MSL, MSR: data-line sinks from VBN
+[leesa_csa.sink]        # MSL, MSR: small sinks from VBN, always on
 model = "nmos"
-w = 1.0
+w = 4.0
 l = 1.0
 ng = 1
 
-[leesa_csa.input]       # MIL, MIR: folded input, sources on DL and DLB, gates cross-coupled
+[leesa_csa.large_sink]  # MGL, MGR: large sinks from VBN, on while sensing
+model = "nmos"
+w = 4.0
+l = 1.0
+ng = 1
+
+[leesa_csa.sink_switch] # MHL, MHR: switches of the large sinks, gate CLKB
+model = "nmos"
+w = 1.0
+l = 0.13
+ng = 1
+
+[leesa_csa.input]       # MIL, MIR: input pair, sources on DL and DLB, drains C and D, gates cross-coupled
 model = "nmos"
 w = 2.0
 l = 0.3
 ng = 2
 
-[leesa_csa.small]       # MLL, MLR: loads of P and Q from VBP
+[leesa_csa.small]       # MLL, MLR: small loads of C and D from VBP, always on
 model = "pmos"
 w = 1.0
 l = 0.5
 ng = 1
 
-[leesa_csa.damp]        # MDP: across P and Q, gate at VSS
+[leesa_csa.large]       # MJL, MJR: large loads of C and D from VBP, on while sensing
 model = "pmos"
-w = 2.0
+w = 1.0
 l = 0.5
 ng = 1
 
-[leesa_csa.comparator]  # MCL, MCR: comparator input pair on P and Q
-model = "nmos"
-w = 2.0
-l = 0.3
-ng = 2
-
-[leesa_csa.tail]        # MCT: comparator tail, gate CLKB
-model = "nmos"
-w = 2.0
-l = 0.13
-ng = 1
-
-[leesa_csa.cross]       # MXL, MXR: comparator latch, NMOS half
-model = "nmos"
-w = 1.0
-l = 0.13
-ng = 1
-
-[leesa_csa.large]       # MPL, MPR: comparator latch, PMOS half
+[leesa_csa.load_switch] # MTL, MTR: switches of the large loads, gate CLOCK
 model = "pmos"
 w = 1.0
 l = 0.13
 ng = 1
 
-[leesa_csa.reset]       # MRC, MRD, MRL, MRR: C, D, XL, XR to VDD while CLOCK is high
+[leesa_csa.eq]          # MEQ, MER: C-D equalizers, gates CLKB and EQ
 model = "pmos"
-w = 0.5
+w = 4.0
 l = 0.13
 ng = 1
 
