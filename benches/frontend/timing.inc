@@ -20,10 +20,11 @@ cblb blb 0 {cbl}
 cdl dl 0 {cdl}
 cdlb dlb 0 {cdl}
 
-* bitline precharge to the read level, from the word-line fall to just before the next rise
-xpl bl preb pre vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpr blb preb pre vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpe bl preb blb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* bitline precharge to the read level, from the word-line fall to just before the next rise; wide,
+* so that a bitline drooped by a cell current above the load current is restored within the cycle
+xpl bl preb pre vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xpr blb preb pre vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xpe bl preb blb vdd sg13_lv_pmos w=10u l=0.13u ng=1
 
 * data-line equalizer and reference, on while EQ is low
 xqe dl eqb dlb 0 sg13_lv_nmos w=1u l=0.13u ng=1
