@@ -1,268 +1,338 @@
-"""Layout generator of leesa_csa, the split-load current sense amplifier.
-
-The amplifier turns the currents I1 and I2 that the column selector drives
-into the data lines DL and DLB into a full-swing difference on its latch
-nodes C and D. It holds eleven transistors of the SG13_dev PCells:
-- MIL and MIR (group input, nmos): diodes that end DL and DLB.
-- MML and MMR (group mirror, nmos): mirrors of MIL and MIR that sink copies
-  of I1 and I2 from C and D.
-- MXL and MXR (group cross, nmos): the cross-coupled pair on C and D.
-- MEQ (group eq, nmos): equalizer across C and D, gate CLOCK.
-- M7 and M8 (group small, pmos): small loads, VDD to C and D, gate VSS.
-- M6 and M9 (group large, pmos): large loads, VDD to C and D, gate CLOCK.
-
-The mirror's direction: the data lines end in NMOS diodes, and NMOS mirrors
-sink copies of their currents I1 and I2 from C and D. A PMOS mirror would
-add a second mirror stage, its mismatch and its current. With NMOS sinks,
-the loads hang from VDD and the cross-coupled pair is NMOS: it pulls the
-losing node to VSS while the large loads pull the winning node to VDD, so
-the latch swings over the whole supply. During equalization (CLOCK high)
-the small loads starve the mirrors, so C and D sit near VSS and the latch
-branch draws only what the small loads pass; the detector reads that level
-with PMOS series devices.
-
-Floorplan, bottom to top. The cell is mirror-symmetric about its vertical
-centre line in its devices: the left half holds those of DL and C, the
-right half those of DLB and D, and MEQ sits on the centre line.
-- VSS rail: a substrate tie (p+ Activ in a pSD strip) under a Metal1 rail
-  across the full width.
-- NMOS row, outer to inner in each half: MIL, MML, MXL, then MEQ in the
-  middle. MIL and MML have the same orientation; the right half is the
-  mirror image of the left. The devices are aligned at the top of their
-  Activ; their even columns (sources) run down to the VSS rail.
-- Channel: the gate bars of the NMOS row with their contacts, the Metal2
-  track C level with those contacts, the Metal2 track D one pitch above,
-  then the gate bars of the PMOS row with their contacts.
-- PMOS row in one n-well, outer to inner in each half: M7 and M6, and
-  their mirror images M8 and M9. The devices are aligned at the bottom of
-  their Activ; their even columns (sources) run up to the VDD rail and
-  their odd columns (drains) down to track C or D.
-- VDD rail: an n-well tie under a Metal1 rail across the full width.
-- The rails, the n-well and both pSD strips reach the cell's sides, so
-  that cells placed side by side join them. The width is rounded up to a
-  multiple of 9.12 um, the width that leesa_colsel had before its pairs were
-  drawn matched.
-
-Connections:
-- MIL's drain columns meet a Metal1 strap on its gate contacts: the diode.
-  One GatPoly bar joins the gates of MIL and MML, so MML mirrors MIL.
-  MIR and MMR are their mirror image.
-- M6's drain column lies straight above MXL's, and M7's above MML's
-  outermost one: one Metal1 line joins each pair to track C. M9, M8, MXR
-  and MMR likewise on track D.
-- MXL's gate contact sits over its outer source column and climbs on
-  Metal1 to track D; MXR's sits on track C.
-- CLOCK runs on GatPoly: one bar at the level of the PMOS gate bars joins
-  the gates of M6 and M9, with a contact over the outer column of each,
-  and MEQ's gate rises to it on a GatPoly strip between MEQ's columns.
-  CLOCK has no Metal2 track, which would run beside track D alone.
-- MEQ's even columns meet track C, its odd columns track D.
-- The gate contacts of M7 and M8 sit over the outer source columns of MIL
-  and MIR, and those columns run up on Metal1 to them: the gates on VSS.
-
-Every drain or source column of a device runs on Metal1 to its rail, to
-its Metal2 track, which it meets with a Via1, or, for MIL and MIR, to the
-strap on their gate contacts. Each device's gates are
-joined by a GatPoly bar beyond the end of its Activ: above the Activ in
-the NMOS row, below it in the PMOS row.
-
-The sizes file gives each device's model, total width w, length l and
-fingers ng (groups input, mirror, cross, eq, small and large of leesa_csa).
-The heights of the rows follow the finger widths; the places of the
-columns follow w, l and ng through the PCells themselves.
-
-Run: python3 -m leesa.layout.csa --sizes design/sizes.toml --out build/gds
-"""
+"""Layout generator of leesa_csa: three rows of matched pairs, routed on Metal2 tracks and Metal3 risers."""
 
 from __future__ import annotations
 
 import sys
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from .. import netlist
 from ..sizes import Device, Sizes
 from . import pcells
-from .pcells import (ACT_SPACE, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, LayoutError, Placed, Shape,
-                     col_centre, insert, label, mos_shape, rect, round_up)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_H, PAD_W, VIA_M1, Vias, bar_above,
-                    bar_below, column, column_to_track, gate_bar, pad_to_track, track)
+from .match import DUMMY, finger, fingers, mismatch, pair_row
+from .pcells import (ACT_SPACE, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed, Shape,
+                     col_centre, insert, label, mos_shape, rect, round_up, via1, via2)
+from .route import BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, column, column_to_track, gate_bar
 
 CELL = "leesa_csa"
 
-# The model each device group must have.
-GROUPS = {"input": "nmos", "mirror": "nmos", "cross": "nmos", "eq": "nmos",
-          "small": "pmos", "large": "pmos"}
+# Rows from the bottom: model, side of the gate contacts, and the devices
+# from left to right, a pair as a tuple of its two names.
+ROWS = (
+    ("nmos", "below", (("MSL", "MSR"), ("MIL", "MIR"))),
+    ("nmos", "above", ("MKN", "MCT", ("MXL", "MXR"), ("MCL", "MCR"))),
+    ("pmos", "below", ("MKP", "MRL", "MRC", ("MPL", "MPR"), "MRD", "MRR", ("MLL", "MLR"), "MDP")),
+)
+RAIL = {"nmos": "VSS", "pmos": "VDD"}
+DEVICES = {inst.name: inst for inst in netlist.CSA_DEVICES}
+PAIRS = tuple(b for _, _, blocks in ROWS for b in blocks if isinstance(b, tuple))
+FINGERED = tuple(DEVICES[first].group for first, _ in PAIRS)   # groups drawn one PCell per finger
 
 # Kit rules and drawing choices of this cell, nm. pcells and route hold the shared ones.
-PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
-WIDTH_STEP = 9120    # the width is rounded up to a multiple of it
-GRID = 5             # manufacturing grid
+PAD_REACH = BAR_GAP + BAR_H // 2     # Activ edge to the centre of the gate contacts
+GATE_REACH = BAR_GAP + BAR_H         # Activ edge to the far side of the gate bar
+TIE_GAP = PSD_ENC_Y + PSD_TIE        # Activ to a tie across the pSD edge (pSD.i or pSD.j, with pSD.c1 or pSD.d1)
+M2_SPACE = M2_PITCH - M2_W           # Mn.b
+M2_AREA_LEN = 720                    # Mn.d: 0.144 um2 at 0.2 um wide
+M3_PITCH = M2_PITCH                  # Metal3 risers, width and space as Metal2
+EXT = VIA // 2 + 50                  # track end beyond its last via (Mn.c1)
+GRID = 5
 
 
-def _place(top: db.Cell, name: str, d: Device, shape: Shape, x0: int, y0: int, mirror: bool) -> Placed:
-    """Place SHAPE with its Activ from x0 (the left edge before mirroring)
-    and its bottom at y0. A mirrored device is the mirror image about the
-    cell's centre line of the same device placed at x0 unmirrored: its
-    column c0 is then on the right, so c0 is the outer column in both halves."""
-    if mirror:
-        cols, gates = insert(top, shape, -x0, y0, True)
-        return Placed(name, d, cols, gates, -x0 - shape.width, -x0, y0, y0 + shape.height)
-    cols, gates = insert(top, shape, x0, y0, False)
-    return Placed(name, d, cols, gates, x0, x0 + shape.width, y0, y0 + shape.height)
+def dummies(sizes: Sizes) -> list[Device]:
+    """The dummies that draw() adds: one at each end of every pair."""
+    return [finger(sizes.device(CELL, DEVICES[first].group)) for first, _ in PAIRS for _ in range(2)]
+
+
+@dataclass
+class Unit:
+    """One PCell of a row: a device, a finger of a pair, or a dummy."""
+    name: str
+    dev: Device
+    shape: Shape
+    nets: list[str]          # net of each contact column
+    gate: str
+    pair: tuple[str, str] | None = None
+    x0: int = 0
+    placed: Placed | None = None
+
+    def col_x(self, k: int) -> int:
+        return self.x0 + col_centre(self.shape, k)
+
+    def gate_x(self) -> int:
+        l, r = self.shape.gates[len(self.shape.gates) // 2]
+        return self.x0 + (l + r) // 2
+
+
+@dataclass
+class Row:
+    model: str
+    up: bool                 # gate contacts above the Activ
+    units: list[Unit]
+    height: int = 0          # tallest Activ
+    edge: int = 0            # y of the Activ edges on the gate side
+    levels: dict[str, dict[str, int]] = field(default_factory=lambda: {"sd": {}, "gate": {}})
+    counts: dict[str, int] = field(default_factory=lambda: {"sd": 0, "gate": 0})
+
+    @property
+    def rail(self) -> str:
+        return RAIL[self.model]
+
+    def level_y(self, side: str, k: int) -> int:
+        """The centre of track k of SIDE: sd tracks from the gate-side edge into
+        the Activ and beyond, gate tracks from the gate contacts outwards."""
+        sign = 1 if self.up else -1
+        if side == "sd":
+            return self.edge - sign * (VIA_M1 + k * M2_PITCH)
+        return self.edge + sign * (PAD_REACH + k * M2_PITCH)
+
+    def gate_extent(self) -> int:
+        return max(GATE_REACH, PAD_REACH + (self.counts["gate"] - 1) * M2_PITCH + VIA_M1)
+
+    def rail_extent(self) -> int:
+        tracks = (self.counts["sd"] - 1) * M2_PITCH + 2 * VIA_M1 if self.counts["sd"] else 0
+        return max(self.height, tracks)
+
+
+def _units(ly: db.Layout, sizes: Sizes, model: str, blocks) -> list[Unit]:
+    shapes: dict[tuple[str, bool], Shape] = {}
+
+    def shape(group: str, split: bool) -> tuple[Device, Shape]:
+        d = sizes.device(CELL, group)
+        d = finger(d) if split else d
+        if (group, split) not in shapes:
+            shapes[(group, split)] = mos_shape(ly, CELL, group, d, model)
+        return d, shapes[(group, split)]
+
+    units = []
+    for block in blocks:
+        if isinstance(block, tuple):
+            group = DEVICES[block[0]].group
+            d, s = shape(group, True)
+            for name in pair_row(*block, sizes.device(CELL, group).ng):
+                if name == DUMMY:
+                    units.append(Unit(DUMMY, d, s, [RAIL[model]] * 2, RAIL[model], block))
+                else:
+                    inst = DEVICES[name]
+                    units.append(Unit(name, d, s, [inst.s, inst.d], inst.g, block))
+        else:
+            inst = DEVICES[block]
+            d, s = shape(inst.group, False)
+            nets = [inst.s if k % 2 == 0 else inst.d for k in range(len(s.cols))]
+            units.append(Unit(block, d, s, nets, inst.g))
+    return units
+
+
+@dataclass
+class Segment:
+    """One net's Metal2 track on one side of a row."""
+    net: str
+    xs: list[int]
+    level: int = 0
+
+    def span(self) -> tuple[int, int]:
+        lo, hi = min(self.xs) - EXT, max(self.xs) + EXT
+        if hi - lo < M2_AREA_LEN:
+            grow = (M2_AREA_LEN - (hi - lo) + 2 * GRID - 1) // (2 * GRID) * GRID
+            lo, hi = lo - grow, hi + grow
+        return lo, hi
+
+
+def _assign_levels(segments: list[Segment]) -> int:
+    """Tracks for SEGMENTS, fewest first: the first free track from the left."""
+    ends: list[int] = []
+    for seg in sorted(segments, key=lambda s: (s.span()[0], s.net)):
+        lo, hi = seg.span()
+        for k, end in enumerate(ends):
+            if end + M2_SPACE <= lo:
+                seg.level, ends[k] = k, hi
+                break
+        else:
+            seg.level = len(ends)
+            ends.append(hi)
+    return len(ends)
+
+
+def _riser_x(groups: list[list[int]], taken: list[int], lo: int, hi: int) -> int:
+    """The x of a riser that joins GROUPS of pins with the shortest tracks,
+    M3_PITCH clear of the risers TAKEN."""
+    centre = sorted(x for g in groups for x in g)[len(sum(groups, [])) // 2]
+
+    def cost(x: int) -> tuple[int, int]:
+        return sum(max(0, min(g) - x, x - max(g)) for g in groups), abs(x - centre)
+
+    free = [x for x in range(lo, hi + 1, GRID) if all(abs(x - t) >= M3_PITCH for t in taken)]
+    if not free:
+        raise LayoutError(f"{CELL}: no room for another Metal3 riser")
+    return min(free, key=cost)
+
+
+def _tie_gate(ly: db.Layout, top: db.Cell, row: Row, p: Placed, outer: int) -> None:
+    """A dummy's gate contact joined on Metal1 to its column OUTER."""
+    (pad,) = gate_bar(ly, top, p.gates, _bar(row), [_mid_gate(p.gates)])
+    column(ly, top, p, outer, pad.top if row.up else pad.bottom)
+    l, r = p.cols[outer]
+    rect(ly, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
+
+
+def _bar(row: Row) -> int:
+    return row.edge + BAR_GAP if row.up else row.edge - GATE_REACH
+
+
+def _mid_gate(gates: list[tuple[int, int]]) -> int:
+    l, r = gates[len(gates) // 2]
+    return (l + r) // 2
 
 
 def draw(sizes: Sizes) -> db.Layout:
     """The layout of leesa_csa for SIZES, as a KLayout Layout."""
     ly = pcells.new_layout()
     top = ly.create_cell(CELL)
-    d = {g: sizes.device(CELL, g) for g in GROUPS}
-    s = {g: mos_shape(ly, CELL, g, dev, GROUPS[g]) for g, dev in d.items()}
+    rows = [Row(model, side == "above", _units(ly, sizes, model, blocks)) for model, side, blocks in ROWS]
 
-    # Horizontal placement of the left half, by the left edge of each Activ
-    # (the right half is its mirror image). NMOS row: MEQ centred on the
-    # centre line, then MXL, MML and MIL outwards, Act.b apart.
-    if s["eq"].width % (2 * GRID):
-        raise LayoutError(f"MEQ is {s['eq'].width} nm wide; centred, its edges fall off the {GRID} nm grid")
-    x_eq = -s["eq"].width // 2
-    x_cross = x_eq - ACT_SPACE - s["cross"].width
-    x_mirror = x_cross - ACT_SPACE - s["mirror"].width
-    x_input = x_mirror - ACT_SPACE - s["input"].width
-    # PMOS row: M6's innermost drain column straight above MXL's innermost
-    # one, so that one Metal1 line joins both to track C.
-    k_cross = max(range(1, len(s["cross"].cols), 2))
-    k_large = max(range(1, len(s["large"].cols), 2))
-    x_large = x_cross + col_centre(s["cross"], k_cross) - col_centre(s["large"], k_large)
-    # M7 further out, its innermost drain column straight above MML's
-    # outermost one: one Metal1 line joins both to track C as well.
-    k_small = max(range(1, len(s["small"].cols), 2))
-    x_small = x_mirror + col_centre(s["mirror"], 1) - col_centre(s["small"], k_small)
-    if x_small + s["small"].width + ACT_SPACE > x_large:
-        raise LayoutError(f"M7 ({s['small'].width} nm wide) and M6 overlap in the PMOS row")
-    half = max(-x_input + ACT_SPACE // 2, -x_small + NW_ENC)
-    half = round_up(half, WIDTH_STEP // 2)
+    # Columns: every row centred on x = 0, its PCells Act.b apart. The
+    # kit's pmos PCell draws its own NWell, NW.c beyond its Activ.
+    half = 0
+    for row in rows:
+        width = sum(u.shape.width for u in row.units) + ACT_SPACE * (len(row.units) - 1)
+        x = -(width // 2) // GRID * GRID
+        for u in row.units:
+            u.x0 = x
+            x += u.shape.width + ACT_SPACE
+        row.height = max(u.shape.height for u in row.units)
+        half = max(half, round_up(width // 2 + (NW_ENC if row.model == "pmos" else ACT_SPACE), 2 * GRID))
 
-    # Vertical placement, from the bottom of the VSS tie's pSD at y = 0.
-    sub_y0 = PSD_TIE                                    # substrate tie Activ
-    sub_psd = sub_y0 + TIE_H + PSD_TIE                  # top of its pSD
-    yn0 = sub_psd + PSD_NGATE                           # lowest NMOS Activ bottom
-    nmos_h = max(s[g].height for g in ("input", "mirror", "cross", "eq"))
-    yn1 = yn0 + nmos_h                                  # NMOS row: Activ top
-    y_pad_n = yn1 + BAR_GAP + BAR_H // 2                # gate contacts of the NMOS row
-    y_c = y_pad_n                                       # track C
-    y_d = y_c + M2_PITCH                                # track D
-    y_clk = y_d + VIA_M1 + M1_SPACE + PAD_H // 2        # PMOS gate contacts, clear of the Metal1 ends at track D
-    yp0 = y_clk + BAR_GAP + BAR_H // 2                  # PMOS row: Activ bottom
-    yp1 = yp0 + max(s[g].height for g in ("small", "large"))
-    well_y0 = yp0 - NW_ENC
-    tie_y0 = yp1 + PSD_ENC_Y + PSD_TIE                  # n-well tie, clear of the row's pSD (pSD.d1)
-    ytop = tie_y0 + TIE_H + TIE_NW
+    # Pins of each net on either side of each row.
+    pins: dict[str, dict[tuple[int, str], list[int]]] = {}
+    for i, row in enumerate(rows):
+        for u in row.units:
+            if u.name == DUMMY:
+                continue
+            for k, net in enumerate(u.nets):
+                if net != row.rail:
+                    pins.setdefault(net, {}).setdefault((i, "sd"), []).append(u.col_x(k))
+            pins.setdefault(u.gate, {}).setdefault((i, "gate"), []).append(u.gate_x())
 
-    # The rails.
-    pcells.well_tie(ly, top, -half + TIE_NW, half - TIE_NW, sub_y0)
-    vss = rect(ly, top, "Metal1", -half, sub_y0, half, sub_y0 + TIE_H)
-    rect(ly, top, "pSD", -half, 0, half, sub_psd)
-    pcells.well_tie(ly, top, -half + TIE_NW, half - TIE_NW, tie_y0)
-    vdd = rect(ly, top, "Metal1", -half, tie_y0, half, tie_y0 + TIE_H)
+    # Metal3 risers join the tracks of a net that meets more than one side
+    # of a row, or meets a rail away from it.
+    risers: dict[str, int] = {}
+    for net in sorted(pins, key=lambda n: (-len(pins[n]), n)):
+        if len(pins[net]) > 1 or net in RAIL.values():
+            risers[net] = _riser_x(list(pins[net].values()), list(risers.values()),
+                                   -half + M3_PITCH, half - M3_PITCH)
+
+    segments: dict[tuple[int, str], list[Segment]] = {}
+    for net, groups in pins.items():
+        for where, xs in groups.items():
+            segments.setdefault(where, []).append(Segment(net, xs + ([risers[net]] if net in risers else [])))
+    for i, row in enumerate(rows):
+        for side in ("sd", "gate"):
+            row.counts[side] = _assign_levels(segments.get((i, side), []))
+            row.counts["gate"] = max(row.counts["gate"], 1)
+            for seg in segments.get((i, side), []):
+                row.levels[side][seg.net] = seg.level
+
+    # Rows and rails, y: the VSS rail between the NMOS rows, the VDD rail on top.
+    n1, n2, p1 = rows
+    n1.edge = n1.gate_extent()
+    vss_y = max(n1.edge + n1.rail_extent() + M1_SPACE, n1.edge + n1.height + TIE_GAP)
+    n2.edge = max(vss_y + TIE_H + M1_SPACE + n2.rail_extent(), vss_y + TIE_H + TIE_GAP + n2.height)
+    p1.edge = n2.edge + n2.gate_extent() + M1_SPACE + p1.gate_extent()
+    vdd_y = max(p1.edge + p1.rail_extent() + M1_SPACE, p1.edge + p1.height + TIE_GAP)
+    ytop = vdd_y + TIE_H + TIE_NW
+
+    # Rails.
+    pcells.substrate_tie(ly, top, -half + ACT_SPACE, half - ACT_SPACE, vss_y)
+    rect(ly, top, "pSD", -half, vss_y - PSD_TIE, half, vss_y + TIE_H + PSD_TIE)
+    vss = rect(ly, top, "Metal1", -half, vss_y, half, vss_y + TIE_H)
+    pcells.well_tie(ly, top, -half + TIE_NW, half - TIE_NW, vdd_y)
+    vdd = rect(ly, top, "Metal1", -half, vdd_y, half, vdd_y + TIE_H)
+    rail_box = {"VSS": vss, "VDD": vdd}
 
     vias = Vias(ly, top)
-    clock_gates: list[tuple[int, int]] = []   # gate fingers on CLOCK in the PMOS row
-    clock_x: list[int] = []                   # x of CLOCK's gate contacts
-    dl_box: dict[int, db.Box] = {}
-    # Side -1 is the left half (C, DL), +1 the right half (D, DLB).
-    for side in (-1, 1):
-        mirror = side > 0
-        own, other = ("C", "D") if side < 0 else ("D", "C")
-        y_own, y_other = (y_c, y_d) if side < 0 else (y_d, y_c)
-        n = {-1: ("MIL", "MML", "MXL", "M7", "M6"), 1: ("MIR", "MMR", "MXR", "M8", "M9")}[side]
+    for i, row in enumerate(rows):
+        rail = rail_box[row.rail]
+        rail_y = rail.bottom + M1_SPACE // 2 if rail.bottom > row.edge else rail.top - M1_SPACE // 2
+        for u in row.units:
+            y0 = row.edge - u.shape.height if row.up else row.edge
+            cols, gates = insert(top, u.shape, u.x0, y0, False, u.name)
+            u.placed = Placed(u.name, u.dev, cols, gates, u.x0, u.x0 + u.shape.width, y0, y0 + u.shape.height)
 
-        def nmos(name: str, g: str, x0: int) -> Placed:
-            return _place(top, name, d[g], s[g], x0, yn1 - s[g].height, mirror)
+        # The deepest track of each pair, so that both devices carry the same Metal1.
+        deep: dict[tuple[str, str], dict[str, int]] = {}
+        for u in row.units:
+            if u.pair and u.name != DUMMY:
+                far = deep.setdefault(u.pair, {"sd": 0, "gate": 0})
+                far["sd"] = max([far["sd"]] + [row.levels["sd"][n] for n in u.nets if n != row.rail])
+                far["gate"] = max(far["gate"], row.levels["gate"][u.gate])
 
-        mi = nmos(n[0], "input", x_input)
-        mm = nmos(n[1], "mirror", x_mirror)
-        mx = nmos(n[2], "cross", x_cross)
-        m7 = _place(top, n[3], d["small"], s["small"], x_small, yp0, mirror)
-        m6 = _place(top, n[4], d["large"], s["large"], x_large, yp0, mirror)
+        for u in row.units:
+            p = u.placed
+            if u.name == DUMMY:
+                for k in range(len(p.cols)):
+                    column(ly, top, p, k, rail_y)
+                _tie_gate(ly, top, row, p, 0 if p.x0 < min(w.x0 for w in row.units if w.pair == u.pair
+                                                           and w.name != DUMMY) else len(p.cols) - 1)
+                continue
+            for k, net in enumerate(u.nets):
+                if net == row.rail:
+                    column(ly, top, p, k, rail_y)
+                    continue
+                column_to_track(vias, net, p, k, row.level_y("sd", row.levels["sd"][net]))
+                if u.pair:
+                    y = row.level_y("sd", deep[u.pair]["sd"])
+                    column(ly, top, p, k, y - VIA_M1 if row.up else y + VIA_M1)
+            (pad,) = gate_bar(ly, top, p.gates, _bar(row), [_mid_gate(p.gates)])
+            level = deep[u.pair]["gate"] if u.pair else row.levels["gate"][u.gate]
+            y = row.level_y("gate", level)
+            reach = y + VIA_M1 if row.up else y - VIA_M1
+            rect(ly, top, "Metal1", pad.left, min(pad.bottom, reach), pad.right, max(pad.top, reach))
+            vias.add(u.gate, pad.center().x, row.level_y("gate", row.levels["gate"][u.gate]))
 
-        # NMOS sources down to the VSS rail.
-        for p in (mi, mm, mx):
-            for k in p.even():
-                column(ly, top, p, k, vss.top - M1_SPACE // 2)
+    # Tracks.
+    drawn: dict[str, db.Box] = {}
+    for (i, side), segs in segments.items():
+        for seg in segs:
+            lo, hi = seg.span()
+            y = rows[i].level_y(side, seg.level)
+            box = rect(ly, top, "Metal2", lo, y - M2_W // 2, hi, y + M2_W // 2)
+            drawn.setdefault(seg.net, box)
 
-        # Input diode and mirror: one gate bar; contacts over the input's
-        # drain columns, which a Metal1 strap on the contacts joins.
-        yb = bar_above(mi)
-        if bar_above(mm) != yb:
-            raise LayoutError(f"{mi.name} and {mm.name} do not end level; their gate bar needs one height")
-        pads = gate_bar(ly, top, mi.gates + mm.gates, yb, [mi.centre(k) for k in mi.odd()])
-        for k in mi.odd():
-            column(ly, top, mi, k, pads[0].bottom)
-        strap = rect(ly, top, "Metal1", min(b.left for b in pads), pads[0].bottom,
-                     max(b.right for b in pads), pads[0].top)
-        dl_box[side] = strap
-        for k in mm.odd():
-            column_to_track(vias, own, mm, k, y_own)
+    # Risers, with a Via2 on each track of their net and a stack of vias on a rail.
+    for net, x in risers.items():
+        ys = [rows[i].level_y(side, rows[i].levels[side][net]) for (i, side) in pins[net]]
+        for y in ys:
+            via2(ly, top, x, y)
+        if net in rail_box:
+            y = rail_box[net].center().y
+            via1(ly, top, x, y)
+            rect(ly, top, "Metal2", x - M2_AREA_LEN // 2, y - M2_W // 2, x + M2_AREA_LEN // 2, y + M2_W // 2)
+            via2(ly, top, x, y)
+            ys.append(y)
+        rect(ly, top, "Metal3", x - M2_W // 2, min(ys) - EXT, x + M2_W // 2, max(ys) + EXT)
 
-        # Cross-coupled device: drains to the own track, the gate contact
-        # over the outer source column to the other node's track.
-        for k in mx.odd():
-            column_to_track(vias, own, mx, k, y_own)
-        (pad,) = gate_bar(ly, top, mx.gates, bar_above(mx), [mx.centre(0)])
-        pad_to_track(vias, other, pad, y_other)
-
-        # PMOS loads: sources up to the VDD rail, drains down to the own
-        # track, gate bars below the Activ, their contacts at y_clk.
-        for p in (m7, m6):
-            for k in p.even():
-                column(ly, top, p, k, vdd.bottom + M1_SPACE // 2)
-            for k in p.odd():
-                column_to_track(vias, own, p, k, y_own)
-        if bar_below(m6) != bar_below(m7) or bar_below(m6) + BAR_H // 2 != y_clk:
-            raise LayoutError("the gate bars of the PMOS row are not level with their contacts at y_clk")
-        clock_gates += m6.gates
-        clock_x.append(m6.centre(0))
-        # Small load: its gate contact over the input's outer source column,
-        # which runs up on Metal1 to it.
-        (pad,) = gate_bar(ly, top, m7.gates, bar_below(m7), [mi.centre(0)])
-        column(ly, top, mi, 0, pad.bottom)
-
-    # Equalizer on the centre line: even columns on C, odd ones on D. Its
-    # gate bar lies above the Activ, and a GatPoly strip rises from the
-    # gate nearest the centre line to the CLOCK bar.
-    meq = _place(top, "MEQ", d["eq"], s["eq"], x_eq, yn1 - s["eq"].height, False)
-    for k in range(len(meq.cols)):
-        if k % 2 == 0:
-            column_to_track(vias, "C", meq, k, y_c)
+    # Ports: the signals on one of their tracks, the supplies on their rails.
+    for net in netlist.CSA_PORTS:
+        if net in rail_box:
+            b = rail_box[net]
+            label(ly, top, "Metal1", net, db.Box(b.left, b.bottom, b.left + M2_W, b.top))
+        elif net in drawn:
+            b = drawn[net]
+            label(ly, top, "Metal2", net, db.Box(b.left, b.bottom, b.left + M2_W, b.top))
         else:
-            column_to_track(vias, "D", meq, k, y_d)
-    mid = min(meq.gates, key=lambda gate: (abs(gate[0] + gate[1]), gate[0]))
-    x_mid = (mid[0] + mid[1]) // 2
-    rect(ly, top, "GatPoly", min(g[0] for g in meq.gates), bar_above(meq),
-         max(g[1] for g in meq.gates), bar_above(meq) + BAR_H)
-    rect(ly, top, "GatPoly", x_mid - BAR_H // 2, bar_above(meq), x_mid + BAR_H // 2, y_clk)
+            raise LayoutError(f"{CELL}: the port {net} has no track")
 
-    # CLOCK: one GatPoly bar at the level of the PMOS gate bars joins the
-    # gates of M6, M9 and MEQ, with a contact over the outer column of M6
-    # and one over that of M9.
-    clock_pads = gate_bar(ly, top, clock_gates, y_clk - BAR_H // 2, clock_x)
-
-    # Tracks C and D.
-    for net, y in (("C", y_c), ("D", y_d)):
-        t = track(ly, top, y, vias.xs(net, y))
-        label(ly, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
-
-    # Ports on Metal1: the data lines on the input diodes' straps, the rails.
-    for side, net in ((-1, "DL"), (1, "DLB")):
-        b = dl_box[side]
-        label(ly, top, "Metal1", net, db.Box(b.left, b.bottom, b.left + PAD_W, b.top))
-    label(ly, top, "Metal1", "CLOCK", min(clock_pads, key=lambda b: b.left))
-    label(ly, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
-    label(ly, top, "Metal1", "VDD", db.Box(vdd.left, vdd.bottom, vdd.left + M2_W, vdd.top))
-
-    # One n-well over the PMOS row and the VDD tie, and one pSD over the row.
-    rect(ly, top, "NWell", -half, well_y0, half, ytop)
-    rect(ly, top, "pSD", -half, yp0 - PSD_ENC_Y, half, yp1 + PSD_ENC_Y)
+    # The n-well over the PMOS row and the VDD tie, and one pSD over the row.
+    rect(ly, top, "NWell", -half, p1.edge - NW_ENC, half, ytop)
+    rect(ly, top, "pSD", -half, p1.edge - PSD_ENC_Y, half, p1.edge + p1.height + PSD_ENC_Y)
     pcells.check_outline(top, db.Box(-half, 0, half, ytop))
+
+    placed = fingers(ly)
+    for first, second in PAIRS:
+        faults = mismatch(placed, first, second)
+        if faults:
+            raise LayoutError(f"{CELL}: " + "; ".join(faults))
     return ly
 
 
