@@ -1,5 +1,5 @@
-"""The layout generators follow the sizes, label every port on metal, tie the substrate of
-leesa_colsel to VSS and draw its conveyor pairs matched."""
+"""The layout generators follow the sizes, label every port on metal, tie the substrate to VSS
+and draw their pairs matched."""
 
 from collections import Counter
 
@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from leesa import netlist
-from leesa.layout import colsel, csa, pcells
+from leesa.layout import colsel, csa, match, pcells
 from leesa.sizes import load
 
 from conftest import CASES
@@ -36,15 +36,15 @@ FIXTURES = ["sizes_base.toml", "sizes_wide.toml"]
 def test_instances_follow_sizes(cell, fixture):
     s = load(CASES / fixture)
     want = Counter()
+    generator = GENERATORS[cell]
     for inst in netlist.CELLS[cell][1]:
         d = s.device(cell, inst.group)
-        if cell == "leesa_colsel" and inst.group in colsel.FINGERED:
-            want[key(colsel.finger(d))] += d.ng
+        if inst.group in generator.FINGERED:
+            want[key(match.finger(d))] += d.ng
         else:
             want[key(d)] += 1
-    if cell == "leesa_colsel":
-        want.update(key(d) for d in colsel.dummies(s))
-    assert pcell_sizes(GENERATORS[cell].draw(s)) == want
+    want.update(key(d) for d in generator.dummies(s))
+    assert pcell_sizes(generator.draw(s)) == want
 
 
 @pytest.mark.parametrize("cell", GENERATORS)
@@ -68,34 +68,61 @@ def test_every_port_labelled_on_metal(cell):
     assert set(netlist.CELLS[cell][0]) <= labels
 
 
-# leesa_colsel: matched pairs and substrate ties
+# Matched pairs and substrate ties
 
 def finger(name, x0, mirror=False, y0=0, width=1180):
-    return colsel.Finger(name, x0, x0 + width, y0, y0 + 4000, 0, mirror)
+    return match.Finger(name, x0, x0 + width, y0, y0 + 4000, 0, mirror)
 
 
 def row(names, pitch=1390):
     return [finger(n, i * pitch) for i, n in enumerate(names)]
 
 
+PAIRS = [("leesa_colsel", pair) for pair in colsel.PAIRS] + [("leesa_csa", pair) for pair in csa.PAIRS]
+
+
 @pytest.mark.parametrize("fixture", FIXTURES)
-@pytest.mark.parametrize("pair", [("M1", "M2"), ("M3", "M4")])
-def test_pairs_matched(fixture, pair):
-    placed = colsel.fingers(colsel.draw(load(CASES / fixture)))
-    assert colsel.mismatch(placed, *pair) == []
+@pytest.mark.parametrize("cell, pair", PAIRS)
+def test_pairs_matched(fixture, cell, pair):
+    placed = match.fingers(GENERATORS[cell].draw(load(CASES / fixture)))
+    assert match.mismatch(placed, *pair) == []
     assert {(f.rot, f.mirror) for f in placed if f.name in pair} == {(0, False)}
 
 
+def run_of(placed, pair):
+    """The names of the row that holds PAIR, from the dummy before it to the dummy after it."""
+    level = min(f.y0 for f in placed if f.name == pair[0])
+    names = [f.name for f in sorted(placed, key=lambda f: f.x0) if f.y0 <= level < f.y1]
+    inside = [i for i, n in enumerate(names) if n in pair]
+    return names[inside[0] - 1:inside[-1] + 2]
+
+
 def test_conveyor_order_is_abba_with_end_dummies():
-    placed = colsel.fingers(colsel.draw(load(CASES / "sizes_base.toml")))
-    level = min(f.y0 for f in placed if f.name == "M1")
-    names = [f.name for f in sorted(placed, key=lambda f: f.x0) if f.y0 == level]
-    assert names == ["dummy", "M1", "M2", "M2", "M1", "dummy"]
+    placed = match.fingers(colsel.draw(load(CASES / "sizes_base.toml")))
+    assert run_of(placed, ("M1", "M2")) == ["dummy", "M1", "M2", "M2", "M1", "dummy"]
+
+
+@pytest.mark.parametrize("pair, ng", [(("MIL", "MIR"), 2), (("MCL", "MCR"), 2), (("MSL", "MSR"), 1),
+                                      (("MLL", "MLR"), 1), (("MXL", "MXR"), 1), (("MPL", "MPR"), 1)])
+def test_csa_pair_orders(pair, ng):
+    placed = match.fingers(csa.draw(load(CASES / "sizes_base.toml")))
+    assert run_of(placed, pair) == match.pair_row(*pair, ng)
+
+
+def test_csa_gates_apart():
+    """No GatPoly shape joins the gates of two PCells: CLOCK and CLKB reach their gates on metal."""
+    ly = csa.draw(load(CASES / "sizes_base.toml"))
+    top = ly.top_cell()
+    activ = [inst.bbox_per_layer(ly.layer(*pcells.LAYERS["Activ"])) for inst in top.each_inst()]
+    poly = db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS["GatPoly"]))).merged()
+    for shape in poly.each():
+        crossed = [b for b in activ if shape.bbox().overlaps(b) and not (db.Region(shape) & db.Region(b)).is_empty()]
+        assert len(crossed) <= 1, f"a GatPoly shape at {shape.bbox()} crosses {len(crossed)} devices"
 
 
 def test_matched_check_passes_good_rows():
-    assert colsel.mismatch(row(["dummy", "M1", "M2", "M2", "M1", "dummy"]), "M1", "M2") == []
-    assert colsel.mismatch(row(["dummy", "M1", "M2", "dummy"]), "M1", "M2") == []
+    assert match.mismatch(row(["dummy", "M1", "M2", "M2", "M1", "dummy"]), "M1", "M2") == []
+    assert match.mismatch(row(["dummy", "M1", "M2", "dummy"]), "M1", "M2") == []
 
 
 @pytest.mark.parametrize("placed", [
@@ -107,11 +134,12 @@ def test_matched_check_passes_good_rows():
     row(["dummy", "M1", "M2", "M2"]) + [finger("M1", 3 * 1390 + 1500), finger("dummy", 4 * 1390 + 1500)],
 ])
 def test_matched_check_fails_broken_rows(placed):
-    assert colsel.mismatch(placed, "M1", "M2") != []
+    assert match.mismatch(placed, "M1", "M2") != []
 
 
-def test_vss_labelled_on_metal_over_a_ptap():
-    ly = colsel.draw(load(CASES / "sizes_base.toml"))
+@pytest.mark.parametrize("cell", GENERATORS)
+def test_vss_labelled_on_metal_over_a_ptap(cell):
+    ly = GENERATORS[cell].draw(load(CASES / "sizes_base.toml"))
     top = ly.top_cell()
 
     def region(name):

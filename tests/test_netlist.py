@@ -21,7 +21,7 @@ def devices(text: str) -> dict[str, tuple]:
     return out
 
 
-@pytest.mark.parametrize("cell, count", [("leesa_colsel", 7), ("leesa_csa", 11)])
+@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 20)])
 def test_devices_follow_sizes(cell, count):
     s = load(CASES / "sizes_base.toml")
     text = netlist.subckt(cell, s)
@@ -35,19 +35,19 @@ def test_devices_follow_sizes(cell, count):
         assert (w, l, ng) == (d.w, d.l, d.ng)
 
 
-def test_csa_mirror_direction():
-    """NMOS diodes on the data lines, NMOS mirrors sinking from C and D, loads from VDD."""
+def test_csa_folded_input():
+    """NMOS inputs with sources on the data lines and gates cross-coupled, PMOS loads from VDD."""
     devs = devices(netlist.subckt("leesa_csa", load(CASES / "sizes_base.toml")))
-    assert devs["MML"][0] == ("C", "DL", "VSS", "VSS")
-    assert devs["MMR"][0] == ("D", "DLB", "VSS", "VSS")
-    for name in ("M6", "M7", "M8", "M9"):
+    assert devs["MIL"][0] == ("P", "Q", "DL", "VSS")
+    assert devs["MIR"][0] == ("Q", "P", "DLB", "VSS")
+    for name in ("MLL", "MLR", "MPL", "MPR"):
         assert devs[name][0][2] == "VDD" and devs[name][1] == "sg13_lv_pmos"
 
 
 def test_colsel_ports_include_inner_nodes():
     text = netlist.subckt("leesa_colsel", load(CASES / "sizes_base.toml"))
     ports = text.splitlines()[1].split()[2:]
-    assert {"A", "B", "BL", "BLB", "DL", "DLB", "CSB", "EQ", "VDD", "VSS"} == set(ports)
+    assert {"A", "B", "BL", "BLB", "DL", "DLB", "CSB", "EQ", "VBL", "VDD", "VSS"} == set(ports)
 
 
 def test_switch_wells_tied_to_sources():
