@@ -22,7 +22,7 @@ CELL = "leesa_csa"
 ROWS = (
     ("nmos", "below", (("MSL", "MSR"), ("MIL", "MIR"))),
     ("nmos", "above", ("MKN", "MCT", ("MXL", "MXR"), ("MCL", "MCR"))),
-    ("pmos", "below", ("MKP", "MRL", "MRC", ("MPL", "MPR"), "MRD", "MRR", ("MLL", "MLR"), "MDP")),
+    ("pmos", "below", ("MKP", "MRL", "MRC", "MRD", "MRR", ("MPL", "MPR"), ("MLL", "MLR"), "MDP")),
 )
 RAIL = {"nmos": "VSS", "pmos": "VDD"}
 DEVICES = {inst.name: inst for inst in netlist.CSA_DEVICES}
