@@ -143,7 +143,7 @@ def draw(sizes: Sizes) -> db.Layout:
     vdd_well_top = yb1 + NW_ENC
     y_pad = yb1 + BAR_GAP + BAR_H // 2
     tie_low = vdd_well_top + NW_GAP + TIE_NW + (TIE_H - CONT) // 2
-    chan_nets = ("A", "VBL", "EQ", "B", "CSB")
+    chan_nets = ("A", "EQ", "B", "VBL", "CSB")
     chan_pitch = max(M2_PITCH, _floor((tie_low - M1_SPACE - VIA_M1 - y_pad) // (len(chan_nets) - 1)))
     chan = {net: y_pad + k * chan_pitch for k, net in enumerate(chan_nets)}
 
@@ -233,8 +233,8 @@ def draw(sizes: Sizes) -> db.Layout:
     y_csb = yu1 + BAR_GAP + BAR_H // 2
 
     # CSB up the gap between wells nearest to the switches, clear of the
-    # Metal1 that climbs to track B.
-    climbs = [-x_node, x_node]
+    # Metal1 that climbs to tracks B and VBL.
+    climbs = [-x_node, x_node] + load_pads
     climbs += [(p.gates[0][0] + p.gates[-1][1]) // 2 for p in row if p.name != DUMMY]
     clear_x = PAD_W // 2 + VIA_M1_X + M1_SPACE
     centre = sum(switch_pads) // len(switch_pads)
