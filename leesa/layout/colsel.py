@@ -1,4 +1,4 @@
-"""Layout generator of leesa_colsel, one bitline pair's conveyor column selector, drawn in bands from the bottom up."""
+"""Layout generator of leesa_colsel, one bitline pair's conveyor column selector."""
 
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Layout generator of leesa_csa: three rows of matched pairs, routed on Metal2 tracks and Metal3 risers."""
+"""Layout generator of leesa_csa: three rows of matched pairs."""
 
 from __future__ import annotations
 
