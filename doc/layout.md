@@ -5,17 +5,24 @@ cell, from design/sizes.toml alone. The transistors are the kit's SG13_dev
 PCells. Ties, wires and wells are plain shapes drawn by the helpers in
 pcells.py and route.py. `make views` writes the GDS to build/gds, and signoff
 checks it against the netlist that leesa/netlist.py writes from the same sizes
-file, so a resize changes both views together. This document describes
-leesa_colsel. The floorplan of leesa_csa is in the docstring of
-leesa/layout/csa.py.
+file, so a resize changes both views together.
+
+Both generators draw every matched pair finger by finger, one SG13_dev PCell
+of ng = 1 per finger, none of them mirrored, with the source of every finger
+on its left column. A pair of even ng reads A B B A (repeated), which gives
+the two devices a common centroid, and a pair of odd ng alternates A B A B,
+because no one-row order of an odd count has one. A dummy of the finger's
+size closes the row at each end. The helpers and the check of the drawing
+are in leesa/layout/match.py.
 
 ## leesa_colsel
 
-The cell is one bitline pair's conveyor column selector: the bitline loads
-MLL and MLR, the cross-coupled conveyor M1 and M2, the select switches M3 and
-M4 and the equalizer M5, all sg13_lv_pmos. Four cells are placed side by side
-in leesa_column, so VDD, VSS, EQ, DL and DLB run across the full width and
-join their neighbours'.
+The cell is one bitline pair's conveyor column selector, all sg13_lv_pmos:
+the select switches MSL and MSR, which connect the bitline loads MLL and MLR
+(current sources biased by VBL) to VDD while CSB is low, the cross-coupled
+conveyor M1 and M2, the select switches M3 and M4 and the equalizer M5. Four
+cells are placed side by side in leesa_column, so VDD, VSS, EQ, DL and DLB run
+across the full width and join their neighbours'.
 
 ### Ports
 
@@ -27,7 +34,8 @@ join their neighbours'.
 | A, B | Metal2 | tracks in the channel | no |
 | EQ | Metal2 | track in the channel, between A and B | yes |
 | DL, DLB | Metal2 | tracks over the select switches | yes |
-| CSB | Metal2 | track over the gate contacts of the select switches | no |
+| CSB | Metal2 | track over the gate contacts of M3 and M4 | no |
+| VBL | Metal2 | track in the channel, over the gate contacts of the loads | no |
 
 VSS has no device terminal. It holds the substrate, so that the extracted
 netlist has a VSS node where it had an untied substrate before.
@@ -37,14 +45,17 @@ netlist has a VSS node where it had an untied substrate before.
 From the bottom up the cell holds five bands.
 
 1. The VDD rail, an n-well tie under Metal1.
-2. The lower row, in the VDD well, with the tops of all Activ level. The
-   conveyor's fingers are centred on x = 0, M5 sits left of them, and MLL
-   and MLR sit outside, each with its gate contact right under a gap between
-   the wells of the upper row. Four Metal2 tracks cross the row: A, BL, BLB
-   and B from below.
+2. The lower row, in the VDD well, with the tops of all Activ level. From
+   the left it holds M5, the switches (D MSL MSR D), the loads (D MLL MLR D)
+   and the conveyor (D M1 M2 M2 M1 D), and the row as a whole is centred on
+   x = 0. Four Metal2 tracks cross the row: A, BL, BLB and B from below. NL,
+   between MSL and MLL, runs on BL's track left of where BL begins, and NR on
+   BLB's track likewise, which is why the switches lie beyond the loads. When
+   a sizing leaves no room beside a bitline's track, NL or NR gets a track of
+   its own below A.
 3. The channel, the 1.8 um of p-substrate that NW.b1 requires between the
    VDD well and the wells of the upper row. It holds the gate contacts of the
-   lower row and the Metal2 tracks A, EQ and B from below.
+   lower row and the Metal2 tracks A, EQ, B, VBL and CSB from below.
 4. The upper row: the fingers of M3 and M4, each in a well of its own with
    its well tie under it. DL and DLB cross the row, and CSB runs over its gate
    contacts.
@@ -59,19 +70,14 @@ follows their widths.
 ### The matched pairs
 
 M1 and M2 set the conveyor's offset together with M3 and M4, so both pairs
-are drawn finger by finger. Each finger is an SG13_dev PCell of ng = 1, and
-no PCell in the cell is mirrored. The source of every finger is its left
-column and the drain its right one, so that all fingers of a pair carry
-current in the same direction. The cost is that no two fingers share a
-diffusion: the drain of M1 on A is 2.72 um2 of p+ instead of the 1.52 um2 it
-had as one PCell of two fingers.
+are drawn finger by finger. With the source of every finger on its left
+column, all fingers of a pair carry current in the same direction. The cost
+is that no two fingers share a diffusion, so each drain on A or B has a
+diffusion of its own.
 
 The conveyor's row reads, from left to right, D M1 M2 M2 M1 D, where D is a
-dummy. M1 and M2 therefore share their centroid at x = 0, and every finger
-has a PCell of the same kind 0.21 um away on either side. For larger even ng
-the order repeats (M1 M2 M2 M1 M1 M2 M2 M1), and for odd ng the fingers
-alternate (M1 M2 M1 M2 M1 M2), because no one-row order of an odd count has a
-common centroid.
+dummy. M1 and M2 therefore share their centroid at the conveyor's centre, and
+every finger has a PCell of the same kind 0.21 um away on either side.
 
 M3 and M4 cannot share a well. The netlist ties each well to the switch's own
 source, A or B, because with the well at VDD the body effect left M3 unable
@@ -93,13 +99,17 @@ vertical wiring between the rows. We chose the single row because it gives
 M3 and M4 identical surroundings and equal loads on A and B with the
 simplest wiring.
 
+The switches and the loads are drawn the same way as the conveyor, each pair
+between two dummies of its own (D MSL MSR D and D MLL MLR D for ng = 1), so
+that MLL and MLR see the same neighbours and their currents track.
+
 ### Dummies
 
 The dummies exist only in the layout. Each has the size of one finger of its
-pair, and its gate, source and drain are all on one net: VDD for the two
-dummies of the conveyor, which lie in the VDD well, and the well's own node
-for those of the select switches (A or B). A dummy in a well at A cannot be
-tied to VDD, because its p+ diffusions would then forward-bias the well.
+pair, and its gate, source and drain are all on one net: VDD for the dummies
+of the lower row, which lie in the VDD well, and the well's own node for those
+of M3 and M4 (A or B). A dummy in a well at A cannot be tied to VDD, because
+its p+ diffusions would then forward-bias the well.
 
 We checked with signoff's LVS which ties it drops, on a test cell with one
 real PMOS and one dummy in build/ (not committed):
@@ -129,56 +139,134 @@ Each pair's wiring is the same for both of its devices:
   whichever node it belongs to, so every finger carries the same Metal1 and
   crosses the other node's track once.
 - The tie of each unit of M3 and M4 falls on Metal1 to the channel's track
-  A, at one offset from the unit's centre in the right half and at its mirror
-  image in the left half.
+  A, at the place nearest the unit's centre that the lower row's gate
+  contacts leave free. The lower row is no longer symmetric about x = 0, so
+  the places differ from unit to unit, but every stub has the same length.
+- The switches' gate contacts climb to the channel's track CSB, which runs
+  to the gap between wells nearest the switches, and CSB climbs there to the
+  upper row. The loads' gate contacts climb one track less, to VBL.
 - A and B climb from the row to the channel on Metal1 lines of equal height
   at -x and +x, and the channel's A and B tracks have the same length.
 - EQ runs between A and B so that it couples to both alike, and the tracks
   of the channel and of the row are spread over the room the wells leave.
 
 The extracted wiring capacitance shows the balance. The figures are the
-coupling capacitors of build/signoff/leesa-base/netlists/leesa_colsel.spice,
-written by `signoff run signoff/leesa.toml --only drc,lvs,pex` at commit
-77d3169 (now) and at commit 2c2bfd9 (before), on 2026-12-23.
+coupling capacitors of the extracted leesa_colsel from the base run in the
+table of section "Area".
 
-| wiring capacitance | before | now |
+| wiring capacitance | A | B |
 |---|---|---|
-| A, total | 5.15 fF | 14.98 fF |
-| B, total | 5.24 fF | 14.61 fF |
-| A to EQ, B to EQ | 1.04, 1.02 fF | 1.46, 1.40 fF |
-| A to CSB, B to CSB | 0.81, 0.87 fF | 1.41, 1.60 fF |
-| A to DL, B to DLB | 0.56, 0.53 fF | 1.63, 1.61 fF |
-| A to B | 0.91 fF | 3.56 fF |
-| BL, BLB, total | 1.46, 1.47 fF | 3.66, 3.96 fF |
+| total | 18.07 fF | 17.95 fF |
+| to EQ | 3.98 fF | 3.89 fF |
+| to its own bitline (BL, BLB) | 2.45 fF | 1.97 fF |
+| to its own data line (DL, DLB) | 1.32 fF | 1.29 fF |
+| to the other node | 4.32 fF | |
 
-Note that the matched drawing nearly triples the wiring on A and B, because
-the cell is 2.8 times as wide and A must join wells 19 um apart. C_A sets the
-conveyor's inductance L = C_A / (gm1 gm3), so the sizer should take these
-figures, not the old ones.
+C_A sets the conveyor's inductance L = C_A / (gm1 gm3), so the sizer should
+take these figures.
 
 ### What the generator checks
 
 The generator raises LayoutError, and writes nothing, where a sizing cannot
-be drawn: a channel too short for its tracks, or no place for the ties' wires
-to reach the channel. It also checks its own result with colsel.mismatch,
-which tests/test_layout.py runs on the drawn cell and on broken rows: both
-devices of each pair in one orientation, equal finger counts, a common
-centroid or alternating fingers, the same gaps to the neighbours on either
-side, and a dummy beyond each end of the pair's row.
+be drawn: a channel too short for its tracks, no place for the ties' wires
+to reach the channel, or no gap between wells that CSB can climb. It also
+checks its own result with match.mismatch, which tests/test_layout.py runs on
+both drawn cells and on broken rows: both devices of each pair in one
+orientation, equal finger counts, a common centroid or alternating fingers,
+the same gaps to the neighbours on either side, and a dummy beyond each end
+of the pair's row. leesa_csa runs the same check on its six pairs.
 
-### Area
+## leesa_csa
 
-| sizing | size | area | wiring | drc, lvs, pex |
-|---|---|---|---|---|
-| design/sizes.toml, before | 9.12 x 12.33 um | 112.45 um2 | 18.88 fF | pass |
-| design/sizes.toml | 25.52 x 12.84 um | 327.68 um2 | 39.43 fF | pass |
-| tests/cases/sizes_wide.toml, before | 9.12 x 20.33 um | 185.41 um2 | | |
-| tests/cases/sizes_wide.toml | 25.52 x 20.84 um | 531.84 um2 | 48.44 fF | pass |
+The cell is the sense amplifier of one column. A folded cross-coupled NMOS
+input (MIL, MIR) holds the data lines near the level that VBP sets, sunk by
+MSL and MSR from VBN, and turns their current difference into a voltage on P
+and Q over the PMOS loads MLL and MLR. MDP, a PMOS with its gate at VSS,
+keeps the input pair short of latching. The clocked comparator decides on
+P - Q when CLOCK falls: MCL and MCR over the tail MCT, the latch MXL, MXR,
+MPL and MPR on C and D, and the resets MRC, MRD, MRL and MRR that hold C, D,
+XL and XR at VDD while CLOCK is high. The inverter MKP and MKN makes CLKB,
+which drives the tail and the resets.
 
-The new figures come from `make views && signoff run signoff/leesa.toml
---only drc,lvs,pex` and `make signoff-wide` (drc and lvs), followed by the
-same run with pex on build/wide, at commit 77d3169 on 2026-12-23. The figures
-before come from the same run at commit 2c2bfd9, except the wide area, which
-is the generator's own print (`python3 -m leesa.layout.colsel --sizes
-tests/cases/sizes_wide.toml`) at that commit. Four cells and one leesa_csa
-now take 1476 um2, against the 400 um2 of the stretch row area_per_column.
+### Ports
+
+| port | layer | where |
+|---|---|---|
+| VSS | Metal1 | rail over the substrate tie between the two NMOS rows |
+| VDD | Metal1 | rail over the n-well tie at the top |
+| DL, DLB | Metal2 | tracks of the lower NMOS row |
+| VBN | Metal2 | track under the lower NMOS row, on the sinks' gate contacts |
+| P, Q | Metal2 and Metal3 | tracks of the lower NMOS row, risers |
+| C, D | Metal2 and Metal3 | tracks of the upper NMOS row, risers |
+| CLOCK | Metal2 and Metal3 | tracks on the gate contacts of MKN and MKP, riser |
+| VBP | Metal2 | track under the PMOS row, on the loads' gate contacts |
+
+The rails, the NWell and the pSD strips reach the cell's sides. Every signal
+port is labelled at the left end of one of its tracks.
+
+### Floorplan
+
+The cell holds three rows of devices, each centred on x = 0, from the bottom
+up:
+
+1. The lower NMOS row, gate contacts below: the sinks (D MSL MSR D) and the
+   input pair (D MIL MIR MIR MIL D).
+2. The VSS rail, a substrate tie under Metal1, shared by both NMOS rows.
+3. The upper NMOS row, gate contacts above: MKN, MCT, the latch's NMOS half
+   (D MXL MXR D) and the comparator pair (D MCL MCR MCR MCL D).
+4. The PMOS row in one n-well, gate contacts below: MKP, the four resets,
+   the latch's PMOS half (D MPL MPR D), the loads (D MLL MLR D) and MDP.
+5. The VDD rail, an n-well tie under Metal1.
+
+Every device of a row has its Activ edge level on the side of its gate
+contacts. The source and drain columns run on Metal1 to the rail on the other
+side or to Metal2 tracks over the Activ, which spill beyond it towards the
+rail where a row needs more of them than its shortest device holds. The gate
+contacts sit on a short GatPoly bar of their own device and meet Metal2
+tracks level with them and further out. A net that meets more than one side
+of a row climbs on a Metal3 riser, with a Via2 on each of its tracks; MDP's
+gate reaches the VSS rail the same way. The generator gives each side of a
+row as few tracks as its nets allow, and places each riser where its tracks
+stay shortest.
+
+CLOCK and CLKB run on metal only: no GatPoly shape joins the gates of two
+devices, and tests/test_layout.py checks this.
+
+### The matched pairs
+
+The six pairs are drawn as described at the top: MIL and MIR and MCL and MCR
+(ng = 2 each) read A B B A, and the sinks, the loads and both halves of the
+latch (ng = 1) read A B, each pair between two dummies of its own on the
+row's rail. Within a pair every drain and source column runs as deep as the
+deepest track of the pair, and every gate contact climbs as far as the
+farthest gate track of the pair, so both devices carry the same Metal1 and
+cross the same tracks. The tracks themselves can lie at different depths,
+and the extraction shows what that leaves:
+
+| wiring capacitance | left | right |
+|---|---|---|
+| P, Q | 8.07 fF | 7.34 fF |
+| C, D | 4.94 fF | 4.60 fF |
+| XL, XR | 5.71 fF | 4.27 fF |
+| DL, DLB | 3.68 fF | 3.11 fF |
+
+The figures are totals of the coupling capacitors of the extracted
+leesa_csa from the base run in the table of section "Area". The 1.4 fF
+between XL and XR is the largest imbalance, from the longer riser of XL to
+its reset.
+
+## Area
+
+| cell | sizing | size | area | wiring | drc, lvs, pex |
+|---|---|---|---|---|---|
+| leesa_colsel | design/sizes.toml | 21.32 x 9.34 um | 199.13 um2 | 47.35 fF | pass |
+| leesa_colsel | tests/cases/sizes_wide.toml | 21.32 x 13.84 um | 295.07 um2 | 53.82 fF | pass |
+| leesa_csa | design/sizes.toml | 16.54 x 10.035 um | 165.98 um2 | 34.25 fF | pass |
+| leesa_csa | tests/cases/sizes_wide.toml | 16.54 x 14.665 um | 242.56 um2 | 38.75 fF | pass |
+
+The figures come from `make views && signoff run signoff/leesa.toml --only
+drc,lvs,pex` and from `make signoff-wide` (drc and lvs), followed by the same
+signoff run with pex on build/wide, at commit f7254d9 on 2026-12-23. The
+wide sizing doubles every width, and both cells grow only in height. Four
+leesa_colsel and one leesa_csa take 962.5 um2, against the 400 um2 of the
+stretch row area_per_column.
