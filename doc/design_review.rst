@@ -200,9 +200,10 @@ Findings and cases
      - area_per_column, a stretch row that gates nothing.
      - The write driver and the precharge live in leesa_wdrv under
        leesa_macro, so leesa_column is the read path that the row names.
-     - The area row on the layout of leesa_column, not built. ``make signoff``
-       printed ``leesa_colsel.area_um2=327.68`` (drawn with matched pairs) and
-       ``leesa_csa.area_um2=165.53``, so four conveyors and one amplifier
+     - The area row on the layout of leesa_column, not built. ``signoff run
+       signoff/leesa.toml --only drc,lvs,pex`` at commit f7254d9 printed
+       ``leesa_colsel.area_um2=199.13`` and ``leesa_csa.area_um2=165.98``
+       (both drawn with matched pairs), so four conveyors and one amplifier
        alone exceed the 400 um2 target.
      - Open: ``todo:stretch:area_per_column``, ``todo:cell:leesa_wdrv``.
    * - data-line-impedance
