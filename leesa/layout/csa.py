@@ -1,268 +1,339 @@
-"""Layout generator of leesa_csa, the split-load current sense amplifier.
-
-The amplifier turns the currents I1 and I2 that the column selector drives
-into the data lines DL and DLB into a full-swing difference on its latch
-nodes C and D. It holds eleven transistors of the SG13_dev PCells:
-- MIL and MIR (group input, nmos): diodes that end DL and DLB.
-- MML and MMR (group mirror, nmos): mirrors of MIL and MIR that sink copies
-  of I1 and I2 from C and D.
-- MXL and MXR (group cross, nmos): the cross-coupled pair on C and D.
-- MEQ (group eq, nmos): equalizer across C and D, gate CLOCK.
-- M7 and M8 (group small, pmos): small loads, VDD to C and D, gate VSS.
-- M6 and M9 (group large, pmos): large loads, VDD to C and D, gate CLOCK.
-
-The mirror's direction: the data lines end in NMOS diodes, and NMOS mirrors
-sink copies of their currents I1 and I2 from C and D. A PMOS mirror would
-add a second mirror stage, its mismatch and its current. With NMOS sinks,
-the loads hang from VDD and the cross-coupled pair is NMOS: it pulls the
-losing node to VSS while the large loads pull the winning node to VDD, so
-the latch swings over the whole supply. During equalization (CLOCK high)
-the small loads starve the mirrors, so C and D sit near VSS and the latch
-branch draws only what the small loads pass; the detector reads that level
-with PMOS series devices.
-
-Floorplan, bottom to top. The cell is mirror-symmetric about its vertical
-centre line in its devices: the left half holds those of DL and C, the
-right half those of DLB and D, and MEQ sits on the centre line.
-- VSS rail: a substrate tie (p+ Activ in a pSD strip) under a Metal1 rail
-  across the full width.
-- NMOS row, outer to inner in each half: MIL, MML, MXL, then MEQ in the
-  middle. MIL and MML have the same orientation; the right half is the
-  mirror image of the left. The devices are aligned at the top of their
-  Activ; their even columns (sources) run down to the VSS rail.
-- Channel: the gate bars of the NMOS row with their contacts, the Metal2
-  track C level with those contacts, the Metal2 track D one pitch above,
-  then the gate bars of the PMOS row with their contacts.
-- PMOS row in one n-well, outer to inner in each half: M7 and M6, and
-  their mirror images M8 and M9. The devices are aligned at the bottom of
-  their Activ; their even columns (sources) run up to the VDD rail and
-  their odd columns (drains) down to track C or D.
-- VDD rail: an n-well tie under a Metal1 rail across the full width.
-- The rails, the n-well and both pSD strips reach the cell's sides, so
-  that cells placed side by side join them. The width is rounded up to a
-  multiple of 9.12 um, the width that leesa_colsel had before its pairs were
-  drawn matched.
-
-Connections:
-- MIL's drain columns meet a Metal1 strap on its gate contacts: the diode.
-  One GatPoly bar joins the gates of MIL and MML, so MML mirrors MIL.
-  MIR and MMR are their mirror image.
-- M6's drain column lies straight above MXL's, and M7's above MML's
-  outermost one: one Metal1 line joins each pair to track C. M9, M8, MXR
-  and MMR likewise on track D.
-- MXL's gate contact sits over its outer source column and climbs on
-  Metal1 to track D; MXR's sits on track C.
-- CLOCK runs on GatPoly: one bar at the level of the PMOS gate bars joins
-  the gates of M6 and M9, with a contact over the outer column of each,
-  and MEQ's gate rises to it on a GatPoly strip between MEQ's columns.
-  CLOCK has no Metal2 track, which would run beside track D alone.
-- MEQ's even columns meet track C, its odd columns track D.
-- The gate contacts of M7 and M8 sit over the outer source columns of MIL
-  and MIR, and those columns run up on Metal1 to them: the gates on VSS.
-
-Every drain or source column of a device runs on Metal1 to its rail, to
-its Metal2 track, which it meets with a Via1, or, for MIL and MIR, to the
-strap on their gate contacts. Each device's gates are
-joined by a GatPoly bar beyond the end of its Activ: above the Activ in
-the NMOS row, below it in the PMOS row.
-
-The sizes file gives each device's model, total width w, length l and
-fingers ng (groups input, mirror, cross, eq, small and large of leesa_csa).
-The heights of the rows follow the finger widths; the places of the
-columns follow w, l and ng through the PCells themselves.
-
-Run: python3 -m leesa.layout.csa --sizes design/sizes.toml --out build/gds
-"""
+"""Layout generator of leesa_csa, the folded split-load current sense amplifier."""
 
 from __future__ import annotations
 
 import sys
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..sizes import Device, Sizes
+from .. import netlist
+from ..sizes import CELLS, Device, Sizes
 from . import pcells
-from .pcells import (ACT_SPACE, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, LayoutError, Placed, Shape,
-                     col_centre, insert, label, mos_shape, rect, round_up)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_H, PAD_W, VIA_M1, Vias, bar_above,
-                    bar_below, column, column_to_track, gate_bar, pad_to_track, track)
+from .pcells import (ACT_SPACE, DEVICE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
+                     insert, label, layer, mos_shape, rect, round_up, via2)
+from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, bar_above, bar_below, column,
+                    column_to_track, gate_bar, pad_to_track, track)
 
 CELL = "leesa_csa"
-
-# The model each device group must have.
-GROUPS = {"input": "nmos", "mirror": "nmos", "cross": "nmos", "eq": "nmos",
-          "small": "pmos", "large": "pmos"}
+DUMMY = "dummy"
+PAIRS = (("MIL", "MIR"), ("MSL", "MSR"), ("MGL", "MGR"), ("MLL", "MLR"), ("MJL", "MJR"))
+FINGERED = ("input", "sink", "large_sink", "small", "large")   # groups drawn one PCell per finger
 
 # Kit rules and drawing choices of this cell, nm. pcells and route hold the shared ones.
 PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
-WIDTH_STEP = 9120    # the width is rounded up to a multiple of it
+M2_AREA = 144_000    # M2.d, nm2
+GATE_PITCH = 470     # gate tracks between the rows: a pad's Metal1 may end below the next track's via
 GRID = 5             # manufacturing grid
+EDGE_GRID = 10       # the outline's edges are multiples of it
+
+INSTANCES = {inst.name: inst for inst in netlist.CSA_DEVICES}
 
 
-def _place(top: db.Cell, name: str, d: Device, shape: Shape, x0: int, y0: int, mirror: bool) -> Placed:
-    """Place SHAPE with its Activ from x0 (the left edge before mirroring)
-    and its bottom at y0. A mirrored device is the mirror image about the
-    cell's centre line of the same device placed at x0 unmirrored: its
-    column c0 is then on the right, so c0 is the outer column in both halves."""
-    if mirror:
-        cols, gates = insert(top, shape, -x0, y0, True)
-        return Placed(name, d, cols, gates, -x0 - shape.width, -x0, y0, y0 + shape.height)
-    cols, gates = insert(top, shape, x0, y0, False)
-    return Placed(name, d, cols, gates, x0, x0 + shape.width, y0, y0 + shape.height)
+def finger(d: Device) -> Device:
+    """One finger of D as a device of its own."""
+    return Device(d.model, round(d.w / d.ng, 4), d.l, 1)
+
+
+def order(first: str, second: str, ng: int) -> list[str]:
+    """Finger order of a pair of NG fingers each: A B B A repeated for even
+    NG (common centroid), A B alternating for odd NG."""
+    pattern = "ABBA" * (ng // 2) if ng % 2 == 0 else "AB" * ng
+    return [first if c == "A" else second for c in pattern]
+
+
+def nested(outer: tuple[str, str], inner: tuple[str, str], sizes: Sizes, centre: list[str]) -> list[str]:
+    """A row of two pairs: the inner pair's fingers around CENTRE, the outer
+    pair's split half to either side, so each pair stays symmetric."""
+    a = order(*outer, sizes.device(CELL, INSTANCES[outer[0]].group).ng)
+    b = order(*inner, sizes.device(CELL, INSTANCES[inner[0]].group).ng)
+    return a[:len(a) // 2] + b[:len(b) // 2] + centre + b[len(b) // 2:] + a[len(a) // 2:]
+
+
+# Rows, bottom to top: each is the left extras, the core between two
+# dummies and the right extras, in x order, and the group its dummies copy.
+def rows(sizes: Sizes) -> dict[str, tuple[list[str], list[str], list[str], str]]:
+    return {
+        "sinks": ([], nested(("MGL", "MGR"), ("MSL", "MSR"), sizes, []), [], "large_sink"),
+        "input": (["MKN", "MHL"], order("MIL", "MIR", sizes.device(CELL, "input").ng), ["MHR"], "input"),
+        "loads": (["MKP", "MTL"], nested(("MJL", "MJR"), ("MLL", "MLR"), sizes, ["MEQ"]), ["MTR"], "large"),
+    }
+
+
+def dummies(sizes: Sizes) -> list[Device]:
+    """The dummies that draw() adds: two to each row."""
+    return [finger(sizes.device(CELL, r[3])) for r in rows(sizes).values() for _ in range(2)]
+
+
+@dataclass
+class Finger:
+    """A placed PCell as the matching check sees it, in cell nm."""
+    name: str
+    x0: int
+    x1: int
+    y0: int
+    y1: int
+    rot: int
+    mirror: bool
+
+
+def fingers(ly: db.Layout) -> list[Finger]:
+    """The named PCell instances of the top cell of LY."""
+    out = []
+    for inst in ly.top_cell().each_inst():
+        name = inst.property(DEVICE)
+        if name is None:
+            continue
+        b = inst.bbox_per_layer(layer(ly, "Activ"))
+        out.append(Finger(name, b.left, b.right, b.bottom, b.top, inst.trans.rot, inst.trans.is_mirror()))
+    return out
+
+
+def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
+    """What keeps the pair FIRST, SECOND of PLACED from being drawn matched:
+    one orientation, equal finger counts, a common centroid or alternating
+    fingers in one row, the same gaps to the neighbours on either side, and
+    a dummy at each end of the row, beyond any fingers of the other pairs
+    nested around it. Empty when matched."""
+    pair = [f for f in placed if f.name in (first, second)]
+    a = [f for f in pair if f.name == first]
+    b = [f for f in pair if f.name == second]
+    if not a or len(a) != len(b):
+        return [f"{first} and {second} have {len(a)} and {len(b)} fingers"]
+    faults = []
+    if len({(f.rot, f.mirror) for f in pair}) != 1:
+        faults.append(f"the fingers of {first} and {second} are not all in one orientation")
+    if len({(f.y0, f.y1) for f in pair}) != 1:
+        faults.append(f"the fingers of {first} and {second} are not in one row")
+
+    row = sorted(pair, key=lambda f: f.x0)
+    names = [f.name for f in row]
+    alternate = all(p != q for p, q in zip(names, names[1:]))
+    if sum(f.x0 + f.x1 for f in a) != sum(f.x0 + f.x1 for f in b) and not alternate:
+        faults.append(f"{first} and {second} neither alternate nor share a centroid")
+
+    def neighbours(f: Finger) -> tuple[Finger | None, Finger | None]:
+        level = [g for g in placed if g is not f and g.y0 < f.y1 and f.y0 < g.y1]
+        left = max((g for g in level if g.x1 <= f.x0), key=lambda g: g.x1, default=None)
+        right = min((g for g in level if g.x0 >= f.x1), key=lambda g: g.x0, default=None)
+        return left, right
+
+    gaps = set()
+    for f in pair:
+        left, right = neighbours(f)
+        gaps.add((None if left is None else f.x0 - left.x1, None if right is None else right.x0 - f.x1))
+    if len(gaps) != 1:
+        faults.append(f"the fingers of {first} and {second} have different gaps to their neighbours: "
+                      f"{sorted(gaps, key=str)}")
+
+    matched = {n for p in PAIRS for n in p}
+    for end, side in ((row[0], 0), (row[-1], 1)):
+        f = neighbours(end)[side]
+        while f is not None and f.name in matched:
+            f = neighbours(f)[side]
+        if f is None or f.name != DUMMY:
+            faults.append(f"the row of {first} and {second} does not end in a dummy on both sides")
+            break
+    return faults
+
+
+def _floor(x: int) -> int:
+    return x // GRID * GRID
+
+
+def _gate_centre(p: Placed) -> int:
+    l, r = p.gates[len(p.gates) // 2]
+    return (l + r) // 2
 
 
 def draw(sizes: Sizes) -> db.Layout:
     """The layout of leesa_csa for SIZES, as a KLayout Layout."""
     ly = pcells.new_layout()
     top = ly.create_cell(CELL)
-    d = {g: sizes.device(CELL, g) for g in GROUPS}
-    s = {g: mos_shape(ly, CELL, g, dev, GROUPS[g]) for g, dev in d.items()}
-
-    # Horizontal placement of the left half, by the left edge of each Activ
-    # (the right half is its mirror image). NMOS row: MEQ centred on the
-    # centre line, then MXL, MML and MIL outwards, Act.b apart.
-    if s["eq"].width % (2 * GRID):
-        raise LayoutError(f"MEQ is {s['eq'].width} nm wide; centred, its edges fall off the {GRID} nm grid")
-    x_eq = -s["eq"].width // 2
-    x_cross = x_eq - ACT_SPACE - s["cross"].width
-    x_mirror = x_cross - ACT_SPACE - s["mirror"].width
-    x_input = x_mirror - ACT_SPACE - s["input"].width
-    # PMOS row: M6's innermost drain column straight above MXL's innermost
-    # one, so that one Metal1 line joins both to track C.
-    k_cross = max(range(1, len(s["cross"].cols), 2))
-    k_large = max(range(1, len(s["large"].cols), 2))
-    x_large = x_cross + col_centre(s["cross"], k_cross) - col_centre(s["large"], k_large)
-    # M7 further out, its innermost drain column straight above MML's
-    # outermost one: one Metal1 line joins both to track C as well.
-    k_small = max(range(1, len(s["small"].cols), 2))
-    x_small = x_mirror + col_centre(s["mirror"], 1) - col_centre(s["small"], k_small)
-    if x_small + s["small"].width + ACT_SPACE > x_large:
-        raise LayoutError(f"M7 ({s['small'].width} nm wide) and M6 overlap in the PMOS row")
-    half = max(-x_input + ACT_SPACE // 2, -x_small + NW_ENC)
-    half = round_up(half, WIDTH_STEP // 2)
-
-    # Vertical placement, from the bottom of the VSS tie's pSD at y = 0.
-    sub_y0 = PSD_TIE                                    # substrate tie Activ
-    sub_psd = sub_y0 + TIE_H + PSD_TIE                  # top of its pSD
-    yn0 = sub_psd + PSD_NGATE                           # lowest NMOS Activ bottom
-    nmos_h = max(s[g].height for g in ("input", "mirror", "cross", "eq"))
-    yn1 = yn0 + nmos_h                                  # NMOS row: Activ top
-    y_pad_n = yn1 + BAR_GAP + BAR_H // 2                # gate contacts of the NMOS row
-    y_c = y_pad_n                                       # track C
-    y_d = y_c + M2_PITCH                                # track D
-    y_clk = y_d + VIA_M1 + M1_SPACE + PAD_H // 2        # PMOS gate contacts, clear of the Metal1 ends at track D
-    yp0 = y_clk + BAR_GAP + BAR_H // 2                  # PMOS row: Activ bottom
-    yp1 = yp0 + max(s[g].height for g in ("small", "large"))
-    well_y0 = yp0 - NW_ENC
-    tie_y0 = yp1 + PSD_ENC_Y + PSD_TIE                  # n-well tie, clear of the row's pSD (pSD.d1)
-    ytop = tie_y0 + TIE_H + TIE_NW
-
-    # The rails.
-    pcells.well_tie(ly, top, -half + TIE_NW, half - TIE_NW, sub_y0)
-    vss = rect(ly, top, "Metal1", -half, sub_y0, half, sub_y0 + TIE_H)
-    rect(ly, top, "pSD", -half, 0, half, sub_psd)
-    pcells.well_tie(ly, top, -half + TIE_NW, half - TIE_NW, tie_y0)
-    vdd = rect(ly, top, "Metal1", -half, tie_y0, half, tie_y0 + TIE_H)
-
     vias = Vias(ly, top)
-    clock_gates: list[tuple[int, int]] = []   # gate fingers on CLOCK in the PMOS row
-    clock_x: list[int] = []                   # x of CLOCK's gate contacts
-    dl_box: dict[int, db.Box] = {}
-    # Side -1 is the left half (C, DL), +1 the right half (D, DLB).
-    for side in (-1, 1):
-        mirror = side > 0
-        own, other = ("C", "D") if side < 0 else ("D", "C")
-        y_own, y_other = (y_c, y_d) if side < 0 else (y_d, y_c)
-        n = {-1: ("MIL", "MML", "MXL", "M7", "M6"), 1: ("MIR", "MMR", "MXR", "M8", "M9")}[side]
+    groups = CELLS[CELL]
+    shapes = {}
 
-        def nmos(name: str, g: str, x0: int) -> Placed:
-            return _place(top, name, d[g], s[g], x0, yn1 - s[g].height, mirror)
+    def shape(g: str, fingered: bool):
+        if (g, fingered) not in shapes:
+            d = sizes.device(CELL, g)
+            d = finger(d) if fingered else d
+            shapes[g, fingered] = (d, mos_shape(ly, CELL, g, d, groups[g]))
+        return shapes[g, fingered]
 
-        mi = nmos(n[0], "input", x_input)
-        mm = nmos(n[1], "mirror", x_mirror)
-        mx = nmos(n[2], "cross", x_cross)
-        m7 = _place(top, n[3], d["small"], s["small"], x_small, yp0, mirror)
-        m6 = _place(top, n[4], d["large"], s["large"], x_large, yp0, mirror)
+    # x of every PCell in a row: the core centred on x = 0, the extras outside.
+    def lay_out(row: tuple[list[str], list[str], list[str], str]) -> list[tuple[str, Device, object, int]]:
+        left, core, right, dummy_group = row
+        core = [DUMMY] + core + [DUMMY]
 
-        # NMOS sources down to the VSS rail.
-        for p in (mi, mm, mx):
-            for k in p.even():
-                column(ly, top, p, k, vss.top - M1_SPACE // 2)
+        def entry(name):
+            if name == DUMMY:
+                return shape(dummy_group, True)
+            g = INSTANCES[name].group
+            return shape(g, g in FINGERED)
 
-        # Input diode and mirror: one gate bar; contacts over the input's
-        # drain columns, which a Metal1 strap on the contacts joins.
-        yb = bar_above(mi)
-        if bar_above(mm) != yb:
-            raise LayoutError(f"{mi.name} and {mm.name} do not end level; their gate bar needs one height")
-        pads = gate_bar(ly, top, mi.gates + mm.gates, yb, [mi.centre(k) for k in mi.odd()])
-        for k in mi.odd():
-            column(ly, top, mi, k, pads[0].bottom)
-        strap = rect(ly, top, "Metal1", min(b.left for b in pads), pads[0].bottom,
-                     max(b.right for b in pads), pads[0].top)
-        dl_box[side] = strap
-        for k in mm.odd():
-            column_to_track(vias, own, mm, k, y_own)
+        width = sum(entry(n)[1].width for n in core) + ACT_SPACE * (len(core) - 1)
+        out, x = [], -width // 2
+        for name in core:
+            d, s = entry(name)
+            out.append((name, d, s, x))
+            x += s.width + ACT_SPACE
+        x = out[0][3]
+        for name in reversed(left):
+            d, s = entry(name)
+            x -= ACT_SPACE + s.width
+            out.insert(0, (name, d, s, x))
+        x = out[-1][3] + out[-1][2].width
+        for name in right:
+            d, s = entry(name)
+            out.append((name, d, s, x + ACT_SPACE))
+            x += ACT_SPACE + s.width
+        return out
 
-        # Cross-coupled device: drains to the own track, the gate contact
-        # over the outer source column to the other node's track.
-        for k in mx.odd():
-            column_to_track(vias, own, mx, k, y_own)
-        (pad,) = gate_bar(ly, top, mx.gates, bar_above(mx), [mx.centre(0)])
-        pad_to_track(vias, other, pad, y_other)
+    plan = {key: lay_out(row) for key, row in rows(sizes).items()}
+    height = {key: max(s.height for _, _, s, _ in entries) for key, entries in plan.items()}
+    x_left = min(x for entries in plan.values() for _, _, _, x in entries) - NW_ENC
+    x_right = max(x + s.width for entries in plan.values() for _, _, s, x in entries) + NW_ENC
+    x_left, x_right = -round_up(-x_left, EDGE_GRID), round_up(x_right, EDGE_GRID)
 
-        # PMOS loads: sources up to the VDD rail, drains down to the own
-        # track, gate bars below the Activ, their contacts at y_clk.
-        for p in (m7, m6):
-            for k in p.even():
-                column(ly, top, p, k, vdd.bottom + M1_SPACE // 2)
-            for k in p.odd():
-                column_to_track(vias, own, p, k, y_own)
-        if bar_below(m6) != bar_below(m7) or bar_below(m6) + BAR_H // 2 != y_clk:
-            raise LayoutError("the gate bars of the PMOS row are not level with their contacts at y_clk")
-        clock_gates += m6.gates
-        clock_x.append(m6.centre(0))
-        # Small load: its gate contact over the input's outer source column,
-        # which runs up on Metal1 to it.
-        (pad,) = gate_bar(ly, top, m7.gates, bar_below(m7), [mi.centre(0)])
-        column(ly, top, mi, 0, pad.bottom)
+    # Tracks of each row, by level from the row's gate side. Each pair's
+    # tracks are widened to mirror images of each other.
+    levels = {
+        "sinks": {"DL": 0, "DLB": 0, "NGL": 1, "NGR": 1},
+        "input": {"DL": 0, "NGL": 0, "NGR": 0, "CLKB": 0, "DLB": 1, "C": 2, "D": 3},
+        "loads": {"C": 0, "D": 1, "NPL": 2, "NPR": 2, "CLKB": 2},
+    }
+    mirrored = {"sinks": [("DL", "DLB")], "input": [("DL", "DLB"), ("C", "D")], "loads": [("C", "D")]}
+    reach = {key: VIA_M1 + max(lv.values()) * M2_PITCH + VIA_M1 for key, lv in levels.items()}
 
-    # Equalizer on the centre line: even columns on C, odd ones on D. Its
-    # gate bar lies above the Activ, and a GatPoly strip rises from the
-    # gate nearest the centre line to the CLOCK bar.
-    meq = _place(top, "MEQ", d["eq"], s["eq"], x_eq, yn1 - s["eq"].height, False)
-    for k in range(len(meq.cols)):
-        if k % 2 == 0:
-            column_to_track(vias, "C", meq, k, y_c)
-        else:
-            column_to_track(vias, "D", meq, k, y_d)
-    mid = min(meq.gates, key=lambda gate: (abs(gate[0] + gate[1]), gate[0]))
-    x_mid = (mid[0] + mid[1]) // 2
-    rect(ly, top, "GatPoly", min(g[0] for g in meq.gates), bar_above(meq),
-         max(g[1] for g in meq.gates), bar_above(meq) + BAR_H)
-    rect(ly, top, "GatPoly", x_mid - BAR_H // 2, bar_above(meq), x_mid + BAR_H // 2, y_clk)
+    # y, from the bottom: the sinks' gate contacts and VBN, the sinks, the
+    # VSS rail, the input row hanging from its gate side, the gate tracks
+    # of both middle rows, the loads in the n-well, the VDD rail.
+    y_sinks = BAR_GAP + BAR_H      # the sinks' gate pads end at y = 0
+    sub_y0 = round_up(max(y_sinks + height["sinks"] + PSD_NGATE + PSD_TIE,
+                          y_sinks + reach["sinks"] + M1_SPACE), GRID)
+    y_input = round_up(max(sub_y0 + TIE_H + PSD_TIE + PSD_NGATE + height["input"],
+                           sub_y0 + TIE_H + M1_SPACE + reach["input"]), GRID)
+    gate_y0 = y_input + BAR_GAP + BAR_H // 2
+    gate_level = {net: gate_y0 + k * GATE_PITCH for k, net in enumerate(("C", "D", "CLKB", "CLOCK", "VBP"))}
+    y_loads = gate_level["VBP"] + BAR_H // 2 + BAR_GAP
+    vdd_y0 = round_up(max(y_loads + height["loads"] + PSD_ENC_Y + PSD_TIE,
+                          y_loads + reach["loads"] + M1_SPACE), GRID)
+    y_top = vdd_y0 + TIE_H + TIE_NW
+    well_y0 = y_loads - NW_ENC
 
-    # CLOCK: one GatPoly bar at the level of the PMOS gate bars joins the
-    # gates of M6, M9 and MEQ, with a contact over the outer column of M6
-    # and one over that of M9.
-    clock_pads = gate_bar(ly, top, clock_gates, y_clk - BAR_H // 2, clock_x)
+    # Rails.
+    pcells.substrate_tie(ly, top, x_left + ACT_SPACE, x_right - ACT_SPACE, sub_y0)
+    rect(ly, top, "pSD", x_left, sub_y0 - PSD_TIE, x_right, sub_y0 + TIE_H + PSD_TIE)
+    vss = rect(ly, top, "Metal1", x_left, sub_y0, x_right, sub_y0 + TIE_H)
+    pcells.well_tie(ly, top, x_left + TIE_NW, x_right - TIE_NW, vdd_y0)
+    vdd = rect(ly, top, "Metal1", x_left, vdd_y0, x_right, vdd_y0 + TIE_H)
 
-    # Tracks C and D.
-    for net, y in (("C", y_c), ("D", y_d)):
-        t = track(ly, top, y, vias.xs(net, y))
+    # Each row: (gate edge y, +1 if the Activ lies above it, rail net, rail
+    # edge y the rail-side columns run to).
+    frames = {
+        "sinks": (y_sinks, 1, "VSS", vss.top - M1_SPACE // 2),
+        "input": (y_input, -1, "VSS", vss.bottom + M1_SPACE // 2),
+        "loads": (y_loads, 1, "VDD", vdd.top - M1_SPACE // 2),
+    }
+    level_y = {key: {net: frames[key][0] + frames[key][1] * (VIA_M1 + k * M2_PITCH) for net, k in lv.items()}
+               for key, lv in levels.items()}
+    gate_y = {"sinks": {"VBN": y_sinks - BAR_GAP - BAR_H // 2}, "input": gate_level, "loads": gate_level}
+
+    placed: dict[str, list[Placed]] = {}
+    for key, entries in plan.items():
+        y_edge, up, rail, rail_y = frames[key]
+        for i, (name, d, s, x) in enumerate(entries):
+            y0 = y_edge if up > 0 else y_edge - s.height
+            cols, gates = insert(top, s, x, y0, False, name)
+            p = Placed(name, d, cols, gates, x, x + s.width, y0, y0 + s.height)
+            placed.setdefault(name, []).append(p)
+            (pad,) = gate_bar(ly, top, p.gates, bar_below(p) if up > 0 else bar_above(p), [_gate_centre(p)])
+
+            # Dummies: every column on the rail, the gate joined to the outer column.
+            if name == DUMMY:
+                outer = 0 if i < len(entries) // 2 else len(p.cols) - 1
+                for k in range(len(p.cols)):
+                    column(ly, top, p, k, rail_y)
+                column(ly, top, p, outer, pad.bottom if up > 0 else pad.top)
+                l, r = p.cols[outer]
+                rect(ly, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
+                continue
+
+            inst = INSTANCES[name]
+            for k in range(len(p.cols)):
+                net = inst.s if k % 2 == 0 else inst.d
+                if net == rail:
+                    column(ly, top, p, k, rail_y)
+                else:
+                    column_to_track(vias, net, p, k, level_y[key][net])
+            pad_to_track(vias, inst.g, pad, gate_y[key][inst.g])
+
+    def col_x(name: str, k: int) -> int:
+        return placed[name][0].centre(k)
+
+    # Nets between the rows on Metal3, each a line at one x with a Via2 on
+    # every track it meets. DL, DLB and C, D sit at mirror images.
+    x_node = -M2_PITCH
+    x_data = x_node - 2 * M2_PITCH
+    risers = [
+        ("DL", x_data, [level_y["sinks"]["DL"], level_y["input"]["DL"]]),
+        ("DLB", -x_data, [level_y["sinks"]["DLB"], level_y["input"]["DLB"]]),
+        ("NGL", col_x("MHL", 1), [level_y["sinks"]["NGL"], level_y["input"]["NGL"]]),
+        ("NGR", col_x("MHR", 1), [level_y["sinks"]["NGR"], level_y["input"]["NGR"]]),
+        ("C", x_node, [level_y["input"]["C"], gate_level["C"], level_y["loads"]["C"]]),
+        ("D", -x_node, [level_y["input"]["D"], gate_level["D"], level_y["loads"]["D"]]),
+        ("CLKB", col_x("MKN", 1), [level_y["input"]["CLKB"], gate_level["CLKB"]]),
+        ("CLKB", col_x("MKP", 1), [gate_level["CLKB"], level_y["loads"]["CLKB"]]),
+    ]
+    reach_m3 = VIA // 2 + MN_END
+    spans: dict[tuple[str, int], list[int]] = {k: list(v) for k, v in vias.on.items()}
+    for net, x, ys in risers:
+        for y in ys:
+            via2(ly, top, x, y, m2_horizontal=True, m3_horizontal=False)
+            spans.setdefault((net, y), []).append(x)
+        rect(ly, top, "Metal3", x - M2_W // 2, min(ys) - reach_m3, x + M2_W // 2, max(ys) + reach_m3)
+
+    # Metal2 tracks; each pair's two tracks span mirror images.
+    for key, pairs in mirrored.items():
+        for first, second in pairs:
+            y1, y2 = level_y[key][first], level_y[key][second]
+            xs = spans[first, y1] + [-x for x in spans[second, y2]]
+            spans[first, y1], spans[second, y2] = xs, [-x for x in xs]
+    for first, second in (("C", "D"),):
+        y1, y2 = gate_level[first], gate_level[second]
+        xs = spans[first, y1] + [-x for x in spans[second, y2]]
+        spans[first, y1], spans[second, y2] = xs, [-x for x in xs]
+    boxes = {}
+    for (net, y), xs in spans.items():
+        short = M2_AREA // M2_W - (max(xs) - min(xs) + VIA + 2 * MN_END)
+        if short > 0:
+            xs = xs + [min(xs) - round_up(short, 2 * GRID) // 2, max(xs) + round_up(short, 2 * GRID) // 2]
+        boxes[net, y] = track(ly, top, y, xs)
+
+    # Ports.
+    def port(net: str, y: int) -> None:
+        t = boxes[net, y]
         label(ly, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
 
-    # Ports on Metal1: the data lines on the input diodes' straps, the rails.
-    for side, net in ((-1, "DL"), (1, "DLB")):
-        b = dl_box[side]
-        label(ly, top, "Metal1", net, db.Box(b.left, b.bottom, b.left + PAD_W, b.top))
-    label(ly, top, "Metal1", "CLOCK", min(clock_pads, key=lambda b: b.left))
+    port("DL", level_y["sinks"]["DL"])
+    port("DLB", level_y["sinks"]["DLB"])
+    port("VBN", gate_y["sinks"]["VBN"])
+    for net in ("C", "D", "CLOCK", "VBP"):
+        port(net, gate_level[net])
     label(ly, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
     label(ly, top, "Metal1", "VDD", db.Box(vdd.left, vdd.bottom, vdd.left + M2_W, vdd.top))
 
-    # One n-well over the PMOS row and the VDD tie, and one pSD over the row.
-    rect(ly, top, "NWell", -half, well_y0, half, ytop)
-    rect(ly, top, "pSD", -half, yp0 - PSD_ENC_Y, half, yp1 + PSD_ENC_Y)
-    pcells.check_outline(top, db.Box(-half, 0, half, ytop))
+    # The n-well over the loads and the VDD tie, and one pSD over the loads.
+    rect(ly, top, "NWell", x_left, well_y0, x_right, y_top)
+    rect(ly, top, "pSD", x_left, y_loads - PSD_ENC_Y, x_right, y_loads + height["loads"] + PSD_ENC_Y)
+    pcells.check_outline(top, db.Box(x_left, 0, x_right, y_top))
+
+    found = fingers(ly)
+    for first, second in PAIRS:
+        faults = mismatch(found, first, second)
+        if faults:
+            raise LayoutError(f"{CELL}: " + "; ".join(faults))
     return ly
 
 
