@@ -1,5 +1,5 @@
-"""The layout generators follow the sizes, label every port on metal, tie the substrate of
-leesa_colsel to VSS and draw its conveyor pairs matched."""
+"""The layout generators follow the sizes, label every port on metal, tie the substrate to VSS
+and draw the matched pairs of leesa_colsel and leesa_csa."""
 
 from collections import Counter
 
@@ -36,15 +36,15 @@ FIXTURES = ["sizes_base.toml", "sizes_wide.toml"]
 def test_instances_follow_sizes(cell, fixture):
     s = load(CASES / fixture)
     want = Counter()
+    gen = GENERATORS[cell]
     for inst in netlist.CELLS[cell][1]:
         d = s.device(cell, inst.group)
-        if cell == "leesa_colsel" and inst.group in colsel.FINGERED:
-            want[key(colsel.finger(d))] += d.ng
+        if inst.group in gen.FINGERED:
+            want[key(gen.finger(d))] += d.ng
         else:
             want[key(d)] += 1
-    if cell == "leesa_colsel":
-        want.update(key(d) for d in colsel.dummies(s))
-    assert pcell_sizes(GENERATORS[cell].draw(s)) == want
+    want.update(key(d) for d in gen.dummies(s))
+    assert pcell_sizes(gen.draw(s)) == want
 
 
 @pytest.mark.parametrize("cell", GENERATORS)
@@ -126,3 +126,97 @@ def test_vss_labelled_on_metal_over_a_ptap():
     metal = region("Metal1").merged()
     under = metal.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
     assert not under.interacting(contacts).is_empty()
+
+
+# leesa_csa: matched pairs, clock wiring and ties
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+@pytest.mark.parametrize("pair", csa.PAIRS)
+def test_csa_pairs_matched(fixture, pair):
+    placed = csa.fingers(csa.draw(load(CASES / fixture)))
+    assert csa.mismatch(placed, *pair) == []
+    assert {(f.rot, f.mirror) for f in placed if f.name in pair} == {(0, False)}
+
+
+def same_row(placed, name):
+    """Names of the PCells level with NAME's first finger, left to right."""
+    f = next(f for f in placed if f.name == name)
+    return [g.name for g in sorted(placed, key=lambda g: g.x0) if g.y0 < f.y1 and f.y0 < g.y1]
+
+
+def test_csa_rows_end_in_dummies():
+    placed = csa.fingers(csa.draw(load(CASES / "sizes_base.toml")))
+    for first, _ in csa.PAIRS:
+        names = same_row(placed, first)
+        core = [n for n in names if n in {m for p in csa.PAIRS for m in p} | {"dummy", "MEQ"}]
+        assert core[0] == core[-1] == "dummy", names
+
+
+def test_csa_input_pair_is_common_centroid():
+    placed = csa.fingers(csa.draw(load(CASES / "sizes_base.toml")))
+    assert same_row(placed, "MIL") == ["MKN", "MHL", "dummy", "MIL", "MIR", "MIR", "MIL", "dummy", "MHR"]
+
+
+def csa_finger(name, x0, y0=0, width=1680):
+    return csa.Finger(name, x0, x0 + width, y0, y0 + 4000, 0, False)
+
+
+def csa_row(names, pitch=1890):
+    return [csa_finger(n, i * pitch) for i, n in enumerate(names)]
+
+
+def test_csa_check_passes_nested_rows():
+    placed = csa_row(["dummy", "MGL", "MSL", "MSR", "MGR", "dummy"])
+    assert csa.mismatch(placed, "MSL", "MSR") == []
+    assert csa.mismatch(placed, "MGL", "MGR") == []
+
+
+@pytest.mark.parametrize("placed", [
+    csa_row(["MGL", "MSL", "MSR", "MGR", "dummy"]),                  # no dummy on the left
+    csa_row(["dummy", "MSL", "MGL", "MGR", "dummy", "MSR"]),          # a dummy between the fingers
+    csa_row(["dummy", "MSL", "MSL", "MSR", "MSR", "dummy"]),          # side by side
+    csa_row(["dummy", "MSL", "dummy"]) + [csa_finger("MSR", 3 * 1890, y0=6000)],  # two rows
+])
+def test_csa_check_fails_broken_rows(placed):
+    assert csa.mismatch(placed, "MSL", "MSR") != []
+
+
+def test_csa_clock_not_on_poly():
+    """No GatPoly shape reaches the Activ of two PCells, so CLOCK and CLKB
+    can only run on metal between their gates."""
+    ly = csa.draw(load(CASES / "sizes_base.toml"))
+    top = ly.top_cell()
+    poly = db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS["GatPoly"]))).merged()
+    activ = ly.layer(*pcells.LAYERS["Activ"])
+    devices = {}
+    for inst in top.each_inst():
+        devices.setdefault(inst.property(pcells.DEVICE), []).append(db.Region(inst.bbox_per_layer(activ)))
+    clocked = {i.name for i in netlist.CSA_DEVICES if i.g in ("CLOCK", "CLKB")}
+    assert clocked == {"MKP", "MKN", "MHL", "MHR", "MTL", "MTR", "MEQ"}
+    for piece in poly.each():
+        piece = db.Region(piece)
+        reached = [name for name, parts in devices.items() for part in parts if not (piece & part).is_empty()]
+        assert len(reached) <= 1, reached
+    for name in clocked:
+        (part,) = devices[name]
+        assert poly.interacting(part).bbox().width() <= part.bbox().width() + 2 * pcells.CNT_PITCH
+
+
+def test_csa_ties_on_both_rails():
+    ly = csa.draw(load(CASES / "sizes_base.toml"))
+    top = ly.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS[name])))
+
+    ptap = (region("Activ") & region("pSD")) - region("NWell")
+    ntap = (region("Activ") & region("NWell")) - region("pSD")
+    texts = {sh.text.string: sh.text for sh in top.shapes(ly.layer(*pcells.LAYERS["Metal1.text"])).each()
+             if sh.is_text()}
+    metal = region("Metal1").merged()
+    for net, tap in (("VSS", ptap), ("VDD", ntap)):
+        contacts = region("Cont").inside(tap)
+        assert not contacts.is_empty(), net
+        at = db.Point(texts[net].x, texts[net].y)
+        under = metal.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
+        assert not under.interacting(contacts).is_empty(), net

@@ -21,7 +21,7 @@ def devices(text: str) -> dict[str, tuple]:
     return out
 
 
-@pytest.mark.parametrize("cell, count", [("leesa_colsel", 7), ("leesa_csa", 11)])
+@pytest.mark.parametrize("cell, count", [("leesa_colsel", 7), ("leesa_csa", 17)])
 def test_devices_follow_sizes(cell, count):
     s = load(CASES / "sizes_base.toml")
     text = netlist.subckt(cell, s)
@@ -35,12 +35,13 @@ def test_devices_follow_sizes(cell, count):
         assert (w, l, ng) == (d.w, d.l, d.ng)
 
 
-def test_csa_mirror_direction():
-    """NMOS diodes on the data lines, NMOS mirrors sinking from C and D, loads from VDD."""
+def test_csa_folded_form():
+    """Input pair from the data lines to C and D with cross-coupled gates, sinks to VSS, loads from VDD."""
     devs = devices(netlist.subckt("leesa_csa", load(CASES / "sizes_base.toml")))
-    assert devs["MML"][0] == ("C", "DL", "VSS", "VSS")
-    assert devs["MMR"][0] == ("D", "DLB", "VSS", "VSS")
-    for name in ("M6", "M7", "M8", "M9"):
+    assert devs["MIL"][0] == ("C", "D", "DL", "VSS")
+    assert devs["MIR"][0] == ("D", "C", "DLB", "VSS")
+    assert devs["MSL"][0][2] == devs["MHL"][0][2] == "VSS"
+    for name in ("MLL", "MLR", "MTL", "MTR"):
         assert devs[name][0][2] == "VDD" and devs[name][1] == "sg13_lv_pmos"
 
 
