@@ -137,10 +137,6 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
     return faults
 
 
-def _floor(x: int) -> int:
-    return x // GRID * GRID
-
-
 def _gate_centre(p: Placed) -> int:
     l, r = p.gates[len(p.gates) // 2]
     return (l + r) // 2
