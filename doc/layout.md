@@ -6,8 +6,7 @@ PCells. Ties, wires and wells are plain shapes drawn by the helpers in
 pcells.py and route.py. `make views` writes the GDS to build/gds, and signoff
 checks it against the netlist that leesa/netlist.py writes from the same sizes
 file, so a resize changes both views together. This document describes
-leesa_colsel. The floorplan of leesa_csa is in the docstring of
-leesa/layout/csa.py.
+leesa_colsel and leesa_csa.
 
 ## leesa_colsel
 
@@ -182,3 +181,97 @@ before come from the same run at commit 2c2bfd9, except the wide area, which
 is the generator's own print (`python3 -m leesa.layout.colsel --sizes
 tests/cases/sizes_wide.toml`) at that commit. Four cells and one leesa_csa
 now take 1476 um2, against the 400 um2 of the stretch row area_per_column.
+
+## leesa_csa
+
+The cell is the folded split-load current sense amplifier. The data lines
+DL and DLB end in the NMOS sinks MSL and MSR and the sources of the input
+pair MIL and MIR, whose drains are C and D and whose gates are
+cross-coupled. The PMOS loads MLL and MLR hang from VDD on C and D. The
+large sinks MGL and MGR and the large loads MJL and MJR join through the
+switches MHL, MHR (gate CLKB) and MTL, MTR (gate CLOCK) while sensing, and
+MEQ (gate CLKB) joins C and D while CLOCK is high. MKP and MKN make CLKB
+from CLOCK. The cell holds 17 devices and six dummies.
+
+### Ports
+
+| port | layer | where |
+|---|---|---|
+| VSS | Metal1 | rail over the substrate tie between the sinks and the input row |
+| VDD | Metal1 | rail over the n-well tie at the top |
+| DL, DLB | Metal2 | tracks over the sinks |
+| VBN | Metal2 | track on the sinks' gate contacts, at the bottom |
+| C, D | Metal2 | tracks on the input pair's gate contacts |
+| CLOCK | Metal2 | track between the input row and the loads |
+| VBP | Metal2 | track on the loads' gate contacts |
+
+### Floorplan
+
+From the bottom up the cell holds three rows of PCells and two rails.
+
+1. The sinks' gate contacts on track VBN.
+2. The sink row, D MGL MSL MSR MGR D, where D is a dummy. Tracks DL, DLB,
+   NGL and NGR cross it on two levels.
+3. The VSS rail, a substrate tie (p+ Activ in pSD, contacts, Metal1). The
+   sources of the sinks run up to it, and those of the input row down.
+4. The input row, hanging from its gate side: MKN and MHL, then D MIL MIR
+   MIR MIL D, then MHR. Its tracks DL, DLB, C and D lie on four levels, the
+   lower two below the Activ.
+5. The gate tracks of the input row and of the loads: C, D, CLKB, CLOCK
+   and VBP, 0.47 um apart so that the Metal1 of a gate contact from one row
+   ends clear of the next track's via. This band also gives the spacing
+   between the n-well and the NMOS Activ.
+6. The load row in the n-well: MKP and MTL, then D MJL MLL MEQ MLR MJR D,
+   then MTR. Tracks C, D, NPL, NPR and CLKB cross it on three levels.
+7. The VDD rail, an n-well tie under Metal1.
+
+Nets that join rows (DL, DLB, NGL, NGR, C, D and CLKB) run on vertical
+Metal3 lines with a Via2 on every track they meet. CLOCK and CLKB run on
+Metal2 tracks and Metal3 lines. Every gate has its own short GatPoly bar
+with one contact, so no clock is carried on poly from one device to the
+next.
+
+The width follows the lengths and finger counts, and the height follows the
+widths, so the wide sizing gives a taller cell of the same width. MEQ sets
+the height of the load row. It is 4 um wide in one finger, against 1 um for
+the loads, so most of the n-well above the loads holds only tracks.
+
+### The matched pairs
+
+Every matched device is drawn finger by finger as SG13_dev PCells of
+ng = 1, none mirrored, with the source on the left. Each pair's fingers
+follow A B B A for an even count (common centroid) and A B for an odd
+count, as in leesa_colsel.
+
+Two pairs of the same size share a row. The inner pair's fingers sit in
+the middle and the outer pair's order is split in half around them, so
+with one finger each the sink row reads D MGL MSL MSR MGR D and the load
+row D MJL MLL MEQ MLR MJR D. Both pairs of a row are then symmetric about
+the row's centre, every finger has a PCell 0.21 um away on either side, and
+the row ends in a dummy of the outer pair's size. The input pair reads
+D MIL MIR MIR MIL D. The dummies tie gate, source and drain to the rail of
+their row (VSS or VDD), so LVS drops them.
+
+The tracks of each pair, DL and DLB, C and D, span mirror images about the
+centre line, and the Metal3 lines of DL and DLB, and of C and D, sit at
+mirror images too. csa.mismatch checks the drawn cell: both devices of each
+pair in one orientation and one row, equal finger counts, a common centroid
+or alternating fingers, the same gaps to the neighbours, and a dummy at
+each end of the row beyond any fingers of the pair nested around it. The
+generator raises LayoutError where a pair fails it.
+
+### Area
+
+| sizing | size | area | wiring | drc, lvs, pex |
+|---|---|---|---|---|
+| design/sizes.toml | 12.84 x 14.22 um | 182.58 um2 | 29.66 fF | pass |
+| tests/cases/sizes_wide.toml | 12.84 x 22.85 um | 293.39 um2 | | drc, lvs pass |
+
+The figures come from `make views && signoff run signoff/leesa.toml
+--only drc,lvs,pex` and, for the wide sizing, `make views
+SIZES=tests/cases/sizes_wide.toml BUILD=build/wide` followed by `signoff run
+signoff/leesa.toml -D variant=wide -D gds=build/wide/gds -D
+cells=build/wide/cells --only drc,lvs`, at commit 4bb3cb1 on 2026-12-23. The extracted capacitance of C is 6.80 fF against
+6.12 fF on D, and DL has 4.57 fF against 5.10 fF on DLB, because every
+PCell has its source on the left, so the two halves of a pair are
+translated copies rather than mirror images.
