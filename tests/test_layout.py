@@ -40,7 +40,7 @@ def test_instances_follow_sizes(cell, fixture):
     for inst in netlist.CELLS[cell][1]:
         d = s.device(cell, inst.group)
         if inst.group in generator.FINGERED:
-            want[key(match.finger(d))] += d.ng
+            want[key(generator.finger(d) if hasattr(generator, "finger") else match.finger(d))] += d.ng
         else:
             want[key(d)] += 1
     want.update(key(d) for d in generator.dummies(s))
@@ -78,13 +78,10 @@ def row(names, pitch=1390):
     return [finger(n, i * pitch) for i, n in enumerate(names)]
 
 
-PAIRS = [("leesa_colsel", pair) for pair in colsel.PAIRS] + [("leesa_csa", pair) for pair in csa.PAIRS]
-
-
 @pytest.mark.parametrize("fixture", FIXTURES)
-@pytest.mark.parametrize("cell, pair", PAIRS)
-def test_pairs_matched(fixture, cell, pair):
-    placed = match.fingers(GENERATORS[cell].draw(load(CASES / fixture)))
+@pytest.mark.parametrize("pair", colsel.PAIRS)
+def test_pairs_matched(fixture, pair):
+    placed = match.fingers(colsel.draw(load(CASES / fixture)))
     assert match.mismatch(placed, *pair) == []
     assert {(f.rot, f.mirror) for f in placed if f.name in pair} == {(0, False)}
 
@@ -100,24 +97,6 @@ def run_of(placed, pair):
 def test_conveyor_order_is_abba_with_end_dummies():
     placed = match.fingers(colsel.draw(load(CASES / "sizes_base.toml")))
     assert run_of(placed, ("M1", "M2")) == ["dummy", "M1", "M2", "M2", "M1", "dummy"]
-
-
-@pytest.mark.parametrize("pair, ng", [(("MIL", "MIR"), 2), (("MCL", "MCR"), 2), (("MSL", "MSR"), 1),
-                                      (("MLL", "MLR"), 1), (("MXL", "MXR"), 1), (("MPL", "MPR"), 1)])
-def test_csa_pair_orders(pair, ng):
-    placed = match.fingers(csa.draw(load(CASES / "sizes_base.toml")))
-    assert run_of(placed, pair) == match.pair_row(*pair, ng)
-
-
-def test_csa_gates_apart():
-    """No GatPoly shape joins the gates of two PCells: CLOCK and CLKB reach their gates on metal."""
-    ly = csa.draw(load(CASES / "sizes_base.toml"))
-    top = ly.top_cell()
-    activ = [inst.bbox_per_layer(ly.layer(*pcells.LAYERS["Activ"])) for inst in top.each_inst()]
-    poly = db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS["GatPoly"]))).merged()
-    for shape in poly.each():
-        crossed = [b for b in activ if shape.bbox().overlaps(b) and not (db.Region(shape) & db.Region(b)).is_empty()]
-        assert len(crossed) <= 1, f"a GatPoly shape at {shape.bbox()} crosses {len(crossed)} devices"
 
 
 def test_matched_check_passes_good_rows():
@@ -154,3 +133,95 @@ def test_vss_labelled_on_metal_over_a_ptap(cell):
     metal = region("Metal1").merged()
     under = metal.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
     assert not under.interacting(contacts).is_empty()
+
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+@pytest.mark.parametrize("pair", csa.PAIRS)
+def test_csa_pairs_matched(fixture, pair):
+    placed = csa.fingers(csa.draw(load(CASES / fixture)))
+    assert csa.mismatch(placed, *pair) == []
+    assert {(f.rot, f.mirror) for f in placed if f.name in pair} == {(0, False)}
+
+
+def same_row(placed, name):
+    """Names of the PCells level with NAME's first finger, left to right."""
+    f = next(f for f in placed if f.name == name)
+    return [g.name for g in sorted(placed, key=lambda g: g.x0) if g.y0 < f.y1 and f.y0 < g.y1]
+
+
+def test_csa_rows_end_in_dummies():
+    placed = csa.fingers(csa.draw(load(CASES / "sizes_base.toml")))
+    for first, _ in csa.PAIRS:
+        names = same_row(placed, first)
+        core = [n for n in names if n in {m for p in csa.PAIRS for m in p} | {"dummy", "MEQ"}]
+        assert core[0] == core[-1] == "dummy", names
+
+
+def test_csa_input_pair_is_common_centroid():
+    placed = csa.fingers(csa.draw(load(CASES / "sizes_base.toml")))
+    assert same_row(placed, "MIL") == ["MKN", "MHL", "dummy", "MIL", "MIR", "MIR", "MIL", "dummy", "MHR"]
+
+
+def csa_finger(name, x0, y0=0, width=1680):
+    return csa.Finger(name, x0, x0 + width, y0, y0 + 4000, 0, False)
+
+
+def csa_row(names, pitch=1890):
+    return [csa_finger(n, i * pitch) for i, n in enumerate(names)]
+
+
+def test_csa_check_passes_nested_rows():
+    placed = csa_row(["dummy", "MGL", "MSL", "MSR", "MGR", "dummy"])
+    assert csa.mismatch(placed, "MSL", "MSR") == []
+    assert csa.mismatch(placed, "MGL", "MGR") == []
+
+
+@pytest.mark.parametrize("placed", [
+    csa_row(["MGL", "MSL", "MSR", "MGR", "dummy"]),                  # no dummy on the left
+    csa_row(["dummy", "MSL", "MGL", "MGR", "dummy", "MSR"]),          # a dummy between the fingers
+    csa_row(["dummy", "MSL", "MSL", "MSR", "MSR", "dummy"]),          # side by side
+    csa_row(["dummy", "MSL", "dummy"]) + [csa_finger("MSR", 3 * 1890, y0=6000)],  # two rows
+])
+def test_csa_check_fails_broken_rows(placed):
+    assert csa.mismatch(placed, "MSL", "MSR") != []
+
+
+def test_csa_clock_not_on_poly():
+    """No GatPoly shape reaches the Activ of two PCells, so CLOCK and CLKB
+    can only run on metal between their gates."""
+    ly = csa.draw(load(CASES / "sizes_base.toml"))
+    top = ly.top_cell()
+    poly = db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS["GatPoly"]))).merged()
+    activ = ly.layer(*pcells.LAYERS["Activ"])
+    devices = {}
+    for inst in top.each_inst():
+        devices.setdefault(inst.property(pcells.DEVICE), []).append(db.Region(inst.bbox_per_layer(activ)))
+    clocked = {i.name for i in netlist.CSA_DEVICES if i.g in ("CLOCK", "CLKB")}
+    assert clocked == {"MKP", "MKN", "MHL", "MHR", "MTL", "MTR", "MEQ"}
+    for piece in poly.each():
+        piece = db.Region(piece)
+        reached = [name for name, parts in devices.items() for part in parts if not (piece & part).is_empty()]
+        assert len(reached) <= 1, reached
+    for name in clocked:
+        (part,) = devices[name]
+        assert poly.interacting(part).bbox().width() <= part.bbox().width() + 2 * pcells.CNT_PITCH
+
+
+def test_csa_ties_on_both_rails():
+    ly = csa.draw(load(CASES / "sizes_base.toml"))
+    top = ly.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS[name])))
+
+    ptap = (region("Activ") & region("pSD")) - region("NWell")
+    ntap = (region("Activ") & region("NWell")) - region("pSD")
+    texts = {sh.text.string: sh.text for sh in top.shapes(ly.layer(*pcells.LAYERS["Metal1.text"])).each()
+             if sh.is_text()}
+    metal = region("Metal1").merged()
+    for net, tap in (("VSS", ptap), ("VDD", ntap)):
+        contacts = region("Cont").inside(tap)
+        assert not contacts.is_empty(), net
+        at = db.Point(texts[net].x, texts[net].y)
+        under = metal.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
+        assert not under.interacting(contacts).is_empty(), net

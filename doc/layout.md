@@ -178,95 +178,78 @@ of the pair's row. leesa_csa runs the same check on its six pairs.
 
 ## leesa_csa
 
-The cell is the sense amplifier of one column. A folded cross-coupled NMOS
-input (MIL, MIR) holds the data lines near the level that VBP sets, sunk by
-MSL and MSR from VBN, and turns their current difference into a voltage on P
-and Q over the PMOS loads MLL and MLR. MDP, a PMOS with its gate at VSS,
-keeps the input pair short of latching. The clocked comparator decides on
-P - Q when CLOCK falls: MCL and MCR over the tail MCT, the latch MXL, MXR,
-MPL and MPR on C and D, and the resets MRC, MRD, MRL and MRR that hold C, D,
-XL and XR at VDD while CLOCK is high. The inverter MKP and MKN makes CLKB,
-which drives the tail and the resets.
+The cell is the folded split-load current sense amplifier. The data lines
+DL and DLB end in the NMOS sinks MSL and MSR and the sources of the input
+pair MIL and MIR, whose drains are C and D and whose gates are
+cross-coupled. The PMOS loads MLL and MLR hang from VDD on C and D. The
+large sinks MGL and MGR and the large loads MJL and MJR join through the
+switches MHL, MHR (gate CLKB) and MTL, MTR (gate CLOCK) while sensing, and
+MEQ (gate CLKB) joins C and D while CLOCK is high. MKP and MKN make CLKB
+from CLOCK. The cell holds 17 devices and six dummies.
 
 ### Ports
 
 | port | layer | where |
 |---|---|---|
-| VSS | Metal1 | rail over the substrate tie between the two NMOS rows |
+| VSS | Metal1 | rail over the substrate tie between the sinks and the input row |
 | VDD | Metal1 | rail over the n-well tie at the top |
-| DL, DLB | Metal2 | tracks of the lower NMOS row |
-| VBN | Metal2 | track under the lower NMOS row, on the sinks' gate contacts |
-| P, Q | Metal2 and Metal3 | tracks of the lower NMOS row, risers |
-| C, D | Metal2 and Metal3 | tracks of the upper NMOS row, risers |
-| CLOCK | Metal2 and Metal3 | tracks on the gate contacts of MKN and MKP, riser |
-| VBP | Metal2 | track under the PMOS row, on the loads' gate contacts |
-
-The rails, the NWell and the pSD strips reach the cell's sides. Every signal
-port is labelled at the left end of one of its tracks.
+| DL, DLB | Metal2 | tracks over the sinks |
+| VBN | Metal2 | track on the sinks' gate contacts, at the bottom |
+| C, D | Metal2 | tracks on the input pair's gate contacts |
+| CLOCK | Metal2 | track between the input row and the loads |
+| VBP | Metal2 | track on the loads' gate contacts |
 
 ### Floorplan
 
-The cell holds three rows of devices, each centred on x = 0, from the bottom
-up:
+From the bottom up the cell holds three rows of PCells and two rails.
 
-1. The lower NMOS row, gate contacts below: the sinks (D MSL MSR D) and the
-   input pair (D MIL MIR MIR MIL D).
-2. The VSS rail, a substrate tie under Metal1, shared by both NMOS rows.
-3. The upper NMOS row, gate contacts above: MKN, MCT, the latch's NMOS half
-   (D MXL MXR D) and the comparator pair (D MCL MCR MCR MCL D).
-4. The PMOS row in one n-well, gate contacts below: MKP, the four resets,
-   the latch's PMOS half (D MPL MPR D), the loads (D MLL MLR D) and MDP.
-5. The VDD rail, an n-well tie under Metal1.
+1. The sinks' gate contacts on track VBN.
+2. The sink row, D MGL MSL MSR MGR D, where D is a dummy. Tracks DL, DLB,
+   NGL and NGR cross it on two levels.
+3. The VSS rail, a substrate tie (p+ Activ in pSD, contacts, Metal1). The
+   sources of the sinks run up to it, and those of the input row down.
+4. The input row, hanging from its gate side: MKN and MHL, then D MIL MIR
+   MIR MIL D, then MHR. Its tracks DL, DLB, C and D lie on four levels, the
+   lower two below the Activ.
+5. The gate tracks of the input row and of the loads: C, D, CLKB, CLOCK
+   and VBP, 0.47 um apart so that the Metal1 of a gate contact from one row
+   ends clear of the next track's via. This band also gives the spacing
+   between the n-well and the NMOS Activ.
+6. The load row in the n-well: MKP and MTL, then D MJL MLL MEQ MLR MJR D,
+   then MTR. Tracks C, D, NPL, NPR and CLKB cross it on three levels.
+7. The VDD rail, an n-well tie under Metal1.
 
-Every device of a row has its Activ edge level on the side of its gate
-contacts. The source and drain columns run on Metal1 to the rail on the other
-side or to Metal2 tracks over the Activ, which spill beyond it towards the
-rail where a row needs more of them than its shortest device holds. The gate
-contacts sit on a short GatPoly bar of their own device and meet Metal2
-tracks level with them and further out. A net that meets more than one side
-of a row climbs on a Metal3 riser, with a Via2 on each of its tracks; MDP's
-gate reaches the VSS rail the same way. The generator gives each side of a
-row as few tracks as its nets allow, and places each riser where its tracks
-stay shortest.
+Nets that join rows (DL, DLB, NGL, NGR, C, D and CLKB) run on vertical
+Metal3 lines with a Via2 on every track they meet. CLOCK and CLKB run on
+Metal2 tracks and Metal3 lines. Every gate has its own short GatPoly bar
+with one contact, so no clock is carried on poly from one device to the
+next.
 
-CLOCK and CLKB run on metal only: no GatPoly shape joins the gates of two
-devices, and tests/test_layout.py checks this.
+The width follows the lengths and finger counts, and the height follows the
+widths, so the wide sizing gives a taller cell of the same width. MEQ sets
+the height of the load row. It is 4 um wide in one finger, against 1 um for
+the loads, so most of the n-well above the loads holds only tracks.
 
 ### The matched pairs
 
-The six pairs are drawn as described at the top: MIL and MIR and MCL and MCR
-(ng = 2 each) read A B B A, and the sinks, the loads and both halves of the
-latch (ng = 1) read A B, each pair between two dummies of its own on the
-row's rail. Within a pair every drain and source column runs as deep as the
-deepest track of the pair, and every gate contact climbs as far as the
-farthest gate track of the pair, so both devices carry the same Metal1 and
-cross the same tracks. The tracks themselves can lie at different depths,
-and the extraction shows what that leaves:
+Every matched device is drawn finger by finger as SG13_dev PCells of
+ng = 1, none mirrored, with the source on the left. Each pair's fingers
+follow A B B A for an even count (common centroid) and A B for an odd
+count, as in leesa_colsel.
 
-| wiring capacitance | left | right |
-|---|---|---|
-| P, Q | 8.07 fF | 7.34 fF |
-| C, D | 4.94 fF | 4.60 fF |
-| XL, XR | 5.71 fF | 4.27 fF |
-| DL, DLB | 3.68 fF | 3.11 fF |
+Two pairs of the same size share a row. The inner pair's fingers sit in
+the middle and the outer pair's order is split in half around them, so
+with one finger each the sink row reads D MGL MSL MSR MGR D and the load
+row D MJL MLL MEQ MLR MJR D. Both pairs of a row are then symmetric about
+the row's centre, every finger has a PCell 0.21 um away on either side, and
+the row ends in a dummy of the outer pair's size. The input pair reads
+D MIL MIR MIR MIL D. The dummies tie gate, source and drain to the rail of
+their row (VSS or VDD), so LVS drops them.
 
-The figures are totals of the coupling capacitors of the extracted
-leesa_csa from the base run in the table of section "Area". The 1.4 fF
-between XL and XR is the largest imbalance, from the longer riser of XL to
-its reset.
-
-## Area
-
-| cell | sizing | size | area | wiring | drc, lvs, pex |
-|---|---|---|---|---|---|
-| leesa_colsel | design/sizes.toml | 21.32 x 9.34 um | 199.13 um2 | 47.35 fF | pass |
-| leesa_colsel | tests/cases/sizes_wide.toml | 21.32 x 13.84 um | 295.07 um2 | 53.82 fF | pass |
-| leesa_csa | design/sizes.toml | 16.54 x 10.035 um | 165.98 um2 | 34.25 fF | pass |
-| leesa_csa | tests/cases/sizes_wide.toml | 16.54 x 14.665 um | 242.56 um2 | 38.75 fF | pass |
-
-The figures come from `make views && signoff run signoff/leesa.toml --only
-drc,lvs,pex` and from `make signoff-wide` (drc and lvs), followed by the same
-signoff run with pex on build/wide, at commit f7254d9 on 2026-12-23. The
-wide sizing doubles every width, and both cells grow only in height. Four
-leesa_colsel and one leesa_csa take 962.5 um2, against the 400 um2 of the
-stretch row area_per_column.
+The tracks of each pair, DL and DLB, C and D, span mirror images about the
+centre line, and the Metal3 lines of DL and DLB, and of C and D, sit at
+mirror images too. csa.mismatch checks the drawn cell: both devices of each
+pair in one orientation and one row, equal finger counts, a common centroid
+or alternating fingers, the same gaps to the neighbours, and a dummy at
+each end of the row beyond any fingers of the pair nested around it. The
+generator raises LayoutError where a pair fails it.
