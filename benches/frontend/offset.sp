@@ -19,48 +19,51 @@ vstep step 0 pulse(0 1 {tcyc+0.2n} {tedge} {tedge} {tcyc/2-0.2n-tedge} {2*tcyc})
 bdl bl 0 i = 1e-6 * max(v(amp), 0) * v(step)
 bdr blb 0 i = 1e-6 * max(-v(amp), 0) * v(step)
 .control
+* Bisection state lives in control variables, which every plot sees; a vector made by let
+* belongs to the plot of the last tran and would be lost or shadowed.
 let tdecide = tcyc_v + 0.2n + tclk_v + 31.25p + 2.4n
 let tstop = tdecide + 0.1n
-let lo = -range_v
-let hi = range_v
+let bound = range_v
+set lo = "-$&bound"
+set hi = "$&bound"
 
-alter vamp dc = $&lo
+alter vamp dc = $lo
 tran 5p $&tstop 0 20p
 let cd = v(c) - v(d)
-meas tran cdlo find cd at=$&tdecide
-let dlo = decide_sign_v * cdlo
-destroy all
+meas tran cd_end find cd at=$&tdecide
+let side = decide_sign_v * cd_end
+set side_lo = "$&side"
 
-alter vamp dc = $&hi
+alter vamp dc = $hi
 tran 5p $&tstop 0 20p
 let cd = v(c) - v(d)
-meas tran cdhi find cd at=$&tdecide
-let dhi = decide_sign_v * cdhi
-destroy all
+meas tran cd_end find cd at=$&tdecide
+let side = decide_sign_v * cd_end
+set side_hi = "$&side"
 
-let flips = 0
-let offset = 0
-if dlo * dhi < 0
-  let flips = 1
-  let k = 0
-  while k < steps_v
-    let mid = (lo + hi) / 2
-    alter vamp dc = $&mid
+set flips = 0
+set offset = 0
+let apart = $side_lo * $side_hi
+if apart < 0
+  set flips = 1
+  repeat $&steps_v
+    let mid = ($lo + $hi) / 2
+    set mid = "$&mid"
+    alter vamp dc = $mid
     tran 5p $&tstop 0 20p
     let cd = v(c) - v(d)
-    meas tran cdmid find cd at=$&tdecide
-    let dmid = decide_sign_v * cdmid
-    destroy all
-    if dmid * dhi > 0
-      let hi = mid
+    meas tran cd_end find cd at=$&tdecide
+    let same = decide_sign_v * cd_end * $side_hi
+    if same > 0
+      set hi = "$mid"
     else
-      let lo = mid
+      set lo = "$mid"
     end
-    let k = k + 1
   end
-  let offset = (lo + hi) / 2
+  let offset = ($lo + $hi) / 2
+  set offset = "$&offset"
 end
-echo "offset.flips = $&flips"
-echo "offset.offset_ua = $&offset"
+echo "offset.flips = $flips"
+echo "offset.offset_ua = $offset"
 .endc
 .end
