@@ -10,7 +10,7 @@ PY    := PYTHONPATH=. $(VENV)/bin/python
 LEESA := $(PY) -m leesa
 WIDE  := tests/cases/sizes_wide.toml
 
-.PHONY: all install views commit-views headroom crossings decision gmid gmid-check signoff signoff-wide pytest pending test clean
+.PHONY: all install views commit-views headroom crossings frontend decision gmid gmid-check signoff signoff-wide pytest pending test clean
 
 all: install views commit-views signoff
 
@@ -39,9 +39,16 @@ commit-views: views
 headroom: install
 	$(LEESA) headroom --sizes $(SIZES) --work $(BUILD)/headroom
 
-# The headroom check at the crossings that the seven corners leave out; run outside CI.
+# The headroom check and the front end's benches at the crossings that the seven corners leave
+# out; run outside CI.
 crossings: install
 	$(LEESA) headroom --sizes $(SIZES) --table design/crossings.toml --work $(BUILD)/crossings/headroom
+	$(LEESA) frontend --sizes $(SIZES) --table design/crossings.toml --forms folded --work $(BUILD)/crossings/frontend
+
+# The front-end study: three forms at every corner, with the Monte Carlo offset; run outside CI.
+frontend: install
+	$(LEESA) frontend --sizes $(SIZES) --offset --work $(BUILD)/frontend
+	$(LEESA) frontend --tables $(BUILD)/frontend/results.json
 
 # The first decision of leesa_colsel and leesa_csa at tt, schematic level: a sanity run, not a row.
 decision: install

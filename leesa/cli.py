@@ -3,6 +3,7 @@
     leesa views [--sizes FILE] [--build DIR]   netlists to DIR/cells, layouts to DIR/gds
     leesa headroom [--sizes FILE] ...          the read stack's supply headroom at every corner
     leesa decision [--sizes FILE] ...          the first decision of leesa_colsel and leesa_csa at tt
+    leesa frontend [--offset] ...              the front-end study: three forms at every corner
     leesa gmid [--corner C] [--device D] ...   gm/ID tables of both devices at every corner
 
 A bad sizes file, table or kit gives a clear error and exit 1, and views then writes nothing.
@@ -71,6 +72,9 @@ def main(argv: list[str] | None = None) -> int:
     if cmd == "decision":
         from . import decision
         return decision.main(rest)
+    if cmd == "frontend":
+        from . import frontend
+        return frontend.main(rest)
     print(f"leesa: unknown command {cmd!r}; see leesa --help", file=sys.stderr)
     return 2
 

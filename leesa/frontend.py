@@ -228,6 +228,57 @@ def offset_summary(samples: dict[str, float | None]) -> dict[str, float]:
     return out
 
 
+def _fmt(v: float, digits: int = 2) -> str:
+    return f"{v:.{digits}f}"
+
+
+def tables(results: dict, spec) -> str:
+    """Markdown tables of a study's results.json, one set for each form."""
+    out = []
+    for form, by_corner in results.items():
+        corners = [c.name for c in spec.corners if c.name in by_corner]
+        out.append(f"### {form}\n")
+        out.append("| corner | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | margins, mV |")
+        out.append("|---|---|---|---|---|---|---|")
+        for c in corners:
+            r = by_corner[c]
+            rin = r["rin"]
+            margin = ", ".join(f"{k} {v * 1e3:.0f}" for k, v in r["margins"].items())
+            out.append(f"| {c} | {rin['rin.bl.high'] / 1e3:.2f} k | {rin['rin.bl.low'] / 1e3:.2f} k | "
+                       f"{rin['rin.dl.high'] / 1e3:.2f} k | {rin['rin.dl.low'] / 1e3:.2f} k | "
+                       f"{_fmt(r['op']['op.supply_ua'], 1)} | {margin} |")
+        out.append("")
+        out.append("| corner | C | share at fall, % | 0.3 ns later, % | at DL, fall, % | at DL, 0.3 ns, % | "
+                   "C - D at fall, mV | delay 5 uA, ns | delay 20 uA, ns | right, of 6 |")
+        out.append("|---|---|---|---|---|---|---|---|---|---|")
+        for c in corners:
+            for cap in CAPACITANCES_PF:
+                five = by_corner[c]["reads"][f"{cap:g}pf-5ua"]
+                twenty = by_corner[c]["reads"][f"{cap:g}pf-20ua"]
+                right = sum(1 for r in (five, twenty) for k in (1, 2, 3)
+                            if r[f"read{k}.cd_decided_v"] > spec.corner(c).vdd / 2)
+                delays = [("-" if r[f"read{k}.delay_ns"] < 0 else _fmt(r[f"read{k}.delay_ns"]))
+                          for r in (five, twenty) for k in (1, 2)]
+                out.append(f"| {c} | {cap:g} pF | {100 * five['read1.share_fall']:.2f} | "
+                           f"{100 * five['read1.share_late']:.2f} | {100 * five['read1.line_share_fall']:.1f} | "
+                           f"{100 * five['read1.line_share_late']:.1f} | {1e3 * five['read2.cd_fall_v']:.3f} | "
+                           f"{delays[0]} / {delays[1]} | {delays[2]} / {delays[3]} | {right} |")
+        out.append("")
+        for span in OFFSET_RANGES:
+            rows = [(c, offset_summary(by_corner[c][f"offset_{span}"])) for c in corners
+                    if f"offset_{span}" in by_corner[c]]
+            if not rows:
+                continue
+            out.append(f"| corner | range | samples | no flip | mean, uA | sigma, uA | mean + 3 sigma, uA |")
+            out.append("|---|---|---|---|---|---|---|")
+            for c, o in rows:
+                stats = [o.get(k) for k in ("mean_ua", "sigma_ua", "three_sigma_ua")]
+                cells = " | ".join("-" if v is None else _fmt(v) for v in stats)
+                out.append(f"| {c} | +-{OFFSET_RANGES[span][0]:g} uA | {o['samples']} | {o['no_flip']} | {cells} |")
+            out.append("")
+    return "\n".join(out)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="leesa frontend", description=__doc__.split("\n\n")[0])
     ap.add_argument("--sizes", default="design/sizes.toml")
@@ -236,8 +287,17 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--forms", default=",".join(FORMS))
     ap.add_argument("--corners", default="", help="comma-separated; every corner of the table if empty")
     ap.add_argument("--offset", action="store_true", help="Monte Carlo offset at tt and ss_cold")
+    ap.add_argument("--tclk", default=TIMING["tclk"], help="time from the word-line rise to the CLOCK fall")
     ap.add_argument("--work", default="build/frontend")
+    ap.add_argument("--tables", metavar="RESULTS", help="print the tables of a results.json and run nothing")
     args = ap.parse_args(argv)
+    if args.tables:
+        try:
+            print(tables(json.loads(Path(args.tables).read_text()), load_spec(args.table)))
+        except (OSError, ValueError, KeyError, SpecError) as e:
+            print(f"frontend: FAIL: {args.tables}: {e}", file=sys.stderr)
+            return 1
+        return 0
     try:
         kit = kitmod.load_kit(args.kit)
         spec = load_spec(args.table)
@@ -251,6 +311,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"frontend: FAIL: {e}", file=sys.stderr)
         return 1
     work = Path(args.work)
+    TIMING["tclk"] = args.tclk
     jobs = [(f, c) for f in forms for c in corners]
 
     def one(job):

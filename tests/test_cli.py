@@ -63,7 +63,7 @@ def test_readme_commands_exist():
     text = (ROOT / "README.md").read_text()
     named = sorted({line.split("`leesa ")[1].split("`")[0] for line in text.splitlines()
                     if line.startswith("| `leesa ")})
-    assert named == ["decision", "gmid", "headroom", "views"]
+    assert named == ["decision", "frontend", "gmid", "headroom", "views"]
     for cmd in named:
         p = run([sys.executable, "-m", "leesa", cmd, "--help"])
         assert p.returncode == 0, cmd

@@ -12,15 +12,19 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
 
 ## What is built
 
-- leesa_colsel: one bitline pair's conveyor column selector (bitline loads
-  gated by CSB, conveyor M1 to M4, equalizer M5), sized by hand, laid out with
-  the SG13_dev PCells.
-- leesa_csa: the split-load current sense amplifier in its low-voltage form
-  (NMOS input diodes, NMOS mirrors onto the latch nodes C and D, NMOS
-  cross-coupled pair, small and large PMOS loads, equalizer), sized by hand.
-- The supply headroom check of the read stack, and the level of C and D
+- leesa_colsel: one bitline pair's conveyor column selector (current-source
+  bitline loads behind select switches on CSB, conveyor M1 to M4, equalizer
+  M5), sized by hand, laid out with the SG13_dev PCells.
+- leesa_csa: the split-load current sense amplifier in its folded form (NMOS
+  sinks on the data lines, a cross-coupled NMOS input pair whose drains are
+  the latch nodes C and D, PMOS loads, the large sinks and loads switched in
+  while sensing, C-D equalizers), sized by hand and laid out.
+- The front-end study of three forms of conveyor and amplifier input at every
+  corner, with its report in doc/frontend.md (`make frontend`).
+- The supply headroom margins of the read stack, and the level of C and D
   against the detector's series devices, at every corner of the table
-  (`make headroom`).
+  (`make headroom`), and at the crossings with the study's benches
+  (`make crossings`).
 - The first decision of leesa_colsel driving leesa_csa at tt, a sanity run
   (`make decision`).
 - gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner, measured in
@@ -59,6 +63,7 @@ build/venv/bin/leesa headroom --corner ss_cold
 | `leesa views` | netlists (BUILD/cells) and layouts (BUILD/gds) from the sizes file |
 | `leesa headroom` | the read stack's supply headroom and the level of C and D at every corner |
 | `leesa decision` | the first decision of leesa_colsel driving leesa_csa at tt |
+| `leesa frontend` | the front-end study's benches for the three forms, and the tables of a run |
 | `leesa gmid` | gm/ID tables of both devices at every corner, then the Pelgrom coefficients |
 
 A bad sizes file, table or kit stops a command with a one-line error and exit
@@ -75,7 +80,9 @@ status 1, and `leesa views` then writes nothing.
 
 Other targets: `make views`, `make commit-views`, `make headroom`,
 `make decision`, `make gmid`, `make gmid-check`, `make signoff`,
-`make signoff-wide`, `make pytest` and `make pending`.
+`make signoff-wide`, `make pytest` and `make pending`. Two run outside CI:
+`make frontend` (the front-end study, a few CPU minutes) and `make crossings`
+(the headroom check and the study's benches at the crossings).
 
 ## Sign-off
 
@@ -94,9 +101,10 @@ reads N/A and compares nothing.
 | path | what it holds |
 |---|---|
 | design/sizes.toml | the sizes: hand-written until the sizer exists |
-| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, headroom, decision, gmid, pelgrom |
-| benches/ | ngspice decks: headroom/ (the headroom check), decision.sp (the first decision), gmid/ (characterisation sweeps, mismatch pairs, the cross-checks' single point), review/ (cases of the second review) |
+| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, frontend, headroom, decision, gmid, pelgrom |
+| benches/ | ngspice decks: frontend/ (the study's forms and benches, which the headroom check and the first decision use too), headroom/ (the detector's reader and the devices alone), gmid/ (characterisation sweeps, mismatch pairs, the cross-checks' single point), review/ (cases of the second review) |
+| design/attempts/ | sizes files of the study's attempts |
 | cells/ | committed netlists, written by leesa/netlist.py |
 | signoff/ | leesa.toml, the locked leesa.limits.toml, pending |
-| doc/ | the review table (design_review.rst), the gm/ID characterisation (gmid.md), the layouts of the cells (layout.md) |
+| doc/ | the review table (design_review.rst), the front-end study (frontend.md), the headroom report (headroom.md), the gm/ID characterisation (gmid.md), the layouts of the cells (layout.md) |
 | tests/ | pytest, and tests/cases/ for the inputs that the tests read |
