@@ -46,8 +46,8 @@ COLSEL_DEVICES = (
 # leesa_csa: the folded split-load amplifier. Each data line ends in an NMOS sink and the source
 # of an NMOS input device whose drain is C or D; the input devices' gates are cross-coupled and
 # PMOS loads hang from VDD on C and D. Sinks and loads are split: the small parts are always on,
-# the large parts join while sensing (CLOCK low), and PMOS equalizers join C and D while CLOCK
-# is high or EQ is low. VBP sets the loads so that the data lines sit at their level.
+# the large parts and a PMOS cross pair join while sensing (CLOCK low), and PMOS equalizers join
+# C and D while CLOCK is high or EQ is low. VBP sets the loads so that the data lines sit at their level.
 CSA_PORTS = ("DL", "DLB", "C", "D", "CLOCK", "EQ", "VBN", "VBP", "VDD", "VSS")
 CSA_DEVICES = (
     Inst("MKP", "inverter_p", "CLKB", "CLOCK", "VDD", "VDD"),   # CLKB, high while sensing
@@ -66,6 +66,8 @@ CSA_DEVICES = (
     Inst("MJR", "large", "D", "VBP", "NPR", "VDD"),
     Inst("MTL", "load_switch", "NPL", "CLOCK", "VDD", "VDD"),   # large loads on while sensing
     Inst("MTR", "load_switch", "NPR", "CLOCK", "VDD", "VDD"),
+    Inst("MXL", "cross", "C", "D", "NPL", "VDD"),               # PMOS cross pair while sensing
+    Inst("MXR", "cross", "D", "C", "NPR", "VDD"),
     Inst("MEQ", "eq", "C", "CLKB", "D", "VDD"),                 # C-D equalizer while CLOCK is high
     # A latched pair draws unequal currents from the data lines until the next access, which
     # then starts from the last read's imbalance; so C and D are equalized as soon as EQ falls.

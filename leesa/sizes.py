@@ -22,7 +22,7 @@ CELLS: dict[str, dict[str, str]] = {
     "leesa_colsel": {"switch": "pmos", "load": "pmos", "m1": "pmos", "m3": "pmos", "m5": "pmos"},
     "leesa_csa": {"inverter_p": "pmos", "inverter_n": "nmos", "sink": "nmos", "large_sink": "nmos",
                   "sink_switch": "nmos", "input": "nmos", "small": "pmos", "large": "pmos",
-                  "load_switch": "pmos", "eq": "pmos"},
+                  "load_switch": "pmos", "cross": "pmos", "eq": "pmos"},
     # The detector is not built yet; the level check of C and D needs its series device now.
     "leesa_scdc": {"series": "nmos"},
 }

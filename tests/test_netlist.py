@@ -21,7 +21,7 @@ def devices(text: str) -> dict[str, tuple]:
     return out
 
 
-@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 18)])
+@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 20)])
 def test_devices_follow_sizes(cell, count):
     s = load(CASES / "sizes_base.toml")
     text = netlist.subckt(cell, s)
@@ -37,7 +37,8 @@ def test_devices_follow_sizes(cell, count):
 
 def test_csa_folded_form():
     """Input pair from the data lines to C and D with cross-coupled gates; the large sinks and
-    loads are switched in while sensing; the equalizer is a PMOS on while CLOCK is high."""
+    loads and the PMOS cross pair are switched in while sensing; the equalizers are PMOS, on while
+    CLOCK is high or EQ is low."""
     devs = devices(netlist.subckt("leesa_csa", load(CASES / "sizes_base.toml")))
     assert devs["MIL"][0] == ("C", "D", "DL", "VSS")
     assert devs["MIR"][0] == ("D", "C", "DLB", "VSS")
@@ -47,6 +48,8 @@ def test_csa_folded_form():
     assert devs["MKP"][0][:3] == ("CLKB", "CLOCK", "VDD")
     for name in ("MLL", "MLR", "MJL", "MJR"):
         assert devs[name][0][1] == "VBP" and devs[name][1] == "sg13_lv_pmos"
+    assert devs["MXL"][0] == ("C", "D", "NPL", "VDD") and devs["MXR"][0] == ("D", "C", "NPR", "VDD")
+    assert devs["MER"][0] == ("C", "EQ", "D", "VDD")
 
 
 def test_colsel_ports_include_inner_nodes():

@@ -17,7 +17,7 @@ from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, bar_
 
 CELL = "leesa_csa"
 DUMMY = "dummy"
-PAIRS = (("MIL", "MIR"), ("MSL", "MSR"), ("MGL", "MGR"), ("MLL", "MLR"), ("MJL", "MJR"))
+PAIRS = (("MIL", "MIR"), ("MSL", "MSR"), ("MGL", "MGR"), ("MLL", "MLR"), ("MJL", "MJR"), ("MXL", "MXR"))
 FINGERED = ("input", "sink", "large_sink", "small", "large")   # groups drawn one PCell per finger
 
 # Kit rules and drawing choices of this cell, nm. pcells and route hold the shared ones.
@@ -56,7 +56,7 @@ def rows(sizes: Sizes) -> dict[str, tuple[list[str], list[str], list[str], str]]
     return {
         "sinks": ([], nested(("MGL", "MGR"), ("MSL", "MSR"), sizes, []), [], "large_sink"),
         "input": (["MKN", "MHL"], order("MIL", "MIR", sizes.device(CELL, "input").ng), ["MHR"], "input"),
-        "loads": (["MKP", "MTL"], nested(("MJL", "MJR"), ("MLL", "MLR"), sizes, ["MEQ", "MER"]), ["MTR"], "large"),
+        "loads": (["MKP", "MTL"], nested(("MJL", "MJR"), ("MLL", "MLR"), sizes, ["MXL", "MEQ", "MER", "MXR"]), ["MTR"], "large"),
     }
 
 

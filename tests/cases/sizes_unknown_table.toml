@@ -90,6 +90,12 @@ w = 1.0
 l = 0.13
 ng = 1
 
+[leesa_csa.cross]       # MXL, MXR: PMOS cross pair on C and D, through the load switches
+model = "pmos"
+w = 1.0
+l = 0.13
+ng = 1
+
 [leesa_csa.eq]          # MEQ, MER: C-D equalizers, gates CLKB and EQ
 model = "pmos"
 w = 4.0
