@@ -211,8 +211,12 @@ def draw(sizes: Sizes) -> db.Layout:
     y_input = round_up(max(sub_y0 + TIE_H + PSD_TIE + PSD_NGATE + height["input"],
                            sub_y0 + TIE_H + M1_SPACE + reach["input"]), GRID)
     gate_y0 = y_input + BAR_GAP + BAR_H // 2
-    gate_level = {net: gate_y0 + k * GATE_PITCH for k, net in enumerate(("C", "D", "CLKB", "CLOCK", "EQ", "VBP"))}
-    y_loads = gate_level["VBP"] + BAR_H // 2 + BAR_GAP
+    gate_nets = ("C", "D", "CLKB", "CLOCK", "EQ", "VBP")
+    gate_level = {net: gate_y0 + k * GATE_PITCH for k, net in enumerate(gate_nets)}
+    # The cross pair of the load row reaches C and D on tracks of their own above the others, so
+    # its gate straps never pass a via of the input row's C and D tracks.
+    upper_level = {net: gate_y0 + (len(gate_nets) + k) * GATE_PITCH for k, net in enumerate(("D", "C"))}
+    y_loads = upper_level["C"] + BAR_H // 2 + BAR_GAP
     vdd_y0 = round_up(max(y_loads + height["loads"] + PSD_ENC_Y + PSD_TIE,
                           y_loads + reach["loads"] + M1_SPACE), GRID)
     y_top = vdd_y0 + TIE_H + TIE_NW
@@ -234,7 +238,8 @@ def draw(sizes: Sizes) -> db.Layout:
     }
     level_y = {key: {net: frames[key][0] + frames[key][1] * (VIA_M1 + k * M2_PITCH) for net, k in lv.items()}
                for key, lv in levels.items()}
-    gate_y = {"sinks": {"VBN": y_sinks - BAR_GAP - BAR_H // 2}, "input": gate_level, "loads": gate_level}
+    gate_y = {"sinks": {"VBN": y_sinks - BAR_GAP - BAR_H // 2}, "input": gate_level,
+              "loads": {**gate_level, **upper_level}}
 
     placed: dict[str, list[Placed]] = {}
     for key, entries in plan.items():
@@ -277,8 +282,8 @@ def draw(sizes: Sizes) -> db.Layout:
         ("DLB", -x_data, [level_y["sinks"]["DLB"], level_y["input"]["DLB"]]),
         ("NGL", col_x("MHL", 1), [level_y["sinks"]["NGL"], level_y["input"]["NGL"]]),
         ("NGR", col_x("MHR", 1), [level_y["sinks"]["NGR"], level_y["input"]["NGR"]]),
-        ("C", x_node, [level_y["input"]["C"], gate_level["C"], level_y["loads"]["C"]]),
-        ("D", -x_node, [level_y["input"]["D"], gate_level["D"], level_y["loads"]["D"]]),
+        ("C", x_node, [level_y["input"]["C"], gate_level["C"], upper_level["C"], level_y["loads"]["C"]]),
+        ("D", -x_node, [level_y["input"]["D"], gate_level["D"], upper_level["D"], level_y["loads"]["D"]]),
         ("CLKB", col_x("MKN", 1), [level_y["input"]["CLKB"], gate_level["CLKB"]]),
         ("CLKB", col_x("MKP", 1), [gate_level["CLKB"], level_y["loads"]["CLKB"]]),
     ]
@@ -296,10 +301,10 @@ def draw(sizes: Sizes) -> db.Layout:
             y1, y2 = level_y[key][first], level_y[key][second]
             xs = spans[first, y1] + [-x for x in spans[second, y2]]
             spans[first, y1], spans[second, y2] = xs, [-x for x in xs]
-    for first, second in (("C", "D"),):
-        y1, y2 = gate_level[first], gate_level[second]
-        xs = spans[first, y1] + [-x for x in spans[second, y2]]
-        spans[first, y1], spans[second, y2] = xs, [-x for x in xs]
+    for level in (gate_level, upper_level):
+        y1, y2 = level["C"], level["D"]
+        xs = spans["C", y1] + [-x for x in spans["D", y2]]
+        spans["C", y1], spans["D", y2] = xs, [-x for x in xs]
     boxes = {}
     for (net, y), xs in spans.items():
         short = M2_AREA // M2_W - (max(xs) - min(xs) + VIA + 2 * MN_END)
