@@ -345,7 +345,8 @@ def report(form: Form, corner: Corner, r: dict) -> None:
     for name, v in r["margins"].items():
         print(f"{key}.margin.{name}_mv = {v * 1e3:.1f}")
     for name, v in r["rin"].items():
-        print(f"{key}.{name}_ohm = {v:.0f}")
+        if name != ngspice.CPU_KEY:
+            print(f"{key}.{name}_ohm = {v:.0f}")
     if form.name == PRODUCT:
         for at, v in hand_resistance(op).items():
             print(f"{key}.rin.{at}.hand_ohm = {v:.0f}")
