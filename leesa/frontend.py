@@ -175,7 +175,7 @@ def hand_resistance(op: dict[str, float]) -> dict[str, float]:
 
 
 READ_FIGURES = ("share_fall", "share_late", "line_share_fall", "line_share_late", "cd_fall_v",
-                "pq_fall_v", "delay_ns")
+                "pq_fall_v", "delay_ns", "ab_mv")
 
 
 def reads(bench: Bench, vbp: float, vpre: float, cap_pf: float, icell_ua: float) -> dict[str, float]:
@@ -249,8 +249,8 @@ def tables(results: dict, spec) -> str:
                        f"{_fmt(r['op']['op.supply_ua'], 1)} | {margin} |")
         out.append("")
         out.append("| corner | C | share at fall, % | 0.3 ns later, % | at DL, fall, % | at DL, 0.3 ns, % | "
-                   "C - D at fall, mV | delay 5 uA, ns | delay 20 uA, ns | right, of 6 |")
-        out.append("|---|---|---|---|---|---|---|---|---|---|")
+                   "C - D at fall, mV | A - B at start, mV | delay 5 uA, ns | delay 20 uA, ns | right, of 6 |")
+        out.append("|---|---|---|---|---|---|---|---|---|---|---|")
         for c in corners:
             for cap in CAPACITANCES_PF:
                 five = by_corner[c]["reads"][f"{cap:g}pf-5ua"]
@@ -262,6 +262,7 @@ def tables(results: dict, spec) -> str:
                 out.append(f"| {c} | {cap:g} pF | {100 * five['read1.share_fall']:.2f} | "
                            f"{100 * five['read1.share_late']:.2f} | {100 * five['read1.line_share_fall']:.1f} | "
                            f"{100 * five['read1.line_share_late']:.1f} | {1e3 * five['read2.cd_fall_v']:.3f} | "
+                           f"{five['read2.ab_mv']:.4f} | "
                            f"{delays[0]} / {delays[1]} | {delays[2]} / {delays[3]} | {right} |")
         out.append("")
         for span in OFFSET_RANGES:

@@ -2,8 +2,8 @@
 * Reads 0, 2 and 3 draw icell from BLB, read 1 from BL, each from the word-line rise to its fall.
 * For reads 1 and 2 (each after a read of the opposite value) it prints the share of the current
 * difference at the decision nodes and at the data lines at the CLOCK fall and 0.3 ns later, C - D
-* and P - Q at the CLOCK fall, and the delay to |V(C) - V(D)| = VDD/2 (-1 if never before EQ
-* falls). For reads 1 to 3 it prints C - D 0.1 ns before EQ falls, in the sense of the right
+* and P - Q at the CLOCK fall, the delay to |V(C) - V(D)| = VDD/2 (-1 if never before EQ
+* falls), and |V(A) - V(B)| of the conveyor as EQ rises at the read's start. For reads 1 to 3 it prints C - D 0.1 ns before EQ falls, in the sense of the right
 * decision. .spiceinit sets left, right (the decision branch's two devices), m3 and m4 as ids
 * probes; share_sign and decide_sign give the form's sense for a read that draws from BL.
 .include corner.inc
@@ -30,6 +30,7 @@ let acd = abs(cd)
 let pq = v(p) - v(q)
 let branch = $left - $right
 let line = $m3 - $m4
+let abs_ab = abs(v(a) - v(b))
 foreach k 1 2
   let t0 = $k * tcyc_v
   let sense = share_sign_v * (3 - 2 * $k)
@@ -43,6 +44,8 @@ foreach k 1 2
   meas tran l0 find line at=$&tstart
   meas tran l1 find line at=$&tfall
   meas tran l2 find line at=$&tlate
+  let tstart_eq = t0 + 0.01n + 31.25p
+  meas tran ab0 find abs_ab at=$&tstart_eq
   meas tran cdf find cd at=$&tfall
   meas tran pqf find pq at=$&tfall
   meas tran amax max acd from=$&tfall to=$&tdecide
@@ -62,6 +65,8 @@ foreach k 1 2
   echo "read{$k}.cd_fall_v = $&cdf"
   echo "read{$k}.pq_fall_v = $&pqf"
   echo "read{$k}.delay_ns = $&delay"
+  let ab_mv = 1e3 * ab0
+  echo "read{$k}.ab_mv = $&ab_mv"
 end
 foreach k 1 2 3
   let want = decide_sign_v
