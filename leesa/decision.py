@@ -1,7 +1,8 @@
-"""The first decision: two reads of opposite value through leesa_colsel and leesa_csa at tt.
+"""The first decision: reads through leesa_colsel and leesa_csa at tt.
 
 A sanity run, not a row of the specification: the front-end study's read bench with 4 pF on
-every bitline and data line and a 10 uA cell current, each read after one of the opposite value.
+every bitline and data line and a 10 uA cell current. Reads 1 and 2 follow a read of the
+opposite value and read 3 repeats read 2's, so a decision that only follows the last one fails.
 """
 
 from __future__ import annotations
@@ -51,8 +52,9 @@ def main(argv: list[str] | None = None) -> int:
         print(f"decision: FAIL: {e}", file=sys.stderr)
         return 1
     failed = False
-    for k in (1, 2):
-        print(f"decision.{corner.name}.read{k}.delay_ns = {result[f'read{k}.delay_ns']:.3f}")
+    for k in (1, 2, 3):
+        if k < 3:
+            print(f"decision.{corner.name}.read{k}.delay_ns = {result[f'read{k}.delay_ns']:.3f}")
         print(f"decision.{corner.name}.read{k}.cd_v = {result[f'read{k}.cd_decided_v']:.3f}")
         bad = judge(corner, k, result[f"read{k}.cd_decided_v"])
         if bad:
@@ -60,7 +62,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"decision: FAIL: {bad}", file=sys.stderr)
     print(f"decision.{corner.name}.cpu_s = {result[ngspice.CPU_KEY]:.2f}")
     if not failed:
-        print(f"decision: PASS: both reads went the right way at {corner.name}")
+        print(f"decision: PASS: the three reads went the right way at {corner.name}")
     return 1 if failed else 0
 
 

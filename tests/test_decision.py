@@ -1,5 +1,5 @@
-"""The first decision: two reads of opposite value each go the right way; a value just short of
-VDD/2 fails; a missing or garbled result and a read with no cell current fail."""
+"""The first decision: three reads each go the right way; a value just short of VDD/2 fails; a
+missing or garbled result and reads with no cell current fail."""
 
 import shutil
 
@@ -17,8 +17,9 @@ def test_both_reads_right_way(tmp_path, capsys):
     assert decision.main(["--table", str(TABLE), "--work", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     vals = {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in out.splitlines() if " = " in ln}
-    for k in (1, 2):
+    for k in (1, 2, 3):
         assert vals[f"decision.tt.read{k}.cd_v"] > 0.6
+    for k in (1, 2):
         assert 0 < vals[f"decision.tt.read{k}.delay_ns"] < 3
 
 
@@ -50,9 +51,10 @@ def test_garbled_result_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_no_cell_current_fails(tmp_path, monkeypatch, capsys):
-    """With the cell currents removed, a read has nothing to decide on: one of the two goes wrong."""
+    """With the cell currents removed, a read has nothing to decide on: one of the three goes wrong."""
     _benches_with(tmp_path, monkeypatch, "icl bl 0 pulse(0 {icell}", "icl bl 0 pulse(0 0")
     src = (tmp_path / "benches" / "read.sp").read_text().replace("icr blb 0 pulse(0 {icell}", "icr blb 0 pulse(0 0")
+    src = src.replace("icr3 blb 0 pulse(0 {icell}", "icr3 blb 0 pulse(0 0")
     (tmp_path / "benches" / "read.sp").write_text(src)
     assert decision.main(["--table", str(TABLE), "--work", str(tmp_path / "w")]) == 1
     assert "FAIL" in capsys.readouterr().err
