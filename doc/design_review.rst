@@ -61,22 +61,22 @@ Findings and cases
      - Any read at ss_cold, where a PMOS input under the conveyor's PMOS put
        two PMOS drops and an NMOS drop in series and left C and D no level.
      - Every read row at ss_cold.
-     - The amplifier's low-voltage form (LEESA: architecture, section 3).
-       Headroom is the sizer's first constraint, with 100 mV to spare at every
-       corner, checked device by device at the read current. The diode input
-       of this fix was later found to fail the offset and delay rows (see
-       data-line-impedance). The headroom rule stands.
-     - ``make headroom``, part of ``make test``: each device's drop from its
-       own ngspice run at all seven corners, judged by
-       ``headroom.CORNER.margin_mv`` and ``headroom.CORNER.level_margin_mv``,
-       and cross-checked at tt against the stack's own DC solution
-       (``headroom.xcheck.tt.*``). ``tests/test_headroom.py::test_ten_mv_short_fails``
-       and ``::test_level_short_fails`` show that sizings about 10 mV short
-       fail, and both passed in ``make pytest``. ``make headroom`` (84a63c8, 2026-12-23) printed
-       ``headroom.worst_margin_mv = 161.6`` and
-       ``headroom.worst_level_margin_mv = 480.3``, both at ss_cold. The sizer's
-       headroom constraint, to be tested at ss_cold, is not built.
-     - Open: ``todo:prediction:sizer``. The hand sizes pass.
+     - The amplifier's input is an NMOS device whose source is the data line
+       (the folded form), so the data-line level does not add to the stack.
+       Headroom is the sizer's first constraint, with its spare at every
+       corner, checked device by device in one DC solution of the front end.
+     - ``make headroom``, part of ``make test``: the margins of the load
+       stack, M1, M3's window, the sink, the input device, the load of C and
+       the level of C and D from the front end's operating point at all seven
+       corners, each device cross-checked alone at tt, and ``make crossings``
+       at the four crossings. ``tests/test_headroom.py`` holds the limits just
+       past each margin and fails a miss that the pending list does not name.
+       ``make headroom`` at 9f3d94e (2026-12-23) met every margin at ff_cold
+       only. The load margin is short from 22 mV (tt) to 207 mV (ss_cold), and
+       M3's window by 149 mV at ff_hot (Front end of the read path, what
+       binds).
+     - Open: ``todo:headroom:tt`` and the other nine ``todo:headroom`` rows,
+       ``todo:prediction:sizer``.
    * - eq-four-cells
      - The eq bench at ff_cold with word line 0 on, where four cells drew
        current through always-on loads, far over 30 uA.
@@ -88,9 +88,8 @@ Findings and cases
      - The eq bench, with the selected cell's current printed beside the
        row's figure, and the sizer's read condition at ss_hot and ff_cold.
        Neither exists.
-       With the hand sizes, ``make headroom`` (84a63c8, 2026-12-23) printed
-       ``headroom.xcheck.tt.colsel_supply_ua = 46.2``, leesa_colsel alone
-       with CLOCK high and no cell current.
+       ``make frontend`` (9f3d94e, 2026-12-23) printed 21.5 to 23.6 uA from VDD for one leesa_colsel and
+       leesa_csa in the equalization state, with current-source loads.
      - Open: ``todo:bench:eq``, ``leesa:spec:eq_current``,
        ``todo:prediction:sizer``.
    * - eq-stuck-after-write
@@ -210,36 +209,30 @@ Findings and cases
      - Any read at every corner, where the diode input's kilohms on 4 pF let
        almost none of the difference reach the diodes by the CLOCK fall.
      - offset_3sigma, offset_3sigma_corners and sense_delay at every corner.
-     - M3 and M4 stay saturated, so the conveyor's outputs are current
-       outputs. The amplifier's input becomes a folded cross-coupled NMOS
-       stage with a differential input resistance near zero (LEESA:
-       architecture, section 3), with a regulated input as second candidate
-       and the diode as baseline, chosen by a schematic-level study before any
-       layout.
-     - The input study's benches at every corner (share at C and D at the
-       CLOCK fall, input resistance in both CLOCK states, 30-sample static
-       offset, headroom margins), later the offset and csweep rows. The study
-       is not built. The run of offset-bench-timing below measures the
-       diode's slow response. ``make decision`` (84a63c8, 2026-12-23), a
-       sanity run without mismatch, printed ``decision.tt.plus.cd_v = 1.007``
-       and ``decision.tt.minus.cd_v = -1.007`` for +-10 uA, with
-       ``decision.tt.plus.delay_ns = 0.303``. It shows the sign, not the
-       offset.
+     - M3 and M4 stay saturated, and the amplifier's input is the folded
+       cross-coupled NMOS pair, chosen by the front-end study over the
+       baseline and a comparator form. With C and D equalized the pair
+       cancels nothing, so its input resistance is still 10 to 22 kOhm. No
+       form within the plan meets the rows (Front end of the read path).
+     - ``make frontend`` (9f3d94e, 2026-12-23): the share at the data lines and at C and D, the resistances in
+       both CLOCK states, the reads and 30 + 10 Monte Carlo samples for each
+       form. The chosen form's samples at tt: 23 of 30 beyond +-64 uA. Three
+       attempts are recorded, best mean + 3 sigma 65.3 uA with a longer time
+       before the CLOCK fall.
      - Open: ``leesa:spec:offset_3sigma``,
        ``leesa:spec:offset_3sigma_corners``, ``leesa:spec:sense_delay``,
-       ``todo:study:front-end``.
+       each with its best figure.
    * - triode-loads
      - The equalization state at ff_hot, where triode PMOS loads let the
        stack's current follow the corner past 30 uA per column.
      - eq_current at tt and ff_hot.
-     - The bitline loads and the amplifier's sinks are current sources from
-       leesa_bias, with a start-up. 2 x I_B plus the bias cell, the detector
-       and the timing cell stay within 30 uA at ff_hot.
-     - The eq bench at every corner and crossing, and the bias cell's start-up
-       from slow and fast supply ramps. Neither exists. ``make headroom``
-       (84a63c8, 2026-12-23) printed
-       ``headroom.xcheck.tt.colsel_supply_ua = 46.2`` for the triode loads of
-       the hand sizes.
+     - The bitline loads are current sources behind select switches, biased
+       from VBL, and the amplifier's sinks are biased from VBN. leesa_bias,
+       with a start-up, supplies both. 2 x I_B plus the bias cell, the
+       detector and the timing cell stay within 30 uA at ff_hot.
+     - ``make frontend`` (9f3d94e, 2026-12-23) printed 21.5 to 23.6 uA over the seven corners for the folded
+       form, against 22.8 to 110.9 uA for the first build, both with bench
+       bias. The eq bench and the bias cell's start-up do not exist.
      - Open: ``leesa:spec:eq_current``, ``todo:bench:eq``,
        ``todo:cell:leesa_bias``.
    * - load-rule
@@ -257,12 +250,15 @@ Findings and cases
      - tt with 4 pF on the bitlines alone, where the first build's conveyor
        passed as little of the difference in 1 ns as the diode input did.
      - sense_delay, delay_spread and the offset rows at every corner.
-     - M3 and M4 saturated with gm(M3) close to gm(M1). The study measures the
-       differential resistance at the bitlines as well as at the data lines.
-     - The input study's resistance bench at every corner, and the csweep
-       row. Neither exists.
+     - M3 and M4 saturated with gm(M3) close to gm(M1), where the headroom
+       allows. The study measures the differential resistance at the
+       bitlines as well as at the data lines.
+     - ``make frontend`` (9f3d94e, 2026-12-23): the chosen form's bitline resistance is 0.14 to 8.96 kOhm over
+       the corners and CLOCK states, and 5 to 14 % of the difference reaches
+       the data lines by the CLOCK fall with 4 pF. The csweep row does not
+       exist.
      - Open: ``leesa:spec:delay_spread``, ``todo:bench:csweep``,
-       ``todo:study:front-end``.
+       ``leesa:spec:offset_3sigma``.
    * - regulated-input-power
      - A regulated input on 4 pF passing 80 % of the signal within tclk, whose
        loop needs several times the column's current per line (an estimate).
@@ -270,46 +266,45 @@ Findings and cases
        only the input study.
      - The regulated input is kept only as a check. Both stages rely on
        cancellation in a cross-coupled pair.
-     - The study's report gives the estimate and, if time allows, one
-       simulation of a regulated input's phase margin and current. Not built.
-     - Open: ``todo:study:front-end``.
+     - The estimate stands, and no regulated input was simulated. The study's
+       report names a preamplifier with gain as one way out of the offset
+       miss, a change of the plan.
+     - Open: ``leesa:spec:offset_3sigma``.
    * - dl-level
      - The folded input at ff_hot with CLOCK low, where the unheld data-line
        level leaves M3 and M4 out of saturation.
      - sense_delay and the offset rows at ff_hot.
-     - A reference holds the data-line level in both CLOCK states, inside the
-       saturation window of M3 and M4 (a replica bias, or common-mode feedback
-       on the loads of C and D).
-     - The study's DC runs in both CLOCK states at every corner and crossing,
-       printing the window's margins. Not built.
-     - Open: ``todo:study:front-end``.
+     - VBP sets the loads so that the data lines sit at v_dl_v with CLOCK
+       high, and between reads a reference holds them there. At ff_hot no
+       level keeps both M3 and the sink saturated with their spare.
+     - ``make frontend`` (9f3d94e, 2026-12-23) trims VBP by a DC loop at each corner and holds the data lines
+       at the reference while EQ is low, both bench stand-ins. M3's margin is
+       -149 mV at ff_hot and ff_hot_low.
+     - Open: ``todo:headroom:ff_hot``, ``todo:headroom:ff_hot_low``,
+       ``todo:cell:leesa_bias``, ``todo:cell:leesa_column``.
    * - sensing-resistance
      - The folded input sensing at tt, ss_cold and ff_hot, where the large
        loads leave too little transimpedance for 5 uA to regenerate.
      - sense_delay and pattern_errors at tt, ss_cold and ff_hot, and the
        sign-off of shrink_large_loads.
-     - The input devices carry I_B - I_line, so the split of the loads
-       becomes a split of the sinks too: small in equalization, large while
-       sensing. The sensing state must regenerate at every corner (load
-       resistance above 1/gm of the input device, or a cross pair on C and
-       D). If the shrink fault stops biting, the miss is listed and no device
-       is weakened.
-     - The study's resistance and decision benches, later the sense_delay row
-       and the shrink_large_loads fault. None exists.
+     - Small and large sinks and loads, and a PMOS cross pair on C and D,
+       switched in while sensing. The pair regenerates at every corner.
+     - ``make frontend`` (9f3d94e, 2026-12-23): C and D part by VDD/2 within 0.30 to 1.09 ns at 1 pF and 0.44
+       to 1.56 ns at 4 pF. The large loads are the small loads' size, so the
+       planned shrink fault changes nothing, and it is to remove them instead.
      - Open: ``leesa:spec:sense_delay``,
-       ``todo:fault:shrink_large_loads``, ``todo:study:front-end``.
+       ``todo:fault:shrink_large_loads``.
    * - cd-equalizer
      - A read after a read of the opposite value, where the NMOS equalizer
        hardly conducts at the folded form's level of C and D.
      - sense_delay and pattern_errors at tt and ss_cold.
-     - A PMOS or transmission-gate equalizer across C and D.
-     - The study prints C - D at the CLOCK fall after an opposite read, later
-       the sense_delay and pattern rows. None exists. In the built diode form
-       C and D sit low, from ``headroom.ff_cold.ceq_mv = 16.4`` to
-       ``headroom.ss_cold.ceq_mv = 49.4`` in ``make headroom`` (84a63c8,
-       2026-12-23), where the NMOS equalizer conducts.
-     - Open: ``leesa:spec:sense_delay``, ``leesa:spec:pattern_errors``,
-       ``todo:study:front-end``.
+     - Two PMOS equalizers across C and D, one on while CLOCK is high and one
+       on while EQ is low.
+     - ``make frontend`` (9f3d94e, 2026-12-23): C - D at the CLOCK fall after an opposite read is 6 to 230 uV
+       for the folded form at every corner, against -188 mV for the first
+       build's NMOS equalizer at ss_cold.
+     - Covered at schematic level by ``make frontend``; the pattern row is
+       ``leesa:spec:pattern_errors``.
    * - dl-step
      - The CLOCK edges of a read at 4 pF, where the unheld data lines step
        and only I_B - I_DL pulls them back, over far more than tclk.
@@ -323,10 +318,12 @@ Findings and cases
        nothing restored the charge a strong cell takes beyond its load.
      - sense_delay, delay_spread and residual_ab at ff_cold, measured on
        drifting bitlines.
-     - Every bench that drives a word line holds a leesa_wdrv per pair for the
-       precharge.
-     - The read and residual benches, run over consecutive accesses. Neither
-       exists.
+     - Every bench that drives a word line holds a precharge. The front-end
+       study's stand-in, 2/0.13 um at first, left a bitline drooped by 20 uA
+       unrestored within the cycle, and later reads followed it. It is
+       10/0.13 um, and leesa_wdrv must restore the bitlines as well.
+     - ``make frontend``: the read bench's precharge and the repeated read.
+       The read and residual rows' benches do not exist.
      - Open: ``todo:bench:read``, ``todo:bench:residual``,
        ``todo:cell:leesa_wdrv``.
    * - conveyor-resonance
@@ -334,32 +331,24 @@ Findings and cases
        C_BL and little of a 5 uA step has passed 1 ns after it.
      - offset_3sigma, offset_3sigma_corners and sense_delay at every corner.
      - The plan states the conveyor's w_n = gm / sqrt(C_A C_BL) and its
-       damping (d / 2) sqrt(C_BL / C_A) (LEESA: architecture, section 3). The
-       study minimises C_A, runs M1 and M3 in weak inversion, damps with
-       gm(M3) above gm(M1), and prints the share at t_dev of 1, 2 and 3 ns. A
-       t_dev longer than 1 ns is a change of the plan and a timing
-       requirement of the datasheet. If no sizing within 30 uA per column
-       passes enough of the signal at 1 ns, the offset and delay rows stay
-       unmet with the best figure after three recorded attempts.
-     - The front-end study's share and resistance benches, later the offset
-       and csweep rows. None exists.
+       damping. Within 30 uA per column no sizing passed enough of the signal
+       at 1 ns, so the offset and delay rows stay unmet with their best
+       figure after three recorded attempts.
+     - ``make frontend`` (9f3d94e, 2026-12-23): 5 to 14 % at the data lines at the CLOCK fall with 4 pF. The
+       attempt with 3 ns before the fall (d733d3c) brought mean + 3 sigma to
+       65.3 uA at tt. Share at 2 ns was not run.
      - Open: ``leesa:spec:offset_3sigma``,
-       ``leesa:spec:offset_3sigma_corners``, ``leesa:spec:delay_spread``,
-       ``todo:study:front-end``.
+       ``leesa:spec:offset_3sigma_corners``, ``leesa:spec:delay_spread``.
    * - conveyor-window
      - Equal M1 and M3, which cannot meet the load's headroom at ss_cold and
        M3's saturation at ff_hot together.
      - Every read row at ss_cold or at ff_hot.
-     - M3 sized apart from M1, or its n-well biased to lower its threshold,
-       with the data-line reference set per corner inside the window. The
-       study prints both margins at every corner and crossing.
-     - The study's DC runs at every corner and crossing, not built. ``make
-       headroom`` checks the load's headroom at the seven corners but not the
-       crossings, and prints the drop of M3 without judging its saturation.
-       At 84a63c8 on 2026-12-23 it ranged from
-       ``headroom.ff_cold.m3_vsd_mv = 4.9`` to
-       ``headroom.ss_cold.m3_vsd_mv = 31.0``.
-     - Open: ``todo:prediction:sizer``, ``todo:study:front-end``.
+     - M3 wider than M1 (5 against 4 um). A well bias of M3 that lowers its
+       threshold, and a data-line reference set per corner, are not built.
+     - ``make headroom`` and ``make crossings`` (9f3d94e, 2026-12-23) judge
+       both margins at the seven corners and the four crossings: the load is
+       207 mV short at ss_cold, and M3 149 mV at ff_hot.
+     - Open: the ``todo:headroom`` rows, ``todo:prediction:sizer``.
    * - offset-bench-timing
      - An offset bench whose constant current settles the data lines before
        CLOCK falls, while a real cell's current starts only 1 ns before.
@@ -528,3 +517,211 @@ before its repair and passed in ``make pytest`` at 84a63c8.
      - The CPU budget as reported.
      - The runs are counted as they are made.
      - ``tests/test_headroom.py::test_counts_only_its_own_runs``.
+
+Review of the front end
+-----------------------
+
+The front end changed the plan's amplifier, so each form we meant to build
+was reviewed first, with only the specification, the plan and a description
+of the form, by working cases through it in ngspice at the worst corners and
+crossings. The first review took the comparator form, the second the folded
+form before its second equalizer, its cross pair and its wider bench
+precharge. The study's own runs found the last four rows. The state names
+the run that covers a row or the pending rows that keep it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 12 22 18 12
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - State
+   * - input-stage-too-slow
+     - The comparator form at 4 pF: its input resistance at the data lines
+       was 3.4 to 15.2 kOhm, and P - Q at the CLOCK fall held 0.01 to 0.02 %
+       of its final value.
+     - sense_delay, offset_3sigma and pattern_errors at every corner.
+     - The comparator form is not built. The folded form has the same kind
+       of resistance (data-line-impedance).
+     - ``make frontend`` keeps the comparator form as a study form: 2 of 6
+       reads right at 4 pF at five corners.
+     - Open: ``leesa:spec:offset_3sigma``, ``leesa:spec:sense_delay``.
+   * - conveyor-too-slow
+     - 4 pF on the bitlines, where 1.4 % (ss_cold) to 6.2 % (ff_cold) of a
+       5 uA step had passed 1 ns after it, with w_n near 3e8 rad/s at tt.
+     - sense_delay and the offset rows at every corner.
+     - None within the plan: a faster conveyor needs more current or less
+       C_A than the headroom and matching allow. The study's report gives
+       the ways out, each a change of the plan.
+     - ``make frontend``: 5 to 14 % at the data lines at the fall with the
+       loads and M3 of this build.
+     - Open: ``leesa:spec:offset_3sigma``, ``leesa:spec:sense_delay``.
+   * - bitline-load-in-triode
+     - The load at ss_cold, 190 mV short of saturation and carrying 2.4 uA
+       of its 8 uA; short at 9 of 11 corners and crossings.
+     - The read condition I_load >= 1.5 x offset_3sigma, at the slow and
+       cold corners.
+     - The load widened to 8/1 um in two fingers, which lowers its
+       saturation voltage. The rest is the drop of M1 and M3 (headroom).
+     - ``make headroom`` and ``make crossings``: the load margin is still 22
+       to 207 mV short at four corners and three crossings.
+     - Open: the ``todo:headroom`` rows.
+   * - no-saturation-window-when-hot
+     - ss_hot, ff_hot and ff_hot_low, where no data-line level lets M3 and
+       the sink both keep their spare (M3 needs V_DL <= 0.14 V, the sink
+       V_DL >= 0.32 V at ff_hot).
+     - The headroom rule, and the conveyor's virtual short at the hot
+       corners.
+     - The sink widened to 4/1 um. The window is still empty at ff_hot.
+     - ``make headroom``: M3 149 mV and the sink 7 mV short at ff_hot.
+     - Open: ``todo:headroom:ff_hot``, ``todo:headroom:ss_hot``,
+       ``todo:headroom:ff_hot_low``.
+   * - input-pair-latches-at-low-line-current
+     - The comparator form's always-on input pair, whose resistance turned
+       negative at low line current (fs) and which rested latched after a
+       10 us VDD ramp at fs_cold_low.
+     - pattern_errors at fs and at the cold low-supply points.
+     - The comparator form is not built. The folded form equalizes C and D
+       while CLOCK is high and while EQ is low.
+     - ``make frontend``: the folded form decides reads 1 to 3 right at 1 pF
+       at every corner. Its power-up is a separate row.
+     - Covered at schematic level for reads; power-up open in
+       ``todo:bench:power-up-read``.
+   * - data-line-common-mode-unheld
+     - With no column selected the sinks pulled the data lines to 0.043 V,
+       and a read from there never reached 0.25 V within the access.
+     - pattern_errors and sense_delay on any bench that deselects between
+       accesses.
+     - A data-line reference that holds DL and DLB at v_dl_v while EQ is
+       low, in leesa_column, and VBP from a replica in leesa_bias.
+     - ``make frontend`` holds the data lines with a bench stand-in.
+     - Open: ``todo:cell:leesa_column``, ``todo:cell:leesa_bias``.
+   * - read-history-decides
+     - Reads 0, 1, 0, 1 at 4 pF on the comparator form, where P - Q at the
+       CLOCK fall had the previous read's sign (-3.8 mV at tt).
+     - pattern_errors and sense_delay at every corner tried.
+     - The folded form with C and D equalized from the fall of EQ, the
+       bitlines restored by the precharge, and a repeated read in the read
+       bench (decision-follows-previous-read).
+     - ``make frontend`` and ``make decision``.
+     - Open at 4 pF where the repeated read fails:
+       ``leesa:spec:sense_delay``.
+   * - comparator-kickback-on-pq
+     - Each CLOCK fall stepped P and Q by 45 to 54 mV and moved P - Q by 9 to
+       12 mV at tt and ff_hot.
+     - sense_delay and pattern_errors through the next read's start.
+     - None: the comparator form is not built.
+     - None.
+     - Closed with the form.
+   * - eq-budget-taken-by-sinks
+     - The equalization state, where the sinks take 2 x I_sink, 21 to 24 uA,
+       and leave 6 uA of the 30 uA for the bias cell, detector and timing.
+     - eq_current, most at ff_hot, and the sizer's 85 % target.
+     - The folded form splits the sinks, but the small sinks still carry the
+       loads' current and the input devices'. Bias references scaled down in
+       leesa_bias are the next step.
+     - ``make frontend``: 21.5 to 23.6 uA with bench references, 6.4 uA left
+       at ff_hot.
+     - Open: ``leesa:spec:eq_current``, ``todo:cell:leesa_bias``.
+   * - decision-follows-previous-read
+     - The folded form with one C-D equalizer: reads 1, 1, 1, 1, 0, 0, 0, 0
+       at 4 pF, where the 2nd, 4th, 5th and 7th went wrong at five corners,
+       and alternating reads were all right. The latched pair drew unequal
+       currents from the data lines until the next access.
+     - pattern_errors and both offset rows at every corner.
+     - A second equalizer MER across C and D, on while EQ is low, so the
+       pair is balanced and the data lines settle between reads; the read
+       bench and ``make decision`` repeat a read's value, so a decision that
+       follows the last read fails.
+     - ``make frontend``: every read right at 1 pF at every corner and
+       crossing; ``tests/test_decision.py::test_no_cell_current_fails``.
+     - Open at 4 pF, where the repeated read still fails at ss_hot, ss_cold
+       and three crossings: ``leesa:spec:sense_delay``.
+   * - data-line-input-resistance
+     - The folded form with CLOCK high, where the equalized C and D make the
+       input pair two diodes: 5.0 to 10.8 kOhm at the data lines.
+     - The plan's requirement of a resistance near zero, and through it the
+       offset rows.
+     - None within the plan. Leaving C and D free during the signal needs a
+       differential load that tracks gm of the input pair at every corner,
+       and neither form tried holds that.
+     - ``make frontend``: 10.0 to 21.6 kOhm with CLOCK high; the hand formula
+       matches within 15 % at tt (``tests/test_frontend.py``).
+     - Open: ``leesa:spec:offset_3sigma``.
+   * - offset-far-above-limit
+     - Bisection at tt, 4 pF, with mismatch: no sample of six flipped within
+       +-64 uA.
+     - offset_3sigma and offset_3sigma_corners.
+     - None within the plan; three attempts are recorded (Front end of the
+       read path).
+     - ``make frontend``: 23 of 30 samples beyond +-64 uA at tt.
+     - Open: ``leesa:spec:offset_3sigma``,
+       ``leesa:spec:offset_3sigma_corners``.
+   * - regeneration-too-slow
+     - 8 uA reads at 4 pF, where C and D parted by VDD/2 only 1.70 to
+       2.86 ns after the CLOCK fall, the high side charged by the loads alone.
+     - sense_delay at ff_hot and ff_cold, and with the latch at tt and
+       ss_hot.
+     - A PMOS cross pair on C and D through the large loads' switches.
+     - ``make frontend``: 0.44 to 1.56 ns at 4 pF.
+     - Covered for the amplifier; the row is ``leesa:spec:sense_delay``.
+   * - sink-margin-and-clock-low-level
+     - With CLOCK low and the data lines free in DC, they fall to 0.06 to
+       0.125 V and the sinks leave saturation; the CLOCK-high level is held
+       only by the bench's trim of VBP.
+     - The headroom rule in the sensing state.
+     - The review found that in the read's transient the data lines move by
+       less than 25 mV. The reference of dl-level holds them between reads.
+     - ``make frontend`` (the reads), no DC check with CLOCK low.
+     - Open: ``todo:cell:leesa_column``, ``todo:cell:leesa_bias``.
+   * - conveyor-equalizer-weak-cold
+     - ``|A - B|`` at the read's start after an opposite read, 10.7 mV at ss_cold
+       with 4 pF, on the review's 2/0.13 um precharge.
+     - residual_ab at ss_cold.
+     - With the wider bench precharge that restores the bitlines, M5 as
+       drawn leaves less than 0.002 mV. leesa_wdrv's precharge must do the
+       same.
+     - ``make frontend``: at most 0.0010 mV at every corner.
+     - Open: ``todo:bench:residual``, ``todo:cell:leesa_wdrv``.
+   * - first-read-after-power-up
+     - VDD ramps of 50 ps and 10 us at ss_cold and ff_hot, where C and D rose
+       latched and the first read decided against that state.
+     - pattern_errors after power-up.
+     - The second equalizer should clear the state while EQ is low, and the
+       first access after power-up starts with EQ low. Not run.
+     - None yet.
+     - Open: ``todo:bench:power-up-read``.
+   * - alternating-reads-blind
+     - The read bench of alternating values, which passes a decision that
+       only follows the previous one.
+     - The study's own figures, and every row judged on such a bench.
+     - Read 3 repeats read 2's value, in the read bench and in ``make
+       decision``.
+     - ``tests/test_decision.py::test_no_cell_current_fails``.
+     - Covered.
+   * - offset-bench-plot
+     - The bisection of offset.sp, whose decision vectors died with the plot
+       of each transient, so every sample read as no flip.
+     - The study's offset figures.
+     - The bisection keeps its state in control variables.
+     - ``tests/test_frontend.py::test_offset_bisection_sense``: 3 uA more
+       from BLB moves the flip point by 3 uA.
+     - Covered.
+   * - cross-pair-short
+     - The first layout of the PMOS cross pair, whose gate strap crossed a
+       via of the input row's C track and shorted C to D.
+     - LVS of leesa_csa.
+     - The cross pair reaches C and D on tracks of its own above the gate
+       band.
+     - lvs and pex in ``make signoff``.
+     - Covered.
+   * - large-equals-small
+     - The folded form's large loads, drawn the size of the small ones, so
+       the planned shrink_large_loads patch changes nothing.
+     - The sign-off of that fault.
+     - The fault removes the large loads instead. No device is weakened.
+     - None until the read bench lands.
+     - Open: ``todo:fault:shrink_large_loads``.

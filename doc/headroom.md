@@ -1,51 +1,66 @@
 # Supply headroom of the read stack
 
-The read current passes in series through the bitline load, the conveyor's
-M1, the select switch M3 and the amplifier's NMOS input diode. `leesa
-headroom` measures each of the four drops on its own device at the read
-current of the sizes file (5 uA), because in one DC solution the drops always
-add up to VDD. The margin is VDD less the four drops, and it must be at least
-100 mV. The same command runs leesa_colsel into leesa_csa with CLOCK high and
-a 5 uA cell current, and judges the equalized level of C and D against the
-detector's PMOS series devices (the level margin, also at least 100 mV).
+The read current passes in series through the select switch and the bitline
+load, the conveyor's M1 and M3, and the data line, where the amplifier's
+sink holds it and the input device's source sits. `leesa headroom` takes one
+DC solution of leesa_colsel and leesa_csa in the equalization state (the
+front-end study's op.sp: CLOCK high, column selected, EQ high, no cell
+current, VBP trimmed so that the data lines sit at 0.25 V) and reads each
+device's drops and the PSP model's own saturation voltage. Every margin
+counts its required spare, so 0 or more is met:
 
-These figures are for the hand sizes of design/sizes.toml, in the first form
-of the amplifier. The front end is being redesigned, so they describe the
-first build.
+| margin | condition |
+|---|---|
+| load | V_SD(switch) + V_SD,sat(load) + V_SG(M1) + V_SG(M3) <= VDD - 100 mV |
+| m1 | V_SD(M1) >= V_SD,sat(M1) |
+| m3 | V_A - V_DL >= V_SD,sat(M3) + 50 mV |
+| sink | V_DL >= V_DS,sat(sink) + 50 mV |
+| input | V_DS(MIL) >= V_DS,sat(MIL) |
+| upper | V_SD(MLL) >= V_SD,sat(MLL) |
+| level | V(C) >= V_GS(1 uA) of the detector's NMOS series device + 100 mV |
+
+A corner whose misses are listed as `todo:headroom:CORNER` on
+signoff/pending is a known miss, and the check fails on any other miss and on
+a listed corner that no longer misses. At tt each device is run alone at the
+terminal voltages that the DC solution gave it, and must carry the same
+current within 1 %; a probe on the wrong device or with the wrong sense fails
+there.
 
 ## Corners
 
-From `make headroom` inside `bash .ci/run` at commit 84a63c8, 2026-12-23.
+From `make headroom` at commit 9f3d94e, 2026-12-23, in 23 ngspice runs. The
+margins are in mV, and the supply is the current from VDD without the bench's
+bias references.
 
-| corner | load V_sat | V_SG of M1 | V_SD of M3 | V_GS of input | margin | BL - BLB | C, D level | level margin |
-|---|---|---|---|---|---|---|---|---|
-| tt | 17.7 mV | 429.1 mV | 8.9 mV | 272.4 mV | 471.8 mV | 0.58 mV | 19.2 mV | 752.9 mV |
-| ss_hot | 25.8 | 415.1 | 16.4 | 249.5 | 373.2 | 1.26 | 19.8 | 640.5 |
-| ss_cold | 17.0 | 507.5 | 31.0 | 363.0 | 161.6 | 1.13 | 49.4 | 480.3 |
-| ff_hot | 18.3 | 315.2 | 6.2 | 163.9 | 816.4 | 1.32 | 17.2 | 1031.8 |
-| ff_cold | 12.6 | 414.1 | 4.9 | 277.5 | 610.9 | 0.31 | 16.4 | 885.9 |
-| sf | 17.1 | 404.7 | 7.8 | 294.4 | 476.0 | 1.29 | 18.7 | 787.3 |
-| fs | 18.1 | 452.5 | 10.3 | 251.7 | 467.4 | 0.22 | 20.1 | 715.5 |
+| corner | load | m1 | m3 | sink | input | upper | level | C level, mV | supply, uA |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -22.3 | 350.7 | 14.3 | 40.4 | 266.8 | 344.0 | 120.8 | 643.7 | 22.56 |
+| ss_hot | -144.9 | 298.8 | -28.1 | -10.1 | 230.3 | 171.6 | 129.2 | 640.7 | 22.62 |
+| ss_cold | -206.7 | 428.3 | 127.7 | 74.2 | 415.6 | 79.8 | 139.4 | 771.7 | 21.46 |
+| ff_hot | 258.0 | 232.0 | -149.0 | -7.4 | 111.5 | 542.7 | 136.7 | 527.8 | 23.61 |
+| ff_cold | 132.4 | 380.4 | 28.5 | 76.7 | 284.0 | 514.3 | 116.3 | 635.7 | 22.59 |
+| sf | 26.5 | 327.5 | -16.0 | 41.0 | 293.8 | 324.6 | 115.0 | 668.4 | 22.31 |
+| fs | -73.2 | 375.1 | 46.5 | 40.2 | 241.9 | 362.2 | 125.5 | 620.2 | 22.80 |
 
-The least margin is 161.6 mV at ss_cold, where the thresholds are highest.
-At tt with no cell current, each device run at the stack's own side current
-gives the drop that the stack shows across that device to 0.1 mV (load 85.5,
-M1 559.7, M3 191.7 and input 363.1 mV, `headroom.xcheck.tt.*`). The stack then
-draws 46.2 uA into leesa_colsel and 10.7 uA into leesa_csa.
+Only ff_cold meets every margin. The load is short wherever the thresholds
+are high (slow PMOS, cold), because the two PMOS source-gate drops of M1 and
+M3 take most of the supply, and M3 and the sink are short at the hot corners,
+where M3's source sits lowest. At tt the devices alone carried what the DC
+solution gave them to 0.001 uA (7.007 uA in the switch, load, M1 and M3,
+11.278 uA in the sink, 4.271 uA in the input device and the small load).
 
 ## Crossings
 
-The crossings that the seven corners leave out are in design/crossings.toml,
-and `make crossings` runs the same check there, outside CI. From `make
-crossings` at commit 2cbc48a, 2026-12-23, in 35 ngspice runs and 5.41 CPU-s:
+The crossings that the seven corners leave out are in design/crossings.toml.
+From `make crossings` at commit 9f3d94e, 2026-12-23, outside CI:
 
-| crossing | process | VDD | temperature | V_SD of M3 | margin | BL - BLB | level margin |
-|---|---|---|---|---|---|---|---|
-| ff_hot_low | ff | 1.08 V | 125 C | 8.8 mV | 569.4 mV | 1.22 mV | 792.8 mV |
-| ss_cold_high | ss | 1.32 V | -55 C | 7.5 | 429.5 | 0.42 | 747.5 |
-| sf_cold_low | sf | 1.08 V | -55 C | 10.8 | 274.1 | 1.13 | 606.4 |
-| fs_cold_low | fs | 1.08 V | -55 C | 19.3 | 261.0 | 0.39 | 532.0 |
+| crossing | load | m1 | m3 | sink | input | upper | level | C level, mV | supply, uA |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 51.1 | 201.3 | -149.2 | -8.7 | 113.8 | 295.4 | 138.5 | 529.6 | 23.59 |
+| ss_cold_high | -56.7 | 472.1 | 148.4 | 76.2 | 396.3 | 405.8 | 109.9 | 742.3 | 21.49 |
+| sf_cold_low | -116.6 | 371.6 | 56.1 | 75.3 | 370.3 | 180.9 | 114.6 | 718.8 | 21.75 |
+| fs_cold_low | -184.8 | 411.4 | 107.0 | 74.1 | 326.6 | 183.3 | 136.3 | 683.8 | 22.27 |
 
-Both margins hold at every crossing. Note that the check does not judge the
-saturation of M3, which the folded input of the redesign must keep, and that
-these loads are triode switches, so the current follows the corner.
+The crossings miss as their nearest corners do. The level margin holds
+everywhere. Why no sizing meets the load and M3 margins together is in
+"Front end of the read path", under what binds.
