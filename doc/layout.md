@@ -183,9 +183,11 @@ DL and DLB end in the NMOS sinks MSL and MSR and the sources of the input
 pair MIL and MIR, whose drains are C and D and whose gates are
 cross-coupled. The PMOS loads MLL and MLR hang from VDD on C and D. The
 large sinks MGL and MGR and the large loads MJL and MJR join through the
-switches MHL, MHR (gate CLKB) and MTL, MTR (gate CLOCK) while sensing, and
-MEQ (gate CLKB) joins C and D while CLOCK is high. MKP and MKN make CLKB
-from CLOCK. The cell holds 17 devices and six dummies.
+switches MHL, MHR (gate CLKB) and MTL, MTR (gate CLOCK) while sensing,
+together with the PMOS cross pair MXL and MXR, whose sources sit on the
+large loads' switched nodes. MEQ (gate CLKB) joins C and D while CLOCK is
+high, and MER (gate EQ) while EQ is low. MKP and MKN make CLKB from CLOCK.
+The cell holds 20 devices and six dummies.
 
 ### Ports
 
@@ -196,7 +198,7 @@ from CLOCK. The cell holds 17 devices and six dummies.
 | DL, DLB | Metal2 | tracks over the sinks |
 | VBN | Metal2 | track on the sinks' gate contacts, at the bottom |
 | C, D | Metal2 | tracks on the input pair's gate contacts |
-| CLOCK | Metal2 | track between the input row and the loads |
+| CLOCK, EQ | Metal2 | tracks between the input row and the loads |
 | VBP | Metal2 | track on the loads' gate contacts |
 
 ### Floorplan
@@ -211,12 +213,16 @@ From the bottom up the cell holds three rows of PCells and two rails.
 4. The input row, hanging from its gate side: MKN and MHL, then D MIL MIR
    MIR MIL D, then MHR. Its tracks DL, DLB, C and D lie on four levels, the
    lower two below the Activ.
-5. The gate tracks of the input row and of the loads: C, D, CLKB, CLOCK
-   and VBP, 0.47 um apart so that the Metal1 of a gate contact from one row
-   ends clear of the next track's via. This band also gives the spacing
-   between the n-well and the NMOS Activ.
-6. The load row in the n-well: MKP and MTL, then D MJL MLL MEQ MLR MJR D,
-   then MTR. Tracks C, D, NPL, NPR and CLKB cross it on three levels.
+5. The gate tracks of the input row and of the loads: C, D, CLKB, CLOCK,
+   EQ and VBP, then a second D and C for the cross pair, 0.47 um apart so
+   that the Metal1 of a gate contact from one row ends clear of the next
+   track's via. The cross pair has tracks of its own because its gate
+   straps come down from the load row: reaching the lower C track, MXR's
+   strap crossed a via of the input row's D track and shorted C to D. This
+   band also gives the spacing between the n-well and the NMOS Activ.
+6. The load row in the n-well: MKP and MTL, then D MJL MLL MXL MEQ MER MXR
+   MLR MJR D, then MTR. Tracks C, D, NPL, NPR and CLKB cross it on three
+   levels.
 7. The VDD rail, an n-well tie under Metal1.
 
 Nets that join rows (DL, DLB, NGL, NGR, C, D and CLKB) run on vertical
@@ -240,7 +246,8 @@ count, as in leesa_colsel.
 Two pairs of the same size share a row. The inner pair's fingers sit in
 the middle and the outer pair's order is split in half around them, so
 with one finger each the sink row reads D MGL MSL MSR MGR D and the load
-row D MJL MLL MEQ MLR MJR D. Both pairs of a row are then symmetric about
+row D MJL MLL MXL MEQ MER MXR MLR MJR D, with the cross pair MXL and MXR
+around the two equalizers. The pairs of a row are then symmetric about
 the row's centre, every finger has a PCell 0.21 um away on either side, and
 the row ends in a dummy of the outer pair's size. The input pair reads
 D MIL MIR MIR MIL D. The dummies tie gate, source and drain to the rail of
@@ -253,3 +260,18 @@ pair in one orientation and one row, equal finger counts, a common centroid
 or alternating fingers, the same gaps to the neighbours, and a dummy at
 each end of the row beyond any fingers of the pair nested around it. The
 generator raises LayoutError where a pair fails it.
+
+## Area
+
+| cell | sizing | size | area | wiring | drc, lvs | pex |
+|---|---|---|---|---|---|---|
+| leesa_colsel | design/sizes.toml | 23.52 x 11.34 um | 266.72 um2 | 60.06 fF | pass | pass |
+| leesa_colsel | tests/cases/sizes_wide.toml | 23.52 x 17.84 um | 419.60 um2 | | pass | not run |
+| leesa_csa | design/sizes.toml | 15.90 x 15.63 um | 248.52 um2 | 34.58 fF | pass | pass |
+| leesa_csa | tests/cases/sizes_wide.toml | 15.90 x 24.26 um | 385.73 um2 | | pass | not run |
+
+The figures come from `make views && signoff run signoff/leesa.toml --only
+drc,lvs,pex` and `make signoff-wide` (drc and lvs) at commit 205628d on
+2026-12-23. The wide sizing doubles every width, and both cells grow only in
+height. Four leesa_colsel and one leesa_csa take 1315.4 um2, against the
+400 um2 of the stretch row area_per_column.
