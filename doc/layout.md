@@ -150,17 +150,20 @@ Each pair's wiring is the same for both of its devices:
 - EQ runs between A and B so that it couples to both alike, and the tracks
   of the channel and of the row are spread over the room the wells leave.
 
-The extracted wiring capacitance shows the balance. The figures are the
-coupling capacitors of the extracted leesa_colsel from the base run in the
-table of section "Area".
+The extracted wiring capacitance shows the balance, and where it falls
+short. The figures are the coupling capacitors of the extracted leesa_colsel
+from the base run in the table of section "Area".
 
 | wiring capacitance | A | B |
 |---|---|---|
-| total | 18.07 fF | 17.95 fF |
-| to EQ | 3.98 fF | 3.89 fF |
-| to its own bitline (BL, BLB) | 2.45 fF | 1.97 fF |
+| total | 21.65 fF | 20.26 fF |
+| to EQ | 4.68 fF | 4.63 fF |
+| to its own bitline (BL, BLB) | 3.33 fF | 2.84 fF |
 | to its own data line (DL, DLB) | 1.32 fF | 1.29 fF |
-| to the other node | 4.32 fF | |
+| to the other node | 4.94 fF | |
+
+With the loads at 8 um in two fingers the lower row is wider on one side of
+the conveyor, and A carries 1.4 fF more than B.
 
 C_A sets the conveyor's inductance L = C_A / (gm1 gm3), so the sizer should
 take these figures.
