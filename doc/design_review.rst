@@ -2,28 +2,31 @@ Design review
 =============
 
 The read path is the conveyor column selector (leesa_colsel) driving the
-split-load current sense amplifier (leesa_csa). Both are built, sized by hand
-in the first form of the plan, with the amplifier's diode-connected NMOS input.
-The plan was reviewed in three rounds on paper and by probes of the kit's
-models (LEESA: design review of the plan), and six more cases were found when
-the plan and the specification were read side by side. Most fixes live in
-cells, benches, faults and studies that are not built yet.
+current sense amplifier (leesa_csa). Both are built, sized by hand and laid
+out. leesa_csa is in the folded split-load form that the front-end study
+chose (Front end of the read path). The plan was reviewed in three rounds on
+paper and by probes of the kit's models (LEESA: design review of the plan),
+and six more cases were found when the plan and the specification were read
+side by side. Most fixes live in cells, benches, faults and studies that are
+not built yet.
 
-The table below has one row for each of the 23 findings of the three rounds,
-in their order, and one for each of the six later cases. A second table at
-the end holds the repairs found on the built cells and the tool. The severity says
-what would break without the fix: a row of the specification at some corner,
-the sign-off, CI, or only a study. A state is "covered" only where a named
-test or run covers the finding in full today. Every other finding is "open",
-with the keys of its rows in the pending list that ``make pending`` prints.
-A finding whose fix has no row there says so.
+The first table below has one row for each of the 23 findings of the three
+rounds, in their order, and one for each of the six later cases. A second
+table holds the repairs found on the built cells and the tool, and a third
+the findings of the two reviews of the front end and of the study's own runs.
+The severity says what would break without the fix: a row of the
+specification at some corner, the sign-off, CI, or only a study. A state is
+"covered" only where a named test or run covers the finding in full today.
+Every other finding is "open", with the keys of its rows in the pending list
+that ``make pending`` prints. A finding whose fix has no row there says so.
 
 Runs
 ----
 
-Every measured figure in the table below comes from one of these runs at
-commit 84a63c8 on 2026-12-23. The first four ran inside one ``bash .ci/run``
-on a fresh clone with an empty HOME, on eight cores.
+The first four runs below ran inside one ``bash .ci/run`` on a fresh clone
+of commit 1240ddc with an empty HOME, on eight cores, on 2026-12-23; it
+printed ``ci: make test took 89 s on 8 cores``. The study's runs ran outside
+CI at the commits named.
 
 .. list-table::
    :header-rows: 1
@@ -32,17 +35,25 @@ on a fresh clone with an empty HOME, on eight cores.
    * - Command
      - Result
    * - ``make headroom``
-     - PASS: both margins at least 100 mV at all seven corners.
+     - PASS: every margin met or a known miss at all seven corners, in 23
+       ngspice runs. The known misses are the ``todo:headroom`` rows.
    * - ``make decision``
-     - PASS: C and D separate the right way for both signs at tt.
+     - PASS: the three reads went the right way at tt.
    * - ``make pytest``
-     - 256 passed.
+     - 309 passed.
    * - ``make signoff``
      - SIGNOFF OPEN. lock, drc, lvs, pex and rebuilt pass for both cells.
        spec is open, because no bench of a row exists yet, and every open
        item has its row in the pending list.
-   * - ``PYTHONPATH=. build/venv/bin/python -m pytest -s tests/test_review_cases.py``
-     - 1 passed.
+   * - ``make frontend`` at 9f3d94e
+     - The front-end study: three forms at every corner, 366 ngspice runs,
+       281 CPU-s.
+   * - ``make crossings`` at 9f3d94e
+     - The headroom check and the folded form's benches at the four
+       crossings; every headroom miss is on the pending list.
+
+Figures that name commit 84a63c8 come from the runs of the first build,
+before the front end was rebuilt.
 
 Findings and cases
 ------------------
