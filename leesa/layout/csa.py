@@ -3,20 +3,19 @@
 from __future__ import annotations
 
 import sys
-from dataclasses import dataclass
 
 import klayout.db as db
 
 from .. import netlist
 from ..sizes import CELLS, Device, Sizes
-from . import pcells
-from .pcells import (ACT_SPACE, DEVICE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
-                     insert, label, layer, mos_shape, rect, round_up, via2)
+from . import match, pcells
+from .match import DUMMY, Finger, finger, fingers
+from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
+                     insert, label, mos_shape, rect, round_up, via2)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, bar_above, bar_below, column,
                     column_to_track, gate_bar, pad_to_track, track)
 
 CELL = "leesa_csa"
-DUMMY = "dummy"
 PAIRS = (("MIL", "MIR"), ("MSL", "MSR"), ("MGL", "MGR"), ("MLL", "MLR"), ("MJL", "MJR"), ("MXL", "MXR"))
 FINGERED = ("input", "sink", "large_sink", "small", "large")   # groups drawn one PCell per finger
 
@@ -30,16 +29,9 @@ EDGE_GRID = 10       # the outline's edges are multiples of it
 INSTANCES = {inst.name: inst for inst in netlist.CSA_DEVICES}
 
 
-def finger(d: Device) -> Device:
-    """One finger of D as a device of its own."""
-    return Device(d.model, round(d.w / d.ng, 4), d.l, 1)
-
-
 def order(first: str, second: str, ng: int) -> list[str]:
-    """Finger order of a pair of NG fingers each: A B B A repeated for even
-    NG (common centroid), A B alternating for odd NG."""
-    pattern = "ABBA" * (ng // 2) if ng % 2 == 0 else "AB" * ng
-    return [first if c == "A" else second for c in pattern]
+    """The fingers of the pair FIRST, SECOND in their order."""
+    return [first if c == "A" else second for c in match.order(ng)]
 
 
 def nested(outer: tuple[str, str], inner: tuple[str, str], sizes: Sizes, centre: list[str]) -> list[str]:
@@ -65,30 +57,6 @@ def dummies(sizes: Sizes) -> list[Device]:
     return [finger(sizes.device(CELL, r[3])) for r in rows(sizes).values() for _ in range(2)]
 
 
-@dataclass
-class Finger:
-    """A placed PCell as the matching check sees it, in cell nm."""
-    name: str
-    x0: int
-    x1: int
-    y0: int
-    y1: int
-    rot: int
-    mirror: bool
-
-
-def fingers(ly: db.Layout) -> list[Finger]:
-    """The named PCell instances of the top cell of LY."""
-    out = []
-    for inst in ly.top_cell().each_inst():
-        name = inst.property(DEVICE)
-        if name is None:
-            continue
-        b = inst.bbox_per_layer(layer(ly, "Activ"))
-        out.append(Finger(name, b.left, b.right, b.bottom, b.top, inst.trans.rot, inst.trans.is_mirror()))
-    return out
-
-
 def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
     """What keeps the pair FIRST, SECOND of PLACED from being drawn matched:
     one orientation, equal finger counts, a common centroid or alternating
@@ -112,25 +80,13 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
     if sum(f.x0 + f.x1 for f in a) != sum(f.x0 + f.x1 for f in b) and not alternate:
         faults.append(f"{first} and {second} neither alternate nor share a centroid")
 
-    def neighbours(f: Finger) -> tuple[Finger | None, Finger | None]:
-        level = [g for g in placed if g is not f and g.y0 < f.y1 and f.y0 < g.y1]
-        left = max((g for g in level if g.x1 <= f.x0), key=lambda g: g.x1, default=None)
-        right = min((g for g in level if g.x0 >= f.x1), key=lambda g: g.x0, default=None)
-        return left, right
-
-    gaps = set()
-    for f in pair:
-        left, right = neighbours(f)
-        gaps.add((None if left is None else f.x0 - left.x1, None if right is None else right.x0 - f.x1))
-    if len(gaps) != 1:
-        faults.append(f"the fingers of {first} and {second} have different gaps to their neighbours: "
-                      f"{sorted(gaps, key=str)}")
+    faults += match.gap_faults(placed, pair, first, second)
 
     matched = {n for p in PAIRS for n in p}
     for end, side in ((row[0], 0), (row[-1], 1)):
-        f = neighbours(end)[side]
+        f = match.neighbours(placed, end)[side]
         while f is not None and f.name in matched:
-            f = neighbours(f)[side]
+            f = match.neighbours(placed, f)[side]
         if f is None or f.name != DUMMY:
             faults.append(f"the row of {first} and {second} does not end in a dummy on both sides")
             break

@@ -52,6 +52,26 @@ def fingers(ly: db.Layout) -> list[Finger]:
     return out
 
 
+def neighbours(placed: list[Finger], f: Finger) -> tuple[Finger | None, Finger | None]:
+    """The nearest PCells of PLACED left and right of F in its row."""
+    level = [g for g in placed if g is not f and g.y0 < f.y1 and f.y0 < g.y1]
+    left = max((g for g in level if g.x1 <= f.x0), key=lambda g: g.x1, default=None)
+    right = min((g for g in level if g.x0 >= f.x1), key=lambda g: g.x0, default=None)
+    return left, right
+
+
+def gap_faults(placed: list[Finger], pair: list[Finger], first: str, second: str) -> list[str]:
+    """A fault if the fingers of PAIR do not all have the same gaps to their neighbours."""
+    gaps = set()
+    for f in pair:
+        left, right = neighbours(placed, f)
+        gaps.add((None if left is None else f.x0 - left.x1, None if right is None else right.x0 - f.x1))
+    if len(gaps) != 1:
+        return [f"the fingers of {first} and {second} have different gaps to their neighbours: "
+                f"{sorted(gaps, key=str)}"]
+    return []
+
+
 def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
     """What keeps the pair FIRST, SECOND of PLACED from being drawn matched:
     one orientation, equal finger counts, a common centroid or alternating
@@ -75,21 +95,9 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
         faults.append(f"{first} and {second} neither alternate nor share a centroid "
                       f"({(centre_a - centre_b) / (2 * len(a))} nm apart)")
 
-    def neighbours(f: Finger) -> tuple[Finger | None, Finger | None]:
-        level = [g for g in placed if g is not f and g.y0 < f.y1 and f.y0 < g.y1]
-        left = max((g for g in level if g.x1 <= f.x0), key=lambda g: g.x1, default=None)
-        right = min((g for g in level if g.x0 >= f.x1), key=lambda g: g.x0, default=None)
-        return left, right
-
-    gaps = set()
-    for f in pair:
-        left, right = neighbours(f)
-        gaps.add((None if left is None else f.x0 - left.x1, None if right is None else right.x0 - f.x1))
-    if len(gaps) != 1:
-        faults.append(f"the fingers of {first} and {second} have different gaps to their neighbours: "
-                      f"{sorted(gaps, key=str)}")
-    left, _ = neighbours(row[0])
-    _, right = neighbours(row[-1])
+    faults += gap_faults(placed, pair, first, second)
+    left, _ = neighbours(placed, row[0])
+    _, right = neighbours(placed, row[-1])
     if left is None or left.name != DUMMY or right is None or right.name != DUMMY:
         faults.append(f"the row of {first} and {second} does not end in a dummy on both sides")
     return faults
