@@ -92,23 +92,23 @@ Findings and cases
      - The eq bench at ff_cold with word line 0 on, where four cells drew
        current through always-on loads, far over 30 uA.
      - eq_current at ff_cold.
-     - eq_current is the read path's bias current with the word lines off
-       (LEESA: architecture, section 2), and the selected cell's current is
-       printed beside it. The loads of unselected pairs are off. The sizer
+     - eq_current is defined as the read path's bias current with the word
+       lines off, and the selected cell's current is printed beside it. The loads of unselected pairs are off. The sizer
        holds I_cell >= 1.5 x offset_3sigma at every corner.
      - The eq bench, with the selected cell's current printed beside the
        row's figure, and the sizer's read condition at ss_hot and ff_cold.
        Neither exists.
-       ``make frontend`` (9f3d94e, 2026-12-23) printed 21.5 to 23.6 uA from VDD for one leesa_colsel and
-       leesa_csa in the equalization state, with current-source loads.
+       ``make frontend`` (9f3d94e, 2026-12-23) printed 21.5 to 23.6 uA
+       from VDD for one leesa_colsel and leesa_csa in the equalization
+       state, with current-source loads.
      - Open: ``todo:bench:eq``, ``leesa:spec:eq_current``,
        ``todo:prediction:sizer``.
    * - eq-stuck-after-write
      - The first read after the pattern's writes, when a write had set EQ
        high with no SCDS fall to reset it and the conveyor locked.
      - residual_ab and pattern_errors at every corner.
-     - WE high holds EQ low, and ATD sets EQ only while WE is low (the timing
-       cell, LEESA: architecture, section 3). The residual row covers the
+     - WE high holds EQ low, and ATD sets EQ only while WE is low, in the
+       timing cell. The residual row covers the
        first read after a write of the opposite value.
      - The residual bench's write-then-read case and the pattern bench. The
        timing cell and both benches are not built.
@@ -160,15 +160,15 @@ Findings and cases
      - A release, blocked because the pending list held the next release's
        items and could never empty.
      - The sign-off of the release.
-     - Both items are planned and built in this release (LEESA: architecture,
-       section 8) and stay on the pending list until then. Dropping them from
+     - Both items are planned for this release and stay on the pending list
+       until they are built. Dropping them from
        the list was not taken, because the list must hold everything asked
        for that is not built.
      - None. ``make pending`` prints both rows.
      - Open: ``todo:next:replica-bitline``, ``todo:next:8t-read-port``.
    * - ci-over-budget
      - CI on a 2-core machine, where the plan's benches needed more than the
-       CI budget (LEESA: architecture, section 7).
+       CI budget.
      - CI, through its time budget.
      - Each bench holds the smallest circuit its row needs. The offset is
        found by bisection over +-8 uA in 8 steps, no small time step is
@@ -199,8 +199,7 @@ Findings and cases
        worth, as did three others.
      - None of the rows, the sign-off or CI. It concerns the plan's units of
        work only.
-     - The order of work (LEESA: architecture, section 8) has units of one
-       cell or one bench each. A unit closes with ``signoff run --only`` on
+     - The plan's order of work has units of one cell or one bench each. A unit closes with ``signoff run --only`` on
        its own checks and a green CI.
      - None can cover it.
      - Closed by the plan's order of work, which no test can cover.

@@ -66,8 +66,8 @@ mostly the latch's own current. The share at the data lines, the change of
 I(M3) - I(M4) over the cell current, is the figure that shows how much
 signal has arrived.
 
-The headroom margins are those of the plan's section 3, each with its spare
-counted, so 0 or more is met:
+The headroom margins of the read stack each count their required spare, so
+0 or more is met:
 
 | margin | condition |
 |---|---|

@@ -1,5 +1,11 @@
 # gm/ID characterisation of sg13_lv_nmos and sg13_lv_pmos
 
+LEESA sizes its devices from tables of current, small-signal parameters,
+capacitances and noise, measured in ngspice for both devices at every corner
+of the specification, and from Pelgrom coefficients fitted to Monte Carlo
+runs on pairs. `make gmid` writes them to build/gmid, and `make gmid-check`
+compares each kind of figure at a few points with fresh ngspice runs.
+
 Every figure below comes from one run of `bash .ci/run` (whose `make gmid` and
 `make gmid-check` write and check the tables) at commit 84a63c8 on
 2026-12-23, on the IHP SG13G2 kit "ihp-sg13g2 (changelog [Unreleased] -
@@ -8,31 +14,38 @@ except where a line names another source.
 
 ## The tables
 
-- One table a device and corner: build/gmid/DEVICE_CORNER.npz, 14 tables.
-  build/gmid/set.json, written after them, names the run and each table's
-  SHA-256, and the lookup refuses a table that is not of that set.
-- Axes: finger width 0.15, 0.3, 0.5, 1, 2, 4, 8 um; length 0.13, 0.15,
-  0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2 um; VSB 0, 0.2,
-  0.4 V; VDS 0.05, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 V; VGS from 0 to the
-  corner's VDD in 20 mV steps. Voltages are magnitudes for both polarities.
-- Quantities: id, gm, gds, gmb, vth; cgg, cgs, cgd, cdd with the overlap
-  capacitances (and, for cdd, the drain junction) added to the intrinsic
-  values; sid, sfl, and the drain-current noise density at 1 MHz and
-  100 MHz.
-- Each header names the kit's version, the corner, the command, the run and
-  the generator (leesa/gmid.py).
-- The width axis exists because ID per um of the models rises with finger
-  width. At tt, L = 0.25 um, VGS = 0.555 V and VDS = 0.6 V, direct runs give
-  24.19 uA/um at W = 1 um, 27.08 uA/um at 2.5 um and 33.56 uA/um at 8 um
-  (`gmid.width.nmos.tt.*`).
-- The PSP operating-point capacitances cgg, cgs, cgd and cdd are intrinsic
-  only. At tt, W/L = 1/0.5 um, VGS = VDS = 0.6 V, the intrinsic cgg is
-  3.4632 fF, while the gate's AC capacitance at 1 MHz and the table's cgg
-  (intrinsic plus cgsol and cgdol) are both 4.7036 fF
-  (`gmid.overlap.nmos.tt.*`). The tables hold the sums.
-- CPU time: `gmid.cpu_s = 99.7` for the 98 sweep runs and
-  `pelgrom.cpu_s = 27.8` for the Monte Carlo, against the budget of
-  6 CPU-min.
+There is one table a device and corner, build/gmid/DEVICE_CORNER.npz, 14 in
+all. build/gmid/set.json, written after them, names the run and each table's
+SHA-256, and the lookup refuses a table that is not of that set. Each
+table's header names the kit's version, the corner, the command, the run and
+the generator (leesa/gmid.py).
+
+| axis | points |
+|---|---|
+| finger width | 0.15, 0.3, 0.5, 1, 2, 4, 8 um |
+| length | 0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1, 1.5, 2 um |
+| VSB | 0, 0.2, 0.4 V |
+| VDS | 0.05, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2 V |
+| VGS | 0 to the corner's VDD in 20 mV steps |
+
+Voltages are magnitudes for both polarities. The tables hold id, gm, gds,
+gmb and vth; cgg, cgs, cgd and cdd with the overlap capacitances (and, for
+cdd, the drain junction) added to the intrinsic values; sid, sfl, and the
+drain-current noise density at 1 MHz and 100 MHz.
+
+The width axis exists because ID per um of the models rises with finger
+width. At tt, L = 0.25 um, VGS = 0.555 V and VDS = 0.6 V, direct runs give
+24.19 uA/um at W = 1 um, 27.08 uA/um at 2.5 um and 33.56 uA/um at 8 um
+(`gmid.width.nmos.tt.*`).
+
+The PSP operating-point capacitances cgg, cgs, cgd and cdd are intrinsic
+only, so the tables add the overlaps. At tt, W/L = 1/0.5 um and
+VGS = VDS = 0.6 V, the intrinsic cgg is 3.4632 fF, while the gate's AC
+capacitance at 1 MHz and the table's cgg (intrinsic plus cgsol and cgdol)
+are both 4.7036 fF (`gmid.overlap.nmos.tt.*`).
+
+The 98 sweep runs took `gmid.cpu_s = 99.7` and the Monte Carlo
+`pelgrom.cpu_s = 27.8`, against a budget of 6 CPU-min.
 
 ## Cross-checks (make gmid-check)
 
