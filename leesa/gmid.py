@@ -1,43 +1,8 @@
-"""gm/ID characterisation of sg13_lv_nmos and sg13_lv_pmos, measured in ngspice, and its lookup.
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, measured in ngspice, and their lookup.
 
-`leesa gmid` runs, for each device, each corner of the table and each finger
-width of WIDTHS_UM, one ngspice run of benches/gmid/sweep.sp: one finger of
-that width at each length of LENGTHS_UM, VGS from 0 to the corner's VDD in
-VGS_STEP_V steps, at each VDS of VDS_V and each VSB of VSB_V. All voltages
-are magnitudes; a PMOS is swept with negative VGS and VDS and a positive
-VBS. W = 1 um is one of the widths. The width axis is there because the
-models' ID/W is not constant: at tt, L = 0.25 um, VGS = 0.555 V and
-VDS = 0.6 V it rises from 24.2 to 27.1 uA/um between W = 1 and 2.5 um and to
-33.6 uA/um at 8 um (make gmid-check prints them). From the PSP model's
-operating-point values the run records, per point:
-
-- id (A, in magnitude), gm, gds, gmb (S), vth (V, positive for both
-  polarities, as the model gives it);
-- cgg, cgs, cgd, cdd (F): whole capacitances, the model's intrinsic values
-  plus its overlap capacitances (cgsol, cgdol) and, for cdd, the drain
-  junction (cjd). The intrinsic values alone miss about a quarter of cgg;
-  cgg of the table equals the gate's AC capacitance (cross-check in tests);
-- sid (A2/Hz): the white drain-current noise; sfl (A2/Hz at 1 Hz): the
-  flicker noise; noise_1meg and noise_100meg (A2/Hz): sid + sfl / f, the
-  drain-current noise density at 1 MHz and 100 MHz (the models' flicker
-  exponent is 1).
-
-Each table is build/gmid/DEVICE_CORNER.npz with a JSON header: the kit's
-version, the corner, the grid, the command, the generator and the run's id.
-The tables of one run are one set: build/gmid/set.json names the run and
-each table's digest, and is written last. Each file is written beside its
-place and renamed onto it, so an interrupted run leaves every file whole,
-and the lookup refuses a table that is not of the set that set.json names.
-
-The lookup (Table) interpolates linearly in (log W, log L, VSB, VDS, VGS),
-each extensive quantity per um of width; a device of finger width W and ng
-fingers carries ng times the value of one finger. It
-interpolates each quantity but vth on asinh(q / s), with s far below any value
-that matters (SCALES): that is the logarithm for q >> s, so currents, gm and
-noise follow their exponential rise in weak inversion, and it stays defined
-for the tiny negative gm that the PMOS model gives near VGS = 0 at the cold
-corners. It raises GmidError for a point outside the table, an unknown corner,
-or a missing or garbled table.
+Each table holds one finger of every width and length of the grid at one corner, swept over VSB,
+VDS and VGS by benches/gmid/sweep.sp. The tables of one run form a set that set.json names with
+their digests, and the lookup reads a table of that set only.
 """
 
 from __future__ import annotations
@@ -70,19 +35,23 @@ LENGTHS_UM = (0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 
 VDS_V = (0.05, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 VSB_V = (0.0, 0.2, 0.4)
 VGS_STEP_V = 0.02
-# Quantities that scale with width; vth does not.
+# Table quantities
 EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sid", "sfl", "noise_1meg",
              "noise_100meg")
 OPVARS = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth",
           "sid", "sfl")
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "sid", "sfl",
               "noise_1meg", "noise_100meg")
-# Each quantity but vth is interpolated on asinh(q / s): a logarithm for q >> s, defined for any sign.
+
+# Every quantity but vth is interpolated on asinh(q / s), which is the logarithm for q >> s, so
+# currents, gm and noise follow their exponential rise in weak inversion. Unlike the logarithm it
+# stays defined for the tiny negative gm that the PMOS model gives near VGS = 0 at the cold corners.
 SCALES = {"id": 1e-18, "gm": 1e-18, "gds": 1e-18, "gmb": 1e-18, "cgg": 1e-21, "cgs": 1e-21,
           "cgd": 1e-21, "cdd": 1e-21, "sid": 1e-40, "sfl": 1e-40, "noise_1meg": 1e-40,
           "noise_100meg": 1e-40}
 GENERATOR = "leesa/gmid.py"
 SET_FILE = "set.json"
+DESCRIPTION = "gm/ID characterisation of sg13_lv_nmos and sg13_lv_pmos, measured in ngspice, and its lookup."
 
 
 class GmidError(ValueError):
@@ -97,7 +66,11 @@ def _grid_label(values) -> str:
 
 def run_width(kit: kitmod.Kit, device: str, corner: Corner, w_um: float, work: Path,
               lengths=LENGTHS_UM, vds=VDS_V, vsb=VSB_V, step=VGS_STEP_V) -> dict:
-    """One ngspice run: one finger of width W_UM, every length, VSB, VDS and VGS, one corner."""
+    """One ngspice run of one finger of width W_UM at every length, VSB, VDS and VGS of one corner.
+
+    Voltages are magnitudes, and a PMOS is swept with negative VGS and VDS. The capacitances
+    include the overlaps, and noise_1meg and noise_100meg are sid + sfl / f.
+    """
     if device not in DEVICES:
         raise GmidError(f"unknown device {device!r}; LEESA knows {', '.join(DEVICES)}")
     model, pol = DEVICES[device]
@@ -121,10 +94,14 @@ def run_width(kit: kitmod.Kit, device: str, corner: Corner, w_um: float, work: P
     cgsol, cgdol, cjd = q.pop("cgsol"), q.pop("cgdol"), q.pop("cjd")
     table = {"id": np.abs(q.pop("ids")), "vth": q.pop("vth")}
     table.update(q)
+    # PSP's operating-point capacitances are intrinsic only and miss about a quarter of cgg, so we
+    # add the overlaps (and, for cdd, the drain junction) to match the gate's AC capacitance.
     table["cgg"] = table["cgg"] + cgsol + cgdol
     table["cgs"] = table["cgs"] + cgsol
     table["cgd"] = table["cgd"] + cgdol
     table["cdd"] = table["cdd"] + cgdol + cjd
+
+    # The models' flicker exponent is 1, so sfl (at 1 Hz) scales as 1 / f.
     table["noise_1meg"] = table["sid"] + table["sfl"] / 1e6
     table["noise_100meg"] = table["sid"] + table["sfl"] / 1e8
     return {"vgs": vgs, "quantities": table, "cpu_s": vals[ngspice.CPU_KEY]}
@@ -182,6 +159,7 @@ def digest(path: Path) -> str:
 
 def write_table(path: Path, device: str, corner: Corner, kit: kitmod.Kit, result: dict,
                 widths, lengths, vds, vsb, command: str, run: str) -> None:
+    """DEVICE_CORNER.npz with a JSON header of the kit, corner, grid, command, generator and run."""
     header = {"generator": GENERATOR, "command": command, "run": run, "kit": kit.version(),
               "device": device, "model": DEVICES[device][0], "fingers": 1,
               "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
@@ -252,7 +230,11 @@ def _back(quantity: str, v):
 
 @dataclass
 class Table:
-    """One device at one corner: one finger of each width of the w_um axis."""
+    """One device at one corner, one finger of each width of the w_um axis.
+
+    The lookup is linear in log W, log L, VSB, VDS and VGS. Extensive quantities are interpolated
+    per um of width, and a device of ng fingers carries ng times the value of one finger.
+    """
     header: dict
     w_um: np.ndarray
     l_um: np.ndarray
@@ -446,7 +428,7 @@ def main(argv: list[str] | None = None) -> int:
     if "--mismatch-only" in argv:
         from . import pelgrom
         return pelgrom.main(argv)
-    ap = argparse.ArgumentParser(prog="leesa gmid", description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(prog="leesa gmid", description=DESCRIPTION)
     ap.add_argument("--table", default="signoff/leesa.limits.toml")
     ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     ap.add_argument("--device", action="append", choices=sorted(DEVICES), help="default: both")
