@@ -35,6 +35,7 @@ LENGTHS_UM = (0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.75, 1.0, 
 VDS_V = (0.05, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 VSB_V = (0.0, 0.2, 0.4)
 VGS_STEP_V = 0.02
+
 # Table quantities
 EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sid", "sfl", "noise_1meg",
              "noise_100meg")
@@ -73,27 +74,36 @@ def run_width(kit: kitmod.Kit, device: str, corner: Corner, w_um: float, work: P
     """
     if device not in DEVICES:
         raise GmidError(f"unknown device {device!r}; LEESA knows {', '.join(DEVICES)}")
-    model, pol = DEVICES[device]
-    inst = [f"x{i + 1} d g s b {model} w={w_um:g}u l={l:g}u ng=1" for i, l in enumerate(lengths)]
-    vecs = [f"@n.x{i + 1}.n{model}[{v}]" for i in range(len(lengths)) for v in OPVARS]
-    init = [f"set vdslist = {_grid_label(vds)}", f"set vsblist = {_grid_label(vsb)}",
-            "set savelist = ( " + " ".join(vecs) + " )"]
+    model, polarity = DEVICES[device]
+
+    # Deck inputs
+    instances = [f"x{i + 1} d g s b {model} w={w_um:g}u l={l:g}u ng=1" for i, l in enumerate(lengths)]
+    vectors = [f"@n.x{i + 1}.n{model}[{name}]" for i in range(len(lengths)) for name in OPVARS]
+    spiceinit = [f"set vdslist = {_grid_label(vds)}", f"set vsblist = {_grid_label(vsb)}",
+                 "set savelist = ( " + " ".join(vectors) + " )"]
     folder = work / f"{device}_{corner.name}_w{w_um:g}"
-    nvgs = int(round(corner.vdd / step)) + 1
-    vals = ngspice.run_deck(DECK, folder, kit, corner.process, corner.temp,
-                            {"vgsmax": f"{(nvgs - 1) * step:.6g}", "pol": pol, "vgsstep": step},
-                            ["gmid_sweeps"], extra={"devices.inc": "\n".join(inst) + "\n"}, init=init)
-    if int(vals["gmid_sweeps"]) != len(vds) * len(vsb):
-        raise GmidError(f"{folder}: {vals['gmid_sweeps']:g} sweeps, expected {len(vds) * len(vsb)}")
-    raw = _read_sweeps(folder / "sweep.txt", len(vsb), len(vds), nvgs, len(vecs))
-    (folder / "sweep.txt").unlink()   # parsed; the table keeps the numbers
+    vgs_points = int(round(corner.vdd / step)) + 1
+
+    values = ngspice.run_deck(DECK, folder, kit, corner.process, corner.temp,
+                              {"vgsmax": f"{(vgs_points - 1) * step:.6g}", "pol": polarity, "vgsstep": step},
+                              ["gmid_sweeps"], extra={"devices.inc": "\n".join(instances) + "\n"},
+                              init=spiceinit)
+    if int(values["gmid_sweeps"]) != len(vds) * len(vsb):
+        raise GmidError(f"{folder}: {values['gmid_sweeps']:g} sweeps, expected {len(vds) * len(vsb)}")
+
+    # Sweep data by axis
+    raw = _read_sweeps(folder / "sweep.txt", len(vsb), len(vds), vgs_points, len(vectors))
+    # Remove the sweep file once read, because the table keeps its numbers.
+    (folder / "sweep.txt").unlink()
     vgs = np.abs(raw[0, 0, :, 0])
-    data = raw[:, :, :, 1:].reshape(len(vsb), len(vds), nvgs, len(lengths), len(OPVARS))
+    data = raw[:, :, :, 1:].reshape(len(vsb), len(vds), vgs_points, len(lengths), len(OPVARS))
     data = np.moveaxis(data, 3, 0)   # (L, VSB, VDS, VGS, opvar)
-    q = {name: data[..., i] for i, name in enumerate(OPVARS)}
-    cgsol, cgdol, cjd = q.pop("cgsol"), q.pop("cgdol"), q.pop("cjd")
-    table = {"id": np.abs(q.pop("ids")), "vth": q.pop("vth")}
-    table.update(q)
+    measured = {name: data[..., i] for i, name in enumerate(OPVARS)}
+
+    # Whole capacitances
+    cgsol, cgdol, cjd = measured.pop("cgsol"), measured.pop("cgdol"), measured.pop("cjd")
+    table = {"id": np.abs(measured.pop("ids")), "vth": measured.pop("vth")}
+    table.update(measured)
     # PSP's operating-point capacitances are intrinsic only and miss about a quarter of cgg, so we
     # add the overlaps (and, for cdd, the drain junction) to match the gate's AC capacitance.
     table["cgg"] = table["cgg"] + cgsol + cgdol
@@ -104,27 +114,30 @@ def run_width(kit: kitmod.Kit, device: str, corner: Corner, w_um: float, work: P
     # The models' flicker exponent is 1, so sfl (at 1 Hz) scales as 1 / f.
     table["noise_1meg"] = table["sid"] + table["sfl"] / 1e6
     table["noise_100meg"] = table["sid"] + table["sfl"] / 1e8
-    return {"vgs": vgs, "quantities": table, "cpu_s": vals[ngspice.CPU_KEY]}
+    return {"vgs": vgs, "quantities": table, "cpu_s": values[ngspice.CPU_KEY]}
 
 
-def _read_sweeps(path: Path, nvsb: int, nvds: int, nvgs: int, nvec: int) -> np.ndarray:
+def _read_sweeps(path: Path, vsb_points: int, vds_points: int, vgs_points: int,
+                 vectors: int) -> np.ndarray:
     try:
         raw = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as e:
         raise GmidError(f"{path}: unreadable sweep data ({e})") from None
-    want = (nvsb * nvds * nvgs, nvec + 1)
-    if raw.shape != want:
+
+    expected = (vsb_points * vds_points * vgs_points, vectors + 1)
+    if raw.shape != expected:
         raise GmidError(f"{path}: {raw.shape[0]} rows of {raw.shape[1]} columns, expected "
-                        f"{want[0]} of {want[1]}")
+                        f"{expected[0]} of {expected[1]}")
     if not np.all(np.isfinite(raw)):
         raise GmidError(f"{path}: a value that is not finite")
-    return raw.reshape(nvsb, nvds, nvgs, nvec + 1)
+    return raw.reshape(vsb_points, vds_points, vgs_points, vectors + 1)
 
 
 def stack_widths(runs: list[dict]) -> dict:
     """One table from the runs of each width, in the order of the width axis."""
-    q = {k: np.stack([r["quantities"][k] for r in runs]) for k in QUANTITIES}   # (W, L, VSB, VDS, VGS)
-    return {"vgs": runs[0]["vgs"], "quantities": q, "cpu_s": sum(r["cpu_s"] for r in runs)}
+    quantities = {name: np.stack([run["quantities"][name] for run in runs])
+                  for name in QUANTITIES}   # (W, L, VSB, VDS, VGS)
+    return {"vgs": runs[0]["vgs"], "quantities": quantities, "cpu_s": sum(run["cpu_s"] for run in runs)}
 
 
 def run_corner(kit: kitmod.Kit, device: str, corner: Corner, work: Path, widths=WIDTHS_UM,
@@ -135,7 +148,7 @@ def run_corner(kit: kitmod.Kit, device: str, corner: Corner, work: Path, widths=
 
 
 def replace_atomic(path: Path, write) -> Path:
-    """WRITE(file) into a file beside PATH, then rename it onto PATH: PATH is old or new, never cut."""
+    """WRITE(file) into a file beside PATH, then rename it onto PATH, so PATH is never left cut."""
     path.parent.mkdir(parents=True, exist_ok=True)
     part = path.with_name(f".{path.name}.part")
     try:
@@ -150,11 +163,11 @@ def replace_atomic(path: Path, write) -> Path:
 
 
 def digest(path: Path) -> str:
-    h = hashlib.sha256()
+    sha = hashlib.sha256()
     with open(path, "rb") as f:
         for block in iter(lambda: f.read(1 << 20), b""):
-            h.update(block)
-    return h.hexdigest()
+            sha.update(block)
+    return sha.hexdigest()
 
 
 def write_table(path: Path, device: str, corner: Corner, kit: kitmod.Kit, result: dict,
@@ -171,13 +184,13 @@ def write_table(path: Path, device: str, corner: Corner, kit: kitmod.Kit, result
     replace_atomic(path, lambda f: np.savez_compressed(
         f, header=np.array(json.dumps(header)), w_um=np.array(widths, float),
         l_um=np.array(lengths, float), vsb_v=np.array(vsb, float), vds_v=np.array(vds, float),
-        vgs_v=result["vgs"], **{k: result["quantities"][k] for k in QUANTITIES}))
+        vgs_v=result["vgs"], **{name: result["quantities"][name] for name in QUANTITIES}))
 
 
 def write_set(folder: Path, run: str, command: str, tables: list[Path]) -> Path:
-    """set.json of FOLDER: the run and the digest of each of its tables. Written after the tables."""
+    """set.json of FOLDER with the run and the digest of each table, written after the tables."""
     data = {"generator": GENERATOR, "run": run, "command": command,
-            "tables": {p.name: digest(p) for p in tables}}
+            "tables": {table.name: digest(table) for table in tables}}
     text = (json.dumps(data, indent=2) + "\n").encode()
     return replace_atomic(Path(folder) / SET_FILE, lambda f: f.write(text))
 
@@ -190,6 +203,7 @@ def read_set(folder: Path) -> dict:
         raise GmidError(f"{path}: no such set file; run `leesa gmid` to write the tables and their set") from None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
         raise GmidError(f"{path}: garbled set file ({e})") from None
+
     if (not isinstance(data, dict) or not isinstance(data.get("run"), str)
             or not isinstance(data.get("tables"), dict) or not data["tables"]):
         raise GmidError(f"{path}: garbled set file (no run or no tables)")
@@ -201,31 +215,35 @@ POINT_DECK = DECK.parent / "point.sp"
 
 def measure_point(kit: kitmod.Kit, device: str, corner: Corner, work: Path, w_um: float, l_um: float,
                   vgs: float, vds: float, vsb: float = 0.0) -> dict[str, float]:
-    """A direct ngspice run of one finger at one bias: ID and gm (op and AC), cgg (AC at 1 MHz) and the
-    model's intrinsic cgg, and the drain-current noise density at 1 MHz and 100 MHz (.noise)."""
+    """A direct ngspice run of one finger at one bias.
+
+    It gives ID and gm (op and AC), cgg (AC at 1 MHz), the model's intrinsic cgg, and the
+    drain-current noise density at 1 MHz and 100 MHz (.noise).
+    """
     if device not in DEVICES:
         raise GmidError(f"unknown device {device!r}; LEESA knows {', '.join(DEVICES)}")
-    model, pol = DEVICES[device]
+    model, polarity = DEVICES[device]
     tag = f"point_{device}_{corner.name}_w{w_um:g}_l{l_um:g}_vgs{vgs:g}"
     names = ["point_id", "point_gm", "point_cgg", "point_cgg_intrinsic", "point_noise_1meg",
              "point_noise_100meg"]
-    v = ngspice.run_deck(POINT_DECK, work / tag, kit, corner.process, corner.temp,
-                         {"pol": pol, "vgs": vgs, "vds": vds, "vsb": vsb}, names,
-                         extra={"device.inc": f"x1 d g s b {model} w={w_um:g}u l={l_um:g}u ng=1\n"},
-                         init=[f"set opcgg = @n.x1.n{model}[cgg]"])
-    return {k.removeprefix("point_"): v[k] for k in names}
+
+    values = ngspice.run_deck(POINT_DECK, work / tag, kit, corner.process, corner.temp,
+                              {"pol": polarity, "vgs": vgs, "vds": vds, "vsb": vsb}, names,
+                              extra={"device.inc": f"x1 d g s b {model} w={w_um:g}u l={l_um:g}u ng=1\n"},
+                              init=[f"set opcgg = @n.x1.n{model}[cgg]"])
+    return {name.removeprefix("point_"): values[name] for name in names}
 
 
 # ---------------------------------------------------------------- lookup
 
-def _to(quantity: str, v):
-    s = SCALES.get(quantity)
-    return v if s is None else np.arcsinh(np.asarray(v) / s)
+def _to_asinh(quantity: str, value):
+    scale = SCALES.get(quantity)
+    return value if scale is None else np.arcsinh(np.asarray(value) / scale)
 
 
-def _back(quantity: str, v):
-    s = SCALES.get(quantity)
-    return v if s is None else s * np.sinh(v)
+def _from_asinh(quantity: str, value):
+    scale = SCALES.get(quantity)
+    return value if scale is None else scale * np.sinh(value)
 
 
 @dataclass
@@ -249,16 +267,18 @@ class Table:
         return self.header["corner"]["name"]
 
     def _axis(self, name: str, axis: np.ndarray, x: float, unit: str) -> tuple[int, int, float]:
-        """Indices and weight of X on AXIS; an axis of one point takes only that point."""
+        """Indices and weight of X on AXIS. An axis of one point takes only that point."""
         if not math.isfinite(x):
             raise GmidError(f"{self.path.name}: {name} = {x} is not a number")
-        lo, hi = float(axis[0]), float(axis[-1])
-        tol = 1e-9 * max(1.0, abs(hi))
-        if x < lo - tol or x > hi + tol:
-            shown = (math.exp(x), math.exp(lo), math.exp(hi)) if unit == "log um" else (x, lo, hi)
-            u = "um" if unit == "log um" else unit
-            raise GmidError(f"{self.path.name}: {name} = {shown[0]:g} {u} is outside the table's "
-                            f"{shown[1]:g} to {shown[2]:g} {u}")
+
+        low, high = float(axis[0]), float(axis[-1])
+        tolerance = 1e-9 * max(1.0, abs(high))
+        if x < low - tolerance or x > high + tolerance:
+            shown = (math.exp(x), math.exp(low), math.exp(high)) if unit == "log um" else (x, low, high)
+            shown_unit = "um" if unit == "log um" else unit
+            raise GmidError(f"{self.path.name}: {name} = {shown[0]:g} {shown_unit} is outside the table's "
+                            f"{shown[1]:g} to {shown[2]:g} {shown_unit}")
+
         if len(axis) == 1:
             return 0, 0, 0.0
         i = int(np.clip(np.searchsorted(axis, x) - 1, 0, len(axis) - 2))
@@ -274,22 +294,24 @@ class Table:
         """QUANTITY of one finger of width W_UM against the VGS axis, interpolated over W, L, VDS, VSB."""
         if quantity not in self.data:
             raise GmidError(f"{self.path.name}: no quantity {quantity!r}; it has {', '.join(self.data)}")
-        wi = self._log_axis("W", self.w_um, w_um)
-        li = self._log_axis("L", self.l_um, l_um)
-        bi = self._axis("VSB", self.vsb_v, vsb, "V")
-        di = self._axis("VDS", self.vds_v, vds, "V")
-        arr = self.data[quantity]
-        ext = quantity in EXTENSIVE
+        w_at = self._log_axis("W", self.w_um, w_um)
+        l_at = self._log_axis("L", self.l_um, l_um)
+        vsb_at = self._axis("VSB", self.vsb_v, vsb, "V")
+        vds_at = self._axis("VDS", self.vds_v, vds, "V")
+
+        # Multilinear interpolation
+        values = self.data[quantity]
+        extensive = quantity in EXTENSIVE
         out = np.zeros(len(self.vgs_v))
-        for (a, wa) in ((wi[0], 1 - wi[2]), (wi[1], wi[2])):
-            per = self.w_um[a] if ext else 1.0
-            for (b, wb) in ((li[0], 1 - li[2]), (li[1], li[2])):
-                for (c, wc) in ((bi[0], 1 - bi[2]), (bi[1], bi[2])):
-                    for (d, wd) in ((di[0], 1 - di[2]), (di[1], di[2])):
-                        wt = wa * wb * wc * wd
-                        if wt:
-                            out += wt * _to(quantity, arr[a, b, c, d] / per)
-        return _back(quantity, out) * (w_um if ext else 1.0)
+        for (a, wa) in ((w_at[0], 1 - w_at[2]), (w_at[1], w_at[2])):
+            finger_w = self.w_um[a] if extensive else 1.0
+            for (b, wb) in ((l_at[0], 1 - l_at[2]), (l_at[1], l_at[2])):
+                for (c, wc) in ((vsb_at[0], 1 - vsb_at[2]), (vsb_at[1], vsb_at[2])):
+                    for (d, wd) in ((vds_at[0], 1 - vds_at[2]), (vds_at[1], vds_at[2])):
+                        weight = wa * wb * wc * wd
+                        if weight:
+                            out += weight * _to_asinh(quantity, values[a, b, c, d] / finger_w)
+        return _from_asinh(quantity, out) * (w_um if extensive else 1.0)
 
     def at(self, quantity: str, l_um: float, vds: float, vsb: float = 0.0,
            vgs: float | None = None, gm_id: float | None = None, w_um: float = 1.0) -> float:
@@ -298,9 +320,11 @@ class Table:
             raise GmidError("give exactly one of vgs and gm_id")
         if gm_id is not None:
             vgs = self.vgs_at_gmid(gm_id, l_um, vds, vsb, w_um)
-        c = self.curve(quantity, l_um, vds, vsb, w_um)
+
+        along_vgs = self.curve(quantity, l_um, vds, vsb, w_um)
         i, j, t = self._axis("VGS", self.vgs_v, vgs, "V")
-        return float(_back(quantity, (1 - t) * _to(quantity, c[i]) + t * _to(quantity, c[j])))
+        return float(_from_asinh(quantity, (1 - t) * _to_asinh(quantity, along_vgs[i])
+                                 + t * _to_asinh(quantity, along_vgs[j])))
 
     def gmid_curve(self, l_um: float, vds: float, vsb: float = 0.0, w_um: float = 1.0) -> np.ndarray:
         return self.curve("gm", l_um, vds, vsb, w_um) / self.curve("id", l_um, vds, vsb, w_um)
@@ -308,9 +332,9 @@ class Table:
     def vgs_at_gmid(self, gm_id: float, l_um: float, vds: float, vsb: float = 0.0, w_um: float = 1.0) -> float:
         """The VGS at which gm/ID equals GM_ID, on the falling side of the curve.
 
-        gm/ID peaks in weak inversion and falls with VGS beyond it; the root is
-        sought from the peak on. Where the curve crosses GM_ID more than once
-        on that side, the lowest VGS is taken, the first crossing after the peak.
+        gm/ID peaks in weak inversion and falls with VGS beyond it, so the root is sought from the
+        peak on. Where the curve crosses GM_ID more than once on that side, the first crossing
+        after the peak is taken.
         """
         if not (math.isfinite(gm_id) and gm_id > 0):
             raise GmidError(f"gm/ID = {gm_id} must be a positive number")
@@ -320,6 +344,7 @@ class Table:
         if gm_id > tail[0] or gm_id < tail.min():
             raise GmidError(f"{self.path.name}: gm/ID = {gm_id:g} /V is outside {tail.min():.3g} to "
                             f"{tail[0]:.3g} /V at L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+
         n = int(np.nonzero(tail <= gm_id)[0][0])
         if n == 0:
             return float(self.vgs_v[k])
@@ -331,23 +356,24 @@ class Table:
                  ng: int = 1) -> float:
         """Total W of NG fingers that carries CURRENT_A at GM_ID.
 
-        ID per um depends on the finger width, so W is found by fixed-point
-        steps W <- I / (ID per um at W), from 1 um a finger; it fails if the
-        finger leaves the table or the steps do not settle to 0.1 % in 20.
+        ID per um depends on the finger width, so W is found by fixed-point steps
+        W <- I / (ID per um at W) from 1 um a finger. It fails if the finger leaves the table or
+        the steps do not settle to 0.1 % in 20.
         """
         if not (math.isfinite(current_a) and current_a > 0):
             raise GmidError(f"current = {current_a} must be a positive number")
         if not (isinstance(ng, int) and ng >= 1):
             raise GmidError(f"ng = {ng!r} must be a whole number of fingers >= 1")
-        wf = 1.0
+
+        finger_w = 1.0
         for _ in range(20):
-            per_um = self.at("id", l_um, vds, vsb, gm_id=gm_id, w_um=wf) / wf
-            new = current_a / ng / per_um
-            if abs(new - wf) <= 1e-3 * wf:
-                self._log_axis("W", self.w_um, new)
-                return new * ng
-            wf = new
-            self._log_axis("W", self.w_um, wf)
+            per_um = self.at("id", l_um, vds, vsb, gm_id=gm_id, w_um=finger_w) / finger_w
+            next_w = current_a / ng / per_um
+            if abs(next_w - finger_w) <= 1e-3 * finger_w:
+                self._log_axis("W", self.w_um, next_w)
+                return next_w * ng
+            finger_w = next_w
+            self._log_axis("W", self.w_um, finger_w)
         raise GmidError(f"{self.path.name}: W for {current_a:g} A did not settle in 20 steps")
 
 
@@ -355,28 +381,31 @@ def load_table(path: Path | str) -> Table:
     path = Path(path)
     if not path.is_file():
         raise GmidError(f"{path}: no such table")
+
     names = ("w_um", "l_um", "vsb_v", "vds_v", "vgs_v")
     try:
-        with np.load(path, allow_pickle=False) as z:
-            header = json.loads(str(z["header"]))
-            axes = {k: np.array(z[k], float) for k in names}
-            data = {k: np.array(z[k], float) for k in header["quantities"]}
+        with np.load(path, allow_pickle=False) as archive:
+            header = json.loads(str(archive["header"]))
+            axes = {name: np.array(archive[name], float) for name in names}
+            data = {name: np.array(archive[name], float) for name in header["quantities"]}
     except (OSError, EOFError, ValueError, KeyError, TypeError, zipfile.BadZipFile, zlib.error) as e:
         raise GmidError(f"{path}: garbled table ({type(e).__name__}: {e})") from None
+
+    # Shape and content checks
     if not isinstance(header, dict) or not isinstance(header.get("quantities"), list):
         raise GmidError(f"{path}: garbled table (a header without its list of quantities)")
-    shape = tuple(len(axes[k]) for k in names)
-    for k, v in data.items():
-        if v.shape != shape:
-            raise GmidError(f"{path}: {k} has shape {v.shape}, the axes give {shape}")
-        if not np.all(np.isfinite(v)):
-            raise GmidError(f"{path}: {k} holds a value that is not finite")
+    shape = tuple(len(axes[name]) for name in names)
+    for name, values in data.items():
+        if values.shape != shape:
+            raise GmidError(f"{path}: {name} has shape {values.shape}, the axes give {shape}")
+        if not np.all(np.isfinite(values)):
+            raise GmidError(f"{path}: {name} holds a value that is not finite")
     if "id" not in data or not np.all(data["id"] > 0):
         raise GmidError(f"{path}: id is missing or holds a value that is not positive")
-    for k, a in axes.items():
-        if len(a) == 0 or (len(a) > 1 and not np.all(np.diff(a) > 0)):
-            raise GmidError(f"{path}: axis {k} is empty or not increasing")
-    return Table(header, *(axes[k] for k in names), data, path)
+    for name, axis in axes.items():
+        if len(axis) == 0 or (len(axis) > 1 and not np.all(np.diff(axis) > 0)):
+            raise GmidError(f"{path}: axis {name} is empty or not increasing")
+    return Table(header, *(axes[name] for name in names), data, path)
 
 
 def table_path(folder: Path, device: str, corner: str) -> Path:
@@ -385,7 +414,7 @@ def table_path(folder: Path, device: str, corner: str) -> Path:
 
 def lookup(folder: Path | str, device: str, corner: str, table: Path | str = "signoff/leesa.limits.toml",
            kit_name: str = kitmod.DEFAULT_KIT) -> Table:
-    """The table of DEVICE at CORNER in FOLDER, after checking the kit and the corner."""
+    """The table of DEVICE at CORNER in FOLDER, after checking the kit, the corner and the set."""
     kitmod.load_kit(kit_name)
     try:
         load_spec(table).corner(corner)
@@ -393,23 +422,26 @@ def lookup(folder: Path | str, device: str, corner: str, table: Path | str = "si
         raise GmidError(str(e)) from None
     if device not in DEVICES:
         raise GmidError(f"unknown device {device!r}; LEESA knows {', '.join(DEVICES)}")
+
+    # Membership of the set
     folder = Path(folder)
-    tables = read_set(folder)
+    table_set = read_set(folder)
     path = table_path(folder, device, corner)
-    want = tables["tables"].get(path.name)
-    if want is None:
-        raise GmidError(f"{path}: not in the set of run {tables['run']} ({folder / SET_FILE}); "
+    expected_digest = table_set["tables"].get(path.name)
+    if expected_digest is None:
+        raise GmidError(f"{path}: not in the set of run {table_set['run']} ({folder / SET_FILE}); "
                         "it is left from an older run")
     if not path.is_file():
         raise GmidError(f"{path}: no such table")
-    if digest(path) != want:
-        raise GmidError(f"{path}: differs from the table that run {tables['run']} wrote "
+    if digest(path) != expected_digest:
+        raise GmidError(f"{path}: differs from the table that run {table_set['run']} wrote "
                         f"({folder / SET_FILE}); a mix of runs is not one set")
-    t = load_table(path)
-    if t.header.get("run") != tables["run"]:
-        raise GmidError(f"{path}: of run {t.header.get('run')}, not of run {tables['run']} that "
+
+    loaded = load_table(path)
+    if loaded.header.get("run") != table_set["run"]:
+        raise GmidError(f"{path}: of run {loaded.header.get('run')}, not of run {table_set['run']} that "
                         f"{folder / SET_FILE} names")
-    return t
+    return loaded
 
 
 # ---------------------------------------------------------------- command
@@ -422,79 +454,93 @@ def _floats(text: str) -> tuple[float, ...]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    """`leesa gmid`: the tables, then the Pelgrom coefficients (leesa/pelgrom.py) into the same folder.
-    `leesa gmid --mismatch-only` runs the Pelgrom part alone."""
+    """`leesa gmid` writes the tables, then the Pelgrom coefficients (leesa/pelgrom.py), into one folder.
+
+    `leesa gmid --mismatch-only` runs the Pelgrom part alone.
+    """
     argv = list(sys.argv[1:] if argv is None else argv)
     if "--mismatch-only" in argv:
         from . import pelgrom
         return pelgrom.main(argv)
-    ap = argparse.ArgumentParser(prog="leesa gmid", description=DESCRIPTION)
-    ap.add_argument("--table", default="signoff/leesa.limits.toml")
-    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
-    ap.add_argument("--device", action="append", choices=sorted(DEVICES), help="default: both")
-    ap.add_argument("--corner", action="append", help="default: every corner of the table")
-    ap.add_argument("--widths", type=_floats, default=WIDTHS_UM, help="finger widths, um, comma-separated")
-    ap.add_argument("--lengths", type=_floats, default=LENGTHS_UM, help="um, comma-separated")
-    ap.add_argument("--vds", type=_floats, default=VDS_V, help="V, comma-separated")
-    ap.add_argument("--vsb", type=_floats, default=VSB_V, help="V, comma-separated")
-    ap.add_argument("--step", type=float, default=VGS_STEP_V, help="VGS step, V")
-    ap.add_argument("--out", default="build/gmid")
-    ap.add_argument("--work", default="build/gmid/runs")
-    ap.add_argument("--tables-only", action="store_true", help="leave out the Pelgrom coefficients")
-    a = ap.parse_args(argv)
+
+    parser = argparse.ArgumentParser(prog="leesa gmid", description=DESCRIPTION)
+    parser.add_argument("--table", default="signoff/leesa.limits.toml")
+    parser.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    parser.add_argument("--device", action="append", choices=sorted(DEVICES), help="default: both")
+    parser.add_argument("--corner", action="append", help="default: every corner of the table")
+    parser.add_argument("--widths", type=_floats, default=WIDTHS_UM, help="finger widths, um, comma-separated")
+    parser.add_argument("--lengths", type=_floats, default=LENGTHS_UM, help="um, comma-separated")
+    parser.add_argument("--vds", type=_floats, default=VDS_V, help="V, comma-separated")
+    parser.add_argument("--vsb", type=_floats, default=VSB_V, help="V, comma-separated")
+    parser.add_argument("--step", type=float, default=VGS_STEP_V, help="VGS step, V")
+    parser.add_argument("--out", default="build/gmid")
+    parser.add_argument("--work", default="build/gmid/runs")
+    parser.add_argument("--tables-only", action="store_true", help="leave out the Pelgrom coefficients")
+    args = parser.parse_args(argv)
     command = "leesa gmid " + " ".join(shlex.quote(x) for x in argv)
+
+    # Inputs
     try:
-        kit = kitmod.load_kit(a.kit)
-        spec = load_spec(a.table)
-        corners = [spec.corner(n) for n in a.corner] if a.corner else list(spec.corners)
-        for grid, name, least in ((a.widths, "widths", kitmod.W_MIN_UM),
-                                  (a.lengths, "lengths", kitmod.L_MIN_UM), (a.vds, "vds", 0.0),
-                                  (a.vsb, "vsb", 0.0)):
-            if list(grid) != sorted(set(grid)) or min(grid) < least:
-                raise GmidError(f"--{name} must rise and start at {least:g} or above: {grid}")
-        if not 0 < a.step <= 0.02:
-            raise GmidError(f"--step {a.step} must lie in (0, 0.02] V")
+        kit = kitmod.load_kit(args.kit)
+        spec = load_spec(args.table)
+        corners = [spec.corner(name) for name in args.corner] if args.corner else list(spec.corners)
+        for grid, name, minimum in ((args.widths, "widths", kitmod.W_MIN_UM),
+                                    (args.lengths, "lengths", kitmod.L_MIN_UM), (args.vds, "vds", 0.0),
+                                    (args.vsb, "vsb", 0.0)):
+            if list(grid) != sorted(set(grid)) or min(grid) < minimum:
+                raise GmidError(f"--{name} must rise and start at {minimum:g} or above: {grid}")
+        if not 0 < args.step <= 0.02:
+            raise GmidError(f"--step {args.step} must lie in (0, 0.02] V")
     except (kitmod.KitError, SpecError, GmidError) as e:
         print(f"gmid: FAIL: {e}", file=sys.stderr)
         return 1
-    jobs = [(d, c) for d in (a.device or sorted(DEVICES)) for c in corners]
-    total = len(jobs) * len(a.widths)
+
+    # Sweep runs on the pool
+    tables = [(device, corner) for device in (args.device or sorted(DEVICES)) for corner in corners]
+    total = len(tables) * len(args.widths)
     done = []
     lock = threading.Lock()
-    t0 = time.time()
+    start = time.time()
 
-    def progress(d, c, w, cpu_s):
+    def progress(device, corner, w, cpu_s):
         with lock:
             done.append(cpu_s)
-            print(f"gmid: {len(done)}/{total} runs: {d} {c.name} W = {w:g} um, {cpu_s:.1f} CPU-s", flush=True)
+            print(f"gmid: {len(done)}/{total} runs: {device} {corner.name} W = {w:g} um, {cpu_s:.1f} CPU-s",
+                  flush=True)
 
-    runs = [(d, c, w) for d, c in jobs for w in a.widths]
+    sweeps = [(device, corner, w) for device, corner in tables for w in args.widths]
 
-    def one(run):
-        d, c, w = run
-        r = run_width(kit, d, c, w, Path(a.work), a.lengths, a.vds, a.vsb, a.step)
-        progress(d, c, w, r["cpu_s"])
-        return r
+    def run_one(sweep):
+        device, corner, w = sweep
+        result = run_width(kit, device, corner, w, Path(args.work), args.lengths, args.vds, args.vsb, args.step)
+        progress(device, corner, w, result["cpu_s"])
+        return result
 
-    run = uuid.uuid4().hex[:12]
+    # Tables, then their set
+    run_id = uuid.uuid4().hex[:12]
     try:
-        results = ngspice.pool_map(one, runs)
+        results = ngspice.pool_map(run_one, sweeps)
         written = []
-        for k, (d, c) in enumerate(jobs):
-            r = stack_widths(results[k * len(a.widths):(k + 1) * len(a.widths)])
-            path = table_path(Path(a.out), d, c.name)
-            write_table(path, d, c, kit, r, a.widths, a.lengths, a.vds, a.vsb, command, run)
+        for k, (device, corner) in enumerate(tables):
+            result = stack_widths(results[k * len(args.widths):(k + 1) * len(args.widths)])
+            path = table_path(Path(args.out), device, corner.name)
+            write_table(path, device, corner, kit, result, args.widths, args.lengths, args.vds, args.vsb,
+                        command, run_id)
             written.append(path)
-        write_set(Path(a.out), run, command, written)
+        write_set(Path(args.out), run_id, command, written)
     except (ngspice.NgspiceError, GmidError) as e:
         print(f"gmid: FAIL: {e}", file=sys.stderr)
         return 1
     print(f"gmid.cpu_s = {sum(done):.1f}")
-    print(f"gmid: {len(jobs)} tables of run {run} in {a.out}, {total} ngspice runs, {time.time() - t0:.1f} s wall")
-    if a.tables_only:
+    print(f"gmid: {len(tables)} tables of run {run_id} in {args.out}, {total} ngspice runs, "
+          f"{time.time() - start:.1f} s wall")
+
+    # Pelgrom coefficients
+    if args.tables_only:
         return 0
     from . import pelgrom
-    return pelgrom.main(["--out", a.out, "--kit", a.kit, "--spec", a.table], prog="leesa gmid --mismatch-only")
+    return pelgrom.main(["--out", args.out, "--kit", args.kit, "--spec", args.table],
+                        prog="leesa gmid --mismatch-only")
 
 
 if __name__ == "__main__":
