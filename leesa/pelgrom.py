@@ -1,31 +1,9 @@
-"""Mismatch of the gm/ID characterisation: Pelgrom coefficients from Monte Carlo on device pairs.
+"""Pelgrom coefficients of both devices from Monte Carlo on pairs, and their cross-check.
 
-One ngspice run per device and geometry (benches/gmid/mismatch.sp) holds 2N
-instances of W x L (ng=1) at the tt corner with the kit's mismatch section
-(mos_tt_mismatch). Each instance draws its own delvto, factuo, W and L when the
-netlist is read, and `.option seed` fixes the draws. The run sweeps VGS from 0
-to VDD in 5 mV steps at |VDS| = 50 mV (linear region), VSB = 0, and writes each
-instance's ids to a file in the run folder.
-
-- Extraction: the maximum-gm method. gm = dID/dVGS by central differences; its
-  maximum is refined by a parabola through the three points around it.
-  beta = gm_max / VDS; VT = VGS_m - ID_m / gm_max - VDS / 2. PMOS figures are
-  taken in magnitude.
-- Pairs: instances (2k, 2k+1). dVT = VT_a - VT_b; dbeta/beta = (beta_a - beta_b) / mean.
-- Fit: sigma(dVT) = A_VT / sqrt(WL) and sigma(dbeta/beta) = A_beta / sqrt(WL),
-  least squares through the origin against 1 / sqrt(WL).
-- Units: A_VT in mV um and A_beta in % um, for the pair difference. The
-  per-device figure is the pair figure over sqrt(2).
-- Bands: 95 % from the chi-squared distribution. A geometry's sigma uses its own
-  N - 1 degrees of freedom. A coefficient's band is that of the pooled sample
-  variance of sigma * sqrt(WL), with the sum of N - 1 over the geometries.
-  The JSON gives that pooled figure beside the least-squares one. Where sigma
-  does not scale as 1 / sqrt(WL), the least-squares figure can lie outside the
-  band: the kit's W and L draws (4 nm, 2 nm) scale as 1 / W and 1 / L.
-- Cross-check: a fresh Monte Carlo at a geometry not in the fit, with another
-  seed, against the fit's prediction; a miss past XCHECK_TOL fails.
-
-Output: OUT/pelgrom.json, and one folder per run under OUT/mismatch.
+Each geometry is one ngspice run of benches/gmid/mismatch.sp at tt, in which every instance draws
+its own mismatch, and the maximum-gm method gives each instance's VT and beta. The coefficients are
+fitted to the pair differences against 1 / sqrt(WL) with 95 % bands, and a fresh Monte Carlo at a
+geometry outside the fit checks them.
 """
 
 from __future__ import annotations
@@ -116,8 +94,10 @@ def check_pairs(pairs: int) -> None:
 def extract(vgs: np.ndarray, ids: np.ndarray, vds: float) -> tuple[np.ndarray, np.ndarray]:
     """VT (V) and beta (A/V^2) of each column of IDS (A) against VGS (V), by the maximum-gm method.
 
-    VGS rises in equal steps; VDS is the drain-source voltage, both in magnitude.
-    A column whose gm peaks at either end of the sweep raises PelgromError.
+    gm = dID/dVGS is taken by central differences, and its maximum is refined by a parabola through
+    the three points around it. Then beta = gm_max / VDS and VT = VGS_m - ID_m / gm_max - VDS / 2.
+    VGS rises in equal steps, and VGS and VDS are magnitudes. A column whose gm peaks at either end
+    of the sweep raises PelgromError.
     """
     vgs = np.asarray(vgs, dtype=float)
     ids = np.asarray(ids, dtype=float)
@@ -194,7 +174,12 @@ def fit_origin(x: Sequence[float], y: Sequence[float]) -> float:
 
 @dataclass(frozen=True)
 class Coefficient:
-    """One Pelgrom coefficient of the pair difference, with its pooled figure and band."""
+    """One Pelgrom coefficient of the pair difference, with its pooled figure and band.
+
+    The band is that of the pooled variance of sigma * sqrt(WL), with the sum of N - 1 over the
+    geometries as its degrees of freedom. The kit's W and L draws (4 nm, 2 nm) scale as 1 / W and
+    1 / L rather than 1 / sqrt(WL), so the least-squares value can lie outside the band.
+    """
     value: float             # least squares through the origin
     pooled: float            # sqrt of the pooled variance of sigma * sqrt(WL)
     band: tuple[float, float]
@@ -203,7 +188,10 @@ class Coefficient:
 
 def pelgrom_fit(areas_um2: Sequence[float], sigmas: Sequence[float], pairs: Sequence[int],
                 confidence: float = CONFIDENCE) -> Coefficient:
-    """A of sigma = A / sqrt(WL) from each geometry's area (um^2), sigma and pair count."""
+    """A of sigma = A / sqrt(WL) from each geometry's area (um^2), sigma and pair count.
+
+    The value is fitted by least squares through the origin against 1 / sqrt(WL).
+    """
     areas = np.asarray(areas_um2, dtype=float)
     s = np.asarray(sigmas, dtype=float)
     n = np.asarray(pairs, dtype=int)
@@ -221,7 +209,10 @@ def pelgrom_fit(areas_um2: Sequence[float], sigmas: Sequence[float], pairs: Sequ
 
 @dataclass(frozen=True)
 class Geometry:
-    """The pairs of one run: W x L, its seed, and each pair's dVT and dbeta/beta."""
+    """The pairs of one run: W x L, its seed, and each pair's dVT and dbeta/beta.
+
+    The band of each sigma uses the run's own N - 1 degrees of freedom.
+    """
     device: str
     w_um: float
     l_um: float
@@ -339,7 +330,12 @@ def geometry_from_sweep(device: str, w_um: float, l_um: float, seed: int, scale:
 
 def measure(device: str, w_um: float, l_um: float, seed: int, pairs: int, kit: kitmod.Kit,
             corner: Corner, folder: Path) -> Geometry:
-    """One ngspice run of PAIRS pairs of W x L with SEED, in FOLDER."""
+    """One ngspice run of PAIRS pairs of W x L with SEED, in FOLDER.
+
+    Every instance draws its own delvto, factuo, W and L from the kit's mismatch section when the
+    netlist is read, and SEED fixes the draws. VGS is swept from 0 to VDD at |VDS| = VDS_V and
+    VSB = 0.
+    """
     model_of(device)
     check_geometry(w_um, l_um)
     check_pairs(pairs)
@@ -387,7 +383,10 @@ def _run_all(jobs: list[tuple[str, float, float, int]], pairs: int, kit: kitmod.
 
 @dataclass(frozen=True)
 class DeviceFit:
-    """Pelgrom coefficients of one device, for the pair difference, and the geometries behind them."""
+    """Pelgrom coefficients of one device, for the pair difference, and the geometries behind them.
+
+    The per-device figure is the pair figure over sqrt(2).
+    """
     device: str
     avt: Coefficient           # mV um
     abeta: Coefficient         # % um
@@ -521,7 +520,11 @@ def cross_check(coeffs: Mapping[str, DeviceFit | Mapping], kit: kitmod.Kit, corn
                 devices: Sequence[str] = DEVICES, seeds: Mapping[str, int] = XCHECK_SEEDS,
                 pairs: int = PAIRS, geometry_um: tuple[float, float] = XCHECK_GEOMETRY_UM,
                 progress=print) -> list[XCheck]:
-    """A fresh Monte Carlo per device against predict_sigma_vt; prints both and raises XCheckMiss past 15 %."""
+    """A fresh Monte Carlo per device, with a seed and geometry that the fit does not use.
+
+    It prints the measured sigma(dVT) beside that of predict_sigma_vt and raises XCheckMiss past
+    XCHECK_TOL.
+    """
     w, l = geometry_um
     for device in devices:
         model_of(device)
