@@ -35,13 +35,13 @@ VGS_STEP_V = 0.005         # sweep step
 PAIRS = 200                # pairs per geometry
 PAIRS_MAX = 400            # the largest run tried; ngspice's `set` takes a list of at most 996 names
 CONFIDENCE = 0.95
-XCHECK_TOL = 0.15          # the cross-check fails past this relative miss
-XCHECK_GEOMETRY_UM = (2.5, 0.35)
+CROSS_CHECK_TOLERANCE = 0.15          # the cross-check fails past this relative miss
+CROSS_CHECK_GEOMETRY_UM = (2.5, 0.35)
 
 # Fit geometries (W, L in um) and one fixed seed per device and geometry.
 GEOMETRIES_UM = ((0.5, 0.13), (1.0, 0.5), (2.0, 1.0), (4.0, 2.0))
 FIT_SEEDS = {"nmos": (1101, 1102, 1103, 1104), "pmos": (2101, 2102, 2103, 2104)}
-XCHECK_SEEDS = {"nmos": 1901, "pmos": 2901}
+CROSS_CHECK_SEEDS = {"nmos": 1901, "pmos": 2901}
 DEVICES = tuple(kitmod.DEVICE_MODELS)   # ("nmos", "pmos")
 
 _EPS_UM = 1e-9
@@ -51,10 +51,10 @@ class PelgromError(ValueError):
     """A bad device, geometry or sample count, or a sweep that cannot be read or extracted."""
 
 
-class XCheckMiss(PelgromError):
-    """The fresh Monte Carlo misses the fit's prediction past XCHECK_TOL."""
+class CrossCheckMiss(PelgromError):
+    """The fresh Monte Carlo misses the fit's prediction past CROSS_CHECK_TOLERANCE."""
 
-    def __init__(self, message: str, results: Sequence["XCheck"]):
+    def __init__(self, message: str, results: Sequence["CrossCheck"]):
         super().__init__(message)
         self.results = tuple(results)
 
@@ -474,7 +474,7 @@ def load_coefficients(path: Path | str) -> dict[str, dict]:
 # ---------------------------------------------------------------- cross-check
 
 @dataclass(frozen=True)
-class XCheck:
+class CrossCheck:
     device: str
     predicted_mv: float
     measured_mv: float
@@ -488,7 +488,7 @@ class XCheck:
 
     @property
     def ok(self) -> bool:
-        return abs(self.miss) <= XCHECK_TOL
+        return abs(self.miss) <= CROSS_CHECK_TOLERANCE
 
     def lines(self) -> list[str]:
         p = f"pelgrom.xcheck.{self.device}"
@@ -502,28 +502,28 @@ class XCheck:
         g = self.geometry
         return {"predicted_mv": self.predicted_mv, "measured_mv": self.measured_mv,
                 "measured_band_mv": list(self.band_mv), "miss_pct": 100 * self.miss, "ok": self.ok,
-                "tolerance_pct": 100 * XCHECK_TOL,
+                "tolerance_pct": 100 * CROSS_CHECK_TOLERANCE,
                 **({"w_um": g.w_um, "l_um": g.l_um, "pairs": g.pairs, "seed": g.seed,
                     "cpu_s": g.cpu_s, "folder": g.folder} if g else {})}
 
 
-def check_xchecks(results: Sequence[XCheck]) -> None:
-    """Raise XCheckMiss naming every result that misses past XCHECK_TOL."""
+def check_cross_checks(results: Sequence[CrossCheck]) -> None:
+    """Raise CrossCheckMiss naming every result that misses past CROSS_CHECK_TOLERANCE."""
     bad = [r for r in results if not r.ok]
     if bad:
-        raise XCheckMiss("cross-check misses past {:.0f} %: ".format(100 * XCHECK_TOL) + "; ".join(
+        raise CrossCheckMiss("cross-check misses past {:.0f} %: ".format(100 * CROSS_CHECK_TOLERANCE) + "; ".join(
             f"{r.device} predicted {r.predicted_mv:.3f} mV, measured {r.measured_mv:.3f} mV "
             f"({100 * r.miss:+.1f} %)" for r in bad), results)
 
 
 def cross_check(coeffs: Mapping[str, DeviceFit | Mapping], kit: kitmod.Kit, corner: Corner, work: Path,
-                devices: Sequence[str] = DEVICES, seeds: Mapping[str, int] = XCHECK_SEEDS,
-                pairs: int = PAIRS, geometry_um: tuple[float, float] = XCHECK_GEOMETRY_UM,
-                progress=print) -> list[XCheck]:
+                devices: Sequence[str] = DEVICES, seeds: Mapping[str, int] = CROSS_CHECK_SEEDS,
+                pairs: int = PAIRS, geometry_um: tuple[float, float] = CROSS_CHECK_GEOMETRY_UM,
+                progress=print) -> list[CrossCheck]:
     """A fresh Monte Carlo per device, with a seed and geometry that the fit does not use.
 
-    It prints the measured sigma(dVT) beside that of predict_sigma_vt and raises XCheckMiss past
-    XCHECK_TOL.
+    It prints the measured sigma(dVT) beside that of predict_sigma_vt and raises CrossCheckMiss past
+    CROSS_CHECK_TOLERANCE.
     """
     w, l = geometry_um
     for device in devices:
@@ -540,19 +540,19 @@ def cross_check(coeffs: Mapping[str, DeviceFit | Mapping], kit: kitmod.Kit, corn
     out = []
     for g in runs:
         s = g.sigma_dvt_mv
-        r = XCheck(g.device, predict_sigma_vt(coeffs, g.device, w, l), s, sigma_band(s, g.pairs - 1), g)
+        r = CrossCheck(g.device, predict_sigma_vt(coeffs, g.device, w, l), s, sigma_band(s, g.pairs - 1), g)
         out.append(r)
         if progress:
             for line in r.lines():
                 progress(line)
-    check_xchecks(out)
+    check_cross_checks(out)
     return out
 
 
 # ---------------------------------------------------------------- command
 
 def report(fits: Mapping[str, DeviceFit], kit: kitmod.Kit, corner: Corner, command: str,
-           xchecks: Sequence[XCheck] = (), cpu_s: float = 0.0, with_pairs: bool = False) -> dict:
+           cross_checks: Sequence[CrossCheck] = (), cpu_s: float = 0.0, with_pairs: bool = False) -> dict:
     return {
         "kit": kit.version(),
         "corner": {"name": corner.name, "process": corner.process, "vdd_v": corner.vdd,
@@ -563,7 +563,7 @@ def report(fits: Mapping[str, DeviceFit], kit: kitmod.Kit, corner: Corner, comma
         "vds_v": VDS_V, "vgs_step_v": VGS_STEP_V, "confidence": CONFIDENCE,
         "units": {"avt": "mV um", "abeta": "% um", "basis": "pair difference"},
         "devices": {d: f.to_json(with_pairs) for d, f in fits.items()},
-        "xcheck": {r.device: r.to_json() for r in xchecks},
+        "xcheck": {r.device: r.to_json() for r in cross_checks},
         "cpu_s": cpu_s,
     }
 
@@ -617,7 +617,7 @@ def main(argv: Sequence[str] | None = None, prog: str = "leesa gmid --mismatch-o
         miss = None
         try:
             xs = cross_check(fits, kit, corner, out / "mismatch", pairs=a.pairs)
-        except XCheckMiss as e:
+        except CrossCheckMiss as e:
             xs, miss = list(e.results), e
         cpu += sum(r.geometry.cpu_s for r in xs if r.geometry)
         write_json(path, report(fits, kit, corner, command, xs, cpu, a.with_pairs))

@@ -286,25 +286,25 @@ def test_wrdata_garbled_fails(tmp_path, garble):
 # ---------------------------------------------------------------- cross-check limit
 
 def _x(device, measured, predicted=10.0):
-    return P.XCheck(device, predicted, measured, (measured * 0.9, measured * 1.1))
+    return P.CrossCheck(device, predicted, measured, (measured * 0.9, measured * 1.1))
 
 
 @pytest.mark.parametrize("measured", [11.51, 8.49])
 def test_cross_check_just_past_15_percent_fails(measured):
-    with pytest.raises(P.XCheckMiss, match="nmos"):
-        P.check_xchecks([_x("nmos", measured)])
+    with pytest.raises(P.CrossCheckMiss, match="nmos"):
+        P.check_cross_checks([_x("nmos", measured)])
 
 
 @pytest.mark.parametrize("measured", [11.49, 8.51])
 def test_cross_check_just_inside_15_percent_passes(measured):
-    P.check_xchecks([_x("nmos", measured)])
+    P.check_cross_checks([_x("nmos", measured)])
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_cross_check_names_the_miss_in_both_orders(order):
     rs = [_x("nmos", 10.2), _x("pmos", 12.0)]
-    with pytest.raises(P.XCheckMiss) as e:
-        P.check_xchecks(rs if order == 0 else rs[::-1])
+    with pytest.raises(P.CrossCheckMiss) as e:
+        P.check_cross_checks(rs if order == 0 else rs[::-1])
     assert "pmos" in str(e.value) and "nmos" not in str(e.value)
     assert len(e.value.results) == 2
 
@@ -352,7 +352,7 @@ def test_cross_check_against_a_fresh_monte_carlo(made):
               f"({x['pairs']} pairs, 95 % band {lo:.3f} to {hi:.3f} mV), miss {x['miss_pct']:+.1f} %")
         assert (x["w_um"], x["l_um"]) not in [(w, l) for w, l in P.GEOMETRIES_UM]
         assert lo < x["measured_mv"] < hi
-        assert abs(x["measured_mv"] / x["predicted_mv"] - 1) <= P.XCHECK_TOL
+        assert abs(x["measured_mv"] / x["predicted_mv"] - 1) <= P.CROSS_CHECK_TOLERANCE
 
 
 @pytest.mark.xcheck
@@ -369,7 +369,7 @@ def test_output_json(made):
         assert dev["pairs"] == P.PAIRS * len(P.GEOMETRIES_UM)
         lo, hi = dev["avt_band_mv_um"]
         assert lo < dev["avt_pooled_mv_um"] < hi
-        assert data["xcheck"][d]["seed"] == P.XCHECK_SEEDS[d]
+        assert data["xcheck"][d]["seed"] == P.CROSS_CHECK_SEEDS[d]
         print(f"pelgrom.{d}: A_VT {dev['avt_mv_um']:.3f} mV um (pooled {dev['avt_pooled_mv_um']:.3f}, "
               f"band {lo:.3f} to {hi:.3f}), {dev['pairs']} pairs")
 
