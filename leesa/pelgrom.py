@@ -30,21 +30,26 @@ DATA_FILE = "mismatch_ids.dat"
 SECTION = "mos_tt_mismatch"
 CORNER = "tt"
 
-VDS_V = 0.050              # drain-source voltage in magnitude: linear region
-VGS_STEP_V = 0.005         # sweep step
-PAIRS = 200                # pairs per geometry
-PAIRS_MAX = 400            # the largest run tried; ngspice's `set` takes a list of at most 996 names
+# Sweep and sample
+VDS_V = 0.050              # magnitude, linear region
+VGS_STEP_V = 0.005
+PAIRS = 200                # per geometry
+# A run is held to 400 pairs, the largest tried, because every instance's vector goes through one
+# ngspice `set` list, which takes at most 996 names.
+PAIRS_MAX = 400
 CONFIDENCE = 0.95
-CROSS_CHECK_TOLERANCE = 0.15          # the cross-check fails past this relative miss
+
+# Cross-check
+CROSS_CHECK_TOLERANCE = 0.15   # relative miss
 CROSS_CHECK_GEOMETRY_UM = (2.5, 0.35)
 
-# Fit geometries (W, L in um) and one fixed seed per device and geometry.
+# Fit geometries and seeds
 GEOMETRIES_UM = ((0.5, 0.13), (1.0, 0.5), (2.0, 1.0), (4.0, 2.0))
 FIT_SEEDS = {"nmos": (1101, 1102, 1103, 1104), "pmos": (2101, 2102, 2103, 2104)}
 CROSS_CHECK_SEEDS = {"nmos": 1901, "pmos": 2901}
 DEVICES = tuple(kitmod.DEVICE_MODELS)   # ("nmos", "pmos")
 
-_EPS_UM = 1e-9
+_TOLERANCE_UM = 1e-9
 
 
 class PelgromError(ValueError):
@@ -71,14 +76,14 @@ def model_of(device: str) -> str:
 
 def check_geometry(w_um: float, l_um: float) -> None:
     """W and L within the kit's range: W 0.15 to 10 um, L 0.13 to 10 um."""
-    for name, v, lo, hi in (("W", w_um, kitmod.W_MIN_UM, kitmod.W_MAX_UM),
-                            ("L", l_um, kitmod.L_MIN_UM, kitmod.L_MAX_UM)):
-        if not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise PelgromError(f"{name} = {v!r} is not a number")
-        if v < lo - _EPS_UM:
-            raise PelgromError(f"{name} = {v:g} um is below the kit's minimum {lo:g} um")
-        if v > hi + _EPS_UM:
-            raise PelgromError(f"{name} = {v:g} um is above the kit's maximum {hi:g} um")
+    for name, value, low, high in (("W", w_um, kitmod.W_MIN_UM, kitmod.W_MAX_UM),
+                                   ("L", l_um, kitmod.L_MIN_UM, kitmod.L_MAX_UM)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PelgromError(f"{name} = {value!r} is not a number")
+        if value < low - _TOLERANCE_UM:
+            raise PelgromError(f"{name} = {value:g} um is below the kit's minimum {low:g} um")
+        if value > high + _TOLERANCE_UM:
+            raise PelgromError(f"{name} = {value:g} um is above the kit's maximum {high:g} um")
 
 
 def check_pairs(pairs: int) -> None:
@@ -101,9 +106,11 @@ def extract(vgs: np.ndarray, ids: np.ndarray, vds: float) -> tuple[np.ndarray, n
     """
     vgs = np.asarray(vgs, dtype=float)
     ids = np.asarray(ids, dtype=float)
-    one = ids.ndim == 1
-    if one:
+    single = ids.ndim == 1
+    if single:
         ids = ids[:, None]
+
+    # Input checks
     if vgs.ndim != 1 or ids.ndim != 2 or ids.shape[0] != vgs.size:
         raise PelgromError(f"VGS has shape {vgs.shape} and ID {ids.shape}: they do not match")
     if vgs.size < 5:
@@ -116,28 +123,33 @@ def extract(vgs: np.ndarray, ids: np.ndarray, vds: float) -> tuple[np.ndarray, n
     h = float(steps.mean())
     if h <= 0 or np.max(np.abs(steps - h)) > 1e-6 * abs(h) + 1e-12:
         raise PelgromError("VGS does not rise in equal steps")
+
+    # Peak of gm
     gm = (ids[2:] - ids[:-2]) / (2 * h)          # at vgs[1:-1]
-    m = np.argmax(gm, axis=0)
-    cols = np.arange(ids.shape[1])
-    edge = (m == 0) | (m == gm.shape[0] - 1)
+    peak = np.argmax(gm, axis=0)
+    columns = np.arange(ids.shape[1])
+    edge = (peak == 0) | (peak == gm.shape[0] - 1)
     if np.any(edge):
         k = int(np.flatnonzero(edge)[0])
         raise PelgromError(f"instance {k}: gm has no interior maximum (it peaks at VGS = "
-                           f"{vgs[1 + m[k]]:.3f} V, an end of the sweep)")
-    g0, g1, g2 = gm[m - 1, cols], gm[m, cols], gm[m + 1, cols]
+                           f"{vgs[1 + peak[k]]:.3f} V, an end of the sweep)")
+    g0, g1, g2 = gm[peak - 1, columns], gm[peak, columns], gm[peak + 1, columns]
     if np.any(g1 <= 0):
         k = int(np.flatnonzero(g1 <= 0)[0])
         raise PelgromError(f"instance {k}: gm never rises above zero")
-    curv = g0 - 2 * g1 + g2
+
+    # Parabolic refinement
+    curvature = g0 - 2 * g1 + g2
     with np.errstate(divide="ignore", invalid="ignore"):
-        delta = np.where(curv < 0, 0.5 * (g0 - g2) / curv, 0.0)
+        delta = np.where(curvature < 0, 0.5 * (g0 - g2) / curvature, 0.0)
     gm_max = g1 - 0.25 * (g0 - g2) * delta
-    i0, i1, i2 = ids[m, cols], ids[m + 1, cols], ids[m + 2, cols]
+    i0, i1, i2 = ids[peak, columns], ids[peak + 1, columns], ids[peak + 2, columns]
     id_m = i1 + 0.5 * delta * (i2 - i0) + 0.5 * delta ** 2 * (i2 - 2 * i1 + i0)
-    vgs_m = vgs[m + 1] + delta * h
+    vgs_m = vgs[peak + 1] + delta * h
+
     vt = vgs_m - id_m / gm_max - vds / 2
     beta = gm_max / vds
-    return (vt[0], beta[0]) if one else (vt, beta)
+    return (vt[0], beta[0]) if single else (vt, beta)
 
 
 def pair_deltas(vt: np.ndarray, beta: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
@@ -146,9 +158,9 @@ def pair_deltas(vt: np.ndarray, beta: np.ndarray) -> tuple[np.ndarray, np.ndarra
     beta = np.asarray(beta, dtype=float)
     if vt.shape != beta.shape or vt.ndim != 1 or vt.size % 2 or vt.size < 2:
         raise PelgromError(f"{vt.size} VT and {beta.size} beta values do not make whole pairs")
-    a, b = slice(0, None, 2), slice(1, None, 2)
-    dvt = vt[a] - vt[b]
-    dbeta = (beta[a] - beta[b]) / (0.5 * (beta[a] + beta[b]))
+    first, second = slice(0, None, 2), slice(1, None, 2)
+    dvt = vt[first] - vt[second]
+    dbeta = (beta[first] - beta[second]) / (0.5 * (beta[first] + beta[second]))
     return dvt, dbeta
 
 
@@ -193,15 +205,16 @@ def pelgrom_fit(areas_um2: Sequence[float], sigmas: Sequence[float], pairs: Sequ
     The value is fitted by least squares through the origin against 1 / sqrt(WL).
     """
     areas = np.asarray(areas_um2, dtype=float)
-    s = np.asarray(sigmas, dtype=float)
+    sigma = np.asarray(sigmas, dtype=float)
     n = np.asarray(pairs, dtype=int)
-    if not (areas.size == s.size == n.size) or areas.size == 0:
+    if not (areas.size == sigma.size == n.size) or areas.size == 0:
         raise PelgromError("the fit needs one area, sigma and pair count per geometry")
-    if np.any(areas <= 0) or np.any(n < 2) or not np.all(np.isfinite(s)) or np.any(s < 0):
+    if np.any(areas <= 0) or np.any(n < 2) or not np.all(np.isfinite(sigma)) or np.any(sigma < 0):
         raise PelgromError("the fit needs positive areas, at least 2 pairs and finite sigmas")
-    value = fit_origin(1 / np.sqrt(areas), s)
+
+    value = fit_origin(1 / np.sqrt(areas), sigma)
     dof = int(np.sum(n - 1))
-    pooled = math.sqrt(float(np.sum((n - 1) * s ** 2 * areas)) / dof)
+    pooled = math.sqrt(float(np.sum((n - 1) * sigma ** 2 * areas)) / dof)
     return Coefficient(value, pooled, sigma_band(pooled, dof, confidence), dof)
 
 
@@ -241,15 +254,15 @@ class Geometry:
         return float(np.std(self.dbeta_pct, ddof=1))
 
     def to_json(self, with_pairs: bool = False) -> dict:
-        root = math.sqrt(self.area_um2)
+        root_area = math.sqrt(self.area_um2)
         out = {
             "w_um": self.w_um, "l_um": self.l_um, "pairs": self.pairs, "seed": self.seed,
             "sigma_dvt_mv": self.sigma_dvt_mv,
             "sigma_dvt_band_mv": list(sigma_band(self.sigma_dvt_mv, self.pairs - 1)),
             "sigma_dbeta_pct": self.sigma_dbeta_pct,
             "sigma_dbeta_band_pct": list(sigma_band(self.sigma_dbeta_pct, self.pairs - 1)),
-            "avt_mv_um": self.sigma_dvt_mv * root,
-            "abeta_pct_um": self.sigma_dbeta_pct * root,
+            "avt_mv_um": self.sigma_dvt_mv * root_area,
+            "abeta_pct_um": self.sigma_dbeta_pct * root_area,
             "mean_dvt_mv": float(np.mean(self.dvt_mv)),
             "vt_mean_v": self.vt_mean_v, "beta_mean_a_per_v2": self.beta_mean,
             "cpu_s": self.cpu_s, "folder": self.folder,
@@ -278,18 +291,20 @@ def read_wrdata(path: Path, names: Sequence[str], points: int) -> tuple[np.ndarr
         raise PelgromError(f"{path}: no wrdata file") from None
     except UnicodeDecodeError:
         raise PelgromError(f"{path}: garbled wrdata file (not text)") from None
-    lines = [ln for ln in lines if ln.strip()]
+    lines = [line for line in lines if line.strip()]
     if not lines:
         raise PelgromError(f"{path}: empty wrdata file")
-    head = lines[0].split()
-    want = [n.lower() for n in names]
-    if [h.lower() for h in head[1:]] != want:
-        raise PelgromError(f"{path}: garbled header: {len(head) - 1} columns, expected {len(want)} "
-                           f"named {want[0]} ... {want[-1]}")
+
+    # Header and rows
+    header = lines[0].split()
+    expected = [name.lower() for name in names]
+    if [column.lower() for column in header[1:]] != expected:
+        raise PelgromError(f"{path}: garbled header: {len(header) - 1} columns, expected {len(expected)} "
+                           f"named {expected[0]} ... {expected[-1]}")
     if len(lines) - 1 != points:
         raise PelgromError(f"{path}: {len(lines) - 1} rows, expected {points}")
     try:
-        data = np.array([[float(t) for t in ln.split()] for ln in lines[1:]], dtype=float)
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]], dtype=float)
     except ValueError as e:
         raise PelgromError(f"{path}: garbled row: {e}") from None
     if data.ndim != 2 or data.shape[1] != len(names) + 1:
@@ -300,10 +315,10 @@ def read_wrdata(path: Path, names: Sequence[str], points: int) -> tuple[np.ndarr
 
 
 def sweep_points(vdd: float) -> int:
-    n = vdd / VGS_STEP_V
-    if abs(n - round(n)) > 1e-6 or n < 4:
+    steps = vdd / VGS_STEP_V
+    if abs(steps - round(steps)) > 1e-6 or steps < 4:
         raise PelgromError(f"VDD = {vdd:g} V is not a whole number of {VGS_STEP_V * 1e3:g} mV steps")
-    return int(round(n)) + 1
+    return int(round(steps)) + 1
 
 
 def geometry_from_sweep(device: str, w_um: float, l_um: float, seed: int, scale: np.ndarray,
@@ -314,13 +329,14 @@ def geometry_from_sweep(device: str, w_um: float, l_um: float, seed: int, scale:
     """
     sign = -1.0 if device == "pmos" else 1.0
     vgs = sign * np.asarray(scale, dtype=float)
-    ref = np.arange(sweep_points(vdd)) * VGS_STEP_V
-    if vgs.shape != ref.shape or np.max(np.abs(vgs - ref)) > 1e-6:
+    expected = np.arange(sweep_points(vdd)) * VGS_STEP_V
+    if vgs.shape != expected.shape or np.max(np.abs(vgs - expected)) > 1e-6:
         raise PelgromError(f"{folder or device}: the gate sweep is not 0 to {vdd:g} V in "
                            f"{VGS_STEP_V * 1e3:g} mV steps")
     ids = np.asarray(ids, dtype=float)
     if np.any(ids[-1] <= 0) or np.any(ids[-1] <= ids[0]):
         raise PelgromError(f"{folder or device}: an instance's current does not rise with |VGS|")
+
     vt, beta = extract(vgs, ids, VDS_V)
     dvt, dbeta = pair_deltas(vt, beta)
     return Geometry(device, w_um, l_um, seed, tuple((dvt * 1e3).tolist()),
@@ -339,19 +355,21 @@ def measure(device: str, w_um: float, l_um: float, seed: int, pairs: int, kit: k
     model_of(device)
     check_geometry(w_um, l_um)
     check_pairs(pairs)
-    n = 2 * pairs
+    count = 2 * pairs
     points = sweep_points(corner.vdd)
-    names = instance_names(device, n)
+    names = instance_names(device, count)
     sign = -1 if device == "pmos" else 1
     params = {"vds": sign * VDS_V, "vg_end": sign * corner.vdd, "vg_step": sign * VGS_STEP_V}
+
     values = ngspice.run_deck(
         DECK, folder, kit, corner.process, corner.temp, params,
         ["mismatch_points", "mismatch_instances"],
-        extra={"instances.inc": instances_text(device, w_um, l_um, n)},
+        extra={"instances.inc": instances_text(device, w_um, l_um, count)},
         init=[f"set mismatch_ids = ( {' '.join(names)} )"], seed=seed, section=SECTION)
-    if int(values["mismatch_points"]) != points or int(values["mismatch_instances"]) != n:
+    if int(values["mismatch_points"]) != points or int(values["mismatch_instances"]) != count:
         raise PelgromError(f"{folder}: ngspice swept {values['mismatch_points']:g} points of "
-                           f"{values['mismatch_instances']:g} instances, expected {points} of {n}")
+                           f"{values['mismatch_instances']:g} instances, expected {points} of {count}")
+
     scale, ids = read_wrdata(folder / DATA_FILE, names, points)
     return geometry_from_sweep(device, w_um, l_um, seed, scale, ids, corner.vdd,
                                values[ngspice.CPU_KEY], str(folder))
@@ -360,23 +378,24 @@ def measure(device: str, w_um: float, l_um: float, seed: int, pairs: int, kit: k
 def _run_all(jobs: list[tuple[str, float, float, int]], pairs: int, kit: kitmod.Kit, corner: Corner,
              work: Path, progress) -> list[Geometry]:
     """Each job (device, W, L, seed) in its own folder under WORK, on the pool."""
-    for device, w, l, seed in jobs:     # fail before any run on a bad input
+    # Check every input before the first run, so a bad one costs no ngspice time.
+    for device, w, l, seed in jobs:
         model_of(device)
         check_geometry(w, l)
     check_pairs(pairs)
     lock = threading.Lock()
 
-    def one(job: tuple[str, float, float, int]) -> Geometry:
+    def run_one(job: tuple[str, float, float, int]) -> Geometry:
         device, w, l, seed = job
-        g = measure(device, w, l, seed, pairs, kit, corner, work / f"{device}_w{w:g}_l{l:g}_s{seed}")
+        geometry = measure(device, w, l, seed, pairs, kit, corner, work / f"{device}_w{w:g}_l{l:g}_s{seed}")
         if progress:
             with lock:
-                progress(f"pelgrom: {device} W x L = {w:g} x {l:g} um, seed {seed}, {g.pairs} pairs: "
-                         f"sigma(dVT) = {g.sigma_dvt_mv:.3f} mV, sigma(dbeta/beta) = "
-                         f"{g.sigma_dbeta_pct:.3f} %, CPU {g.cpu_s:.1f} s")
-        return g
+                progress(f"pelgrom: {device} W x L = {w:g} x {l:g} um, seed {seed}, {geometry.pairs} pairs: "
+                         f"sigma(dVT) = {geometry.sigma_dvt_mv:.3f} mV, sigma(dbeta/beta) = "
+                         f"{geometry.sigma_dbeta_pct:.3f} %, CPU {geometry.cpu_s:.1f} s")
+        return geometry
 
-    return ngspice.pool_map(one, jobs)
+    return ngspice.pool_map(run_one, jobs)
 
 
 # ---------------------------------------------------------------- fit
@@ -409,20 +428,20 @@ class DeviceFit:
             "avt_band_mv_um": list(self.avt.band),
             "abeta_pct_um": self.abeta.value, "abeta_pooled_pct_um": self.abeta.pooled,
             "abeta_band_pct_um": list(self.abeta.band),
-            "dof": self.avt.dof, "pairs": sum(g.pairs for g in self.geometries),
-            "geometries": [g.to_json(with_pairs) for g in self.geometries],
+            "dof": self.avt.dof, "pairs": sum(geometry.pairs for geometry in self.geometries),
+            "geometries": [geometry.to_json(with_pairs) for geometry in self.geometries],
         }
 
 
 def fit_device(device: str, geometries: Sequence[Geometry]) -> DeviceFit:
     """The Pelgrom fit of DEVICE over its GEOMETRIES."""
-    gs = [g for g in geometries if g.device == device]
-    if not gs:
+    own = [geometry for geometry in geometries if geometry.device == device]
+    if not own:
         raise PelgromError(f"no geometry of {device} to fit")
-    areas = [g.area_um2 for g in gs]
-    n = [g.pairs for g in gs]
-    return DeviceFit(device, pelgrom_fit(areas, [g.sigma_dvt_mv for g in gs], n),
-                     pelgrom_fit(areas, [g.sigma_dbeta_pct for g in gs], n), tuple(gs))
+    areas = [geometry.area_um2 for geometry in own]
+    pairs = [geometry.pairs for geometry in own]
+    return DeviceFit(device, pelgrom_fit(areas, [geometry.sigma_dvt_mv for geometry in own], pairs),
+                     pelgrom_fit(areas, [geometry.sigma_dbeta_pct for geometry in own], pairs), tuple(own))
 
 
 def fit(kit: kitmod.Kit, corner: Corner, work: Path, devices: Sequence[str] = DEVICES,
@@ -437,23 +456,25 @@ def fit(kit: kitmod.Kit, corner: Corner, work: Path, devices: Sequence[str] = DE
             raise PelgromError(f"{device}: need one seed per geometry ({len(geometries)})")
         if len(set(seeds[device])) != len(seeds[device]):
             raise PelgromError(f"{device}: the seeds {list(seeds[device])} repeat")
-        jobs += [(device, w, l, s) for (w, l), s in zip(geometries, seeds[device])]
+        jobs += [(device, w, l, seed) for (w, l), seed in zip(geometries, seeds[device])]
+
     results = _run_all(jobs, pairs, kit, corner, work, progress)
-    return {d: fit_device(d, results) for d in devices}
+    return {device: fit_device(device, results) for device in devices}
 
 
-def predict_sigma_vt(coeffs: Mapping[str, DeviceFit | Mapping], device: str,
+def predict_sigma_vt(coefficients: Mapping[str, DeviceFit | Mapping], device: str,
                      w_um: float, l_um: float) -> float:
     """sigma(dVT) of a pair of W x L, in mV, from the fit's pooled A_VT, the figure that sizing uses."""
     model_of(device)
     check_geometry(w_um, l_um)
-    if device not in coeffs:
+    if device not in coefficients:
         raise PelgromError(f"the coefficients hold no {device}")
-    c = coeffs[device]
-    a = c.avt.pooled if isinstance(c, DeviceFit) else c.get("avt_pooled_mv_um") if isinstance(c, Mapping) else None
-    if not isinstance(a, (int, float)) or not math.isfinite(a) or a <= 0:
-        raise PelgromError(f"{device}: A_VT = {a!r} is not a positive number")
-    return float(a) / math.sqrt(w_um * l_um)
+    entry = coefficients[device]
+    avt = (entry.avt.pooled if isinstance(entry, DeviceFit)
+           else entry.get("avt_pooled_mv_um") if isinstance(entry, Mapping) else None)
+    if not isinstance(avt, (int, float)) or not math.isfinite(avt) or avt <= 0:
+        raise PelgromError(f"{device}: A_VT = {avt!r} is not a positive number")
+    return float(avt) / math.sqrt(w_um * l_um)
 
 
 def load_coefficients(path: Path | str) -> dict[str, dict]:
@@ -465,16 +486,18 @@ def load_coefficients(path: Path | str) -> dict[str, dict]:
         raise PelgromError(f"{path}: no such file") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as e:
         raise PelgromError(f"{path}: garbled JSON: {e}") from None
-    devs = data.get("devices") if isinstance(data, dict) else None
-    if not isinstance(devs, dict) or not devs:
+
+    devices = data.get("devices") if isinstance(data, dict) else None
+    if not isinstance(devices, dict) or not devices:
         raise PelgromError(f"{path}: no devices")
-    return devs
+    return devices
 
 
 # ---------------------------------------------------------------- cross-check
 
 @dataclass(frozen=True)
 class CrossCheck:
+    """sigma(dVT) of a fresh Monte Carlo against the fit's prediction, with the measured band."""
     device: str
     predicted_mv: float
     measured_mv: float
@@ -491,32 +514,34 @@ class CrossCheck:
         return abs(self.miss) <= CROSS_CHECK_TOLERANCE
 
     def lines(self) -> list[str]:
-        p = f"pelgrom.xcheck.{self.device}"
-        return [f"{p}.predicted_mv = {self.predicted_mv:.4f}",
-                f"{p}.measured_mv = {self.measured_mv:.4f}",
-                f"{p}.measured_lo_mv = {self.band_mv[0]:.4f}",
-                f"{p}.measured_hi_mv = {self.band_mv[1]:.4f}",
-                f"{p}.miss_pct = {100 * self.miss:.2f}"]
+        prefix = f"pelgrom.xcheck.{self.device}"
+        return [f"{prefix}.predicted_mv = {self.predicted_mv:.4f}",
+                f"{prefix}.measured_mv = {self.measured_mv:.4f}",
+                f"{prefix}.measured_lo_mv = {self.band_mv[0]:.4f}",
+                f"{prefix}.measured_hi_mv = {self.band_mv[1]:.4f}",
+                f"{prefix}.miss_pct = {100 * self.miss:.2f}"]
 
     def to_json(self) -> dict:
-        g = self.geometry
+        geometry = self.geometry
         return {"predicted_mv": self.predicted_mv, "measured_mv": self.measured_mv,
                 "measured_band_mv": list(self.band_mv), "miss_pct": 100 * self.miss, "ok": self.ok,
                 "tolerance_pct": 100 * CROSS_CHECK_TOLERANCE,
-                **({"w_um": g.w_um, "l_um": g.l_um, "pairs": g.pairs, "seed": g.seed,
-                    "cpu_s": g.cpu_s, "folder": g.folder} if g else {})}
+                **({"w_um": geometry.w_um, "l_um": geometry.l_um, "pairs": geometry.pairs,
+                    "seed": geometry.seed, "cpu_s": geometry.cpu_s, "folder": geometry.folder}
+                   if geometry else {})}
 
 
 def check_cross_checks(results: Sequence[CrossCheck]) -> None:
     """Raise CrossCheckMiss naming every result that misses past CROSS_CHECK_TOLERANCE."""
-    bad = [r for r in results if not r.ok]
-    if bad:
-        raise CrossCheckMiss("cross-check misses past {:.0f} %: ".format(100 * CROSS_CHECK_TOLERANCE) + "; ".join(
-            f"{r.device} predicted {r.predicted_mv:.3f} mV, measured {r.measured_mv:.3f} mV "
-            f"({100 * r.miss:+.1f} %)" for r in bad), results)
+    misses = [result for result in results if not result.ok]
+    if misses:
+        listed = "; ".join(f"{result.device} predicted {result.predicted_mv:.3f} mV, measured "
+                           f"{result.measured_mv:.3f} mV ({100 * result.miss:+.1f} %)" for result in misses)
+        raise CrossCheckMiss("cross-check misses past {:.0f} %: ".format(100 * CROSS_CHECK_TOLERANCE) + listed,
+                             results)
 
 
-def cross_check(coeffs: Mapping[str, DeviceFit | Mapping], kit: kitmod.Kit, corner: Corner, work: Path,
+def cross_check(coefficients: Mapping[str, DeviceFit | Mapping], kit: kitmod.Kit, corner: Corner, work: Path,
                 devices: Sequence[str] = DEVICES, seeds: Mapping[str, int] = CROSS_CHECK_SEEDS,
                 pairs: int = PAIRS, geometry_um: tuple[float, float] = CROSS_CHECK_GEOMETRY_UM,
                 progress=print) -> list[CrossCheck]:
@@ -526,27 +551,33 @@ def cross_check(coeffs: Mapping[str, DeviceFit | Mapping], kit: kitmod.Kit, corn
     CROSS_CHECK_TOLERANCE.
     """
     w, l = geometry_um
+
+    # Inputs and seeds
     for device in devices:
         model_of(device)
         if device not in seeds:
             raise PelgromError(f"{device}: no cross-check seed")
-        c = coeffs.get(device)
-        used = ([g.seed for g in c.geometries] if isinstance(c, DeviceFit)
-                else [g.get("seed") for g in c.get("geometries", [])] if isinstance(c, Mapping) else [])
-        if seeds[device] in used:
+        entry = coefficients.get(device)
+        fit_seeds = ([geometry.seed for geometry in entry.geometries] if isinstance(entry, DeviceFit)
+                     else [geometry.get("seed") for geometry in entry.get("geometries", [])]
+                     if isinstance(entry, Mapping) else [])
+        if seeds[device] in fit_seeds:
             raise PelgromError(f"{device}: cross-check seed {seeds[device]} is one of the fit's")
-        predict_sigma_vt(coeffs, device, w, l)
-    runs = _run_all([(d, w, l, seeds[d]) for d in devices], pairs, kit, corner, work, progress)
-    out = []
-    for g in runs:
-        s = g.sigma_dvt_mv
-        r = CrossCheck(g.device, predict_sigma_vt(coeffs, g.device, w, l), s, sigma_band(s, g.pairs - 1), g)
-        out.append(r)
+        predict_sigma_vt(coefficients, device, w, l)
+
+    # Fresh runs against the prediction
+    runs = _run_all([(device, w, l, seeds[device]) for device in devices], pairs, kit, corner, work, progress)
+    results = []
+    for geometry in runs:
+        sigma = geometry.sigma_dvt_mv
+        result = CrossCheck(geometry.device, predict_sigma_vt(coefficients, geometry.device, w, l), sigma,
+                            sigma_band(sigma, geometry.pairs - 1), geometry)
+        results.append(result)
         if progress:
-            for line in r.lines():
+            for line in result.lines():
                 progress(line)
-    check_cross_checks(out)
-    return out
+    check_cross_checks(results)
+    return results
 
 
 # ---------------------------------------------------------------- command
@@ -562,66 +593,75 @@ def report(fits: Mapping[str, DeviceFit], kit: kitmod.Kit, corner: Corner, comma
                    "beta = gm_max/VDS; pairs (2k, 2k+1)"),
         "vds_v": VDS_V, "vgs_step_v": VGS_STEP_V, "confidence": CONFIDENCE,
         "units": {"avt": "mV um", "abeta": "% um", "basis": "pair difference"},
-        "devices": {d: f.to_json(with_pairs) for d, f in fits.items()},
-        "xcheck": {r.device: r.to_json() for r in cross_checks},
+        "devices": {device: device_fit.to_json(with_pairs) for device, device_fit in fits.items()},
+        "xcheck": {check.device: check.to_json() for check in cross_checks},
         "cpu_s": cpu_s,
     }
 
 
 def summary_lines(fits: Mapping[str, DeviceFit]) -> list[str]:
-    """The coefficients as printed: the pooled figure (the one to size with) with its band, then the
-    least-squares figure, and a note where that lies outside the band."""
+    """The coefficients as printed.
+
+    Each pooled figure, the one to size with, comes with its band, then the least-squares figure,
+    and a note where that lies outside the band.
+    """
     lines = []
-    for d, f in fits.items():
-        for name, unit, c in (("avt", "mv_um", f.avt), ("abeta", "pct_um", f.abeta)):
-            lines += [f"pelgrom.{d}.{name}_pooled_{unit} = {c.pooled:.4f}",
-                      f"pelgrom.{d}.{name}_lo_{unit} = {c.band[0]:.4f}",
-                      f"pelgrom.{d}.{name}_hi_{unit} = {c.band[1]:.4f}",
-                      f"pelgrom.{d}.{name}_lsq_{unit} = {c.value:.4f}"]
-            if not c.band[0] <= c.value <= c.band[1]:
-                lines.append(f"pelgrom: note: {d} {name} by least squares, {c.value:.4f}, lies outside "
-                             f"the pooled band {c.band[0]:.4f} to {c.band[1]:.4f}; size with the pooled "
-                             f"{c.pooled:.4f}")
+    for device, device_fit in fits.items():
+        for name, unit, coefficient in (("avt", "mv_um", device_fit.avt),
+                                        ("abeta", "pct_um", device_fit.abeta)):
+            lines += [f"pelgrom.{device}.{name}_pooled_{unit} = {coefficient.pooled:.4f}",
+                      f"pelgrom.{device}.{name}_lo_{unit} = {coefficient.band[0]:.4f}",
+                      f"pelgrom.{device}.{name}_hi_{unit} = {coefficient.band[1]:.4f}",
+                      f"pelgrom.{device}.{name}_lsq_{unit} = {coefficient.value:.4f}"]
+            if not coefficient.band[0] <= coefficient.value <= coefficient.band[1]:
+                lines.append(f"pelgrom: note: {device} {name} by least squares, {coefficient.value:.4f}, "
+                             f"lies outside the pooled band {coefficient.band[0]:.4f} to "
+                             f"{coefficient.band[1]:.4f}; size with the pooled {coefficient.pooled:.4f}")
     return lines
 
 
 def write_json(path: Path, data: dict) -> Path:
+    """DATA into a file beside PATH, then renamed onto it, so an interrupted run keeps the old file."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(data, indent=2) + "\n")
-    tmp.replace(path)
+    partial = path.with_suffix(".json.tmp")
+    partial.write_text(json.dumps(data, indent=2) + "\n")
+    partial.replace(path)
     return path
 
 
 def main(argv: Sequence[str] | None = None, prog: str = "leesa gmid --mismatch-only") -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
-    ap = argparse.ArgumentParser(prog=prog, description="Pelgrom coefficients from Monte Carlo on pairs.")
-    ap.add_argument("--out", default="build/gmid", help="writes OUT/pelgrom.json, runs in OUT/mismatch")
-    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
-    ap.add_argument("--spec", default="signoff/leesa.limits.toml")
-    ap.add_argument("--pairs", type=int, default=PAIRS)
-    ap.add_argument("--with-pairs", action="store_true", help="also write each pair's dVT and dbeta/beta")
-    ap.add_argument("--mismatch-only", action="store_true", help=argparse.SUPPRESS)
-    a = ap.parse_args(argv)
-    shown = [x for x in argv if x != "--mismatch-only"] if prog.endswith("--mismatch-only") else argv
+    parser = argparse.ArgumentParser(prog=prog, description="Pelgrom coefficients from Monte Carlo on pairs.")
+    parser.add_argument("--out", default="build/gmid", help="writes OUT/pelgrom.json, runs in OUT/mismatch")
+    parser.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    parser.add_argument("--spec", default="signoff/leesa.limits.toml")
+    parser.add_argument("--pairs", type=int, default=PAIRS)
+    parser.add_argument("--with-pairs", action="store_true", help="also write each pair's dVT and dbeta/beta")
+    parser.add_argument("--mismatch-only", action="store_true", help=argparse.SUPPRESS)
+    args = parser.parse_args(argv)
+    shown = [arg for arg in argv if arg != "--mismatch-only"] if prog.endswith("--mismatch-only") else argv
     command = " ".join([prog, *map(shlex.quote, shown)])
-    out = Path(a.out)
+    out = Path(args.out)
+
     try:
-        kit = kitmod.load_kit(a.kit)
-        corner = load_spec(a.spec).corner(CORNER)
-        fits = fit(kit, corner, out / "mismatch", pairs=a.pairs)
-        cpu = sum(g.cpu_s for f in fits.values() for g in f.geometries)
+        # Fit
+        kit = kitmod.load_kit(args.kit)
+        corner = load_spec(args.spec).corner(CORNER)
+        fits = fit(kit, corner, out / "mismatch", pairs=args.pairs)
+        cpu_s = sum(geometry.cpu_s for device_fit in fits.values() for geometry in device_fit.geometries)
         for line in summary_lines(fits):
             print(line)
+
+        # The report is written even when the cross-check misses, and the miss then fails the command.
         path = out / "pelgrom.json"
         miss = None
         try:
-            xs = cross_check(fits, kit, corner, out / "mismatch", pairs=a.pairs)
+            cross_checks = cross_check(fits, kit, corner, out / "mismatch", pairs=args.pairs)
         except CrossCheckMiss as e:
-            xs, miss = list(e.results), e
-        cpu += sum(r.geometry.cpu_s for r in xs if r.geometry)
-        write_json(path, report(fits, kit, corner, command, xs, cpu, a.with_pairs))
-        print(f"pelgrom.cpu_s = {cpu:.1f}")
+            cross_checks, miss = list(e.results), e
+        cpu_s += sum(check.geometry.cpu_s for check in cross_checks if check.geometry)
+        write_json(path, report(fits, kit, corner, command, cross_checks, cpu_s, args.with_pairs))
+        print(f"pelgrom.cpu_s = {cpu_s:.1f}")
         print(f"pelgrom: wrote {path}")
         if miss is not None:
             print(f"{prog}: {miss}", file=sys.stderr)
