@@ -1,9 +1,6 @@
-* gm/ID characterisation: one device type at one corner, W = 1 um a finger, one instance a length.
-* .spiceinit sets vdslist and vsblist (magnitudes, V) and savelist (the operating-point values);
-* params.inc sets vgsmax (the corner's VDD), pol (+1 nmos, -1 pmos) and vgsstep;
-* devices.inc holds the instances x1 .. xN between the nodes d g s b.
-* For each VSB and each VDS, VGS is swept from 0 to vgsmax and the values go to sweep.txt.
+* gm/ID sweep of one device type and one finger width at one corner, one instance a length
 .include corner.inc
+* vgsmax (the corner's VDD), pol (+1 nmos, -1 pmos) and vgsstep
 .include params.inc
 .csparam pol_v={pol}
 .csparam vgsmax_v={vgsmax}
@@ -12,14 +9,17 @@ vd d 0 0
 vg g 0 0
 vs s 0 0
 vb b 0 0
+* Instances x1 to xN between d g s b
 .include devices.inc
 .control
+* .spiceinit sets vdslist and vsblist (magnitudes, V) and savelist (the operating-point values).
 set appendwrite
 set wr_singlescale
 let nsweep = 0
 let vstop = pol_v * vgsmax_v
 let vstep = pol_v * step_v
 save $savelist
+* VGS sweep at every VSB and VDS, appended to sweep.txt
 foreach vsb $vsblist
   let vbv = -pol_v * $vsb
   alter vb = vbv
