@@ -652,7 +652,8 @@ def main(argv: Sequence[str] | None = None, prog: str = "leesa gmid --mismatch-o
         for line in summary_lines(fits):
             print(line)
 
-        # The report is written even when the cross-check misses, and the miss then fails the command.
+        # Write the report even when the cross-check misses, so the miss is on record before it fails
+        # the command.
         path = out / "pelgrom.json"
         miss = None
         try:
