@@ -1,13 +1,4 @@
-"""The `leesa` command: one subcommand a step of the flow.
-
-    leesa views [--sizes FILE] [--build DIR]   netlists to DIR/cells, layouts to DIR/gds
-    leesa headroom [--sizes FILE] ...          the read stack's supply headroom at every corner
-    leesa decision [--sizes FILE] ...          the first decision of leesa_colsel and leesa_csa at tt
-    leesa frontend [--offset] ...              the front-end study: three forms at every corner
-    leesa gmid [--corner C] [--device D] ...   gm/ID tables of both devices at every corner
-
-A bad sizes file, table or kit gives a clear error and exit 1, and views then writes nothing.
-"""
+"""The `leesa` command line, one subcommand a step of the flow."""
 
 from __future__ import annotations
 
@@ -22,22 +13,36 @@ from .sizes import load as load_sizes
 
 VIEW_CELLS = ("leesa_colsel", "leesa_csa")
 
+USAGE = """The `leesa` command: one subcommand a step of the flow.
+
+    leesa views [--sizes FILE] [--build DIR]   netlists to DIR/cells, layouts to DIR/gds
+    leesa headroom [--sizes FILE] ...          the read stack's supply headroom at every corner
+    leesa decision [--sizes FILE] ...          the first decision of leesa_colsel and leesa_csa at tt
+    leesa frontend [--offset] ...              the front-end study: three forms at every corner
+    leesa gmid [--corner C] [--device D] ...   gm/ID tables of both devices at every corner
+
+A bad sizes file, table or kit gives a clear error and exit 1, and views then writes nothing.
+"""
+
 
 def views(argv: list[str]) -> int:
-    ap = argparse.ArgumentParser(prog="leesa views", description="Netlists and layouts from the sizes file.")
-    ap.add_argument("--sizes", default="design/sizes.toml")
-    ap.add_argument("--build", default="build", help="writes BUILD/cells/*.spice and BUILD/gds/*.gds")
-    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
-    a = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="leesa views", description="Netlists and layouts from the sizes file.")
+    parser.add_argument("--sizes", default="design/sizes.toml")
+    parser.add_argument("--build", default="build", help="writes BUILD/cells/*.spice and BUILD/gds/*.gds")
+    parser.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    args = parser.parse_args(argv)
+
     try:
-        sizes = load_sizes(a.sizes)
-        kit = kitmod.load_kit(a.kit)
+        sizes = load_sizes(args.sizes)
+        kit = kitmod.load_kit(args.kit)
         if not (kit.klayout_python / "sg13g2_pycell_lib").is_dir():
             raise kitmod.KitError(f"kit {kit.name}: missing the PCell library {kit.klayout_python}/sg13g2_pycell_lib")
     except (SizesError, kitmod.KitError) as e:
         print(f"leesa views: {e}", file=sys.stderr)
         return 1
-    from .layout import colsel, csa  # klayout is imported only once the sizes and the kit are good
+
+    # Import klayout only once the sizes and the kit are good
+    from .layout import colsel, csa
     from .layout.pcells import LayoutError, write_gds
     generators = {"leesa_colsel": colsel, "leesa_csa": csa}
     layouts = {}
@@ -47,35 +52,37 @@ def views(argv: list[str]) -> int:
         except (LayoutError, SizesError) as e:
             print(f"leesa views: {cell}: {e}", file=sys.stderr)
             return 1
-    build = Path(a.build)
+
+    build = Path(args.build)
     for cell in VIEW_CELLS:
-        sp = netlist.write(cell, sizes, build / "cells", a.sizes)
+        spice = netlist.write(cell, sizes, build / "cells", args.sizes)
         gds = write_gds(layouts[cell], cell, build / "gds")
-        print(f"leesa views: {cell}: {sp} {gds}")
+        print(f"leesa views: {cell}: {spice} {gds}")
     return 0
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     if not argv or argv[0] in ("-h", "--help"):
-        print(__doc__)
+        print(USAGE)
         return 0 if argv else 2
-    cmd, rest = argv[0], argv[1:]
-    if cmd == "views":
+
+    command, rest = argv[0], argv[1:]
+    if command == "views":
         return views(rest)
-    if cmd == "headroom":
+    if command == "headroom":
         from . import headroom
         return headroom.main(rest)
-    if cmd == "gmid":
+    if command == "gmid":
         from . import gmid
         return gmid.main(rest)
-    if cmd == "decision":
+    if command == "decision":
         from . import decision
         return decision.main(rest)
-    if cmd == "frontend":
+    if command == "frontend":
         from . import frontend
         return frontend.main(rest)
-    print(f"leesa: unknown command {cmd!r}; see leesa --help", file=sys.stderr)
+    print(f"leesa: unknown command {command!r}; see leesa --help", file=sys.stderr)
     return 2
 
 
