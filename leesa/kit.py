@@ -1,8 +1,4 @@
-"""Kit facts that LEESA needs: device names, grid, minimum sizes, model paths.
-
-Only the IHP SG13G2 kit under $PDK_ROOT is supported. A kit name that is not
-installed raises KitError with its name and the folder looked in.
-"""
+"""Facts of the IHP SG13G2 kit under $PDK_ROOT: device names, grid, size limits, model paths."""
 
 from __future__ import annotations
 
@@ -54,10 +50,10 @@ class Kit:
 
     def spice_header(self, process: str, temp: float, section: str | None = None) -> str:
         """Model and temperature lines for a deck at one corner (SECTION replaces the MOS section)."""
-        sec = section or self.mos_section(process)
-        if sec not in self.mos_sections():
-            raise KitError(f"kit {self.name}: {self.mos_lib.name} has no section {sec!r}")
-        return (f".lib {self.mos_lib} {sec}\n"
+        name = section or self.mos_section(process)
+        if name not in self.mos_sections():
+            raise KitError(f"kit {self.name}: {self.mos_lib.name} has no section {name!r}")
+        return (f".lib {self.mos_lib} {name}\n"
                 f".temp {temp:g}\n")
 
     def mos_sections(self) -> set[str]:
@@ -72,21 +68,23 @@ class Kit:
     def version(self) -> str:
         """The kit's identity: its changelog's head, the MOS models' revision, and a digest of them."""
         head = "unknown"
-        log = self.root / "CHANGELOG.md"
-        if log.is_file():
-            for line in log.read_text(errors="replace").splitlines():
+        changelog = self.root / "CHANGELOG.md"
+        if changelog.is_file():
+            for line in changelog.read_text(errors="replace").splitlines():
                 if line.startswith("## ["):
                     head = line[3:].strip()
                     break
-        rev = "unknown"
+
+        revision = "unknown"
         for line in self.mos_lib.read_text(errors="replace").splitlines()[:20]:
             if "Revision:" in line:
-                rev = line.split("Revision:")[1].strip(" *\t")
+                revision = line.split("Revision:")[1].strip(" *\t")
                 break
+
         digest = hashlib.sha256()
-        for f in (self.mos_lib, self.root / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mod.lib"):
-            digest.update(f.read_bytes())
-        return f"{self.name} (changelog {head}; MOS models revision {rev}; sha256 {digest.hexdigest()[:12]})"
+        for path in (self.mos_lib, self.root / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mod.lib"):
+            digest.update(path.read_bytes())
+        return f"{self.name} (changelog {head}; MOS models revision {revision}; sha256 {digest.hexdigest()[:12]})"
 
     def spiceinit(self) -> str:
         """The .spiceinit that each run folder gets: one thread, the PSP model."""

@@ -1,8 +1,4 @@
-"""Reads the specification table (signoff/leesa.limits.toml): corners and rows.
-
-The table is the one source of corners and limits; nothing in LEESA restates
-its numbers.
-"""
+"""Reads the corners and rows of the limits table, signoff/leesa.limits.toml."""
 
 from __future__ import annotations
 
@@ -42,11 +38,11 @@ class Spec:
     rows: tuple[Row, ...]
 
     def corner(self, name: str) -> Corner:
-        for c in self.corners:
-            if c.name == name:
-                return c
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
         raise SpecError(f"no corner {name!r} in the table; it has "
-                        + ", ".join(c.name for c in self.corners))
+                        + ", ".join(corner.name for corner in self.corners))
 
 
 def load_spec(path: Path | str = TABLE) -> Spec:
@@ -57,14 +53,16 @@ def load_spec(path: Path | str = TABLE) -> Spec:
         raise SpecError(f"{path}: no such table") from None
     except tomllib.TOMLDecodeError as e:
         raise SpecError(f"{path}: garbled TOML: {e}") from None
+
     try:
-        corners = tuple(Corner(str(c["name"]), str(c["process"]), float(c["vdd"]), float(c["temp"]))
-                        for c in data["corner"])
-        rows = tuple(Row(str(r["name"]), str(r["figure"]),
-                         float(r["min"]) if "min" in r else None,
-                         float(r["max"]) if "max" in r else None,
-                         str(r.get("unit", "")), bool(r.get("stretch", False)))
-                     for r in data.get("spec", []))
+        corners = tuple(Corner(str(corner["name"]), str(corner["process"]), float(corner["vdd"]),
+                               float(corner["temp"]))
+                        for corner in data["corner"])
+        rows = tuple(Row(str(row["name"]), str(row["figure"]),
+                         float(row["min"]) if "min" in row else None,
+                         float(row["max"]) if "max" in row else None,
+                         str(row.get("unit", "")), bool(row.get("stretch", False)))
+                     for row in data.get("spec", []))
         kit = str(data["kit"])
     except (KeyError, TypeError, ValueError) as e:
         raise SpecError(f"{path}: a corner or row lacks a field or has a bad value ({e!r})") from None
