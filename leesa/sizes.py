@@ -1,10 +1,4 @@
-"""Loads and checks the sizes file (design/sizes.toml), the one source of every
-device size that the netlist and layout generators draw.
-
-A device group is a table with model ("nmos" or "pmos"), w and l in um (w is
-the total width), and ng (fingers). A bad file raises SizesError before any
-generator writes a file.
-"""
+"""Loads and checks the sizes file (design/sizes.toml), from which every device is drawn."""
 
 from __future__ import annotations
 
@@ -17,7 +11,7 @@ from . import kit
 
 SIZES = Path("design/sizes.toml")
 
-# The device groups each cell needs, with the model each must be.
+# Device groups of each cell and their models
 CELLS: dict[str, dict[str, str]] = {
     "leesa_colsel": {"switch": "pmos", "load": "pmos", "m1": "pmos", "m3": "pmos", "m5": "pmos"},
     "leesa_csa": {"inverter_p": "pmos", "inverter_n": "nmos", "sink": "nmos", "large_sink": "nmos",
@@ -26,8 +20,8 @@ CELLS: dict[str, dict[str, str]] = {
     # The detector is not built yet; the level check of C and D needs its series device now.
     "leesa_scdc": {"series": "nmos"},
 }
-# Bias figures in the [bias] table: the bitline load and data-line sink currents, the
-# data-line level, and the cell current of the checks.
+
+# Keys of the [bias] table
 BIAS_KEYS = ("i_load_ua", "i_sink_ua", "v_dl_v", "i_cell_ua")
 
 
@@ -51,7 +45,7 @@ class Device:
         return kit.DEVICE_MODELS[self.model]
 
     def spice(self) -> str:
-        return f"w={_um(self.w)}u l={_um(self.l)}u ng={self.ng}"
+        return f"w={_decimal(self.w)}u l={_decimal(self.l)}u ng={self.ng}"
 
 
 @dataclass(frozen=True)
@@ -64,41 +58,44 @@ class Sizes:
         return self.cells[cell][group]
 
 
-def _um(x: float) -> str:
+def _decimal(x: float) -> str:
     """A length in um as the shortest exact decimal (0.15, 2, 0.5)."""
-    s = f"{x:.4f}".rstrip("0").rstrip(".")
-    return s
+    return f"{x:.4f}".rstrip("0").rstrip(".")
 
 
 def _on_grid(x: float, grid: float) -> bool:
-    n = x / grid
-    return abs(n - round(n)) < 1e-6
+    steps = x / grid
+    return abs(steps - round(steps)) < 1e-6
 
 
-def _number(where: str, key: str, v) -> float:
-    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-        raise SizesError(f"{where}: {key} = {v!r} is not a finite number")
-    return float(v)
+def _number(where: str, key: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesError(f"{where}: {key} = {value!r} is not a finite number")
+    return float(value)
 
 
-def check_device(where: str, d: Device) -> None:
+def check_device(where: str, device: Device) -> None:
     """Raise SizesError if the device breaks a kit rule."""
-    if d.w < kit.W_MIN_UM - 1e-9:
-        raise SizesError(f"{where}: w = {d.w} um is under the kit's minimum {kit.W_MIN_UM} um")
-    if d.l < kit.L_MIN_UM - 1e-9:
-        raise SizesError(f"{where}: l = {d.l} um is under the kit's minimum {kit.L_MIN_UM} um")
-    if d.l > kit.L_MAX_UM + 1e-9:
-        raise SizesError(f"{where}: l = {d.l} um is over the models' range {kit.L_MAX_UM} um")
-    fw = d.finger_w
-    if fw < kit.W_MIN_UM - 1e-9:
-        raise SizesError(f"{where}: finger width {fw:g} um (w/ng) is under the kit's minimum {kit.W_MIN_UM} um")
-    if fw > kit.W_MAX_UM + 1e-9:
-        raise SizesError(f"{where}: finger width {fw:g} um (w/ng) is over the models' range {kit.W_MAX_UM} um")
-    for key, x in (("w", d.w), ("l", d.l), ("w/ng", fw)):
+    if device.w < kit.W_MIN_UM - 1e-9:
+        raise SizesError(f"{where}: w = {device.w} um is under the kit's minimum {kit.W_MIN_UM} um")
+    if device.l < kit.L_MIN_UM - 1e-9:
+        raise SizesError(f"{where}: l = {device.l} um is under the kit's minimum {kit.L_MIN_UM} um")
+    if device.l > kit.L_MAX_UM + 1e-9:
+        raise SizesError(f"{where}: l = {device.l} um is over the models' range {kit.L_MAX_UM} um")
+
+    finger_w = device.finger_w
+    if finger_w < kit.W_MIN_UM - 1e-9:
+        raise SizesError(f"{where}: finger width {finger_w:g} um (w/ng) is under the kit's minimum "
+                         f"{kit.W_MIN_UM} um")
+    if finger_w > kit.W_MAX_UM + 1e-9:
+        raise SizesError(f"{where}: finger width {finger_w:g} um (w/ng) is over the models' range "
+                         f"{kit.W_MAX_UM} um")
+
+    for key, x in (("w", device.w), ("l", device.l), ("w/ng", finger_w)):
         if not _on_grid(x, kit.GRID_UM):
             raise SizesError(f"{where}: {key} = {x:g} um is off the {kit.GRID_UM} um grid")
-    if fw < kit.FINGER_FINE_UM - 1e-9 and not _on_grid(fw, kit.FINGER_GRID_UM):
-        raise SizesError(f"{where}: finger width {fw:g} um is under {kit.FINGER_FINE_UM} um and not a "
+    if finger_w < kit.FINGER_FINE_UM - 1e-9 and not _on_grid(finger_w, kit.FINGER_GRID_UM):
+        raise SizesError(f"{where}: finger width {finger_w:g} um is under {kit.FINGER_FINE_UM} um and not a "
                          f"multiple of {kit.FINGER_GRID_UM} um, which the PCells draw without contacts")
 
 
@@ -108,10 +105,13 @@ def parse(text: str, path: Path | str = "<sizes>") -> Sizes:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise SizesError(f"{path}: garbled TOML: {e}") from None
+
     unknown = sorted(set(data) - set(CELLS) - {"bias"})
     if unknown:
         raise SizesError(f"{path}: unknown tables {unknown}; the sizes file holds [bias] and "
-                         + ", ".join(f"[{c}]" for c in CELLS))
+                         + ", ".join(f"[{name}]" for name in CELLS))
+
+    # Device groups
     cells: dict[str, dict[str, Device]] = {}
     for cell, groups in CELLS.items():
         table = data.get(cell)
@@ -120,41 +120,43 @@ def parse(text: str, path: Path | str = "<sizes>") -> Sizes:
         cells[cell] = {}
         for group, model in groups.items():
             where = f"{path}: [{cell}.{group}]"
-            g = table.get(group)
-            if not isinstance(g, dict):
+            entry = table.get(group)
+            if not isinstance(entry, dict):
                 raise SizesError(f"{where} is missing")
-            unknown = set(g) - {"model", "w", "l", "ng"}
+            unknown = set(entry) - {"model", "w", "l", "ng"}
             if unknown:
                 raise SizesError(f"{where}: unknown keys {sorted(unknown)}")
             for key in ("model", "w", "l"):
-                if key not in g:
+                if key not in entry:
                     raise SizesError(f"{where}: no {key}")
-            if g["model"] != model:
-                raise SizesError(f"{where}: model = {g['model']!r}, must be {model!r}")
-            ng = g.get("ng", 1)
+            if entry["model"] != model:
+                raise SizesError(f"{where}: model = {entry['model']!r}, must be {model!r}")
+            ng = entry.get("ng", 1)
             if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
                 raise SizesError(f"{where}: ng = {ng!r} is not a whole number of fingers >= 1")
-            d = Device(model, _number(where, "w", g["w"]), _number(where, "l", g["l"]), ng)
-            check_device(where, d)
-            cells[cell][group] = d
+            device = Device(model, _number(where, "w", entry["w"]), _number(where, "l", entry["l"]), ng)
+            check_device(where, device)
+            cells[cell][group] = device
         extra = sorted(set(table) - set(groups))
         if extra:
             raise SizesError(f"{path}: [{cell}] has unknown device groups {extra}; it holds "
                              + ", ".join(groups))
-    bias_t = data.get("bias")
-    if not isinstance(bias_t, dict):
+
+    # Bias
+    bias_table = data.get("bias")
+    if not isinstance(bias_table, dict):
         raise SizesError(f"{path}: no table [bias]")
-    extra = sorted(set(bias_t) - set(BIAS_KEYS))
+    extra = sorted(set(bias_table) - set(BIAS_KEYS))
     if extra:
         raise SizesError(f"{path}: [bias] has unknown keys {extra}; it holds {', '.join(BIAS_KEYS)}")
     bias = {}
     for key in BIAS_KEYS:
-        if key not in bias_t:
+        if key not in bias_table:
             raise SizesError(f"{path}: [bias] has no {key}")
-        v = _number(f"{path}: [bias]", key, bias_t[key])
-        if v <= 0:
-            raise SizesError(f"{path}: [bias] {key} = {v} must be positive")
-        bias[key] = v
+        value = _number(f"{path}: [bias]", key, bias_table[key])
+        if value <= 0:
+            raise SizesError(f"{path}: [bias] {key} = {value} must be positive")
+        bias[key] = value
     return Sizes(path, cells, bias)
 
 
