@@ -1,9 +1,8 @@
 """The front-end study: three forms of conveyor and amplifier input on the same benches.
 
-Each form is a bench include in benches/frontend that wraps its cells in one subcircuit,
-`frontend`, with bench references for the bias. At every corner the study finds the operating
-point (and VBP), the input resistances, two reads after a read of the opposite value at two
-capacitances and two cell currents, and at tt and ss_cold the offset of Monte Carlo samples.
+Each form is an include of benches/frontend that wraps its cells in one subcircuit, `frontend`.
+At every corner we find the operating point, the input resistances and two reads that follow a
+read of the opposite value, and at tt and ss_cold the offset over Monte Carlo samples.
 """
 
 from __future__ import annotations
@@ -27,8 +26,8 @@ CAPACITANCES_PF = (1.0, 4.0)
 CELL_CURRENTS_UA = (5.0, 20.0)
 OFFSET_SAMPLES = {"tt": 30, "ss_cold": 10}
 OFFSET_SEED = 1000
-# the specification's range and resolution, and a wider range for a figure where that one
-# finds no flip
+# Offset search, range in uA and halvings
+# The wider range catches the samples that do not flip within 8 uA.
 OFFSET_RANGES = {"8ua": (8.0, 8), "64ua": (64.0, 11)}
 TIMING = {"tcyc": "10n", "tclk": "1n"}
 LOOP_GAIN = 100.0
@@ -59,10 +58,10 @@ def probe(path: str) -> str:
     return f"n.xfe.{path}.{'nsg13_lv_pmos' if pmos else 'nsg13_lv_nmos'}"
 
 
-# PMOS devices of the amplifiers; every device of a conveyor is PMOS. The first build's MEQ is
-# an NMOS and is never probed.
+# PMOS devices of the amplifiers; every device of a conveyor is PMOS
+# The first build's MEQ is an NMOS and is never probed.
 AMPLIFIER_PMOS = {"xmkp", "xmll", "xmlr", "xmjl", "xmjr", "xmtl", "xmtr", "xmeq", "xmdp", "xmpl",
-                  "xmpr", "xmrc", "xmrd", "xmrl", "xmrr", "xm6", "xm7", "xm8", "xm9"}
+                  "xmpr", "xmrc", "xmrd", "xmrl", "xmrr"}
 
 COLSEL = {"switch": "xcs.xmsl", "load": "xcs.xmll", "m1": "xcs.xm1", "m3": "xcs.xm3"}
 FORMS = {
@@ -76,6 +75,8 @@ FORMS = {
                        devices={**COLSEL, "sink": "xsa.xmsl", "input": "xsa.xmil",
                                 "upper": "xsa.xmll", "damp": "xsa.xmdp"}),
 }
+
+
 def _set_list(name: str, items: list[str]) -> str:
     return f"set {name} = ( {' '.join(items)} )"
 
@@ -124,33 +125,36 @@ def operating_point(bench: Bench) -> dict[str, float]:
     init = [_set_list("device_paths", [probe(p) for p in bench.form.devices.values()]),
             _set_list("device_names", names)]
     expect = ["op.vbp_v", "op.dl_v", "op.a_v", "op.bl_v", "op.p_v", "op.c_v", "op.supply_ua"]
-    for n in names:
-        expect += [f"dev.{n}.{q}" for q in ("vds", "vgs", "vsb", "vdss", "ids", "gm", "gds")]
+    for name in names:
+        expect += [f"dev.{name}.{quantity}" for quantity in ("vds", "vgs", "vsb", "vdss", "ids", "gm", "gds")]
     gain = LOOP_GAIN if bench.form.loop else 0.0
     out = bench.run("op.sp", bench.folder("op"), {"loop_gain": gain}, expect, init=init)
+
+    # Supply current without the bench references
     references = bench.sizes.bias["i_load_ua"] + bench.sizes.bias["i_sink_ua"]
     out["op.supply_ua"] = out["op.supply_ua"] * 1e6 - (references if bench.form.name != "baseline" else 0.0)
     return out
 
 
 def margins(form: Form, vdd: float, op: dict[str, float]) -> dict[str, float]:
-    """The headroom margins of the read stack in volts; positive is met."""
-    def dev(name, q):
-        return abs(op[f"dev.{name}.{q}"])
+    """The read stack's headroom margins in volts, net of the required spares, so 0 or more is met."""
+    def volts(name, quantity):
+        return abs(op[f"dev.{name}.{quantity}"])
+
     out = {}
     if "switch" in form.devices:
-        stack = dev("switch", "vds") + dev("load", "vdss") + dev("m1", "vgs") + dev("m3", "vgs")
+        stack = volts("switch", "vds") + volts("load", "vdss") + volts("m1", "vgs") + volts("m3", "vgs")
     else:
-        # the first build's load is a switch in triode; its own drop counts
-        stack = dev("load", "vds") + dev("m1", "vgs") + dev("m3", "vgs")
+        # The first build's load is a switch in triode, so its own drop counts.
+        stack = volts("load", "vds") + volts("m1", "vgs") + volts("m3", "vgs")
     out["load"] = vdd - 0.1 - stack
-    out["m1"] = dev("m1", "vds") - dev("m1", "vdss")
-    out["m3"] = dev("m3", "vds") - dev("m3", "vdss") - 0.05
+    out["m1"] = volts("m1", "vds") - volts("m1", "vdss")
+    out["m3"] = volts("m3", "vds") - volts("m3", "vdss") - 0.05
     if "sink" in form.devices:
-        out["sink"] = dev("sink", "vds") - dev("sink", "vdss") - 0.05
+        out["sink"] = volts("sink", "vds") - volts("sink", "vdss") - 0.05
     if "upper" in form.devices:
-        out["input"] = dev("input", "vds") - dev("input", "vdss")
-        out["upper"] = dev("upper", "vds") - dev("upper", "vdss")
+        out["input"] = volts("input", "vds") - volts("input", "vdss")
+        out["upper"] = volts("upper", "vds") - volts("upper", "vdss")
     return out
 
 
@@ -164,7 +168,7 @@ def hand_resistance(op: dict[str, float]) -> dict[str, float]:
     small-signal figures. At the data lines each half is 1/(g_sink + (gm + gds) G / (G - gm + gds))
     with G = g_load + 2 g_eq, which is 1/gm - R_load when gds is small. At the bitlines each half
     is the conveyor's r = (gm3 + gds3 - (gm1 - gds1)(1 + gds3 R)) / ((gm3 + gds3)(gm1 + gds1)),
-    R the half at the data lines; with R = 0 it is the plan's formula for the conveyor alone."""
+    R the half at the data lines, and with R = 0 it is the conveyor alone."""
     gm, gds = op["dev.input.gm"], op["dev.input.gds"]
     g_load = op["dev.upper.gds"] + 2 * op["dev.eq.gds"]
     data_line = 1.0 / (op["dev.sink.gds"] + (gm + gds) * g_load / (g_load - gm + gds))
@@ -178,15 +182,15 @@ READ_FIGURES = ("share_fall", "share_late", "line_share_fall", "line_share_late"
                 "pq_fall_v", "delay_ns", "ab_mv")
 
 
-def reads(bench: Bench, vbp: float, vpre: float, cap_pf: float, icell_ua: float) -> dict[str, float]:
+def reads(bench: Bench, vbp: float, vpre: float, capacitance_pf: float, icell_ua: float) -> dict[str, float]:
     form = bench.form
     init = [f"set left = @{probe(form.branch[0])}[ids]", f"set right = @{probe(form.branch[1])}[ids]",
             f"set m3 = @{probe(form.lines[0])}[ids]", f"set m4 = @{probe(form.lines[1])}[ids]"]
-    expect = [f"read{k}.{f}" for k in (1, 2) for f in READ_FIGURES]
+    expect = [f"read{k}.{figure}" for k in (1, 2) for figure in READ_FIGURES]
     expect += [f"read{k}.cd_decided_v" for k in (1, 2, 3)]
-    folder = bench.folder("read", f"{cap_pf:g}pf", f"{icell_ua:g}ua")
+    folder = bench.folder("read", f"{capacitance_pf:g}pf", f"{icell_ua:g}ua")
     return bench.run("read.sp", folder,
-                     {"vbp": vbp, "vpre": vpre, "cbl": f"{cap_pf:g}p", "cdl": f"{cap_pf:g}p",
+                     {"vbp": vbp, "vpre": vpre, "cbl": f"{capacitance_pf:g}p", "cdl": f"{capacitance_pf:g}p",
                       "icell": f"{icell_ua:g}u"}, expect, init=init)
 
 
@@ -208,13 +212,13 @@ def study_corner(form: Form, corner: Corner, kit: kitmod.Kit, sizes: Sizes, work
     vbp, vpre = op["op.vbp_v"], op["op.bl_v"]
     result = {"op": op, "margins": margins(form, corner.vdd, op),
               "rin": input_resistance(bench, vbp), "reads": {}}
-    for cap in CAPACITANCES_PF:
+    for capacitance in CAPACITANCES_PF:
         for icell in CELL_CURRENTS_UA:
-            result["reads"][f"{cap:g}pf-{icell:g}ua"] = reads(bench, vbp, vpre, cap, icell)
+            result["reads"][f"{capacitance:g}pf-{icell:g}ua"] = reads(bench, vbp, vpre, capacitance, icell)
     if offsets:
         seeds = [OFFSET_SEED + k for k in range(offsets)]
         for span in OFFSET_RANGES:
-            result[f"offset_{span}"] = {str(s): offset_sample(bench, vbp, vpre, s, span) for s in seeds}
+            result[f"offset_{span}"] = {str(seed): offset_sample(bench, vbp, vpre, seed, span) for seed in seeds}
     return result
 
 
@@ -228,7 +232,7 @@ def offset_summary(samples: dict[str, float | None]) -> dict[str, float]:
     return out
 
 
-def _fmt(v: float, digits: int = 2) -> str:
+def _fixed(v: float, digits: int = 2) -> str:
     return f"{v:.{digits}f}"
 
 
@@ -237,34 +241,40 @@ def tables(results: dict, spec) -> str:
     out = []
     for form, by_corner in results.items():
         corners = [c.name for c in spec.corners if c.name in by_corner]
+
+        # Operating point and input resistances
         out.append(f"### {form}\n")
         out.append("| corner | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | margins, mV |")
         out.append("|---|---|---|---|---|---|---|")
         for c in corners:
-            r = by_corner[c]
-            rin = r["rin"]
-            margin = ", ".join(f"{k} {v * 1e3:.0f}" for k, v in r["margins"].items())
+            result = by_corner[c]
+            rin = result["rin"]
+            margin = ", ".join(f"{k} {v * 1e3:.0f}" for k, v in result["margins"].items())
             out.append(f"| {c} | {rin['rin.bl.high'] / 1e3:.2f} k | {rin['rin.bl.low'] / 1e3:.2f} k | "
                        f"{rin['rin.dl.high'] / 1e3:.2f} k | {rin['rin.dl.low'] / 1e3:.2f} k | "
-                       f"{_fmt(r['op']['op.supply_ua'], 1)} | {margin} |")
+                       f"{_fixed(result['op']['op.supply_ua'], 1)} | {margin} |")
         out.append("")
+
+        # Reads
         out.append("| corner | C | share at fall, % | 0.3 ns later, % | at DL, fall, % | at DL, 0.3 ns, % | "
                    "C - D at fall, mV | A - B at start, mV | delay 5 uA, ns | delay 20 uA, ns | right, of 6 |")
         out.append("|---|---|---|---|---|---|---|---|---|---|---|")
         for c in corners:
-            for cap in CAPACITANCES_PF:
-                five = by_corner[c]["reads"][f"{cap:g}pf-5ua"]
-                twenty = by_corner[c]["reads"][f"{cap:g}pf-20ua"]
-                right = sum(1 for r in (five, twenty) for k in (1, 2, 3)
-                            if r[f"read{k}.cd_decided_v"] > spec.corner(c).vdd / 2)
-                delays = [("-" if r[f"read{k}.delay_ns"] < 0 else _fmt(r[f"read{k}.delay_ns"]))
-                          for r in (five, twenty) for k in (1, 2)]
-                out.append(f"| {c} | {cap:g} pF | {100 * five['read1.share_fall']:.2f} | "
+            for capacitance in CAPACITANCES_PF:
+                five = by_corner[c]["reads"][f"{capacitance:g}pf-5ua"]
+                twenty = by_corner[c]["reads"][f"{capacitance:g}pf-20ua"]
+                right = sum(1 for read in (five, twenty) for k in (1, 2, 3)
+                            if read[f"read{k}.cd_decided_v"] > spec.corner(c).vdd / 2)
+                delays = [("-" if read[f"read{k}.delay_ns"] < 0 else _fixed(read[f"read{k}.delay_ns"]))
+                          for read in (five, twenty) for k in (1, 2)]
+                out.append(f"| {c} | {capacitance:g} pF | {100 * five['read1.share_fall']:.2f} | "
                            f"{100 * five['read1.share_late']:.2f} | {100 * five['read1.line_share_fall']:.1f} | "
                            f"{100 * five['read1.line_share_late']:.1f} | {1e3 * five['read2.cd_fall_v']:.3f} | "
                            f"{five['read2.ab_mv']:.4f} | "
                            f"{delays[0]} / {delays[1]} | {delays[2]} / {delays[3]} | {right} |")
         out.append("")
+
+        # Offset
         for span in OFFSET_RANGES:
             rows = [(c, offset_summary(by_corner[c][f"offset_{span}"])) for c in corners
                     if f"offset_{span}" in by_corner[c]]
@@ -272,26 +282,28 @@ def tables(results: dict, spec) -> str:
                 continue
             out.append(f"| corner | range | samples | no flip | mean, uA | sigma, uA | mean + 3 sigma, uA |")
             out.append("|---|---|---|---|---|---|---|")
-            for c, o in rows:
-                stats = [o.get(k) for k in ("mean_ua", "sigma_ua", "three_sigma_ua")]
-                cells = " | ".join("-" if v is None else _fmt(v) for v in stats)
-                out.append(f"| {c} | +-{OFFSET_RANGES[span][0]:g} uA | {o['samples']} | {o['no_flip']} | {cells} |")
+            for c, summary in rows:
+                stats = [summary.get(k) for k in ("mean_ua", "sigma_ua", "three_sigma_ua")]
+                cells = " | ".join("-" if v is None else _fixed(v) for v in stats)
+                out.append(f"| {c} | +-{OFFSET_RANGES[span][0]:g} uA | {summary['samples']} | "
+                           f"{summary['no_flip']} | {cells} |")
             out.append("")
     return "\n".join(out)
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="leesa frontend", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--sizes", default="design/sizes.toml")
-    ap.add_argument("--table", default="signoff/leesa.limits.toml")
-    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
-    ap.add_argument("--forms", default=",".join(FORMS))
-    ap.add_argument("--corners", default="", help="comma-separated; every corner of the table if empty")
-    ap.add_argument("--offset", action="store_true", help="Monte Carlo offset at tt and ss_cold")
-    ap.add_argument("--tclk", default=TIMING["tclk"], help="time from the word-line rise to the CLOCK fall")
-    ap.add_argument("--work", default="build/frontend")
-    ap.add_argument("--tables", metavar="RESULTS", help="print the tables of a results.json and run nothing")
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="leesa frontend", description=__doc__.split("\n\n")[0])
+    parser.add_argument("--sizes", default="design/sizes.toml")
+    parser.add_argument("--table", default="signoff/leesa.limits.toml")
+    parser.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    parser.add_argument("--forms", default=",".join(FORMS))
+    parser.add_argument("--corners", default="", help="comma-separated; every corner of the table if empty")
+    parser.add_argument("--offset", action="store_true", help="Monte Carlo offset at tt and ss_cold")
+    parser.add_argument("--tclk", default=TIMING["tclk"], help="time from the word-line rise to the CLOCK fall")
+    parser.add_argument("--work", default="build/frontend")
+    parser.add_argument("--tables", metavar="RESULTS", help="print the tables of a results.json and run nothing")
+    args = parser.parse_args(argv)
+
     if args.tables:
         try:
             print(tables(json.loads(Path(args.tables).read_text()), load_spec(args.table)))
@@ -299,6 +311,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"frontend: FAIL: {args.tables}: {e}", file=sys.stderr)
             return 1
         return 0
+
     try:
         kit = kitmod.load_kit(args.kit)
         spec = load_spec(args.table)
@@ -311,6 +324,7 @@ def main(argv: list[str] | None = None) -> int:
     except (kitmod.KitError, SpecError, SizesError) as e:
         print(f"frontend: FAIL: {e}", file=sys.stderr)
         return 1
+
     work = Path(args.work)
     TIMING["tclk"] = args.tclk
     jobs = [(f, c) for f in forms for c in corners]
@@ -326,10 +340,11 @@ def main(argv: list[str] | None = None) -> int:
     except ngspice.NgspiceError as e:
         print(f"frontend: FAIL: {e}", file=sys.stderr)
         return 1
+
     table = {}
-    for (form, corner), r in zip(jobs, results):
-        table.setdefault(form.name, {})[corner.name] = r
-        report(form, corner, r)
+    for (form, corner), result in zip(jobs, results):
+        table.setdefault(form.name, {})[corner.name] = result
+        report(form, corner, result)
     work.mkdir(parents=True, exist_ok=True)
     (work / "results.json").write_text(json.dumps(table, indent=1, sort_keys=True))
     print(f"frontend.runs = {tally.count}")
@@ -337,27 +352,27 @@ def main(argv: list[str] | None = None) -> int:
     return 0
 
 
-def report(form: Form, corner: Corner, r: dict) -> None:
+def report(form: Form, corner: Corner, result: dict) -> None:
     key = f"frontend.{form.name}.{corner.name}"
-    op = r["op"]
+    op = result["op"]
     print(f"{key}.vbp_v = {op['op.vbp_v']:.4f}")
     print(f"{key}.dl_v = {op['op.dl_v']:.4f}")
     print(f"{key}.supply_ua = {op['op.supply_ua']:.2f}")
-    for name, v in r["margins"].items():
+    for name, v in result["margins"].items():
         print(f"{key}.margin.{name}_mv = {v * 1e3:.1f}")
-    for name, v in r["rin"].items():
+    for name, v in result["rin"].items():
         if name != ngspice.CPU_KEY:
             print(f"{key}.{name}_ohm = {v:.0f}")
     if form.name == PRODUCT:
         for at, v in hand_resistance(op).items():
             print(f"{key}.rin.{at}.hand_ohm = {v:.0f}")
-    for case, values in r["reads"].items():
+    for case, values in result["reads"].items():
         for name, v in values.items():
             if name != ngspice.CPU_KEY:
                 print(f"{key}.{case}.{name} = {v:.4g}")
     for span in OFFSET_RANGES:
-        if f"offset_{span}" in r:
-            for name, v in offset_summary(r[f"offset_{span}"]).items():
+        if f"offset_{span}" in result:
+            for name, v in offset_summary(result[f"offset_{span}"]).items():
                 print(f"{key}.offset_{span}.{name} = {v:.3f}" if isinstance(v, float)
                       else f"{key}.offset_{span}.{name} = {v}")
 
