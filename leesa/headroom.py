@@ -1,9 +1,8 @@
 """Supply headroom of the read stack and the equalized level of C and D at every corner.
 
-One DC solution of leesa_colsel and leesa_csa in the equalization state (the front-end study's
-operating point) gives each device's drops and the model's own saturation voltage. Every margin
-below counts its required spare, so a margin of 0 or more is met. A corner whose miss is listed
-as todo:headroom:CORNER in signoff/pending is a known miss.
+The front-end study's operating point in the equalization state gives each device's drops and
+its model's saturation voltage. A miss at a corner listed as todo:headroom:CORNER in
+signoff/pending is a known one.
 """
 
 from __future__ import annotations
@@ -21,13 +20,13 @@ from .sizes import load as load_sizes
 from .spec import Corner, SpecError, load_spec
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "headroom"
-LEVEL_SPARE_V = 0.100      # C and D above the detector's trip
-READER_I_UA = 1.0          # the detector's series device is taken at 1 uA
-XCHECK_TOL = 0.01          # device alone against the operating point, relative
-XCHECK_FLOOR_A = 1e-9      # and absolute, for a device that carries nothing (the equalizer)
+LEVEL_SPARE_V = 0.100          # C and D above the detector's trip
+READER_I_UA = 1.0              # the detector's series device is taken at 1 uA
+CROSS_CHECK_TOLERANCE = 0.01   # device alone against the operating point, relative
+CROSS_CHECK_FLOOR_A = 1e-9     # and absolute, for a device that carries nothing (the equalizer)
 PENDING = Path("signoff/pending")
 
-# the sizes of each device that the margins name
+# Sizes groups of the margins' devices
 GROUPS = {"switch": ("leesa_colsel", "switch"), "load": ("leesa_colsel", "load"),
           "m1": ("leesa_colsel", "m1"), "m3": ("leesa_colsel", "m3"), "sink": ("leesa_csa", "sink"),
           "input": ("leesa_csa", "input"), "upper": ("leesa_csa", "small"), "eq": ("leesa_csa", "eq")}
@@ -51,10 +50,11 @@ class CornerResult:
 
 
 def measure_reader(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> float:
-    d = sizes.device("leesa_scdc", "series")
+    device = sizes.device("leesa_scdc", "series")
     return ngspice.run_deck(
         DECKS / "reader_vgs.sp", work / corner.name / "reader_vgs", kit, corner.process, corner.temp,
-        {"vdd": corner.vdd, "iread": f"{READER_I_UA}u", "w": f"{d.w}u", "l": f"{d.l}u", "ng": d.ng},
+        {"vdd": corner.vdd, "iread": f"{READER_I_UA}u", "w": f"{device.w}u", "l": f"{device.l}u",
+         "ng": device.ng},
         ["reader_vgs_v"])["reader_vgs_v"]
 
 
@@ -76,9 +76,9 @@ def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> li
     op = frontend.operating_point(bench)
     rows = []
     for name in bench.form.devices:
-        d = sizes.device(*GROUPS[name])
-        params = {"polarity": 1 if d.model == "nmos" else -1, "w": f"{d.w}u", "l": f"{d.l}u", "ng": d.ng,
-                  **{q: op[f"dev.{name}.{q}"] for q in ("vds", "vgs", "vsb")}}
+        device = sizes.device(*GROUPS[name])
+        params = {"polarity": 1 if device.model == "nmos" else -1, "w": f"{device.w}u", "l": f"{device.l}u",
+                  "ng": device.ng, **{quantity: op[f"dev.{name}.{quantity}"] for quantity in ("vds", "vgs", "vsb")}}
         alone = ngspice.run_deck(DECKS / "device_op.sp", work / "xcheck" / corner.name / name, kit,
                                  corner.process, corner.temp, params, ["device_ids_a"])["device_ids_a"]
         rows.append((name, abs(op[f"dev.{name}.ids"]), alone))
@@ -98,44 +98,46 @@ def known_misses(pending: Path) -> set[str]:
 def judge(results: list[CornerResult], known: set[str]) -> list[str]:
     """What fails: a miss at a corner not listed, or a listed corner that no longer misses."""
     bad = []
-    for r in results:
-        if r.misses and r.corner.name not in known:
-            bad.append(f"{r.corner.name}: {', '.join(r.misses)} below 0 and not on the pending list")
-        if not r.misses and r.corner.name in known:
-            bad.append(f"{r.corner.name}: every margin met; remove todo:headroom:{r.corner.name}")
+    for result in results:
+        name = result.corner.name
+        if result.misses and name not in known:
+            bad.append(f"{name}: {', '.join(result.misses)} below 0 and not on the pending list")
+        if not result.misses and name in known:
+            bad.append(f"{name}: every margin met; remove todo:headroom:{name}")
     return bad
 
 
 def worst(results: list[CornerResult], name: str) -> CornerResult:
     if not results:
         raise ValueError("no corner results")
-    return min(results, key=lambda r: r.margins[name])
+    return min(results, key=lambda result: result.margins[name])
 
 
 def report(results: list[CornerResult]) -> str:
     lines = []
-    for r in results:
-        c = r.corner.name
-        lines += [f"headroom.{c}.{name}_margin_mv = {1000 * v:.1f}" for name, v in r.margins.items()]
-        lines += [f"headroom.{c}.supply_ua = {r.supply_ua:.2f}",
-                  f"headroom.{c}.level_mv = {1000 * r.level_v:.1f}",
-                  f"headroom.{c}.reader_vgs_mv = {1000 * r.reader_vgs_v:.1f}"]
+    for result in results:
+        c = result.corner.name
+        lines += [f"headroom.{c}.{name}_margin_mv = {1000 * v:.1f}" for name, v in result.margins.items()]
+        lines += [f"headroom.{c}.supply_ua = {result.supply_ua:.2f}",
+                  f"headroom.{c}.level_mv = {1000 * result.level_v:.1f}",
+                  f"headroom.{c}.reader_vgs_mv = {1000 * result.reader_vgs_v:.1f}"]
     for name in results[0].margins:
-        w = worst(results, name)
-        lines.append(f"headroom.worst.{name}_margin_mv = {1000 * w.margins[name]:.1f}")
-        lines.append(f"headroom: least {name} margin at {w.corner.name}")
+        least = worst(results, name)
+        lines.append(f"headroom.worst.{name}_margin_mv = {1000 * least.margins[name]:.1f}")
+        lines.append(f"headroom: least {name} margin at {least.corner.name}")
     return "\n".join(lines)
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="leesa headroom", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--sizes", default="design/sizes.toml")
-    ap.add_argument("--table", default="signoff/leesa.limits.toml")
-    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
-    ap.add_argument("--corner", action="append", help="one corner of the table (default: all)")
-    ap.add_argument("--pending", default=str(PENDING), help="the list of known misses")
-    ap.add_argument("--work", default="build/headroom", help="run folders, one a run")
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="leesa headroom", description=__doc__.split("\n\n")[0])
+    parser.add_argument("--sizes", default="design/sizes.toml")
+    parser.add_argument("--table", default="signoff/leesa.limits.toml")
+    parser.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    parser.add_argument("--corner", action="append", help="one corner of the table (default: all)")
+    parser.add_argument("--pending", default=str(PENDING), help="the list of known misses")
+    parser.add_argument("--work", default="build/headroom", help="run folders, one a run")
+    args = parser.parse_args(argv)
+
     with ngspice.Tally() as tally:
         return _run(args, tally)
 
@@ -146,29 +148,33 @@ def _run(args: argparse.Namespace, tally: ngspice.Tally) -> int:
         kit = kitmod.load_kit(args.kit)
         spec = load_spec(args.table)
         sizes = load_sizes(args.sizes)
-        corners = [spec.corner(n) for n in args.corner] if args.corner else list(spec.corners)
+        corners = [spec.corner(name) for name in args.corner] if args.corner else list(spec.corners)
         known = known_misses(Path(args.pending))
-        xcorner = spec.corner("tt")
-        rows = cross_check(sizes, xcorner, kit, work)
+        check_corner = spec.corner("tt")
+        rows = cross_check(sizes, check_corner, kit, work)
         results = ngspice.pool_map(lambda c: measure_corner(sizes, c, kit, work), corners)
     except (kitmod.KitError, SpecError, SizesError, ngspice.NgspiceError, OSError) as e:
         print(f"headroom: FAIL: {e}", file=sys.stderr)
         return 1
+
+    # Cross-check of the probes
     failed = False
     for name, probed, alone in rows:
-        print(f"headroom.xcheck.{xcorner.name}.{name}_probed_ua = {probed * 1e6:.3f}")
-        print(f"headroom.xcheck.{xcorner.name}.{name}_alone_ua = {alone * 1e6:.3f}")
-        if abs(probed - alone) > XCHECK_TOL * alone + XCHECK_FLOOR_A:
+        print(f"headroom.xcheck.{check_corner.name}.{name}_probed_ua = {probed * 1e6:.3f}")
+        print(f"headroom.xcheck.{check_corner.name}.{name}_alone_ua = {alone * 1e6:.3f}")
+        if abs(probed - alone) > CROSS_CHECK_TOLERANCE * alone + CROSS_CHECK_FLOOR_A:
             failed = True
             print(f"headroom: FAIL: {name} carries {probed * 1e6:.3f} uA in the front end and "
                   f"{alone * 1e6:.3f} uA alone", file=sys.stderr)
+
+    # Margins against the pending list
     print(report(results))
     for line in judge(results, known):
         failed = True
         print(f"headroom: FAIL at {line}", file=sys.stderr)
-    for r in results:
-        if r.misses and r.corner.name in known:
-            print(f"headroom: known miss at {r.corner.name}: {', '.join(r.misses)}")
+    for result in results:
+        if result.misses and result.corner.name in known:
+            print(f"headroom: known miss at {result.corner.name}: {', '.join(result.misses)}")
     print(f"headroom.cpu_s = {tally.cpu_s:.2f}")
     print(f"headroom.runs = {tally.count}")
     if not failed:

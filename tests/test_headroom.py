@@ -94,7 +94,7 @@ def test_cross_check_device_alone_matches(tmp_path):
     assert {name for name, _, _ in rows} == set(frontend.FORMS[frontend.PRODUCT].devices)
     for name, probed, alone in rows:
         print(f"{name}: probed {probed * 1e6:.3f} uA, alone {alone * 1e6:.3f} uA")
-        assert probed == pytest.approx(alone, rel=headroom.XCHECK_TOL, abs=headroom.XCHECK_FLOOR_A), name
+        assert probed == pytest.approx(alone, rel=headroom.CROSS_CHECK_TOLERANCE, abs=headroom.CROSS_CHECK_FLOOR_A), name
 
 
 def test_cross_check_catches_a_wrong_probe(tmp_path, monkeypatch, capsys):
