@@ -1,9 +1,4 @@
-"""The first decision: reads through leesa_colsel and leesa_csa at tt.
-
-A sanity run, not a row of the specification: the front-end study's read bench with 4 pF on
-every bitline and data line and a 10 uA cell current. Reads 1 and 2 follow a read of the
-opposite value and read 3 repeats read 2's, so a decision that only follows the last one fails.
-"""
+"""The first decision: reads through leesa_colsel and leesa_csa at tt."""
 
 from __future__ import annotations
 
@@ -18,14 +13,15 @@ from .sizes import Sizes, SizesError
 from .sizes import load as load_sizes
 from .spec import Corner, SpecError, load_spec
 
-CAP_PF = 4.0
+# Bench load and cell current
+CAPACITANCE_PF = 4.0
 CELL_UA = 10.0
 
 
 def run(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> dict[str, float]:
     bench = frontend.Bench(frontend.FORMS[frontend.PRODUCT], corner, kit, sizes, work)
     op = frontend.operating_point(bench)
-    return frontend.reads(bench, op["op.vbp_v"], op["op.bl_v"], CAP_PF, CELL_UA)
+    return frontend.reads(bench, op["op.vbp_v"], op["op.bl_v"], CAPACITANCE_PF, CELL_UA)
 
 
 def judge(corner: Corner, read: int, cd_v: float) -> str | None:
@@ -36,13 +32,14 @@ def judge(corner: Corner, read: int, cd_v: float) -> str | None:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="leesa decision", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--sizes", default="design/sizes.toml")
-    ap.add_argument("--table", default="signoff/leesa.limits.toml")
-    ap.add_argument("--kit", default=kitmod.DEFAULT_KIT)
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--work", default="build/decision")
-    args = ap.parse_args(argv)
+    parser = argparse.ArgumentParser(prog="leesa decision", description=__doc__.split("\n\n")[0])
+    parser.add_argument("--sizes", default="design/sizes.toml")
+    parser.add_argument("--table", default="signoff/leesa.limits.toml")
+    parser.add_argument("--kit", default=kitmod.DEFAULT_KIT)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--work", default="build/decision")
+    args = parser.parse_args(argv)
+
     try:
         kit = kitmod.load_kit(args.kit)
         corner = load_spec(args.table).corner(args.corner)
@@ -51,6 +48,9 @@ def main(argv: list[str] | None = None) -> int:
     except (kitmod.KitError, SpecError, SizesError, ngspice.NgspiceError) as e:
         print(f"decision: FAIL: {e}", file=sys.stderr)
         return 1
+
+    # Reads 1 and 2 follow a read of the opposite value and read 3 repeats read 2's, so a
+    # decision that only follows the last read fails.
     failed = False
     for k in (1, 2, 3):
         if k < 3:
