@@ -15,10 +15,10 @@ from conftest import CASES
 METAL_TEXT = {(8, 25), (10, 25), (30, 25)}   # Metal1, Metal2, Metal3 text purpose
 
 
-def pcell_sizes(ly) -> Counter:
+def pcell_sizes(layout) -> Counter:
     out = Counter()
-    for inst in ly.top_cell().each_inst():
-        p = inst.cell.pcell_parameters_by_name()
+    for instance in layout.top_cell().each_inst():
+        p = instance.cell.pcell_parameters_by_name()
         out[(p["model"], p["w"], p["l"], int(p["ng"]))] += 1
     return out
 
@@ -37,9 +37,9 @@ def test_instances_follow_sizes(cell, fixture):
     s = load(CASES / fixture)
     want = Counter()
     generator = GENERATORS[cell]
-    for inst in netlist.CELLS[cell][1]:
-        d = s.device(cell, inst.group)
-        if inst.group in generator.FINGERED:
+    for instance in netlist.CELLS[cell][1]:
+        d = s.device(cell, instance.group)
+        if instance.group in generator.FINGERED:
             want[key(generator.finger(d) if hasattr(generator, "finger") else match.finger(d))] += d.ng
         else:
             want[key(d)] += 1
@@ -58,11 +58,11 @@ def test_wide_is_taller_not_wider(cell):
 
 @pytest.mark.parametrize("cell", GENERATORS)
 def test_every_port_labelled_on_metal(cell):
-    ly = GENERATORS[cell].draw(load(CASES / "sizes_base.toml"))
-    top = ly.top_cell()
+    layout = GENERATORS[cell].draw(load(CASES / "sizes_base.toml"))
+    top = layout.top_cell()
     labels = set()
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
         if (info.layer, info.datatype) in METAL_TEXT:
             labels |= {sh.text.string for sh in top.shapes(li).each() if sh.is_text()}
     assert set(netlist.CELLS[cell][0]) <= labels
@@ -118,16 +118,16 @@ def test_matched_check_fails_broken_rows(placed):
 
 @pytest.mark.parametrize("cell", GENERATORS)
 def test_vss_labelled_on_metal_over_a_ptap(cell):
-    ly = GENERATORS[cell].draw(load(CASES / "sizes_base.toml"))
-    top = ly.top_cell()
+    layout = GENERATORS[cell].draw(load(CASES / "sizes_base.toml"))
+    top = layout.top_cell()
 
     def region(name):
-        return db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS[name])))
+        return db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS[name])))
 
     ptap = (region("Activ") & region("pSD")) - region("NWell")
     contacts = region("Cont").inside(ptap)
     assert not contacts.is_empty()
-    texts = [sh.text for sh in top.shapes(ly.layer(*pcells.LAYERS["Metal1.text"])).each() if sh.is_text()]
+    texts = [sh.text for sh in top.shapes(layout.layer(*pcells.LAYERS["Metal1.text"])).each() if sh.is_text()]
     (vss,) = [t for t in texts if t.string == "VSS"]
     at = db.Point(vss.x, vss.y)
     metal = region("Metal1").merged()
@@ -189,13 +189,13 @@ def test_csa_check_fails_broken_rows(placed):
 def test_csa_clock_not_on_poly():
     """No GatPoly shape reaches the Activ of two PCells, so CLOCK and CLKB
     can only run on metal between their gates."""
-    ly = csa.draw(load(CASES / "sizes_base.toml"))
-    top = ly.top_cell()
-    poly = db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS["GatPoly"]))).merged()
-    activ = ly.layer(*pcells.LAYERS["Activ"])
+    layout = csa.draw(load(CASES / "sizes_base.toml"))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS["GatPoly"]))).merged()
+    activ = layout.layer(*pcells.LAYERS["Activ"])
     devices = {}
-    for inst in top.each_inst():
-        devices.setdefault(inst.property(pcells.DEVICE), []).append(db.Region(inst.bbox_per_layer(activ)))
+    for instance in top.each_inst():
+        devices.setdefault(instance.property(pcells.DEVICE), []).append(db.Region(instance.bbox_per_layer(activ)))
     clocked = {i.name for i in netlist.CSA_DEVICES if i.g in ("CLOCK", "CLKB")}
     assert clocked == {"MKP", "MKN", "MHL", "MHR", "MTL", "MTR", "MEQ"}
     for piece in poly.each():
@@ -208,15 +208,15 @@ def test_csa_clock_not_on_poly():
 
 
 def test_csa_ties_on_both_rails():
-    ly = csa.draw(load(CASES / "sizes_base.toml"))
-    top = ly.top_cell()
+    layout = csa.draw(load(CASES / "sizes_base.toml"))
+    top = layout.top_cell()
 
     def region(name):
-        return db.Region(top.begin_shapes_rec(ly.layer(*pcells.LAYERS[name])))
+        return db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS[name])))
 
     ptap = (region("Activ") & region("pSD")) - region("NWell")
     ntap = (region("Activ") & region("NWell")) - region("pSD")
-    texts = {sh.text.string: sh.text for sh in top.shapes(ly.layer(*pcells.LAYERS["Metal1.text"])).each()
+    texts = {sh.text.string: sh.text for sh in top.shapes(layout.layer(*pcells.LAYERS["Metal1.text"])).each()
              if sh.is_text()}
     metal = region("Metal1").merged()
     for net, tap in (("VSS", ptap), ("VDD", ntap)):

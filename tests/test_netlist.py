@@ -27,10 +27,10 @@ def test_devices_follow_sizes(cell, count):
     text = netlist.subckt(cell, s)
     devs = devices(text)
     assert len(devs) == count == sum(1 for ln in text.splitlines() if ln.startswith("X"))
-    for inst in netlist.CELLS[cell][1]:
-        d = s.device(cell, inst.group)
-        pins, model, w, l, ng = devs[inst.name]
-        assert pins == (inst.d, inst.g, inst.s, inst.b)
+    for instance in netlist.CELLS[cell][1]:
+        d = s.device(cell, instance.group)
+        pins, model, w, l, ng = devs[instance.name]
+        assert pins == (instance.d, instance.g, instance.s, instance.b)
         assert model == d.kit_model
         assert (w, l, ng) == (d.w, d.l, d.ng)
 

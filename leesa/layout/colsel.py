@@ -19,7 +19,7 @@ CELL = "leesa_colsel"
 FINGERED = ("switch", "load", "m1", "m3")   # groups drawn one PCell per finger
 PAIRS = (("MSL", "MSR"), ("MLL", "MLR"), ("M1", "M2"), ("M3", "M4"))
 # Source and drain of the switches and loads.
-SERIES = {inst.name: (inst.s, inst.d) for inst in netlist.COLSEL_DEVICES if inst.group in ("switch", "load")}
+SERIES = {instance.name: (instance.s, instance.d) for instance in netlist.COLSEL_DEVICES if instance.group in ("switch", "load")}
 
 # Kit rules and drawing choices of this cell, nm. pcells and route hold the shared ones.
 M1_WIDE_SPACE = 220  # M1.e: space to a Metal1 line wider than 0.3 um over a run of 1 um
@@ -39,8 +39,8 @@ def dummies(sizes: Sizes) -> list[Device]:
 
 def _place(top: db.Cell, name: str, d: Device, shape: Shape, x0: int, y0: int) -> Placed:
     """Place SHAPE unmirrored with its Activ from (x0, y0)."""
-    cols, gates = insert(top, shape, x0, y0, False, name)
-    return Placed(name, d, cols, gates, x0, x0 + shape.width, y0, y0 + shape.height)
+    columns, gates = insert(top, shape, x0, y0, False, name)
+    return Placed(name, d, columns, gates, x0, x0 + shape.width, y0, y0 + shape.height)
 
 
 def _floor(x: int) -> int:
@@ -53,24 +53,24 @@ def _gate_centre(gates: list[tuple[int, int]]) -> int:
     return (l + r) // 2
 
 
-def _tie_gate(ly: db.Layout, top: db.Cell, p: Placed, outer: int) -> None:
+def _tie_gate(layout: db.Layout, top: db.Cell, p: Placed, outer: int) -> None:
     """A dummy's gate contact above its Activ, joined on Metal1 to its column OUTER."""
-    (pad,) = gate_bar(ly, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
-    column(ly, top, p, outer, pad.top)
-    l, r = p.cols[outer]
-    rect(ly, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
+    (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
+    column(layout, top, p, outer, pad.top)
+    l, r = p.columns[outer]
+    rect(layout, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
 
 
 def draw(sizes: Sizes) -> db.Layout:
     """The layout of leesa_colsel for SIZES, as a KLayout Layout."""
-    ly = pcells.new_layout()
-    top = ly.create_cell(CELL)
+    layout = pcells.new_layout()
+    top = layout.create_cell(CELL)
     d = {g: sizes.device(CELL, g) for g in ("switch", "load", "m1", "m3", "m5")}
-    s = {g: mos_shape(ly, CELL, g, dev, "pmos") for g, dev in d.items() if g not in FINGERED}
+    s = {g: mos_shape(layout, CELL, g, dev, "pmos") for g, dev in d.items() if g not in FINGERED}
     f = {g: finger(d[g]) for g in FINGERED}
     for g in FINGERED:
-        s[g] = mos_shape(ly, CELL, g, f[g], "pmos")
-    vias = Vias(ly, top)
+        s[g] = mos_shape(layout, CELL, g, f[g], "pmos")
+    vias = Vias(layout, top)
 
     # Upper row, x: 2 ng units of a finger between two dummies, each unit
     # in its own well, NW.b1 apart, centred on x = 0.
@@ -98,7 +98,7 @@ def draw(sizes: Sizes) -> db.Layout:
     # A and B climb from the row's tracks to the channel's on Metal1 lines
     # at -x_node and +x_node, beyond the row.
     left = lower_x[0] + col_centre(s[lower[0][1]], 0)
-    right = lower_x[-1] + col_centre(s[lower[-1][1]], len(s[lower[-1][1]].cols) - 1)
+    right = lower_x[-1] + col_centre(s[lower[-1][1]], len(s[lower[-1][1]].columns) - 1)
     x_node = round_up(max(-left, right) + 2 * VIA_M1_X + M1_SPACE, GRID)
 
     # Cell width: the upper row's wells keep NW.b1 / 2 from the sides.
@@ -148,8 +148,8 @@ def draw(sizes: Sizes) -> db.Layout:
     chan = {net: y_pad + k * chan_pitch for k, net in enumerate(chan_nets)}
 
     # The VDD rail.
-    pcells.well_tie(ly, top, -half + TIE_NW, half - TIE_NW, tie_y0)
-    rail = rect(ly, top, "Metal1", -half, tie_y0, half, tie_y0 + TIE_H)
+    pcells.well_tie(layout, top, -half + TIE_NW, half - TIE_NW, tie_y0)
+    rail = rect(layout, top, "Metal1", -half, tie_y0, half, tie_y0 + TIE_H)
 
     placed_lower = [_place(top, name, d[g] if g == "m5" else f[g], s[g], x, yb1 - s[g].height)
              for (name, g), x in zip(lower, lower_x)]
@@ -167,8 +167,8 @@ def draw(sizes: Sizes) -> db.Layout:
         source, drain, gate = ("BL", "A", "B") if p.name == "M1" else ("BLB", "B", "A")
         column_to_track(vias, source, p, 0, band[source])
         column_to_track(vias, drain, p, 1, band[drain])
-        (pad,) = gate_bar(ly, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
-        rect(ly, top, "Metal1", pad.left, pad.bottom, pad.right, gate_top)
+        (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
+        rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, gate_top)
         vias.add(gate, pad.center().x, chan[gate])
 
     # Dummies: both columns on VDD, the gate pad joined to the outer column.
@@ -177,8 +177,8 @@ def draw(sizes: Sizes) -> db.Layout:
         if p.name != DUMMY:
             continue
         for k in (0, 1):
-            column(ly, top, p, k, rail.top - M1_SPACE // 2)
-        _tie_gate(ly, top, p, 0 if i + 1 < len(lower) and lower[i + 1][1] == g and placed_lower[i + 1].name != DUMMY else 1)
+            column(layout, top, p, k, rail.top - M1_SPACE // 2)
+        _tie_gate(layout, top, p, 0 if i + 1 < len(lower) and lower[i + 1][1] == g and placed_lower[i + 1].name != DUMMY else 1)
 
     # Switches and loads in series: each column to the VDD rail or to its
     # track, and every column of a pair as deep as the pair's deepest
@@ -193,30 +193,30 @@ def draw(sizes: Sizes) -> db.Layout:
                 continue
             for k, net in enumerate(SERIES[p.name]):
                 if net == "VDD":
-                    column(ly, top, p, k, rail.top - M1_SPACE // 2)
+                    column(layout, top, p, k, rail.top - M1_SPACE // 2)
                 else:
                     column_to_track(vias, net, p, k, band[net])
-                    column(ly, top, p, k, deepest - VIA_M1)
-            (pad,) = gate_bar(ly, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
+                    column(layout, top, p, k, deepest - VIA_M1)
+            (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
             if g == "switch":
-                rect(ly, top, "Metal1", pad.left, pad.bottom, pad.right, chan["CSB"] + VIA_M1)
+                rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, chan["CSB"] + VIA_M1)
                 vias.add("CSB", pad.center().x, chan["CSB"])
                 switch_pads.append(pad.center().x)
             else:
-                rect(ly, top, "Metal1", pad.left, pad.bottom, pad.right, chan["VBL"] + VIA_M1)
+                rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, chan["VBL"] + VIA_M1)
                 vias.add("VBL", pad.center().x, chan["VBL"])
                 load_pads.append(pad.center().x)
 
     # Equalizer: even columns on A, odd ones on B; the gate on track EQ.
-    for k in range(len(m5.cols)):
+    for k in range(len(m5.columns)):
         column_to_track(vias, "A" if k % 2 == 0 else "B", m5, k, band["A" if k % 2 == 0 else "B"])
-    (pad,) = gate_bar(ly, top, m5.gates, bar_above(m5), [_gate_centre(m5.gates)])
-    rect(ly, top, "Metal1", pad.left, pad.bottom, pad.right, chan["EQ"] + VIA_M1)
+    (pad,) = gate_bar(layout, top, m5.gates, bar_above(m5), [_gate_centre(m5.gates)])
+    rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, chan["EQ"] + VIA_M1)
     vias.add("EQ", pad.center().x, chan["EQ"])
 
     # A and B up to the channel, both lines the same height.
     for net, x in (("A", -x_node), ("B", x_node)):
-        rect(ly, top, "Metal1", x - VIA_M1_X, band["A"] - VIA_M1, x + VIA_M1_X, gate_top)
+        rect(layout, top, "Metal1", x - VIA_M1_X, band["A"] - VIA_M1, x + VIA_M1_X, gate_top)
         vias.add(net, x, band[net])
         vias.add(net, x, chan[net])
 
@@ -242,9 +242,9 @@ def draw(sizes: Sizes) -> db.Layout:
     if not open_gaps:
         raise LayoutError("no gap between the wells lets CSB climb to the upper row")
     gap = min(open_gaps, key=lambda g: (abs(g - centre), g))
-    track(ly, top, chan["CSB"], switch_pads + [gap])
+    track(layout, top, chan["CSB"], switch_pads + [gap])
     vias.add("CSB", gap, chan["CSB"])
-    rect(ly, top, "Metal1", gap - VIA_M1_X, chan["CSB"] - VIA_M1, gap + VIA_M1_X, y_csb + VIA_M1)
+    rect(layout, top, "Metal1", gap - VIA_M1_X, chan["CSB"] - VIA_M1, gap + VIA_M1_X, y_csb + VIA_M1)
     vias.add("CSB", gap, y_csb)
     switch_csb_x = [gap]
 
@@ -252,7 +252,7 @@ def draw(sizes: Sizes) -> db.Layout:
     # the unit's centre as the lower row's Metal1 allows, the right half
     # searched outwards first and the left half inwards first. Every stub has
     # the same length.
-    drawn = db.Region(top.begin_shapes_rec(layer(ly, "Metal1")))
+    drawn = db.Region(top.begin_shapes_rec(layer(layout, "Metal1")))
     reach = half_unit - VIA_M1_X - CNT_ENC - M1_END
 
     def clear(x: int) -> bool:
@@ -273,71 +273,71 @@ def draw(sizes: Sizes) -> db.Layout:
         x0 = c - half_unit
         parts = [_place(top, who, f["m3"], s["m3"], x0 + i * pitch3, yu0)
                  for i, who in enumerate((DUMMY, name, DUMMY))]
-        tie = pcells.well_tie(ly, top, x0, x0 + unit_w, tie_u0)
-        rect(ly, top, "NWell", x0 - NW_ENC, well_u0, x0 + unit_w + NW_ENC, yu1 + NW_ENC)
+        tie = pcells.well_tie(layout, top, x0, x0 + unit_w, tie_u0)
+        rect(layout, top, "NWell", x0 - NW_ENC, well_u0, x0 + unit_w + NW_ENC, yu1 + NW_ENC)
 
         # Dummies on the well's node, the gate joined to the outer column.
         for p, outer in ((parts[0], 0), (parts[2], 1)):
             for k in (0, 1):
-                column(ly, top, p, k, tie.bottom)
-            _tie_gate(ly, top, p, outer)
+                column(layout, top, p, k, tie.bottom)
+            _tie_gate(layout, top, p, outer)
 
         # The finger: source down to the tie, drain to its data line, gate
         # on track CSB.
         sw = parts[1]
-        column(ly, top, sw, 0, tie.bottom)
+        column(layout, top, sw, 0, tie.bottom)
         column_to_track(vias, data_net, sw, 1, data[data_net])
-        (pad,) = gate_bar(ly, top, sw.gates, bar_above(sw), [_gate_centre(sw.gates)])
+        (pad,) = gate_bar(layout, top, sw.gates, bar_above(sw), [_gate_centre(sw.gates)])
         vias.add("CSB", pad.center().x, y_csb)
         switch_csb_x.append(pad.center().x)
 
-        rect(ly, top, "Metal1", x - VIA_M1_X, chan["A"] - VIA_M1, x + VIA_M1_X, tie.top)
+        rect(layout, top, "Metal1", x - VIA_M1_X, chan["A"] - VIA_M1, x + VIA_M1_X, tie.top)
         vias.add(node, x, chan[node])
         node_x[node].append(x)
 
     # VSS rail above the upper row; its pSD reaches the sides.
     sub_y0 = max(yu1 + NW_ENC + SUB_NW, y_csb + BAR_H // 2 + POLY_ACT, y_csb + PAD_H // 2 + M1_SPACE)
-    pcells.substrate_tie(ly, top, -half + ACT_SPACE, half - ACT_SPACE, sub_y0)
-    rect(ly, top, "pSD", -half, sub_y0 - PSD_TIE, half, sub_y0 + TIE_H + PSD_TIE)
-    vss = rect(ly, top, "Metal1", -half, sub_y0, half, sub_y0 + TIE_H)
+    pcells.substrate_tie(layout, top, -half + ACT_SPACE, half - ACT_SPACE, sub_y0)
+    rect(layout, top, "pSD", -half, sub_y0 - PSD_TIE, half, sub_y0 + TIE_H + PSD_TIE)
+    vss = rect(layout, top, "Metal1", -half, sub_y0, half, sub_y0 + TIE_H)
     ytop = sub_y0 + TIE_H + PSD_TIE
 
     # Tracks. A and B, BL and BLB, and each node's pair span the same x.
     ext = VIA // 2 + MN_END
     for net in ("A", "B"):
-        rect(ly, top, "Metal2", -x_node - ext, band[net] - M2_W // 2, x_node + ext, band[net] + M2_W // 2)
+        rect(layout, top, "Metal2", -x_node - ext, band[net] - M2_W // 2, x_node + ext, band[net] + M2_W // 2)
     for net in ("BL", "BLB"):
-        t = track(ly, top, band[net], vias.xs(net, band[net]))
-        label(ly, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+        t = track(layout, top, band[net], vias.xs(net, band[net]))
+        label(layout, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
     for net in ("NL", "NR"):
-        track(ly, top, band[net], vias.xs(net, band[net]))
-    t = track(ly, top, chan["VBL"], load_pads)
-    label(ly, top, "Metal2", "VBL", db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+        track(layout, top, band[net], vias.xs(net, band[net]))
+    t = track(layout, top, chan["VBL"], load_pads)
+    label(layout, top, "Metal2", "VBL", db.Box(t.left, t.bottom, t.left + M2_W, t.top))
     reach_x = max(abs(x) for x in node_x["A"] + node_x["B"] + [x_node])
     for net in ("A", "B"):
-        t = rect(ly, top, "Metal2", -reach_x - ext, chan[net] - M2_W // 2, reach_x + ext, chan[net] + M2_W // 2)
-        label(ly, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
-    t = track(ly, top, y_csb, switch_csb_x)
-    label(ly, top, "Metal2", "CSB", db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+        t = rect(layout, top, "Metal2", -reach_x - ext, chan[net] - M2_W // 2, reach_x + ext, chan[net] + M2_W // 2)
+        label(layout, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+    t = track(layout, top, y_csb, switch_csb_x)
+    label(layout, top, "Metal2", "CSB", db.Box(t.left, t.bottom, t.left + M2_W, t.top))
     for name, y in (("EQ", chan["EQ"]), ("DL", data["DL"]), ("DLB", data["DLB"])):
-        t = rect(ly, top, "Metal2", -half, y - M2_W // 2, half, y + M2_W // 2)
-        label(ly, top, "Metal2", name, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
-    label(ly, top, "Metal1", "VDD", db.Box(rail.left, rail.bottom, rail.left + M2_W, rail.top))
-    label(ly, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
+        t = rect(layout, top, "Metal2", -half, y - M2_W // 2, half, y + M2_W // 2)
+        label(layout, top, "Metal2", name, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+    label(layout, top, "Metal1", "VDD", db.Box(rail.left, rail.bottom, rail.left + M2_W, rail.top))
+    label(layout, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
 
     # The VDD well over the rail and the lower row, and one pSD over the
     # row. The pSD reaches the cell's sides, where it merges with a
     # neighbour's (pSD.b: a gap would be 0.26 um).
-    rect(ly, top, "NWell", -half, 0, half, vdd_well_top)
-    rect(ly, top, "pSD", -half, yb0 - PSD_ENC_Y, half, yb1 + PSD_ENC_Y)
+    rect(layout, top, "NWell", -half, 0, half, vdd_well_top)
+    rect(layout, top, "pSD", -half, yb0 - PSD_ENC_Y, half, yb1 + PSD_ENC_Y)
     pcells.check_outline(top, db.Box(-half, 0, half, ytop))
 
-    placed = fingers(ly)
+    placed = fingers(layout)
     for first, second in PAIRS:
         faults = mismatch(placed, first, second)
         if faults:
             raise LayoutError(f"{CELL}: " + "; ".join(faults))
-    return ly
+    return layout
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -26,7 +26,7 @@ GATE_PITCH = 470     # gate tracks between the rows: a pad's Metal1 may end belo
 GRID = 5             # manufacturing grid
 EDGE_GRID = 10       # the outline's edges are multiples of it
 
-INSTANCES = {inst.name: inst for inst in netlist.CSA_DEVICES}
+INSTANCES = {instance.name: instance for instance in netlist.CSA_DEVICES}
 
 
 def order(first: str, second: str, ng: int) -> list[str]:
@@ -100,9 +100,9 @@ def _gate_centre(p: Placed) -> int:
 
 def draw(sizes: Sizes) -> db.Layout:
     """The layout of leesa_csa for SIZES, as a KLayout Layout."""
-    ly = pcells.new_layout()
-    top = ly.create_cell(CELL)
-    vias = Vias(ly, top)
+    layout = pcells.new_layout()
+    top = layout.create_cell(CELL)
+    vias = Vias(layout, top)
     groups = CELLS[CELL]
     shapes = {}
 
@@ -110,7 +110,7 @@ def draw(sizes: Sizes) -> db.Layout:
         if (g, fingered) not in shapes:
             d = sizes.device(CELL, g)
             d = finger(d) if fingered else d
-            shapes[g, fingered] = (d, mos_shape(ly, CELL, g, d, groups[g]))
+            shapes[g, fingered] = (d, mos_shape(layout, CELL, g, d, groups[g]))
         return shapes[g, fingered]
 
     # x of every PCell in a row: the core centred on x = 0, the extras outside.
@@ -179,11 +179,11 @@ def draw(sizes: Sizes) -> db.Layout:
     well_y0 = y_loads - NW_ENC
 
     # Rails.
-    pcells.substrate_tie(ly, top, x_left + ACT_SPACE, x_right - ACT_SPACE, sub_y0)
-    rect(ly, top, "pSD", x_left, sub_y0 - PSD_TIE, x_right, sub_y0 + TIE_H + PSD_TIE)
-    vss = rect(ly, top, "Metal1", x_left, sub_y0, x_right, sub_y0 + TIE_H)
-    pcells.well_tie(ly, top, x_left + TIE_NW, x_right - TIE_NW, vdd_y0)
-    vdd = rect(ly, top, "Metal1", x_left, vdd_y0, x_right, vdd_y0 + TIE_H)
+    pcells.substrate_tie(layout, top, x_left + ACT_SPACE, x_right - ACT_SPACE, sub_y0)
+    rect(layout, top, "pSD", x_left, sub_y0 - PSD_TIE, x_right, sub_y0 + TIE_H + PSD_TIE)
+    vss = rect(layout, top, "Metal1", x_left, sub_y0, x_right, sub_y0 + TIE_H)
+    pcells.well_tie(layout, top, x_left + TIE_NW, x_right - TIE_NW, vdd_y0)
+    vdd = rect(layout, top, "Metal1", x_left, vdd_y0, x_right, vdd_y0 + TIE_H)
 
     # Each row: (gate edge y, +1 if the Activ lies above it, rail net, rail
     # edge y the rail-side columns run to).
@@ -202,29 +202,29 @@ def draw(sizes: Sizes) -> db.Layout:
         y_edge, up, rail, rail_y = frames[key]
         for i, (name, d, s, x) in enumerate(entries):
             y0 = y_edge if up > 0 else y_edge - s.height
-            cols, gates = insert(top, s, x, y0, False, name)
-            p = Placed(name, d, cols, gates, x, x + s.width, y0, y0 + s.height)
+            columns, gates = insert(top, s, x, y0, False, name)
+            p = Placed(name, d, columns, gates, x, x + s.width, y0, y0 + s.height)
             placed.setdefault(name, []).append(p)
-            (pad,) = gate_bar(ly, top, p.gates, bar_below(p) if up > 0 else bar_above(p), [_gate_centre(p)])
+            (pad,) = gate_bar(layout, top, p.gates, bar_below(p) if up > 0 else bar_above(p), [_gate_centre(p)])
 
             # Dummies: every column on the rail, the gate joined to the outer column.
             if name == DUMMY:
-                outer = 0 if i < len(entries) // 2 else len(p.cols) - 1
-                for k in range(len(p.cols)):
-                    column(ly, top, p, k, rail_y)
-                column(ly, top, p, outer, pad.bottom if up > 0 else pad.top)
-                l, r = p.cols[outer]
-                rect(ly, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
+                outer = 0 if i < len(entries) // 2 else len(p.columns) - 1
+                for k in range(len(p.columns)):
+                    column(layout, top, p, k, rail_y)
+                column(layout, top, p, outer, pad.bottom if up > 0 else pad.top)
+                l, r = p.columns[outer]
+                rect(layout, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
                 continue
 
-            inst = INSTANCES[name]
-            for k in range(len(p.cols)):
-                net = inst.s if k % 2 == 0 else inst.d
+            instance = INSTANCES[name]
+            for k in range(len(p.columns)):
+                net = instance.s if k % 2 == 0 else instance.d
                 if net == rail:
-                    column(ly, top, p, k, rail_y)
+                    column(layout, top, p, k, rail_y)
                 else:
                     column_to_track(vias, net, p, k, level_y[key][net])
-            pad_to_track(vias, inst.g, pad, gate_y[key][inst.g])
+            pad_to_track(vias, instance.g, pad, gate_y[key][instance.g])
 
     def col_x(name: str, k: int) -> int:
         return placed[name][0].centre(k)
@@ -247,9 +247,9 @@ def draw(sizes: Sizes) -> db.Layout:
     spans: dict[tuple[str, int], list[int]] = {k: list(v) for k, v in vias.on.items()}
     for net, x, ys in risers:
         for y in ys:
-            via2(ly, top, x, y, m2_horizontal=True, m3_horizontal=False)
+            via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
             spans.setdefault((net, y), []).append(x)
-        rect(ly, top, "Metal3", x - M2_W // 2, min(ys) - reach_m3, x + M2_W // 2, max(ys) + reach_m3)
+        rect(layout, top, "Metal3", x - M2_W // 2, min(ys) - reach_m3, x + M2_W // 2, max(ys) + reach_m3)
 
     # Metal2 tracks; each pair's two tracks span mirror images.
     for key, pairs in mirrored.items():
@@ -266,32 +266,32 @@ def draw(sizes: Sizes) -> db.Layout:
         short = M2_AREA // M2_W - (max(xs) - min(xs) + VIA + 2 * MN_END)
         if short > 0:
             xs = xs + [min(xs) - round_up(short, 2 * GRID) // 2, max(xs) + round_up(short, 2 * GRID) // 2]
-        boxes[net, y] = track(ly, top, y, xs)
+        boxes[net, y] = track(layout, top, y, xs)
 
     # Ports.
     def port(net: str, y: int) -> None:
         t = boxes[net, y]
-        label(ly, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+        label(layout, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
 
     port("DL", level_y["sinks"]["DL"])
     port("DLB", level_y["sinks"]["DLB"])
     port("VBN", gate_y["sinks"]["VBN"])
     for net in ("C", "D", "CLOCK", "EQ", "VBP"):
         port(net, gate_level[net])
-    label(ly, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
-    label(ly, top, "Metal1", "VDD", db.Box(vdd.left, vdd.bottom, vdd.left + M2_W, vdd.top))
+    label(layout, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
+    label(layout, top, "Metal1", "VDD", db.Box(vdd.left, vdd.bottom, vdd.left + M2_W, vdd.top))
 
     # The n-well over the loads and the VDD tie, and one pSD over the loads.
-    rect(ly, top, "NWell", x_left, well_y0, x_right, y_top)
-    rect(ly, top, "pSD", x_left, y_loads - PSD_ENC_Y, x_right, y_loads + height["loads"] + PSD_ENC_Y)
+    rect(layout, top, "NWell", x_left, well_y0, x_right, y_top)
+    rect(layout, top, "pSD", x_left, y_loads - PSD_ENC_Y, x_right, y_loads + height["loads"] + PSD_ENC_Y)
     pcells.check_outline(top, db.Box(x_left, 0, x_right, y_top))
 
-    found = fingers(ly)
+    found = fingers(layout)
     for first, second in PAIRS:
         faults = mismatch(found, first, second)
         if faults:
             raise LayoutError(f"{CELL}: " + "; ".join(faults))
-    return ly
+    return layout
 
 
 def main(argv: list[str] | None = None) -> int:

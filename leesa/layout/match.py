@@ -40,15 +40,15 @@ class Finger:
     mirror: bool
 
 
-def fingers(ly: db.Layout) -> list[Finger]:
+def fingers(layout: db.Layout) -> list[Finger]:
     """The named PCell instances of the top cell of LY."""
     out = []
-    for inst in ly.top_cell().each_inst():
-        name = inst.property(DEVICE)
+    for instance in layout.top_cell().each_inst():
+        name = instance.property(DEVICE)
         if name is None:
             continue
-        b = inst.bbox_per_layer(layer(ly, "Activ"))
-        out.append(Finger(name, b.left, b.right, b.bottom, b.top, inst.trans.rot, inst.trans.is_mirror()))
+        b = instance.bbox_per_layer(layer(layout, "Activ"))
+        out.append(Finger(name, b.left, b.right, b.bottom, b.top, instance.trans.rot, instance.trans.is_mirror()))
     return out
 
 

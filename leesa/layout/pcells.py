@@ -94,22 +94,22 @@ def load_library() -> None:
 
 def new_layout() -> db.Layout:
     load_library()
-    ly = db.Layout()
-    ly.dbu = DBU_UM
-    ly.technology_name = TECH
-    return ly
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    layout.technology_name = TECH
+    return layout
 
 
-def layer(ly: db.Layout, name: str) -> int:
-    return ly.layer(*LAYERS[name])
+def layer(layout: db.Layout, name: str) -> int:
+    return layout.layer(*LAYERS[name])
 
 
-def mos_cell(ly: db.Layout, d: Device) -> db.Cell:
+def mos_cell(layout: db.Layout, d: Device) -> db.Cell:
     """The SG13_dev nmos or pmos PCell variant for the device, parameters as strings."""
     params = {"w": f"{d.w:.4f}".rstrip("0").rstrip(".") + "u",
               "l": f"{d.l:.4f}".rstrip("0").rstrip(".") + "u",
               "ng": str(d.ng)}
-    cell = ly.create_cell(d.model, LIB, params)
+    cell = layout.create_cell(d.model, LIB, params)
     if cell is None:
         raise LayoutError(f"the PCell {LIB}.{d.model} gave no cell for {params}")
     return cell
@@ -121,7 +121,7 @@ class Shape:
     cell: db.Cell
     width: int
     height: int
-    cols: list[tuple[int, int]]
+    columns: list[tuple[int, int]]
     gates: list[tuple[int, int]]
 
 
@@ -129,8 +129,8 @@ class Shape:
 class Placed:
     """A transistor placed in the cell: its columns and gates in cell nm."""
     name: str
-    dev: Device
-    cols: list[tuple[int, int]]   # x ranges of source/drain Metal1 columns, c0 first
+    device: Device
+    columns: list[tuple[int, int]]   # x ranges of source/drain Metal1 columns, c0 first
     gates: list[tuple[int, int]]  # x ranges of the gate fingers
     x0: int                       # Activ left, right, bottom, top
     x1: int
@@ -138,37 +138,37 @@ class Placed:
     y1: int
 
     def centre(self, k: int) -> int:
-        return (self.cols[k][0] + self.cols[k][1]) // 2
+        return (self.columns[k][0] + self.columns[k][1]) // 2
 
     def even(self) -> list[int]:
-        return list(range(0, len(self.cols), 2))
+        return list(range(0, len(self.columns), 2))
 
     def odd(self) -> list[int]:
-        return list(range(1, len(self.cols), 2))
+        return list(range(1, len(self.columns), 2))
 
 
-def mos_shape(ly: db.Layout, cell_name: str, group: str, d: Device, model: str) -> Shape:
+def mos_shape(layout: db.Layout, cell_name: str, group: str, d: Device, model: str) -> Shape:
     """The PCell variant of device D of group GROUP in cell CELL_NAME, which
     must have MODEL. The variant must draw one contact column more than it
     has gates."""
     if d.model != model:
         raise SizesError(f"[{cell_name}.{group}] must be {model}, not {d.model}")
-    cell = mos_cell(ly, d)
-    act = db.Region(cell.begin_shapes_rec(layer(ly, "Activ"))).bbox()
+    cell = mos_cell(layout, d)
+    act = db.Region(cell.begin_shapes_rec(layer(layout, "Activ"))).bbox()
     if act.left != 0 or act.bottom != 0:
         raise LayoutError(f"the {d.model} PCell put its Activ at {act}, not at the origin")
-    cols = sorted({(b.left, b.right) for b in shapes_of(ly, cell, "Metal1")})
-    gates = sorted({(b.left, b.right) for b in shapes_of(ly, cell, "GatPoly")})
-    conts = shapes_of(ly, cell, "Cont")
-    if len(cols) != d.ng + 1 or len(gates) != d.ng or len({c.left for c in conts}) != d.ng + 1:
-        raise LayoutError(f"[{cell_name}.{group}]: the {d.model} PCell with ng={d.ng} drew {len(cols)} "
+    columns = sorted({(b.left, b.right) for b in shapes_of(layout, cell, "Metal1")})
+    gates = sorted({(b.left, b.right) for b in shapes_of(layout, cell, "GatPoly")})
+    conts = shapes_of(layout, cell, "Cont")
+    if len(columns) != d.ng + 1 or len(gates) != d.ng or len({c.left for c in conts}) != d.ng + 1:
+        raise LayoutError(f"[{cell_name}.{group}]: the {d.model} PCell with ng={d.ng} drew {len(columns)} "
                           f"contact columns and {len(gates)} gates; a finger without contacts breaks the layout")
-    return Shape(cell, act.width(), act.height(), cols, gates)
+    return Shape(cell, act.width(), act.height(), columns, gates)
 
 
 def col_centre(shape: Shape, k: int) -> int:
     """The x centre of column k of SHAPE, in the PCell's own nm."""
-    return (shape.cols[k][0] + shape.cols[k][1]) // 2
+    return (shape.columns[k][0] + shape.columns[k][1]) // 2
 
 
 def insert(top: db.Cell, shape: Shape, dx: int, y0: int, mirror: bool,
@@ -179,12 +179,12 @@ def insert(top: db.Cell, shape: Shape, dx: int, y0: int, mirror: bool,
     NAME, if given, is kept as the instance's property DEVICE for checks of
     the drawn layout; it is not written to GDS."""
     trans = db.Trans(db.Trans.M90, dx, y0) if mirror else db.Trans(dx, y0)
-    inst = top.insert(db.CellInstArray(shape.cell.cell_index(), trans))
+    instance = top.insert(db.CellInstArray(shape.cell.cell_index(), trans))
     if name is not None:
-        inst.set_property(DEVICE, name)
+        instance.set_property(DEVICE, name)
     if mirror:
-        return [(dx - r, dx - l) for l, r in shape.cols], [(dx - r, dx - l) for l, r in shape.gates]
-    return [(dx + l, dx + r) for l, r in shape.cols], [(dx + l, dx + r) for l, r in shape.gates]
+        return [(dx - r, dx - l) for l, r in shape.columns], [(dx - r, dx - l) for l, r in shape.gates]
+    return [(dx + l, dx + r) for l, r in shape.columns], [(dx + l, dx + r) for l, r in shape.gates]
 
 
 def round_up(x: int, grid: int) -> int:
@@ -192,20 +192,20 @@ def round_up(x: int, grid: int) -> int:
     return -(-x // grid) * grid
 
 
-def shapes_of(ly: db.Layout, cell: db.Cell, name: str) -> list[db.Box]:
+def shapes_of(layout: db.Layout, cell: db.Cell, name: str) -> list[db.Box]:
     """The distinct boxes that CELL holds on layer NAME, sorted by x then y."""
-    region = db.Region(cell.begin_shapes_rec(layer(ly, name)))
+    region = db.Region(cell.begin_shapes_rec(layer(layout, name)))
     boxes = {(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region.each())}
     return [db.Box(*b) for b in sorted(boxes)]
 
 
-def rect(ly: db.Layout, cell: db.Cell, name: str, x0: int, y0: int, x1: int, y1: int) -> db.Box:
+def rect(layout: db.Layout, cell: db.Cell, name: str, x0: int, y0: int, x1: int, y1: int) -> db.Box:
     box = db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    cell.shapes(layer(ly, name)).insert(box)
+    cell.shapes(layer(layout, name)).insert(box)
     return box
 
 
-def _via(ly: db.Layout, cell: db.Cell, x: int, y: int, cut: str,
+def _via(layout: db.Layout, cell: db.Cell, x: int, y: int, cut: str,
          lower: tuple[str, int, int, bool], upper: tuple[str, int, int, bool]) -> None:
     """A via CUT centred on (x, y) with its two metal enclosures.
 
@@ -213,46 +213,46 @@ def _via(ly: db.Layout, cell: db.Cell, x: int, y: int, cut: str,
     the metal's direction and the plain enclosure across it.
     """
     h = VIA // 2
-    rect(ly, cell, cut, x - h, y - h, x + h, y + h)
+    rect(layout, cell, cut, x - h, y - h, x + h, y + h)
     for layer, end, enc, horizontal in (lower, upper):
         ex, ey = (end, enc) if horizontal else (enc, end)
-        rect(ly, cell, layer, x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+        rect(layout, cell, layer, x - h - ex, y - h - ey, x + h + ex, y + h + ey)
 
 
-def via1(ly: db.Layout, cell: db.Cell, x: int, y: int, m1_horizontal: bool = True,
+def via1(layout: db.Layout, cell: db.Cell, x: int, y: int, m1_horizontal: bool = True,
          m2_horizontal: bool = True) -> None:
     """A Via1 centred on (x, y), with its Metal1 and Metal2 enclosures."""
-    _via(ly, cell, x, y, "Via1", ("Metal1", M1_END, M1_ENC, m1_horizontal),
+    _via(layout, cell, x, y, "Via1", ("Metal1", M1_END, M1_ENC, m1_horizontal),
          ("Metal2", MN_END, MN_ENC, m2_horizontal))
 
 
-def via2(ly: db.Layout, cell: db.Cell, x: int, y: int, m2_horizontal: bool = True,
+def via2(layout: db.Layout, cell: db.Cell, x: int, y: int, m2_horizontal: bool = True,
          m3_horizontal: bool = False) -> None:
     """A Via2 centred on (x, y), with its Metal2 and Metal3 enclosures."""
-    _via(ly, cell, x, y, "Via2", ("Metal2", MN_END, MN_ENC, m2_horizontal),
+    _via(layout, cell, x, y, "Via2", ("Metal2", MN_END, MN_ENC, m2_horizontal),
          ("Metal3", MN_END, MN_ENC, m3_horizontal))
 
 
-def poly_contact(ly: db.Layout, cell: db.Cell, x: int, y: int) -> None:
+def poly_contact(layout: db.Layout, cell: db.Cell, x: int, y: int) -> None:
     """A Cont centred on (x, y) with its GatPoly head (Cnt.d) and nothing on Metal1."""
     h = CONT // 2
-    rect(ly, cell, "Cont", x - h, y - h, x + h, y + h)
-    rect(ly, cell, "GatPoly", x - h - POLY_ENC, y - h - POLY_ENC, x + h + POLY_ENC, y + h + POLY_ENC)
+    rect(layout, cell, "Cont", x - h, y - h, x + h, y + h)
+    rect(layout, cell, "GatPoly", x - h - POLY_ENC, y - h - POLY_ENC, x + h + POLY_ENC, y + h + POLY_ENC)
 
 
-def label(ly: db.Layout, cell: db.Cell, metal: str, text: str, box: db.Box) -> None:
+def label(layout: db.Layout, cell: db.Cell, metal: str, text: str, box: db.Box) -> None:
     """A port: its name as text on METAL's text purpose at the centre of BOX,
     and BOX on METAL's pin purpose. BOX lies on drawn metal of the port's net."""
-    cell.shapes(layer(ly, f"{metal}.pin")).insert(box)
-    cell.shapes(layer(ly, f"{metal}.text")).insert(db.Text(text, db.Trans(box.center())))
+    cell.shapes(layer(layout, f"{metal}.pin")).insert(box)
+    cell.shapes(layer(layout, f"{metal}.text")).insert(db.Text(text, db.Trans(box.center())))
 
 
-def well_tie(ly: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
+def well_tie(layout: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
     """An n-well tie drawn as plain shapes: Activ outside pSD from x0 to x1
     and TIE_H high from y0, a row of Cont, and Metal1 over them with the
     M1.c1 endcap at both ends. The caller's NWell must enclose the Activ by
     TIE_NW and its pSD keep 0.03 um away (pSD.d1). Returns the Metal1."""
-    rect(ly, cell, "Activ", x0, y0, x1, y0 + TIE_H)
+    rect(layout, cell, "Activ", x0, y0, x1, y0 + TIE_H)
     n = (x1 - x0 - 2 * CNT_ENC - CONT) // CNT_PITCH + 1
     if n < 1:
         raise LayoutError(f"a well tie {x1 - x0} nm long holds no contact")
@@ -260,18 +260,18 @@ def well_tie(ly: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
     cy = y0 + TIE_H // 2
     for i in range(n):
         cx = start + i * CNT_PITCH
-        rect(ly, cell, "Cont", cx, cy - CONT // 2, cx + CONT, cy + CONT // 2)
-    return rect(ly, cell, "Metal1", start - M1_END, cy - CONT // 2,
+        rect(layout, cell, "Cont", cx, cy - CONT // 2, cx + CONT, cy + CONT // 2)
+    return rect(layout, cell, "Metal1", start - M1_END, cy - CONT // 2,
                 start + (n - 1) * CNT_PITCH + CONT + M1_END, cy + CONT // 2)
 
 
-def substrate_tie(ly: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
+def substrate_tie(layout: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
     """A substrate tie drawn as plain shapes: p+ Activ from x0 to x1 and
     TIE_H high from y0 in a pSD that encloses it by PSD_TIE, with the
     contacts and Metal1 of well_tie. The caller keeps every NWell SUB_NW
     away. Returns the Metal1."""
-    rect(ly, cell, "pSD", x0 - PSD_TIE, y0 - PSD_TIE, x1 + PSD_TIE, y0 + TIE_H + PSD_TIE)
-    return well_tie(ly, cell, x0, x1, y0)
+    rect(layout, cell, "pSD", x0 - PSD_TIE, y0 - PSD_TIE, x1 + PSD_TIE, y0 + TIE_H + PSD_TIE)
+    return well_tie(layout, cell, x0, x1, y0)
 
 
 def check_outline(top: db.Cell, outline: db.Box) -> None:
@@ -280,11 +280,11 @@ def check_outline(top: db.Cell, outline: db.Box) -> None:
         raise LayoutError(f"{top.name} spans {top.bbox()}, not its outline {outline}")
 
 
-def write_gds(ly: db.Layout, cell: str, out_dir: Path) -> Path:
+def write_gds(layout: db.Layout, cell: str, out_dir: Path) -> Path:
     """Write a drawn layout to OUT_DIR/CELL.gds."""
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{cell}.gds"
-    ly.write(str(path))
+    layout.write(str(path))
     return path
 
 
@@ -304,8 +304,8 @@ def generator_main(cell: str, draw, argv: list[str] | None = None) -> int:
     except (SizesError, LayoutError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    ly = db.Layout()
-    ly.read(str(path))
-    b = ly.top_cell().dbbox()
+    layout = db.Layout()
+    layout.read(str(path))
+    b = layout.top_cell().dbbox()
     print(f"{path}: {b.width():.3f} um x {b.height():.3f} um = {b.area():.2f} um2")
     return 0

@@ -24,22 +24,22 @@ VIA_M1_X = VIA // 2 + 10  # half width of that Metal1
 VIA1_PITCH = 410     # V1.a + V1.b, with the Metal1 around each via (M1.b)
 
 
-def gate_bar(ly: db.Layout, top: db.Cell, gates: list[tuple[int, int]], yb: int, xs: list[int],
+def gate_bar(layout: db.Layout, top: db.Cell, gates: list[tuple[int, int]], yb: int, xs: list[int],
              y: int | None = None) -> list[db.Box]:
     """A GatPoly bar BAR_H high from yb that joins the gate fingers GATES,
     with one contact at each x of XS. The contacts sit on the bar, or at y
     on GatPoly strips from the bar. Returns the Metal1 pads on the contacts."""
     left = min(min(g[0] for g in gates), min(xs) - BAR_H // 2)
     right = max(max(g[1] for g in gates), max(xs) + BAR_H // 2)
-    rect(ly, top, "GatPoly", left, yb, right, yb + BAR_H)
+    rect(layout, top, "GatPoly", left, yb, right, yb + BAR_H)
     yc = yb + BAR_H // 2 if y is None else y
     pads = []
     for x in xs:
         if yc != yb + BAR_H // 2:
-            rect(ly, top, "GatPoly", x - BAR_H // 2, min(yb, yc - BAR_H // 2),
+            rect(layout, top, "GatPoly", x - BAR_H // 2, min(yb, yc - BAR_H // 2),
                  x + BAR_H // 2, max(yb + BAR_H, yc + BAR_H // 2))
-        pcells.poly_contact(ly, top, x, yc)
-        pads.append(rect(ly, top, "Metal1", x - PAD_W // 2, yc - PAD_H // 2, x + PAD_W // 2, yc + PAD_H // 2))
+        pcells.poly_contact(layout, top, x, yc)
+        pads.append(rect(layout, top, "Metal1", x - PAD_W // 2, yc - PAD_H // 2, x + PAD_W // 2, yc + PAD_H // 2))
     return pads
 
 
@@ -53,10 +53,10 @@ def bar_below(p: Placed) -> int:
     return p.y0 - BAR_GAP - BAR_H
 
 
-def column(ly: db.Layout, top: db.Cell, p: Placed, k: int, y: int) -> None:
+def column(layout: db.Layout, top: db.Cell, p: Placed, k: int, y: int) -> None:
     """Extend column k of P on Metal1 from its Activ to y."""
-    l, r = p.cols[k]
-    rect(ly, top, "Metal1", l, min(y, p.y0), r, max(y, p.y1))
+    l, r = p.columns[k]
+    rect(layout, top, "Metal1", l, min(y, p.y0), r, max(y, p.y1))
 
 
 class Vias:
@@ -64,8 +64,8 @@ class Vias:
     than V1.b to one already on the same net's track is left out, and its
     Metal1 joins the one already there."""
 
-    def __init__(self, ly: db.Layout, top: db.Cell):
-        self.ly, self.top = ly, top
+    def __init__(self, layout: db.Layout, top: db.Cell):
+        self.layout, self.top = layout, top
         self.on: dict[tuple[str, int], list[int]] = {}
 
     def add(self, net: str, x: int, y: int) -> None:
@@ -73,10 +73,10 @@ class Vias:
         near = [xe for xe in xs if abs(xe - x) < VIA1_PITCH]
         if near:
             xe = near[0]
-            rect(self.ly, self.top, "Metal1", min(x, xe) - VIA_M1_X, y - VIA_M1, max(x, xe) + VIA_M1_X, y + VIA_M1)
+            rect(self.layout, self.top, "Metal1", min(x, xe) - VIA_M1_X, y - VIA_M1, max(x, xe) + VIA_M1_X, y + VIA_M1)
             return
         xs.append(x)
-        via1(self.ly, self.top, x, y, m1_horizontal=False, m2_horizontal=True)
+        via1(self.layout, self.top, x, y, m1_horizontal=False, m2_horizontal=True)
 
     def xs(self, net: str, y: int) -> list[int]:
         return self.on.get((net, y), [])
@@ -87,22 +87,22 @@ def column_to_track(vias: Vias, net: str, p: Placed, k: int, y: int) -> None:
     running the column on Metal1 to the via where the track lies beyond
     the Activ."""
     if y + VIA_M1 > p.y1:
-        column(vias.ly, vias.top, p, k, y + VIA_M1)
+        column(vias.layout, vias.top, p, k, y + VIA_M1)
     elif y - VIA_M1 < p.y0:
-        column(vias.ly, vias.top, p, k, y - VIA_M1)
+        column(vias.layout, vias.top, p, k, y - VIA_M1)
     vias.add(net, p.centre(k), y)
 
 
 def pad_to_track(vias: Vias, net: str, pad: db.Box, y: int) -> None:
     """Run a gate pad on Metal1 to the Metal2 track of NET centred at y, with a Via1."""
     if y + VIA_M1 > pad.top:
-        rect(vias.ly, vias.top, "Metal1", pad.left, pad.bottom, pad.right, y + VIA_M1)
+        rect(vias.layout, vias.top, "Metal1", pad.left, pad.bottom, pad.right, y + VIA_M1)
     elif y - VIA_M1 < pad.bottom:
-        rect(vias.ly, vias.top, "Metal1", pad.left, y - VIA_M1, pad.right, pad.top)
+        rect(vias.layout, vias.top, "Metal1", pad.left, y - VIA_M1, pad.right, pad.top)
     vias.add(net, pad.center().x, y)
 
 
-def track(ly: db.Layout, top: db.Cell, y: int, xs: list[int]) -> db.Box:
+def track(layout: db.Layout, top: db.Cell, y: int, xs: list[int]) -> db.Box:
     """A Metal2 track centred at y, long enough for vias at every x of xs."""
     ext = VIA // 2 + MN_END
-    return rect(ly, top, "Metal2", min(xs) - ext, y - M2_W // 2, max(xs) + ext, y + M2_W // 2)
+    return rect(layout, top, "Metal2", min(xs) - ext, y - M2_W // 2, max(xs) + ext, y + M2_W // 2)
