@@ -47,8 +47,9 @@ def fingers(layout: db.Layout) -> list[Finger]:
         name = instance.property(DEVICE)
         if name is None:
             continue
-        b = instance.bbox_per_layer(layer(layout, "Activ"))
-        out.append(Finger(name, b.left, b.right, b.bottom, b.top, instance.trans.rot, instance.trans.is_mirror()))
+        box = instance.bbox_per_layer(layer(layout, "Activ"))
+        out.append(Finger(name, box.left, box.right, box.bottom, box.top, instance.trans.rot,
+                          instance.trans.is_mirror()))
     return out
 
 

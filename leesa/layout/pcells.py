@@ -1,9 +1,4 @@
-"""Shared helpers of the layout generators: the kit's SG13_dev PCells, their
-placed transistors, layers, rectangles, vias, well ties and port labels.
-
-Every length that a helper takes is in nm, as an integer; the layouts use a
-database unit of 1 nm.
-"""
+"""Shared helpers of the layout generators, every length in integer nm (database unit 1 nm)."""
 
 from __future__ import annotations
 
@@ -25,8 +20,7 @@ DBU_UM = 0.001
 TECH = "sg13g2"
 LIB = "SG13_dev"
 
-# GDS layer and datatype of each layer that the generators draw.
-# Purpose 0 is drawing, 2 is pin, 25 is text.
+# GDS layer and datatype (0 drawing, 2 pin, 25 text)
 LAYERS: dict[str, tuple[int, int]] = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -46,7 +40,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "NWell": (31, 0),
 }
 
-# Kit rules (nm) that the helpers draw to.
+# Kit rules of the helpers, nm
 CONT = 160          # Cnt.a: contact size
 VIA = 190           # V1.a, Vn.a: via size
 M1_ENC = 10         # V1.c: Metal1 enclosure of Via1
@@ -59,7 +53,7 @@ CNT_ENC = 70        # Cnt.c: Activ enclosure of Cont
 TIE_H = 300         # well tie Activ height: one Cont with CNT_ENC on both sides
 TIE_NW = 240        # NW.e: NWell enclosure of an n-well tie
 
-# Kit rules (nm) that the generators place their devices and wells by.
+# Kit rules of placement, nm
 ACT_SPACE = 210     # Act.b
 NW_ENC = 310        # NW.c: NWell enclosure of P+Activ
 PSD_ENC_Y = 300     # pSD.i: pSD enclosure of a PFET gate
@@ -104,14 +98,14 @@ def layer(layout: db.Layout, name: str) -> int:
     return layout.layer(*LAYERS[name])
 
 
-def mos_cell(layout: db.Layout, d: Device) -> db.Cell:
+def mos_cell(layout: db.Layout, device: Device) -> db.Cell:
     """The SG13_dev nmos or pmos PCell variant for the device, parameters as strings."""
-    params = {"w": f"{d.w:.4f}".rstrip("0").rstrip(".") + "u",
-              "l": f"{d.l:.4f}".rstrip("0").rstrip(".") + "u",
-              "ng": str(d.ng)}
-    cell = layout.create_cell(d.model, LIB, params)
+    params = {"w": f"{device.w:.4f}".rstrip("0").rstrip(".") + "u",
+              "l": f"{device.l:.4f}".rstrip("0").rstrip(".") + "u",
+              "ng": str(device.ng)}
+    cell = layout.create_cell(device.model, LIB, params)
     if cell is None:
-        raise LayoutError(f"the PCell {LIB}.{d.model} gave no cell for {params}")
+        raise LayoutError(f"the PCell {LIB}.{device.model} gave no cell for {params}")
     return cell
 
 
@@ -130,7 +124,7 @@ class Placed:
     """A transistor placed in the cell: its columns and gates in cell nm."""
     name: str
     device: Device
-    columns: list[tuple[int, int]]   # x ranges of source/drain Metal1 columns, c0 first
+    columns: list[tuple[int, int]]   # x ranges of the source/drain Metal1 columns, left first
     gates: list[tuple[int, int]]  # x ranges of the gate fingers
     x0: int                       # Activ left, right, bottom, top
     x1: int
@@ -147,23 +141,25 @@ class Placed:
         return list(range(1, len(self.columns), 2))
 
 
-def mos_shape(layout: db.Layout, cell_name: str, group: str, d: Device, model: str) -> Shape:
-    """The PCell variant of device D of group GROUP in cell CELL_NAME, which
+def mos_shape(layout: db.Layout, cell_name: str, group: str, device: Device, model: str) -> Shape:
+    """The PCell variant of DEVICE of group GROUP in cell CELL_NAME, which
     must have MODEL. The variant must draw one contact column more than it
     has gates."""
-    if d.model != model:
-        raise SizesError(f"[{cell_name}.{group}] must be {model}, not {d.model}")
-    cell = mos_cell(layout, d)
-    act = db.Region(cell.begin_shapes_rec(layer(layout, "Activ"))).bbox()
-    if act.left != 0 or act.bottom != 0:
-        raise LayoutError(f"the {d.model} PCell put its Activ at {act}, not at the origin")
-    columns = sorted({(b.left, b.right) for b in shapes_of(layout, cell, "Metal1")})
-    gates = sorted({(b.left, b.right) for b in shapes_of(layout, cell, "GatPoly")})
-    conts = shapes_of(layout, cell, "Cont")
-    if len(columns) != d.ng + 1 or len(gates) != d.ng or len({c.left for c in conts}) != d.ng + 1:
-        raise LayoutError(f"[{cell_name}.{group}]: the {d.model} PCell with ng={d.ng} drew {len(columns)} "
-                          f"contact columns and {len(gates)} gates; a finger without contacts breaks the layout")
-    return Shape(cell, act.width(), act.height(), columns, gates)
+    if device.model != model:
+        raise SizesError(f"[{cell_name}.{group}] must be {model}, not {device.model}")
+    cell = mos_cell(layout, device)
+    active = db.Region(cell.begin_shapes_rec(layer(layout, "Activ"))).bbox()
+    if active.left != 0 or active.bottom != 0:
+        raise LayoutError(f"the {device.model} PCell put its Activ at {active}, not at the origin")
+
+    columns = sorted({(box.left, box.right) for box in shapes_of(layout, cell, "Metal1")})
+    gates = sorted({(box.left, box.right) for box in shapes_of(layout, cell, "GatPoly")})
+    contacts = shapes_of(layout, cell, "Cont")
+    if len(columns) != device.ng + 1 or len(gates) != device.ng or len({c.left for c in contacts}) != device.ng + 1:
+        raise LayoutError(f"[{cell_name}.{group}]: the {device.model} PCell with ng={device.ng} drew "
+                          f"{len(columns)} contact columns and {len(gates)} gates; a finger without contacts "
+                          f"breaks the layout")
+    return Shape(cell, active.width(), active.height(), columns, gates)
 
 
 def col_centre(shape: Shape, k: int) -> int:
@@ -195,8 +191,8 @@ def round_up(x: int, grid: int) -> int:
 def shapes_of(layout: db.Layout, cell: db.Cell, name: str) -> list[db.Box]:
     """The distinct boxes that CELL holds on layer NAME, sorted by x then y."""
     region = db.Region(cell.begin_shapes_rec(layer(layout, name)))
-    boxes = {(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region.each())}
-    return [db.Box(*b) for b in sorted(boxes)]
+    boxes = {(box.left, box.bottom, box.right, box.top) for box in (polygon.bbox() for polygon in region.each())}
+    return [db.Box(*box) for box in sorted(boxes)]
 
 
 def rect(layout: db.Layout, cell: db.Cell, name: str, x0: int, y0: int, x1: int, y1: int) -> db.Box:
@@ -212,11 +208,11 @@ def _via(layout: db.Layout, cell: db.Cell, x: int, y: int, cut: str,
     Each metal is (layer, endcap, enclosure, horizontal): the endcap lies along
     the metal's direction and the plain enclosure across it.
     """
-    h = VIA // 2
-    rect(layout, cell, cut, x - h, y - h, x + h, y + h)
-    for layer, end, enc, horizontal in (lower, upper):
-        ex, ey = (end, enc) if horizontal else (enc, end)
-        rect(layout, cell, layer, x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+    half = VIA // 2
+    rect(layout, cell, cut, x - half, y - half, x + half, y + half)
+    for metal, end, enclosure, horizontal in (lower, upper):
+        extend_x, extend_y = (end, enclosure) if horizontal else (enclosure, end)
+        rect(layout, cell, metal, x - half - extend_x, y - half - extend_y, x + half + extend_x, y + half + extend_y)
 
 
 def via1(layout: db.Layout, cell: db.Cell, x: int, y: int, m1_horizontal: bool = True,
@@ -235,9 +231,9 @@ def via2(layout: db.Layout, cell: db.Cell, x: int, y: int, m2_horizontal: bool =
 
 def poly_contact(layout: db.Layout, cell: db.Cell, x: int, y: int) -> None:
     """A Cont centred on (x, y) with its GatPoly head (Cnt.d) and nothing on Metal1."""
-    h = CONT // 2
-    rect(layout, cell, "Cont", x - h, y - h, x + h, y + h)
-    rect(layout, cell, "GatPoly", x - h - POLY_ENC, y - h - POLY_ENC, x + h + POLY_ENC, y + h + POLY_ENC)
+    half = CONT // 2
+    rect(layout, cell, "Cont", x - half, y - half, x + half, y + half)
+    rect(layout, cell, "GatPoly", x - half - POLY_ENC, y - half - POLY_ENC, x + half + POLY_ENC, y + half + POLY_ENC)
 
 
 def label(layout: db.Layout, cell: db.Cell, metal: str, text: str, box: db.Box) -> None:
@@ -253,16 +249,16 @@ def well_tie(layout: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.
     M1.c1 endcap at both ends. The caller's NWell must enclose the Activ by
     TIE_NW and its pSD keep 0.03 um away (pSD.d1). Returns the Metal1."""
     rect(layout, cell, "Activ", x0, y0, x1, y0 + TIE_H)
-    n = (x1 - x0 - 2 * CNT_ENC - CONT) // CNT_PITCH + 1
-    if n < 1:
+    count = (x1 - x0 - 2 * CNT_ENC - CONT) // CNT_PITCH + 1
+    if count < 1:
         raise LayoutError(f"a well tie {x1 - x0} nm long holds no contact")
-    start = (x0 + x1) // 2 - ((n - 1) * CNT_PITCH + CONT) // 2
+    start = (x0 + x1) // 2 - ((count - 1) * CNT_PITCH + CONT) // 2
     cy = y0 + TIE_H // 2
-    for i in range(n):
+    for i in range(count):
         cx = start + i * CNT_PITCH
         rect(layout, cell, "Cont", cx, cy - CONT // 2, cx + CONT, cy + CONT // 2)
     return rect(layout, cell, "Metal1", start - M1_END, cy - CONT // 2,
-                start + (n - 1) * CNT_PITCH + CONT + M1_END, cy + CONT // 2)
+                start + (count - 1) * CNT_PITCH + CONT + M1_END, cy + CONT // 2)
 
 
 def substrate_tie(layout: db.Layout, cell: db.Cell, x0: int, x1: int, y0: int) -> db.Box:
@@ -293,19 +289,22 @@ def generator_main(cell: str, draw, argv: list[str] | None = None) -> int:
     import argparse
 
     from ..sizes import load
-    mod = cell.removeprefix("leesa_")
-    ap = argparse.ArgumentParser(prog=f"python3 -m leesa.layout.{mod}",
-                                 description=f"Writes the layout of {cell} from the sizes file.")
-    ap.add_argument("--sizes", type=Path, default=Path("design/sizes.toml"), help="sizes file (default design/sizes.toml)")
-    ap.add_argument("--out", type=Path, default=Path("build/gds"), help="output folder (default build/gds)")
-    args = ap.parse_args(argv)
+    module = cell.removeprefix("leesa_")
+    parser = argparse.ArgumentParser(prog=f"python3 -m leesa.layout.{module}",
+                                     description=f"Writes the layout of {cell} from the sizes file.")
+    parser.add_argument("--sizes", type=Path, default=Path("design/sizes.toml"),
+                        help="sizes file (default design/sizes.toml)")
+    parser.add_argument("--out", type=Path, default=Path("build/gds"), help="output folder (default build/gds)")
+    args = parser.parse_args(argv)
+
     try:
         path = write_gds(draw(load(args.sizes)), cell, args.out)
     except (SizesError, LayoutError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
+
     layout = db.Layout()
     layout.read(str(path))
-    b = layout.top_cell().dbbox()
-    print(f"{path}: {b.width():.3f} um x {b.height():.3f} um = {b.area():.2f} um2")
+    bbox = layout.top_cell().dbbox()
+    print(f"{path}: {bbox.width():.3f} um x {bbox.height():.3f} um = {bbox.area():.2f} um2")
     return 0

@@ -1,8 +1,4 @@
-"""Wiring helpers of the layout generators: gate bars with their contacts,
-Metal1 columns, Metal2 tracks and the Via1s between them.
-
-Every length is in nm, as an integer, as in pcells.
-"""
+"""Wiring helpers of the layout generators: gate bars, Metal1 columns, Metal2 tracks and Via1s."""
 
 from __future__ import annotations
 
@@ -11,7 +7,7 @@ import klayout.db as db
 from . import pcells
 from .pcells import MN_END, VIA, Placed, rect, via1
 
-# Kit rules and drawing choices, nm.
+# Kit rules and drawing choices, nm
 M1_SPACE = 180       # M1.b
 M2_W = 200           # Mn.a
 M2_PITCH = 410       # Mn.a + Mn.b
@@ -24,22 +20,23 @@ VIA_M1_X = VIA // 2 + 10  # half width of that Metal1
 VIA1_PITCH = 410     # V1.a + V1.b, with the Metal1 around each via (M1.b)
 
 
-def gate_bar(layout: db.Layout, top: db.Cell, gates: list[tuple[int, int]], yb: int, xs: list[int],
-             y: int | None = None) -> list[db.Box]:
-    """A GatPoly bar BAR_H high from yb that joins the gate fingers GATES,
+def gate_bar(layout: db.Layout, top: db.Cell, gates: list[tuple[int, int]], y_bottom: int,
+             xs: list[int], y: int | None = None) -> list[db.Box]:
+    """A GatPoly bar BAR_H high from y_bottom that joins the gate fingers GATES,
     with one contact at each x of XS. The contacts sit on the bar, or at y
     on GatPoly strips from the bar. Returns the Metal1 pads on the contacts."""
     left = min(min(g[0] for g in gates), min(xs) - BAR_H // 2)
     right = max(max(g[1] for g in gates), max(xs) + BAR_H // 2)
-    rect(layout, top, "GatPoly", left, yb, right, yb + BAR_H)
-    yc = yb + BAR_H // 2 if y is None else y
+    rect(layout, top, "GatPoly", left, y_bottom, right, y_bottom + BAR_H)
+    y_contact = y_bottom + BAR_H // 2 if y is None else y
     pads = []
     for x in xs:
-        if yc != yb + BAR_H // 2:
-            rect(layout, top, "GatPoly", x - BAR_H // 2, min(yb, yc - BAR_H // 2),
-                 x + BAR_H // 2, max(yb + BAR_H, yc + BAR_H // 2))
-        pcells.poly_contact(layout, top, x, yc)
-        pads.append(rect(layout, top, "Metal1", x - PAD_W // 2, yc - PAD_H // 2, x + PAD_W // 2, yc + PAD_H // 2))
+        if y_contact != y_bottom + BAR_H // 2:
+            rect(layout, top, "GatPoly", x - BAR_H // 2, min(y_bottom, y_contact - BAR_H // 2),
+                 x + BAR_H // 2, max(y_bottom + BAR_H, y_contact + BAR_H // 2))
+        pcells.poly_contact(layout, top, x, y_contact)
+        pads.append(rect(layout, top, "Metal1", x - PAD_W // 2, y_contact - PAD_H // 2,
+                         x + PAD_W // 2, y_contact + PAD_H // 2))
     return pads
 
 
@@ -70,10 +67,11 @@ class Vias:
 
     def add(self, net: str, x: int, y: int) -> None:
         xs = self.on.setdefault((net, y), [])
-        near = [xe for xe in xs if abs(xe - x) < VIA1_PITCH]
+        near = [x_old for x_old in xs if abs(x_old - x) < VIA1_PITCH]
         if near:
-            xe = near[0]
-            rect(self.layout, self.top, "Metal1", min(x, xe) - VIA_M1_X, y - VIA_M1, max(x, xe) + VIA_M1_X, y + VIA_M1)
+            x_old = near[0]
+            rect(self.layout, self.top, "Metal1", min(x, x_old) - VIA_M1_X, y - VIA_M1,
+                 max(x, x_old) + VIA_M1_X, y + VIA_M1)
             return
         xs.append(x)
         via1(self.layout, self.top, x, y, m1_horizontal=False, m2_horizontal=True)
@@ -104,5 +102,5 @@ def pad_to_track(vias: Vias, net: str, pad: db.Box, y: int) -> None:
 
 def track(layout: db.Layout, top: db.Cell, y: int, xs: list[int]) -> db.Box:
     """A Metal2 track centred at y, long enough for vias at every x of xs."""
-    ext = VIA // 2 + MN_END
-    return rect(layout, top, "Metal2", min(xs) - ext, y - M2_W // 2, max(xs) + ext, y + M2_W // 2)
+    overhang = VIA // 2 + MN_END
+    return rect(layout, top, "Metal2", min(xs) - overhang, y - M2_W // 2, max(xs) + overhang, y + M2_W // 2)
