@@ -19,7 +19,7 @@ CELL = "leesa_csa"
 PAIRS = (("MIL", "MIR"), ("MSL", "MSR"), ("MGL", "MGR"), ("MLL", "MLR"), ("MJL", "MJR"), ("MXL", "MXR"))
 FINGERED = ("input", "sink", "large_sink", "small", "large")   # groups drawn one PCell per finger
 
-# Kit rules and drawing choices of this cell, nm. pcells and route hold the shared ones.
+# Kit rules and drawing choices of this cell, nm
 PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
 M2_AREA = 144_000    # M2.d, nm2
 GATE_PITCH = 470     # gate tracks between the rows: a pad's Metal1 may end below the next track's via
@@ -42,19 +42,20 @@ def nested(outer: tuple[str, str], inner: tuple[str, str], sizes: Sizes, centre:
     return a[:len(a) // 2] + b[:len(b) // 2] + centre + b[len(b) // 2:] + a[len(a) // 2:]
 
 
-# Rows, bottom to top: each is the left extras, the core between two
-# dummies and the right extras, in x order, and the group its dummies copy.
 def rows(sizes: Sizes) -> dict[str, tuple[list[str], list[str], list[str], str]]:
+    """Rows, bottom to top. Each is the left extras, the core between two dummies and the right
+    extras, in x order, and the group that its dummies copy."""
     return {
         "sinks": ([], nested(("MGL", "MGR"), ("MSL", "MSR"), sizes, []), [], "large_sink"),
         "input": (["MKN", "MHL"], order("MIL", "MIR", sizes.device(CELL, "input").ng), ["MHR"], "input"),
-        "loads": (["MKP", "MTL"], nested(("MJL", "MJR"), ("MLL", "MLR"), sizes, ["MXL", "MEQ", "MER", "MXR"]), ["MTR"], "large"),
+        "loads": (["MKP", "MTL"], nested(("MJL", "MJR"), ("MLL", "MLR"), sizes, ["MXL", "MEQ", "MER", "MXR"]),
+                  ["MTR"], "large"),
     }
 
 
 def dummies(sizes: Sizes) -> list[Device]:
     """The dummies that draw() adds: two to each row."""
-    return [finger(sizes.device(CELL, r[3])) for r in rows(sizes).values() for _ in range(2)]
+    return [finger(sizes.device(CELL, row[3])) for row in rows(sizes).values() for _ in range(2)]
 
 
 def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
@@ -106,14 +107,14 @@ def draw(sizes: Sizes) -> db.Layout:
     groups = CELLS[CELL]
     shapes = {}
 
-    def shape(g: str, fingered: bool):
-        if (g, fingered) not in shapes:
-            d = sizes.device(CELL, g)
-            d = finger(d) if fingered else d
-            shapes[g, fingered] = (d, mos_shape(layout, CELL, g, d, groups[g]))
-        return shapes[g, fingered]
+    def shape(group: str, fingered: bool):
+        if (group, fingered) not in shapes:
+            device = sizes.device(CELL, group)
+            device = finger(device) if fingered else device
+            shapes[group, fingered] = (device, mos_shape(layout, CELL, group, device, groups[group]))
+        return shapes[group, fingered]
 
-    # x of every PCell in a row: the core centred on x = 0, the extras outside.
+    # Each row in x, the core centred on x = 0
     def lay_out(row: tuple[list[str], list[str], list[str], str]) -> list[tuple[str, Device, object, int]]:
         left, core, right, dummy_group = row
         core = [DUMMY] + core + [DUMMY]
@@ -121,46 +122,46 @@ def draw(sizes: Sizes) -> db.Layout:
         def entry(name):
             if name == DUMMY:
                 return shape(dummy_group, True)
-            g = INSTANCES[name].group
-            return shape(g, g in FINGERED)
+            group = INSTANCES[name].group
+            return shape(group, group in FINGERED)
 
-        width = sum(entry(n)[1].width for n in core) + ACT_SPACE * (len(core) - 1)
+        width = sum(entry(name)[1].width for name in core) + ACT_SPACE * (len(core) - 1)
         out, x = [], -width // 2
         for name in core:
-            d, s = entry(name)
-            out.append((name, d, s, x))
-            x += s.width + ACT_SPACE
+            device, pcell = entry(name)
+            out.append((name, device, pcell, x))
+            x += pcell.width + ACT_SPACE
+
         x = out[0][3]
         for name in reversed(left):
-            d, s = entry(name)
-            x -= ACT_SPACE + s.width
-            out.insert(0, (name, d, s, x))
+            device, pcell = entry(name)
+            x -= ACT_SPACE + pcell.width
+            out.insert(0, (name, device, pcell, x))
+
         x = out[-1][3] + out[-1][2].width
         for name in right:
-            d, s = entry(name)
-            out.append((name, d, s, x + ACT_SPACE))
-            x += ACT_SPACE + s.width
+            device, pcell = entry(name)
+            out.append((name, device, pcell, x + ACT_SPACE))
+            x += ACT_SPACE + pcell.width
         return out
 
-    plan = {key: lay_out(row) for key, row in rows(sizes).items()}
-    height = {key: max(s.height for _, _, s, _ in entries) for key, entries in plan.items()}
-    x_left = min(x for entries in plan.values() for _, _, _, x in entries) - NW_ENC
-    x_right = max(x + s.width for entries in plan.values() for _, _, s, x in entries) + NW_ENC
+    placement = {key: lay_out(row) for key, row in rows(sizes).items()}
+    height = {key: max(pcell.height for _, _, pcell, _ in entries) for key, entries in placement.items()}
+    x_left = min(x for entries in placement.values() for _, _, _, x in entries) - NW_ENC
+    x_right = max(x + pcell.width for entries in placement.values() for _, _, pcell, x in entries) + NW_ENC
     x_left, x_right = -round_up(-x_left, EDGE_GRID), round_up(x_right, EDGE_GRID)
 
-    # Tracks of each row, by level from the row's gate side. Each pair's
-    # tracks are widened to mirror images of each other.
+    # Track levels from each row's gate side
     levels = {
         "sinks": {"DL": 0, "DLB": 0, "NGL": 1, "NGR": 1},
         "input": {"DL": 0, "NGL": 0, "NGR": 0, "CLKB": 0, "DLB": 1, "C": 2, "D": 3},
         "loads": {"C": 0, "D": 1, "NPL": 2, "NPR": 2, "CLKB": 2},
     }
     mirrored = {"sinks": [("DL", "DLB")], "input": [("DL", "DLB"), ("C", "D")], "loads": [("C", "D")]}
-    reach = {key: VIA_M1 + max(lv.values()) * M2_PITCH + VIA_M1 for key, lv in levels.items()}
+    reach = {key: VIA_M1 + max(level.values()) * M2_PITCH + VIA_M1 for key, level in levels.items()}
 
-    # y, from the bottom: the sinks' gate contacts and VBN, the sinks, the
-    # VSS rail, the input row hanging from its gate side, the gate tracks
-    # of both middle rows, the loads in the n-well, the VDD rail.
+    # Rows in y, bottom to top
+    # The input row hangs below the gate tracks that it shares with the load row.
     y_sinks = BAR_GAP + BAR_H      # the sinks' gate pads end at y = 0
     sub_y0 = round_up(max(y_sinks + height["sinks"] + PSD_NGATE + PSD_TIE,
                           y_sinks + reach["sinks"] + M1_SPACE), GRID)
@@ -178,36 +179,36 @@ def draw(sizes: Sizes) -> db.Layout:
     y_top = vdd_y0 + TIE_H + TIE_NW
     well_y0 = y_loads - NW_ENC
 
-    # Rails.
+    # Rails
     pcells.substrate_tie(layout, top, x_left + ACT_SPACE, x_right - ACT_SPACE, sub_y0)
     rect(layout, top, "pSD", x_left, sub_y0 - PSD_TIE, x_right, sub_y0 + TIE_H + PSD_TIE)
     vss = rect(layout, top, "Metal1", x_left, sub_y0, x_right, sub_y0 + TIE_H)
     pcells.well_tie(layout, top, x_left + TIE_NW, x_right - TIE_NW, vdd_y0)
     vdd = rect(layout, top, "Metal1", x_left, vdd_y0, x_right, vdd_y0 + TIE_H)
 
-    # Each row: (gate edge y, +1 if the Activ lies above it, rail net, rail
-    # edge y the rail-side columns run to).
+    # Row frames: gate edge y, +1 if the Activ lies above it, rail net, and the rail edge y that
+    # the rail-side columns run to
     frames = {
         "sinks": (y_sinks, 1, "VSS", vss.top - M1_SPACE // 2),
         "input": (y_input, -1, "VSS", vss.bottom + M1_SPACE // 2),
         "loads": (y_loads, 1, "VDD", vdd.top - M1_SPACE // 2),
     }
-    level_y = {key: {net: frames[key][0] + frames[key][1] * (VIA_M1 + k * M2_PITCH) for net, k in lv.items()}
-               for key, lv in levels.items()}
+    level_y = {key: {net: frames[key][0] + frames[key][1] * (VIA_M1 + k * M2_PITCH) for net, k in level.items()}
+               for key, level in levels.items()}
     gate_y = {"sinks": {"VBN": y_sinks - BAR_GAP - BAR_H // 2}, "input": gate_level,
               "loads": {**gate_level, **upper_level}}
 
     placed: dict[str, list[Placed]] = {}
-    for key, entries in plan.items():
+    for key, entries in placement.items():
         y_edge, up, rail, rail_y = frames[key]
-        for i, (name, d, s, x) in enumerate(entries):
-            y0 = y_edge if up > 0 else y_edge - s.height
-            columns, gates = insert(top, s, x, y0, False, name)
-            p = Placed(name, d, columns, gates, x, x + s.width, y0, y0 + s.height)
+        for i, (name, device, pcell, x) in enumerate(entries):
+            y0 = y_edge if up > 0 else y_edge - pcell.height
+            columns, gates = insert(top, pcell, x, y0, False, name)
+            p = Placed(name, device, columns, gates, x, x + pcell.width, y0, y0 + pcell.height)
             placed.setdefault(name, []).append(p)
             (pad,) = gate_bar(layout, top, p.gates, bar_below(p) if up > 0 else bar_above(p), [_gate_centre(p)])
 
-            # Dummies: every column on the rail, the gate joined to the outer column.
+            # Dummies tied to the rail
             if name == DUMMY:
                 outer = 0 if i < len(entries) // 2 else len(p.columns) - 1
                 for k in range(len(p.columns)):
@@ -226,22 +227,21 @@ def draw(sizes: Sizes) -> db.Layout:
                     column_to_track(vias, net, p, k, level_y[key][net])
             pad_to_track(vias, instance.g, pad, gate_y[key][instance.g])
 
-    def col_x(name: str, k: int) -> int:
+    def column_x(name: str, k: int) -> int:
         return placed[name][0].centre(k)
 
-    # Nets between the rows on Metal3, each a line at one x with a Via2 on
-    # every track it meets. DL, DLB and C, D sit at mirror images.
+    # Metal3 risers between the rows
     x_node = -M2_PITCH
     x_data = x_node - 2 * M2_PITCH
     risers = [
         ("DL", x_data, [level_y["sinks"]["DL"], level_y["input"]["DL"]]),
         ("DLB", -x_data, [level_y["sinks"]["DLB"], level_y["input"]["DLB"]]),
-        ("NGL", col_x("MHL", 1), [level_y["sinks"]["NGL"], level_y["input"]["NGL"]]),
-        ("NGR", col_x("MHR", 1), [level_y["sinks"]["NGR"], level_y["input"]["NGR"]]),
+        ("NGL", column_x("MHL", 1), [level_y["sinks"]["NGL"], level_y["input"]["NGL"]]),
+        ("NGR", column_x("MHR", 1), [level_y["sinks"]["NGR"], level_y["input"]["NGR"]]),
         ("C", x_node, [level_y["input"]["C"], gate_level["C"], upper_level["C"], level_y["loads"]["C"]]),
         ("D", -x_node, [level_y["input"]["D"], gate_level["D"], upper_level["D"], level_y["loads"]["D"]]),
-        ("CLKB", col_x("MKN", 1), [level_y["input"]["CLKB"], gate_level["CLKB"]]),
-        ("CLKB", col_x("MKP", 1), [gate_level["CLKB"], level_y["loads"]["CLKB"]]),
+        ("CLKB", column_x("MKN", 1), [level_y["input"]["CLKB"], gate_level["CLKB"]]),
+        ("CLKB", column_x("MKP", 1), [gate_level["CLKB"], level_y["loads"]["CLKB"]]),
     ]
     reach_m3 = VIA // 2 + MN_END
     spans: dict[tuple[str, int], list[int]] = {k: list(v) for k, v in vias.on.items()}
@@ -251,7 +251,7 @@ def draw(sizes: Sizes) -> db.Layout:
             spans.setdefault((net, y), []).append(x)
         rect(layout, top, "Metal3", x - M2_W // 2, min(ys) - reach_m3, x + M2_W // 2, max(ys) + reach_m3)
 
-    # Metal2 tracks; each pair's two tracks span mirror images.
+    # Metal2 tracks, each pair mirrored
     for key, pairs in mirrored.items():
         for first, second in pairs:
             y1, y2 = level_y[key][first], level_y[key][second]
@@ -261,6 +261,8 @@ def draw(sizes: Sizes) -> db.Layout:
         y1, y2 = level["C"], level["D"]
         xs = spans["C", y1] + [-x for x in spans["D", y2]]
         spans["C", y1], spans["D", y2] = xs, [-x for x in xs]
+
+    # Lengthen the tracks that fall short of the Metal2 area rule (M2.d)
     boxes = {}
     for (net, y), xs in spans.items():
         short = M2_AREA // M2_W - (max(xs) - min(xs) + VIA + 2 * MN_END)
@@ -268,10 +270,10 @@ def draw(sizes: Sizes) -> db.Layout:
             xs = xs + [min(xs) - round_up(short, 2 * GRID) // 2, max(xs) + round_up(short, 2 * GRID) // 2]
         boxes[net, y] = track(layout, top, y, xs)
 
-    # Ports.
+    # Ports
     def port(net: str, y: int) -> None:
-        t = boxes[net, y]
-        label(layout, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+        box = boxes[net, y]
+        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
 
     port("DL", level_y["sinks"]["DL"])
     port("DLB", level_y["sinks"]["DLB"])
@@ -281,11 +283,12 @@ def draw(sizes: Sizes) -> db.Layout:
     label(layout, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
     label(layout, top, "Metal1", "VDD", db.Box(vdd.left, vdd.bottom, vdd.left + M2_W, vdd.top))
 
-    # The n-well over the loads and the VDD tie, and one pSD over the loads.
+    # Load well and pSD
     rect(layout, top, "NWell", x_left, well_y0, x_right, y_top)
     rect(layout, top, "pSD", x_left, y_loads - PSD_ENC_Y, x_right, y_loads + height["loads"] + PSD_ENC_Y)
     pcells.check_outline(top, db.Box(x_left, 0, x_right, y_top))
 
+    # Matching check
     found = fingers(layout)
     for first, second in PAIRS:
         faults = mismatch(found, first, second)
