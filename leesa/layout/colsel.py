@@ -18,10 +18,11 @@ from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_H, PAD_W, VIA_
 CELL = "leesa_colsel"
 FINGERED = ("switch", "load", "m1", "m3")   # groups drawn one PCell per finger
 PAIRS = (("MSL", "MSR"), ("MLL", "MLR"), ("M1", "M2"), ("M3", "M4"))
-# Source and drain of the switches and loads.
-SERIES = {instance.name: (instance.s, instance.d) for instance in netlist.COLSEL_DEVICES if instance.group in ("switch", "load")}
+# Source and drain of the switches and loads
+SERIES = {instance.name: (instance.s, instance.d) for instance in netlist.COLSEL_DEVICES
+          if instance.group in ("switch", "load")}
 
-# Kit rules and drawing choices of this cell, nm. pcells and route hold the shared ones.
+# Kit rules and drawing choices of this cell, nm
 M1_WIDE_SPACE = 220  # M1.e: space to a Metal1 line wider than 0.3 um over a run of 1 um
 M2_SPACE = M2_PITCH - M2_W  # Mn.b
 NW_GAP = 1800        # NW.b1: p-well between n-wells of different nets
@@ -37,10 +38,10 @@ def dummies(sizes: Sizes) -> list[Device]:
     return lower + [finger(sizes.device(CELL, "m3"))] * (2 * 2 * sizes.device(CELL, "m3").ng)
 
 
-def _place(top: db.Cell, name: str, d: Device, shape: Shape, x0: int, y0: int) -> Placed:
+def _place(top: db.Cell, name: str, device: Device, shape: Shape, x0: int, y0: int) -> Placed:
     """Place SHAPE unmirrored with its Activ from (x0, y0)."""
     columns, gates = insert(top, shape, x0, y0, False, name)
-    return Placed(name, d, columns, gates, x0, x0 + shape.width, y0, y0 + shape.height)
+    return Placed(name, device, columns, gates, x0, x0 + shape.width, y0, y0 + shape.height)
 
 
 def _floor(x: int) -> int:
@@ -65,62 +66,59 @@ def draw(sizes: Sizes) -> db.Layout:
     """The layout of leesa_colsel for SIZES, as a KLayout Layout."""
     layout = pcells.new_layout()
     top = layout.create_cell(CELL)
-    d = {g: sizes.device(CELL, g) for g in ("switch", "load", "m1", "m3", "m5")}
-    s = {g: mos_shape(layout, CELL, g, dev, "pmos") for g, dev in d.items() if g not in FINGERED}
-    f = {g: finger(d[g]) for g in FINGERED}
+    devices = {g: sizes.device(CELL, g) for g in ("switch", "load", "m1", "m3", "m5")}
+    shapes = {g: mos_shape(layout, CELL, g, device, "pmos") for g, device in devices.items()
+              if g not in FINGERED}
+    fingers_of = {g: finger(devices[g]) for g in FINGERED}
     for g in FINGERED:
-        s[g] = mos_shape(layout, CELL, g, f[g], "pmos")
+        shapes[g] = mos_shape(layout, CELL, g, fingers_of[g], "pmos")
     vias = Vias(layout, top)
 
-    # Upper row, x: 2 ng units of a finger between two dummies, each unit
-    # in its own well, NW.b1 apart, centred on x = 0.
-    units = order(d["m3"].ng)
-    pitch3 = s["m3"].width + ACT_SPACE
-    unit_w = 3 * s["m3"].width + 2 * ACT_SPACE
+    # Upper row in x
+    # Every finger of M3 and M4 sits between two dummies in a well of its own, NW.b1 from the next.
+    units = order(devices["m3"].ng)
+    pitch3 = shapes["m3"].width + ACT_SPACE
+    unit_w = 3 * shapes["m3"].width + 2 * ACT_SPACE
     unit_pitch = round_up(unit_w + 2 * NW_ENC + NW_GAP, 2 * GRID)
     centres = [(2 * i - len(units) + 1) * unit_pitch // 2 for i in range(len(units))]
     half_unit = round_up(unit_w, 2 * GRID) // 2
     gaps = [(p + q) // 2 for p, q in zip(centres, centres[1:])]
 
-    # Lower row, x: M5, the pairs of the switches and the loads, and the
-    # conveyor, Act.b apart and centred on x = 0. The switches lie beyond the
-    # loads, so that NL and NR end where BL and BLB begin and can share their
-    # tracks. CSB climbs to the upper row from a piece of track over the
-    # switches' gate contacts, up the gap between wells nearest to them.
+    # Lower row in x
+    # The switches lie beyond the loads, so that NL and NR end where BL and BLB begin and can
+    # share their tracks.
     lower = ([("M5", "m5")]
-             + [(name, "switch") for name in pair_row("MSL", "MSR", d["switch"].ng)]
-             + [(name, "load") for name in pair_row("MLL", "MLR", d["load"].ng)]
-             + [(name, "m1") for name in pair_row("M1", "M2", d["m1"].ng)])
-    width = sum(s[g].width for _, g in lower) + ACT_SPACE * (len(lower) - 1)
+             + [(name, "switch") for name in pair_row("MSL", "MSR", devices["switch"].ng)]
+             + [(name, "load") for name in pair_row("MLL", "MLR", devices["load"].ng)]
+             + [(name, "m1") for name in pair_row("M1", "M2", devices["m1"].ng)])
+    width = sum(shapes[g].width for _, g in lower) + ACT_SPACE * (len(lower) - 1)
     lower_x = [_floor(-width // 2)]
     for _, g in lower[:-1]:
-        lower_x.append(lower_x[-1] + s[g].width + ACT_SPACE)
-    # A and B climb from the row's tracks to the channel's on Metal1 lines
-    # at -x_node and +x_node, beyond the row.
-    left = lower_x[0] + col_centre(s[lower[0][1]], 0)
-    right = lower_x[-1] + col_centre(s[lower[-1][1]], len(s[lower[-1][1]].columns) - 1)
+        lower_x.append(lower_x[-1] + shapes[g].width + ACT_SPACE)
+
+    # A and B climb lines beyond the row
+    left = lower_x[0] + col_centre(shapes[lower[0][1]], 0)
+    right = lower_x[-1] + col_centre(shapes[lower[-1][1]], len(shapes[lower[-1][1]].columns) - 1)
     x_node = round_up(max(-left, right) + 2 * VIA_M1_X + M1_SPACE, GRID)
 
-    # Cell width: the upper row's wells keep NW.b1 / 2 from the sides.
+    # Half the cell width, so that the upper row's wells keep NW.b1 / 2 from the sides
     half = round_up(max(len(units) * unit_pitch // 2, x_node + VIA_M1_X + M1_SPACE), PLACE_GRID)
 
-    # Lower row, y: the VDD well from y = 0, the Activ tops level at yb1.
+    # Lower row in y, Activ tops level
     tie_y0 = TIE_NW
     yb0 = tie_y0 + TIE_H + PSD_TIE + PSD_ENC_Y
-    yb1 = yb0 + max(s[g].height for g in ("switch", "load", "m1", "m5"))
+    yb1 = yb0 + max(shapes[g].height for g in ("switch", "load", "m1", "m5"))
 
-    # Tracks of the row and of the channel, spread over the room they have
-    # to keep their coupling low. The row's tracks lie over the shortest
-    # Activ of the row, with NL and NR on the track of a bitline where they
-    # fit beside it, else below; the channel's lie below the ties of the upper row.
-    # EQ runs between A and B in the channel, so that it couples to both alike.
+    # Tracks of the row and the channel
+    # They are spread over the room they have to keep their coupling low, and EQ runs between A
+    # and B in the channel so that it couples to both alike.
     pins: dict[str, list[int]] = {"A": [-x_node, x_node], "B": [-x_node, x_node]}
     for (name, g), x in zip(lower, lower_x):
         if name in SERIES:
             for k, net in enumerate(SERIES[name]):
-                pins.setdefault(net, []).append(x + col_centre(s[g], k))
+                pins.setdefault(net, []).append(x + col_centre(shapes[g], k))
         elif name in ("M1", "M2"):
-            pins.setdefault("BL" if name == "M1" else "BLB", []).append(x + col_centre(s[g], 0))
+            pins.setdefault("BL" if name == "M1" else "BLB", []).append(x + col_centre(shapes[g], 0))
     pins.pop("VDD")
     levels = [["B"], ["BLB"], ["BL"], ["A"]]
 
@@ -129,38 +127,38 @@ def draw(sizes: Sizes) -> db.Layout:
                 or min(pins[p]) - max(pins[q]) >= 2 * (VIA // 2 + MN_END) + M2_SPACE)
 
     for net in ("NL", "NR"):
-        free = [lv for lv in reversed(levels) if all(apart(net, other) for other in lv)]
+        free = [level for level in reversed(levels) if all(apart(net, other) for other in level)]
         if free:
             free[0].append(net)
         else:
             levels.append([net])
-    shortest = min(s[g].height for g in ("switch", "load", "m1", "m5"))
+    shortest = min(shapes[g].height for g in ("switch", "load", "m1", "m5"))
     band_pitch = max(M2_PITCH, _floor((shortest - 2 * VIA_M1) // (len(levels) - 1)))
     band = {net: k for k, level in enumerate(levels) for net in level}
     yb1 = max(yb1, tie_y0 + TIE_H + M1_SPACE + 2 * VIA_M1 + (len(levels) - 1) * band_pitch)
-    yb0 = yb1 - max(s[g].height for g in ("switch", "load", "m1", "m5"))
+    yb0 = yb1 - max(shapes[g].height for g in ("switch", "load", "m1", "m5"))
     band = {net: yb1 - VIA_M1 - k * band_pitch for net, k in band.items()}
     vdd_well_top = yb1 + NW_ENC
     y_pad = yb1 + BAR_GAP + BAR_H // 2
     tie_low = vdd_well_top + NW_GAP + TIE_NW + (TIE_H - CONT) // 2
-    chan_nets = ("A", "EQ", "B", "VBL", "CSB")
-    chan_pitch = max(M2_PITCH, _floor((tie_low - M1_SPACE - VIA_M1 - y_pad) // (len(chan_nets) - 1)))
-    chan = {net: y_pad + k * chan_pitch for k, net in enumerate(chan_nets)}
+    channel_nets = ("A", "EQ", "B", "VBL", "CSB")
+    channel_pitch = max(M2_PITCH, _floor((tie_low - M1_SPACE - VIA_M1 - y_pad) // (len(channel_nets) - 1)))
+    channel = {net: y_pad + k * channel_pitch for k, net in enumerate(channel_nets)}
 
-    # The VDD rail.
+    # VDD rail
     pcells.well_tie(layout, top, -half + TIE_NW, half - TIE_NW, tie_y0)
     rail = rect(layout, top, "Metal1", -half, tie_y0, half, tie_y0 + TIE_H)
 
-    placed_lower = [_place(top, name, d[g] if g == "m5" else f[g], s[g], x, yb1 - s[g].height)
-             for (name, g), x in zip(lower, lower_x)]
+    placed_lower = [_place(top, name, devices[g] if g == "m5" else fingers_of[g], shapes[g], x,
+                           yb1 - shapes[g].height)
+                    for (name, g), x in zip(lower, lower_x)]
     m5 = placed_lower[lower.index(("M5", "m5"))]
     row = [p for p, (_, g) in zip(placed_lower, lower) if g == "m1"]
 
-    # Conveyor: source to BL or BLB, drain to A or B over the row; the gate
-    # contact on a pad above, whose Metal1 climbs to track B of the channel.
-    # Every finger's pad climbs that far, so that M1 and M2 carry the same
+    # Conveyor
+    # Every finger's gate pad climbs to track B of the channel, so that M1 and M2 carry the same
     # Metal1 and each crosses the other node's track once.
-    gate_top = chan["B"] + VIA_M1
+    gate_top = channel["B"] + VIA_M1
     for p in row:
         if p.name == DUMMY:
             continue
@@ -169,21 +167,19 @@ def draw(sizes: Sizes) -> db.Layout:
         column_to_track(vias, drain, p, 1, band[drain])
         (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
         rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, gate_top)
-        vias.add(gate, pad.center().x, chan[gate])
+        vias.add(gate, pad.center().x, channel[gate])
 
-    # Dummies: both columns on VDD, the gate pad joined to the outer column.
-    # netgen drops a device whose gate, source and drain share a net.
+    # Dummies tied to VDD, which netgen drops because gate, source and drain share a net
     for i, (p, (_, g)) in enumerate(zip(placed_lower, lower)):
         if p.name != DUMMY:
             continue
         for k in (0, 1):
             column(layout, top, p, k, rail.top - M1_SPACE // 2)
-        _tie_gate(layout, top, p, 0 if i + 1 < len(lower) and lower[i + 1][1] == g and placed_lower[i + 1].name != DUMMY else 1)
+        pair_follows = i + 1 < len(lower) and lower[i + 1][1] == g and placed_lower[i + 1].name != DUMMY
+        _tie_gate(layout, top, p, 0 if pair_follows else 1)
 
-    # Switches and loads in series: each column to the VDD rail or to its
-    # track, and every column of a pair as deep as the pair's deepest
-    # track. The switches' gate contacts climb to track CSB of the channel,
-    # the loads' meet track VBL level with them.
+    # Switches and loads
+    # Every column of a pair runs as deep as the pair's deepest track.
     switch_pads = []
     load_pads = []
     for g, names in (("switch", ("MSL", "MSR")), ("load", ("MLL", "MLR"))):
@@ -199,41 +195,40 @@ def draw(sizes: Sizes) -> db.Layout:
                     column(layout, top, p, k, deepest - VIA_M1)
             (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
             if g == "switch":
-                rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, chan["CSB"] + VIA_M1)
-                vias.add("CSB", pad.center().x, chan["CSB"])
+                rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, channel["CSB"] + VIA_M1)
+                vias.add("CSB", pad.center().x, channel["CSB"])
                 switch_pads.append(pad.center().x)
             else:
-                rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, chan["VBL"] + VIA_M1)
-                vias.add("VBL", pad.center().x, chan["VBL"])
+                rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, channel["VBL"] + VIA_M1)
+                vias.add("VBL", pad.center().x, channel["VBL"])
                 load_pads.append(pad.center().x)
 
-    # Equalizer: even columns on A, odd ones on B; the gate on track EQ.
+    # Equalizer
     for k in range(len(m5.columns)):
         column_to_track(vias, "A" if k % 2 == 0 else "B", m5, k, band["A" if k % 2 == 0 else "B"])
     (pad,) = gate_bar(layout, top, m5.gates, bar_above(m5), [_gate_centre(m5.gates)])
-    rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, chan["EQ"] + VIA_M1)
-    vias.add("EQ", pad.center().x, chan["EQ"])
+    rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, channel["EQ"] + VIA_M1)
+    vias.add("EQ", pad.center().x, channel["EQ"])
 
-    # A and B up to the channel, both lines the same height.
+    # A and B up to the channel
     for net, x in (("A", -x_node), ("B", x_node)):
         rect(layout, top, "Metal1", x - VIA_M1_X, band["A"] - VIA_M1, x + VIA_M1_X, gate_top)
         vias.add(net, x, band[net])
-        vias.add(net, x, chan[net])
+        vias.add(net, x, channel[net])
 
-    # Upper row, y.
+    # Upper row in y
     well_u0 = vdd_well_top + NW_GAP
     tie_u0 = well_u0 + TIE_NW
     tie_m1 = (tie_u0 + (TIE_H - CONT) // 2, tie_u0 + (TIE_H + CONT) // 2)
-    if chan[chan_nets[-1]] + VIA_M1 + M1_SPACE > tie_m1[0]:
+    if channel[channel_nets[-1]] + VIA_M1 + M1_SPACE > tie_m1[0]:
         raise LayoutError("the channel between the wells has no room for its tracks")
     yu0 = max(tie_u0 + TIE_H + PSD_TIE + PSD_ENC_Y, tie_u0 + TIE_H + POLY_ACT + BAR_GAP, tie_m1[1] + M1_SPACE)
-    yu1 = yu0 + s["m3"].height
+    yu1 = yu0 + shapes["m3"].height
     y_dl = _floor((yu0 + yu1 - M2_PITCH) // 2)
     data = {"DL": y_dl, "DLB": y_dl + M2_PITCH}
     y_csb = yu1 + BAR_GAP + BAR_H // 2
 
-    # CSB up the gap between wells nearest to the switches, clear of the
-    # Metal1 that climbs to tracks B and VBL.
+    # CSB up a gap between the wells
     climbs = [-x_node, x_node] + load_pads
     climbs += [(p.gates[0][0] + p.gates[-1][1]) // 2 for p in row if p.name != DUMMY]
     clear_x = PAD_W // 2 + VIA_M1_X + M1_SPACE
@@ -242,21 +237,20 @@ def draw(sizes: Sizes) -> db.Layout:
     if not open_gaps:
         raise LayoutError("no gap between the wells lets CSB climb to the upper row")
     gap = min(open_gaps, key=lambda g: (abs(g - centre), g))
-    track(layout, top, chan["CSB"], switch_pads + [gap])
-    vias.add("CSB", gap, chan["CSB"])
-    rect(layout, top, "Metal1", gap - VIA_M1_X, chan["CSB"] - VIA_M1, gap + VIA_M1_X, y_csb + VIA_M1)
+    track(layout, top, channel["CSB"], switch_pads + [gap])
+    vias.add("CSB", gap, channel["CSB"])
+    rect(layout, top, "Metal1", gap - VIA_M1_X, channel["CSB"] - VIA_M1, gap + VIA_M1_X, y_csb + VIA_M1)
     vias.add("CSB", gap, y_csb)
     switch_csb_x = [gap]
 
-    # The tie's Metal1 of each unit falls to track A of the channel, as near
-    # the unit's centre as the lower row's Metal1 allows, the right half
-    # searched outwards first and the left half inwards first. Every stub has
-    # the same length.
+    # Well ties down to track A
+    # Each stub lies as near its unit's centre as the lower row's Metal1 allows, the two halves
+    # searched as mirror images, and every stub has the same length.
     drawn = db.Region(top.begin_shapes_rec(layer(layout, "Metal1")))
     reach = half_unit - VIA_M1_X - CNT_ENC - M1_END
 
     def clear(x: int) -> bool:
-        stub = db.Box(x - VIA_M1_X, chan["A"] - VIA_M1, x + VIA_M1_X, well_u0)
+        stub = db.Box(x - VIA_M1_X, channel["A"] - VIA_M1, x + VIA_M1_X, well_u0)
         return drawn.interacting(db.Region(stub.enlarged(M1_WIDE_SPACE, M1_SPACE))).is_empty()
 
     offsets = sorted(range(-reach, reach + 1, GRID), key=lambda o: (abs(o), o))
@@ -271,67 +265,69 @@ def draw(sizes: Sizes) -> db.Layout:
     for c, unit, x in zip(centres, units, stub_x):
         node, data_net, name = ("A", "DL", "M3") if unit == "A" else ("B", "DLB", "M4")
         x0 = c - half_unit
-        parts = [_place(top, who, f["m3"], s["m3"], x0 + i * pitch3, yu0)
+        parts = [_place(top, who, fingers_of["m3"], shapes["m3"], x0 + i * pitch3, yu0)
                  for i, who in enumerate((DUMMY, name, DUMMY))]
         tie = pcells.well_tie(layout, top, x0, x0 + unit_w, tie_u0)
         rect(layout, top, "NWell", x0 - NW_ENC, well_u0, x0 + unit_w + NW_ENC, yu1 + NW_ENC)
 
-        # Dummies on the well's node, the gate joined to the outer column.
+        # Dummies tied to the well's node
         for p, outer in ((parts[0], 0), (parts[2], 1)):
             for k in (0, 1):
                 column(layout, top, p, k, tie.bottom)
             _tie_gate(layout, top, p, outer)
 
-        # The finger: source down to the tie, drain to its data line, gate
-        # on track CSB.
-        sw = parts[1]
-        column(layout, top, sw, 0, tie.bottom)
-        column_to_track(vias, data_net, sw, 1, data[data_net])
-        (pad,) = gate_bar(layout, top, sw.gates, bar_above(sw), [_gate_centre(sw.gates)])
+        # Switch finger
+        switch = parts[1]
+        column(layout, top, switch, 0, tie.bottom)
+        column_to_track(vias, data_net, switch, 1, data[data_net])
+        (pad,) = gate_bar(layout, top, switch.gates, bar_above(switch), [_gate_centre(switch.gates)])
         vias.add("CSB", pad.center().x, y_csb)
         switch_csb_x.append(pad.center().x)
 
-        rect(layout, top, "Metal1", x - VIA_M1_X, chan["A"] - VIA_M1, x + VIA_M1_X, tie.top)
-        vias.add(node, x, chan[node])
+        rect(layout, top, "Metal1", x - VIA_M1_X, channel["A"] - VIA_M1, x + VIA_M1_X, tie.top)
+        vias.add(node, x, channel[node])
         node_x[node].append(x)
 
-    # VSS rail above the upper row; its pSD reaches the sides.
+    # VSS rail
     sub_y0 = max(yu1 + NW_ENC + SUB_NW, y_csb + BAR_H // 2 + POLY_ACT, y_csb + PAD_H // 2 + M1_SPACE)
     pcells.substrate_tie(layout, top, -half + ACT_SPACE, half - ACT_SPACE, sub_y0)
     rect(layout, top, "pSD", -half, sub_y0 - PSD_TIE, half, sub_y0 + TIE_H + PSD_TIE)
     vss = rect(layout, top, "Metal1", -half, sub_y0, half, sub_y0 + TIE_H)
     ytop = sub_y0 + TIE_H + PSD_TIE
 
-    # Tracks. A and B, BL and BLB, and each node's pair span the same x.
-    ext = VIA // 2 + MN_END
+    # Tracks and ports, each pair of equal span
+    overhang = VIA // 2 + MN_END
     for net in ("A", "B"):
-        rect(layout, top, "Metal2", -x_node - ext, band[net] - M2_W // 2, x_node + ext, band[net] + M2_W // 2)
+        rect(layout, top, "Metal2", -x_node - overhang, band[net] - M2_W // 2, x_node + overhang,
+             band[net] + M2_W // 2)
     for net in ("BL", "BLB"):
-        t = track(layout, top, band[net], vias.xs(net, band[net]))
-        label(layout, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+        box = track(layout, top, band[net], vias.xs(net, band[net]))
+        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
     for net in ("NL", "NR"):
         track(layout, top, band[net], vias.xs(net, band[net]))
-    t = track(layout, top, chan["VBL"], load_pads)
-    label(layout, top, "Metal2", "VBL", db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+    box = track(layout, top, channel["VBL"], load_pads)
+    label(layout, top, "Metal2", "VBL", db.Box(box.left, box.bottom, box.left + M2_W, box.top))
     reach_x = max(abs(x) for x in node_x["A"] + node_x["B"] + [x_node])
     for net in ("A", "B"):
-        t = rect(layout, top, "Metal2", -reach_x - ext, chan[net] - M2_W // 2, reach_x + ext, chan[net] + M2_W // 2)
-        label(layout, top, "Metal2", net, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
-    t = track(layout, top, y_csb, switch_csb_x)
-    label(layout, top, "Metal2", "CSB", db.Box(t.left, t.bottom, t.left + M2_W, t.top))
-    for name, y in (("EQ", chan["EQ"]), ("DL", data["DL"]), ("DLB", data["DLB"])):
-        t = rect(layout, top, "Metal2", -half, y - M2_W // 2, half, y + M2_W // 2)
-        label(layout, top, "Metal2", name, db.Box(t.left, t.bottom, t.left + M2_W, t.top))
+        box = rect(layout, top, "Metal2", -reach_x - overhang, channel[net] - M2_W // 2, reach_x + overhang,
+                   channel[net] + M2_W // 2)
+        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+    box = track(layout, top, y_csb, switch_csb_x)
+    label(layout, top, "Metal2", "CSB", db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+    for name, y in (("EQ", channel["EQ"]), ("DL", data["DL"]), ("DLB", data["DLB"])):
+        box = rect(layout, top, "Metal2", -half, y - M2_W // 2, half, y + M2_W // 2)
+        label(layout, top, "Metal2", name, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
     label(layout, top, "Metal1", "VDD", db.Box(rail.left, rail.bottom, rail.left + M2_W, rail.top))
     label(layout, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
 
-    # The VDD well over the rail and the lower row, and one pSD over the
-    # row. The pSD reaches the cell's sides, where it merges with a
-    # neighbour's (pSD.b: a gap would be 0.26 um).
+    # VDD well and pSD
+    # The pSD reaches the cell's sides, where it merges with a neighbour's (pSD.b: a gap would
+    # be 0.26 um).
     rect(layout, top, "NWell", -half, 0, half, vdd_well_top)
     rect(layout, top, "pSD", -half, yb0 - PSD_ENC_Y, half, yb1 + PSD_ENC_Y)
     pcells.check_outline(top, db.Box(-half, 0, half, ytop))
 
+    # Matching check
     placed = fingers(layout)
     for first, second in PAIRS:
         faults = mismatch(placed, first, second)
