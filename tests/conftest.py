@@ -1,4 +1,4 @@
-"""Shared fixtures: paths of the repository and its test cases."""
+"""Paths of the repository and its test cases."""
 
 from pathlib import Path
 

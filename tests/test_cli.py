@@ -1,4 +1,4 @@
-"""The command line as a new user meets it: the installed `leesa` script, and a kit that is not there."""
+"""The command line: the installed script, its subcommands and a missing kit."""
 
 import os
 import subprocess
@@ -18,13 +18,13 @@ def run(args, env=None, cwd=ROOT):
 def test_leesa_script_is_installed():
     script = Path(sys.executable).parent / "leesa"
     assert script.is_file(), f"{script}: make install must install the leesa script"
-    p = run([str(script), "--help"])
-    assert p.returncode == 0 and "leesa views" in p.stdout
+    result = run([str(script), "--help"])
+    assert result.returncode == 0 and "leesa views" in result.stdout
 
 
 def test_unknown_command_fails():
-    p = run([sys.executable, "-m", "leesa", "vews"])
-    assert p.returncode == 2 and "unknown command 'vews'" in p.stderr
+    result = run([sys.executable, "-m", "leesa", "vews"])
+    assert result.returncode == 2 and "unknown command 'vews'" in result.stderr
 
 
 @pytest.mark.parametrize("args", [
@@ -36,26 +36,26 @@ def test_empty_kit_folder_gives_kit_error(tmp_path, args):
     empty = tmp_path / "pdk"
     empty.mkdir()
     out = tmp_path / "build"
-    p = run([sys.executable, *args, "--out" if "layout" in args[1] else "--build", str(out)],
-            env={"PDK_ROOT": str(empty)})
-    assert p.returncode == 1
-    assert "Traceback" not in p.stderr
-    assert str(empty) in p.stderr
+    result = run([sys.executable, *args, "--out" if "layout" in args[1] else "--build", str(out)],
+                 env={"PDK_ROOT": str(empty)})
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    assert str(empty) in result.stderr
     assert not out.exists()
 
 
 def test_make_views_empty_kit_folder(tmp_path):
     empty = tmp_path / "pdk"
     empty.mkdir()
-    p = run(["make", "views", f"BUILD={tmp_path / 'build'}"], env={"PDK_ROOT": str(empty)})
-    assert p.returncode != 0
-    assert "Traceback" not in p.stdout + p.stderr
-    assert "not installed" in p.stderr
+    result = run(["make", "views", f"BUILD={tmp_path / 'build'}"], env={"PDK_ROOT": str(empty)})
+    assert result.returncode != 0
+    assert "Traceback" not in result.stdout + result.stderr
+    assert "not installed" in result.stderr
 
 
 def test_nokit_fails():
-    p = run([sys.executable, "-m", "leesa", "views", "--kit", "nokit", "--build", "/nonexistent/x"])
-    assert p.returncode == 1 and "nokit" in p.stderr and "Traceback" not in p.stderr
+    result = run([sys.executable, "-m", "leesa", "views", "--kit", "nokit", "--build", "/nonexistent/x"])
+    assert result.returncode == 1 and "nokit" in result.stderr and "Traceback" not in result.stderr
 
 
 def test_readme_commands_exist():
@@ -64,6 +64,6 @@ def test_readme_commands_exist():
     named = sorted({line.split("`leesa ")[1].split("`")[0] for line in text.splitlines()
                     if line.startswith("| `leesa ")})
     assert named == ["decision", "frontend", "gmid", "headroom", "views"]
-    for cmd in named:
-        p = run([sys.executable, "-m", "leesa", cmd, "--help"])
-        assert p.returncode == 0, cmd
+    for command in named:
+        result = run([sys.executable, "-m", "leesa", command, "--help"])
+        assert result.returncode == 0, command

@@ -1,5 +1,4 @@
-"""The first decision: three reads each go the right way; a value just short of VDD/2 fails; a
-missing or garbled result and reads with no cell current fail."""
+"""The first decision and the ways it fails."""
 
 import shutil
 
@@ -29,12 +28,12 @@ def test_judge(cd, ok):
 
 
 def _benches_with(tmp_path, monkeypatch, old: str, new: str):
-    d = tmp_path / "benches"
-    shutil.copytree(frontend.BENCHES, d)
-    src = (d / "read.sp").read_text()
+    benches = tmp_path / "benches"
+    shutil.copytree(frontend.BENCHES, benches)
+    src = (benches / "read.sp").read_text()
     assert old in src
-    (d / "read.sp").write_text(src.replace(old, new))
-    monkeypatch.setattr(frontend, "BENCHES", d)
+    (benches / "read.sp").write_text(src.replace(old, new))
+    monkeypatch.setattr(frontend, "BENCHES", benches)
 
 
 def test_missing_result_fails(tmp_path, monkeypatch, capsys):

@@ -1,6 +1,4 @@
-"""The front-end study's measurements: the input resistances against the hand formula at tt, the
-headroom margins just past their limits, the offset summary, the bisection's sense, and a bench
-that prints no value."""
+"""The front-end study's measurements and the ways they fail."""
 
 import shutil
 
@@ -16,16 +14,16 @@ TABLE = ROOT / "signoff" / "leesa.limits.toml"
 SIZES = ROOT / "design" / "sizes.toml"
 
 
-def bench(tmp_path, form=frontend.PRODUCT, corner="tt"):
+def make_bench(tmp_path, form=frontend.PRODUCT, corner="tt"):
     return frontend.Bench(frontend.FORMS[form], load_spec(TABLE).corner(corner), kit.load_kit(),
                           load(SIZES), tmp_path)
 
 
 def test_input_resistance_matches_hand_formula(tmp_path):
     """At tt with CLOCK high, both measured resistances lie within 15 % of the hand formula."""
-    b = bench(tmp_path)
-    op = frontend.operating_point(b)
-    measured = frontend.input_resistance(b, op["op.vbp_v"])
+    bench = make_bench(tmp_path)
+    op = frontend.operating_point(bench)
+    measured = frontend.input_resistance(bench, op["op.vbp_v"])
     hand = frontend.hand_resistance(op)
     for at in ("bl", "dl"):
         print(f"{at}: measured {measured[f'rin.{at}.high']:.0f} Ohm, hand {hand[at]:.0f} Ohm")
@@ -77,21 +75,22 @@ def test_offset_summary_of_one_flip_has_no_sigma():
     assert got == {"samples": 2, "no_flip": 1}
 
 
-def _offset(b, extra_ua=0.0):
+def _offset(bench, extra_ua=0.0):
     """The nominal offset at 1 pF with 3 ns from the word line to the CLOCK fall, where the
     signal has arrived; EXTRA_UA more is drawn from BLB during the access."""
-    op = frontend.operating_point(b)
+    op = frontend.operating_point(bench)
     params = {"vbp": op["op.vbp_v"], "vpre": op["op.bl_v"], "cbl": "1p", "cdl": "1p", "icell": "5u",
               "range": 16.0, "steps": 8, "tclk": "3n"}
-    out = b.run("offset.sp", b.folder("offset", f"{extra_ua:g}"), params, ["offset.flips", "offset.offset_ua"])
+    out = bench.run("offset.sp", bench.folder("offset", f"{extra_ua:g}"), params,
+                    ["offset.flips", "offset.offset_ua"])
     assert out["offset.flips"] == 1
     return out["offset.offset_ua"]
 
 
 def test_offset_bisection_sense(tmp_path, monkeypatch):
     """3 uA more drawn from BLB in the access must move the flip point by +3 uA from BL."""
-    b = bench(tmp_path)
-    plain = _offset(b)
+    bench = make_bench(tmp_path)
+    plain = _offset(bench)
     benches = tmp_path / "benches"
     shutil.copytree(frontend.BENCHES, benches)
     src = (benches / "offset.sp").read_text()
@@ -99,7 +98,7 @@ def test_offset_bisection_sense(tmp_path, monkeypatch):
     assert old in src
     (benches / "offset.sp").write_text(src.replace(old, "bdr blb 0 i = 1e-6 * (max(-v(amp), 0) + 3) * v(step)"))
     monkeypatch.setattr(frontend, "BENCHES", benches)
-    shifted = _offset(b, 3.0)
+    shifted = _offset(bench, 3.0)
     print(f"offset {plain:.3f} uA, with 3 uA more from BLB {shifted:.3f} uA")
     assert abs(plain) < 1.0
     assert shifted - plain == pytest.approx(3.0, abs=0.5)
@@ -111,9 +110,9 @@ def test_offset_without_value_fails(tmp_path, monkeypatch):
     src = (benches / "offset.sp").read_text().replace('echo "offset.flips = $flips"', "")
     (benches / "offset.sp").write_text(src)
     monkeypatch.setattr(frontend, "BENCHES", benches)
-    b = bench(tmp_path / "w")
+    bench = make_bench(tmp_path / "w")
     with pytest.raises(ngspice.NgspiceError, match="offset.flips printed 0 times"):
-        frontend.offset_sample(b, 0.6, 0.95, 1000)
+        frontend.offset_sample(bench, 0.6, 0.95, 1000)
 
 
 def test_tables_of_a_garbled_result_fail(tmp_path, capsys):

@@ -1,6 +1,4 @@
-"""The headroom check: the design's misses are the ones on the pending list; a miss not listed, or
-a listed corner that no longer misses, fails; a probe on the wrong device, a missing kit, a crashed
-run and a run that prints no value all fail."""
+"""The headroom check and the ways it fails."""
 
 import shutil
 from pathlib import Path
@@ -26,10 +24,10 @@ def run(tmp_path, *extra: str, sizes: Path = ROOT / "design" / "sizes.toml") -> 
 def test_design_misses_are_the_listed_ones(tmp_path, capsys):
     assert run(tmp_path) == 0
     out = capsys.readouterr().out
-    for c in load_spec(TABLE).corners:
+    for corner in load_spec(TABLE).corners:
         for name in ("load", "m1", "m3", "sink", "input", "upper", "level"):
-            assert f"headroom.{c.name}.{name}_margin_mv = " in out
-        assert f"headroom.{c.name}.supply_ua = " in out
+            assert f"headroom.{corner.name}.{name}_margin_mv = " in out
+        assert f"headroom.{corner.name}.supply_ua = " in out
     assert "PASS" in out
 
 
@@ -66,9 +64,9 @@ def test_worst_picks_least_margin_in_both_orders(order):
 
 
 def test_known_misses_read_from_pending(tmp_path):
-    p = tmp_path / "pending"
-    p.write_text("# comment\ntodo:headroom:ss_cold  load 207 mV short\ntodo:cell:x  y\n")
-    assert headroom.known_misses(p) == {"ss_cold"}
+    pending = tmp_path / "pending"
+    pending.write_text("# comment\ntodo:headroom:ss_cold  load 207 mV short\ntodo:cell:x  y\n")
+    assert headroom.known_misses(pending) == {"ss_cold"}
 
 
 def test_missing_pending_fails(tmp_path, capsys):
@@ -89,8 +87,8 @@ def test_unknown_corner_fails(tmp_path, capsys):
 
 def test_cross_check_device_alone_matches(tmp_path):
     """At tt each device alone at its own terminal voltages carries the current probed in place."""
-    c = load_spec(TABLE).corner("tt")
-    rows = headroom.cross_check(load(ROOT / "design" / "sizes.toml"), c, kit.load_kit(), tmp_path)
+    corner = load_spec(TABLE).corner("tt")
+    rows = headroom.cross_check(load(ROOT / "design" / "sizes.toml"), corner, kit.load_kit(), tmp_path)
     assert {name for name, _, _ in rows} == set(frontend.FORMS[frontend.PRODUCT].devices)
     for name, probed, alone in rows:
         print(f"{name}: probed {probed * 1e6:.3f} uA, alone {alone * 1e6:.3f} uA")
@@ -108,10 +106,10 @@ def test_cross_check_catches_a_wrong_probe(tmp_path, monkeypatch, capsys):
 
 
 def _decks_with(tmp_path: Path, deck: str, text: str) -> Path:
-    d = tmp_path / "decks"
-    shutil.copytree(headroom.DECKS, d)
-    (d / deck).write_text(text)
-    return d
+    decks = tmp_path / "decks"
+    shutil.copytree(headroom.DECKS, decks)
+    (decks / deck).write_text(text)
+    return decks
 
 
 def test_crashed_run_fails(tmp_path, monkeypatch, capsys):
@@ -153,8 +151,8 @@ def test_counts_only_its_own_runs(tmp_path, capsys):
         (old / "cpu_s").write_text("9.000\n")
     assert run(tmp_path, "--corner", "tt") == 0
     out = capsys.readouterr().out
-    # the cross-check's operating point and its 8 devices alone, then the operating point and
-    # the reader at tt
+    # Eleven runs: the cross-check's operating point and its 8 devices alone, then the operating
+    # point and the reader at tt
     assert "headroom.runs = 11\n" in out
     cpu = float(out.split("headroom.cpu_s = ")[1].split()[0])
     assert 0 < cpu < 9

@@ -1,5 +1,4 @@
-"""The layout generators follow the sizes, label every port on metal, tie the substrate to VSS
-and draw their pairs matched."""
+"""The layout generators."""
 
 from collections import Counter
 
@@ -18,13 +17,13 @@ METAL_TEXT = {(8, 25), (10, 25), (30, 25)}   # Metal1, Metal2, Metal3 text purpo
 def pcell_sizes(layout) -> Counter:
     out = Counter()
     for instance in layout.top_cell().each_inst():
-        p = instance.cell.pcell_parameters_by_name()
-        out[(p["model"], p["w"], p["l"], int(p["ng"]))] += 1
+        params = instance.cell.pcell_parameters_by_name()
+        out[(params["model"], params["w"], params["l"], int(params["ng"]))] += 1
     return out
 
 
-def key(d) -> tuple:
-    return (d.kit_model, f"{d.w:g}u", f"{d.l:g}u", d.ng)
+def key(device) -> tuple:
+    return (device.kit_model, f"{device.w:g}u", f"{device.l:g}u", device.ng)
 
 
 GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa}
@@ -34,17 +33,18 @@ FIXTURES = ["sizes_base.toml", "sizes_wide.toml"]
 @pytest.mark.parametrize("cell", GENERATORS)
 @pytest.mark.parametrize("fixture", FIXTURES)
 def test_instances_follow_sizes(cell, fixture):
-    s = load(CASES / fixture)
+    sizes = load(CASES / fixture)
     want = Counter()
     generator = GENERATORS[cell]
     for instance in netlist.CELLS[cell][1]:
-        d = s.device(cell, instance.group)
+        device = sizes.device(cell, instance.group)
         if instance.group in generator.FINGERED:
-            want[key(generator.finger(d) if hasattr(generator, "finger") else match.finger(d))] += d.ng
+            one = generator.finger(device) if hasattr(generator, "finger") else match.finger(device)
+            want[key(one)] += device.ng
         else:
-            want[key(d)] += 1
-    want.update(key(d) for d in generator.dummies(s))
-    assert pcell_sizes(generator.draw(s)) == want
+            want[key(device)] += 1
+    want.update(key(device) for device in generator.dummies(sizes))
+    assert pcell_sizes(generator.draw(sizes)) == want
 
 
 @pytest.mark.parametrize("cell", GENERATORS)
@@ -61,10 +61,10 @@ def test_every_port_labelled_on_metal(cell):
     layout = GENERATORS[cell].draw(load(CASES / "sizes_base.toml"))
     top = layout.top_cell()
     labels = set()
-    for li in layout.layer_indexes():
-        info = layout.get_info(li)
+    for layer_index in layout.layer_indexes():
+        info = layout.get_info(layer_index)
         if (info.layer, info.datatype) in METAL_TEXT:
-            labels |= {sh.text.string for sh in top.shapes(li).each() if sh.is_text()}
+            labels |= {shape.text.string for shape in top.shapes(layer_index).each() if shape.is_text()}
     assert set(netlist.CELLS[cell][0]) <= labels
 
 
@@ -127,7 +127,8 @@ def test_vss_labelled_on_metal_over_a_ptap(cell):
     ptap = (region("Activ") & region("pSD")) - region("NWell")
     contacts = region("Cont").inside(ptap)
     assert not contacts.is_empty()
-    texts = [sh.text for sh in top.shapes(layout.layer(*pcells.LAYERS["Metal1.text"])).each() if sh.is_text()]
+    text_layer = layout.layer(*pcells.LAYERS["Metal1.text"])
+    texts = [shape.text for shape in top.shapes(text_layer).each() if shape.is_text()]
     (vss,) = [t for t in texts if t.string == "VSS"]
     at = db.Point(vss.x, vss.y)
     metal = region("Metal1").merged()
@@ -216,8 +217,8 @@ def test_csa_ties_on_both_rails():
 
     ptap = (region("Activ") & region("pSD")) - region("NWell")
     ntap = (region("Activ") & region("NWell")) - region("pSD")
-    texts = {sh.text.string: sh.text for sh in top.shapes(layout.layer(*pcells.LAYERS["Metal1.text"])).each()
-             if sh.is_text()}
+    text_layer = layout.layer(*pcells.LAYERS["Metal1.text"])
+    texts = {shape.text.string: shape.text for shape in top.shapes(text_layer).each() if shape.is_text()}
     metal = region("Metal1").merged()
     for net, tap in (("VSS", ptap), ("VDD", ntap)):
         contacts = region("Cont").inside(tap)

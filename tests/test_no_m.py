@@ -1,4 +1,4 @@
-"""No instance of one of our own subcircuits carries m=, in every netlist and deck the project writes."""
+"""No instance of our own subcircuits carries m=."""
 
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Cases of the second review of the plan, each by its shortest simulation (doc/design_review.rst)."""
+"""Hand figures of the read path against their shortest simulations."""
 
 import math
 
@@ -15,14 +15,14 @@ def test_case1_share_of_step_at_one_ns(tmp_path):
     Hand figure: tau = C / gm, with gm <= 0.58 mS at 15 uA (gm/ID under 38.7 /V at 25 C),
     so tau >= 6.9 ns and at most 1 - exp(-1 / 6.9) = 13.5 % arrives in 1 ns.
     """
-    c = load_spec(ROOT / "signoff" / "leesa.limits.toml").corner("tt")
-    d = load(ROOT / "design" / "sizes.toml").device("leesa_csa", "input")
-    v = ngspice.run_deck(ROOT / "benches" / "review" / "case1_diode_step.sp", tmp_path, kit.load_kit(),
-                         c.process, c.temp,
-                         {"vdd": c.vdd, "ibias": "15u", "istep": "7.2u", "cdl": "4p",
-                          "w": f"{d.w}u", "l": f"{d.l}u", "ng": d.ng},
-                         ["case1_share_1ns", "case1_share_10ns"])
-    print(v)
+    corner = load_spec(ROOT / "signoff" / "leesa.limits.toml").corner("tt")
+    device = load(ROOT / "design" / "sizes.toml").device("leesa_csa", "input")
+    values = ngspice.run_deck(ROOT / "benches" / "review" / "case1_diode_step.sp", tmp_path, kit.load_kit(),
+                              corner.process, corner.temp,
+                              {"vdd": corner.vdd, "ibias": "15u", "istep": "7.2u", "cdl": "4p",
+                               "w": f"{device.w}u", "l": f"{device.l}u", "ng": device.ng},
+                              ["case1_share_1ns", "case1_share_10ns"])
+    print(values)
     hand_max = 1 - math.exp(-1 / 6.9)
-    assert 0 < v["case1_share_1ns"] < hand_max
-    assert v["case1_share_1ns"] < v["case1_share_10ns"] < 1
+    assert 0 < values["case1_share_1ns"] < hand_max
+    assert values["case1_share_1ns"] < values["case1_share_10ns"] < 1

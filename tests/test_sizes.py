@@ -1,4 +1,4 @@
-"""The sizes file: each bad input fails clearly; a size just under each minimum fails, one at it passes."""
+"""Loading and checking the sizes file."""
 
 import re
 import subprocess
@@ -14,18 +14,18 @@ BASE = (CASES / "sizes_base.toml").read_text()
 
 
 def with_group(text: str, group: str, w: float | str, l: float | str, ng: int | str = 1) -> str:
-    pat = re.compile(r"(\[" + re.escape(group) + r"\][^\n]*\nmodel = \"\w+\"\n)w = [^\n]+\nl = [^\n]+\nng = [^\n]+")
-    out, n = pat.subn(lambda m: m.group(1) + f"w = {w}\nl = {l}\nng = {ng}", text)
-    assert n == 1, group
+    pattern = re.compile(r"(\[" + re.escape(group) + r"\][^\n]*\nmodel = \"\w+\"\n)w = [^\n]+\nl = [^\n]+\nng = [^\n]+")
+    out, count = pattern.subn(lambda m: m.group(1) + f"w = {w}\nl = {l}\nng = {ng}", text)
+    assert count == 1, group
     return out
 
 
 def test_base_loads():
-    s = parse(BASE)
-    assert {c: set(g) for c, g in s.cells.items()} == {c: set(g) for c, g in CELLS.items()}
-    assert s.device("leesa_colsel", "m1").w == 4.0
-    assert s.device("leesa_csa", "input").model == "nmos"
-    assert s.bias["i_load_ua"] == 8.0
+    sizes = parse(BASE)
+    assert {c: set(g) for c, g in sizes.cells.items()} == {c: set(g) for c, g in CELLS.items()}
+    assert sizes.device("leesa_colsel", "m1").w == 4.0
+    assert sizes.device("leesa_csa", "input").model == "nmos"
+    assert sizes.bias["i_load_ua"] == 8.0
 
 
 def test_design_sizes_load():
@@ -59,7 +59,8 @@ def test_missing_group():
 
 
 def test_wrong_model():
-    text = BASE.replace('[leesa_csa.input]       # MIL, MIR: input pair, sources on DL and DLB, drains C and D, gates cross-coupled\nmodel = "nmos"',
+    text = BASE.replace('[leesa_csa.input]       # MIL, MIR: input pair, sources on DL and DLB, drains C and D, '
+                        'gates cross-coupled\nmodel = "nmos"',
                         '[leesa_csa.input]\nmodel = "pmos"')
     with pytest.raises(SizesError, match="must be 'nmos'"):
         parse(text)
@@ -126,10 +127,10 @@ def test_views_bad_sizes_writes_nothing(tmp_path):
     bad = tmp_path / "bad.toml"
     bad.write_text(with_group(BASE, "leesa_colsel.m5", 0.145, 0.5, 1))
     out = tmp_path / "build"
-    p = subprocess.run([sys.executable, "-m", "leesa", "views", "--sizes", str(bad), "--build", str(out)],
-                       cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 1
-    assert "under the kit's minimum" in p.stderr
+    result = subprocess.run([sys.executable, "-m", "leesa", "views", "--sizes", str(bad), "--build", str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "under the kit's minimum" in result.stderr
     assert not out.exists()
 
 
@@ -147,7 +148,7 @@ def test_unknown_names_fail(case, words):
                                   "sizes_unknown_bias.toml"])
 def test_views_unknown_names_write_nothing(tmp_path, case):
     out = tmp_path / "build"
-    p = subprocess.run([sys.executable, "-m", "leesa", "views", "--sizes", str(CASES / case),
-                        "--build", str(out)], cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 1 and "unknown" in p.stderr
+    result = subprocess.run([sys.executable, "-m", "leesa", "views", "--sizes", str(CASES / case),
+                             "--build", str(out)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1 and "unknown" in result.stderr
     assert not out.exists()
