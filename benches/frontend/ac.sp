@@ -1,6 +1,4 @@
 * front end: differential input resistance at the bitlines and at the data lines, CLOCK high and low
-* VBP is held at the op's value. A 1 kHz current enters BL (or DL) and leaves BLB (or DLB); the
-* resistance is the voltage between them over that current.
 .include corner.inc
 .include params.inc
 .include cells.inc
@@ -14,6 +12,7 @@ xfe bl blb dl dlb a b c d p q clock csb eq vbp vdd frontend
 ibl blb bl dc 0 ac 1
 idl dlb dl dc 0 ac 0
 .control
+* CLOCK high
 alter @ibl[acmag] = 1
 alter @idl[acmag] = 0
 ac lin 1 1k 1k
@@ -25,7 +24,7 @@ ac lin 1 1k 1k
 let r = mag(v(dl) - v(dlb))
 echo "rin.dl.high = $&r"
 
-* sensing
+* CLOCK low, sensing
 alter vclk dc = 0
 alter @ibl[acmag] = 1
 alter @idl[acmag] = 0

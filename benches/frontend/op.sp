@@ -1,7 +1,4 @@
 * front end, equalization state: CLOCK high, column selected, EQ high, no cell current
-* A bench loop, clamped to the rails, sets VBP so that DL sits at v_dl (loop_gain 0 leaves
-* VBP at vdd/2). Prints the
-* levels, the current from VDD, and each device of the list `devices` (from .spiceinit).
 .include corner.inc
 .include params.inc
 .include cells.inc
@@ -14,12 +11,15 @@ veq eq 0 {vdd}
 xfe bl blb dl dlb a b c d p q clock csb eq vbp vdd frontend
 
 * VBP loop
+* Clamped to the rails, it sets VBP so that DL sits at v_dl. A loop_gain of 0 leaves VBP at vdd/2.
 vmid mid 0 {vdd/2}
 vref ref 0 {v_dl}
 ebp vbp_raw mid dl ref {loop_gain}
 bbp vbp 0 v = max(0, min({vdd}, v(vbp_raw)))
 .control
 op
+
+* Levels and supply current
 let idd = -i(vdd)
 echo "op.vbp_v = $&v(vbp)"
 echo "op.dl_v = $&v(dl)"
@@ -28,6 +28,8 @@ echo "op.bl_v = $&v(bl)"
 echo "op.p_v = $&v(p)"
 echo "op.c_v = $&v(c)"
 echo "op.supply_ua = $&idd"
+
+* Each device of device_paths and device_names, set in .spiceinit
 let k = 1
 foreach path $device_paths
   let vds = @{$path}[vds]

@@ -1,11 +1,4 @@
 * front end: four reads, the first three of alternating value and the last a repeat of the third
-* Reads 0, 2 and 3 draw icell from BLB, read 1 from BL, each from the word-line rise to its fall.
-* For reads 1 and 2 (each after a read of the opposite value) it prints the share of the current
-* difference at the decision nodes and at the data lines at the CLOCK fall and 0.3 ns later, C - D
-* and P - Q at the CLOCK fall, the delay to |V(C) - V(D)| = VDD/2 (-1 if never before EQ
-* falls), and |V(A) - V(B)| of the conveyor as EQ rises at the read's start. For reads 1 to 3 it prints C - D 0.1 ns before EQ falls, in the sense of the right
-* decision. .spiceinit sets left, right (the decision branch's two devices), m3 and m4 as ids
-* probes; share_sign and decide_sign give the form's sense for a read that draws from BL.
 .include corner.inc
 .include params.inc
 .include cells.inc
@@ -15,12 +8,16 @@
 .csparam tcyc_v={tcyc}
 .csparam tclk_v={tclk}
 .csparam icell_v={icell}
+* share_sign and decide_sign give the form's sense for a read that draws from BL
 .csparam share_sign_v={share_sign}
 .csparam decide_sign_v={decide_sign}
+
+* Cell currents from the word-line rise to its fall: reads 0, 2 and 3 from BLB, read 1 from BL
 icl bl 0 pulse(0 {icell} {tcyc+0.2n} {tedge} {tedge} {tcyc/2-0.2n-tedge} {10*tcyc})
 icr blb 0 pulse(0 {icell} 0.2n {tedge} {tedge} {tcyc/2-0.2n-tedge} {2*tcyc})
 icr3 blb 0 pulse(0 {icell} {3*tcyc+0.2n} {tedge} {tedge} {tcyc/2-0.2n-tedge} {10*tcyc})
 .control
+* left and right (the decision branch's two devices), m3 and m4 are ids probes set in .spiceinit
 save all $left $right $m3 $m4
 let tstop = 4 * tcyc_v
 tran 5p $&tstop 0 20p
@@ -31,6 +28,11 @@ let pq = v(p) - v(q)
 let branch = $left - $right
 let line = $m3 - $m4
 let abs_ab = abs(v(a) - v(b))
+
+* Reads 1 and 2, each after a read of the opposite value
+* Shares of the current difference at the decision nodes and the data lines, at the CLOCK fall
+* and 0.3 ns later, and |V(A) - V(B)| of the conveyor as EQ rises at the read's start
+* The delay runs to |V(C) - V(D)| = VDD/2, and is -1 if that is never reached before EQ falls.
 foreach k 1 2
   let t0 = $k * tcyc_v
   let sense = share_sign_v * (3 - 2 * $k)
@@ -68,6 +70,8 @@ foreach k 1 2
   let ab_mv = 1e3 * ab0
   echo "read{$k}.ab_mv = $&ab_mv"
 end
+
+* C - D of reads 1 to 3 0.1 ns before EQ falls, in the sense of the right decision
 foreach k 1 2 3
   let want = decide_sign_v
   if $k > 1

@@ -1,16 +1,20 @@
 * the bench timing of every access (period tcyc) and the column's bench stand-ins
-* Edges take 62.5 ps from rail to rail, 50 ps from 10 % to 90 %. The word line rises with CSB's
-* fall at 0.2 ns, CLOCK falls tclk later, and the word line and CSB return at tcyc/2. EQ rises
-* at the access and falls 2.5 ns after the CLOCK fall, where the timing cell will take it once
-* the read is complete. While EQ is low the data lines are equalized and held at v_dl, as the
-* column's reference will hold them.
+
+* Edges take 62.5 ps from rail to rail, 50 ps from 10 % to 90 %.
 .param tedge=62.5p
 vdd vdd 0 {vdd}
+
+* Access timing
+* The word line rises with CSB's fall at 0.2 ns, CLOCK falls tclk later, and the word line and
+* CSB return at tcyc/2. EQ falls 2.5 ns after the CLOCK fall, where the timing cell will take it
+* once the read is complete.
 vcsb csb 0 pulse({vdd} 0 0.2n {tedge} {tedge} {tcyc/2-0.2n-tedge} {tcyc})
 vclk clock 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {tclk-tedge} {tcyc})
 veq eq 0 pulse(0 {vdd} 0.01n {tedge} {tedge} {0.2n+tclk+2.5n} {tcyc})
 veqb eqb 0 pulse({vdd} 0 0.01n {tedge} {tedge} {0.2n+tclk+2.5n} {tcyc})
 vpreb preb 0 pulse(0 {vdd} 0.15n {tedge} {tedge} {tcyc/2-0.15n-tedge} {tcyc})
+
+* Bias, front end and line loads
 vbp vbp 0 {vbp}
 vpre pre 0 {vpre}
 vref ref 0 {v_dl}
@@ -27,6 +31,7 @@ xpr blb preb pre vdd sg13_lv_pmos w=10u l=0.13u ng=1
 xpe bl preb blb vdd sg13_lv_pmos w=10u l=0.13u ng=1
 
 * data-line equalizer and reference, on while EQ is low
+* They hold the data lines at v_dl, as the column's reference will.
 xqe dl eqb dlb 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xrl dl eqb ref 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xrr dlb eqb ref 0 sg13_lv_nmos w=1u l=0.13u ng=1

@@ -1,8 +1,7 @@
 * headroom: one device alone at the terminal voltages that the front end's operating point gave it
-* params.inc sets polarity (1 for NMOS, -1 for PMOS), vds, vgs, vsb, w, l, ng; the magnitudes are
-* the model's own, so a PMOS gets its drain and gate below its source.
 .include corner.inc
 .include params.inc
+* The magnitudes are the model's own, so polarity -1 puts a PMOS drain and gate below its source.
 vd d 0 {polarity*vds}
 vg g 0 {polarity*vgs}
 vb b 0 {-polarity*vsb}

@@ -1,5 +1,4 @@
 * headroom: gate-source drop at 1 uA of the NMOS series device of the detector that reads C and D
-* params.inc sets vdd, iread, w, l, ng.
 .include corner.inc
 .include params.inc
 vdd vdd 0 {vdd}

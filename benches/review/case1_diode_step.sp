@@ -1,5 +1,4 @@
-* second review, case 1: share of a cell-current step that reaches the amplifier's input diode,
-* with 4 pF on the data line. params.inc sets vdd, ibias, istep, cdl, w, l, ng.
+* case 1: share of a cell-current step on a loaded data line that reaches the amplifier's input diode
 .include corner.inc
 .include params.inc
 vdd vdd 0 {vdd}
