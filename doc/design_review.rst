@@ -346,7 +346,8 @@ Findings and cases
        figure after three recorded attempts.
      - ``make frontend`` (9f3d94e, 2026-12-23): 5 to 14 % at the data lines at the CLOCK fall with 4 pF. The
        attempt with 3 ns before the fall (d733d3c) brought mean + 3 sigma to
-       65.3 uA at tt. Share at 2 ns was not run.
+       65.3 uA at tt. The share at 2 and 3 ns is 17.5 to 40.5 % and 28.3 to
+       65.3 % (``leesa frontend --tclk``, db941b5).
      - Open: ``leesa:spec:offset_3sigma``,
        ``leesa:spec:offset_3sigma_corners``, ``leesa:spec:delay_spread``.
    * - conveyor-window

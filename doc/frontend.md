@@ -235,6 +235,29 @@ The figures come from the `make frontend` run above. At ff_hot the bitline
 formula gives -2192 Ohm against 1362 Ohm measured, because M3 is in triode
 there (margin m3 of -149 mV) and its gds is no longer small.
 
+## Time before the CLOCK fall
+
+The plan asks for the share that has arrived 1, 2 and 3 ns after the
+word-line rise, and judges the rows at 1 ns. `leesa frontend --forms folded
+--tclk 2n` and `--tclk 3n` at commit db941b5 on 2026-12-23 (42 ngspice runs
+each) repeated the folded form's benches with the CLOCK fall moved. With
+4 pF and 5 uA the table gives the share at the data lines at the fall
+(read 1), C - D at the fall (read 2, mV), and the reads decided right out of
+six (5 and 20 uA):
+
+| corner | 1 ns: share, % | C - D | right | 2 ns: share, % | C - D | right | 3 ns: share, % | C - D | right |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.4 | 0.013 | 6 | 31.7 | 0.067 | 6 | 53.7 | 0.179 | 6 |
+| ss_hot | 7.3 | 0.056 | 5 | 23.5 | 0.125 | 5 | 41.8 | 0.248 | 6 |
+| ss_cold | 5.0 | 0.087 | 4 | 17.5 | 0.145 | 5 | 32.9 | 0.250 | 5 |
+| ff_hot | 6.8 | 0.006 | 6 | 17.7 | 0.031 | 6 | 28.3 | 0.081 | 6 |
+| ff_cold | 14.0 | 0.008 | 6 | 40.5 | 0.061 | 6 | 65.3 | 0.168 | 6 |
+| sf | 10.5 | 0.009 | 6 | 32.0 | 0.041 | 6 | 54.0 | 0.106 | 6 |
+| fs | 10.3 | 0.022 | 6 | 31.4 | 0.138 | 6 | 53.2 | 0.389 | 6 |
+
+The 1 ns columns are those of the tables above. Even at 3 ns the repeated
+read fails at ss_cold, and C - D at the fall stays below 0.4 mV.
+
 ## Crossings
 
 `make crossings` at commit 9f3d94e on 2026-12-23 ran the headroom check and
