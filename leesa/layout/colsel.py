@@ -11,7 +11,7 @@ from ..sizes import Device, Sizes
 from . import pcells
 from .match import DUMMY, finger, fingers, mismatch, order, pair_row
 from .pcells import (ACT_SPACE, CNT_ENC, CONT, M1_END, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, SUB_NW, TIE_H, TIE_NW,
-                     VIA, LayoutError, Placed, Shape, col_centre, insert, label, layer, mos_shape, rect, round_up)
+                     VIA, LayoutError, Placed, Shape, column_centre, insert, label, layer, mos_shape, rect, round_up)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_H, PAD_W, VIA_M1, VIA_M1_X, Vias, bar_above,
                     column, column_to_track, gate_bar, track)
 
@@ -97,8 +97,8 @@ def draw(sizes: Sizes) -> db.Layout:
         lower_x.append(lower_x[-1] + shapes[g].width + ACT_SPACE)
 
     # A and B climb lines beyond the row
-    left = lower_x[0] + col_centre(shapes[lower[0][1]], 0)
-    right = lower_x[-1] + col_centre(shapes[lower[-1][1]], len(shapes[lower[-1][1]].columns) - 1)
+    left = lower_x[0] + column_centre(shapes[lower[0][1]], 0)
+    right = lower_x[-1] + column_centre(shapes[lower[-1][1]], len(shapes[lower[-1][1]].columns) - 1)
     x_node = round_up(max(-left, right) + 2 * VIA_M1_X + M1_SPACE, GRID)
 
     # Half the cell width, so that the upper row's wells keep NW.b1 / 2 from the sides
@@ -116,9 +116,9 @@ def draw(sizes: Sizes) -> db.Layout:
     for (name, g), x in zip(lower, lower_x):
         if name in SERIES:
             for k, net in enumerate(SERIES[name]):
-                pins.setdefault(net, []).append(x + col_centre(shapes[g], k))
+                pins.setdefault(net, []).append(x + column_centre(shapes[g], k))
         elif name in ("M1", "M2"):
-            pins.setdefault("BL" if name == "M1" else "BLB", []).append(x + col_centre(shapes[g], 0))
+            pins.setdefault("BL" if name == "M1" else "BLB", []).append(x + column_centre(shapes[g], 0))
     pins.pop("VDD")
     levels = [["B"], ["BLB"], ["BL"], ["A"]]
 

@@ -162,7 +162,7 @@ def mos_shape(layout: db.Layout, cell_name: str, group: str, device: Device, mod
     return Shape(cell, active.width(), active.height(), columns, gates)
 
 
-def col_centre(shape: Shape, k: int) -> int:
+def column_centre(shape: Shape, k: int) -> int:
     """The x centre of column k of SHAPE, in the PCell's own nm."""
     return (shape.columns[k][0] + shape.columns[k][1]) // 2
 
