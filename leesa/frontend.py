@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import statistics
 import sys
 from dataclasses import dataclass, field
@@ -34,10 +33,6 @@ LOOP_GAIN = 100.0
 PRODUCT = "folded"            # the form that leesa_csa is built in
 
 
-class StudyError(RuntimeError):
-    """A run of the study gave no usable figure."""
-
-
 @dataclass(frozen=True)
 class Form:
     name: str
@@ -48,20 +43,6 @@ class Form:
     branch: tuple[str, str]       # the decision branch's two devices
     lines: tuple[str, str] = ("xcs.xm3", "xcs.xm4")
     devices: dict[str, str] = field(default_factory=dict)
-    params: dict[str, str] = field(default_factory=dict)
-
-
-def probe(path: str) -> str:
-    """The instance of the kit device at PATH (cell.device) below the bench's xfe."""
-    cell, device = path.split(".")
-    pmos = cell == "xcs" or device in AMPLIFIER_PMOS
-    return f"n.xfe.{path}.{'nsg13_lv_pmos' if pmos else 'nsg13_lv_nmos'}"
-
-
-# PMOS devices of the amplifiers; every device of a conveyor is PMOS
-# The first build's MEQ is an NMOS and is never probed.
-AMPLIFIER_PMOS = {"xmkp", "xmll", "xmlr", "xmjl", "xmjr", "xmtl", "xmtr", "xmeq", "xmdp", "xmpl",
-                  "xmpr", "xmrc", "xmrd", "xmrl", "xmrr"}
 
 COLSEL = {"switch": "xcs.xmsl", "load": "xcs.xmll", "m1": "xcs.xm1", "m3": "xcs.xm3"}
 FORMS = {
@@ -95,20 +76,28 @@ class Bench:
         load = self.sizes.device("leesa_colsel", "load")
         sink = self.sizes.device("leesa_csa", "sink")
         out = {"vdd": self.corner.vdd, "v_dl": bias["v_dl_v"],
-               "v_dl_ref": bias["v_dl_v"], "i_load": f"{bias['i_load_ua']}u", "i_sink": f"{bias['i_sink_ua']}u",
+               "i_load": f"{bias['i_load_ua']}u", "i_sink": f"{bias['i_sink_ua']}u",
                "w_load": f"{load.w:g}u", "l_load": f"{load.l:g}u", "ng_load": load.ng,
                "w_sink": f"{sink.w:g}u", "l_sink": f"{sink.l:g}u", "ng_sink": sink.ng,
                "share_sign": self.form.share_sign, "decide_sign": self.form.decide_sign,
-               **TIMING, **self.form.params}
+               **TIMING}
         out.update(more)
         return out
 
     def extra(self) -> dict[str, str]:
         cells = netlist.subckt("leesa_colsel", self.sizes) + netlist.subckt("leesa_csa", self.sizes)
-        out = {"cells.inc": cells, "form.inc": (BENCHES / self.form.include).read_text()}
-        if (BENCHES / "timing.inc").is_file():
-            out["timing.inc"] = (BENCHES / "timing.inc").read_text()
-        return out
+        return {"cells.inc": cells, "form.inc": (BENCHES / self.form.include).read_text(),
+                "timing.inc": (BENCHES / "timing.inc").read_text()}
+
+    def probe(self, path: str) -> str:
+        """The kit device at PATH (cell.device) below the bench's xfe, as ngspice names it. The
+        model comes from the form's own netlists, since one name is a PMOS in one form and an
+        NMOS in another."""
+        texts = self.extra()
+        models = netlist.instance_models([texts["cells.inc"], texts["form.inc"]])
+        cell, device = path.split(".")
+        model = models[models["frontend"][cell]][device]
+        return f"n.xfe.{path}.n{model}"
 
     def folder(self, *parts: str) -> Path:
         return self.work / self.form.name / self.corner.name / "-".join(parts)
@@ -122,7 +111,7 @@ class Bench:
 
 def operating_point(bench: Bench) -> dict[str, float]:
     names = list(bench.form.devices)
-    init = [_set_list("device_paths", [probe(p) for p in bench.form.devices.values()]),
+    init = [_set_list("device_paths", [bench.probe(p) for p in bench.form.devices.values()]),
             _set_list("device_names", names)]
     expect = ["op.vbp_v", "op.dl_v", "op.a_v", "op.bl_v", "op.p_v", "op.c_v", "op.supply_ua"]
     for name in names:
@@ -184,8 +173,8 @@ READ_FIGURES = ("share_fall", "share_late", "line_share_fall", "line_share_late"
 
 def reads(bench: Bench, vbp: float, vpre: float, capacitance_pf: float, icell_ua: float) -> dict[str, float]:
     form = bench.form
-    init = [f"set left = @{probe(form.branch[0])}[ids]", f"set right = @{probe(form.branch[1])}[ids]",
-            f"set m3 = @{probe(form.lines[0])}[ids]", f"set m4 = @{probe(form.lines[1])}[ids]"]
+    init = [f"set left = @{bench.probe(form.branch[0])}[ids]", f"set right = @{bench.probe(form.branch[1])}[ids]",
+            f"set m3 = @{bench.probe(form.lines[0])}[ids]", f"set m4 = @{bench.probe(form.lines[1])}[ids]"]
     expect = [f"read{k}.{figure}" for k in (1, 2) for figure in READ_FIGURES]
     expect += [f"read{k}.cd_decided_v" for k in (1, 2, 3)]
     folder = bench.folder("read", f"{capacitance_pf:g}pf", f"{icell_ua:g}ua")
@@ -337,7 +326,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         with ngspice.Tally() as tally:
             results = ngspice.pool_map(one, jobs)
-    except ngspice.NgspiceError as e:
+    except (ngspice.NgspiceError, OSError) as e:
         print(f"frontend: FAIL: {e}", file=sys.stderr)
         return 1
 

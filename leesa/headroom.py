@@ -9,7 +9,7 @@ from __future__ import annotations
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import frontend
@@ -39,14 +39,11 @@ class CornerResult:
     supply_ua: float
     level_v: float                # the equalized level of C
     reader_vgs_v: float
+    op: dict[str, float] = field(default_factory=dict, repr=False)
 
     @property
     def misses(self) -> list[str]:
         return [name for name, v in self.margins.items() if v < 0]
-
-    @property
-    def least(self) -> tuple[str, float]:
-        return min(self.margins.items(), key=lambda item: item[1])
 
 
 def measure_reader(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> float:
@@ -65,17 +62,19 @@ def measure_corner(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) ->
     reader = measure_reader(sizes, corner, kit, work)
     level = op["op.c_v"]
     margins["level"] = level - reader - LEVEL_SPARE_V
-    return CornerResult(corner, margins, op["op.supply_ua"], level, reader)
+    return CornerResult(corner, margins, op["op.supply_ua"], level, reader, op)
 
 
-def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) -> list[tuple[str, float, float]]:
-    """Each device of the operating point alone at its own terminal voltages: (name, current
-    probed in the front end, current alone). A probe on the wrong device or with the wrong
-    sense shows as a current far off."""
-    bench = frontend.Bench(frontend.FORMS[frontend.PRODUCT], corner, kit, sizes, work / "xcheck")
-    op = frontend.operating_point(bench)
+def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path,
+                op: dict[str, float] | None = None) -> list[tuple[str, float, float]]:
+    """Each device of CORNER's operating point OP (run here if not given) alone at its own
+    terminal voltages: (name, current probed in the front end, current alone). A probe on the
+    wrong device or with the wrong sense shows as a current far off."""
+    form = frontend.FORMS[frontend.PRODUCT]
+    if op is None:
+        op = frontend.operating_point(frontend.Bench(form, corner, kit, sizes, work / "xcheck"))
     rows = []
-    for name in bench.form.devices:
+    for name in form.devices:
         device = sizes.device(*GROUPS[name])
         params = {"polarity": 1 if device.model == "nmos" else -1, "w": f"{device.w}u", "l": f"{device.l}u",
                   "ng": device.ng, **{quantity: op[f"dev.{name}.{quantity}"] for quantity in ("vds", "vgs", "vsb")}}
@@ -151,8 +150,9 @@ def _run(args: argparse.Namespace, tally: ngspice.Tally) -> int:
         corners = [spec.corner(name) for name in args.corner] if args.corner else list(spec.corners)
         known = known_misses(Path(args.pending))
         check_corner = spec.corner("tt")
-        rows = cross_check(sizes, check_corner, kit, work)
         results = ngspice.pool_map(lambda c: measure_corner(sizes, c, kit, work), corners)
+        at_tt = [result.op for result in results if result.corner.name == check_corner.name]
+        rows = cross_check(sizes, check_corner, kit, work, at_tt[0] if at_tt else None)
     except (kitmod.KitError, SpecError, SizesError, ngspice.NgspiceError, OSError) as e:
         print(f"headroom: FAIL: {e}", file=sys.stderr)
         return 1

@@ -103,10 +103,9 @@ def own_subckts(texts: list[str]) -> set[str]:
     return names
 
 
-def multiplied_instances(text: str, own: set[str]) -> list[str]:
-    """Instances of a subcircuit of OWN that carry m=. ngspice can drop m= on a subcircuit
-    instance without a word, so a multiple is drawn as repeated instances instead."""
-    # Join continuation lines
+def _instances(text: str):
+    """Each X instance of TEXT as (enclosing subcircuit or "", instance name, model, parameter
+    names, line), all names lower case and continuation lines joined."""
     joined: list[str] = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
@@ -114,14 +113,34 @@ def multiplied_instances(text: str, own: set[str]) -> list[str]:
         else:
             joined.append(line)
 
-    bad = []
+    subckt = ""
     for line in joined:
         body = line.split(";")[0].split("$ ")[0]
         parts = body.replace(" = ", "=").split()
-        if not parts or parts[0][0].lower() != "x":
+        if not parts:
             continue
-        nodes = [p for p in parts[1:] if "=" not in p]
-        params = [p.split("=")[0].lower() for p in parts[1:] if "=" in p]
-        if nodes and nodes[-1].lower() in own and "m" in params:
-            bad.append(line.strip())
-    return bad
+        head = parts[0].lower()
+        if head == ".subckt" and len(parts) >= 2:
+            subckt = parts[1].lower()
+        elif head == ".ends":
+            subckt = ""
+        elif head[0] == "x":
+            nodes = [p for p in parts[1:] if "=" not in p]
+            params = [p.split("=")[0].lower() for p in parts[1:] if "=" in p]
+            if nodes:
+                yield subckt, head, nodes[-1].lower(), params, line.strip()
+
+
+def instance_models(texts: list[str]) -> dict[str, dict[str, str]]:
+    """For each subcircuit that TEXTS define, the model or subcircuit of each of its X instances."""
+    out: dict[str, dict[str, str]] = {}
+    for text in texts:
+        for subckt, name, model, _, _ in _instances(text):
+            out.setdefault(subckt, {})[name] = model
+    return out
+
+
+def multiplied_instances(text: str, own: set[str]) -> list[str]:
+    """Instances of a subcircuit of OWN that carry m=. ngspice can drop m= on a subcircuit
+    instance without a word, so a multiple is drawn as repeated instances instead."""
+    return [line for _, _, model, params, line in _instances(text) if model in own and "m" in params]

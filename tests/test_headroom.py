@@ -151,9 +151,8 @@ def test_counts_only_its_own_runs(tmp_path, capsys):
         (old / "cpu_s").write_text("9.000\n")
     assert run(tmp_path, "--corner", "tt") == 0
     out = capsys.readouterr().out
-    # Eleven runs: the cross-check's operating point and its 8 devices alone, then the operating
-    # point and the reader at tt
-    assert "headroom.runs = 11\n" in out
+    # Ten runs: the operating point and the reader at tt, and the cross-check's 8 devices alone
+    assert "headroom.runs = 10\n" in out
     cpu = float(out.split("headroom.cpu_s = ")[1].split()[0])
     assert 0 < cpu < 9
 

@@ -8,8 +8,8 @@ import klayout.db as db
 
 from .. import netlist
 from ..sizes import Device, Sizes
-from . import pcells
-from .match import DUMMY, finger, fingers, mismatch, order, pair_row
+from . import match, pcells
+from .match import DUMMY, finger, order, pair_row
 from .pcells import (ACT_SPACE, CNT_ENC, CONT, M1_END, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, SUB_NW, TIE_H, TIE_NW,
                      VIA, LayoutError, Placed, Shape, column_centre, insert, label, layer, mos_shape, rect, round_up)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_H, PAD_W, VIA_M1, VIA_M1_X, Vias, bar_above,
@@ -327,12 +327,7 @@ def draw(sizes: Sizes) -> db.Layout:
     rect(layout, top, "pSD", -half, yb0 - PSD_ENC_Y, half, yb1 + PSD_ENC_Y)
     pcells.check_outline(top, db.Box(-half, 0, half, ytop))
 
-    # Matching check
-    placed = fingers(layout)
-    for first, second in PAIRS:
-        faults = mismatch(placed, first, second)
-        if faults:
-            raise LayoutError(f"{CELL}: " + "; ".join(faults))
+    match.require_matched(layout, CELL, PAIRS)
     return layout
 
 

@@ -288,12 +288,7 @@ def draw(sizes: Sizes) -> db.Layout:
     rect(layout, top, "pSD", x_left, y_loads - PSD_ENC_Y, x_right, y_loads + height["loads"] + PSD_ENC_Y)
     pcells.check_outline(top, db.Box(x_left, 0, x_right, y_top))
 
-    # Matching check
-    found = fingers(layout)
-    for first, second in PAIRS:
-        faults = mismatch(found, first, second)
-        if faults:
-            raise LayoutError(f"{CELL}: " + "; ".join(faults))
+    match.require_matched(layout, CELL, PAIRS, mismatch)
     return layout
 
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..sizes import Device
-from .pcells import DEVICE, layer
+from .pcells import DEVICE, LayoutError, layer
 
 DUMMY = "dummy"
 
@@ -102,3 +102,11 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
     if left is None or left.name != DUMMY or right is None or right.name != DUMMY:
         faults.append(f"the row of {first} and {second} does not end in a dummy on both sides")
     return faults
+
+
+def require_matched(layout: db.Layout, cell: str, pairs, check=mismatch) -> None:
+    """Raise LayoutError naming every fault that CHECK finds in PAIRS of the drawn LAYOUT."""
+    placed = fingers(layout)
+    faults = [fault for first, second in pairs for fault in check(placed, first, second)]
+    if faults:
+        raise LayoutError(f"{cell}: " + "; ".join(faults))
