@@ -68,8 +68,49 @@ CSA_DEVICES = (
     Instance("MER", "eq", "C", "EQ", "D", "VDD"),
 )
 
+# leesa_bias, the read path's bias currents
+# U is the reference current, about 0.45 uA at tt. A beta multiplier makes it: MN1 and MN2 (eight
+# times MN1) in weak inversion put a PTAT voltage across MR1 and MR2, long NMOS in triode with
+# their gates at VDD. While the reference runs, MSS holds S low; with no current in it, MSU1 and
+# MSU2 pull S high and MSK pulls PG down until it starts. VBN is a diode at 2 U, an eighth of
+# the data-line sink (16 U); VBL a diode at 1.25 U, an eighth of the bitline load (10 U). VDL,
+# the data-line level, is the middle of a self-cascode (MVT over MVB) at 1 U. The common level
+# of DL and DLB, sensed by MCA1 and MCA2 against VDL on MCB1 and MCB2 (three times wider),
+# steers the current of the VBP diode through MNA and MNO, so that the small loads of C and D
+# (four times MBP, 6 U when DL sits at VDL) carry the sinks' current less the conveyor's.
+BIAS_PORTS = ("DL", "DLB", "VBL", "VBN", "VBP", "VDL", "VDD", "VSS")
+BIAS_DEVICES = (
+    Instance("MP1", "mirror", "N1", "PG", "VDD", "VDD"),          # reference mirror
+    Instance("MP2", "mirror", "PG", "PG", "VDD", "VDD"),
+    Instance("MN1", "core", "N1", "N1", "VSS", "VSS"),            # weak-inversion pair, 1 : 8
+    Instance("MN2", "core_wide", "PG", "N1", "X", "VSS"),
+    Instance("MR1", "resistor", "X", "VDD", "Y", "VSS"),          # triode resistor, two in series
+    Instance("MR2", "resistor", "Y", "VDD", "VSS", "VSS"),
+    Instance("MSU1", "start_pull", "S1", "VSS", "VDD", "VDD"),    # start-up: weak pull-up of S
+    Instance("MSU2", "start_pull", "S", "VSS", "S1", "VDD"),
+    Instance("MSS", "start_sense", "S", "N1", "VSS", "VSS"),      # S low while the reference runs
+    Instance("MSK", "start_kick", "PG", "S", "VSS", "VSS"),       # pulls PG down while S is high
+    Instance("MPN", "copy_bn", "VBN", "PG", "VDD", "VDD"),        # VBN at 2 U
+    Instance("MBN", "diode_bn", "VBN", "VBN", "VSS", "VSS"),
+    Instance("MNL", "copy_bl", "VBL", "VBN", "VSS", "VSS"),       # VBL at 1.25 U
+    Instance("MBL", "diode_bl", "VBL", "VBL", "VDD", "VDD"),
+    Instance("MPV", "copy_dl", "G", "PG", "VDD", "VDD"),          # VDL at 1 U
+    Instance("MVT", "level_top", "G", "G", "VDL", "VSS"),
+    Instance("MVB", "level_bottom", "VDL", "G", "VSS", "VSS"),
+    Instance("MPT", "tail", "T", "PG", "VDD", "VDD"),             # common-level sense, tail 2 U
+    Instance("MCA1", "sense", "NA", "DL", "T", "T"),
+    Instance("MCA2", "sense", "NA", "DLB", "T", "T"),
+    Instance("MCB1", "sense_ref", "NB", "VDL", "T", "T"),
+    Instance("MCB2", "sense_ref", "NB", "VDL", "T", "T"),
+    Instance("MNA", "cm_diode", "NA", "NA", "VSS", "VSS"),
+    Instance("MNB", "cm_ref_diode", "NB", "NB", "VSS", "VSS"),
+    Instance("MNO", "cm_out", "VBP", "NA", "VSS", "VSS"),         # three times MNA
+    Instance("MBP", "diode_bp", "VBP", "VBP", "VDD", "VDD"),      # a quarter of the small load
+)
+
 CELLS = {"leesa_colsel": (COLSEL_PORTS, COLSEL_DEVICES),
-         "leesa_csa": (CSA_PORTS, CSA_DEVICES)}
+         "leesa_csa": (CSA_PORTS, CSA_DEVICES),
+         "leesa_bias": (BIAS_PORTS, BIAS_DEVICES)}
 
 
 def subckt(cell: str, sizes: Sizes, sizes_name: str = "design/sizes.toml") -> str:

@@ -17,6 +17,12 @@ CELLS: dict[str, dict[str, str]] = {
     "leesa_csa": {"inverter_p": "pmos", "inverter_n": "nmos", "sink": "nmos", "large_sink": "nmos",
                   "sink_switch": "nmos", "input": "nmos", "small": "pmos", "large": "pmos",
                   "load_switch": "pmos", "cross": "pmos", "eq": "pmos"},
+    "leesa_bias": {"mirror": "pmos", "core": "nmos", "core_wide": "nmos", "resistor": "nmos",
+                   "start_pull": "pmos", "start_sense": "nmos", "start_kick": "nmos",
+                   "copy_bn": "pmos", "diode_bn": "nmos", "copy_bl": "nmos", "diode_bl": "pmos",
+                   "copy_dl": "pmos", "level_top": "nmos", "level_bottom": "nmos",
+                   "tail": "pmos", "sense": "pmos", "sense_ref": "pmos", "cm_diode": "nmos",
+                   "cm_ref_diode": "nmos", "cm_out": "nmos", "diode_bp": "pmos"},
     # The detector is not built yet; the level check of C and D needs its series device now.
     "leesa_scdc": {"series": "nmos"},
 }

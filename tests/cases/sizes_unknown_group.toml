@@ -108,6 +108,132 @@ w = 4.0
 l = 0.13
 ng = 1
 
+[leesa_bias.mirror]         # MP1, MP2: the reference's mirror
+model = "pmos"
+w = 2.0
+l = 2.0
+ng = 1
+
+[leesa_bias.core]           # MN1: diode of the weak-inversion pair
+model = "nmos"
+w = 2.0
+l = 2.0
+ng = 1
+
+[leesa_bias.core_wide]      # MN2: eight fingers of MN1's size
+model = "nmos"
+w = 16.0
+l = 2.0
+ng = 8
+
+[leesa_bias.resistor]       # MR1, MR2: triode resistor in series, gates at VDD
+model = "nmos"
+w = 0.3
+l = 10.0
+ng = 1
+
+[leesa_bias.start_pull]     # MSU1, MSU2: weak pull-up of the start-up node S
+model = "pmos"
+w = 0.15
+l = 10.0
+ng = 1
+
+[leesa_bias.start_sense]    # MSS: holds S low while the reference runs
+model = "nmos"
+w = 8.0
+l = 2.0
+ng = 2
+
+[leesa_bias.start_kick]     # MSK: pulls PG down while S is high
+model = "nmos"
+w = 0.3
+l = 2.0
+ng = 1
+
+[leesa_bias.copy_bn]        # MPN: 2 U into the VBN diode
+model = "pmos"
+w = 4.0
+l = 2.0
+ng = 2
+
+[leesa_bias.diode_bn]       # MBN: an eighth of the data-line sink
+model = "nmos"
+w = 0.5
+l = 1.0
+ng = 1
+
+[leesa_bias.copy_bl]        # MNL: 1.25 U out of the VBL diode
+model = "nmos"
+w = 0.31
+l = 1.0
+ng = 1
+
+[leesa_bias.diode_bl]       # MBL: an eighth of the bitline load
+model = "pmos"
+w = 1.0
+l = 1.0
+ng = 1
+
+[leesa_bias.copy_dl]        # MPV: 1 U into the data-line level
+model = "pmos"
+w = 2.0
+l = 2.0
+ng = 1
+
+[leesa_bias.level_top]      # MVT: upper device of the self-cascode
+model = "nmos"
+w = 2.0
+l = 1.0
+ng = 1
+
+[leesa_bias.level_bottom]   # MVB: lower device; VDL is its drain
+model = "nmos"
+w = 0.15
+l = 4.0
+ng = 1
+
+[leesa_bias.tail]           # MPT: tail of the common-level sense, 2 U
+model = "pmos"
+w = 4.0
+l = 2.0
+ng = 2
+
+[leesa_bias.sense]          # MCA1, MCA2: gates on DL and DLB
+model = "pmos"
+w = 1.0
+l = 1.0
+ng = 1
+
+[leesa_bias.sense_ref]      # MCB1, MCB2: gates on VDL, three fingers of MCA's size
+model = "pmos"
+w = 3.0
+l = 1.0
+ng = 3
+
+[leesa_bias.cm_diode]       # MNA: diode of the sensed side
+model = "nmos"
+w = 0.5
+l = 2.0
+ng = 1
+
+[leesa_bias.cm_ref_diode]   # MNB: diode of the reference side
+model = "nmos"
+w = 3.0
+l = 2.0
+ng = 6
+
+[leesa_bias.cm_out]         # MNO: three times MNA, out of the VBP diode
+model = "nmos"
+w = 1.5
+l = 2.0
+ng = 3
+
+[leesa_bias.diode_bp]       # MBP: a quarter of the small load of C and D
+model = "pmos"
+w = 0.25
+l = 0.5
+ng = 1
+
 [leesa_scdc.series]     # the detector's series devices that read C and D; the level check needs them
 model = "nmos"
 w = 1.0
