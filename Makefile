@@ -6,7 +6,7 @@ PY    := PYTHONPATH=. $(VENV)/bin/python
 LEESA := $(PY) -m leesa
 WIDE  := tests/cases/sizes_wide.toml
 
-.PHONY: all install views commit-views headroom crossings frontend decision gmid gmid-check signoff signoff-wide pytest pending test clean
+.PHONY: all install views commit-views headroom crossings frontend bias decision gmid gmid-check signoff signoff-wide pytest pending test clean
 
 # Views, their committed copies and sign-off
 all: install views commit-views signoff
@@ -38,11 +38,16 @@ headroom: install
 crossings: install
 	$(LEESA) headroom --sizes $(SIZES) --table design/crossings.toml --work $(BUILD)/crossings/headroom
 	$(LEESA) frontend --sizes $(SIZES) --table design/crossings.toml --forms folded --work $(BUILD)/crossings/frontend
+	$(LEESA) bias --sizes $(SIZES) --table design/crossings.toml --work $(BUILD)/crossings/bias
 
 # Front-end study with the Monte Carlo offset, run outside CI
 frontend: install
 	$(LEESA) frontend --sizes $(SIZES) --offset --work $(BUILD)/frontend
 	$(LEESA) frontend --tables $(BUILD)/frontend/results.json
+
+# Bias cell: start-up, equalization current and Monte Carlo at tt, run outside CI
+bias: install
+	$(LEESA) bias --sizes $(SIZES) --mc 30 --work $(BUILD)/bias
 
 # First decision at tt, a sanity run at schematic level
 decision: install

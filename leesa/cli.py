@@ -82,6 +82,9 @@ def main(argv: list[str] | None = None) -> int:
     if command == "frontend":
         from . import frontend
         return frontend.main(rest)
+    if command == "bias":
+        from . import bias
+        return bias.main(rest)
     print(f"leesa: unknown command {command!r}; see leesa --help", file=sys.stderr)
     return 2
 
