@@ -35,7 +35,10 @@ EQ_AIM = 0.85            # the sizer's aim, as a share of the eq_current limit
 EQ_EXPECT = ["eq.current_ua", "eq.bias_ua", "eq.colsel0_ua", "eq.colsel1_ua", "eq.colsel2_ua",
              "eq.colsel3_ua", "eq.csa_ua", "eq.reference_ua", "eq.load_ua", "eq.sink_ua", "eq.small_ua",
              "eq.kick_ua", "eq.dl_v", "eq.dlb_v", "eq.vdl_v", "eq.vbp_v", "eq.vbn_v", "eq.vbl_v",
-             "eq.a_v", "eq.bl_v", "eq.c_v", "eq.x_v", "eq.core_gm_us", "eq.resistor_ohm"]
+             "eq.a_v", "eq.bl_v", "eq.c_v", "eq.x_v", "eq.core_gm_us", "eq.resistor_ohm",
+             "eq.m3_vdss_v", "eq.sink_vdss_v"]
+SPARE_M3 = 0.05          # V_DL <= V_A - V_SD,sat(M3) - this
+SPARE_SINK = 0.05        # V_DL >= V_DS,sat(sink) + this
 STARTUP_EXPECT = ["startup.op_ua", "startup.final_ua", "startup.t90_s", "startup.dl_v", "startup.vdl_v"]
 
 
@@ -100,6 +103,11 @@ def spread(values: dict[str, float]) -> tuple[str, str, float]:
 def eq_margins(currents: dict[str, float], limit_ua: float) -> dict[str, float]:
     """Each corner's spare against the limit in uA; negative is a miss."""
     return {corner: limit_ua - current for corner, current in currents.items()}
+
+
+def dl_window(eq: dict[str, float]) -> tuple[float, float]:
+    """The lowest and highest data-line level that keep the sink and M3 saturated with spare."""
+    return eq["eq.sink_vdss_v"] + SPARE_SINK, eq["eq.a_v"] - eq["eq.m3_vdss_v"] - SPARE_M3
 
 
 def sigma(samples: list[float]) -> tuple[float, float]:
@@ -211,6 +219,9 @@ def report(table: dict, corners: list[Corner], limit: float) -> int:
         for name in ("current_ua", "bias_ua", "colsel0_ua", "colsel1_ua", "csa_ua", "reference_ua",
                      "load_ua", "sink_ua", "small_ua", "dl_v", "vdl_v", "vbp_v"):
             print(f"{key}.eq.{name} = {eq['eq.' + name]:.4g}")
+        low, high = dl_window(eq)
+        print(f"{key}.eq.dl_low_v = {low:.4g}")
+        print(f"{key}.eq.dl_high_v = {high:.4g}")
         hand = hand_reference(corner.temp, slope_factor(eq, corner.temp), eq["eq.resistor_ohm"])
         print(f"{key}.hand.reference_ua = {hand:.4g}")
         for ramp in RAMPS:

@@ -81,6 +81,11 @@ def test_sigma_needs_two_samples():
     assert bias.sigma([1.0, 3.0]) == (2.0, pytest.approx(math.sqrt(2)))
 
 
+def test_dl_window_bounds():
+    eq = {"eq.sink_vdss_v": 0.15, "eq.a_v": 0.45, "eq.m3_vdss_v": 0.13}
+    assert bias.dl_window(eq) == (pytest.approx(0.20), pytest.approx(0.27))
+
+
 # Hand calculation: n U_T ln 8 across 200 kOhm at 25 C with n = 1.3 is 90 nA
 
 def test_hand_reference_by_numbers():

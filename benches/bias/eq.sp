@@ -46,6 +46,12 @@ echo "eq.bl_v = $&v(bl0)"
 echo "eq.c_v = $&v(c)"
 echo "eq.x_v = $&v(xb.x)"
 
+* Saturation of M3 and of the sink
+let m3 = @n.xc0.xm3.nsg13_lv_pmos[vdss]
+let sink_knee = @n.xsa.xmsl.nsg13_lv_nmos[vdss]
+echo "eq.m3_vdss_v = $&m3"
+echo "eq.sink_vdss_v = $&sink_knee"
+
 * Hand-calculation inputs: MN1's gm, and the two triode devices as resistors
 let gm = @n.xb.xmn1.nsg13_lv_nmos[gm] * 1e6
 let resistor = 1 / @n.xb.xmr1.nsg13_lv_nmos[gds] + 1 / @n.xb.xmr2.nsg13_lv_nmos[gds]

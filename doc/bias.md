@@ -1,0 +1,188 @@
+# Bias of the read path
+
+leesa_bias makes every bias of one column from its own reference current U,
+about 0.40 uA at tt. A beta multiplier sets U. MN1 and MN2 (eight fingers of
+MN1's size) run in weak inversion at equal currents, so their gate-source
+voltages differ by about n U_T ln 8, and that voltage sits across MR1 and MR2,
+two long NMOS in triode with their gates at VDD. The PMOS mirror MP1, MP2
+forces the equal currents. From PG the cell copies U into four branches:
+
+| output | made by | feeds | current in the column at tt |
+|---|---|---|---|
+| VBN | NMOS diode MBN at 2 U, an eighth of a sink | the small and large data-line sinks of leesa_csa | 16 U per sink |
+| VBL | PMOS diode MBL at 1.25 U, an eighth of a load, fed from VBN | the bitline loads of leesa_colsel, behind their CSB switches | 10 U per load |
+| VDL | middle of a self-cascode (MVT over MVB) at 1 U | the data-line reference of the column, and the common-level loop | none |
+| VBP | PMOS diode MBP, a quarter of a small load, steered by the loop | the small and large loads of C and D in leesa_csa | 6 U per small load when DL sits at VDL |
+
+The three current sources on each data line (the conveyor's bitline load, the
+small load of C or D through the input device, and the sink) leave the data
+lines' common level undefined, so the cell holds it with a loop. MCA1 and
+MCA2 sense DL and DLB against VDL on MCB1 and MCB2, which are three times
+wider, so that at balance a quarter of the 2 U tail flows in the sensed side.
+MNA mirrors that current into MNO, which pulls on the VBP diode. When the
+data lines rise, less current flows in the sensed side, VBP rises and the
+small loads carry less. The loop's gain is set by the small loads' current
+over n U_T, about 80 uS at tt, and its only slow node is the data lines' own
+capacitance, so it needs no compensation.
+
+VDL is made to track the sink's saturation voltage. MVB, a narrow long device,
+carries 1 U under MVT, so its drain settles near the knee of its output
+characteristic. VDL follows the sink's V_DS,sat plus about 50 mV at the
+corners where the conveyor leaves room for it (see "Headroom" below).
+
+The start-up cannot rest in the zero-current state. MSS, an NMOS copy of MN1
+four times wider, holds node S low while the reference runs. With no current
+in the reference, two weak PMOS (MSU1, MSU2) pull S high and MSK pulls PG
+down until the mirror conducts. MSK carries under 15 nA at every corner once
+the reference runs (most at ff_hot).
+
+| port | direction |
+|---|---|
+| DL, DLB | in: the data lines, sensed by the common-level loop |
+| VBL, VBN, VBP | out: bias voltages |
+| VDL | out: data-line level |
+| VDD, VSS | supply |
+
+## Benches
+
+The benches are in benches/bias and run through `leesa bias`. Both decks
+place leesa_bias, four leesa_colsel and leesa_csa as the column will, with
+4 pF on each data line and on the selected pair of bitlines. Each cell has a
+supply source of its own, so the deck prints each cell's share. The precharge
+of the three unselected bitline pairs is a PMOS stand-in on its own supply,
+because the precharge belongs to leesa_wdrv.
+
+| deck | measures |
+|---|---|
+| eq.sp | the equalization state (CLOCK high, column 0 selected, EQ high, word lines off): the current from VDD and each cell's share, U, the sink, load and small-load currents, the levels, and MN1's gm and the triode devices' resistance for the hand calculation |
+| startup.sp | the same circuit from every node at 0, with every supply and every high input ramping from 0 to VDD in 50 ps or 10 us: U at the end of the run and the time from the ramp's start until U first reaches 90 % of that value |
+
+A start-up run fails when U ends below half of the hand calculation at its
+corner (which holds whatever state the reference is in), or more than 2 %
+away from the operating point. The 50 ps runs last 2 us and the 10 us runs
+12 us. A test copy of the cell with MSK's gate tied to VSS stays near zero at
+ss_cold after both ramps and is caught (tests/test_bias.py). At tt and ff_hot
+the same copy starts from leakage within about 1 us.
+
+## Results
+
+`make bias` (which runs `leesa bias --mc 30`) at commit 94fe987 on
+2026-12-23 made the corner figures below: 51 ngspice runs, 107 CPU seconds.
+The crossings come from `leesa bias --table design/crossings.toml` at the same
+commit (`make crossings` runs it outside CI). Currents are in uA.
+
+| corner | U | sink | load | small load | DL, V | VDL, V | VBP, V | t90, 50 ps ramp, ns | t90, 10 us ramp, us |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.401 | 7.18 | 4.06 | 3.12 | 0.190 | 0.199 | 0.658 | 53 | 9.28 |
+| ss_hot | 0.267 | 5.36 | 2.58 | 2.78 | 0.214 | 0.246 | 0.540 | 370 | 9.43 |
+| ss_cold | 0.359 | 7.78 | 2.08 | 5.71 | 0.114 | 0.178 | 0.412 | 56 | 9.46 |
+| ff_hot | 0.414 | 6.66 | 5.10 | 1.55 | 0.280 | 0.236 | 0.950 | 281 | 8.99 |
+| ff_cold | 0.556 | 8.62 | 6.18 | 2.44 | 0.176 | 0.158 | 0.837 | 31 | 9.03 |
+| sf | 0.389 | 7.45 | 3.71 | 3.74 | 0.180 | 0.210 | 0.666 | 52 | 9.32 |
+| fs | 0.412 | 6.86 | 4.37 | 2.49 | 0.198 | 0.188 | 0.656 | 56 | 9.24 |
+| ff_hot_low | 0.344 | 5.47 | 4.06 | 1.40 | 0.249 | 0.216 | 0.718 | 319 | 9.20 |
+| ss_cold_high | 0.473 | 10.35 | 3.94 | 6.41 | 0.155 | 0.199 | 0.641 | 38 | 9.27 |
+| sf_cold_low | 0.391 | 7.79 | 3.18 | 4.60 | 0.127 | 0.170 | 0.510 | 47 | 9.41 |
+| fs_cold_low | 0.422 | 6.98 | 3.40 | 3.58 | 0.136 | 0.150 | 0.486 | 48 | 9.34 |
+
+Every run started and settled within 2 % of its operating point. U spreads
+by 2.08 times over the seven corners (0.267 uA at ss_hot to 0.556 uA at
+ff_cold) and by 1.38 times over the crossings. The spread is mostly
+temperature, because the triode devices' mobility falls faster with
+temperature than the PTAT voltage rises, and partly supply, because their
+gates sit at VDD. Process alone moves U by under 10 % at 25 C.
+
+The data lines settle more slowly than U. At 2 us after the 50 ps ramp DL
+was still 10 mV below its final level at ss_hot and 33 mV at fs_cold_low, and
+at fs_cold_low it was 13 mV above it 2 us after the 10 us ramp ended.
+
+### Hand calculation at tt
+
+In weak inversion the voltage across the triode devices is n U_T ln 8. MN1's
+gm/ID at the operating point gives n = 1.69 (gm = 9.26 uS at 0.401 uA), so
+at 25 C that voltage is 1.69 x 25.7 mV x 2.08 = 90.1 mV. The two triode
+devices' small-signal resistances add up to 203 kOhm, which gives
+U = 0.443 uA against 0.401 uA simulated, 10 % high. The simulated voltage
+across them is 78.6 mV, so most of the gap is the pair's moderate inversion
+and MN2's body effect. tests/test_bias.py holds the ratio between 0.7 and
+1.4.
+
+### Mismatch at tt
+
+From 30 Monte Carlo samples at tt (mos_tt_mismatch, seeds 2000 to 2029):
+
+| figure | mean | sigma |
+|---|---|---|
+| U | 0.400 uA | 0.022 uA (5.5 %) |
+| sink current | 7.12 uA | 0.59 uA (8.3 %) |
+| bitline load current | 4.10 uA | 0.50 uA (12.2 %) |
+| small load current | 3.04 uA | 0.50 uA |
+| equalization current | 18.73 uA | 1.30 uA |
+| DL - VDL | -6.1 mV | 12.1 mV |
+
+The sink and load currents vary more than U, because MBN (0.5/1 um) and MNL
+(0.31/1 um) are small. These errors are common to a whole column, not a
+mismatch between its two sides. The loop keeps the data lines within about
+12 mV (one sigma) of VDL.
+
+## Equalization current
+
+The current from VDD in the equalization state, and each cell's share, in uA:
+
+| corner | total | bias | colsel 0 | colsel 1 to 3 | csa | spare to 30 uA | spare to 25.5 uA |
+|---|---|---|---|---|---|---|---|
+| tt | 18.88 | 4.52 | 8.12 | 0.0000 | 6.24 | 11.12 | 6.62 |
+| ss_hot | 13.79 | 3.06 | 5.16 | 0.0053 | 5.57 | 16.21 | 11.71 |
+| ss_cold | 20.21 | 4.64 | 4.15 | 0.0000 | 11.42 | 9.79 | 5.29 |
+| ff_hot | 17.87 | 4.45 | 10.21 | 0.0782 | 3.14 | 12.13 | 7.63 |
+| ff_cold | 23.37 | 6.13 | 12.36 | 0.0000 | 4.88 | 6.63 | 2.13 |
+| sf | 19.53 | 4.64 | 7.41 | 0.0006 | 7.48 | 10.47 | 5.97 |
+| fs | 18.14 | 4.42 | 8.73 | 0.0000 | 4.98 | 11.86 | 7.36 |
+| ff_hot_low | 14.68 | 3.64 | 8.12 | 0.0751 | 2.84 | 15.32 | 10.82 |
+| ss_cold_high | 26.67 | 5.97 | 7.88 | 0.0000 | 12.82 | 3.33 | -1.17 |
+| sf_cold_low | 20.46 | 4.88 | 6.37 | 0.0000 | 9.21 | 9.54 | 5.04 |
+| fs_cold_low | 18.71 | 4.76 | 6.80 | 0.0000 | 7.15 | 11.29 | 6.79 |
+
+The column meets 30 uA at every corner and crossing, and the sizer's aim of
+85 % (25.5 uA) at every corner. The highest corner is ff_cold at 23.37 uA,
+where U is highest. The one miss of the aim is the crossing ss_cold_high, by
+1.17 uA, carried by leesa_csa's small loads (6.41 uA each), which make up for
+a bitline load that gets too little headroom to carry its share. With
+mismatch at tt the current is 18.73 uA with a sigma of 1.30 uA, so ff_cold
+plus three sigma (scaled by U) stays near 28.8 uA. The detector and the
+timing cell are not built, so their current is not counted yet.
+
+The row itself is judged by signoff once leesa_column exists. The sums here
+are made at schematic level.
+
+## Read signal with biased loads
+
+The read signal is min(I_cell, I_load). The bitline load carries 2.08 uA
+(ss_cold) to 6.18 uA (ff_cold), and the plan asks for both I_cell and I_load
+above 1.5 times the 3-sigma offset. Against the offset limit of 5 uA that is
+7.5 uA, which the load misses at every corner. Against the offset of the
+front-end study it misses by far more. This stays on the pending list.
+
+Where the cell draws more than the load, its bitline droops by
+(I_cell - I_load) x t_WL / C_BL. With the word line high for 4.8 ns and 4 pF:
+
+| corner | I_load | droop at 5 uA | droop at 20 uA |
+|---|---|---|---|
+| ff_cold | 6.18 uA | none | 16.6 mV |
+| tt | 4.06 uA | 1.1 mV | 19.1 mV |
+| ss_cold | 2.08 uA | 3.5 mV | 21.5 mV |
+
+No bitcell is built yet, so its current at each corner is not known. The
+study's 5 and 20 uA stand in for it.
+
+## Headroom
+
+At the hot corners the data-line level has no room. M3 needs
+V_DL <= V_A - V_SD,sat(M3) - 50 mV, and the sink needs
+V_DL >= V_DS,sat(sink) + 50 mV. With DL held at a fixed level in the same
+bench, the first bound is 0.08 V at ff_hot and 0.19 V at ss_hot, and the
+second 0.23 V at both, so no VDL meets both there. VDL sits near the second
+bound, so it is M3 that leaves saturation at the hot corners. At ss_cold the
+bitline load gets too little headroom and carries 2.08 uA instead of about
+3.6 uA. The loop then runs out of range and DL sits 64 mV below VDL. These
+cases are the headroom rows of the pending list.
