@@ -13,7 +13,8 @@ not built yet.
 The first table below has one row for each of the 23 findings of the three
 rounds, in their order, and one for each of the six later cases. A second
 table holds the repairs found on the built cells and the tool, and a third
-the findings of the two reviews of the front end and of the study's own runs.
+the findings of the two reviews of the front end and of the study's own runs,
+and a fourth those of the bias cell's review and benches.
 The severity says what would break without the fix: a row of the
 specification at some corner, the sign-off, CI, or only a study. A state is
 "covered" only where a named test or run covers the finding in full today.
@@ -736,3 +737,123 @@ the run that covers a row or the pending rows that keep it open.
      - The fault removes the large loads instead. No device is weakened.
      - None until the read bench lands.
      - Open: ``todo:fault:shrink_large_loads``.
+
+Review of the bias cell
+-----------------------
+
+leesa_bias was reviewed once it had its netlist and benches. A fresh review,
+given only the specification, the plan and the cell, worked cases through it
+in ngspice at the seven corners and the four crossings, with 4 pF on the
+lines: start-up from ramps of 50 ps, 10 us and 1 ms and from lines starting
+at either rail, the loop's gain, phase margin and step response at 1 and
+4 pF, the headroom of its own devices, and 40 Monte Carlo samples at ff_cold,
+ss_cold and ss_cold_high. It found no start-up that rests in a wrong state and
+a loop with a phase margin of at least 72 degrees. The rows below are its
+findings and those of the bias benches (Bias of the read path). The cell was
+not changed after the review, so the rows stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 12 22 18 12
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - State
+   * - bias-loop-gain
+     - The common-level loop's gain is 4 to 8 times. DL sits 64 mV below
+       VDL at ss_cold and 44 mV above it at ff_hot, and 2 uA more into each
+       line at ff_hot puts VBP at the rail. The pair's fixed split makes 6 U
+       of small-load current where the sinks less the conveyor need 1.4 to
+       6.4 uA.
+     - Headroom of the sink and M3, and the data-line level that the study's
+       reads assume.
+     - A VBP diode fed by a replica of the sink less the load, so the loop
+       only trims, and a loop with gain. Not built in this issue.
+     - ``make bias`` prints DL and VDL at every corner.
+     - Open: ``todo:bias:loop-gain``.
+   * - bias-vdl-slope
+     - VDL rises with temperature (0.158 V at ff_cold, 0.236 V at ff_hot)
+       while V_A falls (0.44 V to 0.31 V), so M3 is in triode at ff_hot by
+       117 mV or more over 40 samples. No level keeps both M3 and the sink
+       saturated at ff_hot and ff_hot_low.
+     - The conveyor's input resistance at the bitlines at the hot corners.
+     - VDL from a replica of M3 less its saturation voltage, and a resizing
+       of M3 and the sinks so that a window exists at ff_hot.
+     - ``make bias`` prints the window and DL.
+     - Open: ``todo:headroom:ff_hot``, ``todo:headroom:ff_hot_low``.
+   * - bias-sink-cold
+     - At ss_cold the starved bitline load carries 2.08 uA instead of 3.6 uA,
+       the loop drives the small loads to 5.7 uA and DL falls to 0.114 V,
+       under the sink's knee plus 50 mV (0.168 V); also at sf_cold_low,
+       fs_cold_low and ss_cold_high.
+     - The sinks' saturation at the cold corners.
+     - The loop and the load's headroom together (bias-loop-gain and the
+       bitline-load headroom).
+     - ``make bias``.
+     - Open: ``todo:bias:loop-gain``, ``todo:headroom:ss_cold``.
+   * - bias-mirror-mismatch
+     - The sink current varies by 8 to 10 % and the load current by 12 %
+       (one sigma) over Monte Carlo, from the small diodes MBN (0.5/1 um)
+       and MNL (0.31/1 um). One of 40 samples at ss_cold_high draws 30.46 uA
+       in the equalization state.
+     - eq_current at the high corners with mismatch.
+     - Larger MBN, MNL and MBL.
+     - ``make bias``: 30 samples at tt.
+     - Open: ``todo:bias:mirror-mismatch``.
+   * - bias-spread
+     - U spreads 2.08 times over the seven corners (0.267 uA at ss_hot to
+       0.556 uA at ff_cold), mostly with temperature, because the triode
+       devices' mobility falls faster than the PTAT voltage rises.
+     - The read signal at the hot corners, and the spare of eq_current at
+       ff_cold.
+     - The sinks are sized so ff_cold stays within 85 % of the limit. A
+       flatter reference needs a temperature-compensated resistor.
+     - ``make bias``.
+     - Open: ``todo:bias:load-current``.
+   * - bias-pullup-current
+     - The start-up's pull-up MSU1, MSU2 draws 0.14 uA (ss_hot) to 0.56 uA
+       (ff_cold) for as long as the reference runs, as much as U itself at
+       ff_cold.
+     - eq_current spare, a little.
+     - A longer pull-up. Minor, left as it is.
+     - ``make bias`` counts it in the bias cell's share.
+     - Open, no row: the current is inside eq_current.
+   * - bias-dl-limit-cycle
+     - With EQ high (M5 and MER off), DL - DLB cycles at ss_cold (14.1 us,
+       1.6 mV) and at fs_cold_low (about 1.4 us, 13 to 20 mV). It was not
+       shown whether the cycle is physical or numerical.
+     - The start-up bench's DL figure at fs_cold_low, and a long idle with
+       EQ high.
+     - None yet. In a read cycle EQ falls after each read and M5 and MER
+       equalize.
+     - None.
+     - Open: ``todo:bias:dl-limit-cycle``.
+   * - bias-timestep-abort
+     - Transients of the bias cell stop with "timestep too small" at node
+       N1 for some maximum steps (a 10 us ramp with 10 ns, a 1 ms ramp).
+       The last point of an aborted run looks like a reference stuck near
+       zero.
+     - A start-up figure read from an aborted run.
+     - ngspice's error stops the run and ``leesa bias`` fails on it. The
+       benches use 0.2 ns and 5 ns steps, which finished at every corner.
+     - ``leesa/ngspice.py`` reads "timestep too small" as a failure.
+     - Covered.
+   * - bias-start-window
+     - After a 50 ps ramp DL comes within 10 mV of its final level in 0.7 to
+       2.0 us, so the bench's 2 us run is short for DL, though not for U.
+     - The start-up bench's DL figure.
+     - The bench judges U, and prints DL at the end for reading.
+     - ``make bias``.
+     - Open, no row: U is the judged figure.
+   * - bias-no-kick
+     - A copy of the cell with MSK's gate at VSS: the reference stays near
+       zero at ss_cold after both ramps; at tt and ff_hot it starts from
+       leakage within about 1 us.
+     - Start-up at the cold corners.
+     - The start-up bench judges U against the hand calculation, which holds
+       in either state.
+     - ``tests/test_bias.py::test_without_its_start_up_the_reference_is_caught``.
+     - Covered.

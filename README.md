@@ -19,6 +19,11 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   sinks on the data lines, a cross-coupled NMOS input pair whose drains are
   the latch nodes C and D, PMOS loads, the large sinks and loads switched in
   while sensing, C-D equalizers), sized by hand and laid out.
+- leesa_bias: the column's bias cell (a beta multiplier with its start-up,
+  the sink and load biases, the data-line level, and a loop that holds the
+  data lines' common level through the loads of C and D), with its start-up,
+  equalization-current and Monte Carlo benches and its report in doc/bias.md
+  (`make bias`).
 - The front-end study of three forms of conveyor and amplifier input at every
   corner, with its report in doc/frontend.md (`make frontend`).
 - The supply headroom margins of the read stack, and the level of C and D
@@ -64,6 +69,7 @@ build/venv/bin/leesa headroom --corner ss_cold
 | `leesa headroom` | the read stack's supply headroom and the level of C and D at every corner |
 | `leesa decision` | the first decision of leesa_colsel driving leesa_csa at tt |
 | `leesa frontend` | the front-end study's benches for the three forms, and the tables of a run |
+| `leesa bias` | the bias cell's start-up, the equalization current of the column and each cell's share, Monte Carlo at tt |
 | `leesa gmid` | gm/ID tables of both devices at every corner, then the Pelgrom coefficients |
 
 A bad sizes file, table or kit stops a command with a one-line error and exit
@@ -80,9 +86,12 @@ status 1, and `leesa views` then writes nothing.
 
 Other targets: `make views`, `make commit-views`, `make headroom`,
 `make decision`, `make gmid`, `make gmid-check`, `make signoff`,
-`make signoff-wide`, `make pytest` and `make pending`. Two run outside CI:
-`make frontend` (the front-end study, a few CPU minutes) and `make crossings`
-(the headroom check and the study's benches at the crossings).
+`make signoff-wide`, `make pytest` and `make pending`. Three run outside CI:
+`make frontend` (the front-end study, a few CPU minutes), `make bias` (the
+bias benches at every corner and 30 Monte Carlo samples, about two CPU
+minutes) and `make crossings` (the headroom check, the study's benches and
+the bias benches at the crossings). pytest runs the bias benches at tt and
+ss_cold.
 
 ## Sign-off
 
@@ -101,10 +110,10 @@ reads N/A and compares nothing.
 | path | what it holds |
 |---|---|
 | design/sizes.toml | the sizes: hand-written until the sizer exists |
-| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, frontend, headroom, decision, gmid, pelgrom |
-| benches/ | ngspice decks: frontend/ (the study's forms and benches, which the headroom check and the first decision use too), headroom/ (the detector's reader and the devices alone), gmid/ (characterisation sweeps, mismatch pairs, the cross-checks' single point), review/ (cases of the second review) |
+| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, frontend, headroom, decision, bias, gmid, pelgrom |
+| benches/ | ngspice decks: frontend/ (the study's forms and benches, which the headroom check and the first decision use too), bias/ (the column in the equalization state, and its start-up), headroom/ (the detector's reader and the devices alone), gmid/ (characterisation sweeps, mismatch pairs, the cross-checks' single point), review/ (cases of the second review) |
 | design/attempts/ | sizes files of the study's attempts |
 | cells/ | committed netlists, written by leesa/netlist.py |
 | signoff/ | leesa.toml, the locked leesa.limits.toml, pending |
-| doc/ | the review table (design_review.rst), the front-end study (frontend.md), the headroom report (headroom.md), the gm/ID characterisation (gmid.md), the layouts of the cells (layout.md) |
+| doc/ | the review table (design_review.rst), the front-end study (frontend.md), the headroom report (headroom.md), the gm/ID characterisation (gmid.md), the layouts of the cells (layout.md), the bias cell and the equalization current (bias.md) |
 | tests/ | pytest, and tests/cases/ for the inputs that the tests read |

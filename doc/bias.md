@@ -66,10 +66,10 @@ the same copy starts from leakage within about 1 us.
 
 ## Results
 
-`make bias` (which runs `leesa bias --mc 30`) at commit 94fe987 on
-2026-12-23 made the corner figures below: 51 ngspice runs, 107 CPU seconds.
-The crossings come from `leesa bias --table design/crossings.toml` at the same
-commit (`make crossings` runs it outside CI). Currents are in uA.
+`make bias` (which runs `leesa bias --mc 30`) at commits 94fe987 and 8e97f79 on
+2026-12-23 made the corner figures below, the same at both: 51 ngspice runs,
+104 to 107 CPU seconds. The crossings come from
+`leesa bias --table design/crossings.toml` at the same commits (`make crossings` runs it outside CI). Currents are in uA.
 
 | corner | U | sink | load | small load | DL, V | VDL, V | VBP, V | t90, 50 ps ramp, ns | t90, 10 us ramp, us |
 |---|---|---|---|---|---|---|---|---|---|
@@ -175,14 +175,33 @@ Where the cell draws more than the load, its bitline droops by
 No bitcell is built yet, so its current at each corner is not known. The
 study's 5 and 20 uA stand in for it.
 
-## Headroom
+## Data-line level
 
-At the hot corners the data-line level has no room. M3 needs
-V_DL <= V_A - V_SD,sat(M3) - 50 mV, and the sink needs
-V_DL >= V_DS,sat(sink) + 50 mV. With DL held at a fixed level in the same
-bench, the first bound is 0.08 V at ff_hot and 0.19 V at ss_hot, and the
-second 0.23 V at both, so no VDL meets both there. VDL sits near the second
-bound, so it is M3 that leaves saturation at the hot corners. At ss_cold the
-bitline load gets too little headroom and carries 2.08 uA instead of about
-3.6 uA. The loop then runs out of range and DL sits 64 mV below VDL. These
-cases are the headroom rows of the pending list.
+The data-line level must keep both the sink and the conveyor's M3 saturated
+with 50 mV to spare: V_DS,sat(sink) + 50 mV <= V_DL <= V_A - V_SD,sat(M3) -
+50 mV, each saturation voltage being the model's own at the operating point.
+`make bias` and the crossings run at commit 8e97f79 on 2026-12-23 printed this
+window beside DL and VDL:
+
+| corner | lowest DL, V | highest DL, V | VDL, V | DL, V |
+|---|---|---|---|---|
+| tt | 0.196 | 0.242 | 0.199 | 0.190 |
+| ss_hot | 0.229 | 0.178 | 0.246 | 0.214 |
+| ss_cold | 0.168 | 0.365 | 0.178 | 0.114 |
+| ff_hot | 0.234 | 0.097 | 0.236 | 0.280 |
+| ff_cold | 0.168 | 0.272 | 0.158 | 0.176 |
+| sf | 0.197 | 0.207 | 0.210 | 0.180 |
+| fs | 0.194 | 0.279 | 0.188 | 0.198 |
+| ff_hot_low | 0.228 | 0.080 | 0.216 | 0.249 |
+| ss_cold_high | 0.175 | 0.382 | 0.199 | 0.155 |
+| sf_cold_low | 0.167 | 0.282 | 0.170 | 0.127 |
+| fs_cold_low | 0.164 | 0.346 | 0.150 | 0.136 |
+
+At the hot corners the window is empty, so no VDL could serve there. VDL
+sits near the window's lower edge, so at those corners it is M3 that leaves
+saturation. At the other corners VDL lies inside the window or within 10 mV
+below it, but DL sits below VDL by the loop's error. At ss_cold the bitline
+load gets too little headroom and carries 2.08 uA instead of about 3.6 uA, so
+the small loads must carry the rest, the loop runs out of range and DL sits
+64 mV below VDL. DL is inside the window only at ff_cold and fs. The misses
+are on the pending list with the headroom rows.
