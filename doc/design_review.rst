@@ -768,10 +768,17 @@ not changed after the review, so the rows stay open.
        line at ff_hot puts VBP at the rail. The pair's fixed split makes 6 U
        of small-load current where the sinks less the conveyor need 1.4 to
        6.4 uA.
-     - Headroom of the sink and M3, and the data-line level that the study's
-       reads assume.
+     - Headroom of the sink and M3 in the static equalization state, and the
+       current that the column's data-line reference must supply while EQ is
+       low. In a read the reference has held DL at VDL until EQ rises, and the
+       loop settles in 0.1 to 0.4 us at 4 pF, so over a read of a few
+       nanoseconds the lines' common level moves by the residual current
+       times the time over 4 pF, about 1 mV for 1.5 uA over 3 ns.
      - A VBP diode fed by a replica of the sink less the load, so the loop
-       only trims, and a loop with gain. Not built in this issue.
+       only trims, and a loop with gain. The replica's copies and the larger
+       diodes of bias-mirror-mismatch would add about 6 U (3.3 uA at ff_cold)
+       to the bias cell, more than the 2.13 uA left under the sizer's aim at
+       ff_cold, so neither is built yet.
      - ``make bias`` prints DL and VDL at every corner.
      - Open: ``todo:bias:loop-gain``.
    * - bias-vdl-slope
