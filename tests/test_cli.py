@@ -31,6 +31,7 @@ def test_unknown_command_fails():
     ["-m", "leesa", "views"],
     ["-m", "leesa.layout.colsel"],
     ["-m", "leesa.layout.csa"],
+    ["-m", "leesa.layout.bias"],
 ])
 def test_empty_kit_folder_gives_kit_error(tmp_path, args):
     empty = tmp_path / "pdk"

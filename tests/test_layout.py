@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from leesa import netlist
-from leesa.layout import colsel, csa, match, pcells
-from leesa.sizes import load
+from leesa.layout import bias, colsel, csa, match, pcells
+from leesa.sizes import SizesError, load, parse
 
 from conftest import CASES
 
@@ -26,7 +26,7 @@ def key(device) -> tuple:
     return (device.kit_model, f"{device.w:g}u", f"{device.l:g}u", device.ng)
 
 
-GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa}
+GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa, "leesa_bias": bias}
 FIXTURES = ["sizes_base.toml", "sizes_wide.toml"]
 
 
@@ -226,3 +226,95 @@ def test_csa_ties_on_both_rails():
         at = db.Point(texts[net].x, texts[net].y)
         under = metal.interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
         assert not under.interacting(contacts).is_empty(), net
+
+
+# leesa_bias
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+@pytest.mark.parametrize("group", bias.GROUPS)
+def test_bias_groups_matched(fixture, group):
+    placed = match.fingers(bias.draw(load(CASES / fixture)))
+    assert bias.mismatch(placed, group) == []
+    names = {name for side in group for name in side.split("+")}
+    assert {(f.rot, f.mirror) for f in placed if f.name in names} == {(0, False)}
+
+
+def test_bias_core_is_common_centroid():
+    placed = match.fingers(bias.draw(load(CASES / "sizes_base.toml")))
+    assert run_of(placed, ("MN1", "MN2")) == ["dummy"] + ["MN2"] * 4 + ["MN1"] + ["MN2"] * 4 + ["dummy"]
+
+
+def test_bias_groups_share_centroids():
+    placed = match.fingers(bias.draw(load(CASES / "sizes_base.toml")))
+
+    def centre(names):
+        parts = [f for f in placed if f.name in names]
+        return sum(f.x0 + f.x1 for f in parts) / (2 * len(parts))
+
+    assert centre({"MNA"}) == centre({"MNO"}) == centre({"MNB"})
+    assert centre({"MCA1", "MCA2"}) == centre({"MCB1", "MCB2"})
+
+
+def test_bias_sense_well_is_apart():
+    """The sense pair's well holds no device of the VDD well, and NW.b1 apart from it."""
+    layout = bias.draw(load(CASES / "sizes_base.toml"))
+    top = layout.top_cell()
+    wells = db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS["NWell"]))).merged()
+    activ = layout.layer(*pcells.LAYERS["Activ"])
+
+    def well_of(name):
+        (instance,) = [i for i in top.each_inst() if i.property(pcells.DEVICE) == name][:1]
+        return [w for w in wells.each() if w.inside(instance.bbox_per_layer(activ).center())]
+
+    (sense,) = well_of("MCA1")
+    assert well_of("MCB2") == [sense]
+    for name in ("MP1", "MPT", "MSU1", "MSU2", "MBL"):
+        assert well_of(name) and sense not in well_of(name), name
+    others = wells - db.Region(sense)
+    assert (db.Region(sense).separation_check(others, 1800)).is_empty()
+
+
+def bias_finger(name, x0, y0=0, width=2680):
+    return match.Finger(name, x0, x0 + width, y0, y0 + 2000, 0, False)
+
+
+def bias_row(names, pitch=2890):
+    return [bias_finger(n, i * pitch) for i, n in enumerate(names)]
+
+
+def test_bias_check_passes_good_rows():
+    core = bias_row(["dummy"] + ["MN2"] * 4 + ["MN1"] + ["MN2"] * 4 + ["dummy"])
+    assert bias.mismatch(core, ("MN1", "MN2")) == []
+    cm = bias_row(["dummy", "MNB", "MNO", "MNB", "MNO", "MNB", "MNA", "MNB", "dummy", "MNB", "dummy", "MNB",
+                   "MNO", "dummy"])
+    assert bias.mismatch(cm, ("MNA", "MNO", "MNB")) == []
+
+
+@pytest.mark.parametrize("placed", [
+    bias_row(["dummy", "MN1"] + ["MN2"] * 8 + ["dummy"]),                     # MN1 at one end
+    bias_row(["MN2"] * 4 + ["MN1"] + ["MN2"] * 4 + ["dummy"]),                # no dummy on the left
+    bias_row(["dummy"] + ["MN2"] * 4 + ["MN1"] + ["MN2"] * 3 + ["dummy"]),    # a finger short of 1 : 8
+    bias_row(["dummy"] + ["MN2"] * 4 + ["dummy"])
+    + [bias_finger("MN1", 5 * 2890, y0=5000)]
+    + bias_row(["MN2"] * 4 + ["dummy"], pitch=2890),                          # MN1 in another row
+    bias_row(["dummy"] + ["MN2"] * 4) + [bias_finger("MN1", 5 * 2890, width=1680)]
+    + [bias_finger(n, 6 * 2890 + i * 2890) for i, n in enumerate(["MN2"] * 4 + ["dummy"])],  # MN1 of another size
+])
+def test_bias_check_fails_broken_rows(placed):
+    assert bias.mismatch(placed, ("MN1", "MN2")) != []
+
+
+def test_bias_unmatched_sizing_fails():
+    """A reference finger that is not the sense pair's finger cannot be drawn matched."""
+    text = (CASES / "sizes_base.toml").read_text()
+    text = text.replace("[leesa_bias.sense_ref]      # MCB1, MCB2: gates on VDL, three fingers of MCA's size\n"
+                        'model = "pmos"\nw = 3.0', "[leesa_bias.sense_ref]\nmodel = \"pmos\"\nw = 3.3")
+    assert "w = 3.3" in text
+    with pytest.raises(pcells.LayoutError, match="MCA1\\+MCA2 and MCB1\\+MCB2"):
+        bias.draw(parse(text))
+
+
+def test_bias_missing_group_fails():
+    text = (CASES / "sizes_base.toml").read_text().replace("[leesa_bias.cm_out]", "[leesa_bias.cm_output]")
+    with pytest.raises(SizesError):
+        bias.draw(parse(text))

@@ -126,8 +126,8 @@ def rows(sizes: Sizes) -> list[Row]:
         Row("cm", -1, [DUMMY] + cm + [DUMMY], "cm_diode", "vss0", "low"),
         Row("core", 1, [DUMMY] + core + [DUMMY, "MVT", "MVB"], "core", "vss1", "low"),
         Row("start", -1, ["MBN", "MNL", "MSS", "MSK", "MR2", "MR1"], "core", "vss1", "mid"),
-        Row("mirror", 1, [DUMMY] + mirror + [DUMMY, "MBL", "MBP"], "mirror", "vdd", "mid"),
-        Row("sense", 1, [DUMMY] + sense + [DUMMY, GAP, "MSU1", "MSU2"], "sense", "top", "high"),
+        Row("mirror", 1, [DUMMY] + mirror + [DUMMY, "MBL", "MBP", "MSU1"], "mirror", "vdd", "mid"),
+        Row("sense", 1, [DUMMY] + sense + [DUMMY, GAP, "MSU2"], "sense", "top", "high"),
     ]
 
 
@@ -238,7 +238,7 @@ def draw(sizes: Sizes) -> db.Layout:
         out, x, breaks = [], 0, []
         for name in row.names:
             if name == GAP:
-                x += 2 * NW_ENC + NW_GAP - ACT_SPACE
+                x += 2 * NW_ENC + NW_GAP + 2 * EDGE_GRID - ACT_SPACE
                 breaks.append(len(out))
                 continue
             if name == DUMMY:
@@ -261,8 +261,9 @@ def draw(sizes: Sizes) -> db.Layout:
     # Rail pieces: net and x range
     sense = entries["sense"]
     (split,) = wells["sense"]
-    t_right = sense[split - 1].x + sense[split - 1].shape.width + NW_ENC
-    ext_left = sense[split].x - NW_ENC
+    # The well edges keep the ties' contacts on grid.
+    t_right = round_up(sense[split - 1].x + sense[split - 1].shape.width + NW_ENC, EDGE_GRID)
+    ext_left = t_right + NW_GAP
     rails = {"vss0": [("VSS", x_left, x_right)], "vss1": [("VSS", x_left, x_right)],
              "vdd": [("VDD", x_left, x_right)], "top": [("T", x_left, t_right), ("VDD", ext_left, x_right)]}
 
