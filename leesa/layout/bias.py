@@ -15,7 +15,7 @@ from .match import DUMMY, Finger, finger, fingers
 from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
                      insert, label, mos_shape, rect, round_up, via1, via2)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, column,
-                    column_to_track, gate_bar, pad_to_track, track)
+                    column_to_track, gate_bar, pad_to_track)
 
 CELL = "leesa_bias"
 INSTANCES = {instance.name: instance for instance in netlist.BIAS_DEVICES}
@@ -301,8 +301,7 @@ def draw(sizes: Sizes) -> db.Layout:
         anchors.setdefault(net, []).append(("channel", key))
     for key, pieces in rails.items():
         for net, _, _ in pieces:
-            if net in anchors:
-                anchors[net].append(("rail", key))
+            anchors.setdefault(net, []).append(("rail", key))
 
     # Metal3 risers, one x each
     margin = RISER_PITCH
@@ -337,20 +336,21 @@ def draw(sizes: Sizes) -> db.Layout:
         spans = {net: _span(with_riser(net, xs)) for (key, net), xs in diffusion.items() if key == row.key}
         row_levels[row.key] = {net: k for k, level in enumerate(_levels(spans)) for net in level}
 
+    # Gate tracks of a channel: the lower row's nets, the nets of both rows, the upper row's nets
+    # The lower row's pads sit on the bottom level and the upper row's on the top one, so each of
+    # those levels holds only its own row's nets.
     channel_levels = {}
     for channel, nets in sides.items():
         spans = {net: _span(with_riser(net, xs)) for (key, net), xs in gates.items() if key == channel}
         packed = []
         for part in ({"lower"}, {"lower", "upper"}, {"upper"}):
             packed += _levels({net: span for net, span in spans.items() if nets[net] == part})
-        has = {side for row in layout_rows if row.channel == channel for side in ["upper" if row.up > 0 else "lower"]}
-        # Upper pads sit on the top level and lower pads on the bottom one, so those levels
-        # belong to the rows' own nets.
-        if "lower" in has and (not packed or any(nets[n] != {"lower"} for n in packed[0])):
+        facing = {"upper" if row.up > 0 else "lower" for row in layout_rows if row.channel == channel}
+        if "lower" in facing and any(nets[net] != {"lower"} for net in packed[0]):
             packed.insert(0, [])
-        if "upper" in has and any(nets[n] != {"upper"} for n in packed[-1]):
+        if "upper" in facing and any(nets[net] != {"upper"} for net in packed[-1]):
             packed.append([])
-        while len(has) == 2 and len(packed) < 3:
+        while len(facing) == 2 and len(packed) < 3:
             packed.insert(1, [])
         channel_levels[channel] = ({net: k for k, level in enumerate(packed) for net in level}, len(packed))
 
@@ -410,7 +410,6 @@ def draw(sizes: Sizes) -> db.Layout:
     # Devices
     for row in layout_rows:
         edge, up = edges[row.key], row.up
-        piece = row.rail
         for i, entry in enumerate(entries[row.key]):
             y0 = edge if up > 0 else edge - entry.shape.height
             columns, gate_xs = insert(top, entry.shape, entry.x, y0, False, entry.name)
@@ -420,7 +419,7 @@ def draw(sizes: Sizes) -> db.Layout:
             poly = db.Region(entry.shape.cell.begin_shapes_rec(pcells.layer(layout, "GatPoly"))).bbox()
             bar_y = y0 + poly.bottom - BAR_H if up > 0 else y0 + poly.top
             (pad,) = gate_bar(layout, top, p.gates, bar_y, [_gate_centre(p)])
-            box = next(b for net, b in rail_boxes[piece] if b.left <= p.x0 and p.x1 <= b.right)
+            box = next(b for _, b in rail_boxes[row.rail] if b.left <= p.x0 and p.x1 <= b.right)
             to_rail = box.bottom + M1_SPACE // 2 if up > 0 else box.top - M1_SPACE // 2
 
             # Dummies tied to the rail
@@ -448,25 +447,21 @@ def draw(sizes: Sizes) -> db.Layout:
                         column(layout, top, p, k, high - M1_LENGTH if up > 0 else low + M1_LENGTH)
             pad_to_track(vias, instance.g, pad, channel_y[row.channel][instance.g])
 
-    # Risers
+    # Risers, with a Via1 and a Metal2 stub on each rail that they join
     reach_m3 = VIA // 2 + MN_END
     spans: dict[tuple[str, int], list[int]] = {k: list(v) for k, v in vias.on.items()}
     for net, x in risers.items():
         ys = []
         for kind, key in anchors[net]:
-            if kind == "row":
-                ys.append(level_y[key][net])
-            elif kind == "channel":
-                ys.append(channel_y[key][net])
-            else:
-                box = next(b for n, b in rail_boxes[key] if n == net)
-                y = box.center().y
+            if kind == "rail":
+                y = next(b for n, b in rail_boxes[key] if n == net).center().y
                 via1(layout, top, x, y)
                 x0, x1 = _span([x])
                 rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
-                ys.append(y)
-                continue
-            spans.setdefault((net, ys[-1]), []).append(x)
+            else:
+                y = level_y[key][net] if kind == "row" else channel_y[key][net]
+                spans.setdefault((net, y), []).append(x)
+            ys.append(y)
         for y in ys:
             via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
         rect(layout, top, "Metal3", x - M2_W // 2, min(ys) - reach_m3, x + M2_W // 2, max(ys) + reach_m3)
