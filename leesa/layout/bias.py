@@ -124,8 +124,8 @@ def rows(sizes: Sizes) -> list[Row]:
 
     return [
         Row("cm", -1, [DUMMY] + cm + [DUMMY], "cm_diode", "vss0", "low"),
-        Row("core", 1, [DUMMY] + core + [DUMMY, "MVT", "MVB"], "core", "vss1", "low"),
-        Row("start", -1, ["MBN", "MNL", "MSS", "MSK", "MR2", "MR1"], "core", "vss1", "mid"),
+        Row("small", 1, ["MBN", "MNL", "MSK", "MVB", "MR2", "MR1"], "core", "vss1", "low"),
+        Row("core", -1, ["MSS", DUMMY] + core + [DUMMY, "MVT"], "core", "vss1", "mid"),
         Row("mirror", 1, [DUMMY] + mirror + [DUMMY, "MBL", "MBP", "MSU1"], "mirror", "vdd", "mid"),
         Row("sense", 1, [DUMMY] + sense + [DUMMY, GAP, "MSU2"], "sense", "top", "high"),
     ]
@@ -359,36 +359,35 @@ def draw(sizes: Sizes) -> db.Layout:
 
     height = {key: max(e.shape.height for e in row) for key, row in entries.items()}
 
-    # Rows in y, bottom to top
+    # Rows in y, bottom to top: a hangs from its gates over rail vss0, b stands on its gates under
+    # vss1, c hangs from its gates over vss1, d and e stand on their gates under vdd and top.
+    a, b, c, d, e = (row.key for row in layout_rows)
     vss0_y = PSD_TIE
-    cm_edge = round_up(max(vss0_y + TIE_H + PSD_TIE + PSD_NGATE + height["cm"],
-                           vss0_y + TIE_H + M1_SPACE + reach("cm")), GRID)
+    a_edge = round_up(max(vss0_y + TIE_H + PSD_TIE + PSD_NGATE + height[a],
+                          vss0_y + TIE_H + M1_SPACE + reach(a)), GRID)
     low_n = channel_levels["low"][1]
-    core_edge = cm_edge + 2 * PAD_Y + (low_n - 1) * GATE_PITCH
-    vss1_y = round_up(max(core_edge + height["core"] + PSD_NGATE + PSD_TIE,
-                          core_edge + reach("core") + M1_SPACE), GRID)
-    start_edge = round_up(max(vss1_y + TIE_H + PSD_TIE + PSD_NGATE + height["start"],
-                              vss1_y + TIE_H + M1_SPACE + reach("start")), GRID)
+    b_edge = a_edge + 2 * PAD_Y + (low_n - 1) * GATE_PITCH
+    vss1_y = round_up(max(b_edge + height[b] + PSD_NGATE + PSD_TIE, b_edge + reach(b) + M1_SPACE), GRID)
+    c_edge = round_up(max(vss1_y + TIE_H + PSD_TIE + PSD_NGATE + height[c],
+                          vss1_y + TIE_H + M1_SPACE + reach(c)), GRID)
     mid_n = channel_levels["mid"][1]
-    mirror_edge = start_edge + 2 * PAD_Y + (mid_n - 1) * GATE_PITCH
-    vdd_y = round_up(max(mirror_edge + height["mirror"] + PSD_ENC_Y + PSD_TIE,
-                         mirror_edge + reach("mirror") + M1_SPACE), GRID)
+    d_edge = c_edge + 2 * PAD_Y + (mid_n - 1) * GATE_PITCH
+    vdd_y = round_up(max(d_edge + height[d] + PSD_ENC_Y + PSD_TIE, d_edge + reach(d) + M1_SPACE), GRID)
     vdd_well_top = vdd_y + TIE_H + TIE_NW
     high_n = channel_levels["high"][1]
-    sense_edge = round_up(max(vdd_well_top + NW_GAP + NW_ENC,
-                              vdd_y + TIE_H + M1_SPACE + VIA_M1 + (high_n - 1) * M2_PITCH + PAD_Y), GRID)
-    top_y = round_up(max(sense_edge + height["sense"] + PSD_ENC_Y + PSD_TIE,
-                         sense_edge + reach("sense") + M1_SPACE), GRID)
+    e_edge = round_up(max(vdd_well_top + NW_GAP + NW_ENC,
+                          vdd_y + TIE_H + M1_SPACE + VIA_M1 + (high_n - 1) * M2_PITCH + PAD_Y), GRID)
+    top_y = round_up(max(e_edge + height[e] + PSD_ENC_Y + PSD_TIE, e_edge + reach(e) + M1_SPACE), GRID)
     y_top = top_y + TIE_H + TIE_NW
 
-    edges = {"cm": cm_edge, "core": core_edge, "start": start_edge, "mirror": mirror_edge, "sense": sense_edge}
+    edges = {a: a_edge, b: b_edge, c: c_edge, d: d_edge, e: e_edge}
     rail_y = {"vss0": vss0_y, "vss1": vss1_y, "vdd": vdd_y, "top": top_y}
     level_y = {row.key: {net: edges[row.key] + row.up * (VIA_M1 + k * M2_PITCH)
                          for net, k in row_levels[row.key].items()} for row in layout_rows}
     channel_y = {
-        "low": {net: cm_edge + PAD_Y + k * GATE_PITCH for net, k in channel_levels["low"][0].items()},
-        "mid": {net: start_edge + PAD_Y + k * GATE_PITCH for net, k in channel_levels["mid"][0].items()},
-        "high": {net: sense_edge - PAD_Y - (high_n - 1 - k) * M2_PITCH
+        "low": {net: a_edge + PAD_Y + k * GATE_PITCH for net, k in channel_levels["low"][0].items()},
+        "mid": {net: c_edge + PAD_Y + k * GATE_PITCH for net, k in channel_levels["mid"][0].items()},
+        "high": {net: e_edge - PAD_Y - (high_n - 1 - k) * M2_PITCH
                  for net, k in channel_levels["high"][0].items()},
     }
 
@@ -481,10 +480,10 @@ def draw(sizes: Sizes) -> db.Layout:
 
     # Wells and pSD
     # The VDD well reaches up beside the sense pair's well, NW.b1 from it, to hold the start-up pull-ups.
-    rect(layout, top, "NWell", x_left, mirror_edge - NW_ENC, x_right, vdd_well_top)
+    rect(layout, top, "NWell", x_left, d_edge - NW_ENC, x_right, vdd_well_top)
     rect(layout, top, "NWell", ext_left, vdd_well_top, x_right, y_top)
-    rect(layout, top, "NWell", x_left, sense_edge - NW_ENC, t_right, y_top)
-    for key in ("mirror", "sense"):
+    rect(layout, top, "NWell", x_left, e_edge - NW_ENC, t_right, y_top)
+    for key in (d, e):
         rect(layout, top, "pSD", x_left, edges[key] - PSD_ENC_Y, x_right, edges[key] + height[key] + PSD_ENC_Y)
     pcells.check_outline(top, db.Box(x_left, 0, x_right, y_top))
 
