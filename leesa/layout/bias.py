@@ -27,7 +27,7 @@ FINGERED = ("mirror", "core", "core_wide", "copy_bn", "copy_dl", "tail", "sense"
 GROUPS = (("MP1", "MP2"), ("MP2", "MPN", "MPT", "MP1+MPV"), ("MN1", "MN2"), ("MCA1", "MCA2"),
           ("MCB1", "MCB2"), ("MCA1+MCA2", "MCB1+MCB2"), ("MNA", "MNO", "MNB"))
 MATCHED = {name for group in GROUPS for side in group for name in side.split("+")}
-PORTS = {"DL", "DLB", "VBL", "VBN", "VBP", "VDL"}   # labelled on Metal2; VDD and VSS on their rails
+PORTS = {"DL", "DLB", "VBL", "VBN", "VBP", "VDL"}   # labelled on Metal2 gate tracks
 GAP = "gap"   # NW.b1 between the wells of a row
 
 # Kit rules and drawing choices of this cell, nm
@@ -359,8 +359,9 @@ def draw(sizes: Sizes) -> db.Layout:
 
     height = {key: max(e.shape.height for e in row) for key, row in entries.items()}
 
-    # Rows in y, bottom to top: a hangs from its gates over rail vss0, b stands on its gates under
-    # vss1, c hangs from its gates over vss1, d and e stand on their gates under vdd and top.
+    # Rows in y, bottom to top
+    # Rows a and c have their gates on top, over the rails vss0 and vss1. Rows b, d and e have them
+    # below, under the rails vss1, vdd and top.
     a, b, c, d, e = (row.key for row in layout_rows)
     vss0_y = PSD_TIE
     a_edge = round_up(max(vss0_y + TIE_H + PSD_TIE + PSD_NGATE + height[a],

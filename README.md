@@ -19,6 +19,9 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   sinks on the data lines, a cross-coupled NMOS input pair whose drains are
   the latch nodes C and D, PMOS loads, the large sinks and loads switched in
   while sensing, C-D equalizers), sized by hand and laid out.
+- leesa_bias: the bias cell (a beta multiplier with a start-up, VBN, VBL,
+  the data-line level VDL, and VBP from the common level of DL and DLB),
+  sized by hand and laid out.
 - The front-end study of three forms of conveyor and amplifier input at every
   corner, with its report in doc/frontend.md (`make frontend`).
 - The supply headroom margins of the read stack, and the level of C and D

@@ -264,6 +264,119 @@ or alternating fingers, the same gaps to the neighbours, and a dummy at
 each end of the row beyond any fingers of the pair nested around it. The
 generator raises LayoutError where a pair fails it.
 
+## leesa_bias
+
+The cell makes the bias voltages of the read path. A beta multiplier (the
+mirror MP1 and MP2, the weak-inversion pair MN1 and MN2 of 1 : 8, and the
+triode resistors MR1 and MR2) sets the unit current on PG, and a start-up
+(MSU1, MSU2, MSS and MSK) pulls PG down until the multiplier runs. PMOS
+copies of PG feed the diodes of VBN and VBL (MPN, MBN, MNL, MBL), the
+data-line level VDL (MPV, MVT, MVB) and the tail T of the common-level sense
+(MPT). The sense pair MCA1 and MCA2 compares the common level of DL and DLB
+with VDL through MCB1 and MCB2 into the diodes MNA and MNB, and MNO copies
+MNA's current into the diode MBP, which sets VBP. The cell holds 26 devices
+and ten dummies.
+
+### Ports
+
+| port | layer | where |
+|---|---|---|
+| VSS | Metal1 | rail over the substrate tie at the bottom |
+| VDD | Metal1 | rail over the n-well tie above the mirror row |
+| DL, DLB | Metal2 | gate tracks of the sense row |
+| VDL | Metal2 | gate track of MCB1 and MCB2 |
+| VBN | Metal2 | gate track between the common-level row and the small row |
+| VBL, VBP | Metal2 | gate tracks between the core row and the mirror row |
+
+A second VSS rail runs between the small row and the core row, and a
+second VDD rail over the pull-up at the top right. Each joins its port's
+rail on a Metal3 riser.
+
+### Floorplan
+
+From the bottom up the cell holds five rows of PCells between four rails.
+
+1. The VSS rail.
+2. The common-level row, NMOS, gates on top: D MNB MNO MNB MNO MNB MNA MNB
+   D MNB D MNB MNO D, where D is a dummy.
+3. The gate tracks of rows 2 and 4.
+4. The small row, NMOS, gates below: MBN, MNL, MSK, MVB, MR2 and MR1.
+5. The second VSS rail.
+6. The core row, NMOS, gates on top: MSS, then D, four fingers of MN2, MN1,
+   four fingers of MN2, D, then MVT. MSS is 4 um wide in each finger and
+   sets the row's height, so the 2 um fingers of the pair share the row
+   with it.
+7. The gate tracks of rows 6 and 8.
+8. The mirror row, PMOS in the VDD well, gates below: D MPN MPT MP1 MP2
+   MPV MPT MPN D, then MBL, MBP and MSU1.
+9. The VDD rail, an n-well tie.
+10. 1.8 um of p-substrate (NW.b1) between the VDD well and the well of the
+    sense row. It holds the gate tracks of the sense row.
+11. The sense row, gates below. On the left its own well at T holds D MCB1
+    MCB2 MCB1 MCA1 MCA2 MCB2 MCB1 MCB2 D. On the right the VDD well
+    reaches up beside it, 1.8 um away, and holds MSU2.
+12. The well tie of T on the left and a VDD tie on the right.
+
+The common-level row, fourteen PCells of 2.68 um, sets the width of the
+cell. MSS sets the height of the core row, and the 1.8 um between the wells
+sets most of the height above the mirror row.
+
+Each row's source and drain nets run on Metal2 tracks over the row, on its
+gate side, and its gate nets on Metal2 tracks in the channel beyond its
+gates. Tracks whose spans do not meet share a level. A net that reaches
+Metal2 in more than one row or channel, or on more than one rail, climbs on
+a vertical Metal3 riser with a Via2 on each of its tracks. Each riser has
+an x of its own, 0.41 um from the next, so no Via2 lands under another
+net's riser. In a channel shared by two rows, the lower row's nets take the
+bottom levels and the upper row's the top ones, 0.48 um apart, so that the
+gate straps of the two rows never meet.
+
+### The matched groups
+
+Every matched device is drawn finger by finger as SG13_dev PCells of
+ng = 1, none mirrored, with the source on the left, as in the other cells.
+
+| group | fingers | order in the row | matched by |
+|---|---|---|---|
+| MP1, MP2 | 1, 1 | MP1 MP2 | alternation |
+| MP2 and the copies MPN, MPT, MPV | 1, 2, 2, 1 | MPN MPT MP1 MP2 MPV MPT MPN | a common centroid of MP2, MPN, MPT and MP1 with MPV |
+| MN1, MN2 | 1, 8 | MN2 x4, MN1, MN2 x4 | a common centroid |
+| MCA1, MCA2 | 1, 1 | MCA1 MCA2 in the middle | alternation |
+| MCB1, MCB2 | 3, 3 | MCB1 MCB2 MCB1, then MCB2 MCB1 MCB2 | alternation |
+| MCA1 and MCA2, MCB1 and MCB2 | 2, 6 | MCB split in halves around MCA | a common centroid |
+| MNA, MNO, MNB | 1, 3, 6 | see row 2 above | a common centroid |
+
+The fingers of a group have the size of one finger of the smallest device
+(2/2 um in the mirror row and the core, 1/1 um in the sense row, 0.5/2 um in
+the common-level row), and each row of matched fingers ends in a dummy of
+that size.
+
+MNA, MNO and MNB need two dummies inside their row. No order of their ten
+fingers alone has one centroid, because the centroid of all ten is the
+row's centre, which lies between two fingers, where MNA's single finger
+cannot sit. The generator searches the shortest row that has one, with its
+centroid nearest the row's centre and the fewest fingers of one device side
+by side, and finds the row above.
+
+MCA1 and MCA2 have one finger each, as do MP1 and MP2, so each pair can
+only alternate, and a gradient along the row acts on it over one finger
+pitch (1.89 um for MCA1 and MCA2, 2.89 um for MP1 and MP2).
+
+The dummies tie gate, source and drain to the rail of their row, which is
+T for the dummies in the sense well, so LVS drops them.
+
+### What the generator checks
+
+The generator raises LayoutError, and writes nothing, where a group is not
+drawn matched. bias.mismatch checks each group of bias.GROUPS: one
+orientation, one row and one finger size for all its fingers, one centroid
+for all its sides (or alternating fingers for a pair of equal count), the
+same gaps to the neighbours, and a dummy at each end of the row beyond any
+other matched fingers. A sizing whose MCB finger differs from MCA's, for
+example, fails it. tests/test_layout.py runs the check on both sizings and
+on broken rows, and checks that the sense well holds no other device and
+keeps 1.8 um from the VDD well.
+
 ## Area
 
 | cell | sizing | size | area | wiring | drc, lvs | pex |
@@ -272,9 +385,13 @@ generator raises LayoutError where a pair fails it.
 | leesa_colsel | tests/cases/sizes_wide.toml | 23.52 x 17.84 um | 419.60 um2 | | pass | not run |
 | leesa_csa | design/sizes.toml | 15.90 x 15.63 um | 248.52 um2 | 34.58 fF | pass | pass |
 | leesa_csa | tests/cases/sizes_wide.toml | 15.90 x 24.26 um | 385.73 um2 | | pass | not run |
+| leesa_bias | design/sizes.toml | 40.88 x 18.59 um | 759.96 um2 | 136.28 fF | pass | pass |
+| leesa_bias | tests/cases/sizes_wide.toml | 40.88 x 25.67 um | 1049.39 um2 | | pass | not run |
 
 The figures come from `make views && signoff run signoff/leesa.toml --only
 drc,lvs,pex` and `make signoff-wide` (drc and lvs) at commit 205628d on
-2026-12-23. The wide sizing doubles every width, and both cells grow only in
+2026-12-23. The rows of leesa_bias come from `make views && signoff run
+signoff/leesa.toml` and `make signoff-wide` at commit bae6065 on 2026-12-23.
+The wide sizing doubles every width, and all three cells grow only in
 height. Four leesa_colsel and one leesa_csa take 1315.4 um2, against the
 400 um2 of the stretch row area_per_column.
