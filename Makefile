@@ -56,7 +56,7 @@ gmid: install
 gmid-check: gmid
 	$(PY) -m pytest -q -s -m xcheck
 
-# Sign-off of both cells
+# Sign-off of the cells
 signoff: views
 	signoff run signoff/leesa.toml
 

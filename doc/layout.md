@@ -7,13 +7,14 @@ pcells.py and route.py. `make views` writes the GDS to build/gds, and signoff
 checks it against the netlist that leesa/netlist.py writes from the same sizes
 file, so a resize changes both views together.
 
-Both generators draw every matched pair finger by finger, one SG13_dev PCell
+Every generator draws each matched pair finger by finger, one SG13_dev PCell
 of ng = 1 per finger, none of them mirrored, with the source of every finger
 on its left column. A pair of even ng reads A B B A (repeated), which gives
 the two devices a common centroid, and a pair of odd ng alternates A B A B,
 because no one-row order of an odd count has one. A dummy of the finger's
 size closes the row at each end. The helpers and the check of the drawing
-are in leesa/layout/match.py.
+are in leesa/layout/match.py. leesa_bias also matches devices of unequal
+finger counts, which bias.py checks by their centroids.
 
 ## leesa_colsel
 
