@@ -20,10 +20,10 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   the latch nodes C and D, PMOS loads, the large sinks and loads switched in
   while sensing, C-D equalizers), sized by hand and laid out.
 - leesa_bias: the column's bias cell (a beta multiplier with its start-up,
-  the sink and load biases, the data-line level, and a loop that holds the
-  data lines' common level through the loads of C and D), with its start-up,
-  equalization-current and Monte Carlo benches and its report in doc/bias.md
-  (`make bias`).
+  the sink and load biases, the data-line level VDL, and a loop that holds
+  the data lines' common level through the loads of C and D), sized by hand
+  and laid out, with its start-up, equalization-current and Monte Carlo
+  benches and its report in doc/bias.md (`make bias`).
 - The front-end study of three forms of conveyor and amplifier input at every
   corner, with its report in doc/frontend.md (`make frontend`).
 - The supply headroom margins of the read stack, and the level of C and D
