@@ -22,7 +22,7 @@ def devices(text: str) -> dict[str, tuple]:
     return out
 
 
-@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 20)])
+@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 20), ("leesa_bias", 26)])
 def test_devices_follow_sizes(cell, count):
     sizes = load(CASES / "sizes_base.toml")
     text = netlist.subckt(cell, sizes)
@@ -66,7 +66,7 @@ def test_switch_wells_tied_to_sources():
         assert bulk == source
 
 
-@pytest.mark.parametrize("cell", ["leesa_colsel", "leesa_csa"])
+@pytest.mark.parametrize("cell", ["leesa_colsel", "leesa_csa", "leesa_bias"])
 def test_wide_fixture_doubles_widths(cell):
     base = devices(netlist.subckt(cell, load(CASES / "sizes_base.toml")))
     wide = devices(netlist.subckt(cell, load(CASES / "sizes_wide.toml")))
@@ -75,6 +75,19 @@ def test_wide_fixture_doubles_widths(cell):
         assert wide[name][2] == 2 * base[name][2]
         assert wide[name][3] == base[name][3]
         assert wide[name][4] == base[name][4]
+
+
+def test_bias_feedback_senses():
+    """The reference pair shares N1, the loop's pair shares the tail T with its wells, and the
+    VBP diode is pulled by MNO, the copy of the sensed side."""
+    found = devices(netlist.subckt("leesa_bias", load(CASES / "sizes_base.toml")))
+    assert found["MN1"][0] == ("N1", "N1", "VSS", "VSS") and found["MN2"][0][:3] == ("PG", "N1", "X")
+    for name in ("MCA1", "MCA2", "MCB1", "MCB2"):
+        assert found[name][0][2:] == ("T", "T") and found[name][1] == "sg13_lv_pmos"
+    assert {found["MCA1"][0][1], found["MCA2"][0][1]} == {"DL", "DLB"}
+    assert found["MCA1"][0][0] == found["MNA"][0][0] == found["MNO"][0][1] == "NA"
+    assert found["MNO"][0][0] == found["MBP"][0][0] == found["MBP"][0][1] == "VBP"
+    assert found["MR1"][0][1] == found["MR2"][0][1] == "VDD"
 
 
 def test_first_line_names_generator(tmp_path):
