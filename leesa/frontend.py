@@ -37,7 +37,8 @@ PRODUCT = "folded"            # the form that leesa_csa is built in
 class Form:
     name: str
     include: str
-    loop: bool                    # VBP holds the data-line level
+    loop: bool                    # a bench loop sets VBP in op.sp
+    bias_cell: bool               # biased by leesa_bias, not by bench references
     share_sign: int               # sense of left - right for a read from BL
     decide_sign: int              # sense of C - D for a read from BL
     branch: tuple[str, str]       # the decision branch's two devices
@@ -46,13 +47,13 @@ class Form:
 
 COLSEL = {"switch": "xcs.xmsl", "load": "xcs.xmll", "m1": "xcs.xm1", "m3": "xcs.xm3"}
 FORMS = {
-    "baseline": Form("baseline", "baseline.inc", False, -1, 1, ("xsa.xmml", "xsa.xmmr"),
+    "baseline": Form("baseline", "baseline.inc", False, False, -1, 1, ("xsa.xmml", "xsa.xmmr"),
                      devices={"load": "xcs.xmll", "m1": "xcs.xm1", "m3": "xcs.xm3",
                               "input": "xsa.xmil"}),
-    "folded": Form("folded", "folded.inc", True, 1, -1, ("xsa.xmil", "xsa.xmir"),
+    "folded": Form("folded", "folded.inc", False, True, 1, -1, ("xsa.xmil", "xsa.xmir"),
                    devices={**COLSEL, "sink": "xsa.xmsl", "input": "xsa.xmil", "upper": "xsa.xmll",
                             "eq": "xsa.xmeq"}),
-    "comparator": Form("comparator", "comparator.inc", True, 1, 1, ("xsa.xmil", "xsa.xmir"),
+    "comparator": Form("comparator", "comparator.inc", True, False, 1, 1, ("xsa.xmil", "xsa.xmir"),
                        devices={**COLSEL, "sink": "xsa.xmsl", "input": "xsa.xmil",
                                 "upper": "xsa.xmll", "damp": "xsa.xmdp"}),
 }
@@ -80,12 +81,12 @@ class Bench:
                "w_load": f"{load.w:g}u", "l_load": f"{load.l:g}u", "ng_load": load.ng,
                "w_sink": f"{sink.w:g}u", "l_sink": f"{sink.l:g}u", "ng_sink": sink.ng,
                "share_sign": self.form.share_sign, "decide_sign": self.form.decide_sign,
-               **TIMING}
+               "loop_gain": 0.0, "vbp": self.corner.vdd / 2, **TIMING}
         out.update(more)
         return out
 
     def extra(self) -> dict[str, str]:
-        cells = netlist.subckt("leesa_colsel", self.sizes) + netlist.subckt("leesa_csa", self.sizes)
+        cells = "".join(netlist.subckt(cell, self.sizes) for cell in ("leesa_colsel", "leesa_csa", "leesa_bias"))
         return {"cells.inc": cells, "form.inc": (BENCHES / self.form.include).read_text(),
                 "timing.inc": (BENCHES / "timing.inc").read_text()}
 
@@ -113,15 +114,16 @@ def operating_point(bench: Bench) -> dict[str, float]:
     names = list(bench.form.devices)
     init = [_set_list("device_paths", [bench.probe(p) for p in bench.form.devices.values()]),
             _set_list("device_names", names)]
-    expect = ["op.vbp_v", "op.dl_v", "op.a_v", "op.bl_v", "op.p_v", "op.c_v", "op.supply_ua"]
+    expect = ["op.vbp_v", "op.dl_v", "op.vdl_v", "op.a_v", "op.bl_v", "op.p_v", "op.c_v",
+              "op.supply_ua", "op.bias_ua"]
     for name in names:
         expect += [f"dev.{name}.{quantity}" for quantity in ("vds", "vgs", "vsb", "vdss", "ids", "gm", "gds")]
     gain = LOOP_GAIN if bench.form.loop else 0.0
     out = bench.run("op.sp", bench.folder("op"), {"loop_gain": gain}, expect, init=init)
 
-    # Supply current without the bench references
-    references = bench.sizes.bias["i_load_ua"] + bench.sizes.bias["i_sink_ua"]
-    out["op.supply_ua"] = out["op.supply_ua"] * 1e6 - (references if bench.form.name != "baseline" else 0.0)
+    # Supply current, with leesa_bias's own but without bench references
+    out["op.bias_ua"] *= 1e6
+    out["op.supply_ua"] = out["op.supply_ua"] * 1e6 - (0.0 if bench.form.bias_cell else out["op.bias_ua"])
     return out
 
 
@@ -232,16 +234,23 @@ def tables(results: dict, spec) -> str:
         corners = [c.name for c in spec.corners if c.name in by_corner]
 
         # Operating point and input resistances
+        # VBP only matters where a load of C and D hangs from it, and the bias column only where
+        # leesa_bias is in the supply figure.
+        shape = FORMS[form]
         out.append(f"### {form}\n")
-        out.append("| corner | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | margins, mV |")
-        out.append("|---|---|---|---|---|---|---|")
+        out.append("| corner | VBP, V | DL, mV | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | "
+                   "bias, uA | margins, mV |")
+        out.append("|---|---|---|---|---|---|---|---|---|---|")
         for c in corners:
             result = by_corner[c]
-            rin = result["rin"]
+            op, rin = result["op"], result["rin"]
             margin = ", ".join(f"{k} {v * 1e3:.0f}" for k, v in result["margins"].items())
-            out.append(f"| {c} | {rin['rin.bl.high'] / 1e3:.2f} k | {rin['rin.bl.low'] / 1e3:.2f} k | "
+            vbp = _fixed(op["op.vbp_v"]) if "upper" in shape.devices else "-"
+            bias = _fixed(op["op.bias_ua"], 1) if shape.bias_cell else "-"
+            out.append(f"| {c} | {vbp} | {1e3 * op['op.dl_v']:.0f} | "
+                       f"{rin['rin.bl.high'] / 1e3:.2f} k | {rin['rin.bl.low'] / 1e3:.2f} k | "
                        f"{rin['rin.dl.high'] / 1e3:.2f} k | {rin['rin.dl.low'] / 1e3:.2f} k | "
-                       f"{_fixed(result['op']['op.supply_ua'], 1)} | {margin} |")
+                       f"{_fixed(op['op.supply_ua'], 1)} | {bias} | {margin} |")
         out.append("")
 
         # Reads
@@ -346,7 +355,9 @@ def report(form: Form, corner: Corner, result: dict) -> None:
     op = result["op"]
     print(f"{key}.vbp_v = {op['op.vbp_v']:.4f}")
     print(f"{key}.dl_v = {op['op.dl_v']:.4f}")
+    print(f"{key}.vdl_v = {op['op.vdl_v']:.4f}")
     print(f"{key}.supply_ua = {op['op.supply_ua']:.2f}")
+    print(f"{key}.bias_ua = {op['op.bias_ua']:.2f}")
     for name, v in result["margins"].items():
         print(f"{key}.margin.{name}_mv = {v * 1e3:.1f}")
     for name, v in result["rin"].items():

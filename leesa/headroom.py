@@ -39,6 +39,8 @@ class CornerResult:
     supply_ua: float
     level_v: float                # the equalized level of C
     reader_vgs_v: float
+    dl_v: float = float("nan")     # the data-line level that leesa_bias sets
+    bias_ua: float = float("nan")  # leesa_bias's share of the supply
     op: dict[str, float] = field(default_factory=dict, repr=False)
 
     @property
@@ -62,7 +64,7 @@ def measure_corner(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) ->
     reader = measure_reader(sizes, corner, kit, work)
     level = op["op.c_v"]
     margins["level"] = level - reader - LEVEL_SPARE_V
-    return CornerResult(corner, margins, op["op.supply_ua"], level, reader, op)
+    return CornerResult(corner, margins, op["op.supply_ua"], level, reader, op["op.dl_v"], op["op.bias_ua"], op)
 
 
 def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path,
@@ -118,6 +120,8 @@ def report(results: list[CornerResult]) -> str:
         c = result.corner.name
         lines += [f"headroom.{c}.{name}_margin_mv = {1000 * v:.1f}" for name, v in result.margins.items()]
         lines += [f"headroom.{c}.supply_ua = {result.supply_ua:.2f}",
+                  f"headroom.{c}.bias_ua = {result.bias_ua:.2f}",
+                  f"headroom.{c}.dl_mv = {1000 * result.dl_v:.1f}",
                   f"headroom.{c}.level_mv = {1000 * result.level_v:.1f}",
                   f"headroom.{c}.reader_vgs_mv = {1000 * result.reader_vgs_v:.1f}"]
     for name in results[0].margins:

@@ -23,13 +23,22 @@ XMRR XR CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends leesa_csa_comparator
 
 * the study's interface, with bench diodes for VBL and VBN
-.subckt frontend bl blb dl dlb a b c d p q clock csb eq vbp vdd
+.subckt frontend bl blb dl dlb a b c d p q clock csb eq vbp vdl vdd
 xcs bl blb dl dlb csb eq a b vbl vdd 0 leesa_colsel
 xsa dl dlb c d p q clock vbn vbp vdd 0 leesa_csa_comparator
 
-* bias from bench references
-xbl vbl vbl vdd vdd sg13_lv_pmos w={w_load} l={l_load} ng={ng_load}
+* bias from bench references, their supply current through vbias
+xbl vbl vbl vddbias vddbias sg13_lv_pmos w={w_load} l={l_load} ng={ng_load}
 ibl vbl 0 {i_load}
 xbn vbn vbn 0 0 sg13_lv_nmos w={w_sink} l={l_sink} ng={ng_sink}
-ibn vdd vbn {i_sink}
+ibn vddbias vbn {i_sink}
+vbias vdd vddbias 0
+
+* VBP loop and data-line level
+* Clamped to the rails, the loop sets VBP so that DL sits at v_dl when loop_gain is 100 (op.sp).
+* With loop_gain 0 it holds VBP at the vbp parameter, the op's value.
+vdl vdl 0 {v_dl}
+vmid mid 0 {vbp}
+ebp vbp_raw mid dl vdl {loop_gain}
+bbp vbp 0 v = max(0, min({vdd}, v(vbp_raw)))
 .ends frontend

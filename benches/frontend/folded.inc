@@ -1,15 +1,13 @@
-* folded split-load form: leesa_colsel and leesa_csa as generated from the sizes file (cells.inc)
+* folded split-load form: leesa_colsel, leesa_csa and leesa_bias as generated from the sizes file (cells.inc)
 
-* the study's interface: P and Q are C and D in this form
-.subckt frontend bl blb dl dlb a b c d p q clock csb eq vbp vdd
+* the study's interface: P and Q are C and D in this form, VBP and VDL come from leesa_bias
+.subckt frontend bl blb dl dlb a b c d p q clock csb eq vbp vdl vdd
 xcs bl blb dl dlb csb eq a b vbl vdd 0 leesa_colsel
 xsa dl dlb c d clock eq vbn vbp vdd 0 leesa_csa
 vp p c 0
 vq q d 0
 
-* bias from bench references
-xbl vbl vbl vdd vdd sg13_lv_pmos w={w_load} l={l_load} ng={ng_load}
-ibl vbl 0 {i_load}
-xbn vbn vbn 0 0 sg13_lv_nmos w={w_sink} l={l_sink} ng={ng_sink}
-ibn vdd vbn {i_sink}
+* bias cell, its supply current through vbias
+xbias dl dlb vbl vbn vbp vdl vddbias 0 leesa_bias
+vbias vdd vddbias 0
 .ends frontend

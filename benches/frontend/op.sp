@@ -8,26 +8,22 @@ vdd vdd 0 {vdd}
 vclk clock 0 {vdd}
 vcsb csb 0 0
 veq eq 0 {vdd}
-xfe bl blb dl dlb a b c d p q clock csb eq vbp vdd frontend
-
-* VBP loop
-* Clamped to the rails, it sets VBP so that DL sits at v_dl. A loop_gain of 0 leaves VBP at vdd/2.
-vmid mid 0 {vdd/2}
-vref ref 0 {v_dl}
-ebp vbp_raw mid dl ref {loop_gain}
-bbp vbp 0 v = max(0, min({vdd}, v(vbp_raw)))
+xfe bl blb dl dlb a b c d p q clock csb eq vbp vdl vdd frontend
 .control
 op
 
-* Levels and supply current
+* Levels, supply current and the bias's share of it
 let idd = -i(vdd)
+let ibias = i(v.xfe.vbias)
 echo "op.vbp_v = $&v(vbp)"
 echo "op.dl_v = $&v(dl)"
+echo "op.vdl_v = $&v(vdl)"
 echo "op.a_v = $&v(a)"
 echo "op.bl_v = $&v(bl)"
 echo "op.p_v = $&v(p)"
 echo "op.c_v = $&v(c)"
 echo "op.supply_ua = $&idd"
+echo "op.bias_ua = $&ibias"
 
 * Each device of device_paths and device_names, set in .spiceinit
 let k = 1

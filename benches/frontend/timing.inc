@@ -14,11 +14,9 @@ veq eq 0 pulse(0 {vdd} 0.01n {tedge} {tedge} {0.2n+tclk+2.5n} {tcyc})
 veqb eqb 0 pulse({vdd} 0 0.01n {tedge} {tedge} {0.2n+tclk+2.5n} {tcyc})
 vpreb preb 0 pulse(0 {vdd} 0.15n {tedge} {tedge} {tcyc/2-0.15n-tedge} {tcyc})
 
-* Bias, front end and line loads
-vbp vbp 0 {vbp}
+* Precharge level, front end and line loads
 vpre pre 0 {vpre}
-vref ref 0 {v_dl}
-xfe bl blb dl dlb a b c d p q clock csb eq vbp vdd frontend
+xfe bl blb dl dlb a b c d p q clock csb eq vbp vdl vdd frontend
 cbl bl 0 {cbl}
 cblb blb 0 {cbl}
 cdl dl 0 {cdl}
@@ -30,8 +28,8 @@ xpl bl preb pre vdd sg13_lv_pmos w=10u l=0.13u ng=1
 xpr blb preb pre vdd sg13_lv_pmos w=10u l=0.13u ng=1
 xpe bl preb blb vdd sg13_lv_pmos w=10u l=0.13u ng=1
 
-* data-line equalizer and reference, on while EQ is low
-* They hold the data lines at v_dl, as the column's reference will.
+* data-line equalizer and reference switches, on while EQ is low
+* They join the data lines to the form's level VDL, as the column's reference will.
 xqe dl eqb dlb 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xrl dl eqb ref 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xrr dlb eqb ref 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrl dl eqb vdl 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrr dlb eqb vdl 0 sg13_lv_nmos w=1u l=0.13u ng=1
