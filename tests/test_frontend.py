@@ -120,3 +120,26 @@ def test_tables_of_a_garbled_result_fail(tmp_path, capsys):
     bad.write_text('{"folded": {"tt": {"op": {}}}}')
     assert frontend.main(["--tables", str(bad), "--table", str(TABLE)]) == 1
     assert "FAIL" in capsys.readouterr().err
+
+
+def test_folded_form_has_no_bench_bias():
+    """Inside the folded form's frontend only zero-volt current probes are sources; VBL, VBN, VBP
+    and VDL come from leesa_bias."""
+    text = (frontend.BENCHES / frontend.FORMS[frontend.PRODUCT].include).read_text()
+    body = text.lower().split(".subckt frontend")[1].split(".ends")[0]
+    sources = [line.split() for line in body.splitlines() if line[:1] in ("v", "i", "e", "b", "g", "f", "h")]
+    assert sources and all(parts[0][0] == "v" and parts[3] == "0" for parts in sources)
+    assert any(parts[-1] == "leesa_bias" for parts in map(str.split, body.splitlines()) if parts)
+
+
+def test_folded_supply_counts_the_bias(tmp_path):
+    """The folded form's supply figure holds leesa_bias's own current; the comparator's leaves out
+    exactly its bench references."""
+    folded = frontend.operating_point(make_bench(tmp_path / "folded"))
+    comparator = frontend.operating_point(make_bench(tmp_path / "comparator", "comparator"))
+    bias = load(SIZES).bias
+    # Without the bias, VDD feeds the two bitline loads and the two small loads of C and D.
+    branches = 2e6 * (abs(folded["dev.load.ids"]) + abs(folded["dev.upper.ids"]))
+    assert folded["op.bias_ua"] > 1.0
+    assert folded["op.supply_ua"] - folded["op.bias_ua"] == pytest.approx(branches, rel=0.01)
+    assert comparator["op.bias_ua"] == pytest.approx(bias["i_load_ua"] + bias["i_sink_ua"], rel=1e-6)
