@@ -12,12 +12,14 @@ shorts C to D while EQ is low, between reads. leesa_colsel feeds the
 bitlines from current-source loads behind select switches, and its M3 and M4
 are wider than M1 and M2, so that gm(M3) stays a little above gm(M1).
 
-It decides every read right at every corner with 1 pF on the bitlines and
-data lines, and at five of the seven corners with 4 pF. Its offset is far
-outside the specification. No form that we tried brings the offset within
-5 uA or decides every read right at 4 pF, so offset_3sigma,
-offset_3sigma_corners and sense_delay stay on signoff/pending. The reasons
-are given under "What binds" below.
+The folded form takes its bias from leesa_bias, the bias cell. With it the
+front end decides every read right at five of the seven corners with 1 pF on
+the bitlines and data lines, and at three of the seven with 4 pF. At the cold
+corners the amplifier latches while CLOCK is still high, whatever the signal.
+Its offset is far outside the specification. No form that we tried brings
+the offset within 5 uA or decides every read right at 4 pF, so
+offset_3sigma, offset_3sigma_corners and sense_delay stay on
+signoff/pending. The reasons are given under "What binds" below.
 
 ## Forms
 
@@ -25,25 +27,40 @@ are given under "What binds" below.
 |---|---|---|
 | baseline | benches/frontend/baseline.inc | the first build, frozen: triode loads on CSB, M1 to M4 of 8/0.5 um, NMOS input diodes mirrored onto C and D, NMOS equalizer |
 | comparator | benches/frontend/comparator.inc | an always-on folded input stage (cross-coupled NMOS pair onto P and Q, held short of latching by a triode PMOS across P and Q) followed by a clocked latch comparator whose C and D rest at VDD |
-| folded | cells/leesa_csa.spice, generated | the chosen form, described above |
+| folded | cells/leesa_csa.spice and cells/leesa_bias.spice, generated | the chosen form, described above |
 
 The comparator and folded forms use the same leesa_colsel, generated from
 design/sizes.toml. The comparator form was our first choice. Reads at 4 pF
 showed that its input stage passes almost none of the signal to P and Q
 within the 1 ns before the CLOCK fall, and that P and Q keep the previous
-read's sign (design review, front-end table).
+read's sign (design review, front-end table). The baseline and comparator
+forms are kept as they were for the record, so they still take their bias
+from bench references.
 
 ## Benches
 
-All benches are ngspice decks in benches/frontend. The bias voltages come
-from bench references: a PMOS diode of the load's size fed with i_load_ua for
-VBL, an NMOS diode of the sink's size fed with i_sink_ua for VBN, and VBP from
-a DC loop that holds the data lines at v_dl_v in the equalization state (all
-in the [bias] table of the sizes file). The transients hold VBP at that
-value. Three stand-ins take the place of cells that are not built yet:
+All benches are ngspice decks in benches/frontend. Each form's include
+makes its own bias, and VBP and the data-line level VDL are outputs of the
+form. In the folded form leesa_bias makes all of them, as it will in the
+column. Its reference current U is about 0.45 uA at tt. VBN sets each
+data-line sink to 16 U and VBL each bitline load to 10 U, VDL comes from a
+self-cascode, and VBP comes from a loop that compares the common level of DL
+and DLB with VDL and sets the small loads of C and D to carry the sinks'
+current less the conveyor's. The loop runs in every deck, so the transients
+see VBP move. The supply current of op.sp includes the bias cell's own
+current, and op.sp prints the cell's share of it.
 
-- a data-line equalizer and reference, NMOS switches that join DL and DLB and
-  hold them at v_dl_v while EQ is low (leesa_column);
+The baseline and comparator forms keep the bench references of the first
+study: a PMOS diode of the load's size fed with i_load_ua for VBL, an NMOS
+diode of the sink's size fed with i_sink_ua for VBN, a data-line level of
+v_dl_v, and VBP from a DC loop that holds DL at v_dl_v in the equalization
+state and holds that value in the transients (all in the [bias] table of the
+sizes file). Their supply figure leaves out the bench references' current.
+
+Three stand-ins take the place of cells that are not built yet:
+
+- a data-line equalizer and reference, NMOS switches that join DL and DLB to
+  each other and to the form's VDL while EQ is low (leesa_column);
 - a bitline precharge and equalizer, PMOS switches of 10/0.13 um to the read
   level from the word-line fall to just before the next word-line rise
   (leesa_wdrv);
@@ -52,7 +69,7 @@ value. Three stand-ins take the place of cells that are not built yet:
 
 | deck | measures |
 |---|---|
-| op.sp | the equalization state (CLOCK high, column selected, EQ high, no cell current): VBP, the levels, the current from VDD, and each device's drops and saturation voltage |
+| op.sp | the equalization state (CLOCK high, column selected, EQ high, no cell current): VBP, DL and VDL, the current from VDD and the bias's share of it, and each device's drops and saturation voltage |
 | ac.sp | the differential input resistance at BL/BLB and at DL/DLB, CLOCK high and CLOCK low, at 1 kHz |
 | read.sp | four reads in 10 ns cycles: BLB, BL, BLB, BLB. For reads 1 and 2 (each after a read of the opposite value) the share of the current difference at the decision nodes and at the data lines, C - D at the CLOCK fall, the delay from the CLOCK fall to \|C - D\| = VDD/2, and \|A - B\| as the read starts. For reads 1 to 3, C - D 0.1 ns before EQ falls, in the sense of the right decision |
 | offset.sp | the bitline current at which the decision flips, by bisection, after a read of the opposite value, with the current stepping in at the word-line rise |
@@ -85,66 +102,91 @@ a saturation voltage.
 
 The tables come from `make frontend` (which runs `leesa frontend --offset`
 and then `leesa frontend --tables build/frontend/results.json`) at commit
-9f3d94e on 2026-12-23: 366 ngspice runs, 281 CPU seconds. Resistances are in
-kOhm, "right" counts the reads decided right out of six (reads 1 to 3 at
-5 uA and at 20 uA), and the delay columns give reads 1 / 2. A delay of "-"
-means that |C - D| never reached VDD/2 before EQ fell.
+f261958 on 2026-12-23: 366 ngspice runs, 356 CPU seconds. VBP is given only
+for the forms whose loads of C and D hang from it, and DL is the data-line
+level in the equalization state. The supply counts leesa_bias's own
+current, whose share is in the bias column, and for the other two forms it
+leaves out the bench references. Resistances are in kOhm, "right" counts the
+reads decided right out of six (reads 1 to 3 at 5 uA and at 20 uA), and the
+delay columns give reads 1 / 2. A delay of "-" means that |C - D| never
+reached VDD/2 before EQ fell.
 
 ### folded (chosen)
 
-| corner | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | margins, mV |
-|---|---|---|---|---|---|---|
-| tt | 0.56 k | 0.28 k | 17.79 k | 30.87 k | 22.6 | input 267, load -22, m1 351, m3 14, sink 40, upper 344 |
-| ss_hot | 0.67 k | 1.01 k | 20.51 k | 23.09 k | 22.6 | input 230, load -145, m1 299, m3 -28, sink -10, upper 172 |
-| ss_cold | 1.28 k | 1.13 k | 10.01 k | 125.77 k | 21.5 | input 416, load -207, m1 428, m3 128, sink 74, upper 80 |
-| ff_hot | 1.36 k | 8.96 k | 21.63 k | 29.79 k | 23.6 | input 112, load 258, m1 232, m3 -149, sink -7, upper 543 |
-| ff_cold | 0.43 k | 0.58 k | 15.40 k | 24.67 k | 22.6 | input 284, load 132, m1 380, m3 29, sink 77, upper 514 |
-| sf | 0.35 k | 0.14 k | 19.44 k | 30.70 k | 22.3 | input 294, load 26, m1 328, m3 -16, sink 41, upper 325 |
-| fs | 0.77 k | 0.39 k | 15.16 k | 30.94 k | 22.8 | input 242, load -73, m1 375, m3 46, sink 40, upper 362 |
+| corner | VBP, V | DL, mV | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | bias, uA | margins, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.66 | 190 | 1.03 k | 0.39 k | 19.45 k | 33.89 k | 18.9 | 4.5 | input 248, load 53, m1 339, m3 52, sink -6, upper 447 |
+| ss_hot | 0.54 | 214 | 1.34 k | 0.33 k | 29.23 k | 69.69 k | 13.8 | 3.1 | input 201, load -7, m1 273, m3 -36, sink -15, upper 284 |
+| ss_cold | 0.41 | 114 | 2.31 k | 0.73 k | 0.01 k | 65.47 k | 20.2 | 4.6 | input 391, load -157, m1 424, m3 251, sink -54, upper 277 |
+| ff_hot | 0.95 | 280 | 11.19 k | 7.50 k | 48.24 k | 34.43 k | 17.8 | 4.4 | input 71, load 306, m1 218, m3 -182, sink 45, upper 623 |
+| ff_cold | 0.84 | 176 | 0.75 k | 0.19 k | 15.23 k | 22.25 k | 23.4 | 6.1 | input 262, load 156, m1 378, m3 96, sink 7, upper 643 |
+| sf | 0.67 | 180 | 1.06 k | 0.38 k | 19.11 k | 32.53 k | 19.5 | 4.6 | input 283, load 116, m1 313, m3 27, sink -17, upper 411 |
+| fs | 0.66 | 198 | 1.27 k | 0.40 k | 12.27 k | 35.26 k | 18.1 | 4.4 | input 214, load -11, m1 366, m3 81, sink 4, upper 488 |
+
+With leesa_bias the front end runs on less current than with the bench
+references. At tt each sink carries 7.2 uA and each bitline load 4.1 uA,
+against 11.3 and 7.0 uA from the references of 12 and 8 uA in the previous
+run (`make frontend` at commit 9f3d94e on 2026-12-23), and the front end
+draws 18.9 uA from VDD including the bias cell's 4.5 uA. The loop that sets
+VBP has a finite gain, so DL sits off VDL by -9 mV at tt, -64 mV at ss_cold
+and +44 mV at ff_hot. VDL itself lies between 158 mV (ff_cold) and 246 mV
+(ss_hot).
 
 | corner | C | share at fall, % | 0.3 ns later, % | at DL, fall, % | at DL, 0.3 ns, % | C - D at fall, mV | A - B at start, mV | delay 5 uA, ns | delay 20 uA, ns | right, of 6 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 pF | 1.35 | 63.78 | 39.1 | 56.8 | 0.111 | 0.0000 | 0.66 / 0.66 | 0.52 / 0.52 | 6 |
-| tt | 4 pF | -1.25 | 5.46 | 10.4 | 16.3 | 0.013 | 0.0001 | 0.89 / 0.89 | 0.82 / 0.82 | 6 |
-| ss_hot | 1 pF | 0.85 | 12.82 | 27.8 | 41.9 | 0.078 | 0.0000 | 1.09 / 1.09 | 0.87 / 0.87 | 6 |
-| ss_hot | 4 pF | -2.94 | 2.12 | 7.3 | 11.6 | 0.056 | 0.0007 | 1.25 / 1.23 | 1.50 / 1.56 | 5 |
-| ss_cold | 1 pF | 1.17 | 54.84 | 20.4 | 31.3 | 0.056 | 0.0000 | 0.74 / 0.74 | 0.60 / 0.60 | 6 |
-| ss_cold | 4 pF | -26.19 | 29.55 | 5.0 | 8.2 | 0.087 | 0.0010 | 0.73 / 0.72 | 0.76 / 0.76 | 4 |
-| ff_hot | 1 pF | 0.91 | 267.23 | 26.8 | 37.9 | 0.061 | 0.0000 | 0.47 / 0.47 | 0.39 / 0.39 | 6 |
-| ff_hot | 4 pF | -2.50 | 22.48 | 6.8 | 9.9 | 0.006 | 0.0001 | 0.61 / 0.61 | 0.55 / 0.55 | 6 |
-| ff_cold | 1 pF | 2.25 | 1108.63 | 51.5 | 71.7 | 0.141 | 0.0000 | 0.37 / 0.37 | 0.30 / 0.30 | 6 |
-| ff_cold | 4 pF | -0.63 | 77.41 | 14.0 | 21.6 | 0.008 | 0.0000 | 0.52 / 0.52 | 0.44 / 0.44 | 6 |
-| sf | 1 pF | 1.26 | 64.44 | 39.4 | 57.2 | 0.065 | 0.0000 | 0.64 / 0.64 | 0.51 / 0.51 | 6 |
-| sf | 4 pF | -1.42 | 6.01 | 10.5 | 16.4 | 0.009 | 0.0001 | 0.86 / 0.86 | 0.81 / 0.81 | 6 |
-| fs | 1 pF | 1.58 | 67.72 | 38.9 | 56.5 | 0.230 | 0.0000 | 0.67 / 0.67 | 0.53 / 0.53 | 6 |
-| fs | 4 pF | -1.22 | 5.15 | 10.3 | 16.1 | 0.022 | 0.0001 | 0.92 / 0.92 | 0.83 / 0.83 | 6 |
+| tt | 1 pF | 0.80 | 68.13 | 21.8 | 33.5 | 0.192 | 0.0000 | 0.59 / 0.59 | 0.49 / 0.49 | 6 |
+| tt | 4 pF | -0.74 | 3.75 | 5.3 | 8.6 | 0.023 | 0.0000 | 0.82 / 0.82 | 0.72 / 0.72 | 6 |
+| ss_hot | 1 pF | 0.21 | 4.65 | 8.5 | 13.9 | 0.089 | 0.0000 | 1.07 / 1.08 | 0.89 / 0.90 | 6 |
+| ss_hot | 4 pF | 1.00 | 164.16 | 2.0 | 3.3 | 14.499 | 0.0007 | 0.56 / 0.53 | 0.60 / 0.58 | 4 |
+| ss_cold | 1 pF | 122.09 | 104.62 | 18.5 | 28.0 | 451.636 | 0.0806 | 0.07 / 0.08 | 0.07 / 0.08 | 4 |
+| ss_cold | 4 pF | 103.33 | 92.28 | 5.3 | 8.2 | 495.272 | 0.0197 | 0.05 / 0.06 | 0.05 / 0.06 | 4 |
+| ff_hot | 1 pF | 0.05 | 2.62 | 1.7 | 2.2 | 0.001 | 0.0000 | 0.96 / 0.92 | 0.83 / 0.79 | 6 |
+| ff_hot | 4 pF | -2.22 | 4.51 | 0.3 | 0.4 | 0.003 | 0.0002 | 0.88 / 0.88 | 0.88 / 0.88 | 4 |
+| ff_cold | 1 pF | 1.80 | 649.57 | 42.9 | 61.7 | 0.101 | 0.0000 | 0.40 / 0.40 | 0.33 / 0.33 | 6 |
+| ff_cold | 4 pF | -0.20 | 38.73 | 11.2 | 17.5 | 0.005 | 0.0000 | 0.58 / 0.57 | 0.49 / 0.49 | 6 |
+| sf | 1 pF | 0.56 | 59.94 | 19.0 | 29.6 | 0.076 | 0.0000 | 0.59 / 0.59 | 0.49 / 0.49 | 6 |
+| sf | 4 pF | -0.63 | 3.64 | 4.6 | 7.5 | 0.005 | 0.0000 | 0.80 / 0.80 | 0.72 / 0.71 | 6 |
+| fs | 1 pF | -7.91 | -704.64 | 24.4 | 37.5 | 59.773 | 0.0002 | 0.39 / 0.23 | 0.48 / 0.48 | 5 |
+| fs | 4 pF | -0.01 | 106.74 | 5.5 | 8.7 | 182.345 | 0.0018 | 0.16 / 0.14 | 0.16 / 0.15 | 5 |
 
-Every read missed at 4 pF is the repeated read 3, at ss_hot with 5 uA and at
-ss_cold with 5 and 20 uA. There the decision still follows the previous read:
-the loads carry least current at the slow corners (the load margin is
--145 and -207 mV), so the signal is smallest.
+The reads miss in three ways. At ss_cold read 1 goes wrong with both
+capacitances and both currents, and C - D is already 450 to 510 mV at the
+CLOCK fall, because the amplifier latches while CLOCK is high and every read
+is decided as one from BLB. There the bitline loads carry only 2.1 uA against
+the sinks' 7.8 uA, so the loop lowers VBP until the small loads of C and D
+carry 5.7 uA. The input pair's gm of 118 uS then matches the 113 uS of the
+small load and the equalizers, and the differential resistance at the data
+lines with CLOCK high falls to 9 Ohm, the edge of latching. fs shows the same
+early latching less strongly (C - D of 60 to 182 mV at the fall of read 2).
+At ss_hot and ff_hot with 4 pF the repeated read 3 goes wrong, because the
+decision still follows the previous read. At ff_hot only 0.3 % of the current
+difference has reached the data lines at the fall with 4 pF, because M3 is
+deep in triode (margin m3 of -182 mV with DL at 280 mV) and the conveyor's
+input resistance is 11.2 kOhm.
 
 | corner | range | samples | no flip | mean, uA | sigma, uA | mean + 3 sigma, uA |
 |---|---|---|---|---|---|---|
 | tt | +-8 uA | 30 | 30 | - | - | - |
 | ss_cold | +-8 uA | 10 | 10 | - | - | - |
-| tt | +-64 uA | 30 | 23 | -4.49 | 36.83 | 114.97 |
+| tt | +-64 uA | 30 | 28 | -27.75 | 8.53 | 53.34 |
 | ss_cold | +-64 uA | 10 | 10 | - | - | - |
 
-The mean and sigma are those of the samples that flip, so they understate the
-spread: most samples lie beyond 64 uA.
+Only 2 of the 30 samples at tt flip within +-64 uA (7 with the bench
+references), so the mean and sigma of those two say little, and most samples
+lie beyond 64 uA. At ss_cold the early latch decides every read alike, so no
+sample flips.
 
 ### comparator
 
-| corner | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | margins, mV |
-|---|---|---|---|---|---|---|
-| tt | 0.98 k | 0.98 k | 8.76 k | 8.76 k | 22.6 | input 267, load -22, m1 351, m3 14, sink 40, upper 344 |
-| ss_hot | 1.21 k | 1.21 k | 10.48 k | 10.48 k | 22.6 | input 230, load -145, m1 299, m3 -28, sink -10, upper 172 |
-| ss_cold | 1.41 k | 1.41 k | 5.40 k | 5.40 k | 21.5 | input 416, load -207, m1 428, m3 128, sink 74, upper 80 |
-| ff_hot | 2.16 k | 2.16 k | 6.63 k | 6.62 k | 23.6 | input 112, load 258, m1 232, m3 -149, sink -7, upper 543 |
-| ff_cold | 0.77 k | 0.77 k | 7.98 k | 7.98 k | 22.6 | input 284, load 132, m1 380, m3 29, sink 77, upper 514 |
-| sf | 0.73 k | 0.73 k | 12.40 k | 12.40 k | 22.3 | input 294, load 26, m1 328, m3 -16, sink 41, upper 325 |
-| fs | 1.26 k | 1.26 k | 3.29 k | 3.29 k | 22.8 | input 242, load -73, m1 375, m3 46, sink 40, upper 362 |
+| corner | VBP, V | DL, mV | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | bias, uA | margins, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.62 | 250 | 0.98 k | 0.98 k | 8.76 k | 8.76 k | 22.6 | - | input 267, load -22, m1 351, m3 14, sink 40, upper 344 |
+| ss_hot | 0.47 | 249 | 1.21 k | 1.21 k | 10.48 k | 10.48 k | 22.6 | - | input 230, load -145, m1 299, m3 -28, sink -10, upper 172 |
+| ss_cold | 0.36 | 248 | 1.41 k | 1.41 k | 5.40 k | 5.40 k | 21.5 | - | input 416, load -207, m1 428, m3 128, sink 74, upper 80 |
+| ff_hot | 0.84 | 252 | 2.16 k | 2.16 k | 6.63 k | 6.62 k | 23.6 | - | input 112, load 258, m1 232, m3 -149, sink -7, upper 543 |
+| ff_cold | 0.79 | 251 | 0.77 k | 0.77 k | 7.98 k | 7.98 k | 22.6 | - | input 284, load 132, m1 380, m3 29, sink 77, upper 514 |
+| sf | 0.66 | 251 | 0.73 k | 0.73 k | 12.40 k | 12.40 k | 22.3 | - | input 294, load 26, m1 328, m3 -16, sink 41, upper 325 |
+| fs | 0.59 | 250 | 1.26 k | 1.26 k | 3.29 k | 3.29 k | 22.8 | - | input 242, load -73, m1 375, m3 46, sink 40, upper 362 |
 
 | corner | C | share at fall, % | 0.3 ns later, % | at DL, fall, % | at DL, 0.3 ns, % | C - D at fall, mV | A - B at start, mV | delay 5 uA, ns | delay 20 uA, ns | right, of 6 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -164,7 +206,8 @@ spread: most samples lie beyond 64 uA.
 | fs | 4 pF | 1.00 | 1.35 | 10.3 | 16.1 | 0.000 | 0.0000 | 0.41 / 0.38 | 0.35 / 0.34 | 2 |
 
 C and D rest at VDD in this form, so C - D at the fall is always near 0.
-The signal sits on P - Q.
+The signal sits on P - Q. Its figures are those of the previous run, since
+its circuit and bench references are unchanged.
 
 | corner | range | samples | no flip |
 |---|---|---|---|
@@ -175,15 +218,15 @@ The signal sits on P - Q.
 
 ### baseline
 
-| corner | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | margins, mV |
-|---|---|---|---|---|---|---|
-| tt | 0.23 k | 0.23 k | 7.00 k | 7.00 k | 56.9 | load -100, m1 367, m3 -56 |
-| ss_hot | 0.51 k | 0.51 k | 13.64 k | 13.64 k | 32.4 | load -100, m1 304, m3 -75 |
-| ss_cold | 0.41 k | 0.41 k | 12.07 k | 12.07 k | 22.8 | load -100, m1 415, m3 -12 |
-| ff_hot | 0.53 k | 0.53 k | 6.49 k | 6.49 k | 101.7 | load -100, m1 292, m3 -135 |
-| ff_cold | 0.13 k | 0.13 k | 3.56 k | 3.56 k | 110.9 | load -100, m1 398, m3 -60 |
-| sf | 0.52 k | 0.52 k | 6.93 k | 6.93 k | 64.8 | load -100, m1 351, m3 -105 |
-| fs | 0.09 k | 0.09 k | 7.45 k | 7.45 k | 49.6 | load -100, m1 382, m3 -8 |
+| corner | VBP, V | DL, mV | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | bias, uA | margins, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | - | 363 | 0.23 k | 0.23 k | 7.00 k | 7.00 k | 56.9 | - | load -100, m1 367, m3 -56 |
+| ss_hot | - | 320 | 0.51 k | 0.51 k | 13.64 k | 13.64 k | 32.4 | - | load -100, m1 304, m3 -75 |
+| ss_cold | - | 376 | 0.41 k | 0.41 k | 12.07 k | 12.07 k | 22.8 | - | load -100, m1 415, m3 -12 |
+| ff_hot | - | 356 | 0.53 k | 0.53 k | 6.49 k | 6.49 k | 101.7 | - | load -100, m1 292, m3 -135 |
+| ff_cold | - | 394 | 0.13 k | 0.13 k | 3.56 k | 3.56 k | 110.9 | - | load -100, m1 398, m3 -60 |
+| sf | - | 397 | 0.52 k | 0.52 k | 6.93 k | 6.93 k | 64.8 | - | load -100, m1 351, m3 -105 |
+| fs | - | 330 | 0.09 k | 0.09 k | 7.45 k | 7.45 k | 49.6 | - | load -100, m1 382, m3 -8 |
 
 The baseline's load margin is -100 mV at every corner because its loads'
 own drop fills the stack: the current follows the load's triode resistance
@@ -228,110 +271,138 @@ tests/test_frontend.py holds them within 15 % of the AC figure at tt.
 
 | tt, CLOCK high | AC | hand |
 |---|---|---|
-| differential, DL/DLB | 17795 Ohm | 19640 Ohm |
-| differential, BL/BLB | 562 Ohm | 544 Ohm |
+| differential, DL/DLB | 19446 Ohm | 21552 Ohm |
+| differential, BL/BLB | 1031 Ohm | 1088 Ohm |
 
 The figures come from the `make frontend` run above. At ff_hot the bitline
-formula gives -2192 Ohm against 1362 Ohm measured, because M3 is in triode
-there (margin m3 of -149 mV) and its gds is no longer small.
+formula gives -15142 Ohm against 11192 Ohm measured, because M3 is in triode
+there (margin m3 of -182 mV) and its gds is no longer small. At ss_cold the
+equalizer no longer makes R_load small. G - gm + gds is near 0, and both the
+formula and the AC run give about 10 Ohm at the data lines.
 
 ## Time before the CLOCK fall
 
 The plan asks for the share that has arrived 1, 2 and 3 ns after the
 word-line rise, and judges the rows at 1 ns. `leesa frontend --forms folded
---tclk 2n` and `--tclk 3n` at commit db941b5 on 2026-12-23 (42 ngspice runs
-each) repeated the folded form's benches with the CLOCK fall moved. With
-4 pF and 5 uA the table gives the share at the data lines at the fall
-(read 1), C - D at the fall (read 2, mV), and the reads decided right out of
-six (5 and 20 uA):
+--tclk 2n` and `--tclk 3n` at commit e0a94b5 on 2026-12-23 (42 ngspice runs
+each, 48 and 51 CPU seconds) repeated the folded form's benches with the
+CLOCK fall moved. With 4 pF and 5 uA the table gives the share at the data
+lines at the fall (read 1), C - D at the fall (read 2, mV), and the reads
+decided right out of six (5 and 20 uA):
 
 | corner | 1 ns: share, % | C - D | right | 2 ns: share, % | C - D | right | 3 ns: share, % | C - D | right |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.4 | 0.013 | 6 | 31.7 | 0.067 | 6 | 53.7 | 0.179 | 6 |
-| ss_hot | 7.3 | 0.056 | 5 | 23.5 | 0.125 | 5 | 41.8 | 0.248 | 6 |
-| ss_cold | 5.0 | 0.087 | 4 | 17.5 | 0.145 | 5 | 32.9 | 0.250 | 5 |
-| ff_hot | 6.8 | 0.006 | 6 | 17.7 | 0.031 | 6 | 28.3 | 0.081 | 6 |
-| ff_cold | 14.0 | 0.008 | 6 | 40.5 | 0.061 | 6 | 65.3 | 0.168 | 6 |
-| sf | 10.5 | 0.009 | 6 | 32.0 | 0.041 | 6 | 54.0 | 0.106 | 6 |
-| fs | 10.3 | 0.022 | 6 | 31.4 | 0.138 | 6 | 53.2 | 0.389 | 6 |
+| tt | 5.3 | 0.023 | 6 | 18.2 | 0.115 | 6 | 34.0 | 0.442 | 6 |
+| ss_hot | 2.0 | 14.499 | 4 | 7.6 | 46.878 | 4 | 15.5 | 106.252 | 4 |
+| ss_cold | 5.3 | 495.272 | 4 | 15.6 | 501.690 | 4 | 27.5 | 506.161 | 4 |
+| ff_hot | 0.3 | 0.003 | 4 | 0.6 | 0.005 | 4 | 1.0 | 0.006 | 4 |
+| ff_cold | 11.2 | 0.005 | 6 | 34.5 | 0.037 | 6 | 58.6 | 0.101 | 6 |
+| sf | 4.6 | 0.005 | 6 | 16.0 | 0.043 | 6 | 30.6 | 0.137 | 6 |
+| fs | 5.5 | 182.345 | 5 | 21.7 | 169.125 | 2 | 41.3 | 177.589 | 4 |
 
-The 1 ns columns are those of the tables above. Even at 3 ns the repeated
-read fails at ss_cold, and C - D at the fall stays below 0.4 mV.
+The 1 ns columns are those of the tables above. More time helps only where
+the equalized amplifier holds still. At tt, ff_cold and sf the share grows to
+31 to 59 % at 3 ns, while C - D at the fall stays below 0.5 mV. At ss_hot,
+ss_cold and fs the amplifier drifts into a latch while CLOCK is high, so a
+longer wait makes C - D at the fall larger without making the reads right.
+At ff_hot no more than 1 % of the signal arrives even at 3 ns.
 
 ## Crossings
 
-`make crossings` at commit 9f3d94e on 2026-12-23 ran the headroom check and
+`make crossings` at commit e4fd5a5 on 2026-12-23 ran the headroom check and
 the folded form's operating point, resistances and reads at the four
-crossings. Its headroom check passed with every miss on the pending list.
+crossings (30 ngspice runs for the front end). Its headroom check passed
+with every miss on the pending list.
 
-| corner | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | margins, mV |
-|---|---|---|---|---|---|---|
-| ff_hot_low | 1.10 k | 4.80 k | 21.37 k | 32.86 k | 23.6 | input 114, load 51, m1 201, m3 -149, sink -9, upper 295 |
-| ss_cold_high | 0.65 k | 0.42 k | 15.24 k | 29.24 k | 21.5 | input 396, load -57, m1 472, m3 148, sink 76, upper 406 |
-| sf_cold_low | 0.60 k | 0.80 k | 15.36 k | 21.85 k | 21.7 | input 370, load -117, m1 372, m3 56, sink 75, upper 181 |
-| fs_cold_low | 1.04 k | 0.73 k | 10.14 k | 35.10 k | 22.3 | input 327, load -185, m1 411, m3 107, sink 74, upper 183 |
+| corner | VBP, V | DL, mV | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | bias, uA | margins, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 0.72 | 249 | 8.82 k | 8.58 k | 52.26 k | 41.23 k | 14.6 | 3.6 | input 63, load 137, m1 182, m3 -169, sink 21, upper 426 |
+| ss_cold_high | 0.64 | 155 | 1.45 k | 0.62 k | 5.11 k | 33.12 k | 26.7 | 6.0 | input 399, load 5, m1 464, m3 227, sink -20, upper 459 |
+| sf_cold_low | 0.51 | 127 | 1.50 k | 0.49 k | 12.11 k | 47.91 k | 20.5 | 4.9 | input 358, load -35, m1 360, m3 154, sink -40, upper 315 |
+| fs_cold_low | 0.49 | 136 | 3.25 k | 0.22 k | 50.12 k | 59.20 k | 18.7 | 4.8 | input 295, load -147, m1 408, m3 210, sink -28, upper 385 |
 
 | corner | C | at DL, fall, % | C - D at fall, mV | delay 5 uA, ns | delay 20 uA, ns | right, of 6 |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 1 pF | 27.6 | 0.059 | 0.68 / 0.68 | 0.56 / 0.56 | 6 |
-| ff_hot_low | 4 pF | 7.3 | 0.023 | 0.80 / 0.80 | 0.80 / 0.80 | 5 |
-| ss_cold_high | 1 pF | 51.8 | 0.180 | 0.65 / 0.65 | 0.50 / 0.50 | 6 |
-| ss_cold_high | 4 pF | 14.1 | 0.013 | 0.95 / 0.95 | 0.81 / 0.81 | 6 |
-| sf_cold_low | 1 pF | 46.1 | 0.077 | 0.77 / 0.77 | 0.59 / 0.59 | 6 |
-| sf_cold_low | 4 pF | 12.6 | 0.023 | 0.96 / 0.96 | 1.18 / 1.24 | 5 |
-| fs_cold_low | 1 pF | 32.2 | 0.158 | 0.69 / 0.69 | 0.55 / 0.55 | 6 |
-| fs_cold_low | 4 pF | 8.3 | 0.060 | 0.82 / 0.82 | 0.83 / 0.83 | 5 |
+| ff_hot_low | 1 pF | 8.6 | 0.011 | 0.96 / 0.95 | 0.80 / 0.79 | 6 |
+| ff_hot_low | 4 pF | 2.1 | 0.011 | 0.99 / 1.00 | 1.00 / 1.01 | 4 |
+| ss_cold_high | 1 pF | 42.1 | 278.686 | 0.09 / 0.10 | 0.09 / 0.10 | 4 |
+| ss_cold_high | 4 pF | 13.6 | 378.676 | 0.07 / 0.08 | 0.07 / 0.08 | 4 |
+| sf_cold_low | 1 pF | 27.3 | 180.854 | 0.13 / 0.13 | 0.13 / 0.13 | 4 |
+| sf_cold_low | 4 pF | 7.9 | 217.307 | 0.11 / 0.12 | 0.11 / 0.12 | 4 |
+| fs_cold_low | 1 pF | 32.4 | 381.568 | 0.08 / 0.09 | 0.08 / 0.09 | 4 |
+| fs_cold_low | 4 pF | 10.3 | 452.660 | 0.06 / 0.06 | 0.06 / 0.07 | 4 |
 
-The crossings behave as the nearest corners do: the headroom misses of the
-cold, low-supply points are those of ss_cold, ff_hot_low's are those of
-ff_hot, and at 4 pF one read in six goes wrong at three of the four
-crossings. These misses are listed on signoff/pending.
+The three cold crossings latch before the CLOCK fall as ss_cold does. C - D
+is 180 to 450 mV at the fall, and read 1 goes wrong with 1 and 4 pF, so they
+decide four reads in six right. At ff_hot_low, as at ff_hot, M3 is in triode
+(margin m3 of -169 mV), about 2 % of the signal reaches the data lines with
+4 pF, and the repeated read goes wrong. These misses are listed on
+signoff/pending.
 
 ## Attempts at the offset
 
-Each attempt ran the folded form's benches and 30 Monte Carlo samples at tt
-and 10 at ss_cold (seeds 1000 on, the kit's mismatch sections), 4 pF.
+Each attempt ran the folded form's benches, biased by leesa_bias, and 30
+Monte Carlo samples at tt and 10 at ss_cold (seeds 1000 on, the kit's
+mismatch sections), 4 pF.
 
 | attempt | command, commit | tt, +-64 uA | ss_cold, +-64 uA | reads |
 |---|---|---|---|---|
-| 1. the chosen form | `make frontend`, 9f3d94e | 7 of 30 flip; sigma 36.8 uA of those | none of 10 flips | as above |
-| 2. input pair four times the area (8/0.6 um), for less latch mismatch | `leesa frontend --offset --forms folded --corners tt,ss_cold --sizes design/attempts/input_large.toml`, d733d3c | 6 of 30 flip; sigma 31.5 uA | none of 10 flips | the repeated read fails at tt and ss_cold with 4 pF |
-| 3. 3 ns from the word-line rise to the CLOCK fall, a change of the plan's timing | `leesa frontend --offset --forms folded --corners tt,ss_cold --tclk 3n`, d733d3c | 29 of 30 flip; mean 3.4, sigma 20.6, mean + 3 sigma 65.3 uA | 10 of 10 flip; mean + 3 sigma 44.1 uA | the repeated read fails at ss_cold with 4 pF, 5 uA |
-| 4. the comparator form | `make frontend`, 9f3d94e | 1 of 30 flips | none of 10 flips | reads at 4 pF wrong at six of the seven corners |
+| 1. the chosen form | `make frontend`, f261958 | 2 of 30 flip | none of 10 flips | as above |
+| 2. input pair four times the area (8/0.6 um), for less latch mismatch | `leesa frontend --offset --forms folded --corners tt,ss_cold --sizes design/attempts/input_large.toml`, b24bf12 | 3 of 30 flip; sigma 11.0 uA of those | none of 10 flips | the repeated read fails at tt with 4 pF, and read 1 at ss_cold |
+| 3. 3 ns from the word-line rise to the CLOCK fall, a change of the plan's timing | `leesa frontend --offset --forms folded --corners tt,ss_cold --tclk 3n`, e0a94b5 | 25 of 30 flip; mean 7.5, sigma 25.6, mean + 3 sigma 84.3 uA | none of 10 flips | read 1 fails at ss_cold with 4 pF |
+| 4. the comparator form | `make frontend`, f261958 | 1 of 30 flips | none of 10 flips | reads at 4 pF wrong at six of the seven corners |
 
-With 3 ns, 21 of the 30 samples at tt still lie beyond +-8 uA. The best
-figure is attempt 3's, mean + 3 sigma of 65.3 uA at tt, thirteen times the
-5 uA limit, and it needs a change of the plan's timing. Attempt 1 is the
-best within the plan.
+With 3 ns, 23 of the 30 samples at tt still lie beyond +-8 uA. The best
+figure is attempt 3's, mean + 3 sigma of 84.3 uA at tt, about seventeen
+times the 5 uA limit, and it needs a change of the plan's timing. No attempt
+flips a sample at ss_cold, because there the amplifier latches before the
+CLOCK fall. With the bench references of the first study, attempt 3 gave
+65.3 uA at tt and 44.1 uA at ss_cold (commit d733d3c).
 
 ## What binds
 
-Two constraints bind, and neither yields to sizing within the plan.
+Three constraints bind, and none yields to sizing within the plan.
 
-The signal arrives too slowly. With 4 pF on the bitlines, 5 to 14 % of the
+The signal arrives too slowly. With 4 pF on the bitlines, 0.3 to 11 % of the
 cell's current difference has reached the data lines at the CLOCK fall, 1 ns
 after the word-line rise. The conveyor rings with the bitline capacitance at
 w_n = gm / sqrt(C_A C_BL), which the review of the comparator form put near
 3e8 rad/s at tt with about 8 uA per side (design review, conveyor-too-slow).
-The amplifier's input resistance with C and D equalized is 10 to 22 kOhm, so
-the little current that arrives makes 6 to 87 uV of C - D at the fall for
-5 uA, while the mismatch of the latch leaves millivolts. Attempts 1 and 2
-leave most samples beyond 64 uA. Attempt 3 gives the signal three times as
-long and still has a sigma of 20.6 uA at tt, twelve times the 1.7 uA that a
-3-sigma offset of 5 uA allows. The ways out change the plan: a preamplifier
-with gain between the data lines and the latch, within the 30 uA per column,
-a longer time before the CLOCK fall, fewer rows per bitline, or sensing the
-bitline voltage.
+leesa_bias gives each side about 4 uA at tt, so gm and w_n are lower still.
+Where the equalized amplifier holds still, its input resistance is 12 to
+48 kOhm, so the little current that arrives makes 3 to 23 uV of C - D at
+the fall for 5 uA, while the mismatch of the latch leaves millivolts.
+Attempts 1 and 2 leave most samples beyond 64 uA. Attempt 3 gives the signal
+three times as long and still has a sigma of 25.6 uA at tt, fifteen times the
+1.7 uA that a 3-sigma offset of 5 uA allows. The ways out change the plan: a
+preamplifier with gain between the data lines and the latch, within the
+30 uA per column, a longer time before the CLOCK fall, fewer rows per
+bitline, or sensing the bitline voltage.
 
 The supply binds the read stack. The select switch, the load's saturation
 voltage and the two PMOS source-gate drops of M1 and M3 need more than
-VDD - 100 mV at ss_cold (load margin -207 mV) and at the cold, low-supply
-crossings, and at ff_hot and ff_hot_low M3's source sits so low that M3 and
-the sink cannot both keep their spare at any data-line level (m3 -149 mV with
-the level at 0.25 V). The load margin is short by 22 mV even at tt. A wider M3
+VDD - 100 mV at ss_cold (load margin -157 mV) and at fs_cold_low (-147 mV),
+and at ff_hot and ff_hot_low M3's source sits so low that M3 is in triode
+(m3 -182 and -169 mV, with the data lines at 280 and 249 mV). With the lower
+currents of leesa_bias the load margin is met at tt (53 mV), but the data
+lines sit at 190 mV there, which leaves the sink 6 mV short. A wider M3
 raises the first margin and lowers the second. The plan names the way out, a
 well bias of M3 that lowers its threshold, and the data-line reference set
 per corner inside M3's window. Neither is built.
+
+The bias cell binds the cold corners. leesa_bias sets the bitline loads and
+the sinks from one reference in a fixed ratio (10 U to 16 U), and its VBP
+loop makes the small loads of C and D carry the difference. Where the
+bitline loads run out of headroom (ss_cold and the cold crossings) the
+conveyor delivers less than its share, the small loads make it up (5.7 uA at
+ss_cold against 3.1 uA at tt), and the equalized amplifier latches before
+the CLOCK fall. The VBP loop is proportional, so the data lines sit up to
+64 mV off VDL, and VDL moves by 88 mV over the corners on its own rather than
+being set per corner inside M3's window. Note also that the bench's
+reference switches join the data lines to VDL, the loop's own reference, so
+while EQ is low the loop sees no error and VDL follows the data lines. The
+column's data-line reference needs a level of its own, or a buffered copy of
+VDL.
 
 ## Layout
 

@@ -5,9 +5,11 @@ load, the conveyor's M1 and M3, and the data line, where the amplifier's
 sink holds it and the input device's source sits. `leesa headroom` takes one
 DC solution of leesa_colsel and leesa_csa in the equalization state (the
 front-end study's op.sp: CLOCK high, column selected, EQ high, no cell
-current, VBP trimmed so that the data lines sit at 0.25 V) and reads each
-device's drops and the PSP model's own saturation voltage. Every margin
-counts its required spare, so 0 or more is met:
+current) and reads each device's drops and the PSP model's own saturation
+voltage. The bias comes from leesa_bias, so the currents and the data-line
+level are those of the bias cell at each corner. Its VBP loop holds the
+common level of DL and DLB near its own level VDL. Every margin counts its
+required spare, so 0 or more is met:
 
 | margin | condition |
 |---|---|
@@ -28,39 +30,49 @@ there.
 
 ## Corners
 
-From `make headroom` at commit 9f3d94e, 2026-12-23, in 23 ngspice runs. The
-margins are in mV, and the supply is the current from VDD without the bench's
-bias references.
+From `make headroom` at commit e4fd5a5, 2026-12-23, in 22 ngspice runs. The
+margins are in mV. DL is the data-line level, and the supply is the current
+from VDD, leesa_bias's own current included, with the bias cell's share in
+the last column.
 
-| corner | load | m1 | m3 | sink | input | upper | level | C level, mV | supply, uA |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -22.3 | 350.7 | 14.3 | 40.4 | 266.8 | 344.0 | 120.8 | 643.7 | 22.56 |
-| ss_hot | -144.9 | 298.8 | -28.1 | -10.1 | 230.3 | 171.6 | 129.2 | 640.7 | 22.62 |
-| ss_cold | -206.7 | 428.3 | 127.7 | 74.2 | 415.6 | 79.8 | 139.4 | 771.7 | 21.46 |
-| ff_hot | 258.0 | 232.0 | -149.0 | -7.4 | 111.5 | 542.7 | 136.7 | 527.8 | 23.61 |
-| ff_cold | 132.4 | 380.4 | 28.5 | 76.7 | 284.0 | 514.3 | 116.3 | 635.7 | 22.59 |
-| sf | 26.5 | 327.5 | -16.0 | 41.0 | 293.8 | 324.6 | 115.0 | 668.4 | 22.31 |
-| fs | -73.2 | 375.1 | 46.5 | 40.2 | 241.9 | 362.2 | 125.5 | 620.2 | 22.80 |
+| corner | load | m1 | m3 | sink | input | upper | level | DL, mV | C level, mV | supply, uA | bias, uA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 53.0 | 338.7 | 52.3 | -5.6 | 248.5 | 447.2 | 38.6 | 190.1 | 561.5 | 18.88 | 4.52 |
+| ss_hot | -7.5 | 272.7 | -36.2 | -14.7 | 201.1 | 284.0 | 57.7 | 214.4 | 569.2 | 13.79 | 3.06 |
+| ss_cold | -156.7 | 424.3 | 250.7 | -53.9 | 390.9 | 276.7 | -26.0 | 113.9 | 606.3 | 20.21 | 4.64 |
+| ff_hot | 306.4 | 217.9 | -182.4 | 45.5 | 70.7 | 622.9 | 112.9 | 279.6 | 504.0 | 17.80 | 4.45 |
+| ff_cold | 156.3 | 377.8 | 96.3 | 7.3 | 261.9 | 643.4 | 13.4 | 175.5 | 532.7 | 23.37 | 6.13 |
+| sf | 115.8 | 312.7 | 27.0 | -16.6 | 283.3 | 411.1 | 33.5 | 180.4 | 587.0 | 19.53 | 4.64 |
+| fs | -10.6 | 365.6 | 80.9 | 3.9 | 214.2 | 487.6 | 38.8 | 197.7 | 533.4 | 18.14 | 4.42 |
 
-Only ff_cold meets every margin. The load is short wherever the thresholds
-are high (slow PMOS, cold), because the two PMOS source-gate drops of M1 and
-M3 take most of the supply, and M3 and the sink are short at the hot corners,
-where M3's source sits lowest. At tt the devices alone carried what the DC
-solution gave them to 0.001 uA (7.007 uA in the switch, load, M1 and M3,
-11.278 uA in the sink, 4.271 uA in the input device and the small load).
+Only ff_cold meets every margin. leesa_bias sets lower currents than the
+bench references of the previous run did. At tt a bitline load carries
+4.1 uA and a sink 7.2 uA, against 7.0 and 11.3 uA in `make headroom` at
+commit 9f3d94e (2026-12-23), so the load margin is now met at tt as well.
+The data lines sit lower too (114 to 280 mV, where the bench loop held
+250 mV), which costs the sink its spare at tt, ss_hot, ss_cold and
+sf. The load is still short where the thresholds are high (slow PMOS, cold),
+because the two PMOS source-gate drops of M1 and M3 take most of the supply.
+M3 is short at the hot corners, where the data lines sit highest and M3's
+source lowest. At ss_cold the small loads of C and D carry the current that
+the starved bitline loads cannot, which pulls C down to 606 mV and leaves
+the level check 26 mV short. At tt the devices alone carried what the DC
+solution gave them to 0.001 uA (4.058 uA in the switch, load, M1 and M3,
+7.180 uA in the sink, 3.122 uA in the input device and the small load).
 
 ## Crossings
 
 The crossings that the seven corners leave out are in design/crossings.toml.
-From `make crossings` at commit 9f3d94e, 2026-12-23, outside CI:
+From `make crossings` at commit e4fd5a5, 2026-12-23, outside CI:
 
-| crossing | load | m1 | m3 | sink | input | upper | level | C level, mV | supply, uA |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 51.1 | 201.3 | -149.2 | -8.7 | 113.8 | 295.4 | 138.5 | 529.6 | 23.59 |
-| ss_cold_high | -56.7 | 472.1 | 148.4 | 76.2 | 396.3 | 405.8 | 109.9 | 742.3 | 21.49 |
-| sf_cold_low | -116.6 | 371.6 | 56.1 | 75.3 | 370.3 | 180.9 | 114.6 | 718.8 | 21.75 |
-| fs_cold_low | -184.8 | 411.4 | 107.0 | 74.1 | 326.6 | 183.3 | 136.3 | 683.8 | 22.27 |
+| crossing | load | m1 | m3 | sink | input | upper | level | DL, mV | C level, mV | supply, uA | bias, uA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 136.7 | 182.4 | -169.2 | 20.5 | 62.7 | 425.7 | 73.5 | 248.8 | 464.6 | 14.61 | 3.64 |
+| ss_cold_high | 5.3 | 463.9 | 227.0 | -20.5 | 398.9 | 458.6 | 24.8 | 154.7 | 657.1 | 26.67 | 5.97 |
+| sf_cold_low | -35.4 | 359.9 | 154.5 | -40.2 | 357.5 | 314.7 | -19.9 | 127.2 | 584.3 | 20.46 | 4.88 |
+| fs_cold_low | -146.8 | 408.2 | 209.9 | -28.0 | 295.2 | 385.2 | -17.7 | 135.9 | 529.8 | 18.71 | 4.76 |
 
-The crossings miss as their nearest corners do. The level margin holds
-everywhere. Why no sizing meets the load and M3 margins together is in
-"Front end of the read path", under what binds.
+The crossings miss as their nearest corners do. The level margin now misses
+at the two cold, low-supply crossings as at ss_cold. Why no sizing meets the
+load and M3 margins together is in "Front end of the read path", under what
+binds.
