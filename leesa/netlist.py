@@ -78,7 +78,7 @@ CSA_DEVICES = (
 # of DL and DLB, sensed by MCA1 and MCA2 against VDL on MCB1 and MCB2 (three times wider),
 # steers the current of the VBP diode through MNA and MNO, so that the small loads of C and D
 # (four times MBP, 6 U when DL sits at VDL) carry the sinks' current less the conveyor's.
-BIAS_PORTS = ("DL", "DLB", "VBL", "VBN", "VBP", "VDL", "VDD", "VSS")
+BIAS_PORTS = ("DL", "DLB", "VBL", "VBN", "VBP", "VDL", "VREF", "VDD", "VSS")
 BIAS_DEVICES = (
     Instance("MP1", "mirror", "N1", "PG", "VDD", "VDD"),          # reference mirror
     Instance("MP2", "mirror", "PG", "PG", "VDD", "VDD"),
@@ -106,6 +106,8 @@ BIAS_DEVICES = (
     Instance("MNB", "cm_ref_diode", "NB", "NB", "VSS", "VSS"),
     Instance("MNO", "cm_out", "VBP", "NA", "VSS", "VSS"),         # three times MNA
     Instance("MBP", "diode_bp", "VBP", "VBP", "VDD", "VDD"),      # a quarter of the small load
+    Instance("MFO", "follower", "VDD", "G", "VREF", "VSS"),
+    Instance("MFS", "follower_sink", "VREF", "VBN", "VSS", "VSS"),
 )
 
 CELLS = {"leesa_colsel": (COLSEL_PORTS, COLSEL_DEVICES),

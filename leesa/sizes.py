@@ -22,7 +22,8 @@ CELLS: dict[str, dict[str, str]] = {
                    "copy_bn": "pmos", "diode_bn": "nmos", "copy_bl": "nmos", "diode_bl": "pmos",
                    "copy_dl": "pmos", "level_top": "nmos", "level_bottom": "nmos",
                    "tail": "pmos", "sense": "pmos", "sense_ref": "pmos", "cm_diode": "nmos",
-                   "cm_ref_diode": "nmos", "cm_out": "nmos", "diode_bp": "pmos"},
+                   "cm_ref_diode": "nmos", "cm_out": "nmos", "diode_bp": "pmos",
+                   "follower": "nmos", "follower_sink": "nmos"},
     # The detector is not built yet; the level check of C and D needs its series device now.
     "leesa_scdc": {"series": "nmos"},
 }

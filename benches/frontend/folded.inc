@@ -8,6 +8,6 @@ vp p c 0
 vq q d 0
 
 * bias cell, its supply current through vbias
-xbias dl dlb vbl vbn vbp vdl vddbias 0 leesa_bias
+xbias dl dlb vbl vbn vbp vdlsense vdl vddbias 0 leesa_bias
 vbias vdd vddbias 0
 .ends frontend
