@@ -24,7 +24,7 @@ K_PAIR = 8               # MN2 over MN1
 BOLTZMANN_Q = 8.617333e-5
 
 # VDD ramps: rise time, print step and end of the run
-RAMPS = {"fast": (50e-12, 0.2e-9, 2e-6), "slow": (10e-6, 5e-9, 12e-6)}
+RAMPS = {"fast": (50e-12, 0.2e-9, 4e-6), "slow": (10e-6, 5e-9, 14e-6)}
 STARTED = 0.5            # a reference current under this share of the hand calculation never started
 SETTLED = 0.02           # a final current further than this from the operating point has not settled
 
@@ -36,7 +36,7 @@ EQ_EXPECT = ["eq.current_ua", "eq.bias_ua", "eq.colsel0_ua", "eq.colsel1_ua", "e
              "eq.colsel3_ua", "eq.csa_ua", "eq.reference_ua", "eq.load_ua", "eq.sink_ua", "eq.small_ua",
              "eq.kick_ua", "eq.dl_v", "eq.dlb_v", "eq.vdl_v", "eq.vbp_v", "eq.vbn_v", "eq.vbl_v",
              "eq.a_v", "eq.bl_v", "eq.c_v", "eq.x_v", "eq.core_gm_us", "eq.resistor_ohm",
-             "eq.m3_vdss_v", "eq.sink_vdss_v"]
+             "eq.m3_vdss_v", "eq.sink_vdss_v", "eq.pull_ua"]
 SPARE_M3 = 0.05          # V_DL <= V_A - V_SD,sat(M3) - this
 SPARE_SINK = 0.05        # V_DL >= V_DS,sat(sink) + this
 STARTUP_EXPECT = ["startup.op_ua", "startup.final_ua", "startup.t90_s", "startup.dl_v", "startup.vdl_v"]
@@ -216,7 +216,7 @@ def report(table: dict, corners: list[Corner], limit: float) -> int:
         result = table["corners"][corner.name]
         eq = result["eq"]
         key = f"bias.{corner.name}"
-        for name in ("current_ua", "bias_ua", "colsel0_ua", "colsel1_ua", "csa_ua", "reference_ua",
+        for name in ("current_ua", "bias_ua", "pull_ua", "colsel0_ua", "colsel1_ua", "csa_ua", "reference_ua",
                      "load_ua", "sink_ua", "small_ua", "dl_v", "vdl_v", "vbp_v"):
             print(f"{key}.eq.{name} = {eq['eq.' + name]:.4g}")
         low, high = dl_window(eq)

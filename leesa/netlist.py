@@ -86,8 +86,8 @@ BIAS_DEVICES = (
     Instance("MN2", "core_wide", "PG", "N1", "X", "VSS"),
     Instance("MR1", "resistor", "X", "VDD", "Y", "VSS"),          # triode resistor, two in series
     Instance("MR2", "resistor", "Y", "VDD", "VSS", "VSS"),
-    Instance("MSU1", "start_pull", "S1", "VSS", "VDD", "VDD"),    # start-up: weak pull-up of S
-    Instance("MSU2", "start_pull", "S", "VSS", "S1", "VDD"),
+    Instance("MSU1", "start_pull", "S1", "VBN", "VDD", "VDD"),    # start-up: weak pull-up of S
+    Instance("MSU2", "start_pull", "S", "VBN", "S1", "VDD"),
     Instance("MSS", "start_sense", "S", "N1", "VSS", "VSS"),      # S low while the reference runs
     Instance("MSK", "start_kick", "PG", "S", "VSS", "VSS"),       # pulls PG down while S is high
     Instance("MPN", "copy_bn", "VBN", "PG", "VDD", "VDD"),        # VBN at 2 U

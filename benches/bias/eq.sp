@@ -28,6 +28,8 @@ let load = @n.xc0.xmll.nsg13_lv_pmos[ids] * 1e6
 let sink = @n.xsa.xmsl.nsg13_lv_nmos[ids] * 1e6
 let small = @n.xsa.xmll.nsg13_lv_pmos[ids] * 1e6
 let kick = @n.xb.xmsk.nsg13_lv_nmos[ids] * 1e6
+let pull = @n.xb.xmsu1.nsg13_lv_pmos[ids] * 1e6
+echo "eq.pull_ua = $&pull"
 echo "eq.reference_ua = $&reference"
 echo "eq.load_ua = $&load"
 echo "eq.sink_ua = $&sink"

@@ -472,7 +472,8 @@ def draw(sizes: Sizes) -> db.Layout:
         x0, x1 = _span(xs)
         boxes[net, y] = rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
     for net in sorted(PORTS):
-        (y,) = [ys[net] for ys in channel_y.values() if net in ys]
+        # A port on several gate channels is labelled on the lowest.
+        y = min(ys[net] for ys in channel_y.values() if net in ys)
         box = boxes[net, y]
         label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
     for key, net in (("vss0", "VSS"), ("vdd", "VDD")):
