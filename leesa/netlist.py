@@ -69,15 +69,18 @@ CSA_DEVICES = (
 )
 
 # leesa_bias, the read path's bias currents
-# U is the reference current, about 0.45 uA at tt. A beta multiplier makes it: MN1 and MN2 (eight
+# U is the reference current, about 0.40 uA at tt. A beta multiplier makes it: MN1 and MN2 (eight
 # times MN1) in weak inversion put a PTAT voltage across MR1 and MR2, long NMOS in triode with
 # their gates at VDD. While the reference runs, MSS holds S low; with no current in it, MSU1 and
-# MSU2 pull S high and MSK pulls PG down until it starts. VBN is a diode at 2 U, an eighth of
-# the data-line sink (16 U); VBL a diode at 1.25 U, an eighth of the bitline load (10 U). VDL,
-# the data-line level, is the middle of a self-cascode (MVT over MVB) at 1 U. The common level
-# of DL and DLB, sensed by MCA1 and MCA2 against VDL on MCB1 and MCB2 (three times wider),
-# steers the current of the VBP diode through MNA and MNO, so that the small loads of C and D
-# (four times MBP, 6 U when DL sits at VDL) carry the sinks' current less the conveyor's.
+# MSU2 pull S high and MSK pulls PG down until it starts. The pull-ups' gates sit on VBN, which is
+# at VSS until the reference runs, so they carry less once it does. VBN is a diode at 2 U, an
+# eighth of the data-line sink (16 U); VBL a diode at 1.25 U, an eighth of the bitline load
+# (10 U). VDL, the data-line level, is the middle of a self-cascode (MVT over MVB) at 1 U. The
+# common level of DL and DLB, sensed by MCA1 and MCA2 against VDL on MCB1 and MCB2 (three times
+# wider), steers the current of the VBP diode through MNA and MNO, so that the small loads of C
+# and D (four times MBP, 6 U when DL sits at VDL) carry the sinks' current less the conveyor's.
+# VREF, for the column's data-line reference, follows MVT's gate through MFO at twice MVT's
+# current density, so it sits a little under VDL and only pulls the lines up.
 BIAS_PORTS = ("DL", "DLB", "VBL", "VBN", "VBP", "VDL", "VREF", "VDD", "VSS")
 BIAS_DEVICES = (
     Instance("MP1", "mirror", "N1", "PG", "VDD", "VDD"),          # reference mirror

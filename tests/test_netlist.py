@@ -22,7 +22,7 @@ def devices(text: str) -> dict[str, tuple]:
     return out
 
 
-@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 20), ("leesa_bias", 26)])
+@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 20), ("leesa_bias", 28)])
 def test_devices_follow_sizes(cell, count):
     sizes = load(CASES / "sizes_base.toml")
     text = netlist.subckt(cell, sizes)
@@ -88,6 +88,8 @@ def test_bias_feedback_senses():
     assert found["MCA1"][0][0] == found["MNA"][0][0] == found["MNO"][0][1] == "NA"
     assert found["MNO"][0][0] == found["MBP"][0][0] == found["MBP"][0][1] == "VBP"
     assert found["MR1"][0][1] == found["MR2"][0][1] == "VDD"
+    assert found["MFO"][0] == ("VDD", "G", "VREF", "VSS") and found["MVT"][0][:2] == ("G", "G")
+    assert found["MSU1"][0][1] == found["MSU2"][0][1] == "VBN"
 
 
 def test_first_line_names_generator(tmp_path):

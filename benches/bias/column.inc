@@ -13,7 +13,7 @@ veq eq 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vsel csb0 0 0
 vun csb1 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-xb dl dlb vbl vbn vbp vdl vdd_bias 0 leesa_bias
+xb dl dlb vbl vbn vbp vdl vref vdd_bias 0 leesa_bias
 xc0 bl0 blb0 dl dlb csb0 eq a0 b0 vbl vdd_col0 0 leesa_colsel
 xc1 bl1 blb1 dl dlb csb1 eq a1 b1 vbl vdd_col1 0 leesa_colsel
 xc2 bl2 blb2 dl dlb csb1 eq a2 b2 vbl vdd_col2 0 leesa_colsel

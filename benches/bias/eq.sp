@@ -40,6 +40,7 @@ echo "eq.kick_ua = $&kick"
 echo "eq.dl_v = $&v(dl)"
 echo "eq.dlb_v = $&v(dlb)"
 echo "eq.vdl_v = $&v(vdl)"
+echo "eq.vref_v = $&v(vref)"
 echo "eq.vbp_v = $&v(vbp)"
 echo "eq.vbn_v = $&v(vbn)"
 echo "eq.vbl_v = $&v(vbl)"

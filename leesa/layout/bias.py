@@ -28,6 +28,7 @@ GROUPS = (("MP1", "MP2"), ("MP2", "MPN", "MPT", "MP1+MPV"), ("MN1", "MN2"), ("MC
           ("MCB1", "MCB2"), ("MCA1+MCA2", "MCB1+MCB2"), ("MNA", "MNO", "MNB"))
 MATCHED = {name for group in GROUPS for side in group for name in side.split("+")}
 PORTS = {"DL", "DLB", "VBL", "VBN", "VBP", "VDL"}   # labelled on Metal2 gate tracks
+ROW_PORTS = {"VREF"}                                # labelled on a Metal2 row track
 GAP = "gap"   # NW.b1 between the wells of a row
 
 # Kit rules and drawing choices of this cell, nm
@@ -124,7 +125,7 @@ def rows(sizes: Sizes) -> list[Row]:
 
     return [
         Row("cm", -1, [DUMMY] + cm + [DUMMY], "cm_diode", "vss0", "low"),
-        Row("small", 1, ["MBN", "MNL", "MSK", "MVB", "MR2", "MR1"], "core", "vss1", "low"),
+        Row("small", 1, ["MBN", "MNL", "MSK", "MVB", "MR2", "MR1", "MFS", "MFO"], "core", "vss1", "low"),
         Row("core", -1, ["MSS", DUMMY] + core + [DUMMY, "MVT"], "core", "vss1", "mid"),
         Row("mirror", 1, [DUMMY] + mirror + [DUMMY, "MBL", "MBP", "MSU1"], "mirror", "vdd", "mid"),
         Row("sense", 1, [DUMMY] + sense + [DUMMY, GAP, "MSU2"], "sense", "top", "high"),
@@ -474,6 +475,10 @@ def draw(sizes: Sizes) -> db.Layout:
     for net in sorted(PORTS):
         # A port on several gate channels is labelled on the lowest.
         y = min(ys[net] for ys in channel_y.values() if net in ys)
+        box = boxes[net, y]
+        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+    for net in sorted(ROW_PORTS):
+        y = min(levels[net] for levels in level_y.values() if net in levels)
         box = boxes[net, y]
         label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
     for key, net in (("vss0", "VSS"), ("vdd", "VDD")):

@@ -234,3 +234,15 @@ w = 0.25
 l = 0.5
 ng = 1
 
+[leesa_bias.follower]       # MFO: pulls VREF up toward VDL
+model = "nmos"
+w = 2.0
+l = 1.0
+ng = 1
+
+[leesa_bias.follower_sink]  # MFS: 2 U out of VREF
+model = "nmos"
+w = 0.5
+l = 1.0
+ng = 1
+
