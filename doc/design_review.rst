@@ -825,9 +825,11 @@ not changed after the review, so the rows stay open.
        (ff_cold) for as long as the reference runs, as much as U itself at
        ff_cold.
      - eq_current spare, a little.
-     - A longer pull-up. Minor, left as it is.
-     - ``make bias`` counts it in the bias cell's share.
-     - Open, no row: the current is inside eq_current.
+     - The pull-ups' gates moved from VSS to VBN, which sits at VSS until
+       the reference runs. They now draw 0.03 to 0.28 uA.
+     - ``make bias`` at 2b04f55 prints their current at every corner, and
+       every start-up run still starts.
+     - Covered.
    * - bias-dl-limit-cycle
      - With EQ high (M5 and MER off), DL - DLB cycles at ss_cold (14.1 us,
        1.6 mV) and at fs_cold_low (about 1.4 us, 13 to 20 mV). It was not
@@ -855,6 +857,16 @@ not changed after the review, so the rows stay open.
      - The bench judges U, and prints DL at the end for reading.
      - ``make bias``.
      - Open, no row: U is the judged figure.
+   * - vdl-as-reference
+     - The front-end study with the data-line reference switches joined to
+       VDL: at tt with 4 pF VDL swung from 77 to 196 mV during the reads,
+       and at ss_cold down to -46 mV, because the self-cascode's middle is a
+       high-impedance node and the switches load it with the lines' 4 pF.
+     - Every row judged on reads, and the loop's own reference.
+     - VREF, an NMOS follower from MVT's gate, takes the switches, and VDL
+       is left to the loop.
+     - ``make frontend`` with VREF (Front end of the read path).
+     - Covered.
    * - bias-no-kick
      - A copy of the cell with MSK's gate at VSS: the reference stays near
        zero at ss_cold after both ramps; at tt and ff_hot it starts from
