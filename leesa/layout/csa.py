@@ -7,11 +7,11 @@ import sys
 import klayout.db as db
 
 from .. import netlist
-from ..sizes import CELLS, Device, Sizes
+from ..sizes import Device, Sizes
 from . import match, pcells
 from .match import DUMMY, Finger, finger, fingers
 from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
-                     insert, label, mos_shape, rect, round_up, via2)
+                     insert, label, rect, round_up, via2)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, bar_above, bar_below, column,
                     column_to_track, gate_bar, pad_to_track, track)
 
@@ -104,15 +104,7 @@ def draw(sizes: Sizes) -> db.Layout:
     layout = pcells.new_layout()
     top = layout.create_cell(CELL)
     vias = Vias(layout, top)
-    groups = CELLS[CELL]
-    shapes = {}
-
-    def shape(group: str, fingered: bool):
-        if (group, fingered) not in shapes:
-            device = sizes.device(CELL, group)
-            device = finger(device) if fingered else device
-            shapes[group, fingered] = (device, mos_shape(layout, CELL, group, device, groups[group]))
-        return shapes[group, fingered]
+    shape = match.shape_cache(layout, CELL, sizes)
 
     # Each row in x, the core centred on x = 0
     def lay_out(row: tuple[list[str], list[str], list[str], str]) -> list[tuple[str, Device, object, int]]:

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from ..sizes import Device
-from .pcells import DEVICE, LayoutError, layer
+from ..sizes import CELLS, Device, Sizes
+from .pcells import DEVICE, LayoutError, layer, mos_shape
 
 DUMMY = "dummy"
 
@@ -15,6 +15,19 @@ DUMMY = "dummy"
 def finger(d: Device) -> Device:
     """One finger of D as a device of its own."""
     return Device(d.model, round(d.w / d.ng, 4), d.l, 1)
+
+
+def shape_cache(layout: db.Layout, cell: str, sizes: Sizes):
+    """shape(group, fingered): the group's device, whole or one finger, and its PCell, each drawn once."""
+    shapes = {}
+
+    def shape(group: str, fingered: bool):
+        if (group, fingered) not in shapes:
+            device = sizes.device(cell, group)
+            device = finger(device) if fingered else device
+            shapes[group, fingered] = (device, mos_shape(layout, cell, group, device, CELLS[cell][group]))
+        return shapes[group, fingered]
+    return shape
 
 
 def order(ng: int) -> str:
