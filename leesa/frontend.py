@@ -114,7 +114,7 @@ def operating_point(bench: Bench) -> dict[str, float]:
     names = list(bench.form.devices)
     init = [_set_list("device_paths", [bench.probe(p) for p in bench.form.devices.values()]),
             _set_list("device_names", names)]
-    expect = ["op.vbp_v", "op.dl_v", "op.vdl_v", "op.a_v", "op.bl_v", "op.p_v", "op.c_v",
+    expect = ["op.vbp_v", "op.dl_v", "op.vdl_v", "op.vref_v", "op.a_v", "op.bl_v", "op.p_v", "op.c_v",
               "op.supply_ua", "op.bias_ua"]
     for name in names:
         expect += [f"dev.{name}.{quantity}" for quantity in ("vds", "vgs", "vsb", "vdss", "ids", "gm", "gds")]
@@ -238,16 +238,17 @@ def tables(results: dict, spec) -> str:
         # leesa_bias is in the supply figure.
         shape = FORMS[form]
         out.append(f"### {form}\n")
-        out.append("| corner | VBP, V | DL, mV | R_BL high | R_BL low | R_DL high | R_DL low | supply, uA | "
-                   "bias, uA | margins, mV |")
-        out.append("|---|---|---|---|---|---|---|---|---|---|")
+        out.append("| corner | VBP, V | DL, mV | VDL, mV | VREF, mV | R_BL high | R_BL low | R_DL high | R_DL low | "
+                   "supply, uA | bias, uA | margins, mV |")
+        out.append("|---|---|---|---|---|---|---|---|---|---|---|---|")
         for c in corners:
             result = by_corner[c]
             op, rin = result["op"], result["rin"]
             margin = ", ".join(f"{k} {v * 1e3:.0f}" for k, v in result["margins"].items())
             vbp = _fixed(op["op.vbp_v"]) if "upper" in shape.devices else "-"
             bias = _fixed(op["op.bias_ua"], 1) if shape.bias_cell else "-"
-            out.append(f"| {c} | {vbp} | {1e3 * op['op.dl_v']:.0f} | "
+            out.append(f"| {c} | {vbp} | {1e3 * op['op.dl_v']:.0f} | {1e3 * op['op.vdl_v']:.0f} | "
+                       f"{1e3 * op['op.vref_v']:.0f} | "
                        f"{rin['rin.bl.high'] / 1e3:.2f} k | {rin['rin.bl.low'] / 1e3:.2f} k | "
                        f"{rin['rin.dl.high'] / 1e3:.2f} k | {rin['rin.dl.low'] / 1e3:.2f} k | "
                        f"{_fixed(op['op.supply_ua'], 1)} | {bias} | {margin} |")
@@ -356,6 +357,7 @@ def report(form: Form, corner: Corner, result: dict) -> None:
     print(f"{key}.vbp_v = {op['op.vbp_v']:.4f}")
     print(f"{key}.dl_v = {op['op.dl_v']:.4f}")
     print(f"{key}.vdl_v = {op['op.vdl_v']:.4f}")
+    print(f"{key}.vref_v = {op['op.vref_v']:.4f}")
     print(f"{key}.supply_ua = {op['op.supply_ua']:.2f}")
     print(f"{key}.bias_ua = {op['op.bias_ua']:.2f}")
     for name, v in result["margins"].items():

@@ -41,6 +41,8 @@ class CornerResult:
     reader_vgs_v: float
     dl_v: float = float("nan")     # the data-line level that leesa_bias sets
     bias_ua: float = float("nan")  # leesa_bias's share of the supply
+    vdl_v: float = float("nan")    # leesa_bias's data-line level
+    vref_v: float = float("nan")   # and the reference switches' level
     op: dict[str, float] = field(default_factory=dict, repr=False)
 
     @property
@@ -64,7 +66,8 @@ def measure_corner(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path) ->
     reader = measure_reader(sizes, corner, kit, work)
     level = op["op.c_v"]
     margins["level"] = level - reader - LEVEL_SPARE_V
-    return CornerResult(corner, margins, op["op.supply_ua"], level, reader, op["op.dl_v"], op["op.bias_ua"], op)
+    return CornerResult(corner, margins, op["op.supply_ua"], level, reader, op["op.dl_v"], op["op.bias_ua"],
+                        op["op.vdl_v"], op["op.vref_v"], op)
 
 
 def cross_check(sizes: Sizes, corner: Corner, kit: kitmod.Kit, work: Path,
@@ -122,6 +125,8 @@ def report(results: list[CornerResult]) -> str:
         lines += [f"headroom.{c}.supply_ua = {result.supply_ua:.2f}",
                   f"headroom.{c}.bias_ua = {result.bias_ua:.2f}",
                   f"headroom.{c}.dl_mv = {1000 * result.dl_v:.1f}",
+                  f"headroom.{c}.vdl_mv = {1000 * result.vdl_v:.1f}",
+                  f"headroom.{c}.vref_mv = {1000 * result.vref_v:.1f}",
                   f"headroom.{c}.level_mv = {1000 * result.level_v:.1f}",
                   f"headroom.{c}.reader_vgs_mv = {1000 * result.reader_vgs_v:.1f}"]
     for name in results[0].margins:

@@ -123,8 +123,8 @@ def test_tables_of_a_garbled_result_fail(tmp_path, capsys):
 
 
 def test_folded_form_has_no_bench_bias():
-    """Inside the folded form's frontend only zero-volt current probes are sources; VBL, VBN, VBP
-    and VDL come from leesa_bias."""
+    """Inside the folded form's frontend only zero-volt current probes are sources; VBL, VBN, VBP,
+    VDL and VREF come from leesa_bias."""
     text = (frontend.BENCHES / frontend.FORMS[frontend.PRODUCT].include).read_text()
     body = text.lower().split(".subckt frontend")[1].split(".ends")[0]
     sources = [line.split() for line in body.splitlines() if line[:1] in ("v", "i", "e", "b", "g", "f", "h")]

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vclk clock 0 {vdd}
 vcsb csb 0 0
 veq eq 0 {vdd}
-xfe bl blb dl dlb a b c d p q clock csb eq vbp vdl vdd frontend
+xfe bl blb dl dlb a b c d p q clock csb eq vbp vref vdd frontend
 ibl blb bl dc 0 ac 1
 idl dlb dl dc 0 ac 0
 .control

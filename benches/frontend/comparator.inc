@@ -23,7 +23,7 @@ XMRR XR CLKB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 .ends leesa_csa_comparator
 
 * the study's interface, with bench diodes for VBL and VBN
-.subckt frontend bl blb dl dlb a b c d p q clock csb eq vbp vdl vdd
+.subckt frontend bl blb dl dlb a b c d p q clock csb eq vbp vref vdd
 xcs bl blb dl dlb csb eq a b vbl vdd 0 leesa_colsel
 xsa dl dlb c d p q clock vbn vbp vdd 0 leesa_csa_comparator
 
@@ -34,10 +34,11 @@ xbn vbn vbn 0 0 sg13_lv_nmos w={w_sink} l={l_sink} ng={ng_sink}
 ibn vddbias vbn {i_sink}
 vbias vdd vddbias 0
 
-* VBP loop and data-line level
+* VBP loop and data-line level, also the reference switches' VREF
 * Clamped to the rails, the loop sets VBP so that DL sits at v_dl when loop_gain is 100 (op.sp).
 * With loop_gain 0 it holds VBP at the vbp parameter, the op's value.
 vdl vdl 0 {v_dl}
+vref vref vdl 0
 vmid mid 0 {vbp}
 ebp vbp_raw mid dl vdl {loop_gain}
 bbp vbp 0 v = max(0, min({vdd}, v(vbp_raw)))

@@ -8,16 +8,19 @@ vdd vdd 0 {vdd}
 vclk clock 0 {vdd}
 vcsb csb 0 0
 veq eq 0 {vdd}
-xfe bl blb dl dlb a b c d p q clock csb eq vbp vdl vdd frontend
+xfe bl blb dl dlb a b c d p q clock csb eq vbp vref vdd frontend
 .control
 op
 
 * Levels, supply current and the bias's share of it
+* VDL is the form's own data-line level, VREF the level of the reference switches.
 let idd = -i(vdd)
 let ibias = i(v.xfe.vbias)
+let vdl = v(xfe.vdl)
 echo "op.vbp_v = $&v(vbp)"
 echo "op.dl_v = $&v(dl)"
-echo "op.vdl_v = $&v(vdl)"
+echo "op.vdl_v = $&vdl"
+echo "op.vref_v = $&v(vref)"
 echo "op.a_v = $&v(a)"
 echo "op.bl_v = $&v(bl)"
 echo "op.p_v = $&v(p)"

@@ -16,7 +16,7 @@ vpreb preb 0 pulse(0 {vdd} 0.15n {tedge} {tedge} {tcyc/2-0.15n-tedge} {tcyc})
 
 * Precharge level, front end and line loads
 vpre pre 0 {vpre}
-xfe bl blb dl dlb a b c d p q clock csb eq vbp vdl vdd frontend
+xfe bl blb dl dlb a b c d p q clock csb eq vbp vref vdd frontend
 cbl bl 0 {cbl}
 cblb blb 0 {cbl}
 cdl dl 0 {cdl}
@@ -29,7 +29,7 @@ xpr blb preb pre vdd sg13_lv_pmos w=10u l=0.13u ng=1
 xpe bl preb blb vdd sg13_lv_pmos w=10u l=0.13u ng=1
 
 * data-line equalizer and reference switches, on while EQ is low
-* They join the data lines to the form's level VDL, as the column's reference will.
+* They join the data lines to the form's VREF, as the column's will join them to leesa_bias's.
 xqe dl eqb dlb 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xrl dl eqb vdl 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xrr dlb eqb vdl 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrl dl eqb vref 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xrr dlb eqb vref 0 sg13_lv_nmos w=1u l=0.13u ng=1
