@@ -143,3 +143,14 @@ def test_folded_supply_counts_the_bias(tmp_path):
     assert folded["op.bias_ua"] > 1.0
     assert folded["op.supply_ua"] - folded["op.bias_ua"] == pytest.approx(branches, rel=0.01)
     assert comparator["op.bias_ua"] == pytest.approx(bias["i_load_ua"] + bias["i_sink_ua"], rel=1e-6)
+
+
+def test_op_prints_the_form_vdl_and_vref(tmp_path):
+    """At tt the folded form's VDL is leesa_bias's own level and VREF its follower, a few mV
+    under it; in the comparator form both are the bench level."""
+    folded = frontend.operating_point(make_bench(tmp_path / "folded"))
+    comparator = frontend.operating_point(make_bench(tmp_path / "comparator", "comparator"))
+    level = load(SIZES).bias["v_dl_v"]
+    assert 0.0 < folded["op.vdl_v"] - folded["op.vref_v"] < 0.01
+    assert comparator["op.vdl_v"] == pytest.approx(level, abs=1e-6)
+    assert comparator["op.vref_v"] == pytest.approx(level, abs=1e-6)
