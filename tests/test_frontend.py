@@ -123,8 +123,8 @@ def test_tables_of_a_garbled_result_fail(tmp_path, capsys):
 
 
 def test_folded_form_has_no_bench_bias():
-    """Inside the folded form's frontend only zero-volt current probes are sources; VBL, VBN, VBP
-    and VDL come from leesa_bias."""
+    """Inside the folded form's frontend only zero-volt current probes are sources; VBL, VBN, VBP,
+    VDL and VREF come from leesa_bias."""
     text = (frontend.BENCHES / frontend.FORMS[frontend.PRODUCT].include).read_text()
     body = text.lower().split(".subckt frontend")[1].split(".ends")[0]
     sources = [line.split() for line in body.splitlines() if line[:1] in ("v", "i", "e", "b", "g", "f", "h")]
@@ -143,3 +143,14 @@ def test_folded_supply_counts_the_bias(tmp_path):
     assert folded["op.bias_ua"] > 1.0
     assert folded["op.supply_ua"] - folded["op.bias_ua"] == pytest.approx(branches, rel=0.01)
     assert comparator["op.bias_ua"] == pytest.approx(bias["i_load_ua"] + bias["i_sink_ua"], rel=1e-6)
+
+
+def test_op_prints_the_form_vdl_and_vref(tmp_path):
+    """At tt the folded form's VDL is leesa_bias's own level and VREF its follower, a few mV
+    under it; in the comparator form both are the bench level."""
+    folded = frontend.operating_point(make_bench(tmp_path / "folded"))
+    comparator = frontend.operating_point(make_bench(tmp_path / "comparator", "comparator"))
+    level = load(SIZES).bias["v_dl_v"]
+    assert 0.0 < folded["op.vdl_v"] - folded["op.vref_v"] < 0.01
+    assert comparator["op.vdl_v"] == pytest.approx(level, abs=1e-6)
+    assert comparator["op.vref_v"] == pytest.approx(level, abs=1e-6)
