@@ -38,7 +38,7 @@ headroom: install
 crossings: install
 	$(LEESA) headroom --sizes $(SIZES) --table design/crossings.toml --work $(BUILD)/crossings/headroom
 	$(LEESA) frontend --sizes $(SIZES) --table design/crossings.toml --forms folded --work $(BUILD)/crossings/frontend
-	$(LEESA) bias --sizes $(SIZES) --table design/crossings.toml --work $(BUILD)/crossings/bias
+	$(LEESA) bias --sizes $(SIZES) --table design/crossings.toml --hold --work $(BUILD)/crossings/bias
 
 # Front-end study with the Monte Carlo offset, run outside CI
 frontend: install
@@ -47,7 +47,7 @@ frontend: install
 
 # Bias cell: start-up, equalization current and Monte Carlo at tt, run outside CI
 bias: install
-	$(LEESA) bias --sizes $(SIZES) --mc 30 --work $(BUILD)/bias
+	$(LEESA) bias --sizes $(SIZES) --mc 30 --hold --work $(BUILD)/bias
 
 # First decision at tt, a sanity run at schematic level
 decision: install

@@ -839,13 +839,15 @@ not changed after the review, so the rows stay open.
      - Covered.
    * - bias-dl-limit-cycle
      - With EQ high (M5 and MER off), DL - DLB cycles at ss_cold (14.1 us,
-       1.6 mV) and at fs_cold_low (about 1.4 us, 13 to 20 mV). It was not
-       shown whether the cycle is physical or numerical.
+       1.6 mV) and at fs_cold_low (about 1.4 us, 13 to 20 mV). The hold
+       bench, with steps of at most 0.5 ns, keeps a swing of 6.3 mV at
+       ss_cold and 93.8 mV at fs_cold_low 20 to 40 us after a kick, so
+       smaller steps do not remove it. Its cause is not known.
      - The start-up bench's DL figure at fs_cold_low, and a long idle with
        EQ high.
      - None yet. In a read cycle EQ falls after each read and M5 and MER
        equalize.
-     - None.
+     - ``leesa bias --hold`` in ``make bias`` and ``make crossings``.
      - Open: ``todo:bias:dl-limit-cycle``.
    * - bias-timestep-abort
      - Transients of the bias cell stop with "timestep too small" at node

@@ -39,6 +39,7 @@ EQ_EXPECT = ["eq.current_ua", "eq.bias_ua", "eq.colsel0_ua", "eq.colsel1_ua", "e
              "eq.m3_vdss_v", "eq.sink_vdss_v", "eq.pull_ua"]
 SPARE_M3 = 0.05          # V_DL <= V_A - V_SD,sat(M3) - this
 SPARE_SINK = 0.05        # V_DL >= V_DS,sat(sink) + this
+HOLD_STEP = "0.5n"        # the limit cycle at ss_cold is damped away with 5 ns steps
 STARTUP_EXPECT = ["startup.op_ua", "startup.final_ua", "startup.t90_s", "startup.dl_v", "startup.vdl_v"]
 
 
@@ -124,8 +125,10 @@ def hand_reference(temp_c: float, slope: float, resistor_ohm: float, ratio: int 
 
 # Runs
 
-def corner_runs(bench: Bench) -> dict:
+def corner_runs(bench: Bench, hold: bool = False) -> dict:
     out = {"eq": bench.run("eq.sp", "eq", EQ_EXPECT)}
+    if hold:
+        out["hold"] = bench.run("hold.sp", "hold", ["hold.swing_mv"], {"tmax": HOLD_STEP})
     for ramp, (rise, step, stop) in RAMPS.items():
         out[f"startup_{ramp}"] = bench.run("startup.sp", f"startup-{ramp}", STARTUP_EXPECT,
                                            {"tramp": f"{rise:g}", "tstep": f"{step:g}", "tstop": f"{stop:g}"})
@@ -151,6 +154,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--kit", default=kitmod.DEFAULT_KIT)
     parser.add_argument("--corners", default="", help="comma-separated; every corner of the table if empty")
     parser.add_argument("--mc", type=int, default=0, help="Monte Carlo samples at tt")
+    parser.add_argument("--hold", action="store_true", help="hold the equalization state 40 us after a kick")
     parser.add_argument("--work", default="build/bias")
     args = parser.parse_args(argv)
 
@@ -181,7 +185,7 @@ def main(argv: list[str] | None = None) -> int:
     def one(job):
         kind, corner, seed = job
         bench = Bench(corner, kit, sizes, work)
-        return corner_runs(bench) if kind == "corner" else mc_run(bench, seed)
+        return corner_runs(bench, args.hold) if kind == "corner" else mc_run(bench, seed)
 
     try:
         with ngspice.Tally() as tally:
@@ -219,6 +223,8 @@ def report(table: dict, corners: list[Corner], limit: float) -> int:
         for name in ("current_ua", "bias_ua", "pull_ua", "colsel0_ua", "colsel1_ua", "csa_ua", "reference_ua",
                      "load_ua", "sink_ua", "small_ua", "dl_v", "vdl_v", "vref_v", "vbp_v"):
             print(f"{key}.eq.{name} = {eq['eq.' + name]:.4g}")
+        if "hold" in result:
+            print(f"{key}.hold.swing_mv = {result['hold']['hold.swing_mv']:.4g}")
         low, high = dl_window(eq)
         print(f"{key}.eq.dl_low_v = {low:.4g}")
         print(f"{key}.eq.dl_high_v = {high:.4g}")

@@ -72,6 +72,7 @@ benches, since EQ is high.
 | deck | measures |
 |---|---|
 | eq.sp | the equalization state (CLOCK high, column 0 selected, EQ high, word lines off): the current from VDD and each cell's share, U, the sink, load and small-load currents, the levels, the saturation voltages of the sink and M3, and MN1's gm and the triode devices' resistance for the hand calculation |
+| hold.sp | the same circuit held for 40 us after a differential kick: the swing of DL - DLB |
 | startup.sp | the same circuit from every node at 0, with every supply and every high input ramping from 0 to VDD in 50 ps or 10 us: U at the end of the run and the time from the ramp's start until U first reaches 90 % of that value |
 
 A start-up run fails when U ends below half of the hand calculation at its
@@ -113,6 +114,19 @@ The data lines settle more slowly than U, and at fs_cold_low they had not
 settled 4 us after either ramp. There DL ended 8 and 10 mV above its level
 at the operating point. At every other corner and crossing DL ended within
 1 mV of it.
+
+### Holding the equalization state
+
+With EQ high, M5 and MER are off, so nothing equalizes A with B or C with D
+while CLOCK stays high. `leesa bias --hold` (which `make bias` and
+`make crossings` run) holds that state for 40 us after a differential kick of
+1 uA for 100 ns, with steps of at most 0.5 ns, and prints the peak-to-peak
+swing of DL - DLB over the last 20 us. At commit 2b04f55 with hold.sp added,
+on 2026-12-23, the swing was 6.3 mV at ss_cold and 93.8 mV at fs_cold_low, a
+lasting oscillation, and under 1 nV at every other corner and crossing. In a
+read EQ is high for a few nanoseconds only, against a period near 1.4 us, so
+a read does not see it. It stays on the pending list until its cause is
+known.
 
 ### Hand calculation at tt
 
