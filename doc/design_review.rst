@@ -52,13 +52,16 @@ CI at the commits named.
    * - ``make crossings`` at 9f3d94e
      - The headroom check and the folded form's benches at the four
        crossings; every headroom miss is on the pending list.
-   * - ``make bias`` at 2b04f55
+   * - ``make bias`` at 112c0f6
      - leesa_bias with four leesa_colsel and leesa_csa: the equalization
        current and each cell's share at every corner, start-up from 50 ps and
-       10 us ramps, 30 Monte Carlo samples at tt; 51 ngspice runs, 150 CPU-s
-       (Bias of the read path).
-   * - ``leesa bias --table design/crossings.toml`` at 2b04f55
+       10 us ramps, the hold of the equalization state, 30 Monte Carlo
+       samples at tt; 58 ngspice runs, 690 CPU-s (Bias of the read path).
+   * - ``leesa bias --table design/crossings.toml --hold`` at 112c0f6
      - The same benches at the four crossings; every start-up run started.
+   * - ``make frontend`` and ``make crossings`` at 943655d
+     - The front-end study with the folded form biased by leesa_bias and its
+       reference switches on VREF (Front end of the read path).
 
 Figures that name commit 84a63c8 come from the runs of the first build,
 before the front end was rebuilt.

@@ -84,10 +84,12 @@ the same copy starts from leakage within about 1 us.
 
 ## Results
 
-`make bias` (which runs `leesa bias --mc 30`) at commit 2b04f55 on
-2026-12-23 made the corner figures below: 51 ngspice runs, 150 CPU seconds.
-The crossings come from `leesa bias --table design/crossings.toml` at the
-same commit (`make crossings` runs it outside CI). Currents are in uA.
+`make bias` (which runs `leesa bias --mc 30 --hold`) at commit 112c0f6 on
+2026-12-23 made the corner figures below: 58 ngspice runs, 690 CPU seconds,
+most of them in the hold runs. The crossings come from
+`leesa bias --table design/crossings.toml --hold` at the same commit
+(`make crossings` runs it outside CI). The same figures came from the run
+without the hold bench at 2b04f55. Currents are in uA.
 
 | corner | U | sink | load | small load | DL, V | VDL, V | VREF, V | VBP, V | t90, 50 ps ramp, ns | t90, 10 us ramp, us |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -121,8 +123,8 @@ With EQ high, M5 and MER are off, so nothing equalizes A with B or C with D
 while CLOCK stays high. `leesa bias --hold` (which `make bias` and
 `make crossings` run) holds that state for 40 us after a differential kick of
 1 uA for 100 ns, with steps of at most 0.5 ns, and prints the peak-to-peak
-swing of DL - DLB over the last 20 us. At commit 2b04f55 with hold.sp added,
-on 2026-12-23, the swing was 6.3 mV at ss_cold and 93.8 mV at fs_cold_low, a
+swing of DL - DLB over the last 20 us. At commit 112c0f6 on 2026-12-23 the
+swing was 6.3 mV at ss_cold and 93.8 mV at fs_cold_low, a
 lasting oscillation, and under 1 nV at every other corner and crossing. In a
 read EQ is high for a few nanoseconds only, against a period near 1.4 us, so
 a read does not see it. It stays on the pending list until its cause is

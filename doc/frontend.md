@@ -44,7 +44,7 @@ from bench references.
 All benches are ngspice decks in benches/frontend. Each form's include makes
 its own bias, and VBP and the reference level VREF are outputs of the form.
 In the folded form leesa_bias makes all of them, as it will in the column.
-Its reference current U is about 0.45 uA at tt. VBN sets each data-line sink
+Its reference current U is about 0.40 uA at tt. VBN sets each data-line sink
 to 16 U and VBL each bitline load to 10 U, the data-line level VDL comes
 from a self-cascode, and VBP comes from a loop that compares the common
 level of DL and DLB with VDL and sets the small loads of C and D to carry
