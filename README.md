@@ -88,8 +88,8 @@ Other targets: `make views`, `make commit-views`, `make headroom`,
 `make decision`, `make gmid`, `make gmid-check`, `make signoff`,
 `make signoff-wide`, `make pytest` and `make pending`. Three run outside CI:
 `make frontend` (the front-end study, a few CPU minutes), `make bias` (the
-bias benches at every corner and 30 Monte Carlo samples, about two CPU
-minutes) and `make crossings` (the headroom check, the study's benches and
+bias benches at every corner, the hold of the equalization state and 30
+Monte Carlo samples, about twelve CPU minutes) and `make crossings` (the headroom check, the study's benches and
 the bias benches at the crossings). pytest runs the bias benches at tt and
 ss_cold.
 
