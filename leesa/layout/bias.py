@@ -165,13 +165,7 @@ def mismatch(placed: list[Finger], group: tuple[str, ...]) -> list[str]:
         faults.append(f"{title} neither alternate nor share a centroid")
 
     faults += match.gap_faults(placed, members, group[0], group[-1])
-    for end, side in ((row[0], 0), (row[-1], 1)):
-        f = match.neighbours(placed, end)[side]
-        while f is not None and f.name in MATCHED:
-            f = match.neighbours(placed, f)[side]
-        if f is None or f.name != DUMMY:
-            faults.append(f"the row of {title} does not end in a dummy on both sides")
-            break
+    faults += match.end_faults(placed, row, set(MATCHED), title)
     return faults
 
 

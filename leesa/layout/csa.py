@@ -83,14 +83,7 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
 
     faults += match.gap_faults(placed, pair, first, second)
 
-    matched = {n for p in PAIRS for n in p}
-    for end, side in ((row[0], 0), (row[-1], 1)):
-        f = match.neighbours(placed, end)[side]
-        while f is not None and f.name in matched:
-            f = match.neighbours(placed, f)[side]
-        if f is None or f.name != DUMMY:
-            faults.append(f"the row of {first} and {second} does not end in a dummy on both sides")
-            break
+    faults += match.end_faults(placed, row, {n for p in PAIRS for n in p}, f"{first} and {second}")
     return faults
 
 

@@ -30,6 +30,18 @@ def shape_cache(layout: db.Layout, cell: str, sizes: Sizes):
     return shape
 
 
+def end_faults(placed: list[Finger], row: list[Finger], matched: set[str], title: str) -> list[str]:
+    """A fault unless the row ROW of PLACED ends in a dummy on both sides, beyond any fingers of
+    the MATCHED devices nested around it."""
+    for end, side in ((row[0], 0), (row[-1], 1)):
+        f = neighbours(placed, end)[side]
+        while f is not None and f.name in matched:
+            f = neighbours(placed, f)[side]
+        if f is None or f.name != DUMMY:
+            return [f"the row of {title} does not end in a dummy on both sides"]
+    return []
+
+
 def order(ng: int) -> str:
     """Finger order of a pair of NG fingers each: A B B A repeated for even
     NG (common centroid), A B alternating for odd NG."""
