@@ -301,7 +301,8 @@ From the bottom up the cell holds five rows of PCells between four rails.
 2. The common-level row, NMOS, gates on top: D MNB MNO MNB MNO MNB MNA MNB
    D MNB D MNB MNO D, where D is a dummy.
 3. The gate tracks of rows 2 and 4.
-4. The small row, NMOS, gates below: MBN, MNL, MSK, MVB, MR2 and MR1.
+4. The small row, NMOS, gates below: MBN, MNL, MSK, MVB, MR2, MR1, then
+   MFS and MFO of VREF.
 5. The second VSS rail.
 6. The core row, NMOS, gates on top: MSS, then D, four fingers of MN2, MN1,
    four fingers of MN2, D, then MVT. MSS is 4 um wide in each finger and
@@ -386,13 +387,15 @@ keeps 1.8 um from the VDD well.
 | leesa_colsel | tests/cases/sizes_wide.toml | 23.52 x 17.84 um | 419.60 um2 | | pass | not run |
 | leesa_csa | design/sizes.toml | 15.90 x 15.63 um | 248.52 um2 | 34.58 fF | pass | pass |
 | leesa_csa | tests/cases/sizes_wide.toml | 15.90 x 24.26 um | 385.73 um2 | | pass | not run |
-| leesa_bias | design/sizes.toml | 40.88 x 18.59 um | 759.96 um2 | 136.28 fF | pass | pass |
-| leesa_bias | tests/cases/sizes_wide.toml | 40.88 x 25.67 um | 1049.39 um2 | | pass | not run |
+| leesa_bias | design/sizes.toml | 40.88 x 20.59 um | 841.72 um2 | 162.48 fF | pass | pass |
+| leesa_bias | tests/cases/sizes_wide.toml | 40.88 x 29.63 um | 1211.27 um2 | | pass | not run |
 
 The figures come from `make views && signoff run signoff/leesa.toml --only
 drc,lvs,pex` and `make signoff-wide` (drc and lvs) at commit 205628d on
-2026-12-23. The rows of leesa_bias come from `make views && signoff run
-signoff/leesa.toml` and `make signoff-wide` at commit bae6065 on 2026-12-23.
+2026-12-23. The rows of leesa_bias come from `bash .ci/run` (which runs `make views`,
+`signoff run signoff/leesa.toml` and `make signoff-wide`) on a fresh clone of
+commit 9127ae8 on 2026-12-23, after VREF's follower and sink joined the small
+row.
 The wide sizing doubles every width, and all three cells grow only in
-height. Four leesa_colsel and one leesa_csa take 1315.4 um2, against the
-400 um2 of the stretch row area_per_column.
+height. Four leesa_colsel and one leesa_csa take 1315.4 um2, and with leesa_bias
+2157.1 um2, against the 400 um2 of the stretch row area_per_column.
