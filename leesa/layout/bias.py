@@ -15,7 +15,7 @@ from .match import DUMMY, Finger, finger, fingers
 from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
                      insert, label, rect, round_up, via1, via2)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, column,
-                    column_to_track, gate_bar, pad_to_track)
+                    column_to_track, gate_bar, pad_to_track, gate_centre, tie_dummy)
 
 CELL = "leesa_bias"
 INSTANCES = {instance.name: instance for instance in netlist.BIAS_DEVICES}
@@ -175,11 +175,6 @@ def require_matched(layout: db.Layout) -> None:
     faults = [fault for group in GROUPS for fault in mismatch(placed, group)]
     if faults:
         raise LayoutError(f"{CELL}: " + "; ".join(faults))
-
-
-def _gate_centre(p: Placed) -> int:
-    l, r = p.gates[len(p.gates) // 2]
-    return (l + r) // 2
 
 
 def _levels(spans: dict[str, tuple[int, int]]) -> list[list[str]]:
@@ -405,18 +400,14 @@ def draw(sizes: Sizes) -> db.Layout:
             # A PCell narrower than its contacts ends its gates nearer the Activ than BAR_GAP.
             poly = db.Region(entry.shape.cell.begin_shapes_rec(pcells.layer(layout, "GatPoly"))).bbox()
             bar_y = y0 + poly.bottom - BAR_H if up > 0 else y0 + poly.top
-            (pad,) = gate_bar(layout, top, p.gates, bar_y, [_gate_centre(p)])
+            (pad,) = gate_bar(layout, top, p.gates, bar_y, [gate_centre(p.gates)])
             box = next(b for _, b in rail_boxes[row.rail] if b.left <= p.x0 and p.x1 <= b.right)
             to_rail = box.bottom + M1_SPACE // 2 if up > 0 else box.top - M1_SPACE // 2
 
             # Dummies tied to the rail
             if entry.name == DUMMY:
                 outer = 0 if i < len(entries[row.key]) // 2 else len(p.columns) - 1
-                for k in range(len(p.columns)):
-                    column(layout, top, p, k, to_rail)
-                column(layout, top, p, outer, pad.bottom if up > 0 else pad.top)
-                l, r = p.columns[outer]
-                rect(layout, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
+                tie_dummy(layout, top, p, outer, pad, to_rail, up)
                 continue
 
             instance = INSTANCES[entry.name]

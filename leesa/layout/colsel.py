@@ -13,7 +13,7 @@ from .match import DUMMY, finger, order, pair_row
 from .pcells import (ACT_SPACE, CNT_ENC, CONT, M1_END, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, SUB_NW, TIE_H, TIE_NW,
                      VIA, LayoutError, Placed, Shape, column_centre, insert, label, layer, mos_shape, rect, round_up)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_H, PAD_W, VIA_M1, VIA_M1_X, Vias, bar_above,
-                    column, column_to_track, gate_bar, track)
+                    column, column_to_track, gate_bar, track, gate_centre)
 
 CELL = "leesa_colsel"
 FINGERED = ("switch", "load", "m1", "m3")   # groups drawn one PCell per finger
@@ -48,15 +48,9 @@ def _floor(x: int) -> int:
     return x // GRID * GRID
 
 
-def _gate_centre(gates: list[tuple[int, int]]) -> int:
-    """The x centre of the middle gate of GATES."""
-    l, r = gates[len(gates) // 2]
-    return (l + r) // 2
-
-
 def _tie_gate(layout: db.Layout, top: db.Cell, p: Placed, outer: int) -> None:
     """A dummy's gate contact above its Activ, joined on Metal1 to its column OUTER."""
-    (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
+    (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [gate_centre(p.gates)])
     column(layout, top, p, outer, pad.top)
     l, r = p.columns[outer]
     rect(layout, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
@@ -165,7 +159,7 @@ def draw(sizes: Sizes) -> db.Layout:
         source, drain, gate = ("BL", "A", "B") if p.name == "M1" else ("BLB", "B", "A")
         column_to_track(vias, source, p, 0, band[source])
         column_to_track(vias, drain, p, 1, band[drain])
-        (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
+        (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [gate_centre(p.gates)])
         rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, gate_top)
         vias.add(gate, pad.center().x, channel[gate])
 
@@ -193,7 +187,7 @@ def draw(sizes: Sizes) -> db.Layout:
                 else:
                     column_to_track(vias, net, p, k, band[net])
                     column(layout, top, p, k, deepest - VIA_M1)
-            (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [_gate_centre(p.gates)])
+            (pad,) = gate_bar(layout, top, p.gates, bar_above(p), [gate_centre(p.gates)])
             if g == "switch":
                 rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, channel["CSB"] + VIA_M1)
                 vias.add("CSB", pad.center().x, channel["CSB"])
@@ -206,7 +200,7 @@ def draw(sizes: Sizes) -> db.Layout:
     # Equalizer
     for k in range(len(m5.columns)):
         column_to_track(vias, "A" if k % 2 == 0 else "B", m5, k, band["A" if k % 2 == 0 else "B"])
-    (pad,) = gate_bar(layout, top, m5.gates, bar_above(m5), [_gate_centre(m5.gates)])
+    (pad,) = gate_bar(layout, top, m5.gates, bar_above(m5), [gate_centre(m5.gates)])
     rect(layout, top, "Metal1", pad.left, pad.bottom, pad.right, channel["EQ"] + VIA_M1)
     vias.add("EQ", pad.center().x, channel["EQ"])
 
@@ -280,7 +274,7 @@ def draw(sizes: Sizes) -> db.Layout:
         switch = parts[1]
         column(layout, top, switch, 0, tie.bottom)
         column_to_track(vias, data_net, switch, 1, data[data_net])
-        (pad,) = gate_bar(layout, top, switch.gates, bar_above(switch), [_gate_centre(switch.gates)])
+        (pad,) = gate_bar(layout, top, switch.gates, bar_above(switch), [gate_centre(switch.gates)])
         vias.add("CSB", pad.center().x, y_csb)
         switch_csb_x.append(pad.center().x)
 

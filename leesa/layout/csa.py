@@ -13,7 +13,7 @@ from .match import DUMMY, Finger, finger, fingers
 from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
                      insert, label, rect, round_up, via2)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, bar_above, bar_below, column,
-                    column_to_track, gate_bar, pad_to_track, track)
+                    column_to_track, gate_bar, pad_to_track, track, gate_centre, tie_dummy)
 
 CELL = "leesa_csa"
 PAIRS = (("MIL", "MIR"), ("MSL", "MSR"), ("MGL", "MGR"), ("MLL", "MLR"), ("MJL", "MJR"), ("MXL", "MXR"))
@@ -85,11 +85,6 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
 
     faults += match.end_faults(placed, row, {n for p in PAIRS for n in p}, f"{first} and {second}")
     return faults
-
-
-def _gate_centre(p: Placed) -> int:
-    l, r = p.gates[len(p.gates) // 2]
-    return (l + r) // 2
 
 
 def draw(sizes: Sizes) -> db.Layout:
@@ -191,16 +186,12 @@ def draw(sizes: Sizes) -> db.Layout:
             columns, gates = insert(top, pcell, x, y0, False, name)
             p = Placed(name, device, columns, gates, x, x + pcell.width, y0, y0 + pcell.height)
             placed.setdefault(name, []).append(p)
-            (pad,) = gate_bar(layout, top, p.gates, bar_below(p) if up > 0 else bar_above(p), [_gate_centre(p)])
+            (pad,) = gate_bar(layout, top, p.gates, bar_below(p) if up > 0 else bar_above(p), [gate_centre(p.gates)])
 
             # Dummies tied to the rail
             if name == DUMMY:
                 outer = 0 if i < len(entries) // 2 else len(p.columns) - 1
-                for k in range(len(p.columns)):
-                    column(layout, top, p, k, rail_y)
-                column(layout, top, p, outer, pad.bottom if up > 0 else pad.top)
-                l, r = p.columns[outer]
-                rect(layout, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
+                tie_dummy(layout, top, p, outer, pad, rail_y, up)
                 continue
 
             instance = INSTANCES[name]

@@ -104,3 +104,18 @@ def track(layout: db.Layout, top: db.Cell, y: int, xs: list[int]) -> db.Box:
     """A Metal2 track centred at y, long enough for vias at every x of xs."""
     overhang = VIA // 2 + MN_END
     return rect(layout, top, "Metal2", min(xs) - overhang, y - M2_W // 2, max(xs) + overhang, y + M2_W // 2)
+
+
+def gate_centre(gates: list[tuple[int, int]]) -> int:
+    """The x centre of the middle gate of GATES."""
+    l, r = gates[len(gates) // 2]
+    return (l + r) // 2
+
+
+def tie_dummy(layout: db.Layout, top: db.Cell, p: Placed, outer: int, pad: db.Box, rail_y: int, up: int) -> None:
+    """Every column of the dummy P to the rail at RAIL_Y, and its gate PAD to its OUTER column."""
+    for k in range(len(p.columns)):
+        column(layout, top, p, k, rail_y)
+    column(layout, top, p, outer, pad.bottom if up > 0 else pad.top)
+    l, r = p.columns[outer]
+    rect(layout, top, "Metal1", min(l, pad.left), pad.bottom, max(r, pad.right), pad.top)
