@@ -28,7 +28,6 @@ RAMPS = {"fast": (50e-12, 0.2e-9, 4e-6), "slow": (10e-6, 5e-9, 14e-6)}
 STARTED = 0.5            # a reference current under this share of the hand calculation never started
 SETTLED = 0.02           # a final current further than this from the operating point has not settled
 
-MC_SAMPLES = 30
 MC_SEED = 2000
 EQ_AIM = 0.85            # the sizer's aim, as a share of the eq_current limit
 
@@ -117,10 +116,13 @@ def sigma(samples: list[float]) -> tuple[float, float]:
     return statistics.fmean(samples), statistics.stdev(samples)
 
 
+def thermal_voltage(temp_c: float) -> float:
+    return BOLTZMANN_Q * (temp_c + 273.15)
+
+
 def hand_reference(temp_c: float, slope: float, resistor_ohm: float, ratio: int = K_PAIR) -> float:
     """U in uA from the beta multiplier in weak inversion: n U_T ln(K) across the resistor."""
-    thermal = BOLTZMANN_Q * (temp_c + 273.15)
-    return slope * thermal * math.log(ratio) / resistor_ohm * 1e6
+    return slope * thermal_voltage(temp_c) * math.log(ratio) / resistor_ohm * 1e6
 
 
 # Runs
@@ -142,8 +144,7 @@ def mc_run(bench: Bench, seed: int) -> dict[str, float]:
 
 def slope_factor(eq: dict[str, float], temp_c: float) -> float:
     """n of MN1 from its gm/ID at the operating point."""
-    thermal = BOLTZMANN_Q * (temp_c + 273.15)
-    return eq["eq.reference_ua"] / (eq["eq.core_gm_us"] * thermal)
+    return eq["eq.reference_ua"] / (eq["eq.core_gm_us"] * thermal_voltage(temp_c))
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -216,6 +217,7 @@ def main(argv: list[str] | None = None) -> int:
 def report(table: dict, corners: list[Corner], limit: float) -> int:
     """Print the figures; the count of start-up runs that failed."""
     failed = 0
+    hands = {}
     for corner in corners:
         result = table["corners"][corner.name]
         eq = result["eq"]
@@ -228,7 +230,7 @@ def report(table: dict, corners: list[Corner], limit: float) -> int:
         low, high = dl_window(eq)
         print(f"{key}.eq.dl_low_v = {low:.4g}")
         print(f"{key}.eq.dl_high_v = {high:.4g}")
-        hand = hand_reference(corner.temp, slope_factor(eq, corner.temp), eq["eq.resistor_ohm"])
+        hand = hands[corner.name] = hand_reference(corner.temp, slope_factor(eq, corner.temp), eq["eq.resistor_ohm"])
         print(f"{key}.hand.reference_ua = {hand:.4g}")
         for ramp in RAMPS:
             run = result[f"startup_{ramp}"]
@@ -252,12 +254,9 @@ def report(table: dict, corners: list[Corner], limit: float) -> int:
     print(f"bias.eq.aim_margin_ua = {EQ_AIM * limit - currents[worst]:.4g}")
 
     # Hand calculation at tt
-    if "tt" in table["corners"]:
-        eq = table["corners"]["tt"]["eq"]
-        temp = next(c.temp for c in corners if c.name == "tt")
-        hand = hand_reference(temp, slope_factor(eq, temp), eq["eq.resistor_ohm"])
-        print(f"bias.hand.reference_ua = {hand:.4g}")
-        print(f"bias.hand.ratio = {hand / eq['eq.reference_ua']:.4g}")
+    if "tt" in hands:
+        print(f"bias.hand.reference_ua = {hands['tt']:.4g}")
+        print(f"bias.hand.ratio = {hands['tt'] / references['tt']:.4g}")
 
     if table["mc"]:
         for name in ("reference_ua", "sink_ua", "load_ua", "small_ua", "current_ua"):

@@ -8,6 +8,7 @@ read of the opposite value, and at tt and ss_cold the offset over Monte Carlo sa
 from __future__ import annotations
 
 import argparse
+import functools
 import json
 import statistics
 import sys
@@ -90,14 +91,17 @@ class Bench:
         return {"cells.inc": cells, "form.inc": (BENCHES / self.form.include).read_text(),
                 "timing.inc": (BENCHES / "timing.inc").read_text()}
 
+    @functools.cached_property
+    def models(self) -> dict[str, dict[str, str]]:
+        texts = self.extra()
+        return netlist.instance_models([texts["cells.inc"], texts["form.inc"]])
+
     def probe(self, path: str) -> str:
         """The kit device at PATH (cell.device) below the bench's xfe, as ngspice names it. The
         model comes from the form's own netlists, since one name is a PMOS in one form and an
         NMOS in another."""
-        texts = self.extra()
-        models = netlist.instance_models([texts["cells.inc"], texts["form.inc"]])
         cell, device = path.split(".")
-        model = models[models["frontend"][cell]][device]
+        model = self.models[self.models["frontend"][cell]][device]
         return f"n.xfe.{path}.n{model}"
 
     def folder(self, *parts: str) -> Path:
