@@ -37,17 +37,22 @@ def direct(device, corner, w, l, vgs, vds, vsb) -> dict:
     return gmid.measure_point(kit.load_kit(), device, SPEC.corner(corner), work, w, l, vgs, vds, vsb)
 
 
+def compare_point(device, corner, w, l, vgs, vds, vsb, quantities, source, limit):
+    """Each of QUANTITIES looked up in the table against a direct run at the point, within LIMIT."""
+    table = built_table(device, corner)
+    measured = direct(device, corner, w, l, vgs, vds, vsb)
+    for quantity in quantities:
+        got = table.at(quantity, l, vds, vsb, vgs=vgs, w_um=w)
+        error = relative_error(got, measured[quantity])
+        print(f"gmid.xcheck.{device}.{corner}.{quantity}: table {got:.5g}, {source} {measured[quantity]:.5g}, "
+              f"{100 * error:.2f} %")
+        assert error <= limit, quantity
+
+
 @pytest.mark.parametrize("device, corner, w, l, vgs, vds, vsb", POINTS)
 def test_a_lookup_against_direct_op(device, corner, w, l, vgs, vds, vsb):
     """(a) ID and gm within 2 %."""
-    table = built_table(device, corner)
-    measured = direct(device, corner, w, l, vgs, vds, vsb)
-    for quantity in ("id", "gm"):
-        got = table.at(quantity, l, vds, vsb, vgs=vgs, w_um=w)
-        error = relative_error(got, measured[quantity])
-        print(f"gmid.xcheck.{device}.{corner}.{quantity}: table {got:.5g}, ngspice {measured[quantity]:.5g}, "
-              f"{100 * error:.2f} %")
-        assert error <= 0.02, quantity
+    compare_point(device, corner, w, l, vgs, vds, vsb, ("id", "gm"), "ngspice", 0.02)
 
 
 @pytest.mark.parametrize("device, corner", [("nmos", "tt"), ("pmos", "tt"), ("nmos", "ff_cold")])
@@ -65,14 +70,7 @@ def test_b_gm_against_finite_difference(device, corner):
 @pytest.mark.parametrize("device, corner, w, l, vgs, vds, vsb", POINTS)
 def test_d_noise_against_noise_run(device, corner, w, l, vgs, vds, vsb):
     """(d) Drain-current noise density against a .noise run within 10 %."""
-    table = built_table(device, corner)
-    measured = direct(device, corner, w, l, vgs, vds, vsb)
-    for quantity in ("noise_1meg", "noise_100meg"):
-        got = table.at(quantity, l, vds, vsb, vgs=vgs, w_um=w)
-        error = relative_error(got, measured[quantity])
-        print(f"gmid.xcheck.{device}.{corner}.{quantity}: table {got:.4g}, "
-              f".noise {measured[quantity]:.4g} A2/Hz, {100 * error:.1f} %")
-        assert error <= 0.10, quantity
+    compare_point(device, corner, w, l, vgs, vds, vsb, ("noise_1meg", "noise_100meg"), ".noise", 0.10)
 
 
 @pytest.mark.parametrize("device, corner, w, l, vgs, vds, vsb", POINTS[:2])
