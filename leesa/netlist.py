@@ -113,9 +113,81 @@ BIAS_DEVICES = (
     Instance("MFS", "follower_sink", "VREF", "VBN", "VSS", "VSS"),
 )
 
+# leesa_rslatch, the clock-controlled RS latch
+# The input devices sit under the enable devices, so Q's swing does not couple back onto C and D.
+# C high pulls Q low, so DOUT follows C.
+RSLATCH_PORTS = ("C", "D", "EN", "DOUT", "VDD", "VSS")
+RSLATCH_DEVICES = (
+    Instance("MP1", "latch_p", "Q", "QB", "VDD", "VDD"),      # cross-coupled pair
+    Instance("MN1", "latch_n", "Q", "QB", "VSS", "VSS"),
+    Instance("MP2", "latch_p", "QB", "Q", "VDD", "VDD"),
+    Instance("MN2", "latch_n", "QB", "Q", "VSS", "VSS"),
+    Instance("MEA", "enable", "Q", "EN", "NA", "VSS"),        # Q low while EN and C are high
+    Instance("MIA", "input", "NA", "C", "VSS", "VSS"),
+    Instance("MEB", "enable", "QB", "EN", "NB", "VSS"),       # QB low while EN and D are high
+    Instance("MIB", "input", "NB", "D", "VSS", "VSS"),
+    Instance("MOP", "out_p", "DOUT", "Q", "VDD", "VDD"),      # output inverter
+    Instance("MON", "out_n", "DOUT", "Q", "VSS", "VSS"),
+)
+
+# leesa_scdc, the sense-complete detector and the timing cell
+# MDA and MDB hold N low while C and D both sit at the equalized level. N's pull-up is a copy of
+# the bitline load's current (VBL), on only while sensing (CLOCK low and EQ high), so neither the
+# equalization state nor the idle state draws static current through the stack. MPF speeds N up
+# once SCDS starts to fall.
+# EQ is the NOR latch QL/QLB. ATD sets it while WE is low. The falling edge of SCDS resets it
+# through a pulse P, three delay inverters wide, which ATD blocks, so an SCDS edge during the
+# access pulse cannot clear EQ. WE high holds it reset. QL's gate has three PMOS in series and
+# QLB's two, so a VDD ramp leaves QLB high and EQ low.
+SCDC_PORTS = ("C", "D", "CLOCK", "ATD", "WE", "VBL", "SCDS", "EN", "EQ", "VDD", "VSS")
+SCDC_DEVICES = (
+    Instance("MDA", "series", "N", "C", "M", "VSS"),          # detector stack
+    Instance("MDB", "series", "M", "D", "VSS", "VSS"),
+    Instance("MPC", "pull_switch", "PC", "CLOCK", "VDD", "VDD"),  # pull-up on while sensing
+    Instance("MPE", "pull_switch", "PE", "QLB", "PC", "VDD"),
+    Instance("MPI", "pull", "N", "VBL", "PE", "VDD"),
+    Instance("MPF", "feedback", "N", "SCDS", "PE", "VDD"),
+    Instance("MSP", "sense_p", "SCDS", "N", "VDD", "VDD"),    # SCDS = not N, low trip
+    Instance("MSN", "sense_n", "SCDS", "N", "VSS", "VSS"),
+    Instance("MEP", "en_p", "EN", "SCDS", "VDD", "VDD"),      # EN = not SCDS
+    Instance("MEN", "en_n", "EN", "SCDS", "VSS", "VSS"),
+    Instance("MAP", "logic_p", "ATDB", "ATD", "VDD", "VDD"),  # set: ATD high and WE low
+    Instance("MAN", "logic_n", "ATDB", "ATD", "VSS", "VSS"),
+    Instance("MS1", "nor_p", "S1", "ATDB", "VDD", "VDD"),
+    Instance("MS2", "nor_p", "SET", "WE", "S1", "VDD"),
+    Instance("MS3", "logic_n", "SET", "ATDB", "VSS", "VSS"),
+    Instance("MS4", "logic_n", "SET", "WE", "VSS", "VSS"),
+    Instance("MD1P", "delay_p", "D1", "SCDS", "VDD", "VDD"),  # SCDS delayed and inverted
+    Instance("MD1N", "delay_n", "D1", "SCDS", "VSS", "VSS"),
+    Instance("MD2P", "delay_p", "D2", "D1", "VDD", "VDD"),
+    Instance("MD2N", "delay_n", "D2", "D1", "VSS", "VSS"),
+    Instance("MD3P", "delay_p", "SDB", "D2", "VDD", "VDD"),
+    Instance("MD3N", "delay_n", "SDB", "D2", "VSS", "VSS"),
+    Instance("MR1", "nor_p", "R1", "ATD", "VDD", "VDD"),      # reset pulse P = nor(SCDS, SDB, ATD)
+    Instance("MR2", "nor_p", "R2", "SDB", "R1", "VDD"),
+    Instance("MR3", "nor_p", "P", "SCDS", "R2", "VDD"),
+    Instance("MR4", "logic_n", "P", "SCDS", "VSS", "VSS"),
+    Instance("MR5", "logic_n", "P", "SDB", "VSS", "VSS"),
+    Instance("MR6", "logic_n", "P", "ATD", "VSS", "VSS"),
+    Instance("MQ1", "nor_p", "Q1", "P", "VDD", "VDD"),        # QL = nor(P, WE, QLB)
+    Instance("MQ2", "nor_p", "Q2", "WE", "Q1", "VDD"),
+    Instance("MQ3", "nor_p", "QL", "QLB", "Q2", "VDD"),
+    Instance("MQ4", "logic_n", "QL", "P", "VSS", "VSS"),
+    Instance("MQ5", "logic_n", "QL", "WE", "VSS", "VSS"),
+    Instance("MQ6", "logic_n", "QL", "QLB", "VSS", "VSS"),
+    Instance("MB1", "nor_p", "B1", "SET", "VDD", "VDD"),      # QLB = nor(SET, QL)
+    Instance("MB2", "nor_p", "QLB", "QL", "B1", "VDD"),
+    Instance("MB3", "logic_n", "QLB", "SET", "VSS", "VSS"),
+    Instance("MB4", "logic_n", "QLB", "QL", "VSS", "VSS"),
+    Instance("MOP", "driver_p", "EQ", "QLB", "VDD", "VDD"),   # EQ driver
+    Instance("MON", "driver_n", "EQ", "QLB", "VSS", "VSS"),
+)
+
 CELLS = {"leesa_colsel": (COLSEL_PORTS, COLSEL_DEVICES),
          "leesa_csa": (CSA_PORTS, CSA_DEVICES),
-         "leesa_bias": (BIAS_PORTS, BIAS_DEVICES)}
+         "leesa_bias": (BIAS_PORTS, BIAS_DEVICES),
+         "leesa_rslatch": (RSLATCH_PORTS, RSLATCH_DEVICES),
+         "leesa_scdc": (SCDC_PORTS, SCDC_DEVICES)}
 
 
 def subckt(cell: str, sizes: Sizes, sizes_name: str = "design/sizes.toml") -> str:

@@ -24,8 +24,12 @@ CELLS: dict[str, dict[str, str]] = {
                    "tail": "pmos", "sense": "pmos", "sense_ref": "pmos", "cm_diode": "nmos",
                    "cm_ref_diode": "nmos", "cm_out": "nmos", "diode_bp": "pmos",
                    "follower": "nmos", "follower_sink": "nmos"},
-    # The detector is not built yet; the level check of C and D needs its series device now.
-    "leesa_scdc": {"series": "nmos"},
+    "leesa_rslatch": {"latch_p": "pmos", "latch_n": "nmos", "enable": "nmos", "input": "nmos",
+                      "out_p": "pmos", "out_n": "nmos"},
+    "leesa_scdc": {"series": "nmos", "pull_switch": "pmos", "pull": "pmos", "feedback": "pmos",
+                   "sense_p": "pmos", "sense_n": "nmos", "en_p": "pmos", "en_n": "nmos",
+                   "logic_p": "pmos", "logic_n": "nmos", "nor_p": "pmos", "delay_p": "pmos",
+                   "delay_n": "nmos", "driver_p": "pmos", "driver_n": "nmos"},
 }
 
 # Keys of the [bias] table

@@ -246,8 +246,128 @@ w = 0.5
 l = 1.0
 ng = 1
 
-[leesa_scdc.series]     # the detector's series devices that read C and D; the level check needs them
+[leesa_rslatch.latch_p]   # MP1, MP2: cross-coupled pair holding Q and QB
+model = "pmos"
+w = 0.3
+l = 0.13
+ng = 1
+
+[leesa_rslatch.latch_n]
+model = "nmos"
+w = 0.3
+l = 0.13
+ng = 1
+
+[leesa_rslatch.enable]    # MEA, MEB: enable devices, gate EN
 model = "nmos"
 w = 1.0
+l = 0.13
+ng = 1
+
+[leesa_rslatch.input]     # MIA, MIB: input devices, gates C and D
+model = "nmos"
+w = 1.0
+l = 0.13
+ng = 1
+
+[leesa_rslatch.out_p]     # MOP, MON: output inverter, DOUT from Q
+model = "pmos"
+w = 1.0
+l = 0.13
+ng = 1
+
+[leesa_rslatch.out_n]
+model = "nmos"
+w = 0.5
+l = 0.13
+ng = 1
+
+[leesa_scdc.series]       # MDA, MDB: detector stack, gates C and D; the level check reads it too
+model = "nmos"
+w = 1.0
+l = 0.5
+ng = 1
+
+[leesa_scdc.pull_switch]  # MPC, MPE: the pull-up's switches, gates CLOCK and QLB
+model = "pmos"
+w = 1.0
+l = 0.13
+ng = 1
+
+[leesa_scdc.pull]         # MPI: pull-up of N from VBL, the bitline load's density
+model = "pmos"
+w = 8.0
+l = 1.0
+ng = 2
+
+[leesa_scdc.feedback]     # MPF: pull-up of N once SCDS falls
+model = "pmos"
+w = 0.5
+l = 0.13
+ng = 1
+
+[leesa_scdc.sense_p]      # MSP, MSN: SCDS from N, weak PMOS for a low trip
+model = "pmos"
+w = 0.3
+l = 0.13
+ng = 1
+
+[leesa_scdc.sense_n]
+model = "nmos"
+w = 0.6
+l = 0.13
+ng = 1
+
+[leesa_scdc.en_p]         # MEP, MEN: EN from SCDS
+model = "pmos"
+w = 1.0
+l = 0.13
+ng = 1
+
+[leesa_scdc.en_n]
+model = "nmos"
+w = 0.5
+l = 0.13
+ng = 1
+
+[leesa_scdc.logic_p]      # inverter PMOS of the timing cell
+model = "pmos"
+w = 0.6
+l = 0.13
+ng = 1
+
+[leesa_scdc.logic_n]      # NMOS of the timing cell's gates
+model = "nmos"
+w = 0.3
+l = 0.13
+ng = 1
+
+[leesa_scdc.nor_p]        # series PMOS of the NOR gates
+model = "pmos"
+w = 1.0
+l = 0.13
+ng = 1
+
+[leesa_scdc.delay_p]      # the reset pulse's three delay inverters
+model = "pmos"
+w = 0.3
+l = 0.5
+ng = 1
+
+[leesa_scdc.delay_n]
+model = "nmos"
+w = 0.15
+l = 0.5
+ng = 1
+
+[leesa_scdc.driver_p]     # MOP, MON: EQ driver, for four conveyor equalizers and the C-D equalizer
+model = "pmos"
+w = 4.0
+l = 0.13
+ng = 2
+
+[leesa_scdc.driver_n]
+model = "nmos"
+w = 2.0
 l = 0.13
 ng = 1
