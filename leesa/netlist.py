@@ -131,32 +131,40 @@ RSLATCH_DEVICES = (
 )
 
 # leesa_scdc, the sense-complete detector and the timing cell
-# MDA and MDB hold N low while C and D both sit at the equalized level. N's pull-up is a copy of
-# the bitline load's current (VBL), on only while sensing (CLOCK low and EQ high), so neither the
-# equalization state nor the idle state draws static current through the stack. MPF speeds N up
-# once SCDS starts to fall.
-# EQ is the NOR latch QL/QLB. ATD sets it while WE is low. The falling edge of SCDS resets it
+# MDA and MDB hold N low while C and D both sit at the equalized level. N's pull-up MPI is biased
+# from the bitline load's VBL and is on only while sensing (CLOCK low and EQ high), so neither the
+# equalization state nor the idle state draws static current through the stack. The trip is where
+# the stack's current falls to MPI's, so MPI is short, for little drain capacitance on N, and the
+# stack is weak enough to put the trip well under the equalized level. MPF speeds N up once SCDS
+# starts to fall.
+# EQ is the NOR latch QL/QLB. ATD sets it while WE is low, through a NAND of ATD and not WE, so
+# that SET stays low while VDD ramps with ATD low; a NOR of ATDB and WE rose with the supply at
+# ss_cold and left EQ set. The falling edge of SCDS resets it
 # through a pulse P, three delay inverters wide, which ATD blocks, so an SCDS edge during the
-# access pulse cannot clear EQ. WE high holds it reset. QL's gate has three PMOS in series and
-# QLB's two, so a VDD ramp leaves QLB high and EQ low.
+# access pulse cannot clear EQ. Y takes EQ high from SET itself, ahead of the latch, so that EQ
+# rises soon after ATD. WE high holds the latch reset and, through Y, takes EQ low at once, since
+# ATD comes before WE. QL carries Y's gates and has three PMOS in series to QLB's two, so a
+# VDD ramp leaves QL low and EQ low.
 SCDC_PORTS = ("C", "D", "CLOCK", "ATD", "WE", "VBL", "SCDS", "EN", "EQ", "VDD", "VSS")
 SCDC_DEVICES = (
     Instance("MDA", "series", "N", "C", "M", "VSS"),          # detector stack
     Instance("MDB", "series", "M", "D", "VSS", "VSS"),
     Instance("MPC", "pull_switch", "PC", "CLOCK", "VDD", "VDD"),  # pull-up on while sensing
-    Instance("MPE", "pull_switch", "PE", "QLB", "PC", "VDD"),
+    Instance("MPE", "pull_switch", "PE", "Y", "PC", "VDD"),
     Instance("MPI", "pull", "N", "VBL", "PE", "VDD"),
     Instance("MPF", "feedback", "N", "SCDS", "PE", "VDD"),
     Instance("MSP", "sense_p", "SCDS", "N", "VDD", "VDD"),    # SCDS = not N, low trip
     Instance("MSN", "sense_n", "SCDS", "N", "VSS", "VSS"),
     Instance("MEP", "en_p", "EN", "SCDS", "VDD", "VDD"),      # EN = not SCDS
     Instance("MEN", "en_n", "EN", "SCDS", "VSS", "VSS"),
-    Instance("MAP", "logic_p", "ATDB", "ATD", "VDD", "VDD"),  # set: ATD high and WE low
-    Instance("MAN", "logic_n", "ATDB", "ATD", "VSS", "VSS"),
-    Instance("MS1", "nor_p", "S1", "ATDB", "VDD", "VDD"),
-    Instance("MS2", "nor_p", "SET", "WE", "S1", "VDD"),
-    Instance("MS3", "logic_n", "SET", "ATDB", "VSS", "VSS"),
-    Instance("MS4", "logic_n", "SET", "WE", "VSS", "VSS"),
+    Instance("MWP", "logic_p", "WEB", "WE", "VDD", "VDD"),    # set: ATD high and WE low
+    Instance("MWN", "logic_n", "WEB", "WE", "VSS", "VSS"),
+    Instance("MS1", "logic_p", "SETB", "ATD", "VDD", "VDD"),
+    Instance("MS2", "logic_p", "SETB", "WEB", "VDD", "VDD"),
+    Instance("MS3", "nand_n", "SETB", "ATD", "S1", "VSS"),
+    Instance("MS4", "nand_n", "S1", "WEB", "VSS", "VSS"),
+    Instance("MS5", "logic_p", "SET", "SETB", "VDD", "VDD"),
+    Instance("MS6", "logic_n", "SET", "SETB", "VSS", "VSS"),
     Instance("MD1P", "delay_p", "D1", "SCDS", "VDD", "VDD"),  # SCDS delayed and inverted
     Instance("MD1N", "delay_n", "D1", "SCDS", "VSS", "VSS"),
     Instance("MD2P", "delay_p", "D2", "D1", "VDD", "VDD"),
@@ -179,8 +187,14 @@ SCDC_DEVICES = (
     Instance("MB2", "nor_p", "QLB", "QL", "B1", "VDD"),
     Instance("MB3", "logic_n", "QLB", "SET", "VSS", "VSS"),
     Instance("MB4", "logic_n", "QLB", "QL", "VSS", "VSS"),
-    Instance("MOP", "driver_p", "EQ", "QLB", "VDD", "VDD"),   # EQ driver
-    Instance("MON", "driver_n", "EQ", "QLB", "VSS", "VSS"),
+    Instance("MY1", "logic_p", "Y", "WEB", "VDD", "VDD"),     # Y = not(WEB and (QL or SET)), low while EQ is high
+    Instance("MY2", "nor_p", "Y", "QL", "Y2", "VDD"),
+    Instance("MY3", "nor_p", "Y2", "SET", "VDD", "VDD"),
+    Instance("MY4", "nand_n", "Y", "WEB", "Y1", "VSS"),
+    Instance("MY5", "nand_n", "Y1", "QL", "VSS", "VSS"),
+    Instance("MY6", "nand_n", "Y1", "SET", "VSS", "VSS"),
+    Instance("MOP", "driver_p", "EQ", "Y", "VDD", "VDD"),     # EQ driver
+    Instance("MON", "driver_n", "EQ", "Y", "VSS", "VSS"),
 )
 
 CELLS = {"leesa_colsel": (COLSEL_PORTS, COLSEL_DEVICES),

@@ -28,7 +28,7 @@ CELLS: dict[str, dict[str, str]] = {
                       "out_p": "pmos", "out_n": "nmos"},
     "leesa_scdc": {"series": "nmos", "pull_switch": "pmos", "pull": "pmos", "feedback": "pmos",
                    "sense_p": "pmos", "sense_n": "nmos", "en_p": "pmos", "en_n": "nmos",
-                   "logic_p": "pmos", "logic_n": "nmos", "nor_p": "pmos", "delay_p": "pmos",
+                   "logic_p": "pmos", "logic_n": "nmos", "nand_n": "nmos", "nor_p": "pmos", "delay_p": "pmos",
                    "delay_n": "nmos", "driver_p": "pmos", "driver_n": "nmos"},
 }
 

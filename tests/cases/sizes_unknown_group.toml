@@ -285,36 +285,36 @@ ng = 1
 [leesa_scdc.series]       # MDA, MDB: detector stack, gates C and D; the level check reads it too
 model = "nmos"
 w = 1.0
-l = 0.5
+l = 0.3
 ng = 1
 
-[leesa_scdc.pull_switch]  # MPC, MPE: the pull-up's switches, gates CLOCK and QLB
+[leesa_scdc.pull_switch]  # MPC, MPE: the pull-up's switches, gates CLOCK and Y
 model = "pmos"
 w = 1.0
 l = 0.13
 ng = 1
 
-[leesa_scdc.pull]         # MPI: pull-up of N from VBL, the bitline load's density
+[leesa_scdc.pull]         # MPI: pull-up of N from VBL, short for a small drain on N
 model = "pmos"
-w = 8.0
-l = 1.0
-ng = 2
-
-[leesa_scdc.feedback]     # MPF: pull-up of N once SCDS falls
-model = "pmos"
-w = 0.5
-l = 0.13
+w = 4.0
+l = 0.25
 ng = 1
 
-[leesa_scdc.sense_p]      # MSP, MSN: SCDS from N, weak PMOS for a low trip
+[leesa_scdc.feedback]     # MPF: pull-up of N once SCDS falls
 model = "pmos"
 w = 0.3
 l = 0.13
 ng = 1
 
+[leesa_scdc.sense_p]      # MSP, MSN: SCDS from N, weak PMOS for a low trip
+model = "pmos"
+w = 0.15
+l = 0.13
+ng = 1
+
 [leesa_scdc.sense_n]
 model = "nmos"
-w = 0.6
+w = 1.0
 l = 0.13
 ng = 1
 
@@ -342,6 +342,12 @@ w = 0.3
 l = 0.13
 ng = 1
 
+[leesa_scdc.nand_n]       # series NMOS of the set NAND
+model = "nmos"
+w = 0.6
+l = 0.13
+ng = 1
+
 [leesa_scdc.nor_p]        # series PMOS of the NOR gates
 model = "pmos"
 w = 1.0
@@ -360,7 +366,7 @@ w = 0.15
 l = 0.5
 ng = 1
 
-[leesa_scdc.driver_p]     # MOP, MON: EQ driver, for four conveyor equalizers and the C-D equalizer
+[leesa_scdc.driver_p]     # MOP, MON: EQ driver from Y, for four conveyor equalizers and the C-D equalizer
 model = "pmos"
 w = 4.0
 l = 0.13
