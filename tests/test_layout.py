@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from leesa import netlist
-from leesa.layout import bias, colsel, csa, match, pcells
+from leesa.layout import bias, colsel, csa, match, pcells, scdc
 from leesa.sizes import SizesError, load, parse
 
 from conftest import CASES
@@ -26,7 +26,7 @@ def key(device) -> tuple:
     return (device.kit_model, f"{device.w:g}u", f"{device.l:g}u", device.ng)
 
 
-GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa, "leesa_bias": bias}
+GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa, "leesa_bias": bias, "leesa_scdc": scdc}
 FIXTURES = ["sizes_base.toml", "sizes_wide.toml"]
 
 
@@ -47,7 +47,9 @@ def test_instances_follow_sizes(cell, fixture):
     assert pcell_sizes(generator.draw(sizes)) == want
 
 
-@pytest.mark.parametrize("cell", GENERATORS)
+# leesa_scdc has PCells narrower than their contacts (0.15 um fingers), which are wider than at
+# 0.3 um, so its wide draw may be narrower; test_scdc_wide_is_taller checks it.
+@pytest.mark.parametrize("cell", [cell for cell in GENERATORS if cell != "leesa_scdc"])
 def test_wide_is_taller_not_wider(cell):
     base_ly = GENERATORS[cell].draw(load(CASES / "sizes_base.toml"))
     wide_ly = GENERATORS[cell].draw(load(CASES / "sizes_wide.toml"))
@@ -318,3 +320,112 @@ def test_bias_missing_group_fails():
     text = (CASES / "sizes_base.toml").read_text().replace("[leesa_bias.cm_out]", "[leesa_bias.cm_output]")
     with pytest.raises(SizesError):
         bias.draw(parse(text))
+
+
+# leesa_scdc
+
+def scdc_plan(fixture: str = "sizes_base.toml") -> scdc.Plan:
+    return scdc.plan(load(CASES / fixture), pcells.new_layout())
+
+
+def test_scdc_wide_is_taller():
+    base_ly = scdc.draw(load(CASES / "sizes_base.toml"))
+    wide_ly = scdc.draw(load(CASES / "sizes_wide.toml"))
+    base, wide = base_ly.top_cell().bbox(), wide_ly.top_cell().bbox()
+    assert wide.height() > base.height()
+    assert wide.width() <= base.width()
+    names = {key: [e.name for e in es] for key, es in scdc_plan().rows.items()}
+    assert names == {key: [e.name for e in es] for key, es in scdc_plan("sizes_wide.toml").rows.items()}
+
+
+def overlap(a, b) -> bool:
+    return not scdc._apart(a, b)
+
+
+def may_run_beside(a: str, b: str) -> bool:
+    """N has no neighbour; QL and QLB only each other and the nets that QUIET names for them."""
+    allowed = {"N": set(), "QL": {"QLB", "SET", "P", "WE", "WEB", "Y"}, "QLB": {"QL", "SET", "P", "WE"}}
+    return b in allowed.get(a, {b}) and a in allowed.get(b, {a})
+
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+def test_scdc_quiet_nets_have_no_other_neighbours(fixture):
+    """No track of another net runs on the level beside N's, QL's or QLB's over their common span,
+    but those that QUIET allows, and no other net's riser lies in the next slot."""
+    p = scdc_plan(fixture)
+    levels = {key: [[n for n, k in p.row_levels[key].items() if k == i]
+                    for i in range(max(p.row_levels[key].values(), default=-1) + 1)] for key in p.row_levels}
+    levels.update(p.channel_levels)
+    checked = 0
+    for where, stack in levels.items():
+        for lower, upper in zip(stack, stack[1:]):
+            for a in lower:
+                for b in upper:
+                    if overlap(p.spans[where][a], p.spans[where][b]):
+                        assert may_run_beside(a, b), (where, a, b)
+                        checked += a in scdc.QUIET or b in scdc.QUIET
+    assert checked
+    for net, x in p.risers.items():
+        for other, y in p.risers.items():
+            reach = [scdc.PLACES.index(w) for w in p.places[net]]
+            other_reach = [scdc.PLACES.index(w) for w in p.places[other]]
+            if net != other and abs(x - y) <= scdc.RISER_PITCH and min(reach) <= max(other_reach) \
+                    and min(other_reach) <= max(reach):
+                assert x != y and may_run_beside(net, other), (net, other)
+
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+def test_scdc_stack_has_quiet_neighbours(fixture):
+    """The detector stack MDB MDA ends the NMOS row under MPI, and over it the row and the
+    channel hold only the tracks of C, D, VBL and N, and no riser of another net reaches them."""
+    p = scdc_plan(fixture)
+    assert [e.name for e in p.rows["N1"]][:2] == ["MDB", "MDA"]
+    assert p.rows["P1"][0].name == "MPI"
+    stack = [e for e in p.rows["N1"] if e.name in scdc.STACK]
+    x0, x1 = min(e.x for e in stack), max(e.x + e.shape.width for e in stack)
+    for where in ("N1", "a"):
+        near = {net for net, span in p.spans[where].items() if overlap(span, (x0, x1))}
+        assert near <= scdc.STACK_NETS, where
+    for net, x in p.risers.items():
+        low = min(scdc.PLACES.index(w) for w in p.places[net])
+        if x0 - scdc.RISER_PITCH < x < x1 + scdc.RISER_PITCH and low <= scdc.PLACES.index("a"):
+            assert net in scdc.STACK_NETS, net
+
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+def test_scdc_n_gates_share_one_strap(fixture):
+    """The gates of MSP and MSN on N line up, so one Metal1 strap crosses the channel to both, and
+    N's riser lies within its pins' span."""
+    p = scdc_plan(fixture)
+    (msp,) = [scdc.gate_x(e) for e in p.rows["P1"] if e.name == "MSP"]
+    (msn,) = [scdc.gate_x(e) for e in p.rows["N1"] if e.name == "MSN"]
+    assert abs(msp - msn) < scdc.STRAP_W
+    pins = [x for key in ("N1", "a", "P1") for x in p.spans[key].get("N", ())]
+    assert min(pins) <= p.risers["N"] <= max(pins)
+
+
+def test_scdc_latch_gates_side_by_side():
+    """The EQ latch's cross-coupled gates, QL on MB2 and QLB on MQ3, sit side by side between SET and WE."""
+    p = scdc_plan()
+    nets = [net for _, net in sorted(p.pads["P2"])]
+    i = nets.index("QL")
+    assert nets[i - 1:i + 3] == ["SET", "QL", "QLB", "WE"]
+
+
+def test_scdc_channel_levels_order_crossing_straps():
+    """A strap from below and one from above that would meet take levels in that order."""
+    levels = scdc.channel_levels([(0, "A")], [(100, "B")], {"A": (-400, 400), "B": (-300, 500)})
+    assert levels == [["A"], ["B"]]
+    apart = scdc.channel_levels([(0, "A")], [(2000, "B")], {"A": (-400, 400), "B": (1600, 2400)})
+    assert apart == [["A", "B"]]
+
+
+def test_scdc_channel_levels_refuse_a_cycle():
+    with pytest.raises(pcells.LayoutError, match="cycle"):
+        scdc.channel_levels([(0, "A"), (2000, "B")], [(0, "B"), (2000, "A")],
+                            {"A": (-400, 2400), "B": (-400, 2400)})
+
+
+def test_scdc_slots_place_every_device_once():
+    assert sorted(scdc._split(n)[0] for slots, *_ in scdc.HALVES for slot in slots for chain in slot
+                  for n in chain) == sorted(i.name for i in netlist.SCDC_DEVICES)

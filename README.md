@@ -24,6 +24,10 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   the data lines' common level through the loads of C and D), sized by hand
   and laid out, with its start-up, equalization-current and Monte Carlo
   benches and its report in doc/bias.md (`make bias`).
+- leesa_scdc: the sense-complete detector (the stack on C and D holding N
+  low against its gated pull-up, SCDS and EN) and the timing cell (the set
+  NAND, the reset pulse, the EQ latch and Y, and the EQ driver), sized by
+  hand and laid out in two halves about a shared VDD rail.
 - The front-end study of three forms of conveyor and amplifier input at every
   corner, with its report in doc/frontend.md (`make frontend`).
 - The supply headroom margins of the read stack, and the level of C and D
