@@ -11,7 +11,7 @@ from . import netlist
 from .sizes import SizesError
 from .sizes import load as load_sizes
 
-VIEW_CELLS = ("leesa_colsel", "leesa_csa", "leesa_bias")
+VIEW_CELLS = ("leesa_colsel", "leesa_csa", "leesa_bias", "leesa_rslatch")
 
 USAGE = """The `leesa` command: one subcommand a step of the flow.
 
@@ -42,9 +42,9 @@ def views(argv: list[str]) -> int:
         return 1
 
     # Import klayout only once the sizes and the kit are good
-    from .layout import bias, colsel, csa
+    from .layout import bias, colsel, csa, rslatch
     from .layout.pcells import LayoutError, write_gds
-    generators = {"leesa_colsel": colsel, "leesa_csa": csa, "leesa_bias": bias}
+    generators = {"leesa_colsel": colsel, "leesa_csa": csa, "leesa_bias": bias, "leesa_rslatch": rslatch}
     layouts = {}
     for cell in VIEW_CELLS:
         try:

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from leesa import netlist
-from leesa.layout import bias, colsel, csa, match, pcells
+from leesa.layout import bias, colsel, csa, match, pcells, rslatch
 from leesa.sizes import SizesError, load, parse
 
 from conftest import CASES
@@ -26,7 +26,7 @@ def key(device) -> tuple:
     return (device.kit_model, f"{device.w:g}u", f"{device.l:g}u", device.ng)
 
 
-GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa, "leesa_bias": bias}
+GENERATORS = {"leesa_colsel": colsel, "leesa_csa": csa, "leesa_bias": bias, "leesa_rslatch": rslatch}
 FIXTURES = ["sizes_base.toml", "sizes_wide.toml"]
 
 
@@ -318,3 +318,134 @@ def test_bias_missing_group_fails():
     text = (CASES / "sizes_base.toml").read_text().replace("[leesa_bias.cm_out]", "[leesa_bias.cm_output]")
     with pytest.raises(SizesError):
         bias.draw(parse(text))
+
+
+# leesa_rslatch
+
+def rows_of(layout):
+    """The names of the NMOS row and of the PMOS row, left to right."""
+    placed = match.fingers(layout)
+    out = {}
+    for model in ("nmos", "pmos"):
+        named = [f for f in placed if f.name != "dummy" and rslatch._model(f.name) == model]
+        row = [f for f in placed if any(f.y0 < g.y1 and g.y0 < f.y1 for g in named)]
+        out[model] = [f.name for f in sorted(row, key=lambda f: f.x0)]
+    return out
+
+
+def test_rslatch_rows_are_mirror_images():
+    """At the design's sizes every pair has one finger each, so each row is its own mirror image
+    with the halves exchanged, and needs no end dummies."""
+    layout = rslatch.draw(load(CASES / "sizes_base.toml"))
+    assert rows_of(layout) == {"nmos": ["MIA", "MEA", "MN1", "MON", "MN2", "MEB", "MIB"],
+                               "pmos": ["MP1", "MOP", "MP2"]}
+    assert rslatch.asymmetry(match.fingers(layout)) == []
+
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+@pytest.mark.parametrize("pair", rslatch.PAIRS)
+def test_rslatch_pairs_matched(fixture, pair):
+    placed = match.fingers(rslatch.draw(load(CASES / fixture)))
+    assert rslatch.mismatch(placed, *pair) == []
+    assert rslatch.asymmetry(placed) == []
+    assert {(f.rot, f.mirror) for f in placed if f.name in pair} == {(0, False)}
+
+
+def resized(**groups):
+    """The base sizes with some groups of leesa_rslatch changed, as a Sizes."""
+    text = (CASES / "sizes_base.toml").read_text()
+    for group, values in groups.items():
+        head = f"[leesa_rslatch.{group}]"
+        start = text.index(head)
+        end = text.index("\n\n", start)
+        block = text[start:end]
+        for key, value in values.items():
+            block = "\n".join(f"{key} = {value}" if line.startswith(f"{key} =") else line
+                              for line in block.splitlines())
+        text = text[:start] + block + text[end:]
+    return parse(text)
+
+
+def test_rslatch_end_dummies_where_an_outer_pair_has_fingers():
+    """With two fingers each of MIA and MIB, some would stand at the row's ends and others
+    inside, so the NMOS row gains a dummy at each end; the PMOS row stays as it is."""
+    sizes = resized(input={"ng": 2})
+    layout = rslatch.draw(sizes)
+    rows = rows_of(layout)
+    assert rows["nmos"] == ["dummy", "MIA", "MIB", "MEA", "MN1", "MON", "MN2", "MEB", "MIB", "MIA", "dummy"]
+    assert rows["pmos"] == ["MP1", "MOP", "MP2"]
+    placed = match.fingers(layout)
+    assert all(rslatch.mismatch(placed, *pair) == [] for pair in rslatch.PAIRS)
+    assert rslatch.dummies(sizes) == [match.finger(sizes.device("leesa_rslatch", "input"))] * 2
+    assert sum(pcell_sizes(layout).values()) == 11 + 3
+    assert rslatch.dummies(load(CASES / "sizes_base.toml")) == []
+
+
+def test_rslatch_gates_of_a_net_on_one_line():
+    """Each PMOS of the middle stands over its NMOS, gate contact over gate contact, and the two
+    gates of MN1 and MP1 (QB), MN2 and MP2 (Q) and MON and MOP (Q) join on one Metal1 line."""
+    layout = rslatch.draw(load(CASES / "sizes_base.toml"))
+    top = layout.top_cell()
+    cont = db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS["Cont"])))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS["GatPoly"])))
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS["Metal1"]))).merged()
+    placed = {f.name: f for f in match.fingers(layout)}
+    gate_contacts = cont.interacting(poly)
+    for lower, upper in rslatch.ABOVE.items():
+        n, p = placed[lower], placed[upper]
+        assert n.x0 + n.x1 == p.x0 + p.x1, (lower, upper)
+        mid = (n.x0 + n.x1) // 2
+        line = metal.interacting(db.Region(db.Box(mid - 1, n.y1, mid + 1, p.y0)))
+        assert line.count() == 1
+        (piece,) = list(line.each())
+        assert gate_contacts.interacting(db.Region(piece)).count() == 2, (lower, upper)
+
+
+def test_rslatch_c_and_d_tracks_are_mirror_images():
+    """C and D, the amplifier's latch nodes, see the same Metal2 on either side of the axis."""
+    layout = rslatch.draw(load(CASES / "sizes_base.toml"))
+    top = layout.top_cell()
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS["Metal2"]))).merged()
+    text_layer = layout.layer(*pcells.LAYERS["Metal2.text"])
+    texts = {shape.text.string: shape.text for shape in top.shapes(text_layer).each() if shape.is_text()}
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS["Activ"])))
+    placed = match.fingers(layout)
+    nmos = [f for f in placed if rslatch._model(f.name) == "nmos"]
+    axis2 = min(f.x0 for f in nmos) + max(f.x1 for f in nmos)
+    boxes = {}
+    for net in ("C", "D"):
+        at = db.Point(texts[net].x, texts[net].y)
+        (track,) = list(metal2.interacting(db.Region(db.Box(at, at).enlarged(1, 1))).each())
+        boxes[net] = track.bbox()
+    c, d = boxes["C"], boxes["D"]
+    assert (d.left, d.right, d.bottom, d.top) == (axis2 - c.right, axis2 - c.left, c.bottom, c.top)
+    assert not activ.is_empty()
+
+
+def test_rslatch_check_fails_broken_rows():
+    def n_finger(name, x0, width=810):
+        return match.Finger(name, x0, x0 + width, 0, 1000, 0, False)
+
+    good = [n_finger(n, i * 1020) for i, n in enumerate(["MIA", "MEA", "MN1", "MON", "MN2", "MEB", "MIB"])]
+    assert rslatch.mismatch(good, "MIA", "MIB") == []
+    swapped = [n_finger(n, i * 1020) for i, n in enumerate(["MIA", "MEA", "MN1", "MON", "MN2", "MIB", "MEB"])]
+    assert rslatch.asymmetry(swapped) != []
+    shifted = good[:-1] + [n_finger("MIB", 6 * 1020 + 100)]
+    assert rslatch.mismatch(shifted, "MIA", "MIB") != []
+    assert rslatch.asymmetry(shifted) != []
+
+
+def test_rslatch_ties_on_both_rails():
+    layout = rslatch.draw(load(CASES / "sizes_base.toml"))
+    top = layout.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS[name])))
+
+    ntap = (region("Activ") & region("NWell")) - region("pSD")
+    text_layer = layout.layer(*pcells.LAYERS["Metal1.text"])
+    (vdd,) = [shape.text for shape in top.shapes(text_layer).each()
+              if shape.is_text() and shape.text.string == "VDD"]
+    at = db.Point(vdd.x, vdd.y)
+    under = region("Metal1").merged().interacting(db.Region(db.Box(at, at).enlarged(1, 1)))
+    assert not under.interacting(region("Cont").inside(ntap)).is_empty()

@@ -22,7 +22,8 @@ def devices(text: str) -> dict[str, tuple]:
     return out
 
 
-@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 20), ("leesa_bias", 28)])
+@pytest.mark.parametrize("cell, count", [("leesa_colsel", 9), ("leesa_csa", 20), ("leesa_bias", 28),
+                                         ("leesa_rslatch", 10)])
 def test_devices_follow_sizes(cell, count):
     sizes = load(CASES / "sizes_base.toml")
     text = netlist.subckt(cell, sizes)
@@ -66,7 +67,7 @@ def test_switch_wells_tied_to_sources():
         assert bulk == source
 
 
-@pytest.mark.parametrize("cell", ["leesa_colsel", "leesa_csa", "leesa_bias"])
+@pytest.mark.parametrize("cell", ["leesa_colsel", "leesa_csa", "leesa_bias", "leesa_rslatch"])
 def test_wide_fixture_doubles_widths(cell):
     base = devices(netlist.subckt(cell, load(CASES / "sizes_base.toml")))
     wide = devices(netlist.subckt(cell, load(CASES / "sizes_wide.toml")))

@@ -15,7 +15,7 @@ from .match import DUMMY, Finger, finger, fingers
 from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
                      insert, label, rect, round_up, via1, via2)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, column,
-                    column_to_track, gate_bar, pad_to_track, gate_centre, tie_dummy)
+                    column_to_track, gate_bar, pad_to_track, gate_centre, tie_dummy, track_span)
 
 CELL = "leesa_bias"
 INSTANCES = {instance.name: instance for instance in netlist.BIAS_DEVICES}
@@ -34,7 +34,6 @@ GAP = "gap"   # NW.b1 between the wells of a row
 # Kit rules and drawing choices of this cell, nm
 PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
 NW_GAP = 1800        # NW.b1: p-well between n-wells of different nets
-M2_AREA = 144_000    # M2.d, nm2
 M1_LENGTH = 600      # a column of Cont width (0.16 um) this long meets M1.d (0.09 um2)
 PAD_Y = BAR_GAP + BAR_H // 2   # gate edge of the Activ to the centre of its gate pad
 GATE_PITCH = 480     # gate tracks between two rows: a pad's Metal1 ends M1.b clear of the other row's
@@ -194,16 +193,6 @@ def _levels(spans: dict[str, tuple[int, int]]) -> list[list[str]]:
     return levels
 
 
-def _span(xs: list[int]) -> tuple[int, int]:
-    """The Metal2 of a track with vias at XS, lengthened to the area rule (M2.d)."""
-    overhang = VIA // 2 + MN_END
-    x0, x1 = min(xs) - overhang, max(xs) + overhang
-    short = M2_AREA // M2_W - (x1 - x0)
-    if short > 0:
-        grow = round_up(short, 2 * GRID) // 2
-        x0, x1 = x0 - grow, x1 + grow
-    return x0, x1
-
 
 def draw(sizes: Sizes) -> db.Layout:
     """The layout of leesa_bias for SIZES, as a KLayout Layout."""
@@ -315,7 +304,7 @@ def draw(sizes: Sizes) -> db.Layout:
     # Track levels
     row_levels = {}
     for row in layout_rows:
-        spans = {net: _span(with_riser(net, xs)) for (key, net), xs in diffusion.items() if key == row.key}
+        spans = {net: track_span(with_riser(net, xs)) for (key, net), xs in diffusion.items() if key == row.key}
         row_levels[row.key] = {net: k for k, level in enumerate(_levels(spans)) for net in level}
 
     # Gate tracks of a channel: the lower row's nets, the nets of both rows, the upper row's nets
@@ -323,7 +312,7 @@ def draw(sizes: Sizes) -> db.Layout:
     # those levels holds only its own row's nets.
     channel_levels = {}
     for channel, nets in sides.items():
-        spans = {net: _span(with_riser(net, xs)) for (key, net), xs in gates.items() if key == channel}
+        spans = {net: track_span(with_riser(net, xs)) for (key, net), xs in gates.items() if key == channel}
         packed = []
         for part in ({"lower"}, {"lower", "upper"}, {"upper"}):
             packed += _levels({net: span for net, span in spans.items() if nets[net] == part})
@@ -434,7 +423,7 @@ def draw(sizes: Sizes) -> db.Layout:
             if kind == "rail":
                 y = next(b for n, b in rail_boxes[key] if n == net).center().y
                 via1(layout, top, x, y)
-                x0, x1 = _span([x])
+                x0, x1 = track_span([x])
                 rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
             else:
                 y = level_y[key][net] if kind == "row" else channel_y[key][net]
@@ -447,7 +436,7 @@ def draw(sizes: Sizes) -> db.Layout:
     # Metal2 tracks and ports
     boxes = {}
     for (net, y), xs in sorted(spans.items()):
-        x0, x1 = _span(xs)
+        x0, x1 = track_span(xs)
         boxes[net, y] = rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
     for net in sorted(PORTS):
         # A port on several gate channels is labelled on the lowest.

@@ -5,7 +5,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from . import pcells
-from .pcells import MN_END, VIA, Placed, rect, via1
+from .pcells import MN_END, VIA, Placed, rect, round_up, via1
 
 # Kit rules and drawing choices, nm
 M1_SPACE = 180       # M1.b
@@ -18,6 +18,8 @@ PAD_H = 300
 VIA_M1 = VIA // 2 + 50   # half height of the Metal1 around a Via1 on a column
 VIA_M1_X = VIA // 2 + 10  # half width of that Metal1
 VIA1_PITCH = 410     # V1.a + V1.b, with the Metal1 around each via (M1.b)
+M2_AREA = 144_000    # M2.d, nm2
+GRID = 5             # manufacturing grid
 
 
 def gate_bar(layout: db.Layout, top: db.Cell, gates: list[tuple[int, int]], y_bottom: int,
@@ -104,6 +106,17 @@ def track(layout: db.Layout, top: db.Cell, y: int, xs: list[int]) -> db.Box:
     """A Metal2 track centred at y, long enough for vias at every x of xs."""
     overhang = VIA // 2 + MN_END
     return rect(layout, top, "Metal2", min(xs) - overhang, y - M2_W // 2, max(xs) + overhang, y + M2_W // 2)
+
+
+def track_span(xs: list[int]) -> tuple[int, int]:
+    """The Metal2 of a track with vias at XS, lengthened to the area rule (M2.d)."""
+    overhang = VIA // 2 + MN_END
+    x0, x1 = min(xs) - overhang, max(xs) + overhang
+    short = M2_AREA // M2_W - (x1 - x0)
+    if short > 0:
+        grow = round_up(short, 2 * GRID) // 2
+        x0, x1 = x0 - grow, x1 + grow
+    return x0, x1
 
 
 def gate_centre(gates: list[tuple[int, int]]) -> int:

@@ -24,6 +24,9 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   the data lines' common level through the loads of C and D), sized by hand
   and laid out, with its start-up, equalization-current and Monte Carlo
   benches and its report in doc/bias.md (`make bias`).
+- leesa_rslatch: the clock-controlled RS latch that reads C and D of
+  leesa_csa while EN is high and drives DOUT, sized by hand and laid out in
+  two mirror-image rows.
 - The front-end study of three forms of conveyor and amplifier input at every
   corner, with its report in doc/frontend.md (`make frontend`).
 - The supply headroom margins of the read stack, and the level of C and D
