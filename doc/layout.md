@@ -14,7 +14,9 @@ the two devices a common centroid, and a pair of odd ng alternates A B A B,
 because no one-row order of an odd count has one. A dummy of the finger's
 size closes the row at each end. The helpers and the check of the drawing
 are in leesa/layout/match.py. leesa_bias also matches devices of unequal
-finger counts, which bias.py checks by their centroids.
+finger counts, which bias.py checks by their centroids. leesa_rslatch draws
+its pairs the same way, but closes a row with dummies only where the row's
+outer pair has more than one finger each (see its section).
 
 ## leesa_colsel
 
@@ -379,6 +381,155 @@ example, fails it. tests/test_layout.py runs the check on both sizings and
 on broken rows, and checks that the sense well holds no other device and
 keeps 1.8 um from the VDD well.
 
+## leesa_rslatch
+
+The cell is the clock-controlled RS latch that reads the amplifier. While
+EN is high, C high pulls Q low through MEA over MIA, and D high pulls QB low
+through MEB over MIB. The cross-coupled inverters MP1 and MN1 (onto Q) and
+MP2 and MN2 (onto QB) hold the result after EN falls, and MOP and MON drive
+DOUT from Q, so DOUT follows C. The cell holds the 10 devices of the netlist
+and, at the design's sizes, no dummies.
+
+### Ports
+
+| port | layer | where |
+|---|---|---|
+| VSS | Metal1 | rail over the substrate tie at the bottom |
+| VDD | Metal1 | rail over the n-well tie at the top |
+| C, D | Metal2 | tracks on the gate contacts of MIA and MIB, the lowest level of the channel, at the left and right ends |
+| EN | Metal2 | track on the gate lines of MEA and MEB, the channel's middle level |
+| DOUT | Metal2 | track over the NMOS row, in the middle of the cell |
+
+Q, QB, NA and NB are inner nodes, and nothing of the cell is meant to join a
+neighbour's.
+
+### Floorplan
+
+From the bottom up the cell holds two rows of PCells between two rails.
+
+1. The VSS rail, a substrate tie.
+2. The NMOS row, hanging from one gate edge with its gates above:
+   MIA MEA MN1 MON MN2 MEB MIB, centred on x = 0. Two Metal2 levels cross
+   it: Q and QB nearest the gates, then NA, DOUT and NB.
+3. The channel, three levels of gate tracks 0.48 um apart: C, Q and D on
+   the level of the NMOS gate contacts, then EN, then QB on the level of the
+   PMOS gate contacts. It is wider than the 0.31 um that the n-well must
+   keep from the NMOS Activ (NW.d).
+4. The PMOS row in the VDD well, with its gates below: MP1 MOP MP2, each
+   over its NMOS (MN1, MON, MN2) with its gate contact at the same x. Q and
+   QB run on the level nearest the gates, DOUT one level up.
+5. The VDD rail, an n-well tie.
+
+The gates of MN1 and MP1 (QB), of MON and MOP (Q) and of MN2 and MP2 (Q)
+join on one straight Metal1 line each, from the NMOS gate contact to the
+PMOS one, so the cross-coupling takes three vertical lines and two channel
+tracks. Q and QB climb from row to row on Metal3 risers in the gaps between
+MEA and MN1 and between MN2 and MEB, at mirror images; DOUT climbs over the
+drains of MON and MOP. Every other net stays on its row's Metal2 or on the
+channel's.
+
+The seven PCells of the NMOS row set the width (7 x 0.81 + 6 x 0.21 um of
+Activ, with 0.31 um of well enclosure on each side), and the widest finger
+of each row sets its height, so the wide sizing gives a taller cell of the
+same width. The PMOS row holds three PCells and leaves the well's ends
+empty.
+
+### The two halves
+
+The layout is its own mirror image about x = 0, with each device and net of
+one half at the place of its partner of the other: MIA and MIB, MEA and MEB,
+MN1 and MN2, MP1 and MP2, NA and NB, Q and QB, C and D. MON and MOP sit on
+the axis. As in the other cells, no PCell is mirrored and every source is on
+its finger's left column, so inside the PCells the wiring is not a mirror
+image: NA joins MIA's right column to MEA's left one, 0.51 um apart, and NB
+joins MEB's left column to MIB's right one, 1.53 um apart. Each pair's tracks
+are therefore drawn over mirror-image spans (NA and NB, Q and QB in each
+row, and C and D), as in leesa_csa.
+
+Q and QB cannot share a channel level, because both tracks cross the axis.
+EN runs between them, so that each couples to it alike, as EQ runs between
+A and B in leesa_colsel. Q's track then shares the lowest level with C and
+D, 1.0 um from C's track and 1.5 um from D's.
+
+The extracted wiring capacitance shows the balance. The figures are the
+coupling capacitors of the extracted leesa_rslatch from the base run of the
+table in section "Area".
+
+| wiring capacitance | C, Q, NA | D, QB, NB |
+|---|---|---|
+| C, D: total | 0.283 fF | 0.280 fF |
+| C, D: to VSS | 0.165 fF | 0.166 fF |
+| C, D: to NA, NB | 0.061 fF | 0.061 fF |
+| Q, QB: total | 2.677 fF | 2.376 fF |
+| Q, QB: to EN | 0.645 fF | 0.621 fF |
+| Q, QB: to VSS | 0.812 fF | 0.593 fF |
+| Q, QB: to VDD | 0.359 fF | 0.243 fF |
+| Q, QB: to each other | 0.371 fF | |
+| NA, NB: total | 0.664 fF | 0.788 fF |
+
+C and D, the amplifier's latch nodes, see the same gate and the same wiring
+within 1 %. Q carries 0.30 fF more wiring than QB because the netlist drives
+DOUT from Q alone: Q has a third gate line (MON to MOP) and the channel
+track that reaches it, on top of the output inverter's 1.5 um of gate. NB
+carries 0.12 fF more than NA, whose two columns lie closer together. In an
+earlier drawing (not committed) with EN on the lowest level, beside Q only,
+Q saw 0.83 fF of EN and QB 0.36 fF.
+
+### Matching and dummies
+
+The pairs are drawn finger by finger in the project's orders, split in
+halves about the axis with the outer pairs outside. At the design's sizes,
+with one finger each, every pair alternates about the axis, and every
+finger has a PCell 0.21 um away on either side, except that MIA and MIB
+end the NMOS row and MP1 and MP2 the PMOS row, with nothing beyond them.
+
+The rows end without dummies, which keeps the cell 2.04 um narrower (a
+dummy of the input finger at each end would make it 9.60 x 5.15 um, 27 %
+more area). This is our call, for four reasons.
+
+- Each PCell is an Activ island of its own, so no neighbour changes its
+  length of diffusion, and the NMOS sit in the substrate, far from any well
+  edge. MP1 and MP2 sit at the same distance from the well's ends.
+- The row's two ends are mirror images, so MIA and MIB, like every pair,
+  see the same neighbours on mirrored sides.
+- The latch decides only after EN rises, and EN follows SCDS, which falls
+  once C or D has left the equalized level and turned off the detector's
+  series stack. C and D then lie hundreds of mV apart, and a few mV of
+  mismatch from the neighbours cannot change the decision. What the read
+  needs is equal loads on C and D, which the table above shows.
+- In leesa_column the cell's sides face other cells. The dummies would only
+  shield MIA and MIB from those, and the cells built so far keep their
+  transistors at least 0.31 um inside their sides, so a neighbour's
+  transistor stands at least 0.62 um from MIA or MIB.
+
+With more than one finger per device in a row's outer pair, the fingers of
+one device would stand at the row's ends and the other's inside. The
+generator then closes that row with a dummy at each end, of the outer
+pair's finger size, with gate, source and drain on the row's rail, so LVS
+drops it.
+
+### What the generator checks
+
+The generator raises LayoutError, and writes nothing, where it cannot draw
+a sizing: rows that are not their own mirror images (rslatch.asymmetry), a
+pair out of one orientation or row, without a common centroid or
+alternating fingers, or with unequal gaps to its neighbours on matching
+sides (rslatch.mismatch), two nets' gate lines closer than M1.b in the
+channel, no gap between the NMOS PCells for the risers of Q and QB, or a
+PMOS row that cannot be centred on the NMOS row. tests/test_layout.py runs
+both checks on both sizings and on broken rows, checks the gate lines, the
+mirror-image tracks of C and D, the ties on both rails, and the end dummies
+that two fingers of MIA and MIB bring.
+
+The generator also draws resized cells. We ran nine resizes (not committed)
+through `leesa views` and signoff's drc and lvs at commit 93eeccc, all
+clean: two fingers of the input and enable pairs (94.3 um2, with an NMOS
+row 1.8 times as wide), three of the input pair (88.6 um2), two of both
+latch pairs (49.4 um2), two of MN1 and MN2 alone, where the rows' middles
+no longer line up (49.4 um2), a PMOS latch pair of l = 0.15 um with a
+two-finger output PMOS, a two-finger MON, lengths of 0.135, 0.145, 0.2 and
+0.25 um, and latch devices 0.15 um wide.
+
 ## Area
 
 | cell | sizing | size | area | wiring | drc, lvs | pex |
@@ -389,13 +540,22 @@ keeps 1.8 um from the VDD well.
 | leesa_csa | tests/cases/sizes_wide.toml | 15.90 x 24.26 um | 385.73 um2 | | pass | not run |
 | leesa_bias | design/sizes.toml | 40.88 x 20.59 um | 841.72 um2 | 162.48 fF | pass | pass |
 | leesa_bias | tests/cases/sizes_wide.toml | 40.88 x 29.63 um | 1211.27 um2 | | pass | not run |
+| leesa_rslatch | design/sizes.toml | 7.56 x 5.15 um | 38.93 um2 | 7.23 fF | pass | pass |
+| leesa_rslatch | tests/cases/sizes_wide.toml | 7.56 x 7.15 um | 54.05 um2 | | pass | not run |
 
 The figures come from `make views && signoff run signoff/leesa.toml --only
 drc,lvs,pex` and `make signoff-wide` (drc and lvs) at commit 205628d on
 2026-12-23. The rows of leesa_bias come from `bash .ci/run` (which runs `make views`,
 `signoff run signoff/leesa.toml` and `make signoff-wide`) on a fresh clone of
 commit 9127ae8 on 2026-12-23, after VREF's follower and sink joined the small
-row.
-The wide sizing doubles every width, and all three cells grow only in
-height. Four leesa_colsel and one leesa_csa take 1315.4 um2, and with leesa_bias
-2157.1 um2, against the 400 um2 of the stretch row area_per_column.
+row. The rows of leesa_rslatch come from `PYTHONPATH=. build/venv/bin/python
+-m leesa views --sizes design/sizes.toml --build build` and `signoff run
+signoff/leesa.toml --only drc,lvs,pex`, then the same views with
+`--sizes tests/cases/sizes_wide.toml --build build/wide` and the
+signoff-wide target's `signoff run signoff/leesa.toml -D variant=wide -D
+gds=build/wide/gds -D cells=build/wide/cells --only drc,lvs`, at commit
+93eeccc on 2026-12-23.
+The wide sizing doubles every width, and all four cells grow only in
+height. Four leesa_colsel and one leesa_csa take 1315.4 um2, with leesa_bias
+2157.1 um2, and with leesa_rslatch 2196.0 um2, against the 400 um2 of the
+stretch row area_per_column.
