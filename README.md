@@ -24,6 +24,9 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   the data lines' common level through the loads of C and D), sized by hand
   and laid out, with its start-up, equalization-current and Monte Carlo
   benches and its report in doc/bias.md (`make bias`).
+- leesa_rslatch: the clock-controlled RS latch that reads C and D of
+  leesa_csa while EN is high and drives DOUT, sized by hand and laid out in
+  two mirror-image rows.
 - leesa_scdc: the sense-complete detector (the stack on C and D holding N
   low against its gated pull-up, SCDS and EN) and the timing cell (the set
   NAND, the reset pulse, the EQ latch and Y, and the EQ driver), sized by
