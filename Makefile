@@ -6,7 +6,7 @@ PY    := PYTHONPATH=. $(VENV)/bin/python
 LEESA := $(PY) -m leesa
 WIDE  := tests/cases/sizes_wide.toml
 
-.PHONY: all install views commit-views headroom crossings frontend bias decision gmid gmid-check signoff signoff-wide pytest pending test clean
+.PHONY: all install views commit-views headroom crossings frontend bias latch decision gmid gmid-check signoff signoff-wide pytest pending test clean
 
 # Views, their committed copies and sign-off
 all: install views commit-views signoff
@@ -39,6 +39,7 @@ crossings: install
 	$(LEESA) headroom --sizes $(SIZES) --table design/crossings.toml --work $(BUILD)/crossings/headroom
 	$(LEESA) frontend --sizes $(SIZES) --table design/crossings.toml --forms folded --work $(BUILD)/crossings/frontend
 	$(LEESA) bias --sizes $(SIZES) --table design/crossings.toml --hold --work $(BUILD)/crossings/bias
+	$(LEESA) latch --sizes $(SIZES) --table design/crossings.toml --work $(BUILD)/crossings/latch
 
 # Front-end study with the Monte Carlo offset, run outside CI
 frontend: install
@@ -48,6 +49,10 @@ frontend: install
 # Bias cell: start-up, equalization current and Monte Carlo at tt, run outside CI
 bias: install
 	$(LEESA) bias --sizes $(SIZES) --mc 30 --hold --work $(BUILD)/bias
+
+# RS latch, detector and timing cell at every corner, run outside CI
+latch: install
+	$(LEESA) latch --sizes $(SIZES) --work $(BUILD)/latch
 
 # First decision at tt, a sanity run at schematic level
 decision: install

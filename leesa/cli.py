@@ -20,6 +20,8 @@ USAGE = """The `leesa` command: one subcommand a step of the flow.
     leesa decision [--sizes FILE] ...          the first decision of leesa_colsel and leesa_csa at tt
     leesa frontend [--offset] ...              the front-end study: three forms at every corner
     leesa gmid [--corner C] [--device D] ...   gm/ID tables of both devices at every corner
+    leesa bias [--mc N] [--hold] ...           the bias cell's start-up, currents and Monte Carlo
+    leesa latch [--table FILE] ...             the RS latch, the detector and the timing cell
 
 A bad sizes file, table or kit gives a clear error and exit 1, and views then writes nothing.
 """
@@ -85,6 +87,9 @@ def main(argv: list[str] | None = None) -> int:
     if command == "bias":
         from . import bias
         return bias.main(rest)
+    if command == "latch":
+        from . import latch
+        return latch.main(rest)
     print(f"leesa: unknown command {command!r}; see leesa --help", file=sys.stderr)
     return 2
 
