@@ -210,3 +210,21 @@ def test_garbled_sizes_fail(tmp_path, capsys):
 
 def test_unknown_corner_fails(tmp_path, capsys):
     assert latch.main(["--corners", "nocorner", "--work", str(tmp_path / "w")]) == 1
+
+
+def test_trip_agrees_with_a_dc_sweep(bench, root):
+    # Second simulation of the trip at tt: a DC sweep of C over the stack, the pull-up and the SCDS
+    # inverter alone, against the slow ramp of the whole cell, which lags by the detector's delay
+    # times the ramp's slope. A factor of 2 in MPI's current moves the trip by about 30 mV.
+    b = bench("tt")
+    result = latch.run_corners([b], only=("scdc_trip",))["tt"]
+    params = latch.cell_params(b.corner, result["levels"])
+    sizes = b.sizes
+    pull, series = sizes.device("leesa_scdc", "pull"), sizes.device("leesa_scdc", "series")
+    sense_p, sense_n = sizes.device("leesa_scdc", "sense_p"), sizes.device("leesa_scdc", "sense_n")
+    switch = sizes.device("leesa_scdc", "pull_switch")
+    assert pull.ng == series.ng == sense_p.ng == sense_n.ng == switch.ng == 1
+    params.update({"pw": pull.w, "pl": pull.l, "sw": series.w, "sl": series.l, "ipw": sense_p.w, "ipl": sense_p.l,
+                   "inw": sense_n.w, "inl": sense_n.l, "ow": switch.w, "ol": switch.l})
+    dc = b.run("trip_dc.sp", "trip_dc", ["trip_dc.trip_c_v"], params)
+    assert dc["trip_dc.trip_c_v"] == pytest.approx(result["scdc_trip"]["scdc.trip_c_v"], abs=0.02)
