@@ -1,0 +1,223 @@
+# RS latch, detector and timing cell
+
+These two cells close the read path behind the amplifier. leesa_rslatch holds
+the read data on DOUT, and leesa_scdc tells when the amplifier has decided.
+It also makes EN, which loads the latch, and EQ, which switches the conveyors'
+equalizers and the amplifier's C-D equalizer MER. Both cells take C and D
+straight from leesa_csa. C and D sit at an equalized level of 0.46 to 0.66 V
+while CLOCK is high and at 0.56 to 0.87 V between accesses, when EQ is low and
+MER holds them together. After the CLOCK fall one of them rises to VDD and the
+other falls to about the data-line level, 0.11 to 0.28 V.
+
+## The RS latch
+
+| port | direction | function |
+|---|---|---|
+| C, D | in | the amplifier's outputs |
+| EN | in | high: the latch loads C and D |
+| DOUT | out | the read data, C's sense (DOUT high after C went high) |
+| VDD, VSS | supply | |
+
+MP1, MN1, MP2 and MN2 are two cross-coupled inverters holding Q and QB. Each
+side has a pull-down stack of an enable device gated by EN over an input
+device gated by C (on Q) or D (on QB). The input devices sit at the bottom of
+the stacks, so Q's swing does not couple back onto C and D through their
+gate-drain capacitance. With EN low neither stack conducts, whatever level C
+and D sit at, so the latch draws only leakage, and DOUT keeps the last read
+while the amplifier equalizes. DOUT is Q through our own inverter MOP, MON.
+
+## The detector and the timing cell
+
+| port | direction | function |
+|---|---|---|
+| C, D | in | the amplifier's outputs |
+| CLOCK | in | high: the amplifier equalizes |
+| ATD | in | positive pulse at each access |
+| WE | in | write enable |
+| VBL | in | the bitline load's bias from leesa_bias |
+| SCDS | out | high while C and D both sit near the equalized level |
+| EN | out | not SCDS |
+| EQ | out | low: the equalizers are on |
+| VDD, VSS | supply | |
+
+MDA and MDB, gated by C and D, are in series from node N to VSS. While both
+outputs sit at the equalized level they hold N low, and SCDS, which is N
+through the inverter MSP, MSN, is high. When one output falls the stack turns
+off and MPI pulls N up, so SCDS falls and EN rises. MPI is biased from VBL,
+so its current follows the reference current of leesa_bias. It is switched on
+only while the amplifier senses, by MPC (gate CLOCK, on while CLOCK is low)
+and MPE (gate Y, on while EQ is high). In the equalization state and between
+accesses the stack carries no current, and the detector adds nothing to the
+equalization current but leakage. MPF, gated by SCDS, joins MPI once SCDS
+starts to fall, which makes the edge clean.
+
+The trip is the level of the falling output at which the stack's current
+drops to MPI's. It must lie at least 100 mV under the equalized level, so
+that SCDS and EN stay put while C and D are equalized, and above the
+data-line level, so that a read trips it. MPI is short (4/0.25 um), which
+keeps its drain small on N, and the stack (1/0.3 um) is weak enough to put
+the trip 120 to 201 mV under the equalized level at the seven corners.
+
+EQ is a NOR latch. QL is nor(P, WE, QLB) and QLB is nor(SET, QL), and EQ is
+driven from Y = not(WEB and (QL or SET)). SET is ATD and not WE, made by a
+NAND of ATD and WEB and an inverter. P is a pulse on the falling edge of
+SCDS, nor(SCDS, SDB, ATD), where SDB is SCDS through three slow inverters.
+The sequence of an access is then:
+
+1. ATD sets QL, and EQ rises through Y without waiting for the latch. The
+   pull-up of N comes on once CLOCK is low again.
+2. While ATD is high P is blocked, so an SCDS edge in the access pulse,
+   while the amplifier still sits in its sensing state with MER off, cannot
+   clear EQ.
+3. CLOCK rises and the amplifier equalizes C and D. The pull-up is off.
+4. CLOCK falls, the pull-up comes on, and the stack holds N low until one
+   output leaves the equalized level. SCDS then falls, EN rises and the
+   latch loads. P resets QL and EQ falls.
+5. EQ low switches the pull-up off and MER on. C and D come back together,
+   the stack discharges N, SCDS rises and EN falls, and DOUT holds.
+
+A write has no CLOCK pulse and no SCDS edge. WE high resets QL through MQ5,
+keeps SET low, and takes Y high and EQ low directly. ATD comes 0.2 ns before
+WE in the bench timing, so EQ can rise for a moment at the start of a write
+(see below).
+
+Two earlier forms were replaced after their benches failed. With SET made
+as nor(ATDB, WE), SET rose with the supply during a 10 us VDD ramp at ss_cold
+while ATDB lagged, and EQ came up high. The NAND keeps SET low whenever ATD
+is low, but with EQ still driven from QLB the same ramp at ss_cold still left
+EQ high. With the driver's input moved to Y, whose gates load QL, every ramp
+at every corner and crossing leaves EQ low. We did not separate the two
+causes further.
+
+## Benches
+
+`leesa latch` (and `make latch`) runs the benches of benches/latch at every
+corner, and `make crossings` runs them at the crossings. For each corner it
+first takes the amplifier's levels from an operating point of leesa_bias,
+four leesa_colsel, leesa_csa and the two cells (levels.sp, on the bias
+benches' column.inc): C and D in the equalization state, C and D between
+accesses (CLOCK and EQ low), and the data-line level. The cell benches then
+drive C and D from sources at those levels, with 62.5 ps edges. The low
+sensed level is taken as the data-line level, where the lower output ends up
+in a read, and the high one as VDD.
+
+| deck | what it does | figures |
+|---|---|---|
+| rslatch_static.sp | EN low, one latch holding each value; C and D equalized, idle, and at the sensed levels | supply current, the worse latch |
+| rslatch_delay.sp | DOUT loaded with 0, then EN rises with C high (DOUT rises) and again with D high (DOUT falls); 10 fF on DOUT | EN at VDD/2 to DOUT at VDD/2 |
+| rslatch_hold.sp | after each value is loaded, C and D return to the idle level over 0.5 ns with EN falling halfway, then sit at the equalized and idle levels | DOUT's largest move from its rail |
+| scdc_static.sp | the equalization state (ATD has set EQ, CLOCK high, C and D equalized) and the idle state (WE has reset EQ) | supply current over the last ns |
+| scdc_trip.sp | ATD sets EQ with C and D idle, CLOCK high 1 to 3 ns with C and D equalized, then one output falls at 3.7 mV/ns; one cell for C and one for D | SCDS, EN and EQ while equalized; the trip |
+| scdc_delay.sp | the same start, then one output steps to the data-line level; EN drives a leesa_rslatch and EQ 20 fF | 10 mV off the equalized level to EN at VDD/2; SCDS fall to EQ fall |
+| scdc_eq.sp | VDD ramps in 50 ps and in 10 us, then a read, a read of the other value, a write and a read, 10 ns apart, with C and D standing in for the amplifier | EQ's peak in the ramp and at the first access; ATD to EQ and SCDS to EQ; EQ at each cycle's end; EQ while WE is high; DOUT |
+
+The run fails if, at any corner, the trip lies less than 100 mV under the
+equalized level or at or under the data-line level, if SCDS, EN or EQ leaves
+its rail by more than a tenth of VDD while C and D are equalized, if an edge
+of EN, EQ or DOUT is missing, if DOUT or EQ ends wrong, if EQ passes VDD/2 in a
+power-up, if EQ leaves its low rail while WE is high, if DOUT moves by more
+than a tenth of VDD while held, or if either cell draws more than 0.5 uA with
+EN low or in the equalization state. tests/test_latch.py holds the cases
+just past each of these, both orders of the trip and of the worst corner, a
+missing figure, a garbled sizes file, the benches at tt and ss_cold, and a
+planted wiring fault (MDB's gate on C), which the delay bench catches because
+EN never rises when D leaves.
+
+## Figures
+
+From `make latch` and `make crossings` (latch part) at commit 90c3fbf,
+2026-12-23, 63 runs and 246 CPU s for the seven corners. Every check passes
+at every corner and crossing. The detector's delay runs from the falling
+output leaving the equalized level by 10 mV to EN at VDD/2, and "under eq"
+and "over DL" are the trip's distance under the equalized level and above
+the data-line level, each the worse of C and D.
+
+### Detector and timing cell, seven corners
+
+| corner | C eq, V | C idle, V | DL, V | trip C, V | trip D, V | under eq, mV | over DL, mV | C to EN, ns | D to EN, ns | SCDS to EQ, ns | ATD to EQ, ns | eq state, nA | idle, nA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.561 | 0.650 | 0.190 | 0.402 | 0.398 | 159.8 | 207.7 | 1.13 | 1.33 | 0.42 | 0.26 | 10.6 | 0.8 |
+| ss_hot | 0.569 | 0.618 | 0.214 | 0.368 | 0.362 | 201.4 | 147.8 | 1.66 | 1.99 | 0.67 | 0.40 | 18.3 | 4.7 |
+| ss_cold | 0.606 | 0.626 | 0.114 | 0.452 | 0.454 | 152.1 | 338.4 | 2.31 | 2.64 | 0.75 | 0.41 | 7.5 | 0.0 |
+| ff_hot | 0.503 | 0.866 | 0.279 | 0.344 | 0.326 | 160.0 | 46.4 | 1.13 | 1.39 | 0.29 | 0.20 | 158.5 | 166.3 |
+| ff_cold | 0.533 | 0.742 | 0.175 | 0.413 | 0.409 | 119.8 | 233.1 | 0.83 | 0.96 | 0.27 | 0.18 | 8.1 | 1.3 |
+| sf | 0.587 | 0.679 | 0.180 | 0.422 | 0.420 | 165.2 | 239.2 | 1.23 | 1.46 | 0.40 | 0.26 | 10.8 | 1.5 |
+| fs | 0.533 | 0.619 | 0.198 | 0.382 | 0.376 | 151.6 | 178.3 | 1.05 | 1.24 | 0.44 | 0.25 | 11.0 | 1.0 |
+
+### RS latch and EQ, seven corners
+
+| corner | EN to DOUT rise, ns | EN to DOUT fall, ns | hold droop, mV | static, nA | EQ peak, 50 ps ramp, V | EQ peak, 10 us ramp, V | EQ at write start, V | EQ in write, mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.095 | 0.203 | 1.9 | 0.105 | 0.231 | 0.061 | 0.69 | 1.0 |
+| ss_hot | 0.141 | 0.317 | 2.5 | 0.704 | 0.214 | 0.066 | 0.01 | 1.0 |
+| ss_cold | 0.141 | 0.318 | 2.3 | 0.003 | 0.217 | 0.094 | 0.01 | 0.9 |
+| ff_hot | 0.075 | 0.151 | 4.2 | 29.900 | 0.281 | 0.059 | 1.32 | 0.8 |
+| ff_cold | 0.069 | 0.137 | 1.6 | 0.095 | 0.235 | 0.060 | 1.34 | 0.7 |
+| sf | 0.095 | 0.200 | 1.9 | 0.207 | 0.253 | 0.101 | 0.65 | 1.0 |
+| fs | 0.096 | 0.205 | 2.0 | 0.128 | 0.207 | 0.034 | 0.71 | 1.0 |
+
+### Crossings
+
+| corner | C eq, V | C idle, V | DL, V | trip C, V | trip D, V | under eq, mV | over DL, mV | C to EN, ns | D to EN, ns | SCDS to EQ, ns | ATD to EQ, ns | eq state, nA | idle, nA |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 0.464 | 0.659 | 0.249 | 0.318 | 0.303 | 146.4 | 54.1 | 1.24 | 1.47 | 0.40 | 0.27 | 138.5 | 142.6 |
+| ss_cold_high | 0.657 | 0.702 | 0.155 | 0.479 | 0.480 | 176.6 | 324.4 | 1.50 | 1.75 | 0.43 | 0.24 | 7.5 | 0.1 |
+| sf_cold_low | 0.584 | 0.613 | 0.127 | 0.440 | 0.441 | 143.4 | 312.4 | 1.77 | 2.03 | 0.55 | 0.34 | 7.2 | 0.2 |
+| fs_cold_low | 0.530 | 0.556 | 0.136 | 0.404 | 0.401 | 126.3 | 265.5 | 1.40 | 1.61 | 0.58 | 0.32 | 7.4 | 0.2 |
+
+
+| corner | EN to DOUT rise, ns | EN to DOUT fall, ns | hold droop, mV | static, nA | EQ peak, 50 ps ramp, V | EQ peak, 10 us ramp, V | EQ at write start, V | EQ in write, mV |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot_low | 0.098 | 0.202 | 2.1 | 25.540 | 0.229 | 0.058 | 0.44 | 1.1 |
+| ss_cold_high | 0.090 | 0.194 | 1.7 | 0.007 | 0.254 | 0.095 | 1.09 | 1.0 |
+| sf_cold_low | 0.120 | 0.250 | 2.1 | 0.016 | 0.222 | 0.107 | 0.02 | 1.1 |
+| fs_cold_low | 0.117 | 0.258 | 2.1 | 0.012 | 0.193 | 0.053 | 0.03 | 0.9 |
+
+
+The eq bench (`make bias`) now holds both cells on supplies of their own.
+In the equalization state the latch draws 0.1 nA and the timing cell 0.8 nA
+at tt (`leesa bias --corners tt,ss_cold_high --table design/crossings.toml`,
+commit 90c3fbf, 2026-12-23), so the column's equalization current is
+unchanged at 19.44 uA at tt and 27.15 uA at ss_cold_high.
+
+## Second simulation of the trip
+
+tests/test_latch.py sweeps C in DC over a deck of the stack, the pull-up
+with its two switches on, and the SCDS inverter (trip_dc.sp) at tt. The DC
+trip is 0.415 V against 0.402 V from the slow ramp of the whole cell
+(`pytest tests/test_latch.py`, commit d5a1c2d, 2026-12-23). The test allows
+20 mV, and a factor of 2 in MPI's current moves the trip by about 30 mV.
+
+## What is not met
+
+The detector is slow. From one output leaving the equalized level to EN
+takes 0.83 ns at ff_cold and 2.64 ns at ss_cold, against 0.07 to 0.32 ns for
+the latch. MPI must stay weaker than the stack at 100 mV under the
+equalized level, so it carries 1 to 3 uA, and N takes most of a nanosecond to
+reach the SCDS inverter's threshold. A stronger pull-up needs a wider stack,
+which loads C and D. The forms tried on the way, in runs not kept in the
+repository (a PMOS of fixed gate, the stack's own complement as a NAND
+pull-up, MPI biased from VBP), were faster
+at some corners, but each put the trip under 100 mV at the fast or the cold
+corners, because their pull-up does not track the stack over temperature
+and supply. The sense delay row (2 ns from the CLOCK fall to DOUT) will
+carry this, and it is on signoff/pending.
+
+The trip lies only 46 mV above the data-line level at ff_hot and 54 mV at
+ff_hot_low. In the front-end study the data lines drifted up to 0.43 to
+0.48 V over repeated reads at ff_hot, and the low output with them, which
+is above this trip. Such a read would never trip the detector, so EQ would
+stay high. The cure belongs to the data-line level, and the read bench of
+leesa_column will show it.
+
+ATD comes 0.2 ns before WE in the bench timing, and the set path is about as
+fast, so EQ rises for a moment at the start of a write at some corners (to
+1.34 V at ff_cold, 0.01 V at ss_cold). WE brings it back low within 0.5 ns
+of the access's start, while CSB is falling. The conveyors' equalizers are
+then off for a few hundred picoseconds with the column being selected. The
+write-then-read case of the residual bench will show whether that matters.
+
+The benches drive C and D from sources. How long EN stays high before MER
+brings C and D back, and whether the latch loads in that time, depends on
+the amplifier and the data lines, and is left to the read bench on
+leesa_column.
