@@ -26,11 +26,13 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   benches and its report in doc/bias.md (`make bias`).
 - leesa_rslatch: the clock-controlled RS latch that reads C and D of
   leesa_csa while EN is high and drives DOUT, sized by hand and laid out in
-  two mirror-image rows.
+  two mirror-image rows, with its benches and report in doc/latch.md
+  (`make latch`).
 - leesa_scdc: the sense-complete detector (the stack on C and D holding N
   low against its gated pull-up, SCDS and EN) and the timing cell (the set
   NAND, the reset pulse, the EQ latch and Y, and the EQ driver), sized by
-  hand and laid out in two halves about a shared VDD rail.
+  hand and laid out in two halves about a shared VDD rail, with its benches
+  in doc/latch.md as well.
 - The front-end study of three forms of conveyor and amplifier input at every
   corner, with its report in doc/frontend.md (`make frontend`).
 - The supply headroom margins of the read stack, and the level of C and D
@@ -77,6 +79,7 @@ build/venv/bin/leesa headroom --corner ss_cold
 | `leesa decision` | the first decision of leesa_colsel driving leesa_csa at tt |
 | `leesa frontend` | the front-end study's benches for the three forms, and the tables of a run |
 | `leesa bias` | the bias cell's start-up, the equalization current of the column and each cell's share, Monte Carlo at tt |
+| `leesa latch` | the RS latch, the detector and the timing cell at the amplifier's levels: static currents, the trip, delays, the hold of DOUT and EQ through power-up, reads and a write |
 | `leesa gmid` | gm/ID tables of both devices at every corner, then the Pelgrom coefficients |
 
 A bad sizes file, table or kit stops a command with a one-line error and exit
@@ -93,11 +96,13 @@ status 1, and `leesa views` then writes nothing.
 
 Other targets: `make views`, `make commit-views`, `make headroom`,
 `make decision`, `make gmid`, `make gmid-check`, `make signoff`,
-`make signoff-wide`, `make pytest` and `make pending`. Three run outside CI:
+`make signoff-wide`, `make pytest` and `make pending`. Four run outside CI:
 `make frontend` (the front-end study, a few CPU minutes), `make bias` (the
 bias benches at every corner, the hold of the equalization state and 30
-Monte Carlo samples, about twelve CPU minutes) and `make crossings` (the headroom check, the study's benches and
-the bias benches at the crossings). pytest runs the bias benches at tt and
+Monte Carlo samples, about twelve CPU minutes), `make latch` (the latch and
+timing benches at every corner, about four CPU minutes) and `make crossings`
+(the headroom check, the study's benches, the bias benches and the latch
+benches at the crossings). pytest runs the bias and the latch benches at tt and
 ss_cold.
 
 ## Sign-off
@@ -117,10 +122,10 @@ reads N/A and compares nothing.
 | path | what it holds |
 |---|---|
 | design/sizes.toml | the sizes: hand-written until the sizer exists |
-| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, frontend, headroom, decision, bias, gmid, pelgrom |
-| benches/ | ngspice decks: frontend/ (the study's forms and benches, which the headroom check and the first decision use too), bias/ (the column in the equalization state, and its start-up), headroom/ (the detector's reader and the devices alone), gmid/ (characterisation sweeps, mismatch pairs, the cross-checks' single point), review/ (cases of the second review) |
+| leesa/ | the package: sizes, kit, spec, ngspice, netlist, layout/, frontend, headroom, decision, bias, latch, gmid, pelgrom |
+| benches/ | ngspice decks: frontend/ (the study's forms and benches, which the headroom check and the first decision use too), bias/ (the column in the equalization state, and its start-up), latch/ (the amplifier's levels and the benches of leesa_rslatch and leesa_scdc), headroom/ (the detector's reader and the devices alone), gmid/ (characterisation sweeps, mismatch pairs, the cross-checks' single point), review/ (cases of the second review) |
 | design/attempts/ | sizes files of the study's attempts |
 | cells/ | committed netlists, written by leesa/netlist.py |
 | signoff/ | leesa.toml, the locked leesa.limits.toml, pending |
-| doc/ | the review table (design_review.rst), the front-end study (frontend.md), the headroom report (headroom.md), the gm/ID characterisation (gmid.md), the layouts of the cells (layout.md), the bias cell and the equalization current (bias.md) |
+| doc/ | the review table (design_review.rst), the front-end study (frontend.md), the headroom report (headroom.md), the gm/ID characterisation (gmid.md), the layouts of the cells (layout.md), the bias cell and the equalization current (bias.md), the latch and timing cells (latch.md) |
 | tests/ | pytest, and tests/cases/ for the inputs that the tests read |
