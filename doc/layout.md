@@ -379,6 +379,151 @@ example, fails it. tests/test_layout.py runs the check on both sizings and
 on broken rows, and checks that the sense well holds no other device and
 keeps 1.8 um from the VDD well.
 
+## leesa_scdc
+
+The cell is the sense-complete detector and the timing cell. The stack MDA
+and MDB, gated by C and D, holds N low while both sit at the equalized
+level. N's pull-up MPI (gate VBL) and MPF (gate SCDS) hang from PE, which
+the switches MPC (gate CLOCK) and MPE (gate Y) join to VDD while sensing.
+MSP and MSN make SCDS from N, and MEP and MEN make EN from SCDS. The timing
+cell holds the WE inverter (WEB), the set NAND of ATD and WEB with SET's
+inverter, the three delay inverters of long L (D1, D2, SDB), the reset
+pulse P = nor(SCDS, SDB, ATD), the EQ latch of the NOR3 QL and the NOR2 QLB,
+the gate Y = not(WEB and (QL or SET)) and the EQ driver MOP and MON from Y.
+The cell holds 48 devices and no dummies: it has no matched pair.
+
+### Ports
+
+| port | layer | where |
+|---|---|---|
+| VSS | Metal1 | rail over the substrate tie at the bottom |
+| VDD | Metal1 | rail over the n-well tie in the middle, shared by both PMOS rows |
+| C, D | Metal2 | tracks on the two lowest levels of the lower channel, over the stack MDB MDA |
+| VBL | Metal2 | track of the lower channel, under MPI's gate |
+| SCDS | Metal2 | track of the lower channel, under MPF's gate |
+| CLOCK | Metal2 | track of the lower channel, under MPC's gate |
+| WE | Metal2 | track of the lower channel, between the WE inverter's gates |
+| ATD | Metal2 | track of the upper channel, between the gates of MR1 and MR6 and of MS1 and MS3 |
+| EN, EQ | Metal2 | tracks over the lower NMOS row, on MEN's and MON's drains |
+
+A second VSS rail runs at the top. Two Metal3 risers, one at each end of
+the cell, join it to the bottom rail, each with a Via1, a Metal2 stub and a
+Via2 on both rails. SCDS and WE have tracks in both channels, joined by
+their risers; each is labelled on its lower one.
+
+### Floorplan
+
+The cell has two halves about the shared VDD rail, each an NMOS and a PMOS
+row facing one gate channel. From the bottom up:
+
+1. The VSS rail, a substrate tie (pcells.substrate_tie).
+2. The detector's NMOS row, gates on top: MDB MDA, MSN, MEN, then MON, MWN,
+   MY4 MY6 MY5.
+3. The lower channel: the gate tracks of rows 2 and 4.
+4. The detector's PMOS row, gates below: MPI, MSP, MPF, MEP, MPC MPE, MOP,
+   then MWP MY1, MY3 MY2.
+5. The VDD rail, an n-well tie. The n-well holds rows 4 to 6.
+6. The timing PMOS row, gates on top: MD1P MD2P, MD3P, MR3 MR2 MR1, MS2 MS1
+   MS5, MB1 MB2, MQ3 MQ2 MQ1.
+7. The upper channel: the gate tracks of rows 6 and 8.
+8. The timing NMOS row, gates below: MD1N MD2N, MD3N, MR4 MR5 MR6, MS4 MS3,
+   MS6 MB3 MB4, MQ6 MQ5 MQ4.
+9. The second VSS rail.
+
+A row's PCells hang from its gate edge. MPI, 4 um wide in one finger, sets
+the height of row 4, and MON, 2 um in one finger, that of row 2; every other
+device of either row but MOP (two fingers of 2 um) is 1 um wide or less, so
+both rows are mostly empty beyond their gates' tracks. The timing half sets
+the width. The wide sizing gives a taller cell, and a slightly narrower one:
+the PCells of MSP and the delay NMOS, whose 0.15 um fingers are narrower
+than their contacts, are wider than those of 0.3 um fingers.
+
+scdc.py lists the devices in slots, left to right. A slot is a PMOS chain
+over an NMOS chain, and starts where both of its rows are free, so that the
+gates of the two chains line up and a net's two gates share one Metal1 strap
+across the channel. Neighbours in a chain share their diffusion where the
+column between them is one net and their fingers are equal, and otherwise
+keep Act.b apart; so the series stacks and the parallel NMOS of each gate
+are one diffusion where the sizes allow, and a resizing only parts them.
+Each PCell is placed unmirrored or mirrored as its slot says.
+
+The detector sits at the left end. MPI's gate (VBL) lies over the stack
+MDB MDA, and the stack's neighbours are the cell's edge and MSN, whose gate
+is N, MDA's own drain. Over the stack, the lower channel and row 2 carry
+only the tracks of C, D, VBL and N, and no riser of another net comes down
+to them. The nearest fast gate, MPF's on SCDS, lies 1.8 um to its right.
+MSP and MSN share one gate strap on N, and N's riser lies between them and
+MDA's drain, so N's wiring is a strap, a riser and three short tracks.
+
+In the timing half, the EQ latch's cross-coupled gates, QL on MB2 and MB4
+and QLB on MQ3 and MQ6, sit side by side, between SET (MB1) and WE (MQ2).
+The gate Y lies in the detector's half under the latch, next to its loads
+MOP, MON and MPE.
+
+### Routing
+
+Each row's source and drain nets run on Metal2 tracks over the row, from
+its gate edge, and its gate nets on Metal2 tracks of its channel. A net
+that reaches Metal2 in more than one row or channel climbs on a vertical
+Metal3 riser with a Via2 on each of its tracks. Risers take slots 0.41 um
+apart, one net to a slot where their spans meet, each where its net's tracks
+are shortest, the channel's counted twice, so that the gate tracks stay
+short. Each gate has its own GatPoly bar 0.18 um from its Activ, with one
+contact and a Metal1 pad, and a 0.21 um Metal1 strap from the pad to its
+net's channel track, narrow enough that M1.e never applies between the
+straps of gates 0.51 um apart. The gates of a PCell narrower than its
+contacts end nearer their Activ, and reach the bar on GatPoly of their own
+width.
+
+A channel's tracks are packed level by level from the bottom, the lower
+row's nets first and the upper row's last. A strap from below and one from
+above that would come within M1.b take levels in that order, so that they
+never meet; a cycle among them is a LayoutError. A row's tracks are packed
+from its gate edge, the quiet nets' first and then the shortest, so that
+the long ones, which pass many columns, lie farthest from the gates.
+
+N, QL and QLB are quiet nets. No track runs on the level beside one of
+their tracks over their common span, and no riser in the slot beside
+theirs, unless scdc.QUIET allows it: nothing beside N, and beside QL and
+QLB only each other, the latch's inputs SET, P and WE, and for QL also the
+gate Y's WEB and Y. The rule costs a level or a slot where it applies.
+
+The extracted wiring capacitance of N, C, D and the latch's nodes, from the
+base run in the table of section "Area" (37.12 fF for the whole cell):
+
+| net | wiring | largest couplings |
+|---|---|---|
+| N | 2.36 fF | VDD 0.58, VSS 0.54, SCDS 0.49, PE 0.44, VBL 0.10 fF |
+| C | 0.50 fF | VSS 0.19, VBL 0.16, N 0.07, D 0.06 fF; fast nets under 0.005 fF |
+| D | 0.32 fF | VSS 0.21, C 0.06 fF; fast nets under 0.005 fF |
+| QL | 4.61 fF | VSS 1.32, QLB 1.22, SET 0.71, WE 0.52 fF |
+| QLB | 3.08 fF | QL 1.22, WE 0.96, VSS 0.40, P 0.16 fF |
+
+N's coupling to SCDS is mostly inside MSP, MSN and MPF, where SCDS and N
+are a gate and a drain of one device. Drawn without the quiet rule (QUIET
+empty, the same run otherwise, not committed), the cell keeps its size, N
+carries 2.91 fF, 0.83 fF of it to PE and 0.64 fF to SCDS, and QL couples
+0.27 fF to P.
+
+Y couples 0.20 fF to CLOCK, through the gates of MPC and MPE, which share
+the diffusion PC.
+
+### What the generator checks
+
+The generator raises LayoutError, and writes nothing, where the slots do
+not place every device of the netlist once or put a device in the wrong
+row, where a channel's straps would cross in a cycle, where no slot is left
+for a riser, and where two risers of different nets would meet. Because
+sizes still change while the circuit is tuned, we drew 61 sizings with
+random changes of w (0.5 to 4 times), l (0.13 to 1 um) and ng (1 to 4) in
+leesa_scdc's groups, with a script that is not committed: every one drew,
+and signoff's drc and lvs passed on all of them.
+
+tests/test_layout.py checks the instances against both sizings, the
+labels, the VSS tie, that the wide cell is taller and no wider, the quiet
+rule on the plan of both sizings, the stack's neighbours, N's shared strap,
+the latch's gates and the channel's level order and cycle.
+
 ## Area
 
 | cell | sizing | size | area | wiring | drc, lvs | pex |
@@ -389,13 +534,19 @@ keeps 1.8 um from the VDD well.
 | leesa_csa | tests/cases/sizes_wide.toml | 15.90 x 24.26 um | 385.73 um2 | | pass | not run |
 | leesa_bias | design/sizes.toml | 40.88 x 20.59 um | 841.72 um2 | 162.48 fF | pass | pass |
 | leesa_bias | tests/cases/sizes_wide.toml | 40.88 x 29.63 um | 1211.27 um2 | | pass | not run |
+| leesa_scdc | design/sizes.toml | 11.90 x 14.08 um | 167.55 um2 | 37.12 fF | pass | pass |
+| leesa_scdc | tests/cases/sizes_wide.toml | 11.72 x 21.68 um | 254.09 um2 | | pass | not run |
 
 The figures come from `make views && signoff run signoff/leesa.toml --only
 drc,lvs,pex` and `make signoff-wide` (drc and lvs) at commit 205628d on
 2026-12-23. The rows of leesa_bias come from `bash .ci/run` (which runs `make views`,
 `signoff run signoff/leesa.toml` and `make signoff-wide`) on a fresh clone of
 commit 9127ae8 on 2026-12-23, after VREF's follower and sink joined the small
-row.
-The wide sizing doubles every width, and all three cells grow only in
-height. Four leesa_colsel and one leesa_csa take 1315.4 um2, and with leesa_bias
-2157.1 um2, against the 400 um2 of the stretch row area_per_column.
+row. The rows of leesa_scdc come from `make views && signoff run
+signoff/leesa.toml --only drc,lvs,pex` and `make signoff-wide` at commit
+2f2ea77 on 2026-12-23.
+The wide sizing doubles every width. leesa_colsel, leesa_csa and leesa_bias
+grow only in height; leesa_scdc grows in height and narrows by 0.18 um (see
+its floorplan). Four leesa_colsel and one leesa_csa take 1315.4 um2, with
+leesa_bias 2157.1 um2, and with leesa_scdc 2324.7 um2, against the 400 um2 of
+the stretch row area_per_column.
