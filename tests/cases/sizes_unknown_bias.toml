@@ -289,11 +289,11 @@ w = 1.0
 l = 0.13
 ng = 1
 
-[leesa_scdc.pull]         # MPI: pull-up of N from VBL, short for a small drain on N
+[leesa_scdc.pull]         # MPI: pull-up of N from VBL, short and in two fingers for a small drain on N
 model = "pmos"
 w = 4.0
 l = 0.25
-ng = 1
+ng = 2
 
 [leesa_scdc.feedback]     # MPF: pull-up of N once SCDS falls
 model = "pmos"
@@ -371,4 +371,4 @@ ng = 2
 model = "nmos"
 w = 2.0
 l = 0.13
-ng = 1
+ng = 2
