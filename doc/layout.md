@@ -581,10 +581,12 @@ row facing one gate channel. From the bottom up:
    MS6 MB3 MB4, MQ6 MQ5 MQ4.
 9. The second VSS rail.
 
-A row's PCells hang from its gate edge. MPI, 4 um wide in one finger, sets
-the height of row 4, and MON, 2 um in one finger, that of row 2; every other
-device of either row but MOP (two fingers of 2 um) is 1 um wide or less, so
-both rows are mostly empty beyond their gates' tracks. The timing half sets
+A row's PCells hang from its gate edge. MPI and MON, the widest devices of
+rows 4 and 2, are drawn in two fingers (2 um and 1 um), like MOP (two
+fingers of 2 um), so that every other device of those rows, 1 um wide or
+less, leaves little empty. When MPI and MON were single fingers of 4 um and
+2 um (commit 2f2ea77) they set the two rows' heights and the cell was
+11.90 x 14.08 um (167.55 um2); in two fingers it is 11.90 x 11.08 um. The timing half sets
 the width. The wide sizing gives a taller cell, and a slightly narrower one:
 the PCells of MSP and the delay NMOS, whose 0.15 um fingers are narrower
 than their contacts, are wider than those of 0.3 um fingers.
@@ -640,7 +642,8 @@ QLB only each other, the latch's inputs SET, P and WE, and for QL also the
 gate Y's WEB and Y. The rule costs a level or a slot where it applies.
 
 The extracted wiring capacitance of N, C, D and the latch's nodes, from the
-base run in the table of section "Area" (37.12 fF for the whole cell):
+run at commit 2f2ea77, with MPI and MON still single fingers (37.12 fF for
+the whole cell, against 36.15 fF at commit e9663dc):
 
 | net | wiring | largest couplings |
 |---|---|---|
@@ -687,8 +690,8 @@ the latch's gates and the channel's level order and cycle.
 | leesa_bias | tests/cases/sizes_wide.toml | 40.88 x 29.63 um | 1211.27 um2 | | pass | not run |
 | leesa_rslatch | design/sizes.toml | 7.56 x 5.15 um | 38.93 um2 | 7.23 fF | pass | pass |
 | leesa_rslatch | tests/cases/sizes_wide.toml | 7.56 x 7.15 um | 54.05 um2 | | pass | not run |
-| leesa_scdc | design/sizes.toml | 11.90 x 14.08 um | 167.55 um2 | 37.12 fF | pass | pass |
-| leesa_scdc | tests/cases/sizes_wide.toml | 11.72 x 21.68 um | 254.09 um2 | | pass | not run |
+| leesa_scdc | design/sizes.toml | 11.90 x 11.08 um | 131.85 um2 | 36.15 fF | pass | pass |
+| leesa_scdc | tests/cases/sizes_wide.toml | 11.72 x 15.68 um | 183.77 um2 | | pass | not run |
 
 The figures come from `make views && signoff run signoff/leesa.toml --only
 drc,lvs,pex` and `make signoff-wide` (drc and lvs) at commit 205628d on
@@ -701,11 +704,10 @@ signoff/leesa.toml --only drc,lvs,pex`, then the same views with
 `--sizes tests/cases/sizes_wide.toml --build build/wide` and the
 signoff-wide target's `signoff run signoff/leesa.toml -D variant=wide -D
 gds=build/wide/gds -D cells=build/wide/cells --only drc,lvs`, at commit
-93eeccc on 2026-12-23. The rows of leesa_scdc come from `make views && signoff run
-signoff/leesa.toml --only drc,lvs,pex` and `make signoff-wide` at commit
-2f2ea77 on 2026-12-23.
+93eeccc on 2026-12-23. The rows of leesa_scdc come from the same direct
+commands at commit e9663dc on 2026-12-23.
 The wide sizing doubles every width. leesa_colsel, leesa_csa, leesa_bias and
 leesa_rslatch grow only in height; leesa_scdc grows in height and narrows by 0.18 um (see
 its floorplan). Four leesa_colsel and one leesa_csa take 1315.4 um2, with
-leesa_bias 2157.1 um2, and with leesa_rslatch and leesa_scdc 2363.6 um2, against the 400 um2 of
+leesa_bias 2157.1 um2, and with leesa_rslatch and leesa_scdc 2327.9 um2, against the 400 um2 of
 the stretch row area_per_column.
