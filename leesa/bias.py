@@ -11,9 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit as kitmod
-from . import netlist, ngspice
+from . import benchargs, netlist, ngspice
 from .sizes import Sizes, SizesError
-from .sizes import load as load_sizes
 from .spec import Corner, SpecError, load_spec
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "bias"
@@ -150,22 +149,15 @@ def slope_factor(eq: dict[str, float], temp_c: float) -> float:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="leesa bias", description=__doc__)
-    parser.add_argument("--sizes", default="design/sizes.toml")
-    parser.add_argument("--table", default="signoff/leesa.limits.toml", help="the corners to run")
+    benchargs.add(parser, "build/bias")
     parser.add_argument("--limits", default="signoff/leesa.limits.toml", help="the eq_current limit")
-    parser.add_argument("--kit", default=kitmod.DEFAULT_KIT)
-    parser.add_argument("--corners", default="", help="comma-separated; every corner of the table if empty")
     parser.add_argument("--mc", type=int, default=0, help="Monte Carlo samples at tt")
     parser.add_argument("--hold", action="store_true", help="hold the equalization state 40 us after a kick")
-    parser.add_argument("--work", default="build/bias")
     args = parser.parse_args(argv)
 
     try:
-        kit = kitmod.load_kit(args.kit)
-        spec = load_spec(args.table)
+        kit, _, sizes, corners = benchargs.load(args)
         limits = load_spec(args.limits)
-        sizes = load_sizes(args.sizes)
-        corners = [spec.corner(c) for c in args.corners.split(",")] if args.corners else list(spec.corners)
     except (kitmod.KitError, SpecError, SizesError) as e:
         print(f"bias: FAIL: {e}", file=sys.stderr)
         return 1

@@ -9,10 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit as kitmod
-from . import netlist, ngspice
+from . import benchargs, netlist, ngspice
 from .sizes import Sizes, SizesError
-from .sizes import load as load_sizes
-from .spec import Corner, SpecError, load_spec
+from .spec import Corner, SpecError
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "latch"
 COLUMN = Path(__file__).resolve().parent.parent / "benches" / "bias" / "column.inc"
@@ -271,18 +270,11 @@ def report(table: dict, corners: list[Corner]) -> list[str]:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="leesa latch", description=__doc__)
-    parser.add_argument("--sizes", default="design/sizes.toml")
-    parser.add_argument("--table", default="signoff/leesa.limits.toml", help="the corners to run")
-    parser.add_argument("--kit", default=kitmod.DEFAULT_KIT)
-    parser.add_argument("--corners", default="", help="comma-separated; every corner of the table if empty")
-    parser.add_argument("--work", default="build/latch")
+    benchargs.add(parser, "build/latch")
     args = parser.parse_args(argv)
 
     try:
-        kit = kitmod.load_kit(args.kit)
-        spec = load_spec(args.table)
-        sizes = load_sizes(args.sizes)
-        corners = [spec.corner(c) for c in args.corners.split(",")] if args.corners else list(spec.corners)
+        kit, _, sizes, corners = benchargs.load(args)
     except (kitmod.KitError, SpecError, SizesError) as e:
         print(f"latch: FAIL: {e}", file=sys.stderr)
         return 1
