@@ -223,8 +223,8 @@ def test_trip_agrees_with_a_dc_sweep(bench, root):
     pull, series = sizes.device("leesa_scdc", "pull"), sizes.device("leesa_scdc", "series")
     sense_p, sense_n = sizes.device("leesa_scdc", "sense_p"), sizes.device("leesa_scdc", "sense_n")
     switch = sizes.device("leesa_scdc", "pull_switch")
-    assert pull.ng == series.ng == sense_p.ng == sense_n.ng == switch.ng == 1
-    params.update({"pw": pull.w, "pl": pull.l, "sw": series.w, "sl": series.l, "ipw": sense_p.w, "ipl": sense_p.l,
+    assert series.ng == sense_p.ng == sense_n.ng == switch.ng == 1
+    params.update({"pw": pull.w, "pl": pull.l, "png": pull.ng, "sw": series.w, "sl": series.l, "ipw": sense_p.w, "ipl": sense_p.l,
                    "inw": sense_n.w, "inl": sense_n.l, "ow": switch.w, "ol": switch.l})
     dc = b.run("trip_dc.sp", "trip_dc", ["trip_dc.trip_c_v"], params)
     assert dc["trip_dc.trip_c_v"] == pytest.approx(result["scdc_trip"]["scdc.trip_c_v"], abs=0.02)

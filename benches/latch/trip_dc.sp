@@ -10,7 +10,7 @@ vc c 0 {ceq}
 vd d 0 {ceq}
 xmpc pc 0 vdd vdd sg13_lv_pmos w={ow*1e-6} l={ol*1e-6} ng=1
 xmpe pe 0 pc vdd sg13_lv_pmos w={ow*1e-6} l={ol*1e-6} ng=1
-xmpi n vbl pe vdd sg13_lv_pmos w={pw*1e-6} l={pl*1e-6} ng=1
+xmpi n vbl pe vdd sg13_lv_pmos w={pw*1e-6} l={pl*1e-6} ng={png}
 xmda n c m 0 sg13_lv_nmos w={sw*1e-6} l={sl*1e-6} ng=1
 xmdb m d 0 0 sg13_lv_nmos w={sw*1e-6} l={sl*1e-6} ng=1
 xmsp scds n vdd vdd sg13_lv_pmos w={ipw*1e-6} l={ipl*1e-6} ng=1
