@@ -56,7 +56,7 @@ drops to MPI's. It must lie at least 100 mV under the equalized level, so
 that SCDS and EN stay put while C and D are equalized, and above the
 data-line level, so that a read trips it. MPI is short (4/0.25 um), which
 keeps its drain small on N, and the stack (1/0.3 um) is weak enough to put
-the trip 120 to 201 mV under the equalized level at the seven corners.
+the trip 117 to 199 mV under the equalized level at the seven corners.
 
 EQ is a NOR latch. QL is nor(P, WE, QLB) and QLB is nor(SET, QL), and EQ is
 driven from Y = not(WEB and (QL or SET)). SET is ATD and not WE, made by a
@@ -125,8 +125,8 @@ EN never rises when D leaves.
 
 ## Figures
 
-From `make latch` and `make crossings` (latch part) at commit 90c3fbf,
-2026-12-23, 63 runs and 246 CPU s for the seven corners. Every check passes
+From `make latch` and `make crossings` (latch part) at commit e9663dc,
+2026-12-23, 63 runs and 239 CPU s for the seven corners. Every check passes
 at every corner and crossing. The detector's delay runs from the falling
 output leaving the equalized level by 10 mV to EN at VDD/2, and "under eq"
 and "over DL" are the trip's distance under the equalized level and above
@@ -136,43 +136,41 @@ the data-line level, each the worse of C and D.
 
 | corner | C eq, V | C idle, V | DL, V | trip C, V | trip D, V | under eq, mV | over DL, mV | C to EN, ns | D to EN, ns | SCDS to EQ, ns | ATD to EQ, ns | eq state, nA | idle, nA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.561 | 0.650 | 0.190 | 0.402 | 0.398 | 159.8 | 207.7 | 1.13 | 1.33 | 0.42 | 0.26 | 10.6 | 0.8 |
-| ss_hot | 0.569 | 0.618 | 0.214 | 0.368 | 0.362 | 201.4 | 147.8 | 1.66 | 1.99 | 0.67 | 0.40 | 18.3 | 4.7 |
-| ss_cold | 0.606 | 0.626 | 0.114 | 0.452 | 0.454 | 152.1 | 338.4 | 2.31 | 2.64 | 0.75 | 0.41 | 7.5 | 0.0 |
-| ff_hot | 0.503 | 0.866 | 0.279 | 0.344 | 0.326 | 160.0 | 46.4 | 1.13 | 1.39 | 0.29 | 0.20 | 158.5 | 166.3 |
-| ff_cold | 0.533 | 0.742 | 0.175 | 0.413 | 0.409 | 119.8 | 233.1 | 0.83 | 0.96 | 0.27 | 0.18 | 8.1 | 1.3 |
-| sf | 0.587 | 0.679 | 0.180 | 0.422 | 0.420 | 165.2 | 239.2 | 1.23 | 1.46 | 0.40 | 0.26 | 10.8 | 1.5 |
-| fs | 0.533 | 0.619 | 0.198 | 0.382 | 0.376 | 151.6 | 178.3 | 1.05 | 1.24 | 0.44 | 0.25 | 11.0 | 1.0 |
+| tt | 0.561 | 0.650 | 0.190 | 0.404 | 0.400 | 157.3 | 210.3 | 1.01 | 1.21 | 0.41 | 0.25 | 10.6 | 0.8 |
+| ss_hot | 0.569 | 0.618 | 0.214 | 0.371 | 0.365 | 198.6 | 150.7 | 1.48 | 1.81 | 0.66 | 0.39 | 18.2 | 4.7 |
+| ss_cold | 0.606 | 0.626 | 0.114 | 0.454 | 0.456 | 150.0 | 340.1 | 2.08 | 2.41 | 0.74 | 0.40 | 7.6 | 0.0 |
+| ff_hot | 0.503 | 0.866 | 0.279 | 0.348 | 0.330 | 155.0 | 50.8 | 0.98 | 1.21 | 0.28 | 0.19 | 156.6 | 177.0 |
+| ff_cold | 0.533 | 0.742 | 0.175 | 0.415 | 0.411 | 117.2 | 235.7 | 0.75 | 0.87 | 0.26 | 0.17 | 8.2 | 1.3 |
+| sf | 0.587 | 0.679 | 0.180 | 0.425 | 0.423 | 162.0 | 242.5 | 1.10 | 1.31 | 0.40 | 0.26 | 10.9 | 1.5 |
+| fs | 0.533 | 0.619 | 0.198 | 0.384 | 0.378 | 149.5 | 180.5 | 0.95 | 1.13 | 0.43 | 0.25 | 11.0 | 0.9 |
 
 ### RS latch and EQ, seven corners
 
 | corner | EN to DOUT rise, ns | EN to DOUT fall, ns | hold droop, mV | static, nA | EQ peak, 50 ps ramp, V | EQ peak, 10 us ramp, V | EQ at write start, V | EQ in write, mV |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.095 | 0.203 | 1.9 | 0.105 | 0.231 | 0.061 | 0.69 | 1.0 |
-| ss_hot | 0.141 | 0.317 | 2.5 | 0.704 | 0.214 | 0.066 | 0.01 | 1.0 |
-| ss_cold | 0.141 | 0.318 | 2.3 | 0.003 | 0.217 | 0.094 | 0.01 | 0.9 |
-| ff_hot | 0.075 | 0.151 | 4.2 | 29.900 | 0.281 | 0.059 | 1.32 | 0.8 |
-| ff_cold | 0.069 | 0.137 | 1.6 | 0.095 | 0.235 | 0.060 | 1.34 | 0.7 |
-| sf | 0.095 | 0.200 | 1.9 | 0.207 | 0.253 | 0.101 | 0.65 | 1.0 |
-| fs | 0.096 | 0.205 | 2.0 | 0.128 | 0.207 | 0.034 | 0.71 | 1.0 |
+| tt | 0.095 | 0.203 | 1.9 | 0.105 | 0.204 | 0.058 | 0.76 | 1.0 |
+| ss_hot | 0.141 | 0.317 | 2.5 | 0.704 | 0.191 | 0.069 | 0.01 | 1.0 |
+| ss_cold | 0.141 | 0.318 | 2.3 | 0.003 | 0.180 | 0.080 | 0.01 | 1.0 |
+| ff_hot | 0.075 | 0.151 | 4.2 | 29.900 | 0.262 | 0.063 | 1.33 | 0.8 |
+| ff_cold | 0.069 | 0.137 | 1.6 | 0.095 | 0.210 | 0.054 | 1.34 | 0.7 |
+| sf | 0.095 | 0.200 | 1.9 | 0.207 | 0.226 | 0.097 | 0.72 | 1.0 |
+| fs | 0.096 | 0.205 | 2.0 | 0.128 | 0.182 | 0.032 | 0.78 | 1.0 |
 
 ### Crossings
 
 | corner | C eq, V | C idle, V | DL, V | trip C, V | trip D, V | under eq, mV | over DL, mV | C to EN, ns | D to EN, ns | SCDS to EQ, ns | ATD to EQ, ns | eq state, nA | idle, nA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 0.464 | 0.659 | 0.249 | 0.318 | 0.303 | 146.4 | 54.1 | 1.24 | 1.47 | 0.40 | 0.27 | 138.5 | 142.6 |
-| ss_cold_high | 0.657 | 0.702 | 0.155 | 0.479 | 0.480 | 176.6 | 324.4 | 1.50 | 1.75 | 0.43 | 0.24 | 7.5 | 0.1 |
-| sf_cold_low | 0.584 | 0.613 | 0.127 | 0.440 | 0.441 | 143.4 | 312.4 | 1.77 | 2.03 | 0.55 | 0.34 | 7.2 | 0.2 |
-| fs_cold_low | 0.530 | 0.556 | 0.136 | 0.404 | 0.401 | 126.3 | 265.5 | 1.40 | 1.61 | 0.58 | 0.32 | 7.4 | 0.2 |
-
+| ff_hot_low | 0.464 | 0.659 | 0.249 | 0.323 | 0.307 | 141.6 | 58.5 | 1.08 | 1.30 | 0.39 | 0.26 | 136.9 | 142.6 |
+| ss_cold_high | 0.657 | 0.702 | 0.155 | 0.480 | 0.482 | 174.9 | 325.8 | 1.36 | 1.60 | 0.42 | 0.24 | 7.6 | 0.1 |
+| sf_cold_low | 0.584 | 0.613 | 0.127 | 0.442 | 0.444 | 140.8 | 314.9 | 1.58 | 1.84 | 0.54 | 0.33 | 7.3 | 9.5 |
+| fs_cold_low | 0.530 | 0.556 | 0.136 | 0.405 | 0.403 | 124.9 | 267.1 | 1.27 | 1.47 | 0.57 | 0.32 | 7.5 | 0.2 |
 
 | corner | EN to DOUT rise, ns | EN to DOUT fall, ns | hold droop, mV | static, nA | EQ peak, 50 ps ramp, V | EQ peak, 10 us ramp, V | EQ at write start, V | EQ in write, mV |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 0.098 | 0.202 | 2.1 | 25.540 | 0.229 | 0.058 | 0.44 | 1.1 |
-| ss_cold_high | 0.090 | 0.194 | 1.7 | 0.007 | 0.254 | 0.095 | 1.09 | 1.0 |
-| sf_cold_low | 0.120 | 0.250 | 2.1 | 0.016 | 0.222 | 0.107 | 0.02 | 1.1 |
-| fs_cold_low | 0.117 | 0.258 | 2.1 | 0.012 | 0.193 | 0.053 | 0.03 | 0.9 |
-
+| ff_hot_low | 0.098 | 0.202 | 2.1 | 25.540 | 0.211 | 0.062 | 0.50 | 1.1 |
+| ss_cold_high | 0.090 | 0.194 | 1.7 | 0.007 | 0.220 | 0.080 | 1.17 | 1.0 |
+| sf_cold_low | 0.120 | 0.250 | 2.1 | 0.016 | 0.192 | 0.096 | 0.03 | 1.1 |
+| fs_cold_low | 0.117 | 0.258 | 2.1 | 0.012 | 0.165 | 0.046 | 0.04 | 0.9 |
 
 The eq bench (`make bias`) now holds both cells on supplies of their own.
 In the equalization state the latch draws 0.1 nA and the timing cell 0.8 nA
@@ -184,16 +182,17 @@ unchanged at 19.44 uA at tt and 27.15 uA at ss_cold_high.
 
 tests/test_latch.py sweeps C in DC over a deck of the stack, the pull-up
 with its two switches on, and the SCDS inverter (trip_dc.sp) at tt. The DC
-trip is 0.415 V against 0.402 V from the slow ramp of the whole cell
-(`pytest tests/test_latch.py`, commit d5a1c2d, 2026-12-23). The test allows
+trip is 0.416 V against 0.404 V from the slow ramp of the whole cell
+(`pytest tests/test_latch.py`, commit e9663dc with the deck taking MPI's
+finger count, 2026-12-23). The test allows
 20 mV, and a factor of 2 in MPI's current moves the trip by about 30 mV.
 
 ## What is not met
 
 The detector is slow. From one output leaving the equalized level to EN
-takes 0.83 ns at ff_cold and 2.64 ns at ss_cold, against 0.07 to 0.32 ns for
+takes 0.75 ns at ff_cold and 2.41 ns at ss_cold, against 0.07 to 0.32 ns for
 the latch. MPI must stay weaker than the stack at 100 mV under the
-equalized level, so it carries 1 to 3 uA, and N takes most of a nanosecond to
+equalized level, so it carries about 2.5 uA at tt, and N takes most of a nanosecond to
 reach the SCDS inverter's threshold. A stronger pull-up needs a wider stack,
 which loads C and D. The forms tried on the way, in runs not kept in the
 repository (a PMOS of fixed gate, the stack's own complement as a NAND
@@ -203,7 +202,7 @@ corners, because their pull-up does not track the stack over temperature
 and supply. The sense delay row (2 ns from the CLOCK fall to DOUT) will
 carry this, and it is on signoff/pending.
 
-The trip lies only 46 mV above the data-line level at ff_hot and 54 mV at
+The trip lies only 51 mV above the data-line level at ff_hot and 59 mV at
 ff_hot_low. In the front-end study the data lines drifted up to 0.43 to
 0.48 V over repeated reads at ff_hot, and the low output with them, which
 is above this trip. Such a read would never trip the detector, so EQ would
