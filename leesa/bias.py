@@ -16,7 +16,7 @@ from .sizes import Sizes, SizesError
 from .spec import Corner, SpecError, load_spec
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "bias"
-CELLS = ("leesa_colsel", "leesa_csa", "leesa_bias", "leesa_rslatch", "leesa_scdc")
+CELLS = ("leesa_colsel", "leesa_csa", "leesa_bias")
 LINE_PF = 4.0
 PRECHARGE = 0.8          # unselected bitlines, as a fraction of VDD
 K_PAIR = 8               # MN2 over MN1
@@ -31,8 +31,7 @@ MC_SEED = 2000
 EQ_AIM = 0.85            # the sizer's aim, as a share of the eq_current limit
 
 EQ_EXPECT = ["eq.current_ua", "eq.bias_ua", "eq.colsel0_ua", "eq.colsel1_ua", "eq.colsel2_ua",
-             "eq.colsel3_ua", "eq.csa_ua", "eq.rslatch_ua", "eq.scdc_ua", "eq.reference_ua", "eq.load_ua",
-             "eq.sink_ua", "eq.small_ua",
+             "eq.colsel3_ua", "eq.csa_ua", "eq.reference_ua", "eq.load_ua", "eq.sink_ua", "eq.small_ua",
              "eq.kick_ua", "eq.dl_v", "eq.dlb_v", "eq.vdl_v", "eq.vref_v", "eq.vbp_v", "eq.vbn_v", "eq.vbl_v",
              "eq.a_v", "eq.bl_v", "eq.c_v", "eq.x_v", "eq.core_gm_us", "eq.resistor_ohm",
              "eq.m3_vdss_v", "eq.sink_vdss_v", "eq.pull_ua"]
@@ -216,7 +215,7 @@ def report(table: dict, corners: list[Corner], limit: float) -> int:
         eq = result["eq"]
         key = f"bias.{corner.name}"
         for name in ("current_ua", "bias_ua", "pull_ua", "colsel0_ua", "colsel1_ua", "csa_ua", "reference_ua",
-                     "rslatch_ua", "scdc_ua", "load_ua", "sink_ua", "small_ua", "dl_v", "vdl_v", "vref_v", "vbp_v"):
+                     "load_ua", "sink_ua", "small_ua", "dl_v", "vdl_v", "vref_v", "vbp_v"):
             print(f"{key}.eq.{name} = {eq['eq.' + name]:.4g}")
         if "hold" in result:
             print(f"{key}.hold.swing_mv = {result['hold']['hold.swing_mv']:.4g}")

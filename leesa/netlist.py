@@ -131,12 +131,15 @@ RSLATCH_DEVICES = (
 )
 
 # leesa_scdc, the sense-complete detector and the timing cell
-# MDA and MDB hold N low while C and D both sit at the equalized level. N's pull-up MPI is biased
+# MDA over MDB and MDC over MDD hold N low while C and D both sit at the equalized level. The two
+# stacks in opposite order give C and D the same load; with one stack, N's step when the pull-up
+# comes on at the CLOCK fall reached C and D unequally and set the amplifier's decision. N's pull-up MPI is biased
 # from the bitline load's VBL and is on only while sensing (CLOCK low and EQ high), so neither the
 # equalization state nor the idle state draws static current through the stack. The trip is where
 # the stack's current falls to MPI's, so MPI is short, for little drain capacitance on N, and the
 # stack is weak enough to put the trip well under the equalized level. MPF speeds N up once SCDS
-# starts to fall.
+# starts to fall. EN is nor(SCDS, Y), so it falls as soon as the latch resets EQ, before MER and
+# the conveyors' equalizers bring C and D together with both of the RS latch's stacks on.
 # EQ is the NOR latch QL/QLB. ATD sets it while WE is low, through a NAND of ATD and not WE, so
 # that SET stays low while VDD ramps with ATD low; a NOR of ATDB and WE rose with the supply at
 # ss_cold and left EQ set. The falling edge of SCDS resets it
@@ -147,16 +150,20 @@ RSLATCH_DEVICES = (
 # VDD ramp leaves QL low and EQ low.
 SCDC_PORTS = ("C", "D", "CLOCK", "ATD", "WE", "VBL", "SCDS", "EN", "EQ", "VDD", "VSS")
 SCDC_DEVICES = (
-    Instance("MDA", "series", "N", "C", "M", "VSS"),          # detector stack
+    Instance("MDA", "series", "N", "C", "M", "VSS"),          # detector stack, C over D
     Instance("MDB", "series", "M", "D", "VSS", "VSS"),
+    Instance("MDC", "series", "N", "D", "M2", "VSS"),         # and D over C, so C and D see one load
+    Instance("MDD", "series", "M2", "C", "VSS", "VSS"),
     Instance("MPC", "pull_switch", "PC", "CLOCK", "VDD", "VDD"),  # pull-up on while sensing
     Instance("MPE", "pull_switch", "PE", "Y", "PC", "VDD"),
     Instance("MPI", "pull", "N", "VBL", "PE", "VDD"),
     Instance("MPF", "feedback", "N", "SCDS", "PE", "VDD"),
     Instance("MSP", "sense_p", "SCDS", "N", "VDD", "VDD"),    # SCDS = not N, low trip
     Instance("MSN", "sense_n", "SCDS", "N", "VSS", "VSS"),
-    Instance("MEP", "en_p", "EN", "SCDS", "VDD", "VDD"),      # EN = not SCDS
-    Instance("MEN", "en_n", "EN", "SCDS", "VSS", "VSS"),
+    Instance("MEP1", "en_p", "E1", "SCDS", "VDD", "VDD"),     # EN = nor(SCDS, Y), low once EQ falls
+    Instance("MEP2", "en_p", "EN", "Y", "E1", "VDD"),
+    Instance("MEN1", "en_n", "EN", "SCDS", "VSS", "VSS"),
+    Instance("MEN2", "en_n", "EN", "Y", "VSS", "VSS"),
     Instance("MWP", "logic_p", "WEB", "WE", "VDD", "VDD"),    # set: ATD high and WE low
     Instance("MWN", "logic_n", "WEB", "WE", "VSS", "VSS"),
     Instance("MS1", "logic_p", "SETB", "ATD", "VDD", "VDD"),

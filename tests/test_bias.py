@@ -112,7 +112,7 @@ def test_tt_starts_and_matches_the_hand_calculation(tt_bench):
         assert bias.startup_faults(run["startup.op_ua"], run["startup.final_ua"], run["startup.t90_s"], hand) == []
 
     # Each cell's share adds up to the column's current
-    shares = sum(eq[f"eq.{name}_ua"] for name in ("bias", "colsel0", "colsel1", "colsel2", "colsel3", "csa", "rslatch", "scdc"))
+    shares = sum(eq[f"eq.{name}_ua"] for name in ("bias", "colsel0", "colsel1", "colsel2", "colsel3", "csa"))
     assert shares == pytest.approx(eq["eq.current_ua"], rel=1e-4)
     assert eq["eq.current_ua"] > 0
 

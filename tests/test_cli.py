@@ -64,7 +64,7 @@ def test_readme_commands_exist():
     text = (ROOT / "README.md").read_text()
     named = sorted({line.split("`leesa ")[1].split("`")[0] for line in text.splitlines()
                     if line.startswith("| `leesa ")})
-    assert named == ["bias", "decision", "frontend", "gmid", "headroom", "views"]
+    assert named == ["bias", "decision", "frontend", "gmid", "headroom", "latch", "views"]
     for command in named:
         result = run([sys.executable, "-m", "leesa", command, "--help"])
         assert result.returncode == 0, command

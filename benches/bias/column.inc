@@ -1,4 +1,4 @@
-* leesa_bias, four leesa_colsel, leesa_csa, leesa_rslatch and leesa_scdc in the equalization state
+* leesa_bias, four leesa_colsel and leesa_csa in the equalization state
 * CLOCK high, column 0 selected, EQ high, word lines off. Each cell has a supply source of its own.
 * The operating point takes each source's dc value; a transient ramps it from 0 over tramp.
 
@@ -8,8 +8,6 @@ vcol1 vdd_col1 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vcol2 vdd_col2 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vcol3 vdd_col3 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vamp vdd_amp 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vlatch vdd_latch 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vtiming vdd_timing 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vclk clock 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 veq eq 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vsel csb0 0 0
@@ -21,13 +19,6 @@ xc1 bl1 blb1 dl dlb csb1 eq a1 b1 vbl vdd_col1 0 leesa_colsel
 xc2 bl2 blb2 dl dlb csb1 eq a2 b2 vbl vdd_col2 0 leesa_colsel
 xc3 bl3 blb3 dl dlb csb1 eq a3 b3 vbl vdd_col3 0 leesa_colsel
 xsa dl dlb c d clock eq vbn vbp vdd_amp 0 leesa_csa
-
-* The latch and the timing cell on their own supplies. The timing cell's EQ output drives only its
-* own node, since the bench holds the column's EQ, and ATD and WE are low as between accesses.
-vatd atd 0 0
-vwe we 0 0
-xl c d en dout vdd_latch 0 leesa_rslatch
-xt c d clock atd we vbl scds en eq_timing vdd_timing 0 leesa_scdc
 
 * line loads
 cbl0 bl0 0 {cline}

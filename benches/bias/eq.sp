@@ -13,9 +13,7 @@ let col1 = -i(vcol1) * 1e6
 let col2 = -i(vcol2) * 1e6
 let col3 = -i(vcol3) * 1e6
 let amp = -i(vamp) * 1e6
-let rslatch = -i(vlatch) * 1e6
-let timing = -i(vtiming) * 1e6
-let total = bias + col0 + col1 + col2 + col3 + amp + rslatch + timing
+let total = bias + col0 + col1 + col2 + col3 + amp
 echo "eq.current_ua = $&total"
 echo "eq.bias_ua = $&bias"
 echo "eq.colsel0_ua = $&col0"
@@ -23,8 +21,6 @@ echo "eq.colsel1_ua = $&col1"
 echo "eq.colsel2_ua = $&col2"
 echo "eq.colsel3_ua = $&col3"
 echo "eq.csa_ua = $&amp"
-echo "eq.rslatch_ua = $&rslatch"
-echo "eq.scdc_ua = $&timing"
 
 * Branch currents in uA
 let reference = @n.xb.xmn1.nsg13_lv_nmos[ids] * 1e6

@@ -277,9 +277,9 @@ w = 0.5
 l = 0.13
 ng = 1
 
-[leesa_scdc.series]       # MDA, MDB: detector stack, gates C and D; the level check reads it too
+[leesa_scdc.series]       # MDA to MDD: the detector's two stacks, gates C and D; the level check reads it too
 model = "nmos"
-w = 1.0
+w = 0.5
 l = 0.3
 ng = 1
 
@@ -313,9 +313,9 @@ w = 1.0
 l = 0.13
 ng = 1
 
-[leesa_scdc.en_p]         # MEP, MEN: EN from SCDS
+[leesa_scdc.en_p]         # MEP1, MEP2, MEN1, MEN2: EN = nor(SCDS, Y)
 model = "pmos"
-w = 1.0
+w = 2.0
 l = 0.13
 ng = 1
 

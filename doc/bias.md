@@ -62,9 +62,7 @@ at every corner once the reference runs (most at ff_hot).
 ## Benches
 
 The benches are in benches/bias and run through `leesa bias`. Both decks
-place leesa_bias, four leesa_colsel, leesa_csa, leesa_rslatch and leesa_scdc
-as the column will (the last two since commit 90c3fbf; their share is a
-nanoampere, see "RS latch, detector and timing cell"), with
+place leesa_bias, four leesa_colsel and leesa_csa as the column will, with
 4 pF on each data line and on the selected pair of bitlines. Each cell has a
 supply source of its own, so the deck prints each cell's share. The precharge
 of the three unselected bitline pairs is a PMOS stand-in on its own supply,

@@ -172,11 +172,13 @@ the data-line level, each the worse of C and D.
 | sf_cold_low | 0.120 | 0.250 | 2.1 | 0.016 | 0.192 | 0.096 | 0.03 | 1.1 |
 | fs_cold_low | 0.117 | 0.258 | 2.1 | 0.012 | 0.165 | 0.046 | 0.04 | 0.9 |
 
-The eq bench (`make bias`) now holds both cells on supplies of their own.
-In the equalization state the latch draws 0.1 nA and the timing cell 0.8 nA
-at tt (`leesa bias --corners tt,ss_cold_high --table design/crossings.toml`,
-commit 90c3fbf, 2026-12-23), so the column's equalization current is
-unchanged at 19.44 uA at tt and 27.15 uA at ss_cold_high.
+The two cells are not in the eq bench of `make bias`. An operating point of
+the column with them can settle with the RS latch or the EQ latch halfway
+between its states, which drew 38.66 uA at ff_cold in one such run, and a
+nodeset did not move it (review of the latch and timing cells). Their share
+of the equalization current is taken from rslatch_static.sp and
+scdc_static.sp instead, whose latches are set by a nodeset and by a
+transient: at most 30 nA and 157 nA, both at ff_hot.
 
 ## Second simulation of the trip
 
