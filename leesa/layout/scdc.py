@@ -13,7 +13,7 @@ from . import match, pcells
 from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
                      insert, label, rect, round_up, via1, via2)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_W, VIA_M1, VIA_M1_X, Vias, column, column_to_track,
-                    gate_bar, gate_centre)
+                    gate_bar, gate_centre, track_span)
 
 CELL = "leesa_scdc"
 INSTANCES = {instance.name: instance for instance in netlist.SCDC_DEVICES}
@@ -166,17 +166,6 @@ def place(sizes: Sizes, layout: db.Layout) -> dict[str, list[Entry]]:
                 rows[key] += entries
                 cursor[key] = shift + widths[key] + ACT_SPACE
     return rows
-
-
-def _span(xs: list[int]) -> tuple[int, int]:
-    """The Metal2 of a track with vias at XS, lengthened to the area rule (Mn.d)."""
-    overhang = VIA // 2 + MN_END
-    x0, x1 = min(xs) - overhang, max(xs) + overhang
-    short = M2_AREA // M2_W - (x1 - x0)
-    if short > 0:
-        grow = round_up(short, 2 * GRID) // 2
-        x0, x1 = x0 - grow, x1 + grow
-    return x0, x1
 
 
 def _apart(a: tuple[int, int], b: tuple[int, int]) -> bool:
@@ -345,14 +334,14 @@ def plan(sizes: Sizes, layout: db.Layout) -> Plan:
     spans: dict[str, dict[str, tuple[int, int]]] = {}
     levels_of_rows = {}
     for key in rows:
-        spans[key] = {net: _span(with_riser(net, xs)) for (k, net), xs in diffusion.items()
+        spans[key] = {net: track_span(with_riser(net, xs)) for (k, net), xs in diffusion.items()
                       if k == key and (len(xs) > 1 or net in risers or net in ROW_PORTS)}
         levels_of_rows[key] = {net: i for i, level in enumerate(row_levels(spans[key])) for net in level}
 
     # Channel tracks: every gate net, for its straps or its label
     levels_of_channels = {}
     for channel, (low, high) in CHANNELS.items():
-        spans[channel] = {net: _span(with_riser(net, xs)) for (c, net), xs in gates.items() if c == channel}
+        spans[channel] = {net: track_span(with_riser(net, xs)) for (c, net), xs in gates.items() if c == channel}
         levels = channel_levels(pads[low], pads[high], spans[channel])
         while len(levels) < 2:
             levels.append([])
@@ -519,7 +508,7 @@ def draw(sizes: Sizes) -> db.Layout:
         ys = [rail_box[key].center().y for key in ("vss0", "vss1")]
         for y in ys:
             via1(layout, top, x, y)
-            x0, x1 = _span([x])
+            x0, x1 = track_span([x])
             rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
             via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
         riser("VSS", x, ys)
@@ -527,7 +516,7 @@ def draw(sizes: Sizes) -> db.Layout:
     # Metal2 tracks
     boxes: dict[tuple[str, int], db.Box] = {}
     for (net, y), xs in sorted(tracks.items()):
-        x0, x1 = _span(xs)
+        x0, x1 = track_span(xs)
         boxes[net, y] = rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
 
     # Ports, each on its lowest track
