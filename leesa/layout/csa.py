@@ -64,25 +64,10 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
     fingers in one row, the same gaps to the neighbours on either side, and
     a dummy at each end of the row, beyond any fingers of the other pairs
     nested around it. Empty when matched."""
-    pair = [f for f in placed if f.name in (first, second)]
-    a = [f for f in pair if f.name == first]
-    b = [f for f in pair if f.name == second]
-    if not a or len(a) != len(b):
-        return [f"{first} and {second} have {len(a)} and {len(b)} fingers"]
-    faults = []
-    if len({(f.rot, f.mirror) for f in pair}) != 1:
-        faults.append(f"the fingers of {first} and {second} are not all in one orientation")
-    if len({(f.y0, f.y1) for f in pair}) != 1:
-        faults.append(f"the fingers of {first} and {second} are not in one row")
-
-    row = sorted(pair, key=lambda f: f.x0)
-    names = [f.name for f in row]
-    alternate = all(p != q for p, q in zip(names, names[1:]))
-    if sum(f.x0 + f.x1 for f in a) != sum(f.x0 + f.x1 for f in b) and not alternate:
-        faults.append(f"{first} and {second} neither alternate nor share a centroid")
-
-    faults += match.gap_faults(placed, pair, first, second)
-
+    row, faults = match.row_pair(placed, first, second)
+    if not row:
+        return faults
+    faults += match.gap_faults(placed, row, first, second)
     faults += match.end_faults(placed, row, {n for p in PAIRS for n in p}, f"{first} and {second}")
     return faults
 

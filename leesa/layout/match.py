@@ -98,6 +98,29 @@ def gap_faults(placed: list[Finger], pair: list[Finger], first: str, second: str
     return []
 
 
+def row_pair(placed: list[Finger], first: str, second: str) -> tuple[list[Finger], list[str]]:
+    """The fingers of the pair FIRST, SECOND of PLACED in x order, and the faults of their count,
+    orientation, row and centroid. The fingers come back empty when the counts differ, as
+    nothing else can be checked then."""
+    pair = [f for f in placed if f.name in (first, second)]
+    a = [f for f in pair if f.name == first]
+    b = [f for f in pair if f.name == second]
+    if not a or len(a) != len(b):
+        return [], [f"{first} and {second} have {len(a)} and {len(b)} fingers"]
+    faults = []
+    if len({(f.rot, f.mirror) for f in pair}) != 1:
+        faults.append(f"the fingers of {first} and {second} are not all in one orientation")
+    if len({(f.y0, f.y1) for f in pair}) != 1:
+        faults.append(f"the fingers of {first} and {second} are not in one row")
+
+    row = sorted(pair, key=lambda f: f.x0)
+    names = [f.name for f in row]
+    alternate = all(p != q for p, q in zip(names, names[1:]))
+    if sum(f.x0 + f.x1 for f in a) != sum(f.x0 + f.x1 for f in b) and not alternate:
+        faults.append(f"{first} and {second} neither alternate nor share a centroid")
+    return row, faults
+
+
 def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
     """What keeps the pair FIRST, SECOND of PLACED from being drawn matched:
     one orientation, equal finger counts, a common centroid or alternating

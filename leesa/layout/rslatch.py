@@ -114,22 +114,11 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
     equal finger counts in one row, a common centroid or alternating fingers, and the same gaps
     to the neighbours, on the same sides or on mirrored ones. asymmetry() checks the rest of the
     surroundings: each row is its own mirror image. Empty when matched."""
-    pair = [f for f in placed if f.name in (first, second)]
-    a = [f for f in pair if f.name == first]
-    b = [f for f in pair if f.name == second]
-    if not a or len(a) != len(b):
-        return [f"{first} and {second} have {len(a)} and {len(b)} fingers"]
-    faults = []
-    if len({(f.rot, f.mirror) for f in pair}) != 1:
-        faults.append(f"the fingers of {first} and {second} are not all in one orientation")
-    if len({(f.y0, f.y1) for f in pair}) != 1:
-        faults.append(f"the fingers of {first} and {second} are not in one row")
-    names = [f.name for f in sorted(pair, key=lambda f: f.x0)]
-    alternate = all(p != q for p, q in zip(names, names[1:]))
-    if sum(f.x0 + f.x1 for f in a) != sum(f.x0 + f.x1 for f in b) and not alternate:
-        faults.append(f"{first} and {second} neither alternate nor share a centroid")
+    row, faults = match.row_pair(placed, first, second)
+    if not row:
+        return faults
     gaps = set()
-    for f in pair:
+    for f in row:
         left, right = match.neighbours(placed, f)
         sides = (None if left is None else f.x0 - left.x1, None if right is None else right.x0 - f.x1)
         gaps.add(min(sides, sides[::-1], key=str))   # a finger and its mirror image alike
