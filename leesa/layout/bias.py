@@ -12,10 +12,10 @@ from .. import netlist
 from ..sizes import Device, Sizes
 from . import match, pcells
 from .match import DUMMY, Finger, finger, fingers
-from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
-                     insert, label, rect, round_up, via1, via2)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, column,
-                    column_to_track, gate_bar, pad_to_track, gate_centre, tie_dummy, track_span)
+from .pcells import (ACT_SPACE, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, LayoutError, Placed, insert, rect,
+                     round_up, via1)
+from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, area_track, column, column_to_track,
+                    end_label, gate_bar, pad_to_track, gate_centre, riser, tie_dummy, track_span)
 
 CELL = "leesa_bias"
 INSTANCES = {instance.name: instance for instance in netlist.BIAS_DEVICES}
@@ -415,7 +415,6 @@ def draw(sizes: Sizes) -> db.Layout:
             pad_to_track(vias, instance.g, pad, channel_y[row.channel][instance.g])
 
     # Risers, with a Via1 and a Metal2 stub on each rail that they join
-    reach_m3 = VIA // 2 + MN_END
     spans: dict[tuple[str, int], list[int]] = {k: list(v) for k, v in vias.on.items()}
     for net, x in risers.items():
         ys = []
@@ -423,33 +422,24 @@ def draw(sizes: Sizes) -> db.Layout:
             if kind == "rail":
                 y = next(b for n, b in rail_boxes[key] if n == net).center().y
                 via1(layout, top, x, y)
-                x0, x1 = track_span([x])
-                rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
+                area_track(layout, top, y, [x])
             else:
                 y = level_y[key][net] if kind == "row" else channel_y[key][net]
                 spans.setdefault((net, y), []).append(x)
             ys.append(y)
-        for y in ys:
-            via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
-        rect(layout, top, "Metal3", x - M2_W // 2, min(ys) - reach_m3, x + M2_W // 2, max(ys) + reach_m3)
+        riser(layout, top, x, ys)
 
     # Metal2 tracks and ports
-    boxes = {}
-    for (net, y), xs in sorted(spans.items()):
-        x0, x1 = track_span(xs)
-        boxes[net, y] = rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
+    boxes = {(net, y): area_track(layout, top, y, xs) for (net, y), xs in sorted(spans.items())}
     for net in sorted(PORTS):
         # A port on several gate channels is labelled on the lowest.
         y = min(ys[net] for ys in channel_y.values() if net in ys)
-        box = boxes[net, y]
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal2", net, boxes[net, y])
     for net in sorted(ROW_PORTS):
         y = min(levels[net] for levels in level_y.values() if net in levels)
-        box = boxes[net, y]
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal2", net, boxes[net, y])
     for key, net in (("vss0", "VSS"), ("vdd", "VDD")):
-        box = next(b for n, b in rail_boxes[key] if n == net)
-        label(layout, top, "Metal1", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal1", net, next(b for n, b in rail_boxes[key] if n == net))
 
     # Wells and pSD
     # The VDD well reaches up beside the sense pair's well, NW.b1 from it, to hold the start-up pull-ups.

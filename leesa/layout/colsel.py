@@ -11,9 +11,9 @@ from ..sizes import Device, Sizes
 from . import match, pcells
 from .match import DUMMY, finger, order, pair_row
 from .pcells import (ACT_SPACE, CNT_ENC, CONT, M1_END, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, SUB_NW, TIE_H, TIE_NW,
-                     VIA, LayoutError, Placed, Shape, column_centre, insert, label, layer, mos_shape, rect, round_up)
+                     VIA, LayoutError, Placed, Shape, column_centre, insert, layer, mos_shape, rect, round_up)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_H, PAD_W, VIA_M1, VIA_M1_X, Vias, bar_above,
-                    column, column_to_track, gate_bar, track, gate_centre)
+                    column, column_to_track, end_label, gate_bar, track, gate_centre)
 
 CELL = "leesa_colsel"
 FINGERED = ("switch", "load", "m1", "m3")   # groups drawn one PCell per finger
@@ -296,23 +296,23 @@ def draw(sizes: Sizes) -> db.Layout:
              band[net] + M2_W // 2)
     for net in ("BL", "BLB"):
         box = track(layout, top, band[net], vias.xs(net, band[net]))
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal2", net, box)
     for net in ("NL", "NR"):
         track(layout, top, band[net], vias.xs(net, band[net]))
     box = track(layout, top, channel["VBL"], load_pads)
-    label(layout, top, "Metal2", "VBL", db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+    end_label(layout, top, "Metal2", "VBL", box)
     reach_x = max(abs(x) for x in node_x["A"] + node_x["B"] + [x_node])
     for net in ("A", "B"):
         box = rect(layout, top, "Metal2", -reach_x - overhang, channel[net] - M2_W // 2, reach_x + overhang,
                    channel[net] + M2_W // 2)
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal2", net, box)
     box = track(layout, top, y_csb, switch_csb_x)
-    label(layout, top, "Metal2", "CSB", db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+    end_label(layout, top, "Metal2", "CSB", box)
     for name, y in (("EQ", channel["EQ"]), ("DL", data["DL"]), ("DLB", data["DLB"])):
         box = rect(layout, top, "Metal2", -half, y - M2_W // 2, half, y + M2_W // 2)
-        label(layout, top, "Metal2", name, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
-    label(layout, top, "Metal1", "VDD", db.Box(rail.left, rail.bottom, rail.left + M2_W, rail.top))
-    label(layout, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
+        end_label(layout, top, "Metal2", name, box)
+    end_label(layout, top, "Metal1", "VDD", rail)
+    end_label(layout, top, "Metal1", "VSS", vss)
 
     # VDD well and pSD
     # The pSD reaches the cell's sides, where it merges with a neighbour's (pSD.b: a gap would

@@ -10,10 +10,10 @@ from .. import netlist
 from ..sizes import Device, Sizes
 from . import match, pcells
 from .match import DUMMY, Finger, finger, fingers
-from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
-                     insert, label, rect, round_up, via2)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, bar_above, bar_below, column,
-                    column_to_track, gate_bar, pad_to_track, track, gate_centre, tie_dummy)
+from .pcells import (ACT_SPACE, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, LayoutError, Placed, insert, rect,
+                     round_up)
+from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, VIA_M1, Vias, area_track, bar_above, bar_below, column,
+                    column_to_track, end_label, gate_bar, pad_to_track, gate_centre, riser, tie_dummy)
 
 CELL = "leesa_csa"
 PAIRS = (("MIL", "MIR"), ("MSL", "MSR"), ("MGL", "MGR"), ("MLL", "MLR"), ("MJL", "MJR"), ("MXL", "MXR"))
@@ -21,7 +21,6 @@ FINGERED = ("input", "sink", "large_sink", "small", "large")   # groups drawn on
 
 # Kit rules and drawing choices of this cell, nm
 PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
-M2_AREA = 144_000    # M2.d, nm2
 GATE_PITCH = 470     # gate tracks between the rows: a pad's Metal1 may end below the next track's via
 GRID = 5             # manufacturing grid
 EDGE_GRID = 10       # the outline's edges are multiples of it
@@ -204,13 +203,11 @@ def draw(sizes: Sizes) -> db.Layout:
         ("CLKB", column_x("MKN", 1), [level_y["input"]["CLKB"], gate_level["CLKB"]]),
         ("CLKB", column_x("MKP", 1), [gate_level["CLKB"], level_y["loads"]["CLKB"]]),
     ]
-    reach_m3 = VIA // 2 + MN_END
     spans: dict[tuple[str, int], list[int]] = {k: list(v) for k, v in vias.on.items()}
     for net, x, ys in risers:
+        riser(layout, top, x, ys)
         for y in ys:
-            via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
             spans.setdefault((net, y), []).append(x)
-        rect(layout, top, "Metal3", x - M2_W // 2, min(ys) - reach_m3, x + M2_W // 2, max(ys) + reach_m3)
 
     # Metal2 tracks, each pair mirrored
     for key, pairs in mirrored.items():
@@ -222,27 +219,19 @@ def draw(sizes: Sizes) -> db.Layout:
         y1, y2 = level["C"], level["D"]
         xs = spans["C", y1] + [-x for x in spans["D", y2]]
         spans["C", y1], spans["D", y2] = xs, [-x for x in xs]
-
-    # Lengthen the tracks that fall short of the Metal2 area rule (M2.d)
-    boxes = {}
-    for (net, y), xs in spans.items():
-        short = M2_AREA // M2_W - (max(xs) - min(xs) + VIA + 2 * MN_END)
-        if short > 0:
-            xs = xs + [min(xs) - round_up(short, 2 * GRID) // 2, max(xs) + round_up(short, 2 * GRID) // 2]
-        boxes[net, y] = track(layout, top, y, xs)
+    boxes = {(net, y): area_track(layout, top, y, xs) for (net, y), xs in spans.items()}
 
     # Ports
     def port(net: str, y: int) -> None:
-        box = boxes[net, y]
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal2", net, boxes[net, y])
 
     port("DL", level_y["sinks"]["DL"])
     port("DLB", level_y["sinks"]["DLB"])
     port("VBN", gate_y["sinks"]["VBN"])
     for net in ("C", "D", "CLOCK", "EQ", "VBP"):
         port(net, gate_level[net])
-    label(layout, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
-    label(layout, top, "Metal1", "VDD", db.Box(vdd.left, vdd.bottom, vdd.left + M2_W, vdd.top))
+    end_label(layout, top, "Metal1", "VSS", vss)
+    end_label(layout, top, "Metal1", "VDD", vdd)
 
     # Load well and pSD
     rect(layout, top, "NWell", x_left, well_y0, x_right, y_top)

@@ -5,7 +5,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from . import pcells
-from .pcells import MN_END, VIA, Placed, rect, round_up, via1
+from .pcells import MN_END, VIA, Placed, label, rect, round_up, via1, via2
 
 # Kit rules and drawing choices, nm
 M1_SPACE = 180       # M1.b
@@ -117,6 +117,25 @@ def track_span(xs: list[int]) -> tuple[int, int]:
         grow = round_up(short, 2 * GRID) // 2
         x0, x1 = x0 - grow, x1 + grow
     return x0, x1
+
+
+def area_track(layout: db.Layout, top: db.Cell, y: int, xs: list[int]) -> db.Box:
+    """A Metal2 track centred at y over vias at every x of XS, lengthened to the area rule (M2.d)."""
+    x0, x1 = track_span(xs)
+    return rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
+
+
+def riser(layout: db.Layout, top: db.Cell, x: int, ys: list[int]) -> None:
+    """A Metal3 riser at x with a Via2 to the Metal2 track at every y of YS."""
+    for y in ys:
+        via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
+    reach = VIA // 2 + MN_END
+    rect(layout, top, "Metal3", x - M2_W // 2, min(ys) - reach, x + M2_W // 2, max(ys) + reach)
+
+
+def end_label(layout: db.Layout, top: db.Cell, metal: str, net: str, box: db.Box) -> None:
+    """Label NET on METAL over the left end of BOX, one M2_W wide."""
+    label(layout, top, metal, net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
 
 
 def gate_centre(gates: list[tuple[int, int]]) -> int:

@@ -11,10 +11,10 @@ from .. import netlist
 from ..sizes import CELLS, Device, Sizes
 from . import match, pcells
 from .match import DUMMY, Finger, finger, fingers
-from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
-                     insert, label, rect, round_up, via2)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, column, column_to_track, gate_bar,
-                    gate_centre, pad_to_track, tie_dummy, track_span)
+from .pcells import (ACT_SPACE, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, LayoutError, Placed, insert, rect,
+                     round_up)
+from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, area_track, column, column_to_track,
+                    end_label, gate_bar, gate_centre, pad_to_track, riser, tie_dummy, track_span)
 
 CELL = "leesa_rslatch"
 INSTANCES = {instance.name: instance for instance in netlist.RSLATCH_DEVICES}
@@ -420,7 +420,6 @@ def draw(sizes: Sizes) -> db.Layout:
                 raise LayoutError(f"{CELL}: the gate lines of {net} and {other} meet in the channel")
 
     # Risers
-    reach_m3 = VIA // 2 + MN_END
     track_xs: dict[tuple[str, int], list[int]] = {}
     for key in ("n", "p"):
         for net, xs in row_xs[key].items():
@@ -428,24 +427,16 @@ def draw(sizes: Sizes) -> db.Layout:
     for net, xs in gate_xs.items():
         track_xs[net, channel_y[net]] = xs
     for net, x in risers.items():
-        ys = [y for (n, y) in track_xs if n == net]
-        for y in ys:
-            via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
-        rect(layout, top, "Metal3", x - M2_W // 2, min(ys) - reach_m3, x + M2_W // 2, max(ys) + reach_m3)
+        riser(layout, top, x, [y for (n, y) in track_xs if n == net])
 
     # Metal2 tracks and ports
-    boxes = {}
-    for (net, y), xs in sorted(track_xs.items()):
-        x0, x1 = track_span(xs)
-        boxes[net, y] = rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
+    boxes = {(net, y): area_track(layout, top, y, xs) for (net, y), xs in sorted(track_xs.items())}
     for net in PORTS:
-        box = boxes[net, channel_y[net]]
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal2", net, boxes[net, channel_y[net]])
     for net in ROW_PORTS:
-        box = boxes[net, level_y["n"][net]]
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
-    label(layout, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
-    label(layout, top, "Metal1", "VDD", db.Box(vdd.left, vdd.bottom, vdd.left + M2_W, vdd.top))
+        end_label(layout, top, "Metal2", net, boxes[net, level_y["n"][net]])
+    end_label(layout, top, "Metal1", "VSS", vss)
+    end_label(layout, top, "Metal1", "VDD", vdd)
 
     # Well and pSD of the PMOS row
     rect(layout, top, "NWell", x_left, y_p - NW_ENC, x_right, y_top)

@@ -11,9 +11,9 @@ from .. import netlist
 from ..sizes import Device, Sizes
 from . import match, pcells
 from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
-                     insert, label, rect, round_up, via1, via2)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_W, VIA_M1, VIA_M1_X, Vias, column, column_to_track,
-                    gate_bar, gate_centre, track_span)
+                     insert, rect, round_up, via1, via2)
+from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_W, VIA_M1, VIA_M1_X, Vias, area_track, column,
+                    column_to_track, end_label, gate_bar, gate_centre, track_span)
 
 CELL = "leesa_scdc"
 INSTANCES = {instance.name: instance for instance in netlist.SCDC_DEVICES}
@@ -508,30 +508,24 @@ def draw(sizes: Sizes) -> db.Layout:
         ys = [rail_box[key].center().y for key in ("vss0", "vss1")]
         for y in ys:
             via1(layout, top, x, y)
-            x0, x1 = track_span([x])
-            rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
+            area_track(layout, top, y, [x])
             via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
         riser("VSS", x, ys)
 
     # Metal2 tracks
-    boxes: dict[tuple[str, int], db.Box] = {}
-    for (net, y), xs in sorted(tracks.items()):
-        x0, x1 = track_span(xs)
-        boxes[net, y] = rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
+    boxes = {(net, y): area_track(layout, top, y, xs) for (net, y), xs in sorted(tracks.items())}
 
     # Ports, each on its lowest track
     def port(net: str, wheres) -> None:
         y = min(place_y(net, w) for w in wheres if net in (level_y[w] if w in ROW else gate_y[w]))
-        box = boxes[net, y]
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal2", net, boxes[net, y])
 
     for net in GATE_PORTS:
         port(net, CHANNELS)
     for net in ROW_PORTS:
         port(net, ROW)
     for key, net in (("vss0", "VSS"), ("vdd", "VDD")):
-        box = rail_box[key]
-        label(layout, top, "Metal1", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal1", net, rail_box[key])
 
     # The VDD well of both PMOS rows, and their pSD
     rect(layout, top, "NWell", x_left, edges["P1"] - NW_ENC, x_right, edges["P2"] + NW_ENC)
