@@ -12,10 +12,10 @@ from .. import netlist
 from ..sizes import Device, Sizes
 from . import match, pcells
 from .match import DUMMY, Finger, finger, fingers
-from .pcells import (ACT_SPACE, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, LayoutError, Placed, insert, rect,
-                     round_up, via1)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, area_track, column, column_to_track,
-                    end_label, gate_bar, pad_to_track, gate_centre, riser, tie_dummy, track_span)
+from .pcells import (ACT_SPACE, EDGE_GRID, GRID, NW_ENC, NW_GAP, PSD_ENC_Y, PSD_NGATE, PSD_TIE, TIE_H, TIE_NW,
+                     LayoutError, Placed, insert, rect, round_up, via1)
+from .route import (BAR_H, M1_LENGTH, M1_SPACE, M2_PITCH, M2_W, PAD_Y, RISER_PITCH, VIA_M1, Vias, area_track, column,
+                    column_to_track, end_label, gate_bar, pad_to_track, gate_centre, riser, tie_dummy, track_span)
 
 CELL = "leesa_bias"
 INSTANCES = {instance.name: instance for instance in netlist.BIAS_DEVICES}
@@ -31,15 +31,8 @@ PORTS = {"DL", "DLB", "VBL", "VBN", "VBP", "VDL"}   # labelled on Metal2 gate tr
 ROW_PORTS = {"VREF"}                                # labelled on a Metal2 row track
 GAP = "gap"   # NW.b1 between the wells of a row
 
-# Kit rules and drawing choices of this cell, nm
-PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
-NW_GAP = 1800        # NW.b1: p-well between n-wells of different nets
-M1_LENGTH = 600      # a column of Cont width (0.16 um) this long meets M1.d (0.09 um2)
-PAD_Y = BAR_GAP + BAR_H // 2   # gate edge of the Activ to the centre of its gate pad
+# Drawing choices of this cell, nm
 GATE_PITCH = 480     # gate tracks between two rows: a pad's Metal1 ends M1.b clear of the other row's
-RISER_PITCH = M2_PITCH
-GRID = 5             # manufacturing grid
-EDGE_GRID = 10       # the outline's edges are multiples of it
 
 
 @dataclass

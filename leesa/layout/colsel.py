@@ -10,10 +10,10 @@ from .. import netlist
 from ..sizes import Device, Sizes
 from . import match, pcells
 from .match import DUMMY, finger, order, pair_row
-from .pcells import (ACT_SPACE, CNT_ENC, CONT, M1_END, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, SUB_NW, TIE_H, TIE_NW,
-                     VIA, LayoutError, Placed, Shape, column_centre, insert, layer, mos_shape, rect, round_up)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_H, PAD_W, VIA_M1, VIA_M1_X, Vias, bar_above,
-                    column, column_to_track, end_label, gate_bar, track, gate_centre)
+from .pcells import (ACT_SPACE, CNT_ENC, CONT, GRID, M1_END, MN_END, NW_ENC, NW_GAP, PSD_ENC_Y, PSD_TIE, SUB_NW, TIE_H,
+                     TIE_NW, VIA, LayoutError, Placed, Shape, column_centre, insert, layer, mos_shape, rect, round_up)
+from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_SPACE, M2_W, PAD_H, PAD_W, VIA_M1, VIA_M1_X, Vias,
+                    bar_above, column, column_to_track, end_label, gate_bar, track, gate_centre)
 
 CELL = "leesa_colsel"
 FINGERED = ("switch", "load", "m1", "m3")   # groups drawn one PCell per finger
@@ -24,11 +24,8 @@ SERIES = {instance.name: (instance.s, instance.d) for instance in netlist.COLSEL
 
 # Kit rules and drawing choices of this cell, nm
 M1_WIDE_SPACE = 220  # M1.e: space to a Metal1 line wider than 0.3 um over a run of 1 um
-M2_SPACE = M2_PITCH - M2_W  # Mn.b
-NW_GAP = 1800        # NW.b1: p-well between n-wells of different nets
 POLY_ACT = 70        # Gat.d: GatPoly space to Activ
 PLACE_GRID = 10      # the cell's half width is a multiple of it
-GRID = 5             # manufacturing grid
 
 
 def dummies(sizes: Sizes) -> list[Device]:

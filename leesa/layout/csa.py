@@ -10,8 +10,8 @@ from .. import netlist
 from ..sizes import Device, Sizes
 from . import match, pcells
 from .match import DUMMY, Finger, finger, fingers
-from .pcells import (ACT_SPACE, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, LayoutError, Placed, insert, rect,
-                     round_up)
+from .pcells import (ACT_SPACE, EDGE_GRID, GRID, NW_ENC, PSD_ENC_Y, PSD_NGATE, PSD_TIE, TIE_H, TIE_NW, LayoutError,
+                     Placed, insert, rect, round_up)
 from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, VIA_M1, Vias, area_track, bar_above, bar_below, column,
                     column_to_track, end_label, gate_bar, pad_to_track, gate_centre, riser, tie_dummy)
 
@@ -19,11 +19,8 @@ CELL = "leesa_csa"
 PAIRS = (("MIL", "MIR"), ("MSL", "MSR"), ("MGL", "MGR"), ("MLL", "MLR"), ("MJL", "MJR"), ("MXL", "MXR"))
 FINGERED = ("input", "sink", "large_sink", "small", "large")   # groups drawn one PCell per finger
 
-# Kit rules and drawing choices of this cell, nm
-PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
+# Drawing choices of this cell, nm
 GATE_PITCH = 470     # gate tracks between the rows: a pad's Metal1 may end below the next track's via
-GRID = 5             # manufacturing grid
-EDGE_GRID = 10       # the outline's edges are multiples of it
 
 INSTANCES = {instance.name: instance for instance in netlist.CSA_DEVICES}
 

@@ -59,6 +59,12 @@ NW_ENC = 310        # NW.c: NWell enclosure of P+Activ
 PSD_ENC_Y = 300     # pSD.i: pSD enclosure of a PFET gate
 PSD_TIE = 30        # pSD.c1: pSD enclosure of P+Activ in PWell; pSD.d1: pSD space to N+Activ in NWell
 SUB_NW = 240        # NW.f: NWell space to a substrate tie
+PSD_NGATE = 300     # pSD.j: pSD space to an NFET gate
+NW_GAP = 1800       # NW.b1: p-well between n-wells of different nets
+
+# Grids, nm
+GRID = 5            # manufacturing grid
+EDGE_GRID = 10      # a cell outline's edges are multiples of it
 
 DEVICE = "device"   # instance property that names a placed transistor
 

@@ -5,21 +5,24 @@ from __future__ import annotations
 import klayout.db as db
 
 from . import pcells
-from .pcells import MN_END, VIA, Placed, label, rect, round_up, via1, via2
+from .pcells import GRID, MN_END, VIA, Placed, label, rect, round_up, via1, via2
 
 # Kit rules and drawing choices, nm
 M1_SPACE = 180       # M1.b
+M1_LENGTH = 600      # a column of Cont width (0.16 um) this long meets M1.d (0.09 um2)
 M2_W = 200           # Mn.a
 M2_PITCH = 410       # Mn.a + Mn.b
+M2_SPACE = M2_PITCH - M2_W   # Mn.b
 BAR_GAP = 180        # the PCell's GatPoly end cap (Gat.c); the gate bar starts there
 BAR_H = 300          # gate bar: Cont plus GatPoly enclosure on both sides (Cnt.a, Cnt.d)
 PAD_W = 310          # Metal1 pad on a gate contact: 0.093 um2 meets M1.d (0.09 um2)
 PAD_H = 300
+PAD_Y = BAR_GAP + BAR_H // 2   # gate edge of the Activ to the centre of its gate pad
 VIA_M1 = VIA // 2 + 50   # half height of the Metal1 around a Via1 on a column
 VIA_M1_X = VIA // 2 + 10  # half width of that Metal1
 VIA1_PITCH = 410     # V1.a + V1.b, with the Metal1 around each via (M1.b)
-M2_AREA = 144_000    # M2.d, nm2
-GRID = 5             # manufacturing grid
+RISER_PITCH = M2_PITCH
+M2_AREA = 144_000    # Mn.d: Metal2 and Metal3 area, nm2
 
 
 def gate_bar(layout: db.Layout, top: db.Cell, gates: list[tuple[int, int]], y_bottom: int,

@@ -11,10 +11,11 @@ from .. import netlist
 from ..sizes import CELLS, Device, Sizes
 from . import match, pcells
 from .match import DUMMY, Finger, finger, fingers
-from .pcells import (ACT_SPACE, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, LayoutError, Placed, insert, rect,
-                     round_up)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, area_track, column, column_to_track,
-                    end_label, gate_bar, gate_centre, pad_to_track, riser, tie_dummy, track_span)
+from .pcells import (ACT_SPACE, EDGE_GRID, GRID, NW_ENC, PSD_ENC_Y, PSD_NGATE, PSD_TIE, TIE_H, TIE_NW, LayoutError,
+                     Placed, insert, rect, round_up)
+from .route import (BAR_GAP, BAR_H, M1_LENGTH, M1_SPACE, M2_PITCH, M2_SPACE, PAD_Y, RISER_PITCH, VIA_M1, Vias,
+                    area_track, column, column_to_track, end_label, gate_bar, gate_centre, pad_to_track, riser,
+                    tie_dummy, track_span)
 
 CELL = "leesa_rslatch"
 INSTANCES = {instance.name: instance for instance in netlist.RSLATCH_DEVICES}
@@ -29,14 +30,8 @@ ROWS = {"n": ([("MIA", "MIB"), ("MEA", "MEB"), ("MN1", "MN2")], ["MON"]),   # th
 PORTS = ("C", "D", "EN")      # labelled on their Metal2 gate tracks
 ROW_PORTS = ("DOUT",)         # labelled on the Metal2 track of the NMOS row
 
-# Kit rules and drawing choices of this cell, nm
-PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
-M2_SPACE = M2_PITCH - M2_W   # Mn.b
-M1_LENGTH = 600      # a column of Cont width (0.16 um) this long meets M1.d (0.09 um2)
+# Drawing choices of this cell, nm
 GATE_PITCH = 480     # gate tracks of the channel: a pad's Metal1 ends M1.b clear of the next level's via
-RISER_PITCH = M2_PITCH
-GRID = 5             # manufacturing grid
-EDGE_GRID = 10       # the outline's edges are multiples of it
 
 
 @dataclass
@@ -352,9 +347,8 @@ def draw(sizes: Sizes) -> db.Layout:
     # them holds the gate tracks, the NMOS pads on its lowest level and the PMOS pads on its highest.
     vss_y = PSD_TIE
     y_n = round_up(max(vss_y + TIE_H + PSD_TIE + PSD_NGATE + h_n, vss_y + TIE_H + M1_SPACE + reach("n")), GRID)
-    pad_y = BAR_GAP + BAR_H // 2     # gate edge to the centre of its pad
-    channel_y = {net: y_n + pad_y + k * GATE_PITCH for net, k in channel_levels.items()}
-    y_p = y_n + 2 * pad_y + (len(packed) - 1) * GATE_PITCH
+    channel_y = {net: y_n + PAD_Y + k * GATE_PITCH for net, k in channel_levels.items()}
+    y_p = y_n + 2 * PAD_Y + (len(packed) - 1) * GATE_PITCH
     vdd_y = round_up(max(y_p + h_p + PSD_ENC_Y + PSD_TIE, y_p + reach("p") + M1_SPACE), GRID)
     y_top = vdd_y + TIE_H + TIE_NW
     level_y = {"n": {net: y_n - VIA_M1 - k * M2_PITCH for net, k in row_levels["n"].items()},

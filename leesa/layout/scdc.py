@@ -10,10 +10,10 @@ import klayout.db as db
 from .. import netlist
 from ..sizes import Device, Sizes
 from . import match, pcells
-from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
-                     insert, rect, round_up, via1, via2)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_W, VIA_M1, VIA_M1_X, Vias, area_track, column,
-                    column_to_track, end_label, gate_bar, gate_centre, track_span)
+from .pcells import (ACT_SPACE, EDGE_GRID, GRID, MN_END, NW_ENC, PSD_ENC_Y, PSD_NGATE, PSD_TIE, TIE_H, TIE_NW, VIA,
+                     LayoutError, Placed, insert, rect, round_up, via1, via2)
+from .route import (BAR_GAP, BAR_H, M1_LENGTH, M1_SPACE, M2_AREA, M2_PITCH, M2_W, PAD_W, PAD_Y, RISER_PITCH, VIA_M1,
+                    VIA_M1_X, Vias, area_track, column, column_to_track, end_label, gate_bar, gate_centre, track_span)
 
 CELL = "leesa_scdc"
 INSTANCES = {instance.name: instance for instance in netlist.SCDC_DEVICES}
@@ -77,18 +77,11 @@ STACK = ("MDB", "MDA")   # the detector stack: no riser of another net over it
 STACK_NETS = {"N", "C", "D", "VBL"}
 
 # Kit rules and drawing choices of this cell, nm
-PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
 NW_SPACE_N = 310     # NW.d: NWell space to N+Activ
-M2_AREA = 144_000    # Mn.d: Metal2 and Metal3 area, nm2
-M1_LENGTH = 600      # a column of Cont width (0.16 um) this long meets M1.d (0.09 um2)
 STRAP_W = 2 * VIA_M1_X   # a gate strap, under 0.3 um so that M1.e never applies
-PAD_Y = BAR_GAP + BAR_H // 2   # a row's gate edge to the centre of its gate pads, the channel's outer levels
 GATE_PITCH = 480     # channel levels: a pad's Metal1 ends M1.b clear of the next level's via
 # Straps from the two rows of a channel closer than this reach different levels, the lower row's first.
 STRAP_CLEAR = PAD_W // 2 + STRAP_W // 2 + M1_SPACE
-RISER_PITCH = M2_PITCH
-GRID = 5             # manufacturing grid
-EDGE_GRID = 10       # the outline's edges are multiples of it
 
 
 @dataclass
