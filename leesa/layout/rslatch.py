@@ -11,10 +11,11 @@ from .. import netlist
 from ..sizes import CELLS, Device, Sizes
 from . import match, pcells
 from .match import DUMMY, Finger, finger, fingers
-from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
-                     insert, label, rect, round_up, via2)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, VIA_M1, Vias, column, column_to_track, gate_bar,
-                    gate_centre, pad_to_track, tie_dummy, track_span)
+from .pcells import (ACT_SPACE, EDGE_GRID, GRID, NW_ENC, PSD_ENC_Y, PSD_NGATE, PSD_TIE, TIE_H, TIE_NW, LayoutError,
+                     Placed, insert, rect, round_up)
+from .route import (BAR_GAP, BAR_H, M1_LENGTH, M1_SPACE, M2_PITCH, M2_SPACE, PAD_Y, RISER_PITCH, VIA_M1, Vias,
+                    area_track, column, column_to_track, end_label, gate_bar, gate_centre, pad_to_track, riser,
+                    tie_dummy, track_span)
 
 CELL = "leesa_rslatch"
 INSTANCES = {instance.name: instance for instance in netlist.RSLATCH_DEVICES}
@@ -29,14 +30,8 @@ ROWS = {"n": ([("MIA", "MIB"), ("MEA", "MEB"), ("MN1", "MN2")], ["MON"]),   # th
 PORTS = ("C", "D", "EN")      # labelled on their Metal2 gate tracks
 ROW_PORTS = ("DOUT",)         # labelled on the Metal2 track of the NMOS row
 
-# Kit rules and drawing choices of this cell, nm
-PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
-M2_SPACE = M2_PITCH - M2_W   # Mn.b
-M1_LENGTH = 600      # a column of Cont width (0.16 um) this long meets M1.d (0.09 um2)
+# Drawing choices of this cell, nm
 GATE_PITCH = 480     # gate tracks of the channel: a pad's Metal1 ends M1.b clear of the next level's via
-RISER_PITCH = M2_PITCH
-GRID = 5             # manufacturing grid
-EDGE_GRID = 10       # the outline's edges are multiples of it
 
 
 @dataclass
@@ -114,22 +109,11 @@ def mismatch(placed: list[Finger], first: str, second: str) -> list[str]:
     equal finger counts in one row, a common centroid or alternating fingers, and the same gaps
     to the neighbours, on the same sides or on mirrored ones. asymmetry() checks the rest of the
     surroundings: each row is its own mirror image. Empty when matched."""
-    pair = [f for f in placed if f.name in (first, second)]
-    a = [f for f in pair if f.name == first]
-    b = [f for f in pair if f.name == second]
-    if not a or len(a) != len(b):
-        return [f"{first} and {second} have {len(a)} and {len(b)} fingers"]
-    faults = []
-    if len({(f.rot, f.mirror) for f in pair}) != 1:
-        faults.append(f"the fingers of {first} and {second} are not all in one orientation")
-    if len({(f.y0, f.y1) for f in pair}) != 1:
-        faults.append(f"the fingers of {first} and {second} are not in one row")
-    names = [f.name for f in sorted(pair, key=lambda f: f.x0)]
-    alternate = all(p != q for p, q in zip(names, names[1:]))
-    if sum(f.x0 + f.x1 for f in a) != sum(f.x0 + f.x1 for f in b) and not alternate:
-        faults.append(f"{first} and {second} neither alternate nor share a centroid")
+    row, faults = match.row_pair(placed, first, second)
+    if not row:
+        return faults
     gaps = set()
-    for f in pair:
+    for f in row:
         left, right = match.neighbours(placed, f)
         sides = (None if left is None else f.x0 - left.x1, None if right is None else right.x0 - f.x1)
         gaps.add(min(sides, sides[::-1], key=str))   # a finger and its mirror image alike
@@ -363,9 +347,8 @@ def draw(sizes: Sizes) -> db.Layout:
     # them holds the gate tracks, the NMOS pads on its lowest level and the PMOS pads on its highest.
     vss_y = PSD_TIE
     y_n = round_up(max(vss_y + TIE_H + PSD_TIE + PSD_NGATE + h_n, vss_y + TIE_H + M1_SPACE + reach("n")), GRID)
-    pad_y = BAR_GAP + BAR_H // 2     # gate edge to the centre of its pad
-    channel_y = {net: y_n + pad_y + k * GATE_PITCH for net, k in channel_levels.items()}
-    y_p = y_n + 2 * pad_y + (len(packed) - 1) * GATE_PITCH
+    channel_y = {net: y_n + PAD_Y + k * GATE_PITCH for net, k in channel_levels.items()}
+    y_p = y_n + 2 * PAD_Y + (len(packed) - 1) * GATE_PITCH
     vdd_y = round_up(max(y_p + h_p + PSD_ENC_Y + PSD_TIE, y_p + reach("p") + M1_SPACE), GRID)
     y_top = vdd_y + TIE_H + TIE_NW
     level_y = {"n": {net: y_n - VIA_M1 - k * M2_PITCH for net, k in row_levels["n"].items()},
@@ -431,7 +414,6 @@ def draw(sizes: Sizes) -> db.Layout:
                 raise LayoutError(f"{CELL}: the gate lines of {net} and {other} meet in the channel")
 
     # Risers
-    reach_m3 = VIA // 2 + MN_END
     track_xs: dict[tuple[str, int], list[int]] = {}
     for key in ("n", "p"):
         for net, xs in row_xs[key].items():
@@ -439,24 +421,16 @@ def draw(sizes: Sizes) -> db.Layout:
     for net, xs in gate_xs.items():
         track_xs[net, channel_y[net]] = xs
     for net, x in risers.items():
-        ys = [y for (n, y) in track_xs if n == net]
-        for y in ys:
-            via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
-        rect(layout, top, "Metal3", x - M2_W // 2, min(ys) - reach_m3, x + M2_W // 2, max(ys) + reach_m3)
+        riser(layout, top, x, [y for (n, y) in track_xs if n == net])
 
     # Metal2 tracks and ports
-    boxes = {}
-    for (net, y), xs in sorted(track_xs.items()):
-        x0, x1 = track_span(xs)
-        boxes[net, y] = rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
+    boxes = {(net, y): area_track(layout, top, y, xs) for (net, y), xs in sorted(track_xs.items())}
     for net in PORTS:
-        box = boxes[net, channel_y[net]]
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal2", net, boxes[net, channel_y[net]])
     for net in ROW_PORTS:
-        box = boxes[net, level_y["n"][net]]
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
-    label(layout, top, "Metal1", "VSS", db.Box(vss.left, vss.bottom, vss.left + M2_W, vss.top))
-    label(layout, top, "Metal1", "VDD", db.Box(vdd.left, vdd.bottom, vdd.left + M2_W, vdd.top))
+        end_label(layout, top, "Metal2", net, boxes[net, level_y["n"][net]])
+    end_label(layout, top, "Metal1", "VSS", vss)
+    end_label(layout, top, "Metal1", "VDD", vdd)
 
     # Well and pSD of the PMOS row
     rect(layout, top, "NWell", x_left, y_p - NW_ENC, x_right, y_top)

@@ -10,10 +10,10 @@ import klayout.db as db
 from .. import netlist
 from ..sizes import Device, Sizes
 from . import match, pcells
-from .pcells import (ACT_SPACE, MN_END, NW_ENC, PSD_ENC_Y, PSD_TIE, TIE_H, TIE_NW, VIA, LayoutError, Placed,
-                     insert, label, rect, round_up, via1, via2)
-from .route import (BAR_GAP, BAR_H, M1_SPACE, M2_PITCH, M2_W, PAD_W, VIA_M1, VIA_M1_X, Vias, column, column_to_track,
-                    gate_bar, gate_centre)
+from .pcells import (ACT_SPACE, EDGE_GRID, GRID, MN_END, NW_ENC, PSD_ENC_Y, PSD_NGATE, PSD_TIE, TIE_H, TIE_NW, VIA,
+                     LayoutError, Placed, insert, rect, round_up, via1, via2)
+from .route import (BAR_GAP, BAR_H, M1_LENGTH, M1_SPACE, M2_AREA, M2_PITCH, M2_W, PAD_W, PAD_Y, RISER_PITCH, VIA_M1,
+                    VIA_M1_X, Vias, area_track, column, column_to_track, end_label, gate_bar, gate_centre, track_span)
 
 CELL = "leesa_scdc"
 INSTANCES = {instance.name: instance for instance in netlist.SCDC_DEVICES}
@@ -77,18 +77,11 @@ STACK = ("MDB", "MDA")   # the detector stack: no riser of another net over it
 STACK_NETS = {"N", "C", "D", "VBL"}
 
 # Kit rules and drawing choices of this cell, nm
-PSD_NGATE = 300      # pSD.j: pSD space to an NFET gate
 NW_SPACE_N = 310     # NW.d: NWell space to N+Activ
-M2_AREA = 144_000    # Mn.d: Metal2 and Metal3 area, nm2
-M1_LENGTH = 600      # a column of Cont width (0.16 um) this long meets M1.d (0.09 um2)
 STRAP_W = 2 * VIA_M1_X   # a gate strap, under 0.3 um so that M1.e never applies
-PAD_Y = BAR_GAP + BAR_H // 2   # a row's gate edge to the centre of its gate pads, the channel's outer levels
 GATE_PITCH = 480     # channel levels: a pad's Metal1 ends M1.b clear of the next level's via
 # Straps from the two rows of a channel closer than this reach different levels, the lower row's first.
 STRAP_CLEAR = PAD_W // 2 + STRAP_W // 2 + M1_SPACE
-RISER_PITCH = M2_PITCH
-GRID = 5             # manufacturing grid
-EDGE_GRID = 10       # the outline's edges are multiples of it
 
 
 @dataclass
@@ -166,17 +159,6 @@ def place(sizes: Sizes, layout: db.Layout) -> dict[str, list[Entry]]:
                 rows[key] += entries
                 cursor[key] = shift + widths[key] + ACT_SPACE
     return rows
-
-
-def _span(xs: list[int]) -> tuple[int, int]:
-    """The Metal2 of a track with vias at XS, lengthened to the area rule (Mn.d)."""
-    overhang = VIA // 2 + MN_END
-    x0, x1 = min(xs) - overhang, max(xs) + overhang
-    short = M2_AREA // M2_W - (x1 - x0)
-    if short > 0:
-        grow = round_up(short, 2 * GRID) // 2
-        x0, x1 = x0 - grow, x1 + grow
-    return x0, x1
 
 
 def _apart(a: tuple[int, int], b: tuple[int, int]) -> bool:
@@ -345,14 +327,14 @@ def plan(sizes: Sizes, layout: db.Layout) -> Plan:
     spans: dict[str, dict[str, tuple[int, int]]] = {}
     levels_of_rows = {}
     for key in rows:
-        spans[key] = {net: _span(with_riser(net, xs)) for (k, net), xs in diffusion.items()
+        spans[key] = {net: track_span(with_riser(net, xs)) for (k, net), xs in diffusion.items()
                       if k == key and (len(xs) > 1 or net in risers or net in ROW_PORTS)}
         levels_of_rows[key] = {net: i for i, level in enumerate(row_levels(spans[key])) for net in level}
 
     # Channel tracks: every gate net, for its straps or its label
     levels_of_channels = {}
     for channel, (low, high) in CHANNELS.items():
-        spans[channel] = {net: _span(with_riser(net, xs)) for (c, net), xs in gates.items() if c == channel}
+        spans[channel] = {net: track_span(with_riser(net, xs)) for (c, net), xs in gates.items() if c == channel}
         levels = channel_levels(pads[low], pads[high], spans[channel])
         while len(levels) < 2:
             levels.append([])
@@ -519,30 +501,24 @@ def draw(sizes: Sizes) -> db.Layout:
         ys = [rail_box[key].center().y for key in ("vss0", "vss1")]
         for y in ys:
             via1(layout, top, x, y)
-            x0, x1 = _span([x])
-            rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
+            area_track(layout, top, y, [x])
             via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
         riser("VSS", x, ys)
 
     # Metal2 tracks
-    boxes: dict[tuple[str, int], db.Box] = {}
-    for (net, y), xs in sorted(tracks.items()):
-        x0, x1 = _span(xs)
-        boxes[net, y] = rect(layout, top, "Metal2", x0, y - M2_W // 2, x1, y + M2_W // 2)
+    boxes = {(net, y): area_track(layout, top, y, xs) for (net, y), xs in sorted(tracks.items())}
 
     # Ports, each on its lowest track
     def port(net: str, wheres) -> None:
         y = min(place_y(net, w) for w in wheres if net in (level_y[w] if w in ROW else gate_y[w]))
-        box = boxes[net, y]
-        label(layout, top, "Metal2", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal2", net, boxes[net, y])
 
     for net in GATE_PORTS:
         port(net, CHANNELS)
     for net in ROW_PORTS:
         port(net, ROW)
     for key, net in (("vss0", "VSS"), ("vdd", "VDD")):
-        box = rail_box[key]
-        label(layout, top, "Metal1", net, db.Box(box.left, box.bottom, box.left + M2_W, box.top))
+        end_label(layout, top, "Metal1", net, rail_box[key])
 
     # The VDD well of both PMOS rows, and their pSD
     rect(layout, top, "NWell", x_left, edges["P1"] - NW_ENC, x_right, edges["P2"] + NW_ENC)
