@@ -1,4 +1,4 @@
-* detector trip by DC sweep: the stack, the pull-up with its switches on, and the SCDS inverter alone
+* detector trip by DC sweep: the two stacks, the pull-up with its switches on, and the SCDS inverter alone
 .include corner.inc
 .include params.inc
 .csparam vdd_v={vdd}
@@ -13,6 +13,8 @@ xmpe pe 0 pc vdd sg13_lv_pmos w={ow*1e-6} l={ol*1e-6} ng=1
 xmpi n vbl pe vdd sg13_lv_pmos w={pw*1e-6} l={pl*1e-6} ng={png}
 xmda n c m 0 sg13_lv_nmos w={sw*1e-6} l={sl*1e-6} ng=1
 xmdb m d 0 0 sg13_lv_nmos w={sw*1e-6} l={sl*1e-6} ng=1
+xmdc n d m2 0 sg13_lv_nmos w={sw*1e-6} l={sl*1e-6} ng=1
+xmdd m2 c 0 0 sg13_lv_nmos w={sw*1e-6} l={sl*1e-6} ng=1
 xmsp scds n vdd vdd sg13_lv_pmos w={ipw*1e-6} l={ipl*1e-6} ng=1
 xmsn scds n 0 0 sg13_lv_nmos w={inw*1e-6} l={inl*1e-6} ng=1
 .control

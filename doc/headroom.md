@@ -32,9 +32,9 @@ there.
 ## Corners
 
 From `make headroom` at commit 943655d, 2026-12-23, in 22 ngspice runs,
-except the level column, which is from `leesa headroom` at commit d5a1c2d
-(2026-12-23), after the detector's series devices became 1/0.3 um in place of
-1/0.13 um; every other figure of that run agrees with the table. The
+except the level column, which is from `leesa headroom` at commit 07d1efe
+(2026-12-23), after the detector's series devices became 0.5/0.3 um in place
+of 1/0.13 um; every other figure of that run agrees with the table. The
 margins are in mV. DL is the data-line level, VDL the bias cell's own
 data-line level and VREF the level of the reference switches. The supply is
 the current from VDD, leesa_bias's own current included, with the bias
@@ -42,13 +42,13 @@ cell's share in the last column.
 
 | corner | load | m1 | m3 | sink | input | upper | level | DL, mV | VDL, mV | VREF, mV | C level, mV | supply, uA | bias, uA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 53.0 | 338.7 | 52.3 | -5.6 | 248.5 | 447.2 | 132.9 | 190.1 | 199.2 | 197.3 | 561.5 | 19.44 | 5.08 |
-| ss_hot | -7.5 | 272.7 | -36.2 | -14.8 | 201.1 | 284.1 | 160.2 | 214.4 | 246.3 | 240.9 | 569.1 | 14.20 | 3.48 |
-| ss_cold | -156.7 | 424.3 | 250.7 | -53.9 | 390.9 | 276.7 | 68.5 | 113.9 | 178.2 | 175.9 | 606.3 | 20.60 | 5.03 |
-| ff_hot | 306.9 | 217.8 | -182.3 | 45.3 | 70.4 | 623.8 | 203.7 | 279.3 | 235.6 | 234.2 | 503.4 | 18.45 | 5.14 |
-| ff_cold | 156.3 | 377.8 | 96.3 | 7.3 | 261.9 | 643.4 | 103.0 | 175.5 | 158.3 | 159.0 | 532.7 | 24.08 | 6.83 |
-| sf | 115.8 | 312.7 | 27.0 | -16.6 | 283.3 | 411.1 | 130.4 | 180.4 | 209.9 | 207.7 | 587.0 | 20.04 | 5.15 |
-| fs | -10.6 | 365.6 | 80.9 | 3.9 | 214.2 | 487.6 | 131.3 | 197.7 | 187.9 | 186.4 | 533.4 | 18.74 | 5.02 |
+| tt | 53.0 | 338.7 | 52.3 | -5.6 | 248.5 | 447.2 | 99.0 | 190.1 | 199.2 | 197.3 | 561.5 | 19.44 | 5.08 |
+| ss_hot | -7.5 | 272.7 | -36.2 | -14.8 | 201.1 | 284.1 | 113.5 | 214.4 | 246.3 | 240.9 | 569.1 | 14.20 | 3.48 |
+| ss_cold | -156.7 | 424.3 | 250.7 | -53.9 | 390.9 | 276.7 | 33.6 | 113.9 | 178.2 | 175.9 | 606.3 | 20.60 | 5.03 |
+| ff_hot | 306.9 | 217.8 | -182.3 | 45.3 | 70.4 | 623.8 | 169.4 | 279.3 | 235.6 | 234.2 | 503.4 | 18.45 | 5.14 |
+| ff_cold | 156.3 | 377.8 | 96.3 | 7.3 | 261.9 | 643.4 | 80.1 | 175.5 | 158.3 | 159.0 | 532.7 | 24.08 | 6.83 |
+| sf | 115.8 | 312.7 | 27.0 | -16.6 | 283.3 | 411.1 | 93.5 | 180.4 | 209.9 | 207.7 | 587.0 | 20.04 | 5.15 |
+| fs | -10.6 | 365.6 | 80.9 | 3.9 | 214.2 | 487.6 | 100.5 | 197.7 | 187.9 | 186.4 | 533.4 | 18.74 | 5.02 |
 
 Only ff_cold meets every margin. The margins are those of the run before
 VREF (`make headroom` at commit e4fd5a5, 2026-12-23) within 0.9 mV, since
@@ -68,7 +68,7 @@ drops of M1 and M3 take most of the supply. M3 is short at the hot corners,
 where the data lines sit highest and M3's source lowest. At ss_cold the
 small loads of C and D carry the current that the starved bitline loads
 cannot. The level check passes everywhere with the detector's present series
-devices, whose lower threshold at L = 0.3 um gives 68.5 mV of spare at
+devices, whose lower threshold at L = 0.3 um leaves 33.6 mV of spare at
 ss_cold.
 At tt the devices alone carried what the DC solution gave them to 0.001 uA
 (4.058 uA in the switch, load, M1 and M3, 7.180 uA in the sink, 3.122 uA in
@@ -78,17 +78,17 @@ the input device and the small load).
 
 The crossings that the seven corners leave out are in design/crossings.toml.
 From `make crossings` at commit 943655d, 2026-12-23, outside CI, with the level
-column from `leesa headroom --table design/crossings.toml` at commit d5a1c2d:
+column from `leesa headroom --table design/crossings.toml` at commit 07d1efe:
 
 | crossing | load | m1 | m3 | sink | input | upper | level | DL, mV | VDL, mV | VREF, mV | C level, mV | supply, uA | bias, uA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 137.1 | 182.3 | -169.2 | 20.4 | 62.4 | 426.3 | 164.4 | 248.6 | 215.9 | 211.2 | 464.1 | 15.16 | 4.22 |
-| ss_cold_high | 5.3 | 463.9 | 227.0 | -20.5 | 398.9 | 458.6 | 119.3 | 154.7 | 199.2 | 198.8 | 657.1 | 27.15 | 6.45 |
-| sf_cold_low | -35.4 | 359.9 | 154.5 | -40.2 | 357.5 | 314.7 | 73.9 | 127.2 | 170.5 | 168.4 | 584.3 | 20.88 | 5.30 |
-| fs_cold_low | -146.8 | 408.2 | 209.9 | -28.0 | 295.2 | 385.2 | 73.4 | 135.9 | 149.7 | 148.2 | 529.8 | 19.24 | 5.28 |
+| ff_hot_low | 137.1 | 182.3 | -169.2 | 20.4 | 62.4 | 426.3 | 130.1 | 248.6 | 215.9 | 211.2 | 464.1 | 15.16 | 4.22 |
+| ss_cold_high | 5.3 | 463.9 | 227.0 | -20.5 | 398.9 | 458.6 | 84.4 | 154.7 | 199.2 | 198.8 | 657.1 | 27.15 | 6.45 |
+| sf_cold_low | -35.4 | 359.9 | 154.5 | -40.2 | 357.5 | 314.7 | 41.9 | 127.2 | 170.5 | 168.4 | 584.3 | 20.88 | 5.30 |
+| fs_cold_low | -146.8 | 408.2 | 209.9 | -28.0 | 295.2 | 385.2 | 47.4 | 135.9 | 149.7 | 148.2 | 529.8 | 19.24 | 5.28 |
 
 The crossings miss as their nearest corners do, with margins within 0.6 mV
 of `make crossings` at commit e4fd5a5 (2026-12-23), and VREF 0.4 to 4.7 mV
-under VDL. The level margin is met at every crossing, 73.4 mV at
-fs_cold_low the least. Why no sizing meets the load and M3 margins together is in
+under VDL. The level margin is met at every crossing, 41.9 mV at
+sf_cold_low the least. Why no sizing meets the load and M3 margins together is in
 "Front end of the read path", under what binds.
