@@ -36,14 +36,18 @@ while the amplifier equalizes. DOUT is Q through our own inverter MOP, MON.
 | WE | in | write enable |
 | VBL | in | the bitline load's bias from leesa_bias |
 | SCDS | out | high while C and D both sit near the equalized level |
-| EN | out | not SCDS |
+| EN | out | high: the latch loads; nor(SCDS, Y), so low once EQ falls |
 | EQ | out | low: the equalizers are on |
 | VDD, VSS | supply | |
 
-MDA and MDB, gated by C and D, are in series from node N to VSS. While both
-outputs sit at the equalized level they hold N low, and SCDS, which is N
-through the inverter MSP, MSN, is high. When one output falls the stack turns
-off and MPI pulls N up, so SCDS falls and EN rises. MPI is biased from VBL,
+Two stacks join node N to VSS: MDA (gate C) over MDB (gate D), and MDC
+(gate D) over MDD (gate C). While both outputs sit at the equalized level
+they hold N low, and SCDS, which is N through the inverter MSP, MSN, is
+high. When one output falls both stacks turn off and MPI pulls N up, so SCDS
+falls and EN rises. The two stacks in opposite order give C and D the same
+load. With one stack, the step of N when the pull-up came on at the CLOCK
+fall reached C and D unequally, through the upper device's gate-drain
+capacitance, and set the amplifier's decision (see the review below). MPI is biased from VBL,
 so its current follows the reference current of leesa_bias. It is switched on
 only while the amplifier senses, by MPC (gate CLOCK, on while CLOCK is low)
 and MPE (gate Y, on while EQ is high). In the equalization state and between
@@ -54,9 +58,10 @@ starts to fall, which makes the edge clean.
 The trip is the level of the falling output at which the stack's current
 drops to MPI's. It must lie at least 100 mV under the equalized level, so
 that SCDS and EN stay put while C and D are equalized, and above the
-data-line level, so that a read trips it. MPI is short (4/0.25 um), which
-keeps its drain small on N, and the stack (1/0.3 um) is weak enough to put
-the trip 117 to 199 mV under the equalized level at the seven corners.
+data-line level, so that a read trips it. MPI is short (two fingers of
+2/0.25 um), which keeps its drain small on N, and the stacks (0.5/0.3 um
+devices) are weak enough to put the trip 122 to 194 mV under the equalized
+level at the seven corners.
 
 EQ is a NOR latch. QL is nor(P, WE, QLB) and QLB is nor(SET, QL), and EQ is
 driven from Y = not(WEB and (QL or SET)). SET is ATD and not WE, made by a
@@ -72,9 +77,11 @@ The sequence of an access is then:
 3. CLOCK rises and the amplifier equalizes C and D. The pull-up is off.
 4. CLOCK falls, the pull-up comes on, and the stack holds N low until one
    output leaves the equalized level. SCDS then falls, EN rises and the
-   latch loads. P resets QL and EQ falls.
-5. EQ low switches the pull-up off and MER on. C and D come back together,
-   the stack discharges N, SCDS rises and EN falls, and DOUT holds.
+   latch loads. P resets QL, Y rises, and EN and EQ fall.
+5. EQ low switches the pull-up off and MER on. C and D come back together
+   and the stacks discharge N, so SCDS rises. EN is already low, so the RS
+   latch's two stacks never conduct together while C and D pass each other,
+   and DOUT holds.
 
 A write has no CLOCK pulse and no SCDS edge. WE high resets QL through MQ5,
 keeps SET low, and takes Y high and EQ low directly. ATD comes 0.2 ns before
@@ -125,8 +132,8 @@ EN never rises when D leaves.
 
 ## Figures
 
-From `make latch` and `make crossings` (latch part) at commit e9663dc,
-2026-12-23, 63 runs and 239 CPU s for the seven corners. Every check passes
+From `make latch` and `make crossings` (latch part) at commit 07d1efe,
+2026-12-23, 63 runs and 282 CPU s for the seven corners. Every check passes
 at every corner and crossing. The detector's delay runs from the falling
 output leaving the equalized level by 10 mV to EN at VDD/2, and "under eq"
 and "over DL" are the trip's distance under the equalized level and above
@@ -136,41 +143,41 @@ the data-line level, each the worse of C and D.
 
 | corner | C eq, V | C idle, V | DL, V | trip C, V | trip D, V | under eq, mV | over DL, mV | C to EN, ns | D to EN, ns | SCDS to EQ, ns | ATD to EQ, ns | eq state, nA | idle, nA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.561 | 0.650 | 0.190 | 0.404 | 0.400 | 157.3 | 210.3 | 1.01 | 1.21 | 0.41 | 0.25 | 10.6 | 0.8 |
-| ss_hot | 0.569 | 0.618 | 0.214 | 0.371 | 0.365 | 198.6 | 150.7 | 1.48 | 1.81 | 0.66 | 0.39 | 18.2 | 4.7 |
-| ss_cold | 0.606 | 0.626 | 0.114 | 0.454 | 0.456 | 150.0 | 340.1 | 2.08 | 2.41 | 0.74 | 0.40 | 7.6 | 0.0 |
-| ff_hot | 0.503 | 0.866 | 0.279 | 0.348 | 0.330 | 155.0 | 50.8 | 0.98 | 1.21 | 0.28 | 0.19 | 156.6 | 177.0 |
-| ff_cold | 0.533 | 0.742 | 0.175 | 0.415 | 0.411 | 117.2 | 235.7 | 0.75 | 0.87 | 0.26 | 0.17 | 8.2 | 1.3 |
-| sf | 0.587 | 0.679 | 0.180 | 0.425 | 0.423 | 162.0 | 242.5 | 1.10 | 1.31 | 0.40 | 0.26 | 10.9 | 1.5 |
-| fs | 0.533 | 0.619 | 0.198 | 0.384 | 0.378 | 149.5 | 180.5 | 0.95 | 1.13 | 0.43 | 0.25 | 11.0 | 0.9 |
+| tt | 0.561 | 0.650 | 0.190 | 0.405 | 0.405 | 156.5 | 215.0 | 1.15 | 1.15 | 0.45 | 0.27 | 17.4 | 0.8 |
+| ss_hot | 0.569 | 0.618 | 0.214 | 0.375 | 0.375 | 193.8 | 160.9 | 1.69 | 1.69 | 0.72 | 0.42 | 27.8 | 21.1 |
+| ss_cold | 0.606 | 0.626 | 0.114 | 0.465 | 0.465 | 141.6 | 350.8 | 2.31 | 2.31 | 0.80 | 0.43 | 13.1 | 0.0 |
+| ff_hot | 0.503 | 0.866 | 0.279 | 0.333 | 0.333 | 170.5 | 53.6 | 1.18 | 1.18 | 0.30 | 0.21 | 156.9 | 162.3 |
+| ff_cold | 0.533 | 0.742 | 0.175 | 0.411 | 0.411 | 121.9 | 235.3 | 0.84 | 0.84 | 0.28 | 0.19 | 13.3 | 10.3 |
+| sf | 0.587 | 0.679 | 0.180 | 0.430 | 0.430 | 156.7 | 249.8 | 1.24 | 1.24 | 0.43 | 0.27 | 17.7 | 1.4 |
+| fs | 0.533 | 0.619 | 0.198 | 0.380 | 0.380 | 153.2 | 182.5 | 1.08 | 1.08 | 0.47 | 0.27 | 17.8 | 1.0 |
 
 ### RS latch and EQ, seven corners
 
 | corner | EN to DOUT rise, ns | EN to DOUT fall, ns | hold droop, mV | static, nA | EQ peak, 50 ps ramp, V | EQ peak, 10 us ramp, V | EQ at write start, V | EQ in write, mV |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.095 | 0.203 | 1.9 | 0.105 | 0.204 | 0.058 | 0.76 | 1.0 |
-| ss_hot | 0.141 | 0.317 | 2.5 | 0.704 | 0.191 | 0.069 | 0.01 | 1.0 |
-| ss_cold | 0.141 | 0.318 | 2.3 | 0.003 | 0.180 | 0.080 | 0.01 | 1.0 |
-| ff_hot | 0.075 | 0.151 | 4.2 | 29.900 | 0.262 | 0.063 | 1.33 | 0.8 |
-| ff_cold | 0.069 | 0.137 | 1.6 | 0.095 | 0.210 | 0.054 | 1.34 | 0.7 |
-| sf | 0.095 | 0.200 | 1.9 | 0.207 | 0.226 | 0.097 | 0.72 | 1.0 |
-| fs | 0.096 | 0.205 | 2.0 | 0.128 | 0.182 | 0.032 | 0.78 | 1.0 |
+| tt | 0.095 | 0.203 | 1.9 | 0.105 | 0.229 | 0.064 | 0.48 | 0.9 |
+| ss_hot | 0.141 | 0.317 | 2.5 | 0.704 | 0.200 | 0.072 | 0.00 | 1.0 |
+| ss_cold | 0.141 | 0.318 | 2.3 | 0.003 | 0.247 | 0.118 | 0.00 | 0.8 |
+| ff_hot | 0.075 | 0.151 | 4.2 | 29.900 | 0.282 | 0.065 | 1.31 | 0.8 |
+| ff_cold | 0.069 | 0.137 | 1.6 | 0.095 | 0.249 | 0.070 | 1.34 | 0.6 |
+| sf | 0.095 | 0.200 | 1.9 | 0.207 | 0.253 | 0.098 | 0.45 | 0.9 |
+| fs | 0.096 | 0.205 | 2.0 | 0.128 | 0.206 | 0.038 | 0.51 | 0.8 |
 
 ### Crossings
 
 | corner | C eq, V | C idle, V | DL, V | trip C, V | trip D, V | under eq, mV | over DL, mV | C to EN, ns | D to EN, ns | SCDS to EQ, ns | ATD to EQ, ns | eq state, nA | idle, nA |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 0.464 | 0.659 | 0.249 | 0.323 | 0.307 | 141.6 | 58.5 | 1.08 | 1.30 | 0.39 | 0.26 | 136.9 | 142.6 |
-| ss_cold_high | 0.657 | 0.702 | 0.155 | 0.480 | 0.482 | 174.9 | 325.8 | 1.36 | 1.60 | 0.42 | 0.24 | 7.6 | 0.1 |
-| sf_cold_low | 0.584 | 0.613 | 0.127 | 0.442 | 0.444 | 140.8 | 314.9 | 1.58 | 1.84 | 0.54 | 0.33 | 7.3 | 9.5 |
-| fs_cold_low | 0.530 | 0.556 | 0.136 | 0.405 | 0.403 | 124.9 | 267.1 | 1.27 | 1.47 | 0.57 | 0.32 | 7.5 | 0.2 |
+| ff_hot_low | 0.464 | 0.659 | 0.249 | 0.308 | 0.308 | 155.9 | 59.6 | 1.28 | 1.28 | 0.42 | 0.28 | 148.2 | 137.6 |
+| ss_cold_high | 0.657 | 0.702 | 0.155 | 0.492 | 0.492 | 165.4 | 337.0 | 1.51 | 1.51 | 0.46 | 0.25 | 7.6 | 9.3 |
+| sf_cold_low | 0.584 | 0.613 | 0.127 | 0.449 | 0.449 | 134.9 | 322.2 | 1.76 | 1.76 | 0.58 | 0.36 | 12.9 | 0.2 |
+| fs_cold_low | 0.530 | 0.556 | 0.136 | 0.404 | 0.404 | 125.9 | 268.0 | 1.42 | 1.42 | 0.62 | 0.34 | 13.0 | 0.2 |
 
 | corner | EN to DOUT rise, ns | EN to DOUT fall, ns | hold droop, mV | static, nA | EQ peak, 50 ps ramp, V | EQ peak, 10 us ramp, V | EQ at write start, V | EQ in write, mV |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_low | 0.098 | 0.202 | 2.1 | 25.540 | 0.211 | 0.062 | 0.50 | 1.1 |
-| ss_cold_high | 0.090 | 0.194 | 1.7 | 0.007 | 0.220 | 0.080 | 1.17 | 1.0 |
-| sf_cold_low | 0.120 | 0.250 | 2.1 | 0.016 | 0.192 | 0.096 | 0.03 | 1.1 |
-| fs_cold_low | 0.117 | 0.258 | 2.1 | 0.012 | 0.165 | 0.046 | 0.04 | 0.9 |
+| ff_hot_low | 0.098 | 0.202 | 2.1 | 25.540 | 0.229 | 0.064 | 0.28 | 1.0 |
+| ss_cold_high | 0.090 | 0.194 | 1.7 | 0.007 | 0.252 | 0.117 | 0.86 | 0.9 |
+| sf_cold_low | 0.120 | 0.250 | 2.1 | 0.016 | 0.243 | 0.108 | 0.01 | 1.0 |
+| fs_cold_low | 0.117 | 0.258 | 2.1 | 0.012 | 0.219 | 0.071 | 0.01 | 0.8 |
 
 The two cells are not in the eq bench of `make bias`. An operating point of
 the column with them can settle with the RS latch or the EQ latch halfway
@@ -182,43 +189,77 @@ transient: at most 30 nA and 157 nA, both at ff_hot.
 
 ## Second simulation of the trip
 
-tests/test_latch.py sweeps C in DC over a deck of the stack, the pull-up
-with its two switches on, and the SCDS inverter (trip_dc.sp) at tt. The DC
-trip is 0.416 V against 0.404 V from the slow ramp of the whole cell
-(`pytest tests/test_latch.py`, commit e9663dc with the deck taking MPI's
-finger count, 2026-12-23). The test allows
+tests/test_latch.py sweeps C in DC over a deck of the two stacks, the
+pull-up with its two switches on, and the SCDS inverter (trip_dc.sp) at tt.
+The DC trip is 0.420 V against 0.405 V from the slow ramp of the whole cell
+(`pytest tests/test_latch.py`, commit 4cf8219, 2026-12-23). The test allows
 20 mV, and a factor of 2 in MPI's current moves the trip by about 30 mV.
+
+## The column with both cells
+
+The review of the two cells (see "Review of the latch and timing cells" in
+the review table) ran them in a column deck of its own, which is not kept in
+the repository: leesa_bias, four leesa_colsel, leesa_csa and both cells,
+EQ from leesa_scdc on its real loads, 4 pF on every line, a 20 uA cell
+current alternating between BL and BLB, the bench timing of the
+specification, and the front-end study's data-line reference switches. The
+same deck, run again with the netlist of commit 07d1efe, gave:
+
+| corner | reads right of 6 | reads without EN | CLOCK fall to DOUT, ns | EN high, ns | lowest high node of the RS latch while EN is high, V |
+|---|---|---|---|---|---|
+| tt | 6 | 0 | 2.55 to 2.77 | 0.40 | 1.163 |
+| ss_hot | 6 | 0 | 3.51 to 4.57 | 0.62 | 1.048 |
+| ss_cold | 2 | 0 | 3.01 to 3.19 | 0.62 | 1.050 |
+| ff_hot | 2 | 4 | 6.53 | 0.30 | 1.278 |
+| ff_cold | 6 | 0 | 1.95 to 2.48 | 0.26 | 1.281 |
+| sf | 6 | 0 | 2.69 to 3.17 | 0.39 to 0.40 | 1.166 |
+| fs | 6 | 0 | 2.39 to 2.57 | 0.40 to 0.41 | 1.161 |
+| ff_hot_low | 6 | 0 | 4.04 to 7.66 | 0.41 to 0.42 | 1.047 |
+| ss_cold_high | 6 | 0 | 2.89 to 3.59 | 0.39 | 1.279 |
+| sf_cold_low | 6 | 0 | 3.43 to 3.70 | 0.49 | 1.053 |
+| fs_cold_low | 1 | 4 | 0.40 to 2.12 | 0.49 | 1.049 |
+
+Before the change the deck read 3 of 6 right at tt, 1 at ss_hot and none
+at ss_cold and ff_hot, and the high node of the RS latch sagged to 0.49 V
+at ff_hot while EN overlapped MER. The misses left are the front end's: at
+ss_cold the amplifier decides before the CLOCK fall, at ff_hot the data
+lines sit so high that the lower output stays above the trip, and at
+fs_cold_low the amplifier does not equalize C and D (below).
 
 ## What is not met
 
 The detector is slow. From one output leaving the equalized level to EN
-takes 0.75 ns at ff_cold and 2.41 ns at ss_cold, against 0.07 to 0.32 ns for
-the latch. MPI must stay weaker than the stack at 100 mV under the
-equalized level, so it carries about 2.5 uA at tt, and N takes most of a nanosecond to
-reach the SCDS inverter's threshold. A stronger pull-up needs a wider stack,
-which loads C and D. The forms tried on the way, in runs not kept in the
+takes 0.84 ns at ff_cold and 2.31 ns at ss_cold, against 0.07 to 0.32 ns
+for the latch, and in the column above the CLOCK fall to DOUT is 1.95 ns at
+best and over 3 ns at the slow corners, against the 2 ns of the sense delay
+row. MPI must stay weaker than the stacks 100 mV under the equalized level,
+so it carries about 2.5 uA at tt, and N takes most of a nanosecond to reach
+the SCDS inverter's threshold. A stronger pull-up needs wider stacks, which
+load C and D. The forms tried on the way, in runs not kept in the
 repository (a PMOS of fixed gate, the stack's own complement as a NAND
-pull-up, MPI biased from VBP), were faster
-at some corners, but each put the trip under 100 mV at the fast or the cold
-corners, because their pull-up does not track the stack over temperature
-and supply. The sense delay row (2 ns from the CLOCK fall to DOUT) will
-carry this, and it is on signoff/pending.
+pull-up, MPI biased from VBP), were faster at some corners, but each put
+the trip under 100 mV at the fast or the cold corners, because their
+pull-up does not track the stack over temperature and supply.
 
-The trip lies only 51 mV above the data-line level at ff_hot and 59 mV at
-ff_hot_low. In the front-end study the data lines drifted up to 0.43 to
-0.48 V over repeated reads at ff_hot, and the low output with them, which
-is above this trip. Such a read would never trip the detector, so EQ would
-stay high. The cure belongs to the data-line level, and the read bench of
-leesa_column will show it.
+The trip lies only 54 mV above the data-line level at ff_hot and 60 mV at
+ff_hot_low, as the data line sits in the equalization state. In a read the
+data lines sit higher at ff_hot (0.42 V at rest in the review's column),
+the lower output stays above the trip, and the read never ends: EN does not
+rise and EQ stays high. The cure belongs to the data-line level.
+
+At fs_cold_low, and less so at ss_cold, the amplifier does not bring C and
+D together. Started 20 mV apart, they end 194 mV apart in the equalization
+state and 229 mV apart at rest after 30 ns at fs_cold_low (46 mV and
+162 mV at ss_cold), where every other corner ends under 10 mV (review of the
+latch and timing cells). The lower output then sits under the trip between
+accesses, so SCDS stays low and EQ stays high from the second read on.
 
 ATD comes 0.2 ns before WE in the bench timing, and the set path is about as
 fast, so EQ rises for a moment at the start of a write at some corners (to
-1.34 V at ff_cold, 0.01 V at ss_cold). WE brings it back low within 0.5 ns
+1.34 V at ff_cold, 0.00 V at ss_cold). WE brings it back low within 0.5 ns
 of the access's start, while CSB is falling. The conveyors' equalizers are
 then off for a few hundred picoseconds with the column being selected. The
 write-then-read case of the residual bench will show whether that matters.
-
-The benches drive C and D from sources. How long EN stays high before MER
-brings C and D back, and whether the latch loads in that time, depends on
-the amplifier and the data lines, and is left to the read bench on
-leesa_column.
+At ss_hot and ss_cold, ATD takes 0.42 to 0.43 ns to set EQ, so the
+conveyors' equalizers are still on for about 0.2 ns after CSB falls and the
+word line rises.
