@@ -888,3 +888,154 @@ not changed after the review, so the rows stay open.
        in either state.
      - ``tests/test_bias.py::test_without_its_start_up_the_reference_is_caught``.
      - Covered.
+
+Review of the latch and timing cells
+------------------------------------
+
+leesa_rslatch and leesa_scdc were put to a fresh review once they had their
+netlists and benches. The review was given the specification, the plan and
+the two cells, and worked cases through them in ngspice at the seven corners
+and the four crossings: the levels that every gate reading C and D sees,
+the trip against the levels that the amplifier produces in a read, races of
+ATD, CLOCK, WE and SCDS, EN's width against the latch, VDD ramps of 50 ps
+and 10 us, and mismatch of the trip. It built a column deck of its own with
+leesa_bias, four leesa_colsel, leesa_csa and both cells in the loop, EQ and
+EN on their real loads, 4 pF on every line and a 20 uA cell current. That
+deck is not kept in the repository. The rows below are its findings and
+those of the latch benches (RS latch, detector and timing cell). The cells
+were changed for scdc-stack-asymmetry and en-after-merge (commit 07d1efe),
+and the same deck was run again after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 12 22 18 12
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - State
+   * - scdc-stack-asymmetry
+     - The column deck, alternating reads: with one stack (MDA over MDB),
+       reads right of 6 were 3 at tt, 1 at ss_hot, 0 at ss_cold and ff_hot,
+       3 at ff_cold, sf and fs. When the pull-up comes on at the CLOCK fall
+       N steps up, and through the upper device's gate-drain capacitance the
+       step reaches C and D unequally: C - D was 2.75 mV 0.1 ns after the
+       fall at tt with no cell current, against 0.05 mV with the detector
+       reading buffered copies of C and D.
+     - Critical: wrong data.
+     - A second stack in the opposite order (MDC over MDD), each device at
+       half width, so C and D see the same load.
+     - The column deck at 07d1efe: 6 of 6 right at tt, ss_hot, ff_cold, sf,
+       fs, ff_hot_low, ss_cold_high and sf_cold_low; the misses left are in
+       other rows. ``make latch`` prints the trips of C and D apart, now
+       equal.
+     - Fixed.
+   * - en-after-merge
+     - EN = not SCDS fell 0.41 to 1.75 ns after EQ, while MER pulled C and D
+       together with both of the RS latch's stacks on. The latch's high node
+       sagged to 0.49 V at ff_hot; with 5 fF more on C, D, N, EN and EQ,
+       DOUT swung to the wrong value for about 0.2 ns. On its own at ff_hot,
+       EN falling 0.3 ns after C and D merge flipped 20 of 20 mismatch
+       samples.
+     - High: a read's data lost after it was latched.
+     - EN = nor(SCDS, Y), so it falls with EQ, before C and D move.
+     - The column deck at 07d1efe: the high node stays at 1.047 V or more
+       at every corner while EN is high, and EN is high 0.26 to 0.62 ns,
+       against the latch's 0.07 to 0.32 ns load time.
+     - Fixed; the read bench on leesa_column will carry the check
+       (``todo:bench:read``).
+   * - scdc-trip-dl-drift
+     - At ff_hot the data lines sit at 0.42 V in the column, and the lower
+       output bottoms at 0.34 to 0.42 V, above the trip of 0.31 to 0.33 V
+       (sigma 7.7 mV over 30 samples). Reads 1 to 4 raise no EN and leave
+       EQ high; at ff_hot_low after a 50 ps ramp reads 1 to 3 do the same.
+     - Critical at ff_hot: the read never ends.
+     - None plain: the data-line level must stay under the trip, or the
+       trip must follow the data line rather than a fixed threshold.
+     - ``make latch`` prints the trip's height over the data line of the
+       equalization state (54 mV at ff_hot); the column deck shows the read.
+     - Open: ``todo:scdc:trip-over-dl``.
+   * - scdc-slow
+     - With the detector reading buffered copies of C and D, before the
+       fixes above, the amplifier's decision to EN rising took 1.2 to 3.5 ns
+       and the CLOCK fall to DOUT 1.9 to 6.5 ns over the corners; after them
+       the column deck gives 1.95 to 7.66 ns, against the 2 ns of the sense
+       delay row. 5 fF more on C, D, N, EN and EQ at ss_hot
+       moves EN's rise from 3.1 to 3.9 ns to 4.3 to 5.7 ns after the fall.
+     - Critical for sense_delay.
+     - A stronger pull-up of N needs wider stacks, which load C and D; the
+       forms tried put the trip under 100 mV at some corner (RS latch,
+       detector and timing cell, what is not met). MPI and MON in two
+       fingers (commit e9663dc) took 0.1 to 0.25 ns off.
+     - ``make latch`` prints the detector's delay at every corner.
+     - Open: ``todo:scdc:detector-delay``, ``leesa:spec:sense_delay``.
+   * - csa-equalize-cold
+     - Started 20 mV apart, C and D end 194 mV apart in the equalization
+       state and 229 mV apart at rest after 30 ns at fs_cold_low, and 46 and
+       162 mV at ss_cold; every other corner ends under 10 mV. In the column
+       at fs_cold_low D rests under the trip, SCDS never rises, and EQ stays
+       high from read 2; A - B at the next ATD is 120 to 139 mV.
+     - High, at a crossing; the cause is in leesa_csa.
+     - None yet: the amplifier's equalizers must win over its cross pair at
+       the cold corners.
+     - The review's equalization deck; the residual bench will carry it.
+     - Open: ``todo:csa:equalize-cold``.
+   * - eq-bench-metastable
+     - The eq bench with the two cells in it found operating points with
+       the RS latch or the EQ latch between its states: 62.74 uA at
+       ff_cold, 38.66 uA of it in the RS latch with Q = QB = 0.638 V. A
+       nodeset did not move them.
+     - Medium: a wrong equalization current, from the bench.
+     - The two cells leave the eq bench; their share comes from their own
+       static benches, which set the latches by a nodeset and a transient.
+     - ``make latch`` (rslatch_static.sp, scdc_static.sp); ``make bias``.
+     - Fixed.
+   * - eq-power-up-set
+     - A 10 us VDD ramp at ss_cold left EQ high at the first access, with
+       SET made as nor(ATDB, WE): SET rose with the supply while ATDB lagged.
+       With a NAND set and EQ still driven from QLB, the same ramp still left
+       EQ high.
+     - High: the first access after power-up starts with the equalizers
+       off.
+     - SET from a NAND of ATD and WEB, so it stays low whenever ATD is low,
+       and EQ driven from Y, whose gates load QL. The two causes were not
+       separated further.
+     - ``make latch``: EQ's peak in both ramps at every corner and crossing
+       (at most 0.28 V); ``tests/test_latch.py`` runs tt and ss_cold.
+     - Fixed.
+   * - eq-write-start
+     - ATD comes 0.2 ns before WE, and the set path is about as fast: EQ
+       rises to 1.34 V at ff_cold and 1.31 V at ff_hot at the start of a
+       write, and to 1.06 V at fs 0.1 ns after CSB has fallen in the column
+       deck, before WE takes it low. A and B stayed equal there.
+     - Low.
+     - None in the cell: it cannot tell a write before WE. A later ATD or an
+       earlier WE in the timing would remove it.
+     - ``make latch`` prints EQ at the start of a write.
+     - Open: ``todo:scdc:write-start-eq``.
+   * - eq-set-late
+     - ATD takes 0.40 to 0.43 ns to set EQ at ss_hot and ss_cold, so the
+       conveyors' equalizers stay on about 0.2 ns after CSB falls.
+     - Low: a little of the read's signal is shorted at its start.
+     - None yet.
+     - ``make latch`` prints ATD to EQ.
+     - Open: ``todo:scdc:eq-set-late``.
+   * - eq-power-up-blip
+     - In the column deck after a 50 ps ramp EQ blips to 0.68 V for 32 ps
+       at ss_cold and to 0.75 V for 10 ps at ss_cold_high, then settles
+       low; the cell's own bench sees at most 0.28 V.
+     - Low.
+     - None: it settles before any access.
+     - The power-up read bench.
+     - Open: ``todo:bench:power-up-read``.
+   * - scdc-wiring-false-trip
+     - The review looked for an early trip in every read of every run, and
+       for SCDS or EN moving while EQ was high with CLOCK low after ATD (at
+       most 36 ps of that window, at ff_cold).
+     - None found.
+     - None needed.
+     - ``make latch`` (scdc_trip.sp) checks SCDS, EN and EQ while C and D
+       sit equalized.
+     - Covered.
