@@ -7,6 +7,8 @@ from leesa.kit import load_kit
 from leesa.sizes import load as load_sizes
 from leesa.spec import load_spec
 
+from conftest import copy_benches
+
 HAND = 0.44
 
 
@@ -135,12 +137,7 @@ def test_without_its_start_up_the_reference_is_caught(tmp_path, root, monkeypatc
 
 
 def test_missing_figure_fails(tmp_path, tt_bench, monkeypatch, root):
-    benches = tmp_path / "benches"
-    benches.mkdir()
-    for path in (root / "benches" / "bias").iterdir():
-        (benches / path.name).write_text(path.read_text())
-    deck = benches / "eq.sp"
-    deck.write_text(deck.read_text().replace('echo "eq.vdl_v = $&v(vdl)"\n', ""))
+    benches = copy_benches(root / "benches" / "bias", tmp_path / "benches", "eq.sp", 'echo "eq.vdl_v = $&v(vdl)"\n')
     monkeypatch.setattr(bias, "BENCHES", benches)
     with pytest.raises(ngspice.NgspiceError):
         tt_bench.run("eq.sp", "eq", bias.EQ_EXPECT)

@@ -5,6 +5,8 @@ from leesa.kit import load_kit
 from leesa.sizes import load as load_sizes
 from leesa.spec import load_spec
 
+from conftest import copy_benches
+
 VDD = 1.2
 LEVELS = {"levels.c_eq_v": 0.56, "levels.d_eq_v": 0.56, "levels.c_idle_v": 0.65, "levels.d_idle_v": 0.65,
           "levels.dl_v": 0.19, "levels.vbl_v": 0.75, "levels.vbp_v": 0.66}
@@ -189,12 +191,8 @@ def test_detector_reading_c_twice_is_caught(bench, monkeypatch):
 
 
 def test_missing_figure_fails(tmp_path, bench, monkeypatch, root):
-    benches = tmp_path / "benches"
-    benches.mkdir()
-    for path in (root / "benches" / "latch").iterdir():
-        (benches / path.name).write_text(path.read_text())
-    deck = benches / "rslatch_hold.sp"
-    deck.write_text(deck.read_text().replace('echo "rslatch.hold_end0_v = $&end0"\n', ""))
+    benches = copy_benches(root / "benches" / "latch", tmp_path / "benches", "rslatch_hold.sp",
+                           'echo "rslatch.hold_end0_v = $&end0"\n')
     monkeypatch.setattr(latch, "BENCHES", benches)
     b = bench("tt")
     with pytest.raises(ngspice.NgspiceError):
