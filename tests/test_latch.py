@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from leesa import latch, netlist, ngspice
@@ -226,3 +227,46 @@ def test_trip_agrees_with_a_dc_sweep(bench, root):
                    "inw": sense_n.w, "inl": sense_n.l, "ow": switch.w, "ol": switch.l})
     dc = b.run("trip_dc.sp", "trip_dc", ["trip_dc.trip_c_v"], params)
     assert dc["trip_dc.trip_c_v"] == pytest.approx(result["scdc_trip"]["scdc.trip_c_v"], abs=0.02)
+
+
+def crossing(t, y, level, after, rising):
+    """The first time after AFTER at which Y crosses LEVEL in the given sense, by linear interpolation."""
+    for i in range(1, len(t)):
+        if t[i] <= after:
+            continue
+        if (y[i - 1] < level <= y[i]) if rising else (y[i - 1] > level >= y[i]):
+            return t[i - 1] + (level - y[i - 1]) * (t[i] - t[i - 1]) / (y[i] - y[i - 1])
+    raise AssertionError(f"no crossing of {level} after {after}")
+
+
+@pytest.mark.parametrize("deck, figure, nodes, after, sense", [
+    ("rslatch_delay.sp", "rslatch.delay_rise_ns", ("en", "dout"), 4.4e-9, (True, True)),
+    ("rslatch_delay.sp", "rslatch.delay_fall_ns", ("en", "dout"), 7.9e-9, (True, False)),
+    ("scdc_delay.sp", "scdc.delay_b_ns", ("step", "enb"), 4.9e-9, (False, True)),
+])
+def test_delays_agree_with_the_waveform(tmp_path, bench, root, monkeypatch, deck, figure, nodes, after, sense):
+    # Second reading of each kind of delay at tt: the deck's own measure against crossings found in
+    # its written waveform. The detector's delay starts where the stepping output leaves the
+    # equalized level by 10 mV. A swapped edge or the wrong node would differ by far more than 1 ps.
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    for path in (root / "benches" / "latch").iterdir():
+        (benches / path.name).write_text(path.read_text())
+    text = (benches / deck).read_text()
+    (benches / deck).write_text(text.replace(
+        "let half = vdd_v / 2\n", f"let half = vdd_v / 2\nwrdata wave.txt v({nodes[0]}) v({nodes[1]})\n", 1))
+    monkeypatch.setattr(latch, "BENCHES", benches)
+    b = bench("tt")
+    levels = latch.levels_run(b)
+    params = latch.cell_params(b.corner, levels)
+    expect = latch.RSLATCH_DELAY if deck.startswith("rslatch") else latch.SCDC_DELAY
+    result = b.run(deck, "probe", expect, params)
+    wave = np.loadtxt(b.work / "tt" / "probe" / "wave.txt")
+    t, first, second = wave[:, 0], wave[:, 1], wave[:, 3]
+    half = b.corner.vdd / 2
+    if deck == "scdc_delay.sp":
+        t0 = crossing(t, first, params["ceq"] - 0.01, after, rising=False)
+    else:
+        t0 = crossing(t, first, half, after, rising=sense[0])
+    t1 = crossing(t, second, half, after, rising=sense[1])
+    assert result[figure] == pytest.approx((t1 - t0) * 1e9, abs=1e-3)

@@ -195,6 +195,14 @@ The DC trip is 0.420 V against 0.405 V from the slow ramp of the whole cell
 (`pytest tests/test_latch.py`, commit 4cf8219, 2026-12-23). The test allows
 20 mV, and a factor of 2 in MPI's current moves the trip by about 30 mV.
 
+The delays have a second reading rather than a second simulation: the same
+test file writes the waveforms of rslatch_delay.sp and scdc_delay.sp at tt
+and finds the crossings again, which agree with the decks' measures within
+1 ps for both of the latch's edges and for the detector. That catches a
+swapped edge, node or threshold, but not a model error, and no hand
+calculation of the delays was made. The static currents are leakage and
+have no second figure.
+
 ## The column with both cells
 
 The review of the two cells (see "Review of the latch and timing cells" in
