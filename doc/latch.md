@@ -200,8 +200,9 @@ test file writes the waveforms of rslatch_delay.sp and scdc_delay.sp at tt
 and finds the crossings again, which agree with the decks' measures within
 1 ps for both of the latch's edges and for the detector. That catches a
 swapped edge, node or threshold, but not a model error, and no hand
-calculation of the delays was made. The static currents are leakage and
-have no second figure.
+calculation of the delays was made. EQ's set and reset times have no
+second reading yet, and the static currents, which are leakage, have no
+second figure.
 
 ## The column with both cells
 
