@@ -243,10 +243,12 @@ def crossing(t, y, level, after, rising):
     ("rslatch_delay.sp", "rslatch.delay_rise_ns", ("en", "dout"), 4.4e-9, (True, True)),
     ("rslatch_delay.sp", "rslatch.delay_fall_ns", ("en", "dout"), 7.9e-9, (True, False)),
     ("scdc_delay.sp", "scdc.delay_b_ns", ("step", "enb"), 4.9e-9, (False, True)),
+    ("scdc_delay.sp", "scdc.eq_reset_b_ns", ("scdsb", "eqb"), 4.9e-9, (False, False)),
+    ("scdc_eq.sp", "scdc.read1_set_ns", ("atd", "eqout"), 12.0e-9, (True, True)),
 ])
 def test_delays_agree_with_the_waveform(tmp_path, bench, root, monkeypatch, deck, figure, nodes, after, sense):
     # Second reading of each kind of delay at tt: the deck's own measure against crossings found in
-    # its written waveform. The detector's delay starts where the stepping output leaves the
+    # its written waveform. Read 1 of the EQ bench starts 12.05 ns in, after the 50 ps ramp. The detector's delay starts where the stepping output leaves the
     # equalized level by 10 mV. A swapped edge or the wrong node would differ by far more than 1 ps.
     benches = tmp_path / "benches"
     benches.mkdir()
@@ -259,12 +261,13 @@ def test_delays_agree_with_the_waveform(tmp_path, bench, root, monkeypatch, deck
     b = bench("tt")
     levels = latch.levels_run(b)
     params = latch.cell_params(b.corner, levels)
-    expect = latch.RSLATCH_DELAY if deck.startswith("rslatch") else latch.SCDC_DELAY
-    result = b.run(deck, "probe", expect, params)
+    expect = {"rslatch_delay.sp": latch.RSLATCH_DELAY, "scdc_delay.sp": latch.SCDC_DELAY, "scdc_eq.sp": latch.SCDC_EQ}
+    ramp, step = latch.RAMPS["fast"]
+    result = b.run(deck, "probe", expect[deck], {**params, "tramp": ramp, "tmax": step})
     wave = np.loadtxt(b.work / "tt" / "probe" / "wave.txt")
     t, first, second = wave[:, 0], wave[:, 1], wave[:, 3]
     half = b.corner.vdd / 2
-    if deck == "scdc_delay.sp":
+    if figure.startswith("scdc.delay"):
         t0 = crossing(t, first, params["ceq"] - 0.01, after, rising=False)
     else:
         t0 = crossing(t, first, half, after, rising=sense[0])

@@ -32,17 +32,17 @@ vd d 0 pwl(0 0 {tramp} {cidle} {t0+0.2n} {cidle} {t0+0.2n+tedge} {ceq} {t0+1.5n}
 + {t0+6n} {clow} {t0+6.5n} {cidle}
 + {t1+0.2n} {cidle} {t1+0.2n+tedge} {ceq} {t1+1.5n} {ceq} {t1+1.8n} {vdd} {t1+6n} {vdd} {t1+6.5n} {cidle}
 + {t3+0.2n} {cidle} {t3+0.2n+tedge} {ceq} {t3+1.5n} {ceq} {t3+1.8n} {clow} {t3+6n} {clow} {t3+6.5n} {cidle})
-xs c d clock atd we vbl scds en eq vdd 0 leesa_scdc
+xs c d clock atd we vbl scds en eqout vdd 0 leesa_scdc
 xl c d en dout vdd 0 leesa_rslatch
-cq eq 0 {ceqload}
+cq eqout 0 {ceqload}
 .control
 let tstop = t0_v + 4 * tcyc_v
 tran 5p $&tstop 0 $&tmax_v
 let half = vdd_v / 2
 
 * Power-up: EQ's highest level from the ramp to the first access
-meas tran up_max max v(eq) from=0 to=$&t0_v
-meas tran first find v(eq) at=$&t0_v
+meas tran up_max max v(eqout) from=0 to=$&t0_v
+meas tran first find v(eqout) at=$&t0_v
 echo "scdc.eq_powerup_max_v = $&up_max"
 echo "scdc.eq_first_v = $&first"
 
@@ -53,13 +53,13 @@ foreach k 0 1 3
   let tend = tk + tcyc_v - 0.1n
   let set = -1
   let reset = -1
-  meas tran hi max v(eq) from=$&tk to=$&tsense
+  meas tran hi max v(eqout) from=$&tk to=$&tsense
   if hi > half
     meas tran t_atd when v(atd)=$&half rise=1 td=$&tk
-    meas tran t_set when v(eq)=$&half rise=1 td=$&tk
+    meas tran t_set when v(eqout)=$&half rise=1 td=$&tk
     let set = (t_set - t_atd) * 1e9
   end
-  meas tran lo min v(eq) from=$&tsense to=$&tend
+  meas tran lo min v(eqout) from=$&tsense to=$&tend
   meas tran scds_lo min v(scds) from=$&tsense to=$&tend
   let both = 0
   if lo < half
@@ -69,10 +69,10 @@ foreach k 0 1 3
   end
   if both > 0
     meas tran t_scds when v(scds)=$&half fall=1 td=$&tsense
-    meas tran t_reset when v(eq)=$&half fall=1 td=$&tsense
+    meas tran t_reset when v(eqout)=$&half fall=1 td=$&tsense
     let reset = (t_reset - t_scds) * 1e9
   end
-  meas tran eq_end find v(eq) at=$&tend
+  meas tran eq_end find v(eqout) at=$&tend
   meas tran dout_end find v(dout) at=$&tend
   echo "scdc.read{$k}_set_ns = $&set"
   echo "scdc.read{$k}_reset_ns = $&reset"
@@ -85,8 +85,8 @@ end
 let tw = t0_v + 2 * tcyc_v
 let tw_we = tw + 0.5n
 let tw_end = tw + tcyc_v
-meas tran write_start max v(eq) from=$&tw to=$&tw_we
-meas tran write_max max v(eq) from=$&tw_we to=$&tw_end
+meas tran write_start max v(eqout) from=$&tw to=$&tw_we
+meas tran write_max max v(eqout) from=$&tw_we to=$&tw_end
 echo "scdc.write_eq_start_v = $&write_start"
 echo "scdc.write_eq_max_v = $&write_max"
 .endc

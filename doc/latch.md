@@ -196,13 +196,12 @@ The DC trip is 0.420 V against 0.405 V from the slow ramp of the whole cell
 20 mV, and a factor of 2 in MPI's current moves the trip by about 30 mV.
 
 The delays have a second reading rather than a second simulation: the same
-test file writes the waveforms of rslatch_delay.sp and scdc_delay.sp at tt
-and finds the crossings again, which agree with the decks' measures within
-1 ps for both of the latch's edges and for the detector. That catches a
-swapped edge, node or threshold, but not a model error, and no hand
-calculation of the delays was made. EQ's set and reset times have no
-second reading yet, and the static currents, which are leakage, have no
-second figure.
+test file writes the waveforms of rslatch_delay.sp, scdc_delay.sp and
+scdc_eq.sp at tt and finds the crossings again, which agree with the decks'
+measures within 1 ps for both of the latch's edges, the detector, the SCDS
+fall to EQ's fall and ATD to EQ's rise. That catches a swapped edge, node or
+threshold, but not a model error, and no hand calculation of the delays was
+made. The static currents, which are leakage, have no second figure.
 
 ## The column with both cells
 
