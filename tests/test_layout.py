@@ -1,5 +1,6 @@
 """The layout generators."""
 
+import dataclasses
 from collections import Counter
 
 import klayout.db as db
@@ -377,10 +378,11 @@ def test_scdc_quiet_nets_have_no_other_neighbours(fixture):
 
 @pytest.mark.parametrize("fixture", FIXTURES)
 def test_scdc_stack_has_quiet_neighbours(fixture):
-    """The detector stack MDB MDA ends the NMOS row under MPI, and over it the row and the
-    channel hold only the tracks of C, D, VBL and N, and no riser of another net reaches them."""
+    """The detector's stacks MDB MDA MDD MDC begin the NMOS row under MPI, and over them the row
+    and the channel hold only the tracks of C, D, VBL and N, and no riser of another net reaches
+    them."""
     p = scdc_plan(fixture)
-    assert [e.name for e in p.rows["N1"]][:2] == ["MDB", "MDA"]
+    assert [e.name for e in p.rows["N1"]][:4] == ["MDB", "MDA", "MDD", "MDC"]
     assert p.rows["P1"][0].name == "MPI"
     stack = [e for e in p.rows["N1"] if e.name in scdc.STACK]
     x0, x1 = min(e.x for e in stack), max(e.x + e.shape.width for e in stack)
@@ -391,6 +393,79 @@ def test_scdc_stack_has_quiet_neighbours(fixture):
         low = min(scdc.PLACES.index(w) for w in p.places[net])
         if x0 - scdc.RISER_PITCH < x < x1 + scdc.RISER_PITCH and low <= scdc.PLACES.index("a"):
             assert net in scdc.STACK_NETS, net
+
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+def test_scdc_stacks_are_mirror_images(fixture):
+    """The two stacks stand as mirror images about their axis, gates D C C D, every PCell
+    unmirrored with its source on the left; MPI's gate contact lies over the axis."""
+    p = scdc_plan(fixture)
+    assert scdc.stack_faults(p.rows["N1"]) == []
+    stack = p.rows["N1"][:4]
+    assert [netlist_gate(e.name) for e in stack] == ["D", "C", "C", "D"]
+    axis2 = stack[0].x + stack[-1].x + stack[-1].shape.width
+    assert 2 * scdc.gate_x(p.rows["P1"][0]) == axis2
+    placed = [f for f in match.fingers(scdc.draw(load(CASES / fixture))) if f.name in scdc.STACK]
+    assert len(placed) == 4 and {(f.rot, f.mirror) for f in placed} == {(0, False)}
+
+
+def test_scdc_stack_check_fails_broken_stacks():
+    row = scdc_plan().rows["N1"]
+    shifted = [dataclasses.replace(e) for e in row]
+    shifted[3].x += 10
+    assert scdc.stack_faults(shifted) != []
+    mirrored = [dataclasses.replace(e) for e in row]
+    mirrored[1].mirror = True
+    assert scdc.stack_faults(mirrored) == ["MDA is mirrored"]
+
+
+def netlist_gate(name: str) -> str:
+    return next(i.g for i in netlist.SCDC_DEVICES if i.name == name)
+
+
+def net_metal(layout, net: str) -> dict[str, db.Region]:
+    """The Metal1 to Metal3 and vias of NET, from its label on Metal2, not through contacts."""
+    top = layout.top_cell()
+    names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    drawn = {name: db.Region(top.begin_shapes_rec(layout.layer(*pcells.LAYERS[name]))).merged() for name in names}
+    text_layer = layout.layer(*pcells.LAYERS["Metal2.text"])
+    (text,) = [shape.text for shape in top.shapes(text_layer).each() if shape.is_text() and shape.text.string == net]
+    at = db.Region(db.Box(db.Point(text.x, text.y), db.Point(text.x, text.y)).enlarged(1, 1))
+    got = {name: db.Region() for name in names}
+    got["Metal2"] = drawn["Metal2"].interacting(at)
+    count = -1
+    while count != sum(r.count() for r in got.values()):
+        count = sum(r.count() for r in got.values())
+        for lower, via, upper in (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3")):
+            got[via] = drawn[via].interacting(got[lower]) + drawn[via].interacting(got[upper])
+            got[lower] = drawn[lower].interacting(got[via]) + got[lower]
+            got[upper] = drawn[upper].interacting(got[via]) + got[upper]
+            got = {name: region.merged() for name, region in got.items()}
+    return got
+
+
+@pytest.mark.parametrize("fixture", FIXTURES)
+def test_scdc_c_and_d_wiring_alike(fixture):
+    """C and D lie one level in from either row and change levels between the stacks' inner
+    gates, so each has one strap to either level. Their Metal2 are mirror images about the axis,
+    and the crossing is one Z from inner gate to inner gate, C's on Metal1 and D's on Metal3."""
+    sizes = load(CASES / fixture)
+    p = scdc_plan(fixture)
+    levels = p.channel_levels["a"]
+    assert "C" in levels[1] and "D" in levels[len(levels) - 2]
+
+    layout = scdc.draw(sizes)
+    c, d = net_metal(layout, "C"), net_metal(layout, "D")
+    xa, xb = p.inner
+    mirror = db.Trans(db.Trans.M90, xa + xb, 0)
+    assert not c["Metal2"].is_empty()
+    assert (c["Metal2"].transformed(mirror) ^ d["Metal2"]).is_empty()
+    for metal in (c, d):
+        assert len({box.center().y for box in (via.bbox() for via in metal["Via1"].each())}) == 2
+    assert c["Metal3"].is_empty() and d["Via1"].count() == 2
+    z = d["Metal3"].bbox()
+    assert (z.left, z.right) == (xa - scdc.M2_W // 2, xb + scdc.M2_W // 2)
+    assert not c["Metal1"].interacting(db.Region(db.Box(xa, z.center().y, xb, z.center().y + 1))).is_empty()
 
 
 @pytest.mark.parametrize("fixture", FIXTURES)
@@ -419,6 +494,12 @@ def test_scdc_channel_levels_order_crossing_straps():
     assert levels == [["A"], ["B"]]
     apart = scdc.channel_levels([(0, "A")], [(2000, "B")], {"A": (-400, 400), "B": (1600, 2400)})
     assert apart == [["A", "B"]]
+
+
+def test_scdc_channel_levels_keep_fixed_nets_under_straps_from_above():
+    """A fixed net keeps its level, and a strap from above within its span lands over it."""
+    levels = scdc.channel_levels([(0, "A")], [(1000, "B")], {"A": (-400, 1400), "B": (640, 1360)}, {"A": 1})
+    assert levels == [[], ["A"], ["B"]]
 
 
 def test_scdc_channel_levels_refuse_a_cycle():

@@ -12,8 +12,9 @@ from ..sizes import Device, Sizes
 from . import match, pcells
 from .pcells import (ACT_SPACE, EDGE_GRID, GRID, MN_END, NW_ENC, PSD_ENC_Y, PSD_NGATE, PSD_TIE, TIE_H, TIE_NW, VIA,
                      LayoutError, Placed, insert, rect, round_up, via1, via2)
-from .route import (BAR_GAP, BAR_H, M1_LENGTH, M1_SPACE, M2_AREA, M2_PITCH, M2_W, PAD_W, PAD_Y, RISER_PITCH, VIA_M1,
-                    VIA_M1_X, Vias, area_track, column, column_to_track, end_label, gate_bar, gate_centre, track_span)
+from .route import (BAR_GAP, BAR_H, M1_LENGTH, M1_SPACE, M2_AREA, M2_PITCH, M2_SPACE, M2_W, PAD_W, PAD_Y,
+                    RISER_PITCH, VIA_M1, VIA_M1_X, Vias, area_track, column, column_to_track, end_label, gate_bar,
+                    gate_centre, track_span)
 
 CELL = "leesa_scdc"
 INSTANCES = {instance.name: instance for instance in netlist.SCDC_DEVICES}
@@ -43,38 +44,42 @@ RAILS = {"vss0": "VSS", "vdd": "VDD", "vss1": "VSS"}
 # in "~" is mirrored, with its drain on the left. Neighbours in a chain share their diffusion where
 # the column between them is one net and their fingers are equal; otherwise Act.b keeps them
 # apart. Each slot starts where both its rows are free, so the gates of its two chains line up;
-# the first slot of the detector's half ends its chains level instead.
-# The detector's half: the bias gate of MPI over the stack MDB MDA at the left end, so that only
-# C, D, VBL and N run near the stack, and the inverter MSP MSN beside it, its gate one strap from
-# row to row. Y's gate, the EQ driver and the pull-up's switches, on Y and CLOCK, lie at the far
-# end, under the latch.
+# in the first slot of the detector's half the PMOS chain's gate contact lies over the middle of
+# the NMOS chain instead.
+# The detector's half: the two stacks MDB MDA and MDD MDC at the left end, placed as mirror images
+# (gates D C C D) but unmirrored, sources left, with MPI's bias gate over their axis, so that only
+# C, D, VBL and N run near them. The inverter MSP MSN beside them has its gate one strap from row
+# to row. The EQ driver shares its VDD column with EN's NOR, whose NMOS stand under the pull-up's
+# switches, on Y and CLOCK, and Y's gate lies at the far end, under the latch.
 DETECTOR = (
-    (("MPI",), ("MDB", "MDA")),
+    (("MPI",), ("MDB", "MDA", "MDD", "MDC")),
     (("MSP",), ("MSN",)),
-    (("MPF~",), ("MEN",)),
-    (("MEP",), ()),
-    (("MPC", "MPE"), ()),
-    (("MOP",), ("MON",)),
-    (("MWP~", "MY1", "MY3", "MY2"), ("MWN~", "MY4~", "MY6~", "MY5")),
+    (("MPF~",), ()),
+    (("MOP", "MEP1", "MEP2"), ("MON",)),
+    (("MPC", "MPE"), ("MEN1", "MEN2~")),
+    (("MY1", "MY3", "MY2"), ("MY4~", "MY6~", "MY5")),
 )
-# The timing half: the delay inverters and the reset pulse's NOR3, the WE inverter, the set NAND
-# and SET's inverter, then the EQ latch, whose cross-coupled gates (MB2 and MB4 on QL, MQ3 and MQ6
-# on QLB) sit side by side between SET and WE, over Y's gate.
+# The timing half: the delay inverters and the reset pulse's NOR3, the set NAND and SET's
+# inverter, the EQ latch, whose cross-coupled gates (MB2 and MB4 on QL, MQ3 and MQ6 on QLB) sit
+# side by side between SET and WE, over Y's gate, and the WE inverter at the end.
 TIMING = (
     (("MD1P~", "MD2P"), ("MD1N~", "MD2N")),
     (("MD3P",), ("MD3N",)),
     (("MR3~", "MR2~", "MR1~"), ("MR4~", "MR5", "MR6~")),
     (("MS2", "MS1~", "MS5", "MB1", "MB2"), ("MS4", "MS3", "MS6~", "MB3", "MB4~")),
     (("MQ3~", "MQ2~", "MQ1~"), ("MQ6~", "MQ5", "MQ4~")),
+    (("MWP",), ("MWN",)),
 )
-HALVES = ((DETECTOR, "P1", "N1", {0}), (TIMING, "P2", "N2", set()))   # slots, rows, slots ending level
+HALVES = ((DETECTOR, "P1", "N1", {0}), (TIMING, "P2", "N2", set()))   # slots, rows, slots centred
 
 # Nets whose tracks and risers have no other net's beside them but those named: the detector's
 # node N, and the EQ latch's nodes, beside each other, the latch's own inputs and the gate Y
 # that QL drives with SET and WEB.
 QUIET = {"N": set(), "QL": {"QLB", "SET", "P", "WE", "WEB", "Y"}, "QLB": {"QL", "SET", "P", "WE"}}
-STACK = ("MDB", "MDA")   # the detector stack: no riser of another net over it
+STACK = ("MDB", "MDA", "MDD", "MDC")   # the detector's stacks: no riser of another net over them
 STACK_NETS = {"N", "C", "D", "VBL"}
+MIRROR = {"MDB": "MDC", "MDA": "MDD", "MDC": "MDB", "MDD": "MDA"}   # each stack device's image
+PAIR = ("C", "D")   # the stacks' gate nets, drawn alike; C takes the lower level left of the crossing
 
 # Kit rules and drawing choices of this cell, nm
 NW_SPACE_N = 310     # NW.d: NWell space to N+Activ
@@ -144,7 +149,7 @@ def place(sizes: Sizes, layout: db.Layout) -> dict[str, list[Entry]]:
         return out
 
     rows: dict[str, list[Entry]] = {}
-    for slots, p_row, n_row, level_ends in HALVES:
+    for slots, p_row, n_row, centred in HALVES:
         cursor = {p_row: 0, n_row: 0}
         rows[p_row], rows[n_row] = [], []
         for i, slot in enumerate(slots):
@@ -152,13 +157,32 @@ def place(sizes: Sizes, layout: db.Layout) -> dict[str, list[Entry]]:
                       for key, chain in zip((p_row, n_row), slot) if chain}
             widths = {key: es[-1].x + es[-1].shape.width for key, es in chains.items()}
             start = max(cursor[key] for key in chains)
+            shifts = {key: start for key in chains}
+            if i in centred:
+                # The PMOS chain's gate contact over the middle of the NMOS chain
+                offset = (widths[n_row] // 2 - gate_x(chains[p_row][0])) // GRID * GRID
+                shifts = {p_row: start + max(offset, 0), n_row: start + max(-offset, 0)}
             for key, entries in chains.items():
-                shift = start + (max(widths.values()) - widths[key] if i in level_ends else 0)
+                shift = shifts[key]
                 for e in entries:
                     e.x += shift
                 rows[key] += entries
                 cursor[key] = shift + widths[key] + ACT_SPACE
     return rows
+
+
+def stack_faults(row: list[Entry]) -> list[str]:
+    """What keeps the stacks at the start of the NMOS row ROW from being drawn as mirror images:
+    each PCell unmirrored, with its source on the left, and its Activ the image of its MIRROR's
+    about the stacks' axis. Empty when they are."""
+    stack = {e.name: e for e in row[:len(STACK)]}
+    if sorted(stack) != sorted(STACK):
+        return [f"the NMOS row begins with {sorted(stack)}, not the stacks {sorted(STACK)}"]
+    axis2 = min(e.x for e in stack.values()) + max(e.x + e.shape.width for e in stack.values())
+    faults = [f"{name} is mirrored" for name, e in stack.items() if e.mirror]
+    faults += [f"{name} is not the image of {MIRROR[name]}" for name, e in stack.items()
+               if e.x + stack[MIRROR[name]].x + e.shape.width != axis2]
+    return faults
 
 
 def _apart(a: tuple[int, int], b: tuple[int, int]) -> bool:
@@ -197,32 +221,42 @@ def row_levels(spans: dict[str, tuple[int, int]]) -> list[list[str]]:
 
 
 def channel_levels(low: list[tuple[int, str]], high: list[tuple[int, str]],
-                   spans: dict[str, tuple[int, int]]) -> list[list[str]]:
+                   spans: dict[str, tuple[int, int]], fixed: dict[str, int] | None = None) -> list[list[str]]:
     """The tracks of a channel, bottom first. LOW and HIGH are the gate pads (x, net) of the rows
     below and above. Straps from below and from above closer than STRAP_CLEAR may belong to
     different nets only if the lower one's track lies below the upper one's. Each level is packed
-    from the left, the lower row's nets first and the upper row's last."""
+    from the left, the lower row's nets first and the upper row's last. FIXED nets keep the level
+    given, and a strap from above that comes down within their span lands over all of them."""
+    fixed = fixed or {}
     below: dict[str, set[str]] = {net: set() for net in spans}
     for xl, a in low:
         for xh, b in high:
             if a != b and abs(xl - xh) < STRAP_CLEAR:
                 below[b].add(a)
+    for xh, b in high:
+        if b not in fixed and any(spans[net][0] <= xh <= spans[net][1] for net in fixed):
+            below[b] |= set(fixed)
     lower, upper = {net for _, net in low}, {net for _, net in high}
     rank = {net: 1 if net in lower and net in upper else 0 if net in lower else 2 for net in spans}
-    levels: list[list[str]] = []
+    top = max(fixed.values(), default=-1)
+    levels: list[list[str]] = [[net for net in fixed if fixed[net] == k] for k in range(top + 1)]
     done: set[str] = set()
+    k = 0
     while len(done) < len(spans):
-        ready = [net for net in spans if net not in done and below[net] <= done]
-        if not ready:
+        ready = [net for net in spans if net not in done and net not in fixed and below[net] <= done]
+        if not ready and k >= len(levels):
             raise LayoutError(f"{CELL}: the channel's gate straps cross in a cycle among {sorted(set(spans) - done)}")
-        k = len(levels)
-        levels.append([])
+        if k == len(levels):
+            levels.append([])
         for net in sorted(ready, key=lambda n: (rank[n], n not in QUIET, spans[n][0], n)):
             if _fits(net, k, levels, spans):
                 levels[k].append(net)
-        if not levels[k] and len(levels) > 1 and not levels[k - 1]:
+        if not levels[k] and k > 0 and not levels[k - 1]:
             raise LayoutError(f"{CELL}: no channel level takes any of {sorted(ready)}")
-        done |= set(levels[k])
+        done |= set(levels[k]) - set(fixed)
+        if k >= top:
+            done |= set(fixed)
+        k += 1
     return levels
 
 
@@ -239,6 +273,8 @@ class Plan:
     spans: dict[str, dict[str, tuple[int, int]]]   # each place's Metal2 tracks, x from and to
     x_left: int
     x_right: int
+    stack_x: tuple[int, int]   # no riser of another net between
+    inner: tuple[int, int]     # the x of the stacks' two inner gate contacts, where C and D cross
 
 
 def gate_x(e: Entry) -> int:
@@ -335,11 +371,36 @@ def plan(sizes: Sizes, layout: db.Layout) -> Plan:
     levels_of_channels = {}
     for channel, (low, high) in CHANNELS.items():
         spans[channel] = {net: track_span(with_riser(net, xs)) for (c, net), xs in gates.items() if c == channel}
-        levels = channel_levels(pads[low], pads[high], spans[channel])
+        if channel == "a":
+            # C and D take one span, C one level over the NMOS gates' contacts and D one under the
+            # PMOS gates' (left of the crossing, and the other way round right of it), so that both
+            # see the two rows alike. A level more at the top moves D up with it.
+            span = (min(spans[channel][net][0] for net in PAIR), max(spans[channel][net][1] for net in PAIR))
+            spans[channel].update({net: span for net in PAIR})
+            upper = 2
+            for _ in range(4):
+                levels = channel_levels(pads[low], pads[high], spans[channel], {PAIR[0]: 1, PAIR[1]: upper})
+                while len(levels) < upper + 2:
+                    levels.append([])
+                if len(levels) - 2 == upper:
+                    break
+                upper = len(levels) - 2
+            else:
+                raise LayoutError(f"{CELL}: C and D find no levels one in from each side of their channel")
+        else:
+            levels = channel_levels(pads[low], pads[high], spans[channel])
         while len(levels) < 2:
             levels.append([])
         levels_of_channels[channel] = levels
-    return Plan(rows, pads, places, risers, levels_of_rows, levels_of_channels, spans, x_left, x_right)
+    faults = stack_faults(rows["N1"])
+    if faults:
+        raise LayoutError(f"{CELL}: " + "; ".join(faults))
+    stack_pads = sorted(x for x, net in pads["N1"] if net in PAIR)
+    if (len(stack_pads) != 4 or stack_pads[2] - stack_pads[1] < VIA + 2 * MN_END + M2_SPACE
+            or min(stack_pads[1] - stack_pads[0], stack_pads[3] - stack_pads[2]) < STRAP_W + M1_SPACE):
+        raise LayoutError(f"{CELL}: the stacks' gate contacts at {stack_pads} leave no room for C and D to cross")
+    return Plan(rows, pads, places, risers, levels_of_rows, levels_of_channels, spans, x_left, x_right, stack_x,
+                (stack_pads[1], stack_pads[2]))
 
 
 def draw(sizes: Sizes) -> db.Layout:
@@ -396,6 +457,17 @@ def draw(sizes: Sizes) -> db.Layout:
     gate_y = {c: {net: channel_y[c][k] for k, level in enumerate(levels) for net in level}
               for c, levels in routing.channel_levels.items()}
 
+    # C and D cross over between the stacks' inner gates: left of the crossing C lies on the lower of
+    # their levels and D on the upper, right of it the other way round, so that each has one strap to
+    # either level.
+    pair_y = sorted(gate_y["a"][net] for net in PAIR)
+
+    def strap_y(net: str, where: str, x: int) -> int:
+        if where == "a" and net in PAIR:
+            lower = (net == PAIR[0]) == (x <= routing.inner[0])
+            return pair_y[0] if lower else pair_y[1]
+        return gate_y[where][net]
+
     def place_y(net: str, where: str) -> int:
         return level_y[where][net] if where in ROW else gate_y[where][net]
 
@@ -448,8 +520,8 @@ def draw(sizes: Sizes) -> db.Layout:
                     column(layout, top, p, k, low + M1_LENGTH if up > 0 else high - M1_LENGTH)
 
             # The gate's strap to its channel track
-            y = gate_y[row.channel][instance.g]
             cx = pad.center().x
+            y = strap_y(instance.g, row.channel, cx)
             strap = rect(layout, top, "Metal1", cx - STRAP_W // 2, min(pad.center().y, y - VIA_M1),
                          cx + STRAP_W // 2, max(pad.center().y, y + VIA_M1))
             vias.add(instance.g, cx, y)
@@ -465,7 +537,6 @@ def draw(sizes: Sizes) -> db.Layout:
 
     # Risers, with a Via2 on each track of the net
     reach_m3 = VIA // 2 + MN_END
-    tracks: dict[tuple[str, int], list[int]] = {k: list(v) for k, v in vias.on.items()}
     drawn: list[tuple[str, db.Box]] = []
 
     def riser(net: str, x: int, ys: list[int]) -> None:
@@ -485,16 +556,16 @@ def draw(sizes: Sizes) -> db.Layout:
         ys = []
         for where in routing.places[net]:
             y = place_y(net, where)
-            tracks.setdefault((net, y), []).append(x)
             ys.append(y)
             via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
         riser(net, x, ys)
 
-    # VSS's two rails join on a riser at each end of the cell, each with a Via1 and a Metal2 stub
-    # on both rails.
+    # VSS's two rails join on a riser at each end of the cell, clear of the stacks, each with a Via1
+    # and a Metal2 stub on both rails.
     used = set(routing.risers.values())
     ends = [x for x in range(-(-(x_left + RISER_PITCH) // RISER_PITCH) * RISER_PITCH, x_right - RISER_PITCH + 1,
-                             RISER_PITCH) if all(abs(x - u) >= RISER_PITCH for u in used)]
+                             RISER_PITCH)
+            if all(abs(x - u) >= RISER_PITCH for u in used) and not routing.stack_x[0] < x < routing.stack_x[1]]
     if not ends:
         raise LayoutError(f"{CELL}: no room for the riser that joins the VSS rails")
     for x in sorted({ends[0], ends[-1]}):
@@ -506,7 +577,34 @@ def draw(sizes: Sizes) -> db.Layout:
         riser("VSS", x, ys)
 
     # Metal2 tracks
-    boxes = {(net, y): area_track(layout, top, y, xs) for (net, y), xs in sorted(tracks.items())}
+    boxes = {}
+    for where, nets in routing.spans.items():
+        for net, (a, b) in sorted(nets.items()):
+            if where == "a" and net in PAIR:
+                continue
+            y = place_y(net, where)
+            boxes[net, y] = rect(layout, top, "Metal2", a, y - M2_W // 2, b, y + M2_W // 2)
+
+    # C and D: each a piece on either level, mirror images of the other's, joined by a Z from the
+    # one inner gate contact to the other. The inner gates' net has its Z on Metal1, on its own
+    # straps, and the other net its Z on Metal3 over it.
+    (x0, x1), (xa, xb) = routing.spans["a"][PAIR[0]], routing.inner
+    inner = dict((x, net) for x, net in routing.pads["N1"])[xa]
+    y_mid = sum(pair_y) // 2
+    overhang = VIA // 2 + MN_END
+    for net in PAIR:
+        y_left, y_right = strap_y(net, "a", xa), strap_y(net, "a", xb)
+        boxes[net, y_left] = rect(layout, top, "Metal2", x0, y_left - M2_W // 2, xa + overhang, y_left + M2_W // 2)
+        boxes[net, y_right] = rect(layout, top, "Metal2", xb - overhang, y_right - M2_W // 2, x1, y_right + M2_W // 2)
+        metal, half = ("Metal1", STRAP_W // 2) if net == inner else ("Metal3", M2_W // 2)
+        for x, y in ((xa, y_left), (xb, y_right)):
+            if net != inner:
+                via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
+            rect(layout, top, metal, x - half, y, x + half, y_mid)
+        rect(layout, top, metal, xa - half, y_mid - half, xb + half, y_mid + half)
+    crossing = db.Box(xa - M2_W // 2, pair_y[0] - overhang, xb + M2_W // 2, pair_y[1] + overhang)
+    if any(crossing.enlarged(M2_SPACE - 1, M2_SPACE - 1).overlaps(b) for _, b in drawn):
+        raise LayoutError(f"{CELL}: a riser meets the crossing of {PAIR[0]} and {PAIR[1]}")
 
     # Ports, each on its lowest track
     def port(net: str, wheres) -> None:
