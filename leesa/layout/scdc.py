@@ -57,7 +57,7 @@ DETECTOR = (
     (("MPF~",), ()),
     (("MOP", "MEP1", "MEP2"), ("MON",)),
     (("MPC", "MPE"), ("MEN1", "MEN2~")),
-    (("MY1", "MY3", "MY2"), ("MY4~", "MY6~", "MY5")),
+    (("MY2~", "MY3~", "MY1"), ("MY5~", "MY6", "MY4")),
 )
 # The timing half: the delay inverters and the reset pulse's NOR3, the set NAND and SET's
 # inverter, the EQ latch, whose cross-coupled gates (MB2 and MB4 on QL, MQ3 and MQ6 on QLB) sit
