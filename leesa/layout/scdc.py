@@ -560,12 +560,15 @@ def draw(sizes: Sizes) -> db.Layout:
             via2(layout, top, x, y, m2_horizontal=True, m3_horizontal=False)
         riser(net, x, ys)
 
-    # VSS's two rails join on a riser at each end of the cell, clear of the stacks, each with a Via1
-    # and a Metal2 stub on both rails.
-    used = set(routing.risers.values())
-    ends = [x for x in range(-(-(x_left + RISER_PITCH) // RISER_PITCH) * RISER_PITCH, x_right - RISER_PITCH + 1,
-                             RISER_PITCH)
-            if all(abs(x - u) >= RISER_PITCH for u in used) and not routing.stack_x[0] < x < routing.stack_x[1]]
+    # VSS's two rails join on a riser in the first and the last slot clear of the stacks that has no
+    # other riser beside it, or failing that none of a QUIET net, each with a Via1 and a Metal2 stub
+    # on both rails. A VSS riser beside those of SCDS and N put 1.9 fF more on SCDS.
+    used = routing.risers
+    slots = [x for x in range(-(-(x_left + RISER_PITCH) // RISER_PITCH) * RISER_PITCH, x_right - RISER_PITCH + 1,
+                              RISER_PITCH) if not routing.stack_x[0] < x < routing.stack_x[1]]
+    ends = [x for x in slots if all(abs(x - u) > RISER_PITCH for u in used.values())]
+    ends = ends or [x for x in slots if all(abs(x - u) > RISER_PITCH if net in QUIET else x != u
+                                            for net, u in used.items())]
     if not ends:
         raise LayoutError(f"{CELL}: no room for the riser that joins the VSS rails")
     for x in sorted({ends[0], ends[-1]}):
