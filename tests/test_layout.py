@@ -395,6 +395,10 @@ def test_scdc_stack_has_quiet_neighbours(fixture):
             assert net in scdc.STACK_NETS, net
 
 
+def netlist_gate(name: str) -> str:
+    return next(i.g for i in netlist.SCDC_DEVICES if i.name == name)
+
+
 @pytest.mark.parametrize("fixture", FIXTURES)
 def test_scdc_stacks_are_mirror_images(fixture):
     """The two stacks stand as mirror images about their axis, gates D C C D, every PCell
@@ -417,10 +421,6 @@ def test_scdc_stack_check_fails_broken_stacks():
     mirrored = [dataclasses.replace(e) for e in row]
     mirrored[1].mirror = True
     assert scdc.stack_faults(mirrored) == ["MDA is mirrored"]
-
-
-def netlist_gate(name: str) -> str:
-    return next(i.g for i in netlist.SCDC_DEVICES if i.name == name)
 
 
 def net_metal(layout, net: str) -> dict[str, db.Region]:

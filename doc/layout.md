@@ -532,16 +532,19 @@ two-finger output PMOS, a two-finger MON, lengths of 0.135, 0.145, 0.2 and
 
 ## leesa_scdc
 
-The cell is the sense-complete detector and the timing cell. The stack MDA
-and MDB, gated by C and D, holds N low while both sit at the equalized
-level. N's pull-up MPI (gate VBL) and MPF (gate SCDS) hang from PE, which
-the switches MPC (gate CLOCK) and MPE (gate Y) join to VDD while sensing.
-MSP and MSN make SCDS from N, and MEP and MEN make EN from SCDS. The timing
-cell holds the WE inverter (WEB), the set NAND of ATD and WEB with SET's
-inverter, the three delay inverters of long L (D1, D2, SDB), the reset
-pulse P = nor(SCDS, SDB, ATD), the EQ latch of the NOR3 QL and the NOR2 QLB,
-the gate Y = not(WEB and (QL or SET)) and the EQ driver MOP and MON from Y.
-The cell holds 48 devices and no dummies: it has no matched pair.
+The cell is the sense-complete detector and the timing cell. Two stacks in
+opposite order, MDA over MDB and MDC over MDD, hold N low while C and D both
+sit at the equalized level. C drives the upper device of the first stack and
+the lower device of the second, and D the other way round, so that N's step
+reaches both alike. N's pull-up MPI (gate VBL) and MPF (gate SCDS) hang from
+PE, which the switches MPC (gate CLOCK) and MPE (gate Y) join to VDD while
+sensing. MSP and MSN make SCDS from N, and EN = nor(SCDS, Y) comes from MEP1
+and MEP2 in series and MEN1 and MEN2 in parallel. The timing cell holds the
+WE inverter (WEB), the set NAND of ATD and WEB with SET's inverter, the
+three delay inverters of long L (D1, D2, SDB), the reset pulse
+P = nor(SCDS, SDB, ATD), the EQ latch of the NOR3 QL and the NOR2 QLB, the
+gate Y = not(WEB and (QL or SET)) and the EQ driver MOP and MON from Y. The
+cell holds 52 devices and no dummies: it has no matched pair.
 
 ### Ports
 
@@ -549,18 +552,19 @@ The cell holds 48 devices and no dummies: it has no matched pair.
 |---|---|---|
 | VSS | Metal1 | rail over the substrate tie at the bottom |
 | VDD | Metal1 | rail over the n-well tie in the middle, shared by both PMOS rows |
-| C, D | Metal2 | tracks on the two lowest levels of the lower channel, over the stack MDB MDA |
-| VBL | Metal2 | track of the lower channel, under MPI's gate |
-| SCDS | Metal2 | track of the lower channel, under MPF's gate |
-| CLOCK | Metal2 | track of the lower channel, under MPC's gate |
-| WE | Metal2 | track of the lower channel, between the WE inverter's gates |
+| C, D | Metal2 | the two tracks of the lower channel over the stacks, C's left piece on the lower one and D's on the upper one |
+| VBL | Metal2 | top track of the lower channel, on MPI's gate contact over the stacks' axis |
+| SCDS | Metal2 | lowest track of the lower channel, under MPF's gate |
+| CLOCK | Metal2 | top track of the lower channel, under MPC's gate |
 | ATD | Metal2 | track of the upper channel, between the gates of MR1 and MR6 and of MS1 and MS3 |
-| EN, EQ | Metal2 | tracks over the lower NMOS row, on MEN's and MON's drains |
+| WE | Metal2 | track of the upper channel, from MQ2's gate to the WE inverter's |
+| EN, EQ | Metal2 | tracks over the lower NMOS row, on the NOR's NMOS drains and on MON's |
 
-A second VSS rail runs at the top. Two Metal3 risers, one at each end of
-the cell, join it to the bottom rail, each with a Via1, a Metal2 stub and a
-Via2 on both rails. SCDS and WE have tracks in both channels, joined by
-their risers; each is labelled on its lower one.
+A second VSS rail runs at the top. A Metal3 riser joins it to the bottom
+rail, with a Via1, a Metal2 stub and a Via2 on both rails, in a slot that is
+clear of the stacks and has no other riser beside it (one slot at both
+sizings). SCDS has tracks in both channels, joined by its riser, and is
+labelled on its lower one.
 
 ### Floorplan
 
@@ -568,28 +572,33 @@ The cell has two halves about the shared VDD rail, each an NMOS and a PMOS
 row facing one gate channel. From the bottom up:
 
 1. The VSS rail, a substrate tie (pcells.substrate_tie).
-2. The detector's NMOS row, gates on top: MDB MDA, MSN, MEN, then MON, MWN,
-   MY4 MY6 MY5.
+2. The detector's NMOS row, gates on top: MDB MDA and MDD MDC, MSN, MON,
+   MEN1 MEN2, MY5 MY6 MY4.
 3. The lower channel: the gate tracks of rows 2 and 4.
-4. The detector's PMOS row, gates below: MPI, MSP, MPF, MEP, MPC MPE, MOP,
-   then MWP MY1, MY3 MY2.
+4. The detector's PMOS row, gates below: MPI, MSP, MPF, MOP MEP1 MEP2,
+   MPC MPE, MY2 MY3, MY1.
 5. The VDD rail, an n-well tie. The n-well holds rows 4 to 6.
 6. The timing PMOS row, gates on top: MD1P MD2P, MD3P, MR3 MR2 MR1, MS2 MS1
-   MS5, MB1 MB2, MQ3 MQ2 MQ1.
+   MS5, MB1 MB2, MQ3 MQ2 MQ1, MWP.
 7. The upper channel: the gate tracks of rows 6 and 8.
 8. The timing NMOS row, gates below: MD1N MD2N, MD3N, MR4 MR5 MR6, MS4 MS3,
-   MS6 MB3 MB4, MQ6 MQ5 MQ4.
+   MS6 MB3 MB4, MQ6 MQ5 MQ4, MWN.
 9. The second VSS rail.
 
 A row's PCells hang from its gate edge. MPI and MON, the widest devices of
 rows 4 and 2, are drawn in two fingers (2 um and 1 um), like MOP (two
-fingers of 2 um), so that every other device of those rows, 1 um wide or
-less, leaves little empty. When MPI and MON were single fingers of 4 um and
-2 um (commit 2f2ea77) they set the two rows' heights and the cell was
-11.90 x 14.08 um (167.55 um2); in two fingers it is 11.90 x 11.08 um. The timing half sets
-the width. The wide sizing gives a taller cell, and a slightly narrower one:
-the PCells of MSP and the delay NMOS, whose 0.15 um fingers are narrower
-than their contacts, are wider than those of 0.3 um fingers.
+fingers of 2 um), so that every other device of those rows, 2 um wide or
+less, leaves little empty.
+
+The second stack adds 1.19 um to the detector's half, and the NOR a PMOS of
+2 um. To win most of it back, MEP1 shares MOP's VDD column (both have
+fingers of 2 um), MEN1 and MEN2 stand under MPC and MPE, where row 2 was
+empty, with Y's gate under Y's and SCDS's under CLOCK's, and the WE inverter
+has moved to the end of the timing half, near MQ2 and MQ5, which WE also
+drives. The two halves are now about equally wide, and the cell is
+12.92 x 11.08 um, against 11.90 x 11.08 um with one stack (commit e9663dc). The wide sizing gives a taller cell, and a slightly
+narrower one: the PCells of MSP and the delay NMOS, whose 0.15 um fingers
+are narrower than their contacts, are wider than those of 0.3 um fingers.
 
 scdc.py lists the devices in slots, left to right. A slot is a PMOS chain
 over an NMOS chain, and starts where both of its rows are free, so that the
@@ -598,20 +607,67 @@ across the channel. Neighbours in a chain share their diffusion where the
 column between them is one net and their fingers are equal, and otherwise
 keep Act.b apart; so the series stacks and the parallel NMOS of each gate
 are one diffusion where the sizes allow, and a resizing only parts them.
-Each PCell is placed unmirrored or mirrored as its slot says.
+Each PCell is placed unmirrored or mirrored as its slot says, except the
+stacks, which are never mirrored.
 
-The detector sits at the left end. MPI's gate (VBL) lies over the stack
-MDB MDA, and the stack's neighbours are the cell's edge and MSN, whose gate
-is N, MDA's own drain. Over the stack, the lower channel and row 2 carry
-only the tracks of C, D, VBL and N, and no riser of another net comes down
-to them. The nearest fast gate, MPF's on SCDS, lies 1.8 um to its right.
-MSP and MSN share one gate strap on N, and N's riser lies between them and
-MDA's drain, so N's wiring is a strap, a riser and three short tracks.
+The detector sits at the left end. Over the stacks, the lower channel and
+row 2 carry only the tracks of C, D, VBL and N, and no riser of another net
+comes down to them. MSN, whose gate is N, the stacks' own drain, stands to
+their right, and the nearest fast gate, MPF's on SCDS, lies 1.7 um beyond
+them. MSP and MSN share one gate strap on N, and N's riser lies between them
+and MDC's drain.
 
 In the timing half, the EQ latch's cross-coupled gates, QL on MB2 and MB4
 and QLB on MQ3 and MQ6, sit side by side, between SET (MB1) and WE (MQ2).
-The gate Y lies in the detector's half under the latch, next to its loads
-MOP, MON and MPE.
+The gate Y lies in the detector's half under the latch, next to the
+pull-up's switches, with WEB's gates at its right end, so that WEB's riser
+stands away from QL's.
+
+### The two stacks
+
+The stacks stand side by side as mirror images about their axis, MDB MDA
+and MDD MDC, so that their gates read D C C D. The mirror image of a stack
+would have its source on the right; every PCell here is drawn unmirrored
+with its source on the left, as in the other cells, so the diffusions read
+VSS M N and VSS M2 N, and the second stack is the first one moved 1.87 um
+to the right with C and D exchanged. Each gate therefore has the same
+columns beside it as its counterpart of the other net: MDB's gate (D) and
+MDD's (C) lie between VSS and the middle node, MDA's (C) and MDC's (D)
+between the middle node and N. What the rule leaves unequal is the place: D
+has the outer gates, next to the cell's edge and to MSN, and C the inner
+ones.
+
+C and D share one span of the lower channel, on the level one above the
+NMOS row's gate contacts and the level one below the PMOS row's, so that
+both lie 0.48 um from a row of contacts. They change levels between the
+inner gates: left of the crossing C lies on the lower level and D on the
+upper one, right of it the other way round. Each net thus has one strap to
+either level, and C's Metal2 is the mirror image of D's. The crossing is a Z
+from one inner gate contact to the other, on Metal1 for C, along its own
+straps, and on Metal3 directly over it for D. MPI's gate contact lies over
+the stacks' axis, so VBL comes down between C's two gates, and its track
+lies on the channel's top level over the crossing. N has a track over the
+stacks' diffusion in row 2 and one over MPI in row 4, so it lies on both
+sides of the channel.
+
+The extracted wiring of C and D, from the base run in the table of section
+"Area", against two arrangements that we drew from the same commit and did
+not commit: D on the lower level left of the crossing, and no crossing, with
+C on the lower level throughout.
+
+| wiring capacitance | C | D | D lower at left: C, D | no crossing: C, D |
+|---|---|---|---|---|
+| total | 1.15 fF | 1.25 fF | 1.16, 1.25 fF | 1.15, 1.38 fF |
+| to each other | 0.58 fF | 0.58 fF | 0.58 fF | 0.66 fF |
+| to VSS | 0.37 fF | 0.42 fF | 0.35, 0.43 fF | 0.31, 0.37 fF |
+| to N | 0.11 fF | 0.15 fF | 0.10, 0.16 fF | 0.13, 0.15 fF |
+| to VBL | 0.04 fF | 0.02 fF | 0.05, 0.01 fF | 0.01, 0.13 fF |
+| to VDD | 0.02 fF | 0.04 fF | 0.03, 0.03 fF | 0.01, 0.03 fF |
+
+D carries 0.10 fF more than C, most of it to VSS and N, likely at its outer
+gates, which have the cell's edge and MSN's gate and N's riser beside them
+where C's have each other. Without the crossing D's straps are twice as long as C's and its track lies
+next to VBL's, and the difference grows to 0.23 fF.
 
 ### Routing
 
@@ -631,9 +687,11 @@ width.
 A channel's tracks are packed level by level from the bottom, the lower
 row's nets first and the upper row's last. A strap from below and one from
 above that would come within M1.b take levels in that order, so that they
-never meet; a cycle among them is a LayoutError. A row's tracks are packed
-from its gate edge, the quiet nets' first and then the shortest, so that
-the long ones, which pass many columns, lie farthest from the gates.
+never meet; a cycle among them is a LayoutError. C and D keep the levels
+given above, and a strap from above that comes down over their span lands
+above both. A row's tracks are packed from its gate edge, the quiet nets'
+first and then the shortest, so that the long ones, which pass many
+columns, lie farthest from the gates.
 
 N, QL and QLB are quiet nets. No track runs on the level beside one of
 their tracks over their common span, and no riser in the slot beside
@@ -641,42 +699,48 @@ theirs, unless scdc.QUIET allows it: nothing beside N, and beside QL and
 QLB only each other, the latch's inputs SET, P and WE, and for QL also the
 gate Y's WEB and Y. The rule costs a level or a slot where it applies.
 
-The extracted wiring capacitance of N, C, D and the latch's nodes, from the
-run at commit 2f2ea77, with MPI and MON still single fingers (37.12 fF for
-the whole cell, against 36.15 fF at commit e9663dc):
+The extracted wiring capacitance of N and the latch's nodes, from the same
+run:
 
 | net | wiring | largest couplings |
 |---|---|---|
-| N | 2.36 fF | VDD 0.58, VSS 0.54, SCDS 0.49, PE 0.44, VBL 0.10 fF |
-| C | 0.50 fF | VSS 0.19, VBL 0.16, N 0.07, D 0.06 fF; fast nets under 0.005 fF |
-| D | 0.32 fF | VSS 0.21, C 0.06 fF; fast nets under 0.005 fF |
-| QL | 4.61 fF | VSS 1.32, QLB 1.22, SET 0.71, WE 0.52 fF |
-| QLB | 3.08 fF | QL 1.22, WE 0.96, VSS 0.40, P 0.16 fF |
+| N | 2.44 fF | VSS 0.63, PE 0.53, SCDS 0.50, VBL 0.21, VDD 0.21 fF |
+| QL | 4.92 fF | VSS 1.44, QLB 1.23, SET 0.82, Y 0.65 fF |
+| QLB | 2.72 fF | QL 1.23, VSS 0.39, WE 0.31, WEB 0.23 fF |
 
-N's coupling to SCDS is mostly inside MSP, MSN and MPF, where SCDS and N
-are a gate and a drain of one device. Drawn without the quiet rule (QUIET
-empty, the same run otherwise, not committed), the cell keeps its size, N
-carries 2.91 fF, 0.83 fF of it to PE and 0.64 fF to SCDS, and QL couples
-0.27 fF to P.
+N carried 2.36 fF with one stack (commit 2f2ea77); its two drains now lie
+1.87 um apart, and its track in row 2 joins them over the second stack. At
+commit 2f2ea77, drawn without the quiet rule (QUIET empty, not committed),
+the cell kept its size, N carried 2.91 fF, 0.83 fF of it to PE and 0.64 fF
+to SCDS, and QL coupled 0.27 fF to P.
 
-Y couples 0.20 fF to CLOCK, through the gates of MPC and MPE, which share
-the diffusion PC.
+SCDS carries 6.14 fF, 1.04 fF of it to Y: Y's track runs beside SCDS's in
+the lower channel, and their gates stand side by side in EN's NOR.
 
 ### What the generator checks
 
 The generator raises LayoutError, and writes nothing, where the slots do
 not place every device of the netlist once or put a device in the wrong
-row, where a channel's straps would cross in a cycle, where no slot is left
-for a riser, and where two risers of different nets would meet. Because
-sizes still change while the circuit is tuned, we drew 61 sizings with
-random changes of w (0.5 to 4 times), l (0.13 to 1 um) and ng (1 to 4) in
-leesa_scdc's groups, with a script that is not committed: every one drew,
-and signoff's drc and lvs passed on all of them.
+row, where the stacks are not mirror images of unmirrored PCells, where
+their inner gates leave no room for C and D to cross or a riser meets the
+crossing, where C and D find no levels one in from either row, where a
+channel's straps would cross in a cycle, where no slot is left for a riser,
+and where two risers of different nets would meet. Because sizes still
+change while the circuit is tuned, we drew 60 sizings with random changes
+of w (0.5 to 4 times, fingers at most 9 um), l (0.13 to 1 um) and ng (1 to
+4) in leesa_scdc's groups at commit 8303b39, with a script that is not
+committed. 59 drew, and signoff's drc and lvs passed on all of them. One
+stopped with the LayoutError of a cycle between the straps of SCDS and Y:
+with MON at l = 0.8 um in two fingers, its gate contact
+(Y) came under MEP1's (SCDS) while MEN1's (SCDS) stood under MPE's (Y).
 
 tests/test_layout.py checks the instances against both sizings, the
 labels, the VSS tie, that the wide cell is taller and no wider, the quiet
-rule on the plan of both sizings, the stack's neighbours, N's shared strap,
-the latch's gates and the channel's level order and cycle.
+rule on the plan of both sizings, the stacks' neighbours, that they are
+mirror images of unmirrored PCells with MPI's gate over their axis, that
+C's and D's Metal2 are mirror images with one strap to either level and
+the Z between the inner gates, N's shared strap, the latch's gates, and the
+channel's level order, fixed levels and cycle.
 
 ## Area
 
@@ -690,8 +754,8 @@ the latch's gates and the channel's level order and cycle.
 | leesa_bias | tests/cases/sizes_wide.toml | 40.88 x 29.63 um | 1211.27 um2 | | pass | not run |
 | leesa_rslatch | design/sizes.toml | 7.56 x 5.15 um | 38.93 um2 | 7.23 fF | pass | pass |
 | leesa_rslatch | tests/cases/sizes_wide.toml | 7.56 x 7.15 um | 54.05 um2 | | pass | not run |
-| leesa_scdc | design/sizes.toml | 11.90 x 11.08 um | 131.85 um2 | 36.15 fF | pass | pass |
-| leesa_scdc | tests/cases/sizes_wide.toml | 11.72 x 15.68 um | 183.77 um2 | | pass | not run |
+| leesa_scdc | design/sizes.toml | 12.92 x 11.08 um | 143.15 um2 | 37.22 fF | pass | pass |
+| leesa_scdc | tests/cases/sizes_wide.toml | 12.82 x 16.16 um | 207.17 um2 | | pass | not run |
 
 The figures come from `make views && signoff run signoff/leesa.toml --only
 drc,lvs,pex` and `make signoff-wide` (drc and lvs) at commit 205628d on
@@ -705,9 +769,9 @@ signoff/leesa.toml --only drc,lvs,pex`, then the same views with
 signoff-wide target's `signoff run signoff/leesa.toml -D variant=wide -D
 gds=build/wide/gds -D cells=build/wide/cells --only drc,lvs`, at commit
 93eeccc on 2026-12-23. The rows of leesa_scdc come from the same direct
-commands at commit e9663dc on 2026-12-23.
+commands at commit 8303b39 on 2026-12-23, with its two stacks and EN's NOR.
 The wide sizing doubles every width. leesa_colsel, leesa_csa, leesa_bias and
-leesa_rslatch grow only in height; leesa_scdc grows in height and narrows by 0.18 um (see
+leesa_rslatch grow only in height; leesa_scdc grows in height and narrows by 0.10 um (see
 its floorplan). Four leesa_colsel and one leesa_csa take 1315.4 um2, with
-leesa_bias 2157.1 um2, and with leesa_rslatch and leesa_scdc 2327.9 um2, against the 400 um2 of
+leesa_bias 2157.1 um2, and with leesa_rslatch and leesa_scdc 2339.2 um2, against the 400 um2 of
 the stretch row area_per_column.
