@@ -28,8 +28,9 @@ signoff/leesa.limits.toml, a locked copy that nothing in the project restates.
   leesa_csa while EN is high and drives DOUT, sized by hand and laid out in
   two mirror-image rows, with its benches and report in doc/latch.md
   (`make latch`).
-- leesa_scdc: the sense-complete detector (the stack on C and D holding N
-  low against its gated pull-up, SCDS and EN) and the timing cell (the set
+- leesa_scdc: the sense-complete detector (two stacks on C and D, in
+  opposite order, holding N low against its gated pull-up, SCDS, and EN as
+  nor(SCDS, Y)) and the timing cell (the set
   NAND, the reset pulse, the EQ latch and Y, and the EQ driver), sized by
   hand and laid out in two halves about a shared VDD rail, with its benches
   in doc/latch.md as well.
