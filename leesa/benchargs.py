@@ -7,8 +7,7 @@ import argparse
 from . import kit as kitmod
 from .sizes import Sizes
 from .sizes import load as load_sizes
-from .spec import Corner, Spec, load_spec
-
+from .spec import Corner, load_spec
 
 
 def add(parser: argparse.ArgumentParser, work: str) -> None:
@@ -19,10 +18,10 @@ def add(parser: argparse.ArgumentParser, work: str) -> None:
     parser.add_argument("--work", default=work)
 
 
-def load(args: argparse.Namespace) -> tuple[kitmod.Kit, Spec, Sizes, list[Corner]]:
-    """The kit, the table, the sizes and the corners to run; KitError, SpecError or SizesError."""
+def load(args: argparse.Namespace) -> tuple[kitmod.Kit, Sizes, list[Corner]]:
+    """The kit, the sizes and the table's corners to run; KitError, SpecError or SizesError."""
     kit = kitmod.load_kit(args.kit)
     spec = load_spec(args.table)
     sizes = load_sizes(args.sizes)
     corners = [spec.corner(c) for c in args.corners.split(",")] if args.corners else list(spec.corners)
-    return kit, spec, sizes, corners
+    return kit, sizes, corners

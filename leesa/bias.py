@@ -155,7 +155,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        kit, _, sizes, corners = benchargs.load(args)
+        kit, sizes, corners = benchargs.load(args)
         limits = load_spec(args.limits)
     except (kitmod.KitError, SpecError, SizesError) as e:
         print(f"bias: FAIL: {e}", file=sys.stderr)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import kit as kitmod
 from . import benchargs, netlist, ngspice
+from .bias import LINE_PF, PRECHARGE
 from .sizes import Sizes, SizesError
 from .spec import Corner, SpecError
 
@@ -17,8 +18,6 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches" / "latch"
 COLUMN = Path(__file__).resolve().parent.parent / "benches" / "bias" / "column.inc"
 LEVEL_CELLS = ("leesa_colsel", "leesa_csa", "leesa_bias")
 CELL_DECKS = ("leesa_rslatch", "leesa_scdc")
-LINE_PF = 4.0
-PRECHARGE = 0.8          # unselected bitlines, as a fraction of VDD
 
 # Bench conditions
 EDGE = "62.5p"
@@ -37,8 +36,7 @@ TRIP_SPARE = 0.100       # the detector's trip at least this far under the equal
 RAIL = 0.1               # a logic level within this share of VDD of its rail
 STATIC_UA = 0.5          # no static path: supply current with EN low, or in the equalization state
 
-LEVELS = ["levels.c_eq_v", "levels.d_eq_v", "levels.c_idle_v", "levels.d_idle_v", "levels.dl_v", "levels.vbl_v",
-          "levels.vbp_v"]
+LEVELS = ["levels.c_eq_v", "levels.d_eq_v", "levels.c_idle_v", "levels.d_idle_v", "levels.dl_v", "levels.vbl_v"]
 RSLATCH_STATIC = ["rslatch.static_eq_na", "rslatch.static_idle_na", "rslatch.static_sensed_na",
                   "rslatch.static_held_v"]
 RSLATCH_DELAY = ["rslatch.delay_rise_ns", "rslatch.delay_fall_ns", "rslatch.dout_before_rise_v",
@@ -75,8 +73,7 @@ class Bench:
 
 
 def cell_params(corner: Corner, levels: dict[str, float]) -> dict:
-    """The parameters of the cell decks: the corner's supply and the amplifier's levels.
-    C and D share one equalized level, so the deck takes C's and the judge checks D's."""
+    """The parameters of the cell decks: the corner's supply and the amplifier's levels."""
     return {"vdd": corner.vdd, "ceq": round(levels["levels.c_eq_v"], 4),
             "cidle": round(levels["levels.c_idle_v"], 4), "clow": round(levels["levels.dl_v"], 4),
             "vbl": round(levels["levels.vbl_v"], 4), "tedge": EDGE, "cout": DOUT_LOAD, "ceqload": EQ_LOAD,
@@ -117,11 +114,13 @@ def run_corners(benches: list[Bench], only: tuple[str, ...] = ()) -> dict[str, d
 # Judgements
 
 def equal_level(levels: dict[str, float]) -> float:
-    """The equalized level of C and D; they must agree within a millivolt."""
-    c, d = levels["levels.c_eq_v"], levels["levels.d_eq_v"]
-    if abs(c - d) > 1e-3:
-        raise LatchError(f"C and D are not equalized: {c:.4g} V and {d:.4g} V")
-    return c
+    """The equalized level of C and D. The decks drive both outputs at C's levels, so C and D must
+    agree within a millivolt in the equalization state and at rest."""
+    for state in ("eq", "idle"):
+        c, d = levels[f"levels.c_{state}_v"], levels[f"levels.d_{state}_v"]
+        if abs(c - d) > 1e-3:
+            raise LatchError(f"C and D are not equalized ({state}): {c:.4g} V and {d:.4g} V")
+    return levels["levels.c_eq_v"]
 
 
 def trip_figures(equalized: float, low: float, trip_c: float, trip_d: float) -> dict[str, float]:
@@ -274,7 +273,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        kit, _, sizes, corners = benchargs.load(args)
+        kit, sizes, corners = benchargs.load(args)
     except (kitmod.KitError, SpecError, SizesError) as e:
         print(f"latch: FAIL: {e}", file=sys.stderr)
         return 1

@@ -131,23 +131,18 @@ RSLATCH_DEVICES = (
 )
 
 # leesa_scdc, the sense-complete detector and the timing cell
-# MDA over MDB and MDC over MDD hold N low while C and D both sit at the equalized level. The two
-# stacks in opposite order give C and D the same load; with one stack, N's step when the pull-up
-# comes on at the CLOCK fall reached C and D unequally and set the amplifier's decision. N's pull-up MPI is biased
-# from the bitline load's VBL and is on only while sensing (CLOCK low and EQ high), so neither the
-# equalization state nor the idle state draws static current through the stack. The trip is where
-# the stack's current falls to MPI's, so MPI is short, for little drain capacitance on N, and the
-# stack is weak enough to put the trip well under the equalized level. MPF speeds N up once SCDS
-# starts to fall. EN is nor(SCDS, Y), so it falls as soon as the latch resets EQ, before MER and
-# the conveyors' equalizers bring C and D together with both of the RS latch's stacks on.
-# EQ is the NOR latch QL/QLB. ATD sets it while WE is low, through a NAND of ATD and not WE, so
-# that SET stays low while VDD ramps with ATD low; a NOR of ATDB and WE rose with the supply at
-# ss_cold and left EQ set. The falling edge of SCDS resets it
-# through a pulse P, three delay inverters wide, which ATD blocks, so an SCDS edge during the
-# access pulse cannot clear EQ. Y takes EQ high from SET itself, ahead of the latch, so that EQ
-# rises soon after ATD. WE high holds the latch reset and, through Y, takes EQ low at once, since
-# ATD comes before WE. QL carries Y's gates and has three PMOS in series to QLB's two, so a
-# VDD ramp leaves QL low and EQ low.
+# Two stacks in opposite order hold N low while C and D both sit at the equalized level. With one
+# stack, N's step when the pull-up comes on at the CLOCK fall reached C and D unequally and set the
+# amplifier's decision. N's pull-up MPI is biased from VBL and is on only while sensing (CLOCK low,
+# EQ high), so the equalization and idle states draw only leakage. The trip is where the stacks'
+# current falls to MPI's, at least 100 mV under the equalized level. MPF speeds N up once SCDS
+# starts to fall. EN is nor(SCDS, Y), so it falls with EQ, before MER brings C and D together
+# with both of the RS latch's stacks on.
+# EQ is the NOR latch QL/QLB. ATD sets it while WE is low, through a NAND, so that SET stays low
+# while VDD ramps with ATD low. The pulse P on SCDS's fall resets it, and ATD blocks P, so an SCDS
+# edge during the access pulse cannot clear EQ. Y takes EQ high from SET itself, ahead of the
+# latch, and low at once when WE rises, since ATD comes before WE. QL carries Y's gates and has
+# three PMOS in series to QLB's two, so a VDD ramp leaves EQ low.
 SCDC_PORTS = ("C", "D", "CLOCK", "ATD", "WE", "VBL", "SCDS", "EN", "EQ", "VDD", "VSS")
 SCDC_DEVICES = (
     Instance("MDA", "series", "N", "C", "M", "VSS"),          # detector stack, C over D

@@ -10,7 +10,7 @@ from conftest import copy_benches
 
 VDD = 1.2
 LEVELS = {"levels.c_eq_v": 0.56, "levels.d_eq_v": 0.56, "levels.c_idle_v": 0.65, "levels.d_idle_v": 0.65,
-          "levels.dl_v": 0.19, "levels.vbl_v": 0.75, "levels.vbp_v": 0.66}
+          "levels.dl_v": 0.19, "levels.vbl_v": 0.75}
 
 
 def trip(c=0.40, d=0.40):
@@ -76,9 +76,16 @@ def test_trip_never_found_counts_as_zero():
     assert figures["distance_mv"] == pytest.approx(160.0)
 
 
-def test_unequal_levels_raise():
+@pytest.mark.parametrize("key, value", [("levels.d_eq_v", 0.5611), ("levels.d_eq_v", 0.5589),
+                                        ("levels.d_idle_v", 0.6511), ("levels.d_idle_v", 0.6489)])
+def test_levels_just_past_a_millivolt_apart_raise(key, value):
     with pytest.raises(latch.LatchError):
-        latch.scdc_faults(VDD, {**LEVELS, "levels.d_eq_v": 0.5625}, trip(), DELAY, STATIC)
+        latch.scdc_faults(VDD, {**LEVELS, key: value}, trip(), DELAY, STATIC)
+
+
+def test_levels_just_inside_a_millivolt_pass():
+    levels = {**LEVELS, "levels.d_eq_v": 0.5609, "levels.d_idle_v": 0.6491}
+    assert latch.scdc_faults(VDD, levels, trip(), DELAY, STATIC) == []
 
 
 def test_scds_falling_while_equalized_fails():

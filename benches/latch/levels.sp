@@ -10,7 +10,6 @@ echo "levels.c_eq_v = $&v(c)"
 echo "levels.d_eq_v = $&v(d)"
 echo "levels.dl_v = $&v(dl)"
 echo "levels.vbl_v = $&v(vbl)"
-echo "levels.vbp_v = $&v(vbp)"
 
 * Idle: CLOCK low, EQ low, C and D held together by the amplifier's EQ equalizer
 alter vclk dc=0
