@@ -902,7 +902,8 @@ and 10 us, and mismatch of the trip. It built a column deck of its own with
 leesa_bias, four leesa_colsel, leesa_csa and both cells in the loop, EQ and
 EN on their real loads, 4 pF on every line and a 20 uA cell current. That
 deck is not kept in the repository. The rows below are its findings and
-those of the latch benches (RS latch, detector and timing cell). The cells
+those of the latch benches (RS latch, detector and timing cell), and the last
+that of a column deck of the extracted cells, also not kept. The cells
 were changed for scdc-stack-asymmetry and en-after-merge (commit 07d1efe),
 and the same deck was run again after it.
 
@@ -1039,3 +1040,10 @@ and the same deck was run again after it.
      - ``make latch`` (scdc_trip.sp) checks SCDS, EN and EQ while C and D
        sit equalized.
      - Covered.
+   * - extracted-column-misread
+     - The extracted column decides every read at tt, sf and ff_cold alike,
+       as leesa_csa couples D more than C to CLKB and NPR.
+     - Critical: wrong data.
+     - None yet.
+     - No bench runs extracted netlists yet.
+     - Open: ``leesa:spec:pattern_errors``, ``leesa:spec:residual_ab``.

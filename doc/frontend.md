@@ -15,7 +15,11 @@ are wider than M1 and M2, so that gm(M3) stays a little above gm(M1).
 The folded form takes its bias from leesa_bias, the bias cell, and its
 data-line reference switches take leesa_bias's VREF. With them the front end
 decides every read right at all seven corners with 1 pF on the bitlines and
-data lines, and at three of the seven with 4 pF. With 4 pF the repeated read
+data lines, and at three of the seven with 4 pF. These reads are of the
+schematic netlists. After extraction the column decides every read at tt, sf
+and ff_cold the same way (D high), because the layout of leesa_csa couples D
+more strongly than C to CLKB and NPR, so it reads wrong there too. No bench
+of the project runs the extracted netlists yet. With 4 pF the repeated read
 goes wrong at ss_hot, ss_cold, ff_hot and fs, and at ss_cold the amplifier
 begins to latch while CLOCK is still high. Its offset is far outside the
 specification. No form that we tried brings the offset within 5 uA or

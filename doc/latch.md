@@ -45,8 +45,9 @@ Two stacks join node N to VSS: MDA (gate C) over MDB (gate D), and MDC
 they hold N low, and SCDS, which is N through the inverter MSP, MSN, is
 high. When one output falls both stacks turn off and MPI pulls N up, so SCDS
 falls and EN rises. The two stacks in opposite order give C and D the same
-load. With one stack, the step of N when the pull-up came on at the CLOCK
-fall reached C and D unequally, through the upper device's gate-drain
+load in the schematic. The extracted cell loads C and D unequally. With one
+stack, the step of N when the pull-up came on at the CLOCK fall reached C
+and D unequally, through the upper device's gate-drain
 capacitance, and set the amplifier's decision (see the review below). MPI is biased from VBL,
 so its current follows the reference current of leesa_bias. It is switched on
 only while the amplifier senses, by MPC (gate CLOCK, on while CLOCK is low)
@@ -210,8 +211,10 @@ the review table) ran them in a column deck of its own, which is not kept in
 the repository: leesa_bias, four leesa_colsel, leesa_csa and both cells,
 EQ from leesa_scdc on its real loads, 4 pF on every line, a 20 uA cell
 current alternating between BL and BLB, the bench timing of the
-specification, and the front-end study's data-line reference switches. The
-same deck, run again with the netlist of commit 07d1efe, gave:
+specification, and the front-end study's data-line reference switches. It
+ran the schematic netlists and alternated the cell, so it never read the same
+value twice in a row. The same deck, run again with the netlist of commit
+07d1efe, gave:
 
 | corner | reads right of 6 | reads without EN | CLOCK fall to DOUT, ns | EN high, ns | lowest high node of the RS latch while EN is high, V |
 |---|---|---|---|---|---|
@@ -232,7 +235,10 @@ at ss_cold and ff_hot, and the high node of the RS latch sagged to 0.49 V
 at ff_hot while EN overlapped MER. The misses left are the front end's: at
 ss_cold the amplifier decides before the CLOCK fall, at ff_hot the data
 lines sit so high that the lower output stays above the trip, and at
-fs_cold_low the amplifier does not equalize C and D (below).
+fs_cold_low the amplifier does not equalize C and D (below). The table does
+not show two further misses. With leesa_scdc making EQ, a repeated read goes
+wrong at tt at schematic level, and the column of extracted cells reads wrong
+at tt, sf and ff_cold (see "Front end of the read path").
 
 ## What is not met
 
