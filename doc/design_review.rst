@@ -1041,9 +1041,10 @@ and the same deck was run again after it.
        sit equalized.
      - Covered.
    * - extracted-column-misread
-     - The extracted column decides every read at tt, sf and ff_cold alike,
-       as leesa_csa couples D more than C to CLKB and NPR.
+     - At tt, sf and ff_cold the extracted column ends every read with D
+       high, as leesa_csa and leesa_scdc couple D more than C to switching
+       nodes.
      - Critical: wrong data.
      - None yet.
-     - No bench runs extracted netlists yet.
+     - No bench yet.
      - Open: ``leesa:spec:pattern_errors``, ``leesa:spec:residual_ab``.
