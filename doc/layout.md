@@ -262,11 +262,12 @@ their row (VSS or VDD), so LVS drops them.
 The tracks of each pair, DL and DLB, C and D, span mirror images about the
 centre line, and the Metal3 lines of DL and DLB, and of C and D, sit at
 mirror images too. The pairs therefore match in the schematic, but the
-extracted cell loads C and D unequally. csa.mismatch checks the drawn
-cell: both devices of each pair in one orientation and one row, equal
-finger counts, a common centroid or alternating fingers, the same gaps to the neighbours, and a dummy at
-each end of the row beyond any fingers of the pair nested around it. The
-generator raises LayoutError where a pair fails it.
+extracted cell loads C and D unequally. csa.mismatch checks the drawn cell:
+both devices of each pair in one orientation and one row, equal finger
+counts, a common centroid or alternating fingers, the same gaps to the
+neighbours, and a dummy at each end of the row beyond any fingers of the
+pair nested around it. The generator raises LayoutError where a pair fails
+it.
 
 ## leesa_bias
 
